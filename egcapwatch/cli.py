@@ -1,0 +1,114 @@
+# Command line
+
+import argparse
+import csv
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import arcs, capacitance, config as config_module, kit, liberty
+
+BUILD = Path("build")
+
+
+def results_path(config_name, cell):
+    return BUILD / "results" / config_name / f"{cell}.json"
+
+
+def characterise(config_name, cell_name):
+    config = config_module.load(config_name)
+    if cell_name not in config.cells:
+        raise SystemExit(f"{cell_name} is not in the sample (configs/cells.toml)")
+    cell = config.cells[cell_name]
+    ports = kit.read_subckt(cell_name)[0]
+    kit.check_ports(cell, ports)
+    area = kit.lef_area(cell_name)
+    run_dir = BUILD / "run" / config_name / cell_name
+
+    started = time.time()
+    print(f"{config_name} {cell_name}: capacitance", flush=True)
+    pins = capacitance.measure(config, cell, run_dir / "capacitance")
+    print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
+    tables = arcs.measure(config, cell, run_dir / "arcs")
+    record = {"config": config_name, "cell": cell_name, "area": area,
+              "temperature_outside": kit.temperature_outside(config.temp),
+              "capacitance": pins, "arcs": tables,
+              "seconds": round(time.time() - started, 1)}
+
+    path = results_path(config_name, cell_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))
+    fragment = BUILD / "fragments" / config_name / f"{cell_name}.lib"
+    fragment.parent.mkdir(parents=True, exist_ok=True)
+    fragment.write_text(liberty.fragment(cell, area, pins, tables))
+    print(f"{config_name} {cell_name}: done in {record['seconds']} s", flush=True)
+
+
+def load_results(config_name, names):
+    results = {}
+    for name in names:
+        path = results_path(config_name, name)
+        if not path.is_file():
+            raise SystemExit(f"no results for {name} at {config_name}: run make first")
+        results[name] = json.loads(path.read_text())
+    return results
+
+
+def merge(config_name):
+    config = config_module.load(config_name)
+    results = load_results(config_name, config.cells)
+    out = BUILD / "lib" / config_name / f"egcapwatch__{config_name}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(liberty.merge(config, results, BUILD / "fragments" / config_name))
+    table = BUILD / "results" / f"{config_name}.csv"
+    write_table(results, table)
+    print(f"{config_name}: wrote {out} and {table}")
+
+
+TABLE_COLUMNS = ("cell", "pin", "swing_v", "held_kind",
+                 "switching_rise_ff", "switching_fall_ff", "held_rise_ff", "held_fall_ff",
+                 "transition_rise_ff", "transition_fall_ff",
+                 "capacitance_ff", "rise_capacitance_ff", "fall_capacitance_ff",
+                 "miller_capacitance_ff")
+
+
+def write_table(results, path):
+    """The bench's results table, one row a pin, in the digits that the Liberty holds."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TABLE_COLUMNS)
+        for name, record in results.items():
+            for pin, values in record["capacitance"].items():
+                written = liberty.written_capacitances(values)
+                writer.writerow([
+                    name, pin, f"{values['swing']:g}", values["held_kind"],
+                    *(f"{values[c][e]:.6f}" for c in ("switching", "held",
+                                                      "switching_transition")
+                      for e in ("rise", "fall")),
+                    *(str(written[k]) for k in ("capacitance", "rise_capacitance",
+                                                "fall_capacitance", "miller_capacitance"))])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="egcapwatch")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("characterise", help="measure one cell at one configuration")
+    run.add_argument("config")
+    run.add_argument("cell")
+    join = commands.add_parser("merge", help="write one configuration's Liberty")
+    join.add_argument("config")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "characterise":
+            characterise(args.config, args.cell)
+        elif args.command == "merge":
+            merge(args.config)
+    except (kit.KitError, config_module.ConfigError) as error:
+        print(f"egcapwatch: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+# Liberty writer
+
+from decimal import Decimal
+from pathlib import Path
+
+from . import capacitance, cells
+
+INDENT = "    "
+CAPACITANCE_DIGITS = 7
+TIME_DIGITS = 6
+GENERATOR = "egcapwatch/liberty.py"
+CAPACITANCE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance",
+                          "miller_capacitance")
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def femto(value):
+    """A capacitance in fF, rounded once to the digits that the bench writes."""
+    return Decimal(f"{value:.{CAPACITANCE_DIGITS}g}")
+
+
+def pico(value):
+    """The same capacitance in pF, as the Liberty holds it."""
+    return femto(value).scaleb(-3)
+
+
+def decimal_text(value):
+    text = format(value, "f")
+    return text if "." in text else text + ".0"
+
+
+def written_capacitances(record):
+    """Every capacitance attribute of one pin in fF, rounded as written."""
+    return {k: femto(v) for k, v in capacitance.liberty_values(record).items()}
+
+
+def template_name(index_1, index_2):
+    return f"delay_template_{len(index_1)}x{len(index_2)}"
+
+
+def numbers(values):
+    return ", ".join(f"{v:.{TIME_DIGITS}g}" for v in values)
+
+
+def quoted(value):
+    return f'"{value}"'
+
+
+def attribute(level, name, value):
+    return f"{INDENT * level}{name} : {value};"
+
+
+def timing_group(arc, level):
+    pad = INDENT * level
+    lines = [f"{pad}timing () {{",
+             attribute(level + 1, "related_pin", quoted(arc["related_pin"])),
+             attribute(level + 1, "timing_sense", arc["timing_sense"]),
+             attribute(level + 1, "timing_type", arc["timing_type"])]
+    template = template_name(arc["index_1"], arc["index_2"])
+    for name in TABLE_ORDER:
+        rows = arc["tables"][name]
+        inner = INDENT * (level + 2)
+        lines.append(f"{INDENT * (level + 1)}{name} ({template}) {{")
+        lines.append(f'{inner}index_1 ("{numbers(arc["index_1"])}");')
+        lines.append(f'{inner}index_2 ("{numbers(arc["index_2"])}");')
+        body = ", \\\n".join(f'{inner}{INDENT}"{numbers(row)}"' for row in rows)
+        lines.append(f"{inner}values ( \\\n{body});")
+        lines.append(f"{INDENT * (level + 1)}}}")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def fragment(cell, area, capacitances, arcs):
+    """One cell group, from the kit's pin facts and the bench's own measurements."""
+    lines = [f'{INDENT}cell ("{cell["name"]}") {{', attribute(2, "area", f"{area:g}")]
+    for key in ("is_isolation_cell", "always_on", "is_level_shifter", "level_shifter_type"):
+        if key in cell:
+            lines.append(attribute(2, key, cell[key]))
+    for name, pg in cell["pg_pins"].items():
+        lines.append(f'{INDENT * 2}pg_pin ("{name}") {{')
+        lines.append(attribute(3, "pg_type", pg["pg_type"]))
+        lines.append(attribute(3, "voltage_name", quoted(pg["voltage_name"])))
+        for key in ("related_bias_pin", "physical_connection"):
+            if key in pg:
+                lines.append(attribute(3, key, quoted(pg[key]) if key == "related_bias_pin"
+                                       else pg[key]))
+        lines.append(f"{INDENT * 2}}}")
+
+    for name in cells.inputs(cell):
+        pin = cell["pins"][name]
+        lines.append(f'{INDENT * 2}pin ("{name}") {{')
+        lines.append(attribute(3, "direction", "input"))
+        lines.append(attribute(3, "related_power_pin", quoted(pin["related_power_pin"])))
+        lines.append(attribute(3, "related_ground_pin", quoted(pin["related_ground_pin"])))
+        for key in ("isolation_cell_data_pin", "isolation_cell_enable_pin",
+                    "level_shifter_data_pin"):
+            if key in pin:
+                lines.append(attribute(3, key, pin[key]))
+        written = written_capacitances(capacitances[name])
+        for key in CAPACITANCE_ATTRIBUTES:
+            lines.append(attribute(3, key, decimal_text(written[key].scaleb(-3))))
+        lines.append(f"{INDENT * 2}}}")
+
+    for name in cells.outputs(cell):
+        pin = cell["pins"][name]
+        lines.append(f'{INDENT * 2}pin ("{name}") {{')
+        lines.append(attribute(3, "direction", "output"))
+        lines.append(attribute(3, "function", quoted(pin["function"])))
+        if "power_down_function" in pin:
+            lines.append(attribute(3, "power_down_function", quoted(pin["power_down_function"])))
+        lines.append(attribute(3, "related_power_pin", quoted(pin["related_power_pin"])))
+        lines.append(attribute(3, "related_ground_pin", quoted(pin["related_ground_pin"])))
+        for arc in arcs.values():
+            if arc["pin"] == name:
+                lines.extend(timing_group(arc, 3))
+        lines.append(f"{INDENT * 2}}}")
+    lines.append(f"{INDENT}}}")
+    return "\n".join(lines) + "\n"
+
+
+def header(config, templates, pg_voltages):
+    h = config.header
+    conditions = h["operating_conditions"]
+    name = f"egcapwatch__{config.name}"
+    load_unit = h["capacitive_load_unit"]
+    lines = [
+        f"/* Generated by {GENERATOR} from configs/{config.name}.toml and the"
+        f" shipped {config.liberty}.lib header. */",
+        f'library ("{name}") {{',
+        f"{INDENT}define (miller_capacitance, pin, float);",
+        f"{INDENT}technology (cmos);",
+        attribute(1, "delay_model", "table_lookup"),
+    ]
+    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+                "leakage_power_unit"):
+        lines.append(attribute(1, key, quoted(h[key])))
+    lines.append(f"{INDENT}capacitive_load_unit ({load_unit[0]:g}, {load_unit[1]});")
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature"):
+        lines.append(attribute(1, key, f"{h[key]:g}"))
+    lines.append(f'{INDENT}operating_conditions ("{conditions["name"]}") {{')
+    for key in ("process", "voltage", "temperature"):
+        lines.append(attribute(2, key, f"{conditions[key]:g}"))
+    lines.append(f"{INDENT}}}")
+    lines.append(attribute(1, "default_operating_conditions", quoted(conditions["name"])))
+    for voltage_name in sorted(pg_voltages):
+        lines.append(f"{INDENT}voltage_map ({voltage_name}, {config.volts(voltage_name):g});")
+    for rows, columns in sorted(templates):
+        lines.append(f"{INDENT}lu_table_template (delay_template_{rows}x{columns}) {{")
+        lines.append(attribute(2, "variable_1", "input_net_transition"))
+        lines.append(attribute(2, "variable_2", "total_output_net_capacitance"))
+        lines.append(f'{INDENT * 2}index_1 ("{", ".join(str(i + 1) for i in range(rows))}");')
+        lines.append(f'{INDENT * 2}index_2 ("{", ".join(str(i + 1) for i in range(columns))}");')
+        lines.append(f"{INDENT}}}")
+    return "\n".join(lines) + "\n"
+
+
+def merge(config, results, fragments_dir):
+    """The whole library: generated header, then each cell's fragment in sample order."""
+    templates, voltages, bodies = set(), set(), []
+    for name, record in results.items():
+        cell = config.cells[name]
+        voltages |= {pg["voltage_name"] for pg in cell["pg_pins"].values()}
+        for arc in record["arcs"].values():
+            templates.add((len(arc["index_1"]), len(arc["index_2"])))
+        bodies.append(Path(fragments_dir, f"{name}.lib").read_text())
+    return header(config, templates, voltages) + "\n" + "\n".join(bodies) + "}\n"

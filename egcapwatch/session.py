@@ -1,0 +1,166 @@
+# ngspice sessions
+
+import os
+import re
+import shlex
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from . import cache as cache_module
+
+VALUE = re.compile(r"^@value\s+(\w+)\s+(\S+)\s*$")
+POINT = re.compile(r"^@(point|end)\s+(\S+)\s*$")
+FAILURE = re.compile(r"(^\s*error\b|failed!|\berror:|timestep too small|singular matrix)",
+                     re.IGNORECASE)
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    id: str
+    step: str
+    stop: str
+    measures: list
+    params: list = field(default_factory=list)
+
+
+@lru_cache(maxsize=None)
+def environment():
+    return Environment(loader=PackageLoader("egcapwatch", "decks"), undefined=StrictUndefined,
+                       trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def render(template, deck, points):
+    return environment().get_template(template).render(deck=dict(deck, points=points))
+
+
+def jobs():
+    value = os.environ.get("JOBS", "").strip()
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise RunError(f"JOBS must be a whole number of at least 1, not {value!r}")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+@lru_cache(maxsize=64)
+def _expanded_head(text):
+    return cache_module.expand(text)
+
+
+def point_key(template, deck, point, version):
+    """SHA-256 of the fully expanded deck that holds this point alone."""
+    text = render(template, deck, [point])
+    head, marker, tail = text.partition(".control")
+    return cache_module.key(_expanded_head(head) + "\n" + marker + tail, version)
+
+
+def parse(text, points, origin):
+    """Read the values of every point from one session's output."""
+    wanted = {p.id: [name for name, _ in p.measures] for p in points}
+    values = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("@"):
+            marker = POINT.match(stripped)
+            value = VALUE.match(stripped)
+            if marker and marker.group(1) == "point":
+                if current is not None:
+                    raise RunError(f"{origin}: point {current} has no end marker")
+                current = marker.group(2)
+                if current not in wanted:
+                    raise RunError(f"{origin}: unknown point {current} at line {number}")
+                values[current] = {}
+            elif marker:
+                if marker.group(2) != current:
+                    raise RunError(f"{origin}: end of point {marker.group(2)} inside {current}")
+                missing = [n for n in wanted[current] if n not in values[current]]
+                if missing:
+                    raise RunError(f"{origin}: point {current}: no value for"
+                                   f" {', '.join(missing)}")
+                current = None
+            elif value and current is not None:
+                name, raw = value.groups()
+                if name not in wanted[current]:
+                    raise RunError(f"{origin}: point {current}: unexpected value {name}")
+                try:
+                    values[current][name] = float(raw)
+                except ValueError:
+                    raise RunError(f"{origin}: point {current}: unparsed line {number}:"
+                                   f" {stripped!r}") from None
+            else:
+                where = f"point {current}" if current is not None else "outside any point"
+                raise RunError(f"{origin}: {where}: unparsed line {number}: {stripped!r}")
+        elif FAILURE.search(stripped):
+            where = f"point {current}" if current is not None else "deck"
+            raise RunError(f"{origin}: {where}: ngspice reports: {stripped}")
+    if current is not None:
+        raise RunError(f"{origin}: point {current} did not finish")
+    missing = [p.id for p in points if p.id not in values]
+    if missing:
+        raise RunError(f"{origin}: no output for points {', '.join(missing)}")
+    return values
+
+
+def launcher():
+    return shlex.split(os.environ.get("RUN", ""))
+
+
+def run(template, deck, points, run_dir, store=None, workers=None):
+    """Return {point id: {measure: value}} for every point, from cache or ngspice."""
+    store = store or cache_module.Cache()
+    version = cache_module.ngspice_version()
+    results = {}
+    pending = []
+    keys = {}
+    for point in points:
+        keys[point.id] = point_key(template, deck, point, version)
+        stored = store.get(keys[point.id])
+        if stored is not None and all(name in stored for name, _ in point.measures):
+            results[point.id] = stored
+        else:
+            pending.append(point)
+    if not pending:
+        return results
+
+    workers = max(1, min(workers or jobs(), len(pending)))
+    chunks = [pending[i::workers] for i in range(workers)]
+    run_dir = Path(run_dir)
+    sessions = []
+    for index, chunk in enumerate(chunks):
+        folder = run_dir / f"worker{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(render(template, deck, chunk))
+        log = open(folder / "ngspice.log", "w")
+        process = subprocess.Popen(launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        sessions.append((process, log, folder, chunk))
+
+    failures = []
+    for process, log, folder, chunk in sessions:
+        code = process.wait()
+        log.close()
+        origin = str(folder / "deck.sp")
+        try:
+            output = (folder / "ngspice.log").read_text(errors="replace")
+            found = parse(output, chunk, origin)
+            if code != 0:
+                raise RunError(f"{origin}: ngspice exited with {code}")
+        except RunError as error:
+            failures.append(str(error))
+            continue
+        for point in chunk:
+            store.put(keys[point.id], found[point.id])
+            results[point.id] = found[point.id]
+    if failures:
+        raise RunError("\n".join(failures))
+    return results
