@@ -1,0 +1,158 @@
+# ngspice session tests
+
+import pytest
+
+from egcapwatch import arcs, cache, cells, kit, session
+
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+ORIGIN = "worker0/deck.sp"
+MEASURES = [("delay_first", "trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1"),
+            ("slew_first", "trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1")]
+POINTS = [session.Point(id="p1", step="2e-12", stop="1.4e-9", measures=MEASURES),
+          session.Point(id="p2", step="2e-12", stop="1.4e-9", measures=MEASURES)]
+
+HEAD = """
+Note: No compatibility mode selected!
+
+
+Circuit: * egcapwatch delay and transition
+
+"""
+P1 = """@point p1
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 736
+delay_first         =  3.255406e-11 targ=  2.158876e-10 trig=  1.833335e-10
+slew_first          =  2.166959e-11 targ=  2.256204e-10 trig=  2.039508e-10
+@value delay_first 3.25541E-11
+@value slew_first 2.16696E-11
+@end p1
+"""
+P2 = """@point p2
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 812
+delay_first         =  4.264371e-11 targ=  8.926442e-10 trig=  8.500005e-10
+slew_first          =  2.366112e-11 targ=  9.035847e-10 trig=  8.799236e-10
+@value delay_first 4.26437E-11
+@value slew_first 2.36611E-11
+@end p2
+"""
+TAIL = "ngspice-45 done\n"
+
+
+# Output parsing
+
+def test_parse_two_points():
+    values = session.parse(HEAD + P1 + P2 + TAIL, POINTS, ORIGIN)
+    assert values == {"p1": {"delay_first": 3.25541e-11, "slew_first": 2.16696e-11},
+                      "p2": {"delay_first": 4.26437e-11, "slew_first": 2.36611e-11}}
+
+
+def test_parse_garbled_value():
+    text = HEAD + P1 + P2.replace("@value delay_first 4.26437E-11",
+                                  "@value delay_first 1.2x-3") + TAIL
+    with pytest.raises(session.RunError, match=r"point p2.*unparsed"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_failed_measure():
+    failed = (" meas tran delay_first trig v(in) val=0.9 rise=1"
+              " targ v(out) val=0.9 fall=1 failed!\n\n@value delay_first\n")
+    text = HEAD + P1 + P2.replace("@value delay_first 4.26437E-11\n", failed) + TAIL
+    with pytest.raises(session.RunError, match="point p2"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_empty_value_alone():
+    text = HEAD + P1 + P2.replace("@value delay_first 4.26437E-11", "@value delay_first") + TAIL
+    with pytest.raises(session.RunError, match=r"point p2.*unparsed"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_missing_value_line():
+    text = HEAD + P1 + P2.replace("@value slew_first 2.36611E-11\n", "") + TAIL
+    with pytest.raises(session.RunError, match=r"point p2.*slew_first"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_error_inside_point():
+    error = "Error: measure  delay_first  trig(TRIG) : out of interval\n"
+    text = HEAD + P1.replace("No. of Data Rows", error + "No. of Data Rows") + P2 + TAIL
+    with pytest.raises(session.RunError, match="point p1"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_timestep_too_small():
+    error = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22\n"
+    text = HEAD + P1 + P2.replace("No. of Data Rows", error + "No. of Data Rows") + TAIL
+    with pytest.raises(session.RunError, match="point p2"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_point_without_end():
+    text = HEAD + P1.replace("@end p1\n", "") + P2 + TAIL
+    with pytest.raises(session.RunError, match="point p1"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_last_point_without_end():
+    text = HEAD + P1 + P2.replace("@end p2\n", "") + TAIL
+    with pytest.raises(session.RunError, match="point p2"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_unknown_marker():
+    text = HEAD + P1 + P2.replace("@end p2", "@measure p2") + TAIL
+    with pytest.raises(session.RunError, match="unparsed"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_unknown_point():
+    text = HEAD + P1 + P2.replace("p2", "nokit") + TAIL
+    with pytest.raises(session.RunError, match="nokit"):
+        session.parse(text, POINTS, ORIGIN)
+
+
+def test_parse_missing_point():
+    with pytest.raises(session.RunError, match="p2"):
+        session.parse(HEAD + P1 + TAIL, POINTS, ORIGIN)
+
+
+# Cell lookup
+
+def test_missing_cell_names_the_cell():
+    with pytest.raises(kit.KitError, match="sky130_fd_sc_hd__nokit_1"):
+        cells.subckt_text("sky130_fd_sc_hd__nokit_1")
+
+
+# Worker count
+
+def test_jobs_from_environment(monkeypatch):
+    monkeypatch.setenv("JOBS", "3")
+    assert session.jobs() == 3
+
+
+@pytest.mark.parametrize("value", ["0", "x", "-1", "1.5"])
+def test_jobs_rejects(monkeypatch, value):
+    monkeypatch.setenv("JOBS", value)
+    with pytest.raises(session.RunError, match="JOBS"):
+        session.jobs()
+
+
+# ngspice end to end
+
+@pytest.mark.ngspice
+def test_run_names_failed_point(load_config, tmp_path):
+    typical = load_config("signoff-typical")
+    arc = arcs.Arc(typical, typical.cells[CLKINV], "Y", "A")
+    good = arc.point("good_point", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
+    bad = arc.point("bad_threshold", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
+
+    # Trigger at 5 V, which the input never reaches
+    bad.measures = [("bad", "trig v(in) val=5 rise=1 targ v(out) val=0.9 fall=1")]
+    store = cache.Cache(tmp_path / "cache")
+    with pytest.raises(session.RunError) as caught:
+        session.run("arc.sp", arc.frame, [good, bad], tmp_path / "run", store=store, workers=1)
+    message = str(caught.value)
+    assert "point bad_threshold" in message
+    assert "good_point" not in message
+    assert list((tmp_path / "cache").rglob("*.json")) == []
