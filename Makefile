@@ -10,7 +10,7 @@ export JOBS RUN
 
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 
-.PHONY: default all lib libs liberty test signoff bench clean
+.PHONY: default all lib libs liberty report test signoff bench clean
 
 default: lib
 
@@ -37,7 +37,10 @@ all: libs
 liberty: libs
 	$(foreach config,$(CONFIGS),mkdir -p liberty/$(config) && cp build/lib/$(config)/egcapwatch__$(config).lib liberty/$(config)/;)
 
-test:
+report: libs
+	$(PYTHON) -m egcapwatch report $(CONFIGS)
+
+test: libs
 	$(PYTHON) -m pytest -q
 
 signoff: libs

@@ -7,13 +7,14 @@ from . import cells, session
 
 PICO = 1e-12
 FIRST = 0.1e-9
-SETTLE_TRANSITIONS = 8
+SETTLE_TRANSITIONS = 6
 SETTLE_FRACTION = 0.02
 STEP_PER_EDGE = 25
-STEP_LIMITS = (0.25e-12, 10e-12)
+STEP_LIMITS = (0.25e-12, 25e-12)
 CALIBRATION_SETTLE = (5e-9, 150e-9)
+CALIBRATION_STEPS = 5000
 REFINE_ROUNDS = 3
-REFINE_SHARE = 0.6
+REFINE_SHARE = 0.7
 TOLERANCE_PCT = 5.0
 TOLERANCE_PS = 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -64,10 +65,14 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def miss(model, reference, pct=TOLERANCE_PCT, ps=TOLERANCE_PS):
+    """Error of a time in ns as a share of the agreement tolerance around another."""
+    return abs(model - reference) / max(pct / 100 * abs(reference), ps / 1000)
+
+
 def within(model, reference, pct=TOLERANCE_PCT, ps=TOLERANCE_PS, share=1.0):
     """True where a time in ns lies within the agreement tolerance of another."""
-    limit = share * max(pct / 100 * abs(reference), ps / 1000)
-    return abs(model - reference) <= limit
+    return miss(model, reference, pct, ps) <= share
 
 
 # Decks
@@ -198,7 +203,8 @@ class Characteriser:
         requests = []
         for ident, slew, load, settle in corners:
             ramp = slew * self.arc.ramp_per_slew
-            step = min(max(ramp / STEP_PER_EDGE, STEP_LIMITS[0]), 2 * STEP_LIMITS[1])
+            step = min(max(ramp / STEP_PER_EDGE, settle / CALIBRATION_STEPS, STEP_LIMITS[0]),
+                       STEP_LIMITS[1])
             requests.append((ident, slew, load, ramp + settle, step))
         values = self.run(requests, "calibration")
 
@@ -240,17 +246,20 @@ class Characteriser:
                 for name in TABLES}
 
     def failing(self, slews, loads):
-        """Grid cells whose midpoint misses the refinement share of the tolerance."""
+        """Grid cells whose midpoint misses the refinement share of the tolerance.
+
+        Returns (midpoint, table, error over the full tolerance) for each such cell,
+        naming its worst table.
+        """
         tables = self.grid_tables(slews, loads)
         found = []
         for i in range(len(slews) - 1):
             for j in range(len(loads) - 1):
                 middle = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                for name in TABLES:
-                    model = interpolate(slews, loads, tables[name], *middle)
-                    if not within(model, self.results[middle][name], share=REFINE_SHARE):
-                        found.append(middle)
-                        break
+                worst = max((miss(interpolate(slews, loads, tables[name], *middle),
+                                  self.results[middle][name]), name) for name in TABLES)
+                if worst[0] > REFINE_SHARE:
+                    found.append((middle, worst[1], worst[0]))
         return found
 
     def characterise(self, slews, loads):
@@ -266,14 +275,15 @@ class Characteriser:
             failing = self.failing(slews, loads)
             if not failing or round_ == REFINE_ROUNDS:
                 break
-            slews = sorted(set(slews) | {s for s, _ in failing})
-            loads = sorted(set(loads) | {l for _, l in failing})
+            slews = sorted(set(slews) | {middle[0] for middle, _, _ in failing})
+            loads = sorted(set(loads) | {middle[1] for middle, _, _ in failing})
 
         middles = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return {"index_1": slews, "index_2": loads, "tables": self.grid_tables(slews, loads),
                 "between": [{"slew": s, "load": l, **self.results[(s, l)]} for s, l in middles],
-                "unrefined": [{"slew": s, "load": l} for s, l in failing]}
+                "misses": [{"slew": s, "load": l, "table": table, "error": error}
+                           for (s, l), table, error in failing if error > 1.0]}
 
 
 def measure(config, cell, run_dir, netlist=None, store=None):

@@ -16,9 +16,20 @@ class ExpandError(Exception):
     pass
 
 
-@lru_cache(maxsize=None)
+_files = {}
+
+
+def signature(path):
+    status = os.stat(path)
+    return (str(path), status.st_mtime_ns, status.st_size)
+
+
 def _read(path):
-    return Path(path).read_text(errors="replace")
+    """File text, read again whenever the file's time or size changes."""
+    key = signature(path)
+    if key not in _files:
+        _files[key] = Path(path).read_text(errors="replace")
+    return _files[key]
 
 
 def _section(text, name, path):
@@ -37,7 +48,7 @@ def _section(text, name, path):
     raise ExpandError(f"section {name} not found in {path}")
 
 
-def expand(text, base=Path("."), depth=0):
+def expand(text, base=Path("."), depth=0, reached=None):
     """Inline every .include and .lib file that the text reaches."""
     if depth > 20:
         raise ExpandError("include depth over 20")
@@ -58,10 +69,12 @@ def expand(text, base=Path("."), depth=0):
         if not path.is_file():
             raise ExpandError(f"included file not found: {path}")
         body = _read(str(path.resolve()))
+        if reached is not None:
+            reached.append(signature(str(path.resolve())))
         if match.group(1).lower() == "lib":
             body = "\n".join(_section(body, words[1], path))
         out.append(f"* begin {line.strip()}")
-        out.append(expand(body, path.parent, depth + 1))
+        out.append(expand(body, path.parent, depth + 1, reached))
         out.append(f"* end {line.strip()}")
     return "\n".join(out)
 

@@ -75,9 +75,13 @@ def bench(cell, pin, config, netlist=None):
     return entry, None
 
 
-def deck(config, cell, netlist=None, window=None, step=None, cload=None):
+def deck(config, cell, netlist=None, window=None, step=None, cload=None, pins=None):
     ramp, window, step = settings(config, window, step)
-    benches = [bench(cell, pin, config, netlist)[0] for pin in cells.inputs(cell)]
+    pins = pins or cells.inputs(cell)
+    unknown = [pin for pin in pins if pin not in cells.inputs(cell)]
+    if unknown:
+        raise CapacitanceError(f"{cell['name']} has no input pin {', '.join(unknown)}")
+    benches = [bench(cell, pin, config, netlist)[0] for pin in pins]
     if cload is None:
         cload = 1e-15
     frame = {
@@ -106,9 +110,10 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=None):
     return frame, [point], benches
 
 
-def measure(config, cell, run_dir, netlist=None, window=None, step=None, store=None):
-    """Capacitances of every input pin, in fF, from one transient."""
-    frame, points, benches = deck(config, cell, netlist, window, step)
+def measure(config, cell, run_dir, netlist=None, window=None, step=None, store=None,
+            pins=None):
+    """Capacitances of the input pins, in fF, from one transient."""
+    frame, points, benches = deck(config, cell, netlist, window, step, pins=pins)
     values = session.run("capacitance.sp", frame, points, Path(run_dir), store=store)["cap"]
     result = {}
     for entry in benches:

@@ -62,26 +62,26 @@ def evaluate(function, values):
             result = not result
         return result
 
-    def both():
-        result = primary()
-        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
-            if peek() in ("&", "*"):
-                take()
-            result = primary() and result
-        return result
-
     def exclusive():
-        result = both()
+        result = primary()
         while peek() == "^":
             take()
-            result = result != both()
+            result = result != primary()
+        return result
+
+    def both():
+        result = exclusive()
+        while peek() is not None and peek() not in ("|", "+", ")"):
+            if peek() in ("&", "*"):
+                take()
+            result = exclusive() and result
         return result
 
     def either():
-        result = exclusive()
+        result = both()
         while peek() in ("|", "+"):
             take()
-            result = exclusive() or result
+            result = both() or result
         return result
 
     result = either()

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, capacitance, config as config_module, kit, liberty
+from . import arcs, capacitance, config as config_module, kit, liberty, report
 
 BUILD = Path("build")
 
@@ -16,7 +16,7 @@ def results_path(config_name, cell):
     return BUILD / "results" / config_name / f"{cell}.json"
 
 
-def characterise(config_name, cell_name):
+def characterise(config_name, cell_name, pins=None):
     config = config_module.load(config_name)
     if cell_name not in config.cells:
         raise SystemExit(f"{cell_name} is not in the sample (configs/cells.toml)")
@@ -26,22 +26,31 @@ def characterise(config_name, cell_name):
     area = kit.lef_area(cell_name)
     run_dir = BUILD / "run" / config_name / cell_name
 
-    started = time.time()
-    print(f"{config_name} {cell_name}: capacitance", flush=True)
-    pins = capacitance.measure(config, cell, run_dir / "capacitance")
-    print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
-    tables = arcs.measure(config, cell, run_dir / "arcs")
-    record = {"config": config_name, "cell": cell_name, "area": area,
-              "temperature_outside": kit.temperature_outside(config.temp),
-              "capacitance": pins, "arcs": tables,
-              "seconds": round(time.time() - started, 1)}
-
     path = results_path(config_name, cell_name)
+    started = time.time()
+    if pins:
+        # Measure only the named pins again and keep the rest of the stored results
+        if not path.is_file():
+            raise SystemExit(f"no results for {cell_name} at {config_name} to update")
+        record = json.loads(path.read_text())
+        print(f"{config_name} {cell_name}: capacitance of {', '.join(pins)}", flush=True)
+        record["capacitance"].update(capacitance.measure(config, cell, run_dir / "capacitance",
+                                                         pins=pins))
+    else:
+        print(f"{config_name} {cell_name}: capacitance", flush=True)
+        measured = capacitance.measure(config, cell, run_dir / "capacitance")
+        print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
+        tables = arcs.measure(config, cell, run_dir / "arcs")
+        record = {"config": config_name, "cell": cell_name, "area": area,
+                  "temperature_outside": kit.temperature_outside(config.temp),
+                  "capacitance": measured, "arcs": tables}
+    record["seconds"] = round(time.time() - started, 1)
+
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1))
     fragment = BUILD / "fragments" / config_name / f"{cell_name}.lib"
     fragment.parent.mkdir(parents=True, exist_ok=True)
-    fragment.write_text(liberty.fragment(cell, area, pins, tables))
+    fragment.write_text(liberty.fragment(cell, area, record["capacitance"], record["arcs"]))
     print(f"{config_name} {cell_name}: done in {record['seconds']} s", flush=True)
 
 
@@ -55,12 +64,34 @@ def load_results(config_name, names):
     return results
 
 
+def left_out(results):
+    """Cells with an arc that misses between points, each with its worst miss."""
+    found = {}
+    for name, record in results.items():
+        misses = [dict(miss, arc=arc) for arc, table in record["arcs"].items()
+                  for miss in table.get("misses", [])]
+        if misses:
+            found[name] = max(misses, key=lambda miss: miss["error"])
+    return found
+
+
 def merge(config_name):
     config = config_module.load(config_name)
     results = load_results(config_name, config.cells)
     out = BUILD / "lib" / config_name / f"egcapwatch__{config_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(liberty.merge(config, results, BUILD / "fragments" / config_name))
+
+    # Keep every cell with a missed arc out of the library, and say so
+    missed = left_out(results)
+    lines = []
+    for name, worst in missed.items():
+        lines.append(f"{name} {config_name} {worst['arc']} {worst['table']}"
+                     f" {worst['error']:.2f} of the tolerance at {worst['slew']:.5g} ns,"
+                     f" {worst['load']:.5g} pF")
+        print(f"{config_name}: left out {lines[-1]}")
+    (out.parent / "left-out.txt").write_text("".join(line + "\n" for line in lines))
+    kept = {name: record for name, record in results.items() if name not in missed}
+    out.write_text(liberty.merge(config, kept, BUILD / "fragments" / config_name))
     table = BUILD / "results" / f"{config_name}.csv"
     write_table(results, table)
     print(f"{config_name}: wrote {out} and {table}")
@@ -96,14 +127,20 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="measure one cell at one configuration")
     run.add_argument("config")
     run.add_argument("cell")
+    run.add_argument("--pins", nargs="+", help="measure only these pins' capacitance again")
     join = commands.add_parser("merge", help="write one configuration's Liberty")
     join.add_argument("config")
+    summary = commands.add_parser("report", help="write the capacitance report")
+    summary.add_argument("configs", nargs="+")
+    summary.add_argument("--output", default="reports/first-cells.md")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
-            characterise(args.config, args.cell)
+            characterise(args.config, args.cell, args.pins)
         elif args.command == "merge":
             merge(args.config)
+        elif args.command == "report":
+            report.write(args.configs, args.output, load_results)
     except (kit.KitError, config_module.ConfigError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1

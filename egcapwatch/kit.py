@@ -187,13 +187,21 @@ def load_liberty(stem, cells, cache_dir="build/kit"):
     path = liberty_path(stem)
     if not path.is_file():
         raise KitError(f"shipped Liberty not found: {path}")
-    digest = file_digest(path)
+    # Key the stored facts by the Liberty file and by this reader
+    digest = hashlib.sha256((file_digest(path) + file_digest(__file__)).encode()).hexdigest()
     cache = Path(cache_dir) / f"{stem}.json"
+    stored = None
     if cache.is_file():
-        stored = json.loads(cache.read_text())
-        if stored.get("digest") == digest and set(cells) <= set(stored["cells"]):
+        try:
+            stored = json.loads(cache.read_text())
+        except ValueError:
+            stored = None
+        if stored and stored.get("digest") == digest and set(cells) <= set(stored["cells"]):
             return stored
+        if not stored or stored.get("digest") != digest:
+            stored = None
 
+    cells = list(dict.fromkeys(list(cells) + list(stored["cells"] if stored else [])))
     lib = parse_liberty(path.read_text())
     found = {plain(g.args[0]): g for g in lib.get_groups("cell")}
     missing = [c for c in cells if c not in found]
@@ -226,8 +234,11 @@ def read_subckt(name, path=None):
     ports = lines[start].split()[2:]
     body = []
     for line in lines[start + 1:]:
-        if line.strip().lower().startswith(".ends"):
+        word = line.strip().lower()
+        if word.startswith(".ends"):
             return ports, body
+        if word.startswith(".subckt"):
+            break
         if line.strip() and not line.startswith("*"):
             body.append(line)
     raise KitError(f"subcircuit {name} has no .ends in {path}")
@@ -250,11 +261,14 @@ def parse_device(line):
 def spice_number(text):
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
              "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text.strip())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)",
+                         text.strip())
     if not match:
         raise KitError(f"not a SPICE number: {text!r}")
     value = float(match.group(1))
     suffix = match.group(2).lower()
+    if suffix.startswith("mil"):
+        return value * 25.4e-6
     for key in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
         if suffix.startswith(key):
             return value * scale[key]
@@ -284,7 +298,10 @@ def lef_area(name, path=None):
         if fields[:1] == ["MACRO"]:
             inside = len(fields) > 1 and fields[1] == name
         elif inside and fields[:1] == ["SIZE"]:
-            if len(fields) < 4 or fields[2] != "BY":
-                raise KitError(f"unreadable SIZE for {name}: {line.strip()}")
-            return round(float(fields[1]) * float(fields[3]), 6)
+            try:
+                if len(fields) < 4 or fields[2] != "BY":
+                    raise ValueError
+                return round(float(fields[1]) * float(fields[3]), 6)
+            except ValueError:
+                raise KitError(f"unreadable SIZE for {name}: {line.strip()}") from None
     raise KitError(f"no SIZE for {name} in {path}")

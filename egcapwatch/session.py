@@ -1,5 +1,6 @@
 # ngspice sessions
 
+import math
 import os
 import re
 import shlex
@@ -50,9 +51,24 @@ def jobs():
     return os.cpu_count() or 1
 
 
-@lru_cache(maxsize=64)
+_heads = {}
+
+
 def _expanded_head(text):
-    return cache_module.expand(text)
+    """Expanded deck head, kept while no file that it reaches has changed."""
+    stored = _heads.get(text)
+    if stored is not None:
+        expanded, reached = stored
+        try:
+            if all(cache_module.signature(path) == (path, time, size)
+                   for path, time, size in reached):
+                return expanded
+        except OSError:
+            pass
+    reached = []
+    expanded = cache_module.expand(text, reached=reached)
+    _heads[text] = (expanded, reached)
+    return expanded
 
 
 def point_key(template, deck, point, version):
@@ -92,7 +108,10 @@ def parse(text, points, origin):
                 if name not in wanted[current]:
                     raise RunError(f"{origin}: point {current}: unexpected value {name}")
                 try:
-                    values[current][name] = float(raw)
+                    number_ = float(raw)
+                    if not math.isfinite(number_) or "_" in raw:
+                        raise ValueError
+                    values[current][name] = number_
                 except ValueError:
                     raise RunError(f"{origin}: point {current}: unparsed line {number}:"
                                    f" {stripped!r}") from None

@@ -50,17 +50,15 @@ def test_expand_key_follows_one_byte(deck_dir):
     before = cache.key(cache.expand(DECK, deck_dir), VERSION)
     assert cache.key(cache.expand(DECK, deck_dir), VERSION) == before
 
-    # Clear the read cache first because cache._read holds each file's text by path
+    # Change one byte in place; the read cache must notice the new file time
     card = deck_dir / "models" / "card.sp"
     card.write_text(MODEL.replace("vth0=0.4496", "vth0=0.4497"))
-    cache._read.cache_clear()
     assert cache.key(cache.expand(DECK, deck_dir), VERSION) != before
 
 
 def test_expand_key_follows_section_text(deck_dir):
     before = cache.key(cache.expand(DECK, deck_dir), VERSION)
     (deck_dir / "corners.lib").write_text(CORNERS.replace("shift=0.0", "shift=0.2"))
-    cache._read.cache_clear()
     assert cache.key(cache.expand(DECK, deck_dir), VERSION) != before
 
 

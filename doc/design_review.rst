@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers, each hunting one
+kind of failure, and the capacitance definition was reviewed again after planning
+runs. A second review of the plan followed later as a list of cases. Each finding
+below names the test or run that shows its fix, or the row of ``signoff/pending``
+that stands until the part that shows it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 1
+     - The Miller part of a pin whose own devices drive only nodes that both
+       states switch is exactly zero, and two separate transients break
+       "Miller at least zero" at random.
+     - high
+     - Switching and held copies share one deck (``egcapwatch/decks/capacitance.sp``).
+       The zero-by-definition pins and their test wait for the other cells:
+       ``brief:invariant:miller-at-least-zero``.
+   * - 2
+     - ``showmod`` prints a bin's raw card values and no instance ``delvto``.
+     - high
+     - Not built yet: ``brief:solver``.
+   * - 3
+     - A latch probe that does not capture has no Q crossing and stops the run.
+     - high
+     - Not built yet: ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+   * - 4
+     - CI does not fit in 60 minutes on 2 cores.
+     - high
+     - The Budgets table of ``doc/guide.rst``, filled from ``.ci/run`` steps
+       timed on 2 cores (``build/ci-times.txt``).
+   * - 5
+     - The solver's Cout leaves out the gate-edge sidewall junction.
+     - medium
+     - Not built yet: ``brief:solver``.
+   * - 6
+     - The capacitance suspect flag fires on ordinary corner pairs.
+     - medium
+     - Not built yet: ``brief:solver`` and ``brief:report:delta``.
+   * - 7
+     - The level shifter is never run as one.
+     - medium
+     - Not built yet: ``brief:config:lowlv-typical``.
+   * - 8
+     - Ten bisection steps are too few at slow-hot, whose grid reaches 5.0 ns
+       and 2.83 pF.
+     - medium
+     - The slow-hot grid is read from the shipped header
+       (``tests/test_kit.py::test_liberty_header_matches_locked_corner``) and
+       the step and stop time follow slew and load
+       (``tests/test_convergence.py::test_halving_the_step_moves_no_time``).
+       The bisection waits for the latch:
+       ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+   * - 9
+     - A pure 0.5% step-halving criterion has no floor, and delays cross zero
+       on the grid.
+     - medium
+     - ``tests/test_convergence.py::test_halving_the_step_moves_no_time`` holds
+       0.5% or 0.1 ps at six points of clkinvkapwr_8, one of them at the zero
+       crossing of cell_fall at 1.0 ns and 0.5 fF, and
+       ``test_halving_the_step_moves_no_capacitance`` holds 0.5% or 0.0025 fF.
+   * - 10
+     - Two planted faults are caught far past the limit.
+     - low
+     - Not built yet: ``brief:fault:latch-d-rise-fall-swapped`` and
+       ``brief:fault:slow-hot-push``.
+   * - 11
+     - The Liberty plan had no ``area``.
+     - low
+     - Area is read from the LEF SIZE (``tests/test_kit.py::test_lef_area``) and
+       compared with the other views by signoff's ``liberty`` check.
+
+Review of the capacitance definition
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 12
+     - Whole-edge charge gives equal rise and fall on combinational pins, so the
+       swap fault needs the latch's D.
+     - high
+     - Liberty values come from each edge's whole charge
+       (``tests/test_written.py::test_rising_and_falling_edges_agree``) and are
+       held equal to the results table
+       (``tests/test_written.py::test_liberty_equals_results_table``). The swap
+       fault waits for the latch: ``brief:fault:latch-d-rise-fall-swapped``.
+   * - 13
+     - Ramp-only values miss the kit median if written.
+     - high
+     - Ramp-only values are reported and never written (``reports/first-cells.md``).
+       The median gate waits: ``brief:gate:kit-capacitance-median``.
+   * - 14
+     - The latch's D does not return to its starting state.
+     - high
+     - A preconditioning cycle and a fixed window per configuration
+       (``configs/*.toml``, ``tests/test_convergence.py::test_doubling_the_window_moves_no_capacitance``).
+       The latch itself waits:
+       ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+   * - 15
+     - A capacitance slew taken from each configuration's middle breakpoint mixes
+       a stimulus change into every corner delta.
+     - medium
+     - One absolute slew of 0.1225 ns at every configuration
+       (``egcapwatch/capacitance.py``, ``TRANSITION_SLEW``). The delta report of
+       signoff-typical against slow-hot waits: ``brief:report:delta``.
+   * - 16
+     - A swap on a pin whose values differ by 5% to 10% can land inside the
+       tolerance.
+     - medium
+     - Caught by the exact comparison of
+       ``tests/test_written.py::test_liberty_equals_results_table``
+       (``test_comparison_catches_a_swapped_pair``).
+   * - 17
+     - "Pushed to 5% to 6% off" is not past the tolerance where the 0.05 fF
+       floor governs.
+     - low
+     - Not built yet: ``brief:fault:slow-hot-push``.
+
+Second review, cases
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Case
+     - Status
+     - Shown by
+   * - 1
+     - The latch hold search has no delay that can degrade, so a hold probe that
+       dips Q through mid-rail and recovers before the sample passes. A hold
+       probe must also fail when Q leaves its captured level by more than 20%
+       of VPWR at any time from the closing edge to the sample.
+     - not built yet
+     - ``brief:case:latch-hold-glitch``

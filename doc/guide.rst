@@ -1,0 +1,201 @@
+egcapwatch user guide
+=====================
+
+egcapwatch characterises the sky130_fd_sc_hd isolation and always-on cells with
+ngspice at named run configurations and writes one Liberty library per
+configuration. You use it to see whether a change of model file, ngspice option or
+corner moves the input pin capacitance of these cells, and by how much.
+
+Run configurations
+------------------
+
+A run configuration is a TOML file in ``configs/``. It names the shipped Liberty
+file of its corner, the model library and its section, the ngspice options and the
+capacitance window. Process comes from the Liberty file name. Voltage, temperature,
+every ``voltage_map`` entry, units, thresholds, the driver ramp and the index
+breakpoints come from the Liberty header, and the configuration repeats none of
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - shipped Liberty
+     - process
+     - vdd (V)
+     - temp (C)
+     - capacitance window (ns)
+   * - signoff-typical
+     - sky130_fd_sc_hd__tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+     - 2
+   * - slow-hot
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - ss
+     - 1.60
+     - 100
+     - 3
+   * - fast-cold
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - ff
+     - 1.95
+     - -40
+     - 2
+
+Every configuration runs gear integration with reltol 1e-3, abstol 1e-12,
+vntol 1e-6, itl1 500 and itl4 50. A test holds the corners that the bench reads
+equal to the locked ``signoff/egcapwatch.limits.toml``. The report marks a
+configuration whose temperature lies outside -40 C to 125 C.
+
+The sample of cells is ``configs/cells.toml``: sky130_fd_sc_hd__lpflow_inputiso1p_1
+and sky130_fd_sc_hd__lpflow_clkinvkapwr_8. Pins, functions, pg_pins and related
+power pins are read from the shipped Liberty and checked against the subcircuit
+ports of the kit's SPICE netlist, and a pin found in one and not the other stops
+the run. The area is the product of the SIZE in the kit's LEF.
+
+Sessions and cache
+------------------
+
+Each deck is a template under ``egcapwatch/decks/`` that receives the cell's
+subcircuit, its connections, the supplies, the stimulus and the point list. A
+worker runs one ngspice session that loops over its points in a ``.control``
+block with ``alterparam`` and ``reset``, and prints ``@value NAME NUMBER`` for
+every measure. A failed measure, an ngspice error or a line that cannot be read
+stops the run and names the point. No value is ever filled in.
+
+Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds
+that point alone, with every ``.include`` and ``.lib`` section inlined, and of the
+ngspice version string. An entry is written to a temporary file and renamed into
+place, and an entry whose stored key does not match its name is run again.
+
+Capacitance
+-----------
+
+Every input pin is driven by an ideal ramp of 0.1225 ns slew (0.204 ns from rail
+to rail) while the other inputs sit at a side state. The pin first runs one full
+cycle, and then the charge of the measured rising and falling edges is integrated
+from the start of each ramp over the configuration's window and divided by the
+swing of the pin's related power pin (VPWR for inputiso1p_1, KAPWR for
+clkinvkapwr_8). The output carries 1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty attribute
+     - value
+   * - ``rise_capacitance``
+     - charge of the rising edge over the swing, output switching
+   * - ``fall_capacitance``
+     - charge of the falling edge over the swing, output switching
+   * - ``capacitance``
+     - mean of ``rise_capacitance`` and ``fall_capacitance``
+   * - ``miller_capacitance``
+     - ``capacitance`` with the output switching minus the mean with the output
+       held (declared with ``define``)
+
+The switching and held copies sit in one deck and are integrated over the same
+time points. The side states are read from the Liberty function: the switching
+state is the first in which the output follows the pin, and the held state the
+first in which it does not. On inputiso1p_1, SLEEP high holds X for A, and A high
+holds X for SLEEP. clkinvkapwr_8 has no holding input, so Y is clamped at its level
+before the first edge and the report labels the held value as clamped. The charge
+over the input ramp alone is reported beside each pin as the transition
+capacitance and is not written to the Liberty.
+
+Delay and transition tables
+---------------------------
+
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are
+measured for every arc that the kit lists, with the kit's thresholds (50% delay,
+20% and 80% slew). One transient holds both edges of a point. Three calibration
+points (smallest slew and load, smallest slew and largest load, largest slew and
+smallest load) give a rough output transition, from which each point's step
+(one 25th of it, from 0.25 ps to 25 ps) and settling time (six of it plus the
+ramp) are set. The output must lie within 2% of its rail before the next edge and
+at the end, or the run stops.
+
+The table index starts from the kit's breakpoints for the cell. The midpoint of
+every grid cell is simulated in the same batch, and where a table's bilinear value
+there misses the simulated one by more than 0.7 of the agreement tolerance
+(5% or 2 ps), the midpoint's slew and load are added to the index and the new grid
+and its new midpoints are run. At most three such rounds are run. An arc still
+missing after them is kept out of the library with its measured error in
+``signoff/pending``.
+
+Liberty
+-------
+
+``python3 -m egcapwatch characterise CONFIG CELL`` writes
+``build/results/CONFIG/CELL.json`` and the fragment
+``build/fragments/CONFIG/CELL.lib``. ``make lib`` merges the fragments under a
+header generated from the configuration into
+``build/lib/CONFIG/egcapwatch__CONFIG.lib`` and writes the results table
+``build/results/CONFIG.csv``. The header carries the kit's units, thresholds,
+``operating_conditions`` and every ``voltage_map`` that a ``pg_pin`` names. Each
+cell carries its area, its ``pg_pin`` groups (KAPWR as ``backup_power``),
+``related_power_pin`` and ``related_ground_pin`` on every signal pin, its function
+and the isolation and always-on attributes. ``make liberty`` copies the libraries
+to ``liberty/``, where signoff's ``rebuilt`` check holds them equal to a fresh
+build.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+     - made by
+   * - Liberty read by OpenSTA and Yosys, views agree
+     - no error or warning
+     - signoff ``liberty``
+   * - delay and slew at grid points and between points
+     - 5% or 2 ps
+     - signoff ``arcs``
+   * - pin capacitance against ngspice
+     - factor 1.35
+     - signoff ``arcs``
+   * - delay and slew median against the kit's tables
+     - 25% (plain netlists)
+     - signoff ``reference``
+   * - rising and falling whole-edge capacitance on combinational pins
+     - 0.5% or 0.0025 fF
+     - ``tests/test_written.py``
+   * - written capacitance against the bench's results table
+     - equal as written
+     - ``tests/test_written.py``
+   * - halving the step, doubling the window
+     - 0.5% or 0.0025 fF, 0.5% or 0.1 ps
+     - ``tests/test_convergence.py``
+   * - Miller part and transition capacitance against a second simulation
+     - 0.5% or 0.0025 fF
+     - ``tests/test_second_simulation.py``
+
+The further checks of the plan (direct runs, kit capacitance median, invariants,
+held-out points, timed paths, Yosys mapping) are listed in ``signoff/pending``
+until they are built.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
+``signoff/egcapwatch.toml``. Its build measures only pin A of inputiso1p_1 at
+signoff-typical again and merges that configuration's library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by
+   * - pin capacitance written in fF under a pF unit
+     - signoff ``arcs``, capacitance of inputiso1p_1 A
+   * - the first A-gated transistor's length doubled on its way into the deck
+     - signoff ``arcs``, capacitance of inputiso1p_1 A
+
+Budgets
+-------
+
+BUDGET_TABLE

@@ -1,0 +1,48 @@
+* egcapwatch second simulation of Miller and transition capacitance at signoff-typical
+* Written out in full. The test runs it in a folder where pdk links to PDK_ROOT.
+.lib pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 25
+.option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+
+vvpwr vpwr 0 1.8
+vvgnd vgnd 0 0
+vvpb vpb 0 1.8
+vvnb vnb 0 0
+vkapwr kapwr 0 1.8
+
+* Edges: 0.1225 ns slew is a 0.2041667 ns ramp; a 2 ns window after each;
+* precondition at 0.1 ns and 2.1 ns, measure the rise at 4.1 ns and the fall at 6.1 ns
+* inputiso1p_1 A switching with SLEEP low (ports A SLEEP VGND VNB VPB VPWR X)
+vias ias 0 pwl(0 0 0.1n 0 0.3041667n 1.8 2.1n 1.8 2.3041667n 0 4.1n 0 4.3041667n 1.8 6.1n 1.8 6.3041667n 0)
+xias ias vgnd vgnd vnb vpb vpwr xias_x sky130_fd_sc_hd__lpflow_inputiso1p_1
+cias xias_x 0 1f
+* inputiso1p_1 A held with SLEEP high
+viah iah 0 pwl(0 0 0.1n 0 0.3041667n 1.8 2.1n 1.8 2.3041667n 0 4.1n 0 4.3041667n 1.8 6.1n 1.8 6.3041667n 0)
+xiah iah vpwr vgnd vnb vpb vpwr xiah_x sky130_fd_sc_hd__lpflow_inputiso1p_1
+ciah xiah_x 0 1f
+
+* clkinvkapwr_8 A switching (ports A KAPWR VGND VNB VPB VPWR Y)
+vcks cks 0 pwl(0 0 0.1n 0 0.3041667n 1.8 2.1n 1.8 2.3041667n 0 4.1n 0 4.3041667n 1.8 6.1n 1.8 6.3041667n 0)
+xcks cks kapwr vgnd vnb vpb vpwr xcks_y sky130_fd_sc_hd__lpflow_clkinvkapwr_8
+ccks xcks_y 0 1f
+* clkinvkapwr_8 A with Y clamped at KAPWR, its level before the first edge
+vckh ckh 0 pwl(0 0 0.1n 0 0.3041667n 1.8 2.1n 1.8 2.3041667n 0 4.1n 0 4.3041667n 1.8 6.1n 1.8 6.3041667n 0)
+xckh ckh kapwr vgnd vnb vpb vpwr xckh_y sky130_fd_sc_hd__lpflow_clkinvkapwr_8
+vckh_y xckh_y 0 1.8
+
+.tran 1p 8.1n
+
+.measure tran iso_switch_rise integ i(vias) from=4.1n to=6.1n
+.measure tran iso_switch_fall integ i(vias) from=6.1n to=8.1n
+.measure tran iso_held_rise integ i(viah) from=4.1n to=6.1n
+.measure tran iso_held_fall integ i(viah) from=6.1n to=8.1n
+.measure tran iso_ramp_rise integ i(vias) from=4.1n to=4.3041667n
+.measure tran iso_ramp_fall integ i(vias) from=6.1n to=6.3041667n
+.measure tran inv_switch_rise integ i(vcks) from=4.1n to=6.1n
+.measure tran inv_switch_fall integ i(vcks) from=6.1n to=8.1n
+.measure tran inv_held_rise integ i(vckh) from=4.1n to=6.1n
+.measure tran inv_held_fall integ i(vckh) from=6.1n to=8.1n
+.measure tran inv_ramp_rise integ i(vcks) from=4.1n to=4.3041667n
+.measure tran inv_ramp_fall integ i(vcks) from=6.1n to=6.3041667n
+.end

@@ -1,0 +1,89 @@
+# Step and window convergence
+
+import pytest
+
+from egcapwatch import arcs, capacitance, config as config_module, session
+
+CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
+CAP_FLOOR_FF = 0.0025
+CAP_PCT = 0.5
+TIME_FLOOR_NS = 0.0001
+TIME_PCT = 0.5
+
+
+def close(a, b, pct, floor):
+    return abs(a - b) <= max(pct / 100 * abs(b), floor)
+
+
+def capacitances(record):
+    for copy in ("switching", "held", "switching_transition", "held_transition"):
+        for edge in ("rise", "fall"):
+            yield f"{copy} {edge}", record[copy][edge]
+
+
+def compare_capacitance(config_name, tmp_path, **change):
+    config = config_module.load(config_name)
+    misses = []
+    for name in CELLS:
+        cell = config.cells[name]
+        print(f"{config_name} {name}: nominal and {change}")
+        nominal = capacitance.measure(config, cell, tmp_path / name / "nominal")
+        ramp, window, step = capacitance.settings(config)
+        varied_window = change.get("window_factor", 1) * window
+        varied_step = change.get("step_factor", 1) * step
+        varied = capacitance.measure(config, cell, tmp_path / name / "varied",
+                                     window=varied_window, step=varied_step)
+        for pin in nominal:
+            for (label, a), (_, b) in zip(capacitances(nominal[pin]), capacitances(varied[pin])):
+                if "transition" in label and "window_factor" in change:
+                    continue
+                if not close(b, a, CAP_PCT, CAP_FLOOR_FF):
+                    misses.append(f"{name} {pin} {label}: {a:.5f} fF against {b:.5f} fF")
+    return misses
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
+def test_halving_the_step_moves_no_capacitance(config_name, tmp_path):
+    assert compare_capacitance(config_name, tmp_path, step_factor=0.5) == []
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
+def test_doubling_the_window_moves_no_capacitance(config_name, tmp_path):
+    assert compare_capacitance(config_name, tmp_path, window_factor=2) == []
+
+
+# Points of clkinvkapwr_8 A to Y, one near the zero crossing of cell_fall at 0.5 fF
+ARC_POINTS = [(0.01, 0.0005), (1.0, 0.0005), (1.5, 0.0005), (0.2823, 0.0267),
+              (0.0531, 1.42457), (1.5, 1.42457)]
+
+
+@pytest.mark.ngspice
+def test_halving_the_step_moves_no_time(tmp_path):
+    config = config_module.load("signoff-typical")
+    cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+    arc = arcs.Arc(config, cell, "Y", "A")
+    slews, loads = arcs.kit_grid(cell, "Y", "A")
+    characteriser = arcs.Characteriser(arc, tmp_path / "arc")
+    characteriser.calibrate([s * 1e-9 for s in slews], [l * 1e-12 for l in loads])
+
+    results = {}
+    for factor in (1, 0.5):
+        points = []
+        for number, (slew, load) in enumerate(ARC_POINTS):
+            _, slew_s, load_f, settle, step = characteriser.request(slew * 1e-9, load * 1e-12)
+            points.append(arc.point(f"p{number}", slew_s, load_f, settle, step * factor))
+        print(f"arc points at {factor} of the step")
+        values = session.run("arc.sp", arc.frame, points, tmp_path / f"step{factor}")
+        results[factor] = {p.id: arc.tables(values[p.id]) for p in points}
+
+    crossing = results[1]["p1"]["cell_fall"]
+    assert abs(crossing) < 0.01, f"cell_fall at (1.0 ns, 0.5 fF) is {crossing} ns, not near zero"
+    misses = []
+    for ident, nominal in results[1].items():
+        for table, value in nominal.items():
+            halved = results[0.5][ident][table]
+            if not close(halved, value, TIME_PCT, TIME_FLOOR_NS):
+                misses.append(f"{ident} {table}: {value * 1e3:.4f} ps against {halved * 1e3:.4f} ps")
+    assert misses == []

@@ -1,0 +1,71 @@
+# The pending list
+
+from pathlib import Path
+
+import pytest
+
+from egcapwatch import cli
+
+PENDING = Path("signoff/pending")
+CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
+ACCURACY_KEYS = ("egcapwatch:arcs", "egcapwatch:reference", "brief:gate:")
+
+
+def rows(text):
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ValueError(f"line {number} has no reason: {line!r}")
+        found.append((key, reason.strip()))
+    return found
+
+
+def accuracy_rows(found):
+    """Rows that would excuse a missed accuracy figure rather than name a part not built."""
+    return [(key, reason) for key, reason in found
+            if key.startswith(ACCURACY_KEYS) and not reason.startswith("not built yet")]
+
+
+def test_every_row_has_a_reason():
+    found = rows(PENDING.read_text())
+    assert found
+    assert len({key for key, _ in found}) == len(found), "a key stands twice"
+
+
+def test_no_accuracy_check_stands_on_the_list():
+    assert accuracy_rows(rows(PENDING.read_text())) == []
+
+
+def test_accuracy_rows_are_caught():
+    assert accuracy_rows([("egcapwatch:arcs:*/delay/*", "5.3% at one point")])
+    assert accuracy_rows([("brief:gate:direct-runs", "missed by 6%")])
+    assert not accuracy_rows([("brief:gate:direct-runs", "not built yet: no decks")])
+    assert not accuracy_rows([("brief:solver", "not built yet")])
+
+
+def test_garbled_row_fails():
+    with pytest.raises(ValueError):
+        rows("brief:solver\n")
+
+
+@pytest.mark.parametrize("config_name", CONFIGS)
+def test_every_left_out_cell_stands_on_the_list(config_name):
+    listing = Path(f"build/lib/{config_name}/left-out.txt")
+    assert listing.is_file(), f"{listing} is missing: run make libs before the tests"
+    keys = dict(rows(PENDING.read_text()))
+    for line in listing.read_text().splitlines():
+        cell = line.split()[0]
+        key = f"egcapwatch:liberty:{cell}/{config_name}/present"
+        assert key in keys, f"{cell} is left out at {config_name} but not listed"
+
+
+def test_left_out_picks_the_worst_miss_in_either_order():
+    low = {"slew": 0.1, "load": 0.01, "table": "cell_rise", "error": 1.2}
+    high = {"slew": 0.2, "load": 0.02, "table": "cell_fall", "error": 1.5}
+    for first, second in ((low, high), (high, low)):
+        results = {"cell": {"arcs": {"A_X": {"misses": [first]}, "B_X": {"misses": [second]}}}}
+        assert cli.left_out(results)["cell"]["error"] == 1.5
+    assert cli.left_out({"cell": {"arcs": {"A_X": {"misses": []}}}}) == {}

@@ -1,0 +1,83 @@
+# Miller and transition capacitance against a second simulation
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path("tests/cases/second_simulation_signoff-typical.sp")
+SWING = 1.8
+PCT = 0.5
+FLOOR_FF = 0.0025
+PINS = {"iso": ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A"),
+        "inv": ("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "A")}
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def run_deck(folder):
+    (folder / "pdk").symlink_to(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (folder / "deck.sp").write_text(DECK.read_text())
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "failed" not in result.stdout + result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = MEASURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def figures(values, prefix):
+    """Miller part and transition capacitances in fF from the raw charges."""
+    def femto(name, sign):
+        return sign * values[f"{prefix}_{name}"] / SWING * 1e15
+
+    switching = (femto("switch_rise", -1) + femto("switch_fall", 1)) / 2
+    held = (femto("held_rise", -1) + femto("held_fall", 1)) / 2
+    return {"miller": switching - held,
+            "transition_rise": femto("ramp_rise", -1),
+            "transition_fall": femto("ramp_fall", 1)}
+
+
+def bench_figures(record):
+    switching = (record["switching"]["rise"] + record["switching"]["fall"]) / 2
+    held = (record["held"]["rise"] + record["held"]["fall"]) / 2
+    return {"miller": switching - held,
+            "transition_rise": record["switching_transition"]["rise"],
+            "transition_fall": record["switching_transition"]["fall"]}
+
+
+def misses(bench, second):
+    found = []
+    for name, value in second.items():
+        if abs(bench[name] - value) > max(PCT / 100 * abs(value), FLOOR_FF):
+            found.append(f"{name}: bench {bench[name]:.5f} fF, second simulation {value:.5f} fF")
+    return found
+
+
+@pytest.mark.ngspice
+def test_miller_and_transition_match_a_second_simulation(tmp_path):
+    values = run_deck(tmp_path)
+    found = []
+    for prefix, (cell, pin) in PINS.items():
+        path = Path(f"build/results/signoff-typical/{cell}.json")
+        assert path.is_file(), f"{path} is missing: run make libs before the tests"
+        record = json.loads(path.read_text())["capacitance"][pin]
+        second = figures(values, prefix)
+        print(f"{cell} {pin}: second simulation {second}")
+        found += [f"{cell} {pin} {m}" for m in misses(bench_figures(record), second)]
+    assert found == []
+
+
+def test_comparison_catches_a_swapped_edge_and_a_factor_of_two():
+    second = {"miller": 0.366, "transition_rise": 1.083, "transition_fall": 0.870}
+    assert misses(dict(second), second) == []
+    swapped = dict(second, transition_rise=0.870, transition_fall=1.083)
+    assert len(misses(swapped, second)) == 2
+    assert misses(dict(second, miller=0.732), second)
+    assert misses(dict(second, miller=0.183), second)

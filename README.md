@@ -1,0 +1,66 @@
+# egcapwatch
+
+egcapwatch is a regression bench for the input pin capacitance of the
+sky130_fd_sc_hd isolation and always-on cells. It runs ngspice on the kit's own
+transistor netlists at named run configurations, writes a Liberty library for every
+configuration, and tells you when a change of model file, ngspice option or corner
+moves a pin. Every number in its output comes from its own ngspice runs. The shipped
+Liberty files serve only as the source of corner conditions, units, thresholds and
+index breakpoints, and as the reference that errors are measured against.
+
+## Set-up
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and
+the sign-off command `signoff` on your `PATH`. The project needs `signoff` as its
+sign-off tool: a library is signed off only when the last line of
+`signoff run signoff/egcapwatch.toml` reads `SIGNOFF PASS`.
+
+On a fresh machine two commands do the whole set-up. The first installs the package
+and characterises the default configuration (signoff-typical), writing
+`build/lib/signoff-typical/egcapwatch__signoff-typical.lib`:
+
+    python3 -m pip install -e ".[test]" && make
+
+The second characterises the other configurations that the tests need and passes
+the tests:
+
+    make test
+
+`JOBS` sets the number of ngspice sessions that one target runs at once (default:
+the number of cores), and `RUN` is put in front of every ngspice command, for
+example `RUN="srun --ntasks=1"` under Slurm.
+
+## Use
+
+| command | result |
+|---|---|
+| `make` | signoff-typical characterised, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
+| `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold) |
+| `make liberty` | the built libraries copied to `liberty/`, where they are committed |
+| `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit |
+| `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
+| `make test` | the bench's own checks and tests |
+| `make bench` | the session benchmark of `scripts/session_benchmark.py` |
+| `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's results kept |
+
+The sample of cells is `configs/cells.toml` and each run configuration is a file in
+`configs/`. Results are cached under `build/cache/` by the SHA-256 of the fully
+expanded deck and the ngspice version, so a second run of an unchanged target reads
+the cache.
+
+## Speed
+
+Every worker runs one ngspice session that loops over its points, because loading
+the sky130 model library costs far more than one transient point.
+`scripts/session_benchmark.py` measures this on seven points of clkinvkapwr_8.
+
+SPEED_TABLE
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/guide.rst` | method, measurements, checks and budgets |
+| `doc/design_review.rst` | the findings of the plan's reviews and what shows each fix |
+| `reports/first-cells.md` | capacitances and kit errors of the first two cells |
+| `signoff/pending` | every part of the brief not built yet and every figure not yet met |
