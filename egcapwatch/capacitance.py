@@ -7,6 +7,7 @@ from . import cells, session
 TRANSITION_SLEW = 0.1225e-9
 START = 0.1e-9
 FEMTO = 1e-15
+LOAD = 1e-15
 
 
 class CapacitanceError(Exception):
@@ -54,7 +55,7 @@ def bench(cell, pin, config, netlist=None):
         nodes, loads = connect(held, "held")
         entry.update(held_label=f"side state {cells.label(held)}", held_ports=" ".join(nodes),
                      held_loads=loads, held_subckt=cell["name"], clamps=[], kind="held")
-        return entry, None
+        return entry
 
     # Clamp the nodes that the pin's own devices drive, at their levels before the first edge
     driven = cells.driven_nodes(cell, pin, netlist)
@@ -72,18 +73,16 @@ def bench(cell, pin, config, netlist=None):
     nodes, loads = connect(switching, "held", extra=driven)
     entry.update(held_label=f"{', '.join(driven)} clamped", held_ports=" ".join(nodes),
                  held_loads=loads, held_subckt=cell["name"], clamps=clamps, kind="clamped")
-    return entry, None
+    return entry
 
 
-def deck(config, cell, netlist=None, window=None, step=None, cload=None, pins=None):
+def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=None):
     ramp, window, step = settings(config, window, step)
     pins = pins or cells.inputs(cell)
     unknown = [pin for pin in pins if pin not in cells.inputs(cell)]
     if unknown:
         raise CapacitanceError(f"{cell['name']} has no input pin {', '.join(unknown)}")
-    benches = [bench(cell, pin, config, netlist)[0] for pin in pins]
-    if cload is None:
-        cload = 1e-15
+    benches = [bench(cell, pin, config, netlist) for pin in pins]
     frame = {
         "cell": cell["name"], "config": config.name, "models": config.models,
         "section": config.section, "temp": f"{config.temp:g}",

@@ -86,12 +86,20 @@ def fragment(cell, area, capacitances, arcs):
                                        else pg[key]))
         lines.append(f"{INDENT * 2}}}")
 
-    for name in cells.inputs(cell):
+    def open_pin(name, direction):
         pin = cell["pins"][name]
         lines.append(f'{INDENT * 2}pin ("{name}") {{')
-        lines.append(attribute(3, "direction", "input"))
+        lines.append(attribute(3, "direction", direction))
+        if "function" in pin:
+            lines.append(attribute(3, "function", quoted(pin["function"])))
+        if "power_down_function" in pin:
+            lines.append(attribute(3, "power_down_function", quoted(pin["power_down_function"])))
         lines.append(attribute(3, "related_power_pin", quoted(pin["related_power_pin"])))
         lines.append(attribute(3, "related_ground_pin", quoted(pin["related_ground_pin"])))
+        return pin
+
+    for name in cells.inputs(cell):
+        pin = open_pin(name, "input")
         for key in ("isolation_cell_data_pin", "isolation_cell_enable_pin",
                     "level_shifter_data_pin"):
             if key in pin:
@@ -102,14 +110,7 @@ def fragment(cell, area, capacitances, arcs):
         lines.append(f"{INDENT * 2}}}")
 
     for name in cells.outputs(cell):
-        pin = cell["pins"][name]
-        lines.append(f'{INDENT * 2}pin ("{name}") {{')
-        lines.append(attribute(3, "direction", "output"))
-        lines.append(attribute(3, "function", quoted(pin["function"])))
-        if "power_down_function" in pin:
-            lines.append(attribute(3, "power_down_function", quoted(pin["power_down_function"])))
-        lines.append(attribute(3, "related_power_pin", quoted(pin["related_power_pin"])))
-        lines.append(attribute(3, "related_ground_pin", quoted(pin["related_ground_pin"])))
+        open_pin(name, "output")
         for arc in arcs.values():
             if arc["pin"] == name:
                 lines.extend(timing_group(arc, 3))

@@ -84,7 +84,8 @@ def render(configs, results_by_config, run):
 def write(config_names, output, results_loader):
     configs = [config_module.load(name) for name in config_names]
     results = {config.name: results_loader(config.name, config.cells) for config in configs}
-    run = (f"the results of `make libs` at commit {commit()} with {cache.ngspice_version()}")
+    version = cache.ngspice_version().strip("* ").split(" :")[0]
+    run = f"the results of `make libs` at commit {commit()} with {version}"
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(render(configs, results, run))
     print(f"wrote {output}")

@@ -7,7 +7,7 @@ import pytest
 from egcapwatch import config
 
 ROOT = Path(__file__).resolve().parents[1]
-SAMPLE = ["sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
+SAMPLE = list(config.sample(ROOT / "configs" / "cells.toml"))
 
 
 @pytest.fixture(scope="session")

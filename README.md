@@ -54,7 +54,19 @@ Every worker runs one ngspice session that loops over its points, because loadin
 the sky130 model library costs far more than one transient point.
 `scripts/session_benchmark.py` measures this on seven points of clkinvkapwr_8.
 
-SPEED_TABLE
+| figure | value |
+|---|---|
+| points | 7 (slews 0.01 ns to 1.5 ns at 26.7 fF) |
+| one session looping over the points | 13.62 s |
+| one ngspice process a point | 71.79 s |
+| ratio | 5.27 |
+| model library load | 8.60 s |
+| one point inside the session | 0.72 s |
+
+These figures come from one run of `python3 scripts/session_benchmark.py` at
+signoff-typical, pinned to one core (`taskset -c 7`) of an 8-core machine while the
+test suite ran on the other cores. Both ways gave the same delays and slews to
+0.001 ps.
 
 ## Documents
 
