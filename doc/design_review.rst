@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers, each hunting one
-kind of failure, and the capacitance definition was reviewed again after planning
-runs. A second review of the plan followed later as a list of cases. Each finding
-below names the test or run that shows its fix, or the row of ``signoff/pending``
-that stands until the part that shows it is built.
+The findings below come from the design review of the plan, which looked for three
+kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
+from a later review of the capacitance definition, and from a second review of the
+plan that was filed as a list of cases. Each finding names the test or run that
+shows its fix, or the row of ``signoff/pending`` that stands until the part that
+shows it is built.
 
 First review
 ------------

@@ -170,7 +170,7 @@ Checks
    * - halving the step, doubling the window
      - 0.5% or 0.0025 fF, 0.5% or 0.1 ps
      - ``tests/test_convergence.py``
-   * - Miller part and transition capacitance against a second simulation
+   * - switching, held, Miller and transition capacitance against a second simulation
      - 0.5% or 0.0025 fF
      - ``tests/test_second_simulation.py``
 

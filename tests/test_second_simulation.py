@@ -1,4 +1,4 @@
-# Miller and transition capacitance against a second simulation
+# Capacitance figures against a second simulation
 
 import json
 import os
@@ -37,11 +37,14 @@ def figures(values, prefix):
     def femto(name, sign):
         return sign * values[f"{prefix}_{name}"] / SWING * 1e15
 
-    switching = (femto("switch_rise", -1) + femto("switch_fall", 1)) / 2
-    held = (femto("held_rise", -1) + femto("held_fall", 1)) / 2
+    edges = {"switching_rise": femto("switch_rise", -1),
+             "switching_fall": femto("switch_fall", 1),
+             "held_rise": femto("held_rise", -1), "held_fall": femto("held_fall", 1)}
+    switching = (edges["switching_rise"] + edges["switching_fall"]) / 2
+    held = (edges["held_rise"] + edges["held_fall"]) / 2
     return {"miller": switching - held,
             "transition_rise": femto("ramp_rise", -1),
-            "transition_fall": femto("ramp_fall", 1)}
+            "transition_fall": femto("ramp_fall", 1), **edges}
 
 
 def bench_figures(record):
@@ -49,7 +52,9 @@ def bench_figures(record):
     held = (record["held"]["rise"] + record["held"]["fall"]) / 2
     return {"miller": switching - held,
             "transition_rise": record["switching_transition"]["rise"],
-            "transition_fall": record["switching_transition"]["fall"]}
+            "transition_fall": record["switching_transition"]["fall"],
+            **{f"{copy}_{edge}": record[copy][edge]
+               for copy in ("switching", "held") for edge in ("rise", "fall")}}
 
 
 def misses(bench, second):
@@ -61,7 +66,7 @@ def misses(bench, second):
 
 
 @pytest.mark.ngspice
-def test_miller_and_transition_match_a_second_simulation(tmp_path):
+def test_capacitance_figures_match_a_second_simulation(tmp_path):
     values = run_deck(tmp_path)
     found = []
     for prefix, (cell, pin) in PINS.items():
