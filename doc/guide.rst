@@ -198,4 +198,43 @@ signoff-typical again and merges that configuration's library.
 Budgets
 -------
 
-BUDGET_TABLE
+The figures below were measured by the bench itself with ngspice 45. The CI rows
+come from one run of ``.ci/run`` on a fresh clone at commit ``d08d195``, pinned to
+two cores (``taskset -c 0,1``) with an empty ``HOME``. The ``JOBS=2`` row comes from
+``make libs JOBS=2`` on another fresh clone at the same commit, pinned to two other
+cores at the same time. The session rows come from ``scripts/session_benchmark.py``
+(see the README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - figure
+   * - loading the model library, per session
+     - 8.6 s
+   * - one arc point inside a session (clkinvkapwr_8, 26.7 fF)
+     - 0.72 s
+   * - arc points per configuration (three arcs with their midpoints and
+       calibration points, signoff-typical, slow-hot, fast-cold)
+     - 723, 998, 1030
+   * - final grids (inputiso1p_1 A to X and SLEEP to X, clkinvkapwr_8 A to Y)
+     - 8x10, 8x9, 13x15 at signoff-typical; 10x12, 10x11, 14x17 at slow-hot;
+       10x11, 9x10, 17x16 at fast-cold
+   * - capacitance transients per configuration
+     - 2 (one a cell, every pin and edge, switching and held copies)
+   * - ngspice sessions per configuration
+     - 12 to 14
+   * - CI step ``install``
+     - 13 s
+   * - CI step ``characterise``, ``make -j2 libs JOBS=1``
+     - 948 s
+   * - characterisation with ``make libs JOBS=2``
+     - 1021 s
+   * - CI step ``signoff``, the whole run with both planted faults
+     - 34 s (faults 21 s, run beside the other checks)
+   * - CI step ``tests``
+     - 167 s
+   * - CI in all, 2 cores
+     - 19 min 22 s
+   * - direct runs, held-out points, timed paths
+     - not built yet (``signoff/pending``)
