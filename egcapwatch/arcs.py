@@ -5,7 +5,6 @@ from pathlib import Path
 
 from . import cells, session
 
-PICO = 1e-12
 FIRST = 0.1e-9
 SETTLE_TRANSITIONS = 6
 SETTLE_FRACTION = 0.02

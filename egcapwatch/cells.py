@@ -183,15 +183,15 @@ def devices(name, netlist=None):
     return ports, [kit.parse_device(line) for line in body]
 
 
-def subckt_text(name, netlist=None, suffix="", expose=()):
-    """The cell's subcircuit as the deck sees it, optionally with inner nodes as ports."""
+def subckt_text(name, netlist=None):
+    """The cell's subcircuit as the deck sees it."""
     ports, parts = devices(name, netlist)
-    lines = [f".subckt {name}{suffix} {' '.join(ports + list(expose))}"]
+    lines = [f".subckt {name} {' '.join(ports)}"]
     for device in parts:
         params = " ".join(f"{k}={v}" for k, v in device["params"].items())
         lines.append(f"{device['name']} {device['drain']} {device['gate']} {device['source']}"
                      f" {device['bulk']} {device['model']} {params}")
-    lines.append(f".ends {name}{suffix}")
+    lines.append(f".ends {name}")
     return "\n".join(lines)
 
 

@@ -254,6 +254,10 @@ def parse_device(line):
     for field in fields[6:]:
         key, _, value = field.partition("=")
         params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise KitError(f"device without {key}: {line}")
+        spice_number(params[key])
     return {"name": name, "drain": drain, "gate": gate, "source": source,
             "bulk": bulk, "model": model, "params": params}
 

@@ -19,11 +19,6 @@ def femto(value):
     return Decimal(f"{value:.{CAPACITANCE_DIGITS}g}")
 
 
-def pico(value):
-    """The same capacitance in pF, as the Liberty holds it."""
-    return femto(value).scaleb(-3)
-
-
 def decimal_text(value):
     text = format(value, "f")
     return text if "." in text else text + ".0"
