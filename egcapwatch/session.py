@@ -108,10 +108,10 @@ def parse(text, points, origin):
                 if name not in wanted[current]:
                     raise RunError(f"{origin}: point {current}: unexpected value {name}")
                 try:
-                    number_ = float(raw)
-                    if not math.isfinite(number_) or "_" in raw:
+                    measured = float(raw)
+                    if not math.isfinite(measured) or "_" in raw:
                         raise ValueError
-                    values[current][name] = number_
+                    values[current][name] = measured
                 except ValueError:
                     raise RunError(f"{origin}: point {current}: unparsed line {number}:"
                                    f" {stripped!r}") from None
