@@ -244,6 +244,12 @@ class Characteriser:
         return {name: [[self.results[(s, l)][name] for l in loads] for s in slews]
                 for name in TABLES}
 
+    @staticmethod
+    def middles(slews, loads):
+        """Midpoint of every grid cell, in both axes."""
+        return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
     def failing(self, slews, loads):
         """Grid cells whose midpoint misses the refinement share of the tolerance.
 
@@ -252,13 +258,11 @@ class Characteriser:
         """
         tables = self.grid_tables(slews, loads)
         found = []
-        for i in range(len(slews) - 1):
-            for j in range(len(loads) - 1):
-                middle = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                worst = max((miss(interpolate(slews, loads, tables[name], *middle),
-                                  self.results[middle][name]), name) for name in TABLES)
-                if worst[0] > REFINE_SHARE:
-                    found.append((middle, worst[1], worst[0]))
+        for middle in self.middles(slews, loads):
+            worst = max((miss(interpolate(slews, loads, tables[name], *middle),
+                              self.results[middle][name]), name) for name in TABLES)
+            if worst[0] > REFINE_SHARE:
+                found.append((middle, worst[1], worst[0]))
         return found
 
     def characterise(self, slews, loads):
@@ -268,19 +272,17 @@ class Characteriser:
 
         # Each round simulates the grid and every cell's midpoint in one batch
         for round_ in range(REFINE_ROUNDS + 1):
-            middles = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                       for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-            self.simulate([(s, l) for s in slews for l in loads] + middles, f"round{round_}")
+            self.simulate([(s, l) for s in slews for l in loads] + self.middles(slews, loads),
+                          f"round{round_}")
             failing = self.failing(slews, loads)
             if not failing or round_ == REFINE_ROUNDS:
                 break
             slews = sorted(set(slews) | {middle[0] for middle, _, _ in failing})
             loads = sorted(set(loads) | {middle[1] for middle, _, _ in failing})
 
-        middles = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return {"index_1": slews, "index_2": loads, "tables": self.grid_tables(slews, loads),
-                "between": [{"slew": s, "load": l, **self.results[(s, l)]} for s, l in middles],
+                "between": [{"slew": s, "load": l, **self.results[(s, l)]}
+                            for s, l in self.middles(slews, loads)],
                 "misses": [{"slew": s, "load": l, "table": table, "error": error}
                            for (s, l), table, error in failing if error > 1.0]}
 

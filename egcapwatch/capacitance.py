@@ -54,7 +54,7 @@ def bench(cell, pin, config, netlist=None):
     if held is not None:
         nodes, loads = connect(held, "held")
         entry.update(held_label=f"side state {cells.label(held)}", held_ports=" ".join(nodes),
-                     held_loads=loads, held_subckt=cell["name"], clamps=[], kind="held")
+                     held_loads=loads, clamps=[], kind="held")
         return entry
 
     # Clamp the nodes that the pin's own devices drive, at their levels before the first edge
@@ -63,16 +63,14 @@ def bench(cell, pin, config, netlist=None):
     if inner:
         raise CapacitanceError(f"{cell['name']} {pin}: clamping inner nodes {inner}"
                                " needs their DC levels, which the bench does not read yet")
-    clamps = []
-    for node in driven:
-        level = cells.evaluate(function, dict(switching, **{pin: 0}))
-        volts = cells.pin_swing(cell, node, config) * level if node == output else None
-        if volts is None:
-            raise CapacitanceError(f"{cell['name']} {pin}: no level for {node}")
-        clamps.append((f"{node.lower()}_held_{key}", f"{volts:.6g}"))
+    if driven != [output]:
+        raise CapacitanceError(f"{cell['name']} {pin}: no level for {', '.join(driven)}")
+    level = cells.evaluate(function, dict(switching, **{pin: 0}))
+    volts = cells.pin_swing(cell, output, config) * level
+    clamps = [(f"{output.lower()}_held_{key}", f"{volts:.6g}")]
     nodes, loads = connect(switching, "held", extra=driven)
     entry.update(held_label=f"{', '.join(driven)} clamped", held_ports=" ".join(nodes),
-                 held_loads=loads, held_subckt=cell["name"], clamps=clamps, kind="clamped")
+                 held_loads=loads, clamps=clamps, kind="clamped")
     return entry
 
 

@@ -190,16 +190,14 @@ def load_liberty(stem, cells, cache_dir="build/kit"):
     # Key the stored facts by the Liberty file and by this reader
     digest = hashlib.sha256((file_digest(path) + file_digest(__file__)).encode()).hexdigest()
     cache = Path(cache_dir) / f"{stem}.json"
-    stored = None
-    if cache.is_file():
-        try:
-            stored = json.loads(cache.read_text())
-        except ValueError:
-            stored = None
-        if stored and stored.get("digest") == digest and set(cells) <= set(stored["cells"]):
-            return stored
-        if not stored or stored.get("digest") != digest:
-            stored = None
+    try:
+        stored = json.loads(cache.read_text())
+    except (OSError, ValueError):
+        stored = None
+    if not isinstance(stored, dict) or stored.get("digest") != digest:
+        stored = None
+    elif set(cells) <= set(stored["cells"]):
+        return stored
 
     cells = list(dict.fromkeys(list(cells) + list(stored["cells"] if stored else [])))
     lib = parse_liberty(path.read_text())

@@ -104,6 +104,11 @@ def compare(written, table):
 def test_liberty_equals_results_table(config_name):
     written = liberty_capacitances(f"build/lib/{config_name}/egcapwatch__{config_name}.lib")
     table = table_capacitances(f"build/results/{config_name}.csv")
+
+    # Cells kept out of the library for a missed arc are not written
+    left_out = {line.split()[0] for line in
+                built(f"build/lib/{config_name}/left-out.txt").read_text().splitlines()}
+    table = {key: value for key, value in table.items() if key[0] not in left_out}
     assert compare(written, table) == []
 
 
