@@ -9,14 +9,25 @@ RUN ?=
 export JOBS RUN
 
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
+GRIDS := configs/grids.toml
 
-.PHONY: default all lib libs liberty report test signoff bench clean
+.PHONY: default all lib libs refine liberty report test signoff bench clean
 
 default: lib
 
-# One target a configuration and cell
+# Refine the breakpoints, one target a configuration and cell
+define refine_rule
+build/refine/$(1)/$(2).json: configs/$(1).toml $(SOURCES)
+	$(PYTHON) -m egcapwatch refine $(1) $(2)
+endef
+$(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),$(eval $(call refine_rule,$(config),$(cell)))))
+
+refine: $(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),build/refine/$(config)/$(cell).json))
+	$(PYTHON) -m egcapwatch grids $(CONFIGS)
+
+# Characterise on the committed breakpoints, one target a configuration and cell
 define cell_rule
-build/results/$(1)/$(2).json: configs/$(1).toml $(SOURCES)
+build/results/$(1)/$(2).json: configs/$(1).toml $(SOURCES) $(GRIDS)
 	$(PYTHON) -m egcapwatch characterise $(1) $(2)
 endef
 $(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(config),$(cell)))))
@@ -33,15 +44,17 @@ libs: $(foreach config,$(CONFIGS),build/lib/$(config)/egcapwatch__$(config).lib)
 
 all: libs
 
-# Copy the built libraries into the committed tree
-liberty: libs
+# Refine, build and copy the libraries into the committed tree
+liberty:
+	$(MAKE) refine
+	$(MAKE) libs
 	$(foreach config,$(CONFIGS),mkdir -p liberty/$(config) && cp build/lib/$(config)/egcapwatch__$(config).lib liberty/$(config)/;)
 
 report: libs
 	$(PYTHON) -m egcapwatch report $(CONFIGS)
 
 test: libs
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v -ra
 
 signoff: libs
 	signoff run signoff/egcapwatch.toml

@@ -3,10 +3,10 @@ Design review
 
 The findings below come from the design review of the plan, which looked for three
 kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
-from a later review of the capacitance definition, and from a second review of the
-plan that was filed as a list of cases. Each finding names the test or run that
-shows its fix, or the row of ``signoff/pending`` that stands until the part that
-shows it is built.
+from a later review of the capacitance definition, from a review of the first
+landing, and from a second review of the plan that was filed as a list of cases.
+Each finding names the test or run that shows its fix, or the row of
+``signoff/pending`` that stands until the part that shows it is built.
 
 First review
 ------------
@@ -26,15 +26,15 @@ First review
      - high
      - Switching and held copies share one deck (``egcapwatch/decks/capacitance.sp``).
        The zero-by-definition pins and their test wait for the other cells:
-       ``brief:invariant:miller-at-least-zero``.
+       ``spec:invariant:miller-at-least-zero``.
    * - 2
      - ``showmod`` prints a bin's raw card values and no instance ``delvto``.
      - high
-     - Not built yet: ``brief:solver``.
+     - Not built yet: ``spec:solver``.
    * - 3
      - A latch probe that does not capture has no Q crossing and stops the run.
      - high
-     - Not built yet: ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+     - Not built yet: ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
    * - 4
      - CI does not fit in 60 minutes on 2 cores.
      - high
@@ -43,25 +43,26 @@ First review
    * - 5
      - The solver's Cout leaves out the gate-edge sidewall junction.
      - medium
-     - Not built yet: ``brief:solver``.
+     - Not built yet: ``spec:solver``.
    * - 6
      - The capacitance suspect flag fires on ordinary corner pairs.
      - medium
-     - Not built yet: ``brief:solver`` and ``brief:report:delta``.
+     - Not built yet: ``spec:solver`` and ``spec:report:delta``.
    * - 7
      - The level shifter is never run as one.
      - medium
-     - Not built yet: ``brief:config:lowlv-typical``.
+     - Not built yet: ``spec:config:lowlv-typical``.
    * - 8
      - Ten bisection steps are too few at slow-hot, whose grid reaches 5.0 ns
        and 2.83 pF.
      - medium
      - The slow-hot grid is read from the shipped header
        (``tests/test_kit.py::test_liberty_header_matches_locked_corner``) and
-       the step and stop time follow slew and load
-       (``tests/test_convergence.py::test_halving_the_step_moves_no_time``).
-       The bisection waits for the latch:
-       ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+       the step and stop time follow slew and load.
+       ``tests/test_convergence.py::test_halving_the_step_moves_no_time`` halves
+       the step at slow-hot points that include the grid's largest slew and
+       load (5.0 ns and 2.82517 pF). The bisection waits for the latch:
+       ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
    * - 9
      - A pure 0.5% step-halving criterion has no floor, and delays cross zero
        on the grid.
@@ -73,8 +74,8 @@ First review
    * - 10
      - Two planted faults are caught far past the limit.
      - low
-     - Not built yet: ``brief:fault:latch-d-rise-fall-swapped`` and
-       ``brief:fault:slow-hot-push``.
+     - Not built yet: ``spec:fault:latch-d-rise-fall-swapped`` and
+       ``spec:fault:slow-hot-push``.
    * - 11
      - The Liberty plan had no ``area``.
      - low
@@ -100,26 +101,26 @@ Review of the capacitance definition
        (``tests/test_written.py::test_rising_and_falling_edges_agree``) and are
        held equal to the results table
        (``tests/test_written.py::test_liberty_equals_results_table``). The swap
-       fault waits for the latch: ``brief:fault:latch-d-rise-fall-swapped``.
+       fault waits for the latch: ``spec:fault:latch-d-rise-fall-swapped``.
    * - 13
      - Ramp-only values miss the kit median if written.
      - high
      - Ramp-only values are reported and never written (``reports/first-cells.md``).
-       The median gate waits: ``brief:gate:kit-capacitance-median``.
+       The median gate waits: ``spec:gate:kit-capacitance-median``.
    * - 14
      - The latch's D does not return to its starting state.
      - high
      - A preconditioning cycle and a fixed window per configuration
        (``configs/*.toml``, ``tests/test_convergence.py::test_doubling_the_window_moves_no_capacitance``).
        The latch itself waits:
-       ``brief:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+       ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
    * - 15
      - A capacitance slew taken from each configuration's middle breakpoint mixes
        a stimulus change into every corner delta.
      - medium
      - One absolute slew of 0.1225 ns at every configuration
        (``egcapwatch/capacitance.py``, ``TRANSITION_SLEW``). The delta report of
-       signoff-typical against slow-hot waits: ``brief:report:delta``.
+       signoff-typical against slow-hot waits: ``spec:report:delta``.
    * - 16
      - A swap on a pin whose values differ by 5% to 10% can land inside the
        tolerance.
@@ -131,7 +132,59 @@ Review of the capacitance definition
      - "Pushed to 5% to 6% off" is not past the tolerance where the 0.05 fF
        floor governs.
      - low
-     - Not built yet: ``brief:fault:slow-hot-push``.
+     - Not built yet: ``spec:fault:slow-hot-push``.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 18
+     - The Liberty-against-results test compared the Liberty with a table made by
+       the same function, so a swap of rise and fall inside the capacitance
+       record reached both and passed.
+     - high
+     - ``tests/test_written.py::test_liberty_equals_results_table`` recomputes
+       every written value from the raw records in ``build/results``, and
+       ``tests/test_written.py::test_swapped_liberty_values_are_caught`` applies
+       ``tests/faults/liberty_values_swapped.patch`` to a copy and expects it to
+       fail.
+   * - 19
+     - The bench ran ngspice without the kit's start-up file, and a
+       ``.spiceinit`` in ``HOME`` would have changed results unseen.
+     - high
+     - Every run folder gets the configuration's start-up file as
+       ``.spiceinit``. ``tests/test_startup.py`` runs a fast-cold point of
+       clkinvkapwr_8 with a conflicting ``HOME`` and expects the clean figure
+       and the Liberty's, and ``tests/test_cache_key.py`` changes a copied
+       start-up file and expects a new key.
+   * - 20
+     - Refinement in every CI run cost 723 to 1030 points per configuration for
+       three arcs, and a centre probe alone can read far inside the bound while
+       an edge midpoint misses.
+     - high
+     - ``make refine`` probes centres and edge midpoints and commits
+       ``configs/grids.toml`` with the deck key. ``tests/test_refine.py`` covers
+       the probes, the share, the split and the miss cut, and the Budgets table
+       of ``doc/guide.rst`` gives the arc points and the characterise step of CI
+       on 2 cores.
+   * - 21
+     - Plain netlists put the kit capacitance median at the 25% bar, and
+       extracted netlists bring the pins within about 11% of the kit.
+     - medium
+     - Not built yet: ``spec:config:signoff-typical-extracted``.
+   * - 22
+     - A delta between a plain and an extracted configuration would flag every
+       pin a simulator-option suspect.
+     - medium
+     - Not built yet: ``spec:config:signoff-typical-extracted`` and
+       ``spec:solver``.
 
 Second review, cases
 --------------------
@@ -150,4 +203,4 @@ Second review, cases
        probe must also fail when Q leaves its captured level by more than 20%
        of VPWR at any time from the closing edge to the sample.
      - not built yet
-     - ``brief:case:latch-hold-glitch``
+     - ``spec:case:latch-hold-glitch``

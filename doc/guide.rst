@@ -45,7 +45,18 @@ them.
      - 2
 
 Every configuration runs gear integration with reltol 1e-3, abstol 1e-12,
-vntol 1e-6, itl1 500 and itl4 50. A test holds the corners that the bench reads
+vntol 1e-6, itl1 500 and itl4 50. A configuration without ``[ngspice]``, or
+whose ``[ngspice]`` lacks the method or the options, is an error.
+
+Every configuration also names the ngspice start-up file that it runs with
+(``[ngspice] startup``), by default the kit's own
+``$PDK_ROOT/sky130A/libs.tech/ngspice/spinit``. It sets ``ngbehavior=hsa``, which
+keeps BSIM's convention for ``nf`` against ``W``, and ``ng_nomodcheck``. The file
+is copied as ``.spiceinit`` into every folder in which the bench runs ngspice.
+ngspice reads ``.spiceinit`` from its working folder and only where that has none
+from ``HOME``, so a file in your ``HOME`` cannot change a result. A ``set`` inside
+``.control`` would come too late for ``ngbehavior``, which acts while the deck is
+read. A missing or unreadable start-up file stops the run. A test holds the corners that the bench reads
 equal to the locked ``signoff/egcapwatch.limits.toml``. The report marks a
 configuration whose temperature lies outside -40 C to 125 C.
 
@@ -61,13 +72,16 @@ Sessions and cache
 Each deck is a template under ``egcapwatch/decks/`` that receives the cell's
 subcircuit, its connections, the supplies, the stimulus and the point list. A
 worker runs one ngspice session that loops over its points in a ``.control``
-block with ``alterparam`` and ``reset``, and prints ``@value NAME NUMBER`` for
-every measure. A failed measure, an ngspice error or a line that cannot be read
+block, and prints ``@value NAME NUMBER`` for every measure. An arc point sets
+its input ramp and its loads with ``alter``, which needs no ``reset``. In a
+20-point session of clkinvkapwr_8 at signoff-typical this took 10.9 s against
+13.4 s with ``alterparam`` and ``reset``, and every delay and slew agreed within
+0.01 ps. A failed measure, an ngspice error or a line that cannot be read
 stops the run and names the point. No value is ever filled in.
 
 Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds
-that point alone, with every ``.include`` and ``.lib`` section inlined, and of the
-ngspice version string. An entry is written to a temporary file and renamed into
+that point alone, with every ``.include`` and ``.lib`` section inlined, of the
+start-up text and of the ngspice version string. An entry is written to a temporary file and renamed into
 place, and an entry whose stored key does not match its name is run again.
 
 Capacitance
@@ -116,21 +130,42 @@ smallest load) give a rough output transition, from which each point's step
 ramp) are set. The output must lie within 2% of its rail before the next edge and
 at the end, or the run stops.
 
-The table index starts from the kit's breakpoints for the cell. The midpoint of
-every grid cell is simulated in the same batch, and where a table's bilinear value
-there misses the simulated one by more than 0.7 of the agreement tolerance
-(5% or 2 ps), the midpoint's slew and load are added to the index and the new grid
-and its new midpoints are run. At most three such rounds are run. An arc still
-missing after them is kept out of the library with its measured error in
-``signoff/pending``.
+The breakpoints of every arc are refined once, in their own step, and committed.
+``make refine`` starts from the kit's breakpoints for the cell and simulates the
+grid together with a probe at the centre of every grid cell and at the midpoint of
+every cell edge (shared between neighbours). A centre can read well inside the
+tolerance while an edge midpoint of the same cell misses, so both are probed.
+Where a table's bilinear value at a probe misses the simulated one by more than
+0.7 of the agreement tolerance (5% or 2 ps), the grid is split: a centre adds its
+slew and its load, a midpoint along the slew axis adds its slew, and a midpoint
+along the load axis adds its load. The new grid and its probes are run again, for
+at most three splitting rounds.
+
+``make refine`` writes the breakpoints of every arc and configuration, the three
+calibration points and the worst probe to ``configs/grids.toml``, together with
+the deck key that they were refined under. The key is the SHA-256 of the expanded
+arc deck (model library section, netlist, options, template), the start-up text,
+the ngspice version and the step and settle rules, with the kit's install folder
+written as ``$PDK_ROOT``. ``make libs`` measures the tables on the committed
+breakpoints only, with the committed calibration and no probes, and stops with
+the command to run when an arc's key differs from the current decks. You run
+``make refine`` and commit ``configs/grids.toml`` after a change of model
+library, start-up file, options, netlist or deck template. ``make liberty`` runs
+it first.
+
+A probe still past the whole tolerance after the last round keeps its cell out
+of the library. ``build/lib/CONFIG/left-out.txt`` gives the cell's worst probe
+(arc, table, error over the tolerance, slew and load), and ``signoff/pending``
+must list the cell as ``egcapwatch:liberty:CELL/CONFIG/present`` with that arc,
+table and error.
 
 Liberty
 -------
 
-``python3 -m egcapwatch characterise CONFIG CELL`` writes
-``build/results/CONFIG/CELL.json`` and the fragment
-``build/fragments/CONFIG/CELL.lib``. ``make lib`` merges the fragments under a
-header generated from the configuration into
+``python3 -m egcapwatch characterise CONFIG CELL`` writes the measured records
+to ``build/results/CONFIG/CELL.json``. ``make lib`` writes each cell's fragment
+``build/fragments/CONFIG/CELL.lib`` from those records, merges the fragments under
+a header generated from the configuration into
 ``build/lib/CONFIG/egcapwatch__CONFIG.lib`` and writes the results table
 ``build/results/CONFIG.csv``. The header carries the kit's units, thresholds,
 ``operating_conditions`` and every ``voltage_map`` that a ``pg_pin`` names. Each
@@ -174,7 +209,7 @@ Checks
      - 0.5% or 0.0025 fF
      - ``tests/test_second_simulation.py``
 
-The further checks of the plan (direct runs, kit capacitance median, invariants,
+The further checks of the specification (direct runs, kit capacitance median, invariants,
 held-out points, timed paths, Yosys mapping) are listed in ``signoff/pending``
 until they are built.
 

@@ -1,9 +1,10 @@
 # Delay and transition tables
 
 import bisect
+import math
 from pathlib import Path
 
-from . import cells, session
+from . import cache, cells, kit, session
 
 FIRST = 0.1e-9
 SETTLE_TRANSITIONS = 6
@@ -17,6 +18,8 @@ REFINE_SHARE = 0.7
 TOLERANCE_PCT = 5.0
 TOLERANCE_PS = 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+GRIDS = "configs/grids.toml"
+WRITTEN_DIGITS = 6
 
 
 class ArcError(Exception):
@@ -109,6 +112,7 @@ class Arc:
             "cell": cell["name"], "config": config.name, "pin": pin, "related_pin": related,
             "models": config.models, "section": config.section,
             "temp": f"{config.temp:g}", "options": config.option_line(),
+            "startup": config.startup_text,
             "subckts": [cells.subckt_text(cell["name"], netlist)],
             "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
             "swing": f"{self.swing_in:.6g}", "ports": " ".join(nodes),
@@ -129,15 +133,15 @@ class Arc:
         ramp = slew * self.ramp_per_slew
         second = FIRST + ramp + settle
         stop = second + ramp + settle
-        h = self.header
+        header = self.header
         vin, vout = self.swing_in, self.swing_out
         measures = []
         for label, td, edge_in, edge_out in (("first", FIRST, "rise", self.edges()[0]),
                                              ("second", second, "fall", self.edges()[1])):
-            trig = vin * h[f"input_threshold_pct_{edge_in}"] / 100
-            targ = vout * h[f"output_threshold_pct_{edge_out}"] / 100
-            low = vout * h[f"slew_lower_threshold_pct_{edge_out}"] / 100
-            high = vout * h[f"slew_upper_threshold_pct_{edge_out}"] / 100
+            trig = vin * header[f"input_threshold_pct_{edge_in}"] / 100
+            targ = vout * header[f"output_threshold_pct_{edge_out}"] / 100
+            low = vout * header[f"slew_lower_threshold_pct_{edge_out}"] / 100
+            high = vout * header[f"slew_upper_threshold_pct_{edge_out}"] / 100
             start, end = (low, high) if edge_out == "rise" else (high, low)
             measures.append((f"delay_{label}",
                              f"trig v(in) val={trig:.6g} td={td:.6g} {edge_in}=1"
@@ -147,10 +151,13 @@ class Arc:
                              f" targ v(out) val={end:.6g} td={td:.6g} {edge_out}=1"))
         measures.append(("level_first", f"find v(out) at={second:.6g}"))
         measures.append(("level_second", f"find v(out) at={second + ramp + 0.999 * settle:.6g}"))
-        params = [("ramp", f"{ramp:.6g}"), ("first", f"{FIRST:.6g}"),
-                  ("second", f"{second:.6g}"), ("cload", f"{load:.6g}")]
+        corners = (0, 0, FIRST, 0, FIRST + ramp, vin, second, vin, second + ramp, 0)
+        alters = [("@vin[pwl]", "[ " + " ".join(f"{value:.9g}" for value in corners) + " ]"),
+                  ("cload", f"{load:.6g}")]
+        alters += [(f"cother_{number}", f"{load:.6g}")
+                   for number in range(1, len(self.frame["other_loads"]) + 1)]
         return session.Point(id=ident, step=f"{step:.4g}", stop=f"{stop:.9g}",
-                             measures=measures, params=params)
+                             measures=measures, alters=alters)
 
     def check_settled(self, ident, values):
         rails = {"rise": self.swing_out, "fall": 0.0}
@@ -174,6 +181,79 @@ def step_for(transition):
     return min(max(transition / STEP_PER_EDGE, low), high)
 
 
+# Refinement probes and splits
+
+def probes(slews, loads):
+    """Centre of every grid cell and midpoint of every cell edge, shared by neighbours.
+
+    Each probe comes with the axes that a miss there splits: both at a centre, the
+    slew axis at the midpoint of an edge along slew, the load axis along load.
+    """
+    found = []
+    for i in range(len(slews) - 1):
+        slew = middle(slews[i], slews[i + 1])
+        for j in range(len(loads) - 1):
+            found.append(((slew, middle(loads[j], loads[j + 1])), "both"))
+        for load in loads:
+            found.append(((slew, load), "slew"))
+    for j in range(len(loads) - 1):
+        load = middle(loads[j], loads[j + 1])
+        for slew in slews:
+            found.append(((slew, load), "load"))
+    return found
+
+
+def middle(low, high):
+    """Midpoint in the digits that the Liberty writes, so a split point is simulated as written."""
+    return float(f"{(low + high) / 2:.{WRITTEN_DIGITS}g}")
+
+
+def probe_errors(slews, loads, tables, results):
+    """Every probe with its point, the axes it splits, its worst table and that error.
+
+    The error is the table's bilinear value against the simulated one, over the full
+    tolerance.
+    """
+    found = []
+    for point, axes in probes(slews, loads):
+        error, table = max((miss(interpolate(slews, loads, tables[name], *point),
+                                 results[point][name]), name) for name in TABLES)
+        if not math.isfinite(error):
+            raise ArcError(f"probe at {point[0]:g} ns, {point[1]:g} pF has no finite error")
+        found.append({"slew": point[0], "load": point[1], "axes": axes,
+                      "table": table, "error": error})
+    return found
+
+
+def failing(found, share=REFINE_SHARE):
+    """Probes that miss more than a share of the tolerance."""
+    return [probe for probe in found if probe["error"] > share]
+
+
+def split(slews, loads, found):
+    """Breakpoints with every failing probe's slew, load or both added."""
+    slews, loads = set(slews), set(loads)
+    for probe in found:
+        if probe["axes"] not in ("both", "slew", "load"):
+            raise ArcError(f"probe at {probe['slew']:g} ns, {probe['load']:g} pF splits"
+                           f" unknown axes {probe['axes']!r}")
+        if probe["axes"] in ("both", "slew"):
+            slews.add(probe["slew"])
+        if probe["axes"] in ("both", "load"):
+            loads.add(probe["load"])
+    return sorted(slews), sorted(loads)
+
+
+def misses(found):
+    """Failing probes past the whole tolerance, which keep a cell out of the library."""
+    return [probe for probe in found if probe["error"] > 1.0]
+
+
+def slowest(values):
+    """The slower output transition of a point's two edges."""
+    return max(values["slew_first"], values["slew_second"])
+
+
 class Characteriser:
     """Measures one arc over a grid that starts from the kit's breakpoints."""
 
@@ -195,7 +275,7 @@ class Characteriser:
         return values
 
     def calibrate(self, slews, loads):
-        """Output transitions at three corners of the grid, for step and settle times."""
+        """Output transitions at three corners of the grid (s, F), for step and settle times."""
         corners = (("cal_fast", slews[0], loads[0], CALIBRATION_SETTLE[0]),
                    ("cal_load", slews[0], loads[-1], CALIBRATION_SETTLE[1]),
                    ("cal_slew", slews[-1], loads[0], CALIBRATION_SETTLE[0]))
@@ -206,14 +286,15 @@ class Characteriser:
                        STEP_LIMITS[1])
             requests.append((ident, slew, load, ramp + settle, step))
         values = self.run(requests, "calibration")
+        self.calibration = self.fit(values, slews, loads)
+        return self.calibration
 
-        def slowest(ident):
-            return max(values[ident]["slew_first"], values[ident]["slew_second"])
-
-        fast, load, slew = slowest("cal_fast"), slowest("cal_load"), slowest("cal_slew")
+    def fit(self, values, slews, loads):
+        fast, load, slew = (slowest(values[ident]) for ident in ("cal_fast", "cal_load",
+                                                                  "cal_slew"))
         ramp = slews[-1] * self.arc.ramp_per_slew
-        self.calibration = {"loads": (loads[0], loads[-1]), "transitions": (fast, load),
-                            "per_ramp": max(slew ** 2 - fast ** 2, 0.0) ** 0.5 / ramp}
+        return {"loads": [loads[0], loads[-1]], "transitions": [fast, load],
+                "per_ramp": max(slew ** 2 - fast ** 2, 0.0) ** 0.5 / ramp}
 
     def transition(self, slew, load):
         """Rough output transition: the load's own, combined with the input ramp's share."""
@@ -232,72 +313,98 @@ class Characteriser:
         return (ident, slew, load, settle, step_for(transition))
 
     def simulate(self, pairs, label):
-        wanted = [(s, l) for s, l in pairs if (s, l) not in self.results]
+        wanted = [(slew, load) for slew, load in pairs if (slew, load) not in self.results]
         if not wanted:
             return
-        requests = [self.request(s * 1e-9, l * 1e-12) for s, l in wanted]
+        requests = [self.request(slew * 1e-9, load * 1e-12) for slew, load in wanted]
         values = self.run(requests, label)
-        for (slew, load), request in zip(wanted, requests):
-            self.results[(slew, load)] = self.arc.tables(values[request[0]])
+        for pair, request in zip(wanted, requests):
+            self.results[pair] = self.arc.tables(values[request[0]])
 
     def grid_tables(self, slews, loads):
-        return {name: [[self.results[(s, l)][name] for l in loads] for s in slews]
+        return {name: [[self.results[(slew, load)][name] for load in loads] for slew in slews]
                 for name in TABLES}
 
-    @staticmethod
-    def middles(slews, loads):
-        """Midpoint of every grid cell, in both axes."""
-        return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    def measure(self, slews, loads, calibration):
+        """Tables in ns on committed breakpoints (ns, pF), with committed calibration."""
+        self.calibration = calibration
+        self.simulate([(slew, load) for slew in slews for load in loads], "grid")
+        return self.grid_tables(slews, loads)
 
-    def failing(self, slews, loads):
-        """Grid cells whose midpoint misses the refinement share of the tolerance.
-
-        Returns (midpoint, table, error over the full tolerance) for each such cell,
-        naming its worst table.
-        """
-        tables = self.grid_tables(slews, loads)
-        found = []
-        for middle in self.middles(slews, loads):
-            worst = max((miss(interpolate(slews, loads, tables[name], *middle),
-                              self.results[middle][name]), name) for name in TABLES)
-            if worst[0] > REFINE_SHARE:
-                found.append((middle, worst[1], worst[0]))
-        return found
-
-    def characterise(self, slews, loads):
-        """Tables in ns over the kit's breakpoints (ns, pF), refined between points."""
+    def refine(self, slews, loads, rounds=REFINE_ROUNDS):
+        """Breakpoints from the kit's, split where a probe misses, and what still misses."""
         slews, loads = sorted(slews), sorted(loads)
-        self.calibrate([s * 1e-9 for s in slews], [l * 1e-12 for l in loads])
+        calibration = self.calibrate([slew * 1e-9 for slew in slews],
+                                     [load * 1e-12 for load in loads])
 
-        # Each round simulates the grid and every cell's midpoint in one batch
-        for round_ in range(REFINE_ROUNDS + 1):
-            self.simulate([(s, l) for s in slews for l in loads] + self.middles(slews, loads),
+        # Each round simulates the grid and all its probes in one batch
+        for round_ in range(rounds + 1):
+            points = [(slew, load) for slew in slews for load in loads]
+            self.simulate(points + [point for point, _ in probes(slews, loads)],
                           f"round{round_}")
-            failing = self.failing(slews, loads)
-            if not failing or round_ == REFINE_ROUNDS:
+            errors = probe_errors(slews, loads, self.grid_tables(slews, loads), self.results)
+            found = failing(errors)
+            if not found or round_ == rounds:
                 break
-            slews = sorted(set(slews) | {middle[0] for middle, _, _ in failing})
-            loads = sorted(set(loads) | {middle[1] for middle, _, _ in failing})
+            slews, loads = split(slews, loads, found)
 
-        return {"index_1": slews, "index_2": loads, "tables": self.grid_tables(slews, loads),
-                "between": [{"slew": s, "load": l, **self.results[(s, l)]}
-                            for s, l in self.middles(slews, loads)],
-                "misses": [{"slew": s, "load": l, "table": table, "error": error}
-                           for (s, l), table, error in failing if error > 1.0]}
+        worst = max(probe["error"] for probe in errors)
+        return {"index_1": slews, "index_2": loads, "calibration": calibration,
+                "rounds": round_, "points": len(self.results), "worst_probe": worst,
+                "misses": [{key: probe[key] for key in ("slew", "load", "table", "error")}
+                           for probe in misses(found)]}
 
 
-def measure(config, cell, run_dir, netlist=None, store=None):
-    result = {}
+def deck_key(arc):
+    """SHA-256 of what an arc's results depend on, the kit's install folder left out.
+
+    A refined grid holds only as long as this key: model library, start-up file,
+    options, netlist, deck template, ngspice version and the step and settle rules.
+    """
+    point = arc.point("key", 1e-10, 1e-15, 1e-9, 1e-12)
+    text = session.deck_text("arc.sp", arc.frame, point)
+    root = str(kit.pdk_root())
+    rules = (f"{STEP_PER_EDGE} {STEP_LIMITS} {SETTLE_TRANSITIONS} {SETTLE_FRACTION}"
+             f" {CALIBRATION_SETTLE} {CALIBRATION_STEPS}")
+    return cache.key(text.replace(root, "$PDK_ROOT") + rules, cache.ngspice_version())
+
+
+def cell_arcs(config, cell, netlist=None):
+    """Every arc of the cell that the kit lists, with the kit's breakpoints."""
     for pin, related, kit_sense in kit_arcs(cell):
         arc = Arc(config, cell, pin, related, netlist)
         if kit_sense and kit_sense != arc.sense:
             raise ArcError(f"{cell['name']} {related}->{pin}: function gives {arc.sense},"
                            f" the kit lists {kit_sense}")
-        slews, loads = kit_grid(cell, pin, related)
+        yield arc, *kit_grid(cell, pin, related)
+
+
+def refine(config, cell, run_dir, netlist=None, store=None, rounds=REFINE_ROUNDS):
+    """Refined breakpoints of every arc of a cell, each with its deck key."""
+    result = {}
+    for arc, slews, loads in cell_arcs(config, cell, netlist):
         characteriser = Characteriser(arc, Path(run_dir) / arc.name, store)
-        record = characteriser.characterise(slews, loads)
-        record.update(pin=pin, related_pin=related, timing_sense=arc.sense,
-                      timing_type="combinational", side_state=cells.label(arc.state))
-        result[arc.name] = record
+        result[arc.name] = dict(characteriser.refine(slews, loads, rounds), key=deck_key(arc))
+    return result
+
+
+def measure(config, cell, run_dir, refined, netlist=None, store=None):
+    """Tables of every arc on the committed breakpoints of refine()."""
+    result = {}
+    for arc, _, _ in cell_arcs(config, cell, netlist):
+        grid = refined.get(arc.name)
+        where = f"{cell['name']} {arc.name} at {config.name}"
+        command = f"make refine CONFIGS={config.name}"
+        if grid is None:
+            raise ArcError(f"{where}: no refined breakpoints; run `{command}`")
+        if grid["key"] != deck_key(arc):
+            raise ArcError(f"{where}: the breakpoints were refined under other decks;"
+                           f" run `{command}` and commit {GRIDS}")
+        characteriser = Characteriser(arc, Path(run_dir) / arc.name, store)
+        tables = characteriser.measure(grid["index_1"], grid["index_2"], grid["calibration"])
+        result[arc.name] = {
+            "index_1": grid["index_1"], "index_2": grid["index_2"], "tables": tables,
+            "misses": grid["misses"], "pin": arc.pin, "related_pin": arc.related,
+            "timing_sense": arc.sense, "timing_type": "combinational",
+            "side_state": cells.label(arc.state), "points": len(characteriser.results)}
     return result

@@ -84,7 +84,7 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
     frame = {
         "cell": cell["name"], "config": config.name, "models": config.models,
         "section": config.section, "temp": f"{config.temp:g}",
-        "options": config.option_line(),
+        "options": config.option_line(), "startup": config.startup_text,
         "subckts": [cells.subckt_text(cell["name"], netlist)],
         "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
         "ramp": f"{ramp:.6g}", "window": f"{window:.6g}", "start": f"{START:.6g}",

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, capacitance, config as config_module, kit, liberty, report
+from . import arcs, capacitance, config as config_module, grids, kit, liberty, report
 
 BUILD = Path("build")
 
@@ -16,16 +16,22 @@ def results_path(config_name, cell):
     return BUILD / "results" / config_name / f"{cell}.json"
 
 
-def characterise(config_name, cell_name, pins=None):
+def refine_path(config_name, cell):
+    return BUILD / "refine" / config_name / f"{cell}.json"
+
+
+def prepare(config_name, cell_name):
     config = config_module.load(config_name)
     if cell_name not in config.cells:
         raise SystemExit(f"{cell_name} is not in the sample (configs/cells.toml)")
     cell = config.cells[cell_name]
-    ports = kit.read_subckt(cell_name)[0]
-    kit.check_ports(cell, ports)
-    area = kit.lef_area(cell_name)
-    run_dir = BUILD / "run" / config_name / cell_name
+    kit.check_ports(cell, kit.read_subckt(cell_name)[0])
+    return config, cell
 
+
+def characterise(config_name, cell_name, pins=None):
+    config, cell = prepare(config_name, cell_name)
+    run_dir = BUILD / "run" / config_name / cell_name
     path = results_path(config_name, cell_name)
     started = time.time()
     if pins:
@@ -37,21 +43,49 @@ def characterise(config_name, cell_name, pins=None):
         record["capacitance"].update(capacitance.measure(config, cell, run_dir / "capacitance",
                                                          pins=pins))
     else:
+        refined = grids.lookup(grids.read(arcs.GRIDS), config_name, cell_name)
         print(f"{config_name} {cell_name}: capacitance", flush=True)
         measured = capacitance.measure(config, cell, run_dir / "capacitance")
         print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
-        tables = arcs.measure(config, cell, run_dir / "arcs")
-        record = {"config": config_name, "cell": cell_name, "area": area,
+        tables = arcs.measure(config, cell, run_dir / "arcs", refined)
+        record = {"config": config_name, "cell": cell_name, "area": kit.lef_area(cell_name),
                   "temperature_outside": kit.temperature_outside(config.temp),
                   "capacitance": measured, "arcs": tables}
     record["seconds"] = round(time.time() - started, 1)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1))
-    fragment = BUILD / "fragments" / config_name / f"{cell_name}.lib"
-    fragment.parent.mkdir(parents=True, exist_ok=True)
-    fragment.write_text(liberty.fragment(cell, area, record["capacitance"], record["arcs"]))
     print(f"{config_name} {cell_name}: done in {record['seconds']} s", flush=True)
+
+
+def refine(config_name, cell_name):
+    config, cell = prepare(config_name, cell_name)
+    started = time.time()
+    print(f"{config_name} {cell_name}: refining the breakpoints", flush=True)
+    refined = arcs.refine(config, cell, BUILD / "run" / config_name / cell_name / "refine")
+    for name, record in refined.items():
+        print(f"{config_name} {cell_name} {name}: {len(record['index_1'])}x"
+              f"{len(record['index_2'])} after {record['rounds']} split rounds,"
+              f" {record['points']} points, worst probe {record['worst_probe']:.2f}"
+              f" of the tolerance", flush=True)
+    path = refine_path(config_name, cell_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(refined, indent=1))
+    print(f"{config_name} {cell_name}: refined in {time.time() - started:.1f} s", flush=True)
+
+
+def collect(config_names):
+    """Gather the refined breakpoints of the sample into the committed file."""
+    found = {}
+    for config_name in config_names:
+        for cell_name in config_module.sample():
+            path = refine_path(config_name, cell_name)
+            if not path.is_file():
+                raise SystemExit(f"no refinement of {cell_name} at {config_name}:"
+                                 f" run make refine")
+            found.setdefault(config_name, {})[cell_name] = json.loads(path.read_text())
+    grids.update(arcs.GRIDS, found)
+    print(f"wrote {arcs.GRIDS}")
 
 
 def load_results(config_name, names):
@@ -91,7 +125,13 @@ def merge(config_name):
         print(f"{config_name}: left out {lines[-1]}")
     (out.parent / "left-out.txt").write_text("".join(line + "\n" for line in lines))
     kept = {name: record for name, record in results.items() if name not in missed}
-    out.write_text(liberty.merge(config, kept, BUILD / "fragments" / config_name))
+    fragments = BUILD / "fragments" / config_name
+    fragments.mkdir(parents=True, exist_ok=True)
+    for name, record in kept.items():
+        (fragments / f"{name}.lib").write_text(
+            liberty.fragment(config.cells[name], record["area"], record["capacitance"],
+                             record["arcs"]))
+    out.write_text(liberty.merge(config, kept, fragments))
     table = BUILD / "results" / f"{config_name}.csv"
     write_table(results, table)
     print(f"{config_name}: wrote {out} and {table}")
@@ -128,20 +168,33 @@ def main(argv=None):
     run.add_argument("config")
     run.add_argument("cell")
     run.add_argument("--pins", nargs="+", help="measure only these pins' capacitance again")
+    refining = commands.add_parser("refine", help="refine the breakpoints of one cell's arcs")
+    refining.add_argument("config")
+    refining.add_argument("cell")
+    gather = commands.add_parser("grids", help=f"write the refined breakpoints to {arcs.GRIDS}")
+    gather.add_argument("configs", nargs="+")
     join = commands.add_parser("merge", help="write one configuration's Liberty")
     join.add_argument("config")
     summary = commands.add_parser("report", help="write the capacitance report")
     summary.add_argument("configs", nargs="+")
     summary.add_argument("--output", default="reports/first-cells.md")
+    summary.add_argument("--against", help="commit whose committed libraries the moves are"
+                         " measured against")
+    summary.add_argument("--signoff", help="signoff's report.json of the same build, whose"
+                         " largest arcs items are listed")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
             characterise(args.config, args.cell, args.pins)
+        elif args.command == "refine":
+            refine(args.config, args.cell)
+        elif args.command == "grids":
+            collect(args.configs)
         elif args.command == "merge":
             merge(args.config)
         elif args.command == "report":
-            report.write(args.configs, args.output, load_results)
-    except (kit.KitError, config_module.ConfigError) as error:
+            report.write(args.configs, args.output, load_results, args.against, args.signoff)
+    except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

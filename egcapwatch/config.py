@@ -10,6 +10,8 @@ from . import kit
 CONFIG_DIR = Path("configs")
 CELLS_FILE = CONFIG_DIR / "cells.toml"
 KEYS = {"liberty", "models", "ngspice", "capacitance"}
+NGSPICE_KEYS = {"options", "method", "startup"}
+KIT_STARTUP = "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit"
 
 
 class ConfigError(Exception):
@@ -28,6 +30,8 @@ class Config:
     window: float
     header: dict
     cells: dict
+    startup: str = ""
+    startup_text: str = ""
 
     @property
     def vdd(self):
@@ -47,7 +51,7 @@ class Config:
         return self.voltage_map[voltage_name]
 
     def option_line(self):
-        words = [f"{k}={v}" for k, v in self.options.items()]
+        words = [f"{key}={value}" for key, value in self.options.items()]
         return " ".join(words + [f"method={self.method}"])
 
 
@@ -73,18 +77,35 @@ def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
         models = os.path.expandvars(data["models"]["library"])
         section = data["models"]["section"]
         window = float(data["capacitance"]["window_ns"]) * 1e-9
-        engine = data.get("ngspice", {})
+        engine = data["ngspice"]
+        options = dict(engine["options"])
+        method = engine["method"]
     except KeyError as missing:
         raise ConfigError(f"{path}: missing key {missing}") from None
+    unknown = set(engine) - NGSPICE_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown [ngspice] keys {sorted(unknown)}")
+    if not options or method not in ("gear", "trap"):
+        raise ConfigError(f"{path}: [ngspice] needs options and a method of gear or trap")
     if "$" in models or not Path(models).is_file():
         raise ConfigError(f"{path}: model library not found: {models}")
     if window <= 0:
         raise ConfigError(f"{path}: capacitance window must be positive")
 
+    # Read the start-up file that every run folder gets as .spiceinit
+    startup = os.path.expandvars(engine.get("startup", KIT_STARTUP))
+    try:
+        if "$" in startup:
+            raise OSError("unset variable")
+        startup_text = Path(startup).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{path}: ngspice start-up file {startup} is unreadable"
+                          f" ({error})") from None
+
     cells = list(cells if cells is not None else sample())
     data_kit = kit.load_liberty(stem, cells, kit_cache)
     return Config(name=name, liberty=stem, process=kit.process_of(stem), models=models,
-                  section=section, options=dict(engine.get("options", {})),
-                  method=engine.get("method", "trap"), window=window,
+                  section=section, options=options, method=method, window=window,
                   header=data_kit["header"],
-                  cells={c: data_kit["cells"][c] for c in cells})
+                  cells={c: data_kit["cells"][c] for c in cells},
+                  startup=startup, startup_text=startup_text)

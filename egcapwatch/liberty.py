@@ -3,11 +3,11 @@
 from decimal import Decimal
 from pathlib import Path
 
-from . import capacitance, cells
+from . import arcs, capacitance, cells
 
 INDENT = "    "
 CAPACITANCE_DIGITS = 7
-TIME_DIGITS = 6
+TIME_DIGITS = arcs.WRITTEN_DIGITS
 GENERATOR = "egcapwatch/liberty.py"
 CAPACITANCE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance",
                           "miller_capacitance")

@@ -30,6 +30,7 @@ class Point:
     stop: str
     measures: list
     params: list = field(default_factory=list)
+    alters: list = field(default_factory=list)
 
 
 @lru_cache(maxsize=None)
@@ -71,11 +72,36 @@ def _expanded_head(text):
     return expanded
 
 
-def point_key(template, deck, point, version):
-    """SHA-256 of the fully expanded deck that holds this point alone."""
+def startup(deck):
+    """The start-up text that the deck runs with, which every run folder must get."""
+    text = deck.get("startup")
+    if not text:
+        raise RunError(f"deck of {deck.get('cell', 'unknown cell')} names no ngspice"
+                       " start-up file")
+    return text
+
+
+def prepare(folder, text):
+    """Make a run folder whose .spiceinit is the given start-up text.
+
+    ngspice reads .spiceinit from its working folder and only where that has none
+    from HOME, so this keeps the user's own file out of every run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(text)
+    return folder
+
+
+def deck_text(template, deck, point):
+    """The start-up text and the fully expanded deck that holds this point alone."""
     text = render(template, deck, [point])
     head, marker, tail = text.partition(".control")
-    return cache_module.key(_expanded_head(head) + "\n" + marker + tail, version)
+    return f"* .spiceinit\n{startup(deck)}\n{_expanded_head(head)}\n{marker}{tail}"
+
+
+def point_key(template, deck, point, version):
+    return cache_module.key(deck_text(template, deck, point), version)
 
 
 def parse(text, points, origin):
@@ -155,8 +181,7 @@ def run(template, deck, points, run_dir, store=None, workers=None):
     run_dir = Path(run_dir)
     sessions = []
     for index, chunk in enumerate(chunks):
-        folder = run_dir / f"worker{index}"
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = prepare(run_dir / f"worker{index}", startup(deck))
         (folder / "deck.sp").write_text(render(template, deck, chunk))
         log = open(folder / "ngspice.log", "w")
         process = subprocess.Popen(launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,

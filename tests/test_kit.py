@@ -200,3 +200,18 @@ def test_spice_number_garbled_digits():
     # The pattern accepts any run of digits, dots and signs, so float() raises here
     with pytest.raises((kit.KitError, ValueError)):
         kit.spice_number("1.2.3u")
+
+
+# One mil is a thousandth of an inch, 25.4 um
+@pytest.mark.parametrize("text, value", [
+    ("1mil", 25.4e-6), ("2mil", 50.8e-6), ("0.5MIL", 12.7e-6),
+])
+def test_spice_number_mil(text, value):
+    print(f"{text} = {value:g} m")
+    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.2.3u", "1e", "--1u"])
+def test_spice_number_garbled_is_kit_error(text):
+    with pytest.raises(kit.KitError):
+        kit.spice_number(text)

@@ -8,7 +8,7 @@ from egcapwatch import cli
 
 PENDING = Path("signoff/pending")
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
-ACCURACY_KEYS = ("egcapwatch:arcs", "egcapwatch:reference", "brief:gate:")
+ACCURACY_KEYS = ("egcapwatch:arcs", "egcapwatch:reference", "spec:gate:")
 
 
 def rows(text):
@@ -41,25 +41,47 @@ def test_no_accuracy_check_stands_on_the_list():
 
 def test_accuracy_rows_are_caught():
     assert accuracy_rows([("egcapwatch:arcs:*/delay/*", "5.3% at one point")])
-    assert accuracy_rows([("brief:gate:direct-runs", "missed by 6%")])
-    assert not accuracy_rows([("brief:gate:direct-runs", "not built yet: no decks")])
-    assert not accuracy_rows([("brief:solver", "not built yet")])
+    assert accuracy_rows([("spec:gate:direct-runs", "missed by 6%")])
+    assert not accuracy_rows([("spec:gate:direct-runs", "not built yet: no decks")])
+    assert not accuracy_rows([("spec:solver", "not built yet")])
 
 
 def test_garbled_row_fails():
     with pytest.raises(ValueError):
-        rows("brief:solver\n")
+        rows("spec:solver\n")
 
 
 @pytest.mark.parametrize("config_name", CONFIGS)
 def test_every_left_out_cell_stands_on_the_list(config_name):
     listing = Path(f"build/lib/{config_name}/left-out.txt")
     assert listing.is_file(), f"{listing} is missing: run make libs before the tests"
-    keys = dict(rows(PENDING.read_text()))
-    for line in listing.read_text().splitlines():
-        cell = line.split()[0]
+    assert left_out_unlisted(listing.read_text(), dict(rows(PENDING.read_text())),
+                             config_name) == []
+
+
+def left_out_unlisted(listing, keys, config_name):
+    """Left-out cells whose row is missing or does not give the measured error."""
+    found = []
+    for line in listing.splitlines():
+        cell, _, arc, table, error = line.split()[:5]
         key = f"egcapwatch:liberty:{cell}/{config_name}/present"
-        assert key in keys, f"{cell} is left out at {config_name} but not listed"
+        if key not in keys:
+            found.append(f"{cell} is left out at {config_name} but not listed")
+        elif f"{arc} {table} {error} of the tolerance" not in keys[key]:
+            found.append(f"{key} does not give the error {arc} {table} {error}")
+    return found
+
+
+def test_left_out_row_must_give_the_error():
+    line = ("nokit_cell slow-hot A_Y cell_fall 1.23 of the tolerance at 1.5 ns, 0.1 pF\n")
+    key = "egcapwatch:liberty:nokit_cell/slow-hot/present"
+    assert left_out_unlisted(line, {}, "slow-hot")
+    assert left_out_unlisted(line, {key: "misses between points"}, "slow-hot")
+    assert left_out_unlisted(line, {key: "A_Y cell_fall 1.32 of the tolerance"}, "slow-hot")
+    assert not left_out_unlisted(line, {key: "A_Y cell_fall 1.23 of the tolerance at 1.5 ns"},
+                                 "slow-hot")
+    with pytest.raises(ValueError):
+        left_out_unlisted("nokit_cell slow-hot\n", {}, "slow-hot")
 
 
 def test_left_out_picks_the_worst_miss_in_either_order():

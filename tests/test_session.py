@@ -117,6 +117,39 @@ def test_parse_missing_point():
         session.parse(HEAD + P1 + TAIL, POINTS, ORIGIN)
 
 
+# Line numbers in messages
+
+LINES = ["", "Note: No compatibility mode selected!", "", "",
+         "Circuit: * egcapwatch delay and transition", "",
+         "@point p1", "@value delay_first 3.25541E-11", "@value slew_first 2.16696E-11",
+         "@end p1",
+         "@point p2", "@value delay_first 4.26437E-11", "@value slew_first 2.36611E-11",
+         "@end p2", "ngspice-45 done"]
+
+
+@pytest.mark.parametrize("number, line, message", [
+    (12, "@value delay_first 1.2x-3", "point p2: unparsed line 12:"),
+    (9, "@value slew_first nan", "point p1: unparsed line 9:"),
+    (11, "@point nokit", "unknown point nokit at line 11"),
+])
+def test_parse_line_number(number, line, message):
+    # Replace a line counted from 1, so a count from 0 names the line before it
+    lines = list(LINES)
+    lines[number - 1] = line
+    print(f"line {number}: {line}")
+    with pytest.raises(session.RunError) as caught:
+        session.parse("\n".join(lines) + "\n", POINTS, ORIGIN)
+    assert message in str(caught.value)
+
+
+def test_parse_line_number_outside_point():
+    lines = list(LINES)
+    lines.insert(10, "@measure p1")
+    with pytest.raises(session.RunError) as caught:
+        session.parse("\n".join(lines) + "\n", POINTS, ORIGIN)
+    assert "outside any point: unparsed line 11:" in str(caught.value)
+
+
 # Cell lookup
 
 def test_missing_cell_names_the_cell():

@@ -1,14 +1,14 @@
 {% import "common.sp" as common -%}
 * egcapwatch delay and transition: {{ deck.cell }} {{ deck.related_pin }} to {{ deck.pin }} at {{ deck.config }}
 {{ common.head(deck) }}
-.param ramp=1e-10 first=1e-10 second=1e-9 cload=1e-15
 
-* {{ deck.related_pin }} rises at first and falls at second, side state {{ deck.side_label }}
-vin in 0 pwl(0 0 {first} 0 {first+ramp} {{ deck.swing }} {second} {{ deck.swing }} {second+ramp} 0)
+* {{ deck.related_pin }} rises and falls once, side state {{ deck.side_label }}
+* Each point sets the ramp and the loads with alter, which needs no reset
+vin in 0 pwl(0 0 1e-10 0 2e-10 {{ deck.swing }} 1e-9 {{ deck.swing }} 1.1e-9 0)
 xcell {{ deck.ports }} {{ deck.cell }}
-cload out 0 {cload}
+cload out 0 1e-15
 {% for node in deck.other_loads %}
-cother_{{ loop.index }} {{ node }} 0 {cload}
+cother_{{ loop.index }} {{ node }} 0 1e-15
 {% endfor %}
 
 {{ common.control(deck) }}

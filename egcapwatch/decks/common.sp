@@ -23,6 +23,9 @@ alterparam {{ name }}={{ value }}
 {% if point.params %}
 reset
 {% endif %}
+{% for name, value in point.alters %}
+alter {{ name }} = {{ value }}
+{% endfor %}
 tran {{ point.step }} {{ point.stop }}
 {% for name, text in point.measures %}
 meas tran {{ name }} {{ text }}

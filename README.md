@@ -35,18 +35,27 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | command | result |
 |---|---|
 | `make` | signoff-typical characterised, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
-| `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold) |
-| `make liberty` | the built libraries copied to `liberty/`, where they are committed |
+| `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
+| `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, where they are committed |
+| `make liberty` | `make refine`, then the built libraries copied to `liberty/`, where they are committed |
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit |
+| `python3 -m egcapwatch report CONFIGS --against REV` | the same report with every figure's move against the libraries committed at `REV` |
 | `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
 | `make test` | the bench's own checks and tests |
 | `make bench` | the session benchmark of `scripts/session_benchmark.py` |
 | `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's results kept |
 
 The sample of cells is `configs/cells.toml` and each run configuration is a file in
-`configs/`. Results are cached under `build/cache/` by the SHA-256 of the fully
-expanded deck and the ngspice version, so a second run of an unchanged target reads
-the cache.
+`configs/`. Each configuration names its ngspice start-up file, by default the
+kit's `libs.tech/ngspice/spinit`, which every run folder gets as `.spiceinit`, so a
+`.spiceinit` in your `HOME` changes nothing. Results are cached under `build/cache/`
+by the SHA-256 of the start-up text, the fully expanded deck and the ngspice
+version, so a second run of an unchanged target reads the cache.
+
+`make libs` measures each table on the breakpoints committed in `configs/grids.toml`
+and stops, naming `make refine`, when those were refined under other decks. After a
+change of model library, start-up file, options, netlist or deck template you run
+`make refine` and commit `configs/grids.toml`.
 
 ## Speed
 
@@ -75,4 +84,4 @@ test suite ran on the other cores. Both ways gave the same delays and slews to
 | `doc/guide.rst` | method, measurements, checks and budgets |
 | `doc/design_review.rst` | the findings of the plan's reviews and what shows each fix |
 | `reports/first-cells.md` | capacitances and kit errors of the first two cells |
-| `signoff/pending` | every part of the brief not built yet and every figure not yet met |
+| `signoff/pending` | every part of the specification not built yet and every figure not yet met |
