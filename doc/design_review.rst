@@ -99,8 +99,8 @@ Review of the capacitance definition
      - high
      - Liberty values come from each edge's whole charge
        (``tests/test_written.py::test_rising_and_falling_edges_agree``) and are
-       held equal to the results table
-       (``tests/test_written.py::test_liberty_equals_results_table``). The swap
+       held equal to the raw measured records
+       (``tests/test_written.py::test_liberty_equals_measured_records``). The swap
        fault waits for the latch: ``spec:fault:latch-d-rise-fall-swapped``.
    * - 13
      - Ramp-only values miss the kit median if written.
@@ -126,7 +126,7 @@ Review of the capacitance definition
        tolerance.
      - medium
      - Caught by the exact comparison of
-       ``tests/test_written.py::test_liberty_equals_results_table``
+       ``tests/test_written.py::test_liberty_equals_measured_records``
        (``test_comparison_catches_a_swapped_pair``).
    * - 17
      - "Pushed to 5% to 6% off" is not past the tolerance where the 0.05 fF
@@ -150,9 +150,9 @@ Review of the first landing
        the same function, so a swap of rise and fall inside the capacitance
        record reached both and passed.
      - high
-     - ``tests/test_written.py::test_liberty_equals_results_table`` recomputes
+     - ``tests/test_written.py::test_liberty_equals_measured_records`` recomputes
        every written value from the raw records in ``build/results``, and
-       ``tests/test_written.py::test_swapped_liberty_values_are_caught`` applies
+       ``tests/test_written.py::test_swapped_edges_are_caught`` applies
        ``tests/faults/liberty_values_swapped.patch`` to a copy and expects it to
        fail.
    * - 19

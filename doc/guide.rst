@@ -199,15 +199,23 @@ Checks
    * - rising and falling whole-edge capacitance on combinational pins
      - 0.5% or 0.0025 fF
      - ``tests/test_written.py``
-   * - written capacitance against the bench's results table
+   * - written capacitance against the raw measured records and the results table
      - equal as written
-     - ``tests/test_written.py``
+     - ``tests/test_written.py``, with ``tests/faults/liberty_values_swapped.patch``
+       applied to a copy to show that a swap of rise and fall fails it
    * - halving the step, doubling the window
      - 0.5% or 0.0025 fF, 0.5% or 0.1 ps
-     - ``tests/test_convergence.py``
+     - ``tests/test_convergence.py``, at signoff-typical and slow-hot (up to 5.0 ns
+       and 2.82517 pF)
    * - switching, held, Miller and transition capacitance against a second simulation
      - 0.5% or 0.0025 fF
      - ``tests/test_second_simulation.py``
+   * - a conflicting ``.spiceinit`` in ``HOME`` moves no figure
+     - equal to the Liberty's six digits
+     - ``tests/test_startup.py``
+   * - committed breakpoints refined under the current decks
+     - equal deck keys
+     - ``make libs`` and ``tests/test_refine.py``
 
 The further checks of the specification (direct runs, kit capacitance median, invariants,
 held-out points, timed paths, Yosys mapping) are listed in ``signoff/pending``

@@ -22,7 +22,7 @@ WORK = Path("build/bench")
 
 def simulate(arc, points, folder):
     """Run one deck through ngspice, bypassing the cache, and return seconds and values."""
-    folder.mkdir(parents=True, exist_ok=True)
+    session.prepare(folder, session.startup(arc.frame))
     deck = folder / "deck.sp"
     deck.write_text(session.render("arc.sp", arc.frame, points))
     log = folder / "ngspice.log"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from egcapwatch import arcs, capacitance, config as config_module, session
+from egcapwatch import arcs, capacitance, config as config_module, grids, session
 
 CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
 CAP_FLOOR_FF = 0.0025
@@ -21,22 +21,26 @@ def capacitances(record):
             yield f"{copy} {edge}", record[copy][edge]
 
 
-def compare_capacitance(config_name, tmp_path, **change):
+def compare_capacitance(config_name, tmp_path, window_factor=1, step_factor=1):
+    """Capacitances at the nominal window and step against one or both scaled."""
     config = config_module.load(config_name)
+    _, window, step = capacitance.settings(config)
+    varied_window = window_factor * window
+    varied_step = step_factor * step
     misses = []
     for name in CELLS:
         cell = config.cells[name]
-        print(f"{config_name} {name}: nominal and {change}")
-        nominal = capacitance.measure(config, cell, tmp_path / name / "nominal")
-        ramp, window, step = capacitance.settings(config)
-        varied_window = change.get("window_factor", 1) * window
-        varied_step = change.get("step_factor", 1) * step
+        print(f"{config_name} {name}: window {window * 1e9:g} ns and step {step * 1e12:g} ps,"
+              f" against {varied_window * 1e9:g} ns and {varied_step * 1e12:g} ps")
+
+        # Pass both settings, because the default step follows the window
+        nominal = capacitance.measure(config, cell, tmp_path / name / "nominal",
+                                      window=window, step=step)
         varied = capacitance.measure(config, cell, tmp_path / name / "varied",
                                      window=varied_window, step=varied_step)
         for pin in nominal:
             for (label, a), (_, b) in zip(capacitances(nominal[pin]), capacitances(varied[pin])):
-                if "transition" in label and "window_factor" in change:
-                    continue
+                print(f"{name} {pin} {label}: {a:.5f} fF against {b:.5f} fF")
                 if not close(b, a, CAP_PCT, CAP_FLOOR_FF):
                     misses.append(f"{name} {pin} {label}: {a:.5f} fF against {b:.5f} fF")
     return misses
@@ -54,36 +58,53 @@ def test_doubling_the_window_moves_no_capacitance(config_name, tmp_path):
     assert compare_capacitance(config_name, tmp_path, window_factor=2) == []
 
 
-# Points of clkinvkapwr_8 A to Y, one near the zero crossing of cell_fall at 0.5 fF
-ARC_POINTS = [(0.01, 0.0005), (1.0, 0.0005), (1.5, 0.0005), (0.2823, 0.0267),
-              (0.0531, 1.42457), (1.5, 1.42457)]
+# Points of clkinvkapwr_8 A to Y in ns and pF. At signoff-typical one lies near the zero
+# crossing of cell_fall at 0.5 fF. At slow-hot they reach the grid's largest slew and load.
+ARC_POINTS = {
+    "signoff-typical": [(0.01, 0.0005), (1.0, 0.0005), (1.5, 0.0005), (0.2823, 0.0267),
+                        (0.0531, 1.42457), (1.5, 1.42457)],
+    "slow-hot": [(0.01, 0.0005), (5.0, 0.0005), (0.01, 2.82517), (5.0, 2.82517),
+                 (0.629961, 0.158618)],
+}
+CROSSING = {"signoff-typical": "p1"}
 
 
 @pytest.mark.ngspice
-def test_halving_the_step_moves_no_time(tmp_path):
-    config = config_module.load("signoff-typical")
-    cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
-    arc = arcs.Arc(config, cell, "Y", "A")
-    slews, loads = arcs.kit_grid(cell, "Y", "A")
+@pytest.mark.parametrize("config_name", sorted(ARC_POINTS))
+def test_halving_the_step_moves_no_time(config_name, tmp_path):
+    config = config_module.load(config_name)
+    name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+    arc = arcs.Arc(config, config.cells[name], "Y", "A")
+
+    # Take the calibration from the committed grid, which must match the current decks
+    record = grids.lookup(grids.read(arcs.GRIDS), config_name, name).get(arc.name)
+    assert record is not None, f"{arcs.GRIDS} holds no {config_name} {name} {arc.name}"
+    assert record["key"] == arcs.deck_key(arc), f"{arcs.GRIDS} was refined under other decks"
     characteriser = arcs.Characteriser(arc, tmp_path / "arc")
-    characteriser.calibrate([s * 1e-9 for s in slews], [l * 1e-12 for l in loads])
+    characteriser.calibration = record["calibration"]
 
     results = {}
     for factor in (1, 0.5):
         points = []
-        for number, (slew, load) in enumerate(ARC_POINTS):
+        for number, (slew, load) in enumerate(ARC_POINTS[config_name]):
             _, slew_s, load_f, settle, step = characteriser.request(slew * 1e-9, load * 1e-12)
             points.append(arc.point(f"p{number}", slew_s, load_f, settle, step * factor))
-        print(f"arc points at {factor} of the step")
+        print(f"{config_name}: arc points at {factor} of the step")
         values = session.run("arc.sp", arc.frame, points, tmp_path / f"step{factor}")
         results[factor] = {p.id: arc.tables(values[p.id]) for p in points}
 
-    crossing = results[1]["p1"]["cell_fall"]
-    assert abs(crossing) < 0.01, f"cell_fall at (1.0 ns, 0.5 fF) is {crossing} ns, not near zero"
+    # Check the zero crossing where the configuration has one
+    if config_name in CROSSING:
+        crossing = results[1][CROSSING[config_name]]["cell_fall"]
+        assert abs(crossing) < 0.01, (f"cell_fall at (1.0 ns, 0.5 fF) is {crossing} ns,"
+                                      " not near zero")
+
     misses = []
     for ident, nominal in results[1].items():
         for table, value in nominal.items():
             halved = results[0.5][ident][table]
+            line = f"{ident} {table}: {value * 1e3:.4f} ps against {halved * 1e3:.4f} ps"
+            print(line)
             if not close(halved, value, TIME_PCT, TIME_FLOOR_NS):
-                misses.append(f"{ident} {table}: {value * 1e3:.4f} ps against {halved * 1e3:.4f} ps")
+                misses.append(line)
     assert misses == []

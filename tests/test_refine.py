@@ -1,11 +1,14 @@
 # Refinement picks and limits
 
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from egcapwatch import arcs
+from egcapwatch import arcs, grids
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # Small grid, slews in ns and loads in pF
 SLEWS = [0.05, 0.45]
@@ -375,3 +378,63 @@ def test_check_settled_opposite_rails(sense):
 def test_check_settled_missing_level():
     with pytest.raises(KeyError):
         settled_arc("positive_unate").check_settled("p1", {"level_first": 1.8})
+
+
+# Committed breakpoints against the current decks
+
+def committed(config_name, cell):
+    return grids.lookup(grids.read(ROOT / arcs.GRIDS), config_name, cell)
+
+
+def test_committed_keys_match_the_current_decks(load_config):
+    config = load_config("signoff-typical")
+    for name, cell in config.cells.items():
+        refined = committed("signoff-typical", name)
+        for arc, _, _ in arcs.cell_arcs(config, cell):
+            print(f"{name} {arc.name}: {refined[arc.name]['key'][:12]}")
+            assert refined[arc.name]["key"] == arcs.deck_key(arc)
+
+
+def test_stale_or_missing_breakpoints_name_the_command(load_config, tmp_path):
+    config = load_config("signoff-typical")
+    cell = config.cells["sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+    refined = committed("signoff-typical", cell["name"])
+
+    # Change one character of one key, then drop the arc
+    stale = {name: dict(record) for name, record in refined.items()}
+    stale["A_X"]["key"] = ("0" if stale["A_X"]["key"][0] != "0" else "1") + stale["A_X"]["key"][1:]
+    with pytest.raises(arcs.ArcError, match="refined under other decks.*make refine"):
+        arcs.measure(config, cell, tmp_path, stale)
+    del stale["A_X"]
+    with pytest.raises(arcs.ArcError, match="no refined breakpoints.*make refine"):
+        arcs.measure(config, cell, tmp_path, stale)
+
+
+def test_deck_key_follows_the_start_up_text(load_config):
+    config = load_config("signoff-typical")
+    cell = config.cells["sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+    arc = arcs.Arc(config, cell, "X", "A")
+    before = arcs.deck_key(arc)
+    arc.frame = dict(arc.frame, startup=arc.frame["startup"] + "set ng_nomodcheck\n")
+    assert arcs.deck_key(arc) != before
+
+
+def test_garbled_grid_file_fails(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text('["signoff-typical".nokit_cell.A_Y]\nkey = "x"\nindex_1 = [0.1, \n')
+    with pytest.raises(grids.GridError):
+        grids.read(path)
+    path.write_text('["signoff-typical".nokit_cell.A_Y]\nkey = "x"\n')
+    with pytest.raises(grids.GridError, match="lacks"):
+        grids.read(path)
+
+
+def test_grid_file_round_trip(tmp_path):
+    record = {"key": "abc", "index_1": [0.01, 0.202395], "index_2": [0.0005, 1e-05],
+              "rounds": 2, "points": 100, "worst_probe": 0.6,
+              "calibration": {"loads": [5e-16, 1.9e-12], "transitions": [4e-12, 1.5e-09],
+                              "per_ramp": 0.0531},
+              "misses": [{"slew": 0.1, "load": 0.01, "table": "cell_rise", "error": 1.2}]}
+    path = tmp_path / "grids.toml"
+    grids.update(path, {"slow-hot": {"nokit_cell": {"A_Y": record}}})
+    assert grids.read(path) == {"slow-hot": {"nokit_cell": {"A_Y": record}}}

@@ -8,7 +8,10 @@ from pathlib import Path
 
 import pytest
 
-DECK = Path("tests/cases/second_simulation_signoff-typical.sp")
+from egcapwatch import config as config_module, session
+
+CONFIG = "signoff-typical"
+DECK = Path(f"tests/cases/second_simulation_{CONFIG}.sp")
 SWING = 1.8
 PCT = 0.5
 FLOOR_FF = 0.0025
@@ -18,6 +21,8 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
 def run_deck(folder):
+    # Give the folder the configuration's start-up file, so HOME's is never read
+    session.prepare(folder, config_module.load(CONFIG).startup_text)
     (folder / "pdk").symlink_to(os.environ.get("PDK_ROOT", "/opt/pdk"))
     (folder / "deck.sp").write_text(DECK.read_text())
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
@@ -70,7 +75,7 @@ def test_capacitance_figures_match_a_second_simulation(tmp_path):
     values = run_deck(tmp_path)
     found = []
     for prefix, (cell, pin) in PINS.items():
-        path = Path(f"build/results/signoff-typical/{cell}.json")
+        path = Path(f"build/results/{CONFIG}/{cell}.json")
         assert path.is_file(), f"{path} is missing: run make libs before the tests"
         record = json.loads(path.read_text())["capacitance"][pin]
         second = figures(values, prefix)

@@ -2,17 +2,25 @@
 
 import csv
 import json
+import os
+import shutil
+import subprocess
+import sys
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from egcapwatch import cells, config as config_module, liberty
+from egcapwatch import config as config_module
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 AGREEMENT_PCT = 0.5
 AGREEMENT_FLOOR_FF = 0.0025
+ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance", "miller_capacitance")
+SWAP_CONFIG = "signoff-typical"
+SWAPPED = Path("tests/faults/liberty_values_swapped.patch")
+CLKINV_A = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "A")
 
 
 def built(path):
@@ -64,15 +72,14 @@ def test_rise_fall_check_catches_a_gap_in_either_order():
 
 
 def liberty_capacitances(path):
-    """{(cell, pin): {attribute: value in the library's unit}} of a written library."""
+    """{(cell, pin): {attribute: value in pF}} of a written library."""
     library = parse_liberty(built(path).read_text())
     unit = library.get_attribute("capacitive_load_unit")
     assert [float(unit[0]), str(unit[1])] == [1.0, "pf"], unit
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
-            values = {key: float(pin[key]) for key in liberty.CAPACITANCE_ATTRIBUTES
-                      if key in pin}
+            values = {key: float(pin[key]) for key in ATTRIBUTES if key in pin}
             if values:
                 found[(str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))] = values
     return found
@@ -83,33 +90,130 @@ def table_capacitances(path):
     with open(built(path)) as handle:
         for row in csv.DictReader(handle):
             found[(row["cell"], row["pin"])] = {
-                key: float(Decimal(row[f"{key}_ff"]).scaleb(-3))
-                for key in liberty.CAPACITANCE_ATTRIBUTES}
+                key: float(Decimal(row[f"{key}_ff"]).scaleb(-3)) for key in ATTRIBUTES}
     return found
 
 
-def compare(written, table):
+def record_capacitances(records):
+    """{(cell, pin): {attribute: value in pF}} from the measured charges, rounded as written.
+
+    Rise and fall are the switching copy's whole-edge figures, the capacitance is their
+    mean, and the Miller part is that mean less the held copy's mean. Each is rounded to
+    seven significant digits in fF before it is put in pF.
+    """
+    found = {}
+    for name, record in records.items():
+        for pin, values in record["capacitance"].items():
+            rise = values["switching"]["rise"]
+            fall = values["switching"]["fall"]
+            mean = (rise + fall) / 2
+            held = (values["held"]["rise"] + values["held"]["fall"]) / 2
+            femto = {"capacitance": mean, "rise_capacitance": rise,
+                     "fall_capacitance": fall, "miller_capacitance": mean - held}
+            found[(name, pin)] = {key: float(Decimal(f"{value:.7g}").scaleb(-3))
+                                  for key, value in femto.items()}
+    return found
+
+
+def compare(written, expected):
     misses = []
-    if set(written) != set(table):
-        misses.append(f"pins differ: {sorted(set(written) ^ set(table))}")
-    for key in sorted(set(written) & set(table)):
-        for attribute in liberty.CAPACITANCE_ATTRIBUTES:
-            if written[key].get(attribute) != table[key][attribute]:
-                misses.append(f"{key} {attribute}: Liberty {written[key].get(attribute)},"
-                              f" results {table[key][attribute]}")
+    if set(written) != set(expected):
+        misses.append(f"pins differ: {sorted(set(written) ^ set(expected))}")
+    for key in sorted(set(written) & set(expected)):
+        for attribute in ATTRIBUTES:
+            if written[key].get(attribute) != expected[key][attribute]:
+                misses.append(f"{' '.join(key)} {attribute}: written"
+                              f" {written[key].get(attribute)},"
+                              f" measured {expected[key][attribute]}")
     return misses
 
 
-@pytest.mark.parametrize("config_name", CONFIGS)
-def test_liberty_equals_results_table(config_name):
-    written = liberty_capacitances(f"build/lib/{config_name}/egcapwatch__{config_name}.lib")
-    table = table_capacitances(f"build/results/{config_name}.csv")
+def written_misses(root, config_name):
+    """Capacitances of a built library under root that differ from its raw records."""
+    root = Path(root)
+    names = config_module.sample(root / "configs" / "cells.toml")
+    records = {name: json.loads(built(root / "build" / "results" / config_name
+                                      / f"{name}.json").read_text()) for name in names}
+    folder = root / "build" / "lib" / config_name
 
     # Cells kept out of the library for a missed arc are not written
     left_out = {line.split()[0] for line in
-                built(f"build/lib/{config_name}/left-out.txt").read_text().splitlines()}
-    table = {key: value for key, value in table.items() if key[0] not in left_out}
-    assert compare(written, table) == []
+                built(folder / "left-out.txt").read_text().splitlines()}
+    kept = {name: record for name, record in records.items() if name not in left_out}
+    written = liberty_capacitances(folder / f"egcapwatch__{config_name}.lib")
+    return compare(written, record_capacitances(kept))
+
+
+@pytest.mark.parametrize("config_name", CONFIGS)
+def test_liberty_equals_measured_records(config_name):
+    misses = written_misses(".", config_name)
+    for miss in misses:
+        print(miss)
+    assert misses == []
+
+
+@pytest.mark.parametrize("config_name", CONFIGS)
+def test_results_table_equals_measured_records(config_name):
+    table = table_capacitances(f"build/results/{config_name}.csv")
+    assert compare(table, record_capacitances(results(config_name))) == []
+
+
+# Swapped edges in a patched copy of the package
+
+def merged_copy(folder, config_name, patch=None):
+    """A copy of the package and configurations, patched if asked, merged from the results."""
+    for name in ("egcapwatch", "configs"):
+        shutil.copytree(name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        assert shutil.which("patch"), "patch is not on PATH"
+        applied = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "-i",
+                                  str(Path(patch).resolve())], cwd=folder, text=True,
+                                 capture_output=True, stdin=subprocess.DEVNULL)
+        assert applied.returncode == 0, (f"{patch} does not apply:\n"
+                                         f"{applied.stdout}{applied.stderr}")
+
+    # Link the measured records and copy the kit facts, which a merge may write again
+    results = folder / "build" / "results" / config_name
+    results.mkdir(parents=True)
+    for name in config_module.sample():
+        source = built(f"build/results/{config_name}/{name}.json")
+        (results / source.name).symlink_to(source.resolve())
+    shutil.copytree("build/kit", folder / "build" / "kit")
+
+    # Merge with the copy's package, and check that it is the one imported
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    imported = subprocess.run([sys.executable, "-c",
+                               "import egcapwatch; print(egcapwatch.__file__)"],
+                              cwd=folder, env=environment, text=True, capture_output=True)
+    assert Path(imported.stdout.strip()).resolve().is_relative_to(folder.resolve()), imported
+    print(f"merging {config_name} in {folder}")
+    merged = subprocess.run([sys.executable, "-m", "egcapwatch", "merge", config_name],
+                            cwd=folder, env=environment, text=True, capture_output=True)
+    assert merged.returncode == 0, merged.stdout + merged.stderr
+    return folder
+
+
+def test_unpatched_copy_gives_no_misses(tmp_path):
+    assert written_misses(merged_copy(tmp_path, SWAP_CONFIG), SWAP_CONFIG) == []
+
+
+def test_swapped_edges_are_caught(tmp_path):
+    folder = merged_copy(tmp_path, SWAP_CONFIG, SWAPPED)
+    misses = written_misses(folder, SWAP_CONFIG)
+    for miss in misses:
+        print(miss)
+
+    # Expect rise and fall to miss at every written pin whose edges differ as written
+    written = liberty_capacitances(folder / "build" / "lib" / SWAP_CONFIG
+                                   / f"egcapwatch__{SWAP_CONFIG}.lib")
+    measured = record_capacitances(results(SWAP_CONFIG))
+    unequal = [key for key in written
+               if measured[key]["rise_capacitance"] != measured[key]["fall_capacitance"]]
+    print(f"{len(unequal)} of {len(written)} written pins differ between edges")
+    assert CLKINV_A in unequal
+    expected = [f"{cell} {pin} {attribute}" for cell, pin in unequal
+                for attribute in ("rise_capacitance", "fall_capacitance")]
+    assert sorted(miss.partition(":")[0] for miss in misses) == sorted(expected)
 
 
 def test_comparison_catches_a_swapped_pair():
