@@ -50,8 +50,12 @@ liberty:
 	$(MAKE) libs
 	$(foreach config,$(CONFIGS),mkdir -p liberty/$(config) && cp build/lib/$(config)/egcapwatch__$(config).lib liberty/$(config)/;)
 
+# List moves against AGAINST, a commit, and signoff's largest items where it has run
+AGAINST ?=
+SIGNOFF_REPORT := build/signoff/egcapwatch/report.json
 report: libs
-	$(PYTHON) -m egcapwatch report $(CONFIGS)
+	$(PYTHON) -m egcapwatch report $(CONFIGS) $(if $(AGAINST),--against $(AGAINST)) \
+		$(if $(wildcard $(SIGNOFF_REPORT)),--signoff $(SIGNOFF_REPORT))
 
 test: libs
 	$(PYTHON) -m pytest -v -ra

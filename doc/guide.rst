@@ -73,10 +73,11 @@ Each deck is a template under ``egcapwatch/decks/`` that receives the cell's
 subcircuit, its connections, the supplies, the stimulus and the point list. A
 worker runs one ngspice session that loops over its points in a ``.control``
 block, and prints ``@value NAME NUMBER`` for every measure. An arc point sets
-its input ramp and its loads with ``alter``, which needs no ``reset``. In a
-20-point session of clkinvkapwr_8 at signoff-typical this took 10.9 s against
-13.4 s with ``alterparam`` and ``reset``, and every delay and slew agreed within
-0.01 ps. A failed measure, an ngspice error or a line that cannot be read
+its input ramp and its loads with ``alter``, which needs no ``reset``. One
+20-point session of clkinvkapwr_8 at signoff-typical (the kit's first five slews
+by its first four loads), run once each way on one core, took 10.9 s with
+``alter`` against 13.4 s with ``alterparam`` and ``reset``, and every delay and
+slew agreed within 0.01 ps. A failed measure, an ngspice error or a line that cannot be read
 stops the run and names the point. No value is ever filled in.
 
 Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds

@@ -38,8 +38,8 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
 | `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, where they are committed |
 | `make liberty` | `make refine`, then the built libraries copied to `liberty/`, where they are committed |
-| `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit |
-| `python3 -m egcapwatch report CONFIGS --against REV` | the same report with every figure's move against the libraries committed at `REV` |
+| `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
+| `make report AGAINST=REV` | the same report with every figure's move against the libraries committed at `REV` |
 | `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
 | `make test` | the bench's own checks and tests |
 | `make bench` | the session benchmark of `scripts/session_benchmark.py` |
@@ -66,16 +66,16 @@ the sky130 model library costs far more than one transient point.
 | figure | value |
 |---|---|
 | points | 7 (slews 0.01 ns to 1.5 ns at 26.7 fF) |
-| one session looping over the points | 13.62 s |
-| one ngspice process a point | 71.79 s |
-| ratio | 5.27 |
-| model library load | 8.60 s |
-| one point inside the session | 0.72 s |
+| one session looping over the points | 11.30 s |
+| one ngspice process a point | 66.47 s |
+| ratio | 5.88 |
+| model library load | 8.70 s |
+| one point inside the session | 0.37 s |
 
 These figures come from one run of `python3 scripts/session_benchmark.py` at
-signoff-typical, pinned to one core (`taskset -c 7`) of an 8-core machine while the
-test suite ran on the other cores. Both ways gave the same delays and slews to
-0.001 ps.
+signoff-typical and commit bc78dd2, pinned to one core (`taskset -c 4`) of an 8-core
+machine while two characterisation runs used four other cores. Both ways gave the
+same delays and slews to 0.001 ps. Each point sets its ramp and load with `alter`.
 
 ## Documents
 
