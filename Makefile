@@ -55,7 +55,8 @@ AGAINST ?=
 SIGNOFF_REPORT := build/signoff/egcapwatch/report.json
 report: libs
 	$(PYTHON) -m egcapwatch report $(CONFIGS) $(if $(AGAINST),--against $(AGAINST)) \
-		$(if $(wildcard $(SIGNOFF_REPORT)),--signoff $(SIGNOFF_REPORT))
+		$(if $(wildcard $(SIGNOFF_REPORT)),--signoff $(SIGNOFF_REPORT)) \
+		$(if $(wildcard reports/first-cells.notes.md),--notes reports/first-cells.notes.md)
 
 test: libs
 	$(PYTHON) -m pytest -v -ra

@@ -182,6 +182,7 @@ def main(argv=None):
                          " measured against")
     summary.add_argument("--signoff", help="signoff's report.json of the same build, whose"
                          " largest arcs items are listed")
+    summary.add_argument("--notes", help="Markdown file appended to the report as it is")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
@@ -193,7 +194,8 @@ def main(argv=None):
         elif args.command == "merge":
             merge(args.config)
         elif args.command == "report":
-            report.write(args.configs, args.output, load_results, args.against, args.signoff)
+            report.write(args.configs, args.output, load_results, args.against, args.signoff,
+                         args.notes)
     except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1

@@ -199,7 +199,7 @@ def render(configs, results_by_config, run, against=None, signoff=None):
     return "\n".join(lines)
 
 
-def write(config_names, output, results_loader, against=None, signoff=None):
+def write(config_names, output, results_loader, against=None, signoff=None, notes=None):
     configs = [config_module.load(name) for name in config_names]
     results = {config.name: results_loader(config.name, config.cells) for config in configs}
     version = cache.ngspice_version().strip("* ").split(" :")[0]
@@ -207,6 +207,9 @@ def write(config_names, output, results_loader, against=None, signoff=None):
     if signoff:
         signoff = json.loads(Path(signoff).read_text())
         run += " and the signoff report of the same build"
+    text = render(configs, results, run, against, signoff)
+    if notes:
+        text += f"\n<!-- Included from {notes}. -->\n" + Path(notes).read_text()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(render(configs, results, run, against, signoff))
+    Path(output).write_text(text)
     print(f"wrote {output}")
