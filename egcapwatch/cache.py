@@ -86,7 +86,7 @@ def ngspice_version(command="ngspice"):
                                 timeout=60)
     except FileNotFoundError:
         raise ExpandError(f"{command} not found on PATH")
-    lines = [l.strip() for l in result.stdout.splitlines() if "ngspice-" in l]
+    lines = [line.strip() for line in result.stdout.splitlines() if "ngspice-" in line]
     if not lines:
         raise ExpandError(f"cannot read the ngspice version from {command} --version")
     return lines[0]

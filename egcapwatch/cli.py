@@ -154,11 +154,11 @@ def write_table(results, path):
                 written = liberty.written_capacitances(values)
                 writer.writerow([
                     name, pin, f"{values['swing']:g}", values["held_kind"],
-                    *(f"{values[c][e]:.6f}" for c in ("switching", "held",
-                                                      "switching_transition")
-                      for e in ("rise", "fall")),
-                    *(str(written[k]) for k in ("capacitance", "rise_capacitance",
-                                                "fall_capacitance", "miller_capacitance"))])
+                    *(f"{values[copy][edge]:.6f}" for copy in ("switching", "held",
+                                                               "switching_transition")
+                      for edge in ("rise", "fall")),
+                    *(str(written[key]) for key in ("capacitance", "rise_capacitance",
+                                                    "fall_capacitance", "miller_capacitance"))])
 
 
 def main(argv=None):

@@ -73,7 +73,7 @@ def main(argv=None):
     characteriser = arcs.Characteriser(arc, work)
     print(f"{args.config} {CELL} {RELATED} to {PIN}: calibrating", flush=True)
     started = time.perf_counter()
-    characteriser.calibrate([s * 1e-9 for s in slews], [l * 1e-12 for l in loads])
+    characteriser.calibrate([slew * 1e-9 for slew in slews], [load * 1e-12 for load in loads])
     print(f"calibrated in {time.perf_counter() - started:.1f} s", flush=True)
     points = [arc.point(*characteriser.request(slew * 1e-9, load * 1e-12))
               for slew in slews[:args.points]]
@@ -104,8 +104,9 @@ def main(argv=None):
         return 1
 
     # Compare the two ways' measures
-    worst = max(abs(session_values[p.id][name] - single_values[p.id][name])
-                for p in points for name, _ in p.measures if name.startswith(("delay", "slew")))
+    worst = max(abs(session_values[point.id][name] - single_values[point.id][name])
+                for point in points for name, _ in point.measures
+                if name.startswith(("delay", "slew")))
     print(f"largest delay or slew difference between the two ways: {worst * 1e12:.3f} ps",
           flush=True)
 
