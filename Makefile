@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG ?= signoff-typical
 CONFIGS ?= signoff-typical slow-hot fast-cold
 CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('configs/cells.toml', 'rb'))['cell']))")
+ARC_CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('configs/cells.toml', 'rb'))['cell'] if not c.get('capacitance_only')))")
 JOBS ?= $(shell nproc)
 RUN ?=
 export JOBS RUN
@@ -11,7 +12,7 @@ export JOBS RUN
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 GRIDS := configs/grids.toml
 
-.PHONY: default all lib libs refine liberty report test signoff bench clean
+.PHONY: default all lib libs refine liberty report invariants baseline test signoff bench clean
 
 default: lib
 
@@ -20,9 +21,9 @@ define refine_rule
 build/refine/$(1)/$(2).json: configs/$(1).toml $(SOURCES)
 	$(PYTHON) -m egcapwatch refine $(1) $(2)
 endef
-$(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),$(eval $(call refine_rule,$(config),$(cell)))))
+$(foreach config,$(CONFIGS),$(foreach cell,$(ARC_CELLS),$(eval $(call refine_rule,$(config),$(cell)))))
 
-refine: $(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),build/refine/$(config)/$(cell).json))
+refine: $(foreach config,$(CONFIGS),$(foreach cell,$(ARC_CELLS),build/refine/$(config)/$(cell).json))
 	$(PYTHON) -m egcapwatch grids $(CONFIGS)
 
 # Characterise on the committed breakpoints, one target a configuration and cell
@@ -58,8 +59,16 @@ report: libs
 		$(if $(wildcard $(SIGNOFF_REPORT)),--signoff $(SIGNOFF_REPORT)) \
 		$(if $(wildcard reports/first-cells.notes.md),--notes reports/first-cells.notes.md)
 
-test: libs
+invariants: libs
+	$(PYTHON) -m egcapwatch invariants $(CONFIGS)
+
+test: libs invariants
 	$(PYTHON) -m pytest -v -ra
+
+# Commit the results tables as the regression baseline, naming the commit they came from
+baseline: libs
+	$(foreach config,$(CONFIGS),(echo "# Baseline from make libs at commit $$(git describe --always --dirty)"; \
+		cat build/results/$(config).csv) > results/$(config).csv;)
 
 signoff: libs
 	signoff run signoff/egcapwatch.toml

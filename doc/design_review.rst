@@ -25,8 +25,10 @@ First review
        "Miller at least zero" at random.
      - high
      - Switching and held copies share one deck (``egcapwatch/decks/capacitance.sp``).
-       The zero-by-definition pins and their test wait for the other cells:
-       ``spec:invariant:miller-at-least-zero``.
+       ``tests/test_miller.py::test_zero_by_definition_pins`` holds isobufsrc_4 A
+       and the latch's SLEEP_B at zero by definition, with the measured difference
+       within 0.5% or 0.0025 fF, and ``test_clamped_pins`` holds clkbufkapwr_2 A and
+       the level shifter's A clamped, at every configuration.
    * - 2
      - ``showmod`` prints a bin's raw card values and no instance ``delvto``.
      - high
@@ -34,7 +36,10 @@ First review
    * - 3
      - A latch probe that does not capture has no Q crossing and stops the run.
      - high
-     - Not built yet: ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+     - A probe is judged by Q's level at the sample, and a probe that does not
+       capture is a failed probe
+       (``tests/test_latch.py::test_capture_failure_reads_as_a_failed_probe``,
+       ``test_slow_hot_setup_search_crosses_failing_probes``).
    * - 4
      - CI does not fit in 60 minutes on 2 cores.
      - high
@@ -61,8 +66,10 @@ First review
        the step and stop time follow slew and load.
        ``tests/test_convergence.py::test_halving_the_step_moves_no_time`` halves
        the step at slow-hot points that include the grid's largest slew and
-       load (5.0 ns and 2.82517 pF). The bisection waits for the latch:
-       ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+       load (5.0 ns and 2.82517 pF). The bisection count follows the bracket
+       (``tests/test_latch.py::test_slow_hot_bracket_needs_at_least_13_halvings``,
+       ``test_final_interval_below_a_fifth_of_the_bound``). The held-out
+       constraint points wait: ``spec:gate:held-out-points``.
    * - 9
      - A pure 0.5% step-halving criterion has no floor, and delays cross zero
        on the grid.
@@ -74,8 +81,10 @@ First review
    * - 10
      - Two planted faults are caught far past the limit.
      - low
-     - Not built yet: ``spec:fault:latch-d-rise-fall-swapped`` and
-       ``spec:fault:slow-hot-push``.
+     - The swap is planted on the latch's D and caught by the exact comparison
+       (``latch_data_rise_fall_swapped`` in ``signoff/egcapwatch.toml``). The
+       slow-hot push sets each factor from the clean residual
+       (``tests/faults/make_slow_hot_push.py``) and prints every pushed value.
    * - 11
      - The Liberty plan had no ``area``.
      - low
@@ -101,19 +110,20 @@ Review of the capacitance definition
        (``tests/test_written.py::test_rising_and_falling_edges_agree``) and are
        held equal to the raw measured records
        (``tests/test_written.py::test_liberty_equals_measured_records``). The swap
-       fault waits for the latch: ``spec:fault:latch-d-rise-fall-swapped``.
+       fault is planted on the latch's D (``latch_data_rise_fall_swapped``).
    * - 13
      - Ramp-only values miss the kit median if written.
      - high
      - Ramp-only values are reported and never written (``reports/first-cells.md``).
-       The median gate waits: ``spec:gate:kit-capacitance-median``.
+       ``tests/test_direct.py::test_kit_median`` holds the median of every written
+       capacitance attribute within 25% of the kit at each configuration.
    * - 14
      - The latch's D does not return to its starting state.
      - high
      - A preconditioning cycle and a fixed window per configuration
        (``configs/*.toml``, ``tests/test_convergence.py::test_doubling_the_window_moves_no_capacitance``).
-       The latch itself waits:
-       ``spec:cell:sky130_fd_sc_hd__lpflow_inputisolatch_1``.
+       The latch's D is exempt from the rise-fall agreement, and the window
+       doubling covers it at signoff-typical and slow-hot.
    * - 15
      - A capacitance slew taken from each configuration's middle breakpoint mixes
        a stimulus change into every corner delta.
@@ -132,7 +142,9 @@ Review of the capacitance definition
      - "Pushed to 5% to 6% off" is not past the tolerance where the 0.05 fF
        floor governs.
      - low
-     - Not built yet: ``spec:fault:slow-hot-push``.
+     - ``tests/faults/make_slow_hot_push.py`` sets each pushed value between 1.0
+       and 1.2 times its own tolerance from the direct value, and the fault
+       ``slow_hot_push`` prints them.
 
 Review of the first landing
 ---------------------------

@@ -60,11 +60,50 @@ read. A missing or unreadable start-up file stops the run. A test holds the corn
 equal to the locked ``signoff/egcapwatch.limits.toml``. The report marks a
 configuration whose temperature lies outside -40 C to 125 C.
 
-The sample of cells is ``configs/cells.toml``: sky130_fd_sc_hd__lpflow_inputiso1p_1
-and sky130_fd_sc_hd__lpflow_clkinvkapwr_8. Pins, functions, pg_pins and related
-power pins are read from the shipped Liberty and checked against the subcircuit
-ports of the kit's SPICE netlist, and a pin found in one and not the other stops
-the run. The area is the product of the SIZE in the kit's LEF.
+The sample of cells is ``configs/cells.toml``. Six cells are characterised and
+written to the Liberty, and four more sizes of clkinvkapwr are characterised for
+capacitance only (``capacitance_only = true``), so that the rise of capacitance with
+drive can be checked across sizes 1, 2, 4, 8 and 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell (sky130_fd_sc_hd__)
+     - inputs
+     - function
+     - related power of the inputs
+   * - lpflow_inputiso1p_1
+     - A, SLEEP
+     - X = A | SLEEP
+     - VPWR
+   * - lpflow_clkinvkapwr_8
+     - A
+     - Y = !A
+     - KAPWR
+   * - lpflow_isobufsrc_4
+     - A, SLEEP
+     - X = !SLEEP & A
+     - VPWR
+   * - lpflow_clkbufkapwr_2
+     - A
+     - X = A
+     - KAPWR
+   * - lpflow_inputisolatch_1
+     - D, SLEEP_B
+     - latch, Q = IQ, transparent while SLEEP_B = 1
+     - VPWR
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - A
+     - X = A
+     - LOWLVPWR
+
+Pins, functions, pg_pins and related power pins are read from the shipped Liberty
+and checked against the subcircuit ports of the kit's SPICE netlist, and a pin
+found in one and not the other stops the run. The area is the product of the SIZE
+in the kit's LEF. The level shifter's LOWLVPWR is its own ``primary_power``
+pg_pin with its ``voltage_map`` entry, and A swings to LOWLVPWR. Every shipped
+header sets LOWLVPWR equal to VPWR, so at these three configurations the level
+shifter does not shift a level.
 
 Sessions and cache
 ------------------
@@ -92,8 +131,7 @@ Every input pin is driven by an ideal ramp of 0.1225 ns slew (0.204 ns from rail
 to rail) while the other inputs sit at a side state. The pin first runs one full
 cycle, and then the charge of the measured rising and falling edges is integrated
 from the start of each ramp over the configuration's window and divided by the
-swing of the pin's related power pin (VPWR for inputiso1p_1, KAPWR for
-clkinvkapwr_8). The output carries 1 fF.
+swing of the pin's related power pin. The output carries 1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +151,51 @@ clkinvkapwr_8). The output carries 1 fF.
 The switching and held copies sit in one deck and are integrated over the same
 time points. The side states are read from the Liberty function: the switching
 state is the first in which the output follows the pin, and the held state the
-first in which it does not. On inputiso1p_1, SLEEP high holds X for A, and A high
-holds X for SLEEP. clkinvkapwr_8 has no holding input, so Y is clamped at its level
-before the first edge and the report labels the held value as clamped. The charge
-over the input ramp alone is reported beside each pin as the transition
-capacitance and is not written to the Liberty.
+first in which it does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - switching state
+     - held state
+   * - inputiso1p_1 A, SLEEP
+     - SLEEP = 0, A = 0
+     - SLEEP = 1, A = 1
+   * - isobufsrc_4 A, SLEEP
+     - SLEEP = 0, A = 1
+     - SLEEP = 1, A = 0
+   * - inputisolatch_1 D
+     - SLEEP_B = 1
+     - SLEEP_B = 0
+   * - inputisolatch_1 SLEEP_B
+     - D = 1
+     - D = 0
+   * - clkinvkapwr A, clkbufkapwr_2 A, level shifter A
+     - no other input
+     - the nodes that the pin's devices drive, clamped
+
+A latch's enable can make Q follow a constant D only once, so both copies of
+SLEEP_B keep D constant. A single-input cell has no holding input. In its held copy
+every node that the pin's own devices drive (Y of clkinvkapwr, ``a_27_47#`` of
+clkbufkapwr_2, ``a_505_297#`` and ``a_714_58#`` of the level shifter) is clamped by
+an ideal source. An inner node is made a port of a copy of the subcircuit for
+this. Each clamp takes the level that an operating point of the switching copy
+gives with the pin low, read in the same session before the transient, and the
+results record that level.
+
+Where every drain and source node of the pin's own devices is driven by those
+devices alone, the node ends at the same level in both states and the Miller part
+is exactly zero. The bench finds these pins from the netlist (isobufsrc_4 A, which
+drives ``a_419_21#``, and the latch's SLEEP_B, which drives ``a_27_47#``), writes
+``miller_capacitance : 0`` and keeps the measured difference beside it in the
+results. A clamped pin is never zero by definition.
+
+The latch's D does not return to exactly its starting state between edges, so
+its rising and falling values are written apart and it is exempt from the
+agreement of the rising and falling edges. The charge over the input ramp alone
+is reported beside each pin as the transition capacitance and is not written to
+the Liberty.
 
 Delay and transition tables
 ---------------------------
@@ -159,6 +237,61 @@ of the library. ``build/lib/CONFIG/left-out.txt`` gives the cell's worst probe
 (arc, table, error over the tolerance, slew and load), and ``signoff/pending``
 must list the cell as ``egcapwatch:liberty:CELL/CONFIG/present`` with that arc,
 table and error.
+
+Each point's settling time is the input ramp, a rough delay of the later edge and
+six rough output transitions, all three from the calibration points. The delay
+term is there because the level shifter's cross-coupled pair switches long after
+its input (185 ps delay against a 21 ps output transition at slow-hot).
+
+The latch
+---------
+
+The latch has two delay arcs. D to Q is measured like a combinational arc with
+SLEEP_B tied high. SLEEP_B to Q is a ``rising_edge`` arc with its own deck
+(``egcapwatch/decks/latch.sp``): with the latch closed, D rises, SLEEP_B opens it
+and Q rises (``cell_rise``, ``rise_transition``), then the latch closes, D falls,
+SLEEP_B opens it again and Q falls (``cell_fall``, ``fall_transition``). Q must sit
+at its starting rail before each opening edge and at 0 V at the end.
+
+``setup_falling`` and ``hold_falling`` of D against the closing edge of SLEEP_B,
+and ``min_pulse_width`` of SLEEP_B high, are found by bisection on the kit's
+constraint breakpoints (``egcapwatch/decks/constraint.sp``). A probe is judged by
+Q's level at a sample taken 2 ns after the later of the two ramps, a measure that
+cannot fail, so a probe that the latch does not capture is a failed probe and not
+a failed run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - a probe passes when
+   * - ``setup_falling``
+     - Q captured D, with a D to Q delay at most 1.1 times that of D far ahead
+   * - ``hold_falling``
+     - Q kept its captured level at the sample and never left it by more than
+       20% of VPWR from the closing ramp to the sample
+   * - ``min_pulse_width``
+     - a full-swing SLEEP_B pulse of that width (50% to 50%) let Q capture D with
+       the delay degraded by at most 10%
+
+The bracket spans the input ramp of the slowest breakpoint on either side of the
+closing edge (16.7 ns at slow-hot, whose breakpoints reach 5.0 ns, and 5 ns at
+the other two). The number of halvings is fixed so that the final interval is
+below a fifth of the 2 ps floor of the tolerance: 16 at slow-hot and 14 at the
+others. A pulse narrower than its own full-swing ramp is a runt, so a pulse
+search starts at that width and takes it where it already passes.
+
+One session holds the current probe of every search, so a full search of the 39
+entries costs one session for the references and bracket ends and one a halving.
+That took 671 s at slow-hot and 373 s at signoff-typical on two cores, too long
+for CI. ``make refine`` therefore runs the full searches and commits, in
+``configs/brackets.toml`` with the key of the constraint deck, each search's
+bracket three halvings before its end. Its ends are probes of the full search
+itself, so ``make libs`` halves each committed bracket three times through the
+full search's own last probes and ends on the same value at the same width. Within
+a fraction of a picosecond of the boundary a committed end can read the other way
+from one session to the next (slow-hot ``setup_fall_2_0``, whose pass and fail
+alternate there). Such an end is noted in the results and the halving goes on.
 
 Liberty
 -------

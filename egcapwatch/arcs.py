@@ -20,6 +20,8 @@ TOLERANCE_PS = 2.0
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GRIDS = "configs/grids.toml"
 WRITTEN_DIGITS = 6
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
+SETTLE_RULE = "ramp + delay + 6 transitions + 50 ps"
 
 
 class ArcError(Exception):
@@ -27,13 +29,15 @@ class ArcError(Exception):
 
 
 def kit_arcs(cell):
-    """Combinational arcs that the kit lists, as (output, related pin, sense)."""
+    """Delay arcs that the kit lists, as (output, related pin, sense, timing type)."""
     found = []
     for pin in cells.outputs(cell):
         for arc in cell["pins"][pin]["timing"]:
-            if arc.get("timing_type", "combinational") != "combinational":
-                continue
-            found.append((pin, arc["related_pin"], arc.get("timing_sense")))
+            kind = arc.get("timing_type", "combinational")
+            if kind not in DELAY_TYPES:
+                raise ArcError(f"{cell['name']} {arc['related_pin']}->{pin}: timing_type"
+                               f" {kind} is not a delay arc that the bench measures")
+            found.append((pin, arc["related_pin"], arc.get("timing_sense"), kind))
     return found
 
 
@@ -80,6 +84,9 @@ def within(model, reference, pct=TOLERANCE_PCT, ps=TOLERANCE_PS, share=1.0):
 # Decks
 
 class Arc:
+    timing_type = "combinational"
+    template = "arc.sp"
+
     def __init__(self, config, cell, pin, related, netlist=None):
         self.config, self.cell, self.pin, self.related = config, cell, pin, related
         self.netlist = netlist
@@ -133,22 +140,11 @@ class Arc:
         ramp = slew * self.ramp_per_slew
         second = FIRST + ramp + settle
         stop = second + ramp + settle
-        header = self.header
-        vin, vout = self.swing_in, self.swing_out
+        vin = self.swing_in
         measures = []
         for label, td, edge_in, edge_out in (("first", FIRST, "rise", self.edges()[0]),
                                              ("second", second, "fall", self.edges()[1])):
-            trig = vin * header[f"input_threshold_pct_{edge_in}"] / 100
-            targ = vout * header[f"output_threshold_pct_{edge_out}"] / 100
-            low = vout * header[f"slew_lower_threshold_pct_{edge_out}"] / 100
-            high = vout * header[f"slew_upper_threshold_pct_{edge_out}"] / 100
-            start, end = (low, high) if edge_out == "rise" else (high, low)
-            measures.append((f"delay_{label}",
-                             f"trig v(in) val={trig:.6g} td={td:.6g} {edge_in}=1"
-                             f" targ v(out) val={targ:.6g} td={td:.6g} {edge_out}=1"))
-            measures.append((f"slew_{label}",
-                             f"trig v(out) val={start:.6g} td={td:.6g} {edge_out}=1"
-                             f" targ v(out) val={end:.6g} td={td:.6g} {edge_out}=1"))
+            measures += self.edge_measures(label, td, edge_in, edge_out)
         measures.append(("level_first", f"find v(out) at={second:.6g}"))
         measures.append(("level_second", f"find v(out) at={second + ramp + 0.999 * settle:.6g}"))
         corners = (0, 0, FIRST, 0, FIRST + ramp, vin, second, vin, second + ramp, 0)
@@ -158,6 +154,21 @@ class Arc:
                    for number in range(1, len(self.frame["other_loads"]) + 1)]
         return session.Point(id=ident, step=f"{step:.4g}", stop=f"{stop:.9g}",
                              measures=measures, alters=alters)
+
+    def edge_measures(self, label, td, edge_in, edge_out):
+        """Delay and output slew of one edge, by the library's thresholds, after td."""
+        header, vin, vout = self.header, self.swing_in, self.swing_out
+        trig = vin * header[f"input_threshold_pct_{edge_in}"] / 100
+        targ = vout * header[f"output_threshold_pct_{edge_out}"] / 100
+        low = vout * header[f"slew_lower_threshold_pct_{edge_out}"] / 100
+        high = vout * header[f"slew_upper_threshold_pct_{edge_out}"] / 100
+        start, end = (low, high) if edge_out == "rise" else (high, low)
+        return [(f"delay_{label}",
+                 f"trig v(in) val={trig:.6g} td={td:.6g} {edge_in}=1"
+                 f" targ v(out) val={targ:.6g} td={td:.6g} {edge_out}=1"),
+                (f"slew_{label}",
+                 f"trig v(out) val={start:.6g} td={td:.6g} {edge_out}=1"
+                 f" targ v(out) val={end:.6g} td={td:.6g} {edge_out}=1")]
 
     def check_settled(self, ident, values):
         rails = {"rise": self.swing_out, "fall": 0.0}
@@ -254,6 +265,11 @@ def slowest(values):
     return max(values["slew_first"], values["slew_second"])
 
 
+def latest(values):
+    """The longer delay of a point's two edges."""
+    return max(values["delay_first"], values["delay_second"])
+
+
 class Characteriser:
     """Measures one arc over a grid that starts from the kit's breakpoints."""
 
@@ -268,7 +284,7 @@ class Characteriser:
         points = []
         for ident, slew, load, settle, step in requests:
             points.append(self.arc.point(ident, slew, load, settle, step))
-        values = session.run("arc.sp", self.arc.frame, points, self.run_dir / label,
+        values = session.run(self.arc.template, self.arc.frame, points, self.run_dir / label,
                              store=self.store)
         for point in points:
             self.arc.check_settled(point.id, values[point.id])
@@ -292,9 +308,11 @@ class Characteriser:
     def fit(self, values, slews, loads):
         fast, load, slew = (slowest(values[ident]) for ident in ("cal_fast", "cal_load",
                                                                   "cal_slew"))
+        delays = [latest(values[ident]) for ident in ("cal_fast", "cal_load", "cal_slew")]
         ramp = slews[-1] * self.arc.ramp_per_slew
         return {"loads": [loads[0], loads[-1]], "transitions": [fast, load],
-                "per_ramp": max(slew ** 2 - fast ** 2, 0.0) ** 0.5 / ramp}
+                "per_ramp": max(slew ** 2 - fast ** 2, 0.0) ** 0.5 / ramp,
+                "delays": delays[:2], "delay_per_ramp": max(delays[2] - delays[0], 0.0) / ramp}
 
     def transition(self, slew, load):
         """Rough output transition: the load's own, combined with the input ramp's share."""
@@ -305,11 +323,21 @@ class Characteriser:
         ramp = slew * self.arc.ramp_per_slew
         return (own ** 2 + (self.calibration["per_ramp"] * ramp) ** 2) ** 0.5
 
+    def delay(self, slew, load):
+        """Rough delay of the later edge, never below zero, for the settling time."""
+        (load_low, load_high), (low, high) = (self.calibration["loads"],
+                                              self.calibration["delays"])
+        share = (load - load_low) / (load_high - load_low)
+        ramp = slew * self.arc.ramp_per_slew
+        return max(low + share * (high - low), low, 0.0) + self.calibration["delay_per_ramp"] * ramp
+
     def request(self, slew, load):
         ident = f"s{slew:.6g}_l{load:.6g}"
         ramp = slew * self.arc.ramp_per_slew
         transition = self.transition(slew, load)
-        settle = ramp + SETTLE_TRANSITIONS * transition + 0.05e-9
+
+        # Let a slow inner stage (the level shifter's cross-coupled pair) finish too
+        settle = ramp + self.delay(slew, load) + SETTLE_TRANSITIONS * transition + 0.05e-9
         return (ident, slew, load, settle, step_for(transition))
 
     def simulate(self, pairs, label):
@@ -362,17 +390,21 @@ def deck_key(arc):
     options, netlist, deck template, ngspice version and the step and settle rules.
     """
     point = arc.point("key", 1e-10, 1e-15, 1e-9, 1e-12)
-    text = session.deck_text("arc.sp", arc.frame, point)
+    text = session.deck_text(arc.template, arc.frame, point)
     root = str(kit.pdk_root())
     rules = (f"{STEP_PER_EDGE} {STEP_LIMITS} {SETTLE_TRANSITIONS} {SETTLE_FRACTION}"
-             f" {CALIBRATION_SETTLE} {CALIBRATION_STEPS}")
+             f" {CALIBRATION_SETTLE} {CALIBRATION_STEPS} {SETTLE_RULE}")
     return cache.key(text.replace(root, "$PDK_ROOT") + rules, cache.ngspice_version())
 
 
 def cell_arcs(config, cell, netlist=None):
     """Every arc of the cell that the kit lists, with the kit's breakpoints."""
-    for pin, related, kit_sense in kit_arcs(cell):
-        arc = Arc(config, cell, pin, related, netlist)
+    for pin, related, kit_sense, kind in kit_arcs(cell):
+        if kind == "combinational":
+            arc = Arc(config, cell, pin, related, netlist)
+        else:
+            from . import latch
+            arc = latch.EnableArc(config, cell, pin, related, kind, netlist)
         if kit_sense and kit_sense != arc.sense:
             raise ArcError(f"{cell['name']} {related}->{pin}: function gives {arc.sense},"
                            f" the kit lists {kit_sense}")
@@ -405,6 +437,6 @@ def measure(config, cell, run_dir, refined, netlist=None, store=None):
         result[arc.name] = {
             "index_1": grid["index_1"], "index_2": grid["index_2"], "tables": tables,
             "misses": grid["misses"], "pin": arc.pin, "related_pin": arc.related,
-            "timing_sense": arc.sense, "timing_type": "combinational",
+            "timing_sense": arc.sense, "timing_type": arc.timing_type,
             "side_state": cells.label(arc.state), "points": len(characteriser.results)}
     return result

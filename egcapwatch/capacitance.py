@@ -27,26 +27,27 @@ def bench(cell, pin, config, netlist=None):
     ports = cells.port_order(cell["name"], netlist)
     switching, held = cells.side_states(cell, pin)
     swing = cells.pin_swing(cell, pin, config)
-    output, function = cells.output_function(cell)
 
-    def connect(state, prefix, extra=None):
+    def connect(state, prefix, clamped=()):
         nodes, loads = [], []
-        for port in ports:
+        for port in ports + [node for node in clamped if node not in ports]:
             if port == pin:
                 nodes.append(f"in_{prefix}_{key}")
             elif port in state:
                 nodes.append(cells.tie(cell, port, state[port]))
+            elif port in clamped:
+                nodes.append(clamp_node(key, clamped.index(port)))
             elif port in cell["pins"]:
                 node = f"{port.lower()}_{prefix}_{key}"
                 nodes.append(node)
-                if extra is None or port not in extra:
-                    loads.append(node)
+                loads.append(node)
             else:
                 nodes.append(port.lower())
         return nodes, loads
 
     entry = {"pin": pin, "key": key, "swing": f"{swing:.6g}",
-             "switching_label": cells.label(switching)}
+             "switching_label": cells.label(switching), "held_cell": cell["name"],
+             "zero_miller": cells.miller_zero_by_definition(cell, pin, netlist)}
     nodes, loads = connect(switching, "switch")
     entry["switching_ports"] = " ".join(nodes)
     entry["switching_loads"] = loads
@@ -57,21 +58,27 @@ def bench(cell, pin, config, netlist=None):
                      held_loads=loads, clamps=[], kind="held")
         return entry
 
-    # Clamp the nodes that the pin's own devices drive, at their levels before the first edge
+    # Clamp the nodes that the pin's own devices drive at the switching copy's DC levels
     driven = cells.driven_nodes(cell, pin, netlist)
     inner = [node for node in driven if node not in ports]
-    if inner:
-        raise CapacitanceError(f"{cell['name']} {pin}: clamping inner nodes {inner}"
-                               " needs their DC levels, which the bench does not read yet")
-    if driven != [output]:
-        raise CapacitanceError(f"{cell['name']} {pin}: no level for {', '.join(driven)}")
-    level = cells.evaluate(function, dict(switching, **{pin: 0}))
-    volts = cells.pin_swing(cell, output, config) * level
-    clamps = [(f"{output.lower()}_held_{key}", f"{volts:.6g}")]
-    nodes, loads = connect(switching, "held", extra=driven)
+    clamps = []
+    for number, node in enumerate(driven):
+        if node in ports:
+            source = f"{node.lower()}_switch_{key}"
+        else:
+            source = f"xswitch_{key}.{node.lower()}"
+        clamps.append({"node": clamp_node(key, number), "name": node, "source": source})
+    nodes, loads = connect(switching, "held", clamped=driven)
     entry.update(held_label=f"{', '.join(driven)} clamped", held_ports=" ".join(nodes),
                  held_loads=loads, clamps=clamps, kind="clamped")
+    if inner:
+        entry["held_cell"] = cells.clamped_name(cell["name"])
+        entry["held_subckt"] = cells.subckt_text(cell["name"], netlist, extra_ports=inner)
     return entry
+
+
+def clamp_node(key, number):
+    return f"clamp_{key}_{number + 1}"
 
 
 def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=None):
@@ -81,11 +88,13 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
     if unknown:
         raise CapacitanceError(f"{cell['name']} has no input pin {', '.join(unknown)}")
     benches = [bench(cell, pin, config, netlist) for pin in pins]
+    subckts = [cells.subckt_text(cell["name"], netlist)]
+    subckts += sorted({entry["held_subckt"] for entry in benches if "held_subckt" in entry})
     frame = {
         "cell": cell["name"], "config": config.name, "models": config.models,
         "section": config.section, "temp": f"{config.temp:g}",
         "options": config.option_line(), "startup": config.startup_text,
-        "subckts": [cells.subckt_text(cell["name"], netlist)],
+        "subckts": subckts,
         "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
         "ramp": f"{ramp:.6g}", "window": f"{window:.6g}", "start": f"{START:.6g}",
         "cload": f"{cload:.6g}", "benches": benches,
@@ -102,8 +111,17 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
                                  f"integ i({source}) from={begin:.6g} to={begin + window:.6g}"))
                 measures.append((f"qt_{copy}_{entry['key']}_{edge}",
                                  f"integ i({source}) from={begin:.6g} to={begin + ramp:.6g}"))
+    # Read each clamp's level from an operating point before the first edge, then hold it
+    commands = []
+    for entry in benches:
+        for clamp in entry["clamps"]:
+            level = f"level_{clamp['node']}"
+            commands += ["op" if not commands else None,
+                         f"let {level} = v({clamp['source']})",
+                         f"alter v{clamp['node']} dc = $&{level}"]
+            measures.append((level, f"find v({clamp['node']}) at={START:.6g}"))
     point = session.Point(id="cap", step=f"{step:.6g}", stop=f"{START + 4 * window:.6g}",
-                          measures=measures)
+                          measures=measures, commands=[line for line in commands if line])
     return frame, [point], benches
 
 
@@ -116,12 +134,16 @@ def measure(config, cell, run_dir, netlist=None, window=None, step=None, store=N
     for entry in benches:
         swing = float(entry["swing"])
         record = {"swing": swing, "switching_state": entry["switching_label"],
-                  "held_state": entry["held_label"], "held_kind": entry["kind"]}
+                  "held_state": entry["held_label"], "held_kind": entry["kind"],
+                  "miller_zero_by_definition": entry["zero_miller"],
+                  "clamp_levels": {clamp["name"]: values[f"level_{clamp['node']}"]
+                                   for clamp in entry["clamps"]}}
         for copy, name in (("switch", "switching"), ("held", "held")):
             for charge, label in (("q", name), ("qt", f"{name}_transition")):
                 rise = -values[f"{charge}_{copy}_{entry['key']}_rise"] / swing / FEMTO
                 fall = values[f"{charge}_{copy}_{entry['key']}_fall"] / swing / FEMTO
                 record[label] = {"rise": rise, "fall": fall}
+        record["miller_measured"] = miller_measured(record)
         result[entry["pin"]] = record
     return result
 
@@ -130,7 +152,13 @@ def liberty_values(record):
     """Rise, fall, mean and Miller part in fF, as written to the Liberty."""
     rise = record["switching"]["rise"]
     fall = record["switching"]["fall"]
-    held = (record["held"]["rise"] + record["held"]["fall"]) / 2
     capacitance = (rise + fall) / 2
+    miller = 0.0 if record["miller_zero_by_definition"] else miller_measured(record)
     return {"rise_capacitance": rise, "fall_capacitance": fall,
-            "capacitance": capacitance, "miller_capacitance": capacitance - held}
+            "capacitance": capacitance, "miller_capacitance": miller}
+
+
+def miller_measured(record):
+    """Switching mean less held mean, whatever the definition says."""
+    switching = (record["switching"]["rise"] + record["switching"]["fall"]) / 2
+    return switching - (record["held"]["rise"] + record["held"]["fall"]) / 2

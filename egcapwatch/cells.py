@@ -113,6 +113,8 @@ def side_states(cell, pin):
     held state the first in which it does not. Held is None where every state
     switches, as on a single-input cell.
     """
+    if "latch" in cell:
+        return latch_side_states(cell, pin)
     _, function = output_function(cell)
     others = [name for name in inputs(cell) if name != pin]
     switching = held = None
@@ -129,7 +131,38 @@ def side_states(cell, pin):
     return switching, held
 
 
+def latch_side_states(cell, pin):
+    """Side states of a latch's pins, from its enable and data_in.
+
+    The data pin switches the output with the enable asserted and is held with it
+    deasserted. The enable can make the output follow a constant data level only
+    once, so both of its states keep the data pin constant, high while switching
+    and low while held, and its Miller part rests on the nodes that it drives.
+    """
+    enable, data = latch_pins(cell)
+    if pin == data:
+        return {enable: 1}, {enable: 0}
+    if pin == enable:
+        return {data: 1}, {data: 0}
+    raise CellError(f"{cell['name']}: {pin} is neither the latch's enable nor its data")
+
+
+def latch_pins(cell):
+    latch = cell.get("latch", {})
+    enable, data = latch.get("enable"), latch.get("data_in")
+    if not enable or not data or not re.fullmatch(r"\w+", enable) or data not in inputs(cell):
+        raise CellError(f"{cell['name']}: a latch needs a plain enable and a data_in input")
+    if enable not in inputs(cell):
+        raise CellError(f"{cell['name']}: latch enable {enable} is not an input")
+    return enable, data
+
+
 def sense(cell, pin, state):
+    if "latch" in cell:
+        enable, data = latch_pins(cell)
+        if pin == data and state.get(enable) == 1:
+            return "positive_unate"
+        raise CellError(f"{cell['name']}: {pin} does not pass to the output in {state}")
     _, function = output_function(cell)
     low = evaluate(function, dict(state, **{pin: 0}))
     high = evaluate(function, dict(state, **{pin: 1}))
@@ -183,15 +216,27 @@ def devices(name, netlist=None):
     return ports, [kit.parse_device(line) for line in body]
 
 
-def subckt_text(name, netlist=None):
-    """The cell's subcircuit as the deck sees it."""
+def clamped_name(name):
+    return f"{name}__clamped"
+
+
+def subckt_text(name, netlist=None, extra_ports=()):
+    """The cell's subcircuit as the deck sees it, with inner nodes made ports if asked.
+
+    A copy with extra ports is named apart, so both can sit in one deck.
+    """
     ports, parts = devices(name, netlist)
-    lines = [f".subckt {name} {' '.join(ports)}"]
+    inner = {node for device in parts for node in (device["drain"], device["source"])}
+    unknown = [node for node in extra_ports if node not in inner or node in ports]
+    if unknown:
+        raise CellError(f"{name}: {', '.join(unknown)} is not an inner node")
+    title = clamped_name(name) if extra_ports else name
+    lines = [f".subckt {title} {' '.join(list(ports) + list(extra_ports))}"]
     for device in parts:
         params = " ".join(f"{k}={v}" for k, v in device["params"].items())
         lines.append(f"{device['name']} {device['drain']} {device['gate']} {device['source']}"
                      f" {device['bulk']} {device['model']} {params}")
-    lines.append(f".ends {name}")
+    lines.append(f".ends {title}")
     return "\n".join(lines)
 
 
@@ -209,6 +254,24 @@ def driven_nodes(cell, pin, netlist=None):
     if not nodes:
         raise CellError(f"{cell['name']}: no device gated by {pin} drives a node")
     return nodes
+
+
+def miller_zero_by_definition(cell, pin, netlist=None):
+    """True where every node that the pin's own devices drive is driven by them alone.
+
+    Such a node ends at a level set by the pin only, so it ends at the same level in
+    the switching and the held state, and the Miller part is exactly zero. A pin with
+    no held state has its nodes clamped instead, so this never holds for it.
+    """
+    _, held = side_states(cell, pin)
+    if held is None:
+        return False
+    _, parts = devices(cell["name"], netlist)
+    for node in driven_nodes(cell, pin, netlist):
+        for device in parts:
+            if node in (device["drain"], device["source"]) and device["gate"] != pin:
+                return False
+    return True
 
 
 def port_order(name, netlist=None):

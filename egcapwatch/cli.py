@@ -7,7 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, capacitance, config as config_module, grids, kit, liberty, report
+from . import (arcs, capacitance, cells, checks, config as config_module, devices, grids, kit,
+               latch, liberty, report)
 
 BUILD = Path("build")
 
@@ -18,6 +19,12 @@ def results_path(config_name, cell):
 
 def refine_path(config_name, cell):
     return BUILD / "refine" / config_name / f"{cell}.json"
+
+
+def brackets_path(config_name, cell):
+    path = BUILD / "refine" / config_name / f"{cell}.brackets.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return path
 
 
 def prepare(config_name, cell_name):
@@ -43,14 +50,25 @@ def characterise(config_name, cell_name, pins=None):
         record["capacitance"].update(capacitance.measure(config, cell, run_dir / "capacitance",
                                                          pins=pins))
     else:
-        refined = grids.lookup(grids.read(arcs.GRIDS), config_name, cell_name)
+        only = config_module.sample()[cell_name].get("capacitance_only", False)
         print(f"{config_name} {cell_name}: capacitance", flush=True)
         measured = capacitance.measure(config, cell, run_dir / "capacitance")
-        print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
-        tables = arcs.measure(config, cell, run_dir / "arcs", refined)
         record = {"config": config_name, "cell": cell_name, "area": kit.lef_area(cell_name),
                   "temperature_outside": kit.temperature_outside(config.temp),
-                  "capacitance": measured, "arcs": tables}
+                  "capacitance_only": only, "capacitance": measured, "arcs": {}}
+        if not only:
+            refined = grids.lookup(grids.read(arcs.GRIDS), config_name, cell_name)
+            print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
+            record["arcs"] = arcs.measure(config, cell, run_dir / "arcs", refined)
+        if "latch" in cell:
+            committed = grids.read_brackets(latch.BRACKETS).get(config_name, {}).get(cell_name)
+            if committed is None:
+                raise latch.LatchError(f"{cell_name} at {config_name}: no committed constraint"
+                                       f" brackets; run `make refine CONFIGS={config_name}`")
+            print(f"{config_name} {cell_name}: constraint searches", flush=True)
+            record["constraints"] = latch.constraints(
+                config, cell, run_dir / "constraints", committed=committed,
+                progress=lambda text: print(text, flush=True))
     record["seconds"] = round(time.time() - started, 1)
 
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -68,6 +86,13 @@ def refine(config_name, cell_name):
               f"{len(record['index_2'])} after {record['rounds']} split rounds,"
               f" {record['points']} points, worst probe {record['worst_probe']:.2f}"
               f" of the tolerance", flush=True)
+    if "latch" in cell:
+        print(f"{config_name} {cell_name}: full constraint searches", flush=True)
+        found = latch.constraints(config, cell, BUILD / "run" / config_name / cell_name
+                                  / "refine" / "constraints",
+                                  progress=lambda text: print(text, flush=True))
+        committed = latch.brackets(found, latch.deck_key(latch.Bench(config, cell)))
+        brackets_path(config_name, cell_name).write_text(json.dumps(committed, indent=1))
     path = refine_path(config_name, cell_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(refined, indent=1))
@@ -76,16 +101,21 @@ def refine(config_name, cell_name):
 
 def collect(config_names):
     """Gather the refined breakpoints of the sample into the committed file."""
-    found = {}
+    found, brackets = {}, {}
     for config_name in config_names:
-        for cell_name in config_module.sample():
+        for cell_name in config_module.library_cells():
             path = refine_path(config_name, cell_name)
             if not path.is_file():
                 raise SystemExit(f"no refinement of {cell_name} at {config_name}:"
                                  f" run make refine")
             found.setdefault(config_name, {})[cell_name] = json.loads(path.read_text())
+            searched = brackets_path(config_name, cell_name)
+            if searched.is_file():
+                brackets.setdefault(config_name, {})[cell_name] = json.loads(
+                    searched.read_text())
     grids.update(arcs.GRIDS, found)
-    print(f"wrote {arcs.GRIDS}")
+    grids.update_brackets(latch.BRACKETS, brackets)
+    print(f"wrote {arcs.GRIDS} and {latch.BRACKETS}")
 
 
 def load_results(config_name, names):
@@ -124,13 +154,18 @@ def merge(config_name):
                      f" {worst['load']:.5g} pF")
         print(f"{config_name}: left out {lines[-1]}")
     (out.parent / "left-out.txt").write_text("".join(line + "\n" for line in lines))
-    kept = {name: record for name, record in results.items() if name not in missed}
+    kept = {name: record for name, record in results.items()
+            if name not in missed and not record["capacitance_only"]}
     fragments = BUILD / "fragments" / config_name
     fragments.mkdir(parents=True, exist_ok=True)
     for name, record in kept.items():
+        groups = {}
+        if "constraints" in record:
+            groups = {pin: latch.timing_groups(record["constraints"], pin, 3)
+                      for pin in cells.inputs(config.cells[name])}
         (fragments / f"{name}.lib").write_text(
             liberty.fragment(config.cells[name], record["area"], record["capacitance"],
-                             record["arcs"]))
+                             record["arcs"], groups))
     out.write_text(liberty.merge(config, kept, fragments))
     table = BUILD / "results" / f"{config_name}.csv"
     write_table(results, table)
@@ -141,12 +176,14 @@ TABLE_COLUMNS = ("cell", "pin", "swing_v", "held_kind",
                  "switching_rise_ff", "switching_fall_ff", "held_rise_ff", "held_fall_ff",
                  "transition_rise_ff", "transition_fall_ff",
                  "capacitance_ff", "rise_capacitance_ff", "fall_capacitance_ff",
-                 "miller_capacitance_ff")
+                 "miller_capacitance_ff", "miller_measured_ff", "miller_zero_by_definition")
 
 
 def write_table(results, path):
     """The bench's results table, one row a pin, in the digits that the Liberty holds."""
     with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by egcapwatch merge ({Path(__file__).name}) from"
+                     f" build/results; capacitances in fF\n")
         writer = csv.writer(handle)
         writer.writerow(TABLE_COLUMNS)
         for name, record in results.items():
@@ -158,7 +195,23 @@ def write_table(results, path):
                                                                "switching_transition")
                       for edge in ("rise", "fall")),
                     *(str(written[key]) for key in ("capacitance", "rise_capacitance",
-                                                    "fall_capacitance", "miller_capacitance"))])
+                                                    "fall_capacitance", "miller_capacitance")),
+                    f"{capacitance.miller_measured(values):.6f}",
+                    str(values["miller_zero_by_definition"]).lower()])
+
+
+def invariants(config_names, output):
+    """Every capacitance invariant, its report and the pending rows of the broken ones."""
+    configs = [config_module.load(name) for name in config_names]
+    results = {config.name: load_results(config.name, config.cells) for config in configs}
+    found, _ = checks.evaluate(configs, results, BUILD / "run")
+    checks.write(found, output)
+    rows = checks.pending_rows(found)
+    listing = BUILD / "invariants" / "pending.txt"
+    listing.parent.mkdir(parents=True, exist_ok=True)
+    listing.write_text("".join(row + "\n" for row in rows))
+    broken = sum(not item["met"] for item in found)
+    print(f"wrote {output} and {listing}: {len(found)} findings, {broken} broken")
 
 
 def main(argv=None):
@@ -183,6 +236,10 @@ def main(argv=None):
     summary.add_argument("--signoff", help="signoff's report.json of the same build, whose"
                          " largest arcs items are listed")
     summary.add_argument("--notes", help="Markdown file appended to the report as it is")
+    checking = commands.add_parser("invariants", help="check and report the capacitance"
+                                   " invariants")
+    checking.add_argument("configs", nargs="+")
+    checking.add_argument("--output", default="reports/invariants.md")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
@@ -193,10 +250,13 @@ def main(argv=None):
             collect(args.configs)
         elif args.command == "merge":
             merge(args.config)
+        elif args.command == "invariants":
+            invariants(args.configs, args.output)
         elif args.command == "report":
             report.write(args.configs, args.output, load_results, args.against, args.signoff,
                          args.notes)
-    except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError) as error:
+    except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError,
+            checks.CheckError, devices.DeviceError, latch.LatchError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -61,7 +61,17 @@ def sample(path=CELLS_FILE):
     cells = data.get("cell", [])
     if not cells:
         raise ConfigError(f"{path}: no [[cell]] entries")
+    for entry in cells:
+        unknown = set(entry) - {"name", "capacitance_only"}
+        if "name" not in entry or unknown:
+            raise ConfigError(f"{path}: a [[cell]] needs a name and knows only"
+                              f" capacitance_only, not {sorted(unknown)}")
     return {entry["name"]: entry for entry in cells}
+
+
+def library_cells(path=CELLS_FILE):
+    """Cells of the sample that the written library holds, with their arcs."""
+    return [name for name, entry in sample(path).items() if not entry.get("capacitance_only")]
 
 
 def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):

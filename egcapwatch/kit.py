@@ -20,6 +20,7 @@ PIN_ATTRIBUTES = (
     "isolation_cell_data_pin", "isolation_cell_enable_pin",
     "level_shifter_data_pin", "level_shifter_enable_pin", "input_voltage_range",
     "power_down_function", "max_transition", "max_capacitance", "clock",
+    "input_signal_level",
 )
 CELL_ATTRIBUTES = (
     "area", "is_isolation_cell", "always_on", "is_level_shifter",
@@ -175,6 +176,7 @@ def read_cell(group):
     for latch in group.get_groups("latch"):
         cell["latch"] = {key: plain(latch.get_attribute(key)) for key in
                          ("enable", "data_in") if key in latch}
+        cell["latch"]["variables"] = [plain(name) for name in latch.args]
     return cell
 
 

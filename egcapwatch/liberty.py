@@ -3,7 +3,7 @@
 from decimal import Decimal
 from pathlib import Path
 
-from . import arcs, capacitance, cells
+from . import arcs, capacitance, cells, latch
 
 INDENT = "    "
 CAPACITANCE_DIGITS = 7
@@ -65,12 +65,27 @@ def timing_group(arc, level):
     return lines
 
 
-def fragment(cell, area, capacitances, arcs):
-    """One cell group, from the kit's pin facts and the bench's own measurements."""
+def fragment(cell, area, capacitances, arcs, constraints=None):
+    """One cell group, from the kit's pin facts and the bench's own measurements.
+
+    constraints maps an input pin to the Liberty lines of its constraint groups.
+    """
+    constraints = constraints or {}
     lines = [f'{INDENT}cell ("{cell["name"]}") {{', attribute(2, "area", f"{area:g}")]
     for key in ("is_isolation_cell", "always_on", "is_level_shifter", "level_shifter_type"):
         if key in cell:
             lines.append(attribute(2, key, cell[key]))
+    for key in ("input_voltage_range", "output_voltage_range"):
+        if key in cell:
+            low, high = cell[key]
+            lines.append(f"{INDENT * 2}{key} ({low:g}, {high:g});")
+    if "latch" in cell:
+        group = cell["latch"]
+        names = ", ".join(quoted(name) for name in group["variables"])
+        lines += [f"{INDENT * 2}latch ({names}) {{",
+                  attribute(3, "enable", quoted(group["enable"])),
+                  attribute(3, "data_in", quoted(group["data_in"])),
+                  f"{INDENT * 2}}}"]
     for name, pg in cell["pg_pins"].items():
         lines.append(f'{INDENT * 2}pg_pin ("{name}") {{')
         lines.append(attribute(3, "pg_type", pg["pg_type"]))
@@ -99,9 +114,14 @@ def fragment(cell, area, capacitances, arcs):
                     "level_shifter_data_pin"):
             if key in pin:
                 lines.append(attribute(3, key, pin[key]))
+        if "input_signal_level" in pin:
+            lines.append(attribute(3, "input_signal_level", quoted(pin["input_signal_level"])))
+        if pin.get("clock") == "true":
+            lines.append(attribute(3, "clock", "true"))
         written = written_capacitances(capacitances[name])
         for key in CAPACITANCE_ATTRIBUTES:
             lines.append(attribute(3, key, decimal_text(written[key].scaleb(-3))))
+        lines.extend(constraints.get(name, []))
         lines.append(f"{INDENT * 2}}}")
 
     for name in cells.outputs(cell):
@@ -114,7 +134,7 @@ def fragment(cell, area, capacitances, arcs):
     return "\n".join(lines) + "\n"
 
 
-def header(config, templates, pg_voltages):
+def header(config, templates, pg_voltages, extra_templates=()):
     values = config.header
     conditions = values["operating_conditions"]
     name = f"egcapwatch__{config.name}"
@@ -151,16 +171,20 @@ def header(config, templates, pg_voltages):
         lines.append(f'{INDENT * 2}index_1 ("{", ".join(str(i + 1) for i in range(rows))}");')
         lines.append(f'{INDENT * 2}index_2 ("{", ".join(str(i + 1) for i in range(columns))}");')
         lines.append(f"{INDENT}}}")
+    lines.extend(extra_templates)
     return "\n".join(lines) + "\n"
 
 
 def merge(config, results, fragments_dir):
     """The whole library: generated header, then each cell's fragment in sample order."""
-    templates, voltages, bodies = set(), set(), []
+    templates, voltages, bodies, constraints = set(), set(), [], {}
     for name, record in results.items():
         cell = config.cells[name]
         voltages |= {pg["voltage_name"] for pg in cell["pg_pins"].values()}
         for arc in record["arcs"].values():
             templates.add((len(arc["index_1"]), len(arc["index_2"])))
+        for kind, constraint in record.get("constraints", {}).items():
+            constraints[f"{name} {kind}"] = constraint
         bodies.append(Path(fragments_dir, f"{name}.lib").read_text())
-    return header(config, templates, voltages) + "\n" + "\n".join(bodies) + "}\n"
+    extra = latch.template_lines(constraints)
+    return header(config, templates, voltages, extra) + "\n" + "\n".join(bodies) + "}\n"

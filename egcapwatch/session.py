@@ -31,6 +31,7 @@ class Point:
     measures: list
     params: list = field(default_factory=list)
     alters: list = field(default_factory=list)
+    commands: list = field(default_factory=list)
 
 
 @lru_cache(maxsize=None)

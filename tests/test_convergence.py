@@ -4,7 +4,9 @@ import pytest
 
 from egcapwatch import arcs, capacitance, config as config_module, grids, session
 
-CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
+# The latch's D does not return to its starting state, so its window is held here too
+CELLS = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8",
+         "sky130_fd_sc_hd__lpflow_inputisolatch_1")
 CAP_FLOOR_FF = 0.0025
 CAP_PCT = 0.5
 TIME_FLOOR_NS = 0.0001

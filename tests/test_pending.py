@@ -91,3 +91,31 @@ def test_left_out_picks_the_worst_miss_in_either_order():
         results = {"cell": {"arcs": {"A_X": {"misses": [first]}, "B_X": {"misses": [second]}}}}
         assert cli.left_out(results)["cell"]["error"] == 1.5
     assert cli.left_out({"cell": {"arcs": {"A_X": {"misses": []}}}}) == {}
+
+
+# Broken invariants stand on the list with their figures
+
+def invariant_rows_unlisted(built, listed):
+    """Built rows missing from the list or with other figures, and listed rows no longer built."""
+    built, listed = dict(rows(built)), dict(rows(listed))
+    found = [f"{key} is broken but not listed" for key in built if key not in listed]
+    found += [f"{key} lists {listed[key]!r}, the build gives {built[key]!r}"
+              for key in built if key in listed and listed[key] != built[key]]
+    found += [f"{key} is listed but no longer broken" for key in listed
+              if key.startswith("spec:invariant:") and key not in built]
+    return found
+
+
+def test_every_broken_invariant_stands_on_the_list():
+    listing = Path("build/invariants/pending.txt")
+    assert listing.is_file(), f"{listing} is missing: run make invariants before the tests"
+    assert invariant_rows_unlisted(listing.read_text(), PENDING.read_text()) == []
+
+
+def test_invariant_rows_compare_in_both_directions():
+    row = "spec:invariant:held:nokit_cell:A/slow-hot  broken: held 1.00 fF is 0.90 of 1.11 fF\n"
+    assert invariant_rows_unlisted(row, "") == ["spec:invariant:held:nokit_cell:A/slow-hot is"
+                                                " broken but not listed"]
+    assert invariant_rows_unlisted("", row)
+    assert invariant_rows_unlisted(row, row.replace("0.90", "0.91"))
+    assert invariant_rows_unlisted(row, row) == []

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from egcapwatch import arcs, grids
+from egcapwatch import arcs, config as config_module, grids
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -290,12 +290,20 @@ def characteriser(ramp_per_slew=1.25):
     return made
 
 
-def calibration_values(fast, load, slew, swap):
+# Delays at the three corners, earlier and later edge, in s
+DELAYS = {"cal_fast": (30e-12, 40e-12), "cal_load": (400e-12, 450e-12),
+          "cal_slew": (200e-12, 240e-12)}
+
+
+def calibration_values(fast, load, slew, swap, delays=DELAYS):
     """Corner values with the slower edge second, or first where swapped."""
     values = {}
     for ident, (quick, slow) in (("cal_fast", fast), ("cal_load", load), ("cal_slew", slew)):
         first, second = (slow, quick) if swap else (quick, slow)
-        values[ident] = {"slew_first": first, "slew_second": second}
+        early, late = delays[ident]
+        values[ident] = {"slew_first": first, "slew_second": second,
+                         "delay_first": late if swap else early,
+                         "delay_second": early if swap else late}
     return values
 
 
@@ -314,6 +322,28 @@ def test_fit_takes_slowest_edge(swap):
     # sqrt(160^2 - 25^2) = sqrt(24975) ps over a ramp of 1.5 ns * 1.25 = 1875 ps
     assert fitted["per_ramp"] == pytest.approx(math.sqrt(24975) / 1875, rel=1e-9)
     assert fitted["per_ramp"] == pytest.approx(0.0842852, abs=1e-7)
+
+    # The later delay at each corner: 40 ps, 450 ps, and (240 - 40) ps over 1875 ps
+    assert fitted["delays"] == [40e-12, 450e-12]
+    assert fitted["delay_per_ramp"] == pytest.approx(200 / 1875, rel=1e-9)
+
+
+def test_settle_covers_a_delay_far_past_the_transition():
+    # A 185 ps delay with a 21 ps transition, as the level shifter gave at slow-hot
+    found = characteriser()
+    found.calibration = {"loads": CAL_LOADS, "transitions": [21e-12, 300e-12],
+                         "per_ramp": 0.0, "delays": [185e-12, 400e-12], "delay_per_ramp": 0.0}
+    _, slew, load, settle, _ = found.request(0.01e-9, CAL_LOADS[0])
+    ramp = 0.01e-9 * 1.25
+    print(f"settle {settle * 1e12:.1f} ps")
+    assert settle == pytest.approx(ramp + 185e-12 + 6 * 21e-12 + 50e-12, rel=1e-9)
+
+
+def test_delay_never_below_zero():
+    found = characteriser()
+    found.calibration = {"loads": CAL_LOADS, "transitions": [21e-12, 300e-12],
+                         "per_ramp": 0.0, "delays": [-5e-12, -2e-12], "delay_per_ramp": 0.0}
+    assert found.delay(0.01e-9, CAL_LOADS[-1]) == 0.0
 
 
 @pytest.mark.parametrize("slew, positive", [(24.9e-12, False), (25.1e-12, True)])
@@ -388,7 +418,8 @@ def committed(config_name, cell):
 
 def test_committed_keys_match_the_current_decks(load_config):
     config = load_config("signoff-typical")
-    for name, cell in config.cells.items():
+    for name in config_module.library_cells(ROOT / "configs" / "cells.toml"):
+        cell = config.cells[name]
         refined = committed("signoff-typical", name)
         for arc, _, _ in arcs.cell_arcs(config, cell):
             print(f"{name} {arc.name}: {refined[arc.name]['key'][:12]}")

@@ -88,7 +88,8 @@ def liberty_capacitances(path):
 def table_capacitances(path):
     found = {}
     with open(built(path)) as handle:
-        for row in csv.DictReader(handle):
+        lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
             found[(row["cell"], row["pin"])] = {
                 key: float(Decimal(row[f"{key}_ff"]).scaleb(-3)) for key in ATTRIBUTES}
     return found
@@ -98,7 +99,8 @@ def record_capacitances(records):
     """{(cell, pin): {attribute: value in pF}} from the measured charges, rounded as written.
 
     Rise and fall are the switching copy's whole-edge figures, the capacitance is their
-    mean, and the Miller part is that mean less the held copy's mean. Each is rounded to
+    mean, and the Miller part is that mean less the held copy's mean, or zero where the
+    record flags it zero by definition. Each is rounded to
     seven significant digits in fF before it is put in pF.
     """
     found = {}
@@ -108,8 +110,9 @@ def record_capacitances(records):
             fall = values["switching"]["fall"]
             mean = (rise + fall) / 2
             held = (values["held"]["rise"] + values["held"]["fall"]) / 2
+            miller = 0.0 if values["miller_zero_by_definition"] else mean - held
             femto = {"capacitance": mean, "rise_capacitance": rise,
-                     "fall_capacitance": fall, "miller_capacitance": mean - held}
+                     "fall_capacitance": fall, "miller_capacitance": miller}
             found[(name, pin)] = {key: float(Decimal(f"{value:.7g}").scaleb(-3))
                                   for key, value in femto.items()}
     return found
@@ -131,7 +134,7 @@ def compare(written, expected):
 def written_misses(root, config_name):
     """Capacitances of a built library under root that differ from its raw records."""
     root = Path(root)
-    names = config_module.sample(root / "configs" / "cells.toml")
+    names = config_module.library_cells(root / "configs" / "cells.toml")
     records = {name: json.loads(built(root / "build" / "results" / config_name
                                       / f"{name}.json").read_text()) for name in names}
     folder = root / "build" / "lib" / config_name

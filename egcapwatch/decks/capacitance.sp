@@ -12,12 +12,12 @@ cswitch_{{ bench.key }}_{{ loop.index }} {{ node }} 0 {cload}
 {% endfor %}
 * {{ bench.pin }}: held copy, {{ bench.held_label }}
 vheld_{{ bench.key }} in_held_{{ bench.key }} 0 pwl(0 0 {start} 0 {start+ramp} {{ bench.swing }} {start+window} {{ bench.swing }} {start+window+ramp} 0 {start+2*window} 0 {start+2*window+ramp} {{ bench.swing }} {start+3*window} {{ bench.swing }} {start+3*window+ramp} 0)
-xheld_{{ bench.key }} {{ bench.held_ports }} {{ deck.cell }}
+xheld_{{ bench.key }} {{ bench.held_ports }} {{ bench.held_cell }}
 {% for node in bench.held_loads %}
 cheld_{{ bench.key }}_{{ loop.index }} {{ node }} 0 {cload}
 {% endfor %}
-{% for node, volts in bench.clamps %}
-vclamp_{{ bench.key }}_{{ loop.index }} {{ node }} 0 {{ volts }}
+{% for clamp in bench.clamps %}
+v{{ clamp.node }} {{ clamp.node }} 0 0
 {% endfor %}
 
 {% endfor %}

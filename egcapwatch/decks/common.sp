@@ -26,6 +26,9 @@ reset
 {% for name, value in point.alters %}
 alter {{ name }} = {{ value }}
 {% endfor %}
+{% for line in point.commands %}
+{{ line }}
+{% endfor %}
 tran {{ point.step }} {{ point.stop }}
 {% for name, text in point.measures %}
 meas tran {{ name }} {{ text }}

@@ -1,0 +1,768 @@
+# Latch enable arcs and constraints
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import arcs, cache, cells, kit, session
+
+
+class LatchError(Exception):
+    pass
+
+
+def pwl(corners):
+    return "[ " + " ".join(f"{value:.9g}" for value in corners) + " ]"
+
+
+# Enable to output delay
+
+class EnableArc(arcs.Arc):
+    """The opening edge of a latch's enable to its output, Q rising and falling in one run."""
+
+    template = "latch.sp"
+
+    def __init__(self, config, cell, pin, related, timing_type, netlist=None):
+        enable, data = cells.latch_pins(cell)
+        if related != enable:
+            raise LatchError(f"{cell['name']} {related}->{pin}: {related} is not the latch"
+                             f" enable {enable}")
+
+        # A plain enable name is transparent high, so only its rising edge opens the latch
+        if timing_type != "rising_edge":
+            raise LatchError(f"{cell['name']} {related}->{pin}: {timing_type} does not open a"
+                             f" latch that is transparent while {enable} is high")
+        self.config, self.cell, self.pin, self.related = config, cell, pin, related
+        self.netlist = netlist
+        self.data = data
+        self.timing_type = timing_type
+        self.sense = "non_unate"
+        self.state = {}
+        header = config.header
+        if header["slew_derate_from_library"] != 1.0:
+            raise LatchError("slew_derate_from_library other than 1 is not supported")
+        self.header = header
+        self.ramp_per_slew = header["ramp_per_slew"]
+        self.swing_in = cells.pin_swing(cell, related, config)
+        self.swing_data = cells.pin_swing(cell, data, config)
+        self.swing_out = cells.pin_swing(cell, pin, config)
+
+        nodes, others = [], []
+        for port in cells.port_order(cell["name"], netlist):
+            if port == related:
+                nodes.append("in")
+            elif port == data:
+                nodes.append("data")
+            elif port == pin:
+                nodes.append("out")
+            elif port in cells.outputs(cell):
+                nodes.append(f"other_{port.lower()}")
+                others.append(f"other_{port.lower()}")
+            elif port in cell["pins"]:
+                raise LatchError(f"{cell['name']}: input {port} has no level in the enable deck")
+            else:
+                nodes.append(port.lower())
+        self.frame = {
+            "cell": cell["name"], "config": config.name, "pin": pin, "related_pin": related,
+            "data_pin": data, "models": config.models, "section": config.section,
+            "temp": f"{config.temp:g}", "options": config.option_line(),
+            "startup": config.startup_text,
+            "subckts": [cells.subckt_text(cell["name"], netlist)],
+            "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
+            "swing": f"{self.swing_in:.6g}", "data_swing": f"{self.swing_data:.6g}",
+            "ports": " ".join(nodes), "other_loads": others, "side_label": "none",
+        }
+
+    def edges(self):
+        return ("rise", "fall")
+
+    def times(self, ramp, settle):
+        """Start of every edge: close, D rises, open, close, D falls, open, then the stop."""
+        gap = ramp + settle
+        starts = [arcs.FIRST + number * gap for number in range(7)]
+        return dict(zip(("close_first", "data_rise", "open_first", "close_second",
+                         "data_fall", "open_second", "stop"), starts))
+
+    def point(self, ident, slew, load, settle, step):
+        ramp = slew * self.ramp_per_slew
+        at = self.times(ramp, settle)
+        vin, vdata = self.swing_in, self.swing_data
+
+        # Q starts low from the transparent DC state, then each opening edge is measured
+        measures = []
+        for label, start, edge_out in (("first", at["open_first"], "rise"),
+                                       ("second", at["open_second"], "fall")):
+            measures += self.edge_measures(label, start, "rise", edge_out)
+        measures.append(("level_first", f"find v(out) at={at['open_first']:.6g}"))
+        measures.append(("level_second", f"find v(out) at={at['open_second']:.6g}"))
+        measures.append(("level_end",
+                         f"find v(out) at={at['open_second'] + ramp + 0.999 * settle:.6g}"))
+
+        enable = (0, vin, at["close_first"], vin, at["close_first"] + ramp, 0,
+                  at["open_first"], 0, at["open_first"] + ramp, vin,
+                  at["close_second"], vin, at["close_second"] + ramp, 0,
+                  at["open_second"], 0, at["open_second"] + ramp, vin)
+        data = (0, 0, at["data_rise"], 0, at["data_rise"] + ramp, vdata,
+                at["data_fall"], vdata, at["data_fall"] + ramp, 0)
+        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
+                  ("cload", f"{load:.6g}")]
+        alters += [(f"cother_{number}", f"{load:.6g}")
+                   for number in range(1, len(self.frame["other_loads"]) + 1)]
+        return session.Point(id=ident, step=f"{step:.4g}", stop=f"{at['stop']:.9g}",
+                             measures=measures, alters=alters)
+
+    def check_settled(self, ident, values):
+        """Q at its starting rail before each opening edge and back low at the end."""
+        for name, rail in (("level_first", 0.0), ("level_second", self.swing_out),
+                           ("level_end", 0.0)):
+            if abs(values[name] - rail) > arcs.SETTLE_FRACTION * self.swing_out:
+                raise arcs.ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
+                                    f" {values[name]:.4g} V has not settled to {rail:.4g} V")
+
+
+# Constraints
+
+SETUP, HOLD, PULSE = "setup_falling", "hold_falling", "min_pulse_width"
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DEGRADATION = 1.1
+GLITCH_SHARE = 0.2
+BOUND_NS = arcs.TOLERANCE_PS / 1000
+BOUND_SHARE = 5
+SETTLE = 2e-9
+STEP = 1e-12
+MARK_RAMP = 10e-12
+TEMPLATE = "constraint.sp"
+NARROW_HALVINGS = 3
+BRACKETS = "configs/brackets.toml"
+INDENT = "    "
+
+
+def halvings(bracket, bound=BOUND_NS):
+    """Halvings that leave the interval below a fifth of the bound, both in ns.
+
+    The bound is the floor of the agreement tolerance, because the value that a
+    search will find is not known when its count is fixed.
+    """
+    count = 0
+    while bracket / 2 ** count >= bound / BOUND_SHARE:
+        count += 1
+    return count
+
+
+class Bisection:
+    """A margin that fails at the low end and passes at the high end, halved a set count."""
+
+    def __init__(self, low, high, count):
+        if not low < high or count < 1:
+            raise LatchError(f"bisection needs low < high and a count, not {low}, {high}, {count}")
+        self.low, self.high, self.left = low, high, count
+
+    @property
+    def done(self):
+        return self.left == 0
+
+    @property
+    def width(self):
+        return self.high - self.low
+
+    def probe(self):
+        return (self.low + self.high) / 2
+
+    def record(self, passed):
+        if self.done:
+            raise LatchError("bisection has no halvings left")
+        middle = self.probe()
+        if passed:
+            self.high = middle
+        else:
+            self.low = middle
+        self.left -= 1
+
+
+def bisect(judge, low, high, count):
+    """The smallest passing margin that count halvings of judge find, with the final width."""
+    search = Bisection(low, high, count)
+    while not search.done:
+        search.record(judge(search.probe()))
+    return search.high, search.width
+
+
+# Judging a probe
+
+def measured(values, names):
+    """The named measures as floats; a missing or unreadable one stops the search."""
+    found = []
+    for name in names:
+        value = values.get(name)
+        readable = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not readable or not math.isfinite(value):
+            raise LatchError(f"measure {name} is missing or unreadable: {value!r}")
+        found.append(float(value))
+    return found
+
+
+def captured(level, rail, swing):
+    return abs(level - rail) <= arcs.SETTLE_FRACTION * swing
+
+
+def delay_passes(values, start, rail, reference, swing):
+    """Q took the data's level and its delay from start grew by at most the degradation."""
+    level, cross = measured(values, ("level", "cross"))
+    return captured(level, rail, swing) and cross - start <= DEGRADATION * reference
+
+
+def departure(values, level):
+    """The greatest distance of Q from a level over the watched window."""
+    high, low = measured(values, ("high", "low"))
+    return max(high - level, level - low)
+
+
+def hold_passes(values, level, swing):
+    """Q kept its captured level at the sample and never left it by more than the glitch share."""
+    sample, = measured(values, ("level",))
+    return captured(sample, level, swing) and departure(values, level) <= GLITCH_SHARE * swing
+
+
+# Constraint decks
+
+def edge_times(middle, ramp, share):
+    """Start and end of a ramp that crosses its threshold at middle, share of the way along."""
+    start = middle - share * ramp
+    return start, start + ramp
+
+
+@dataclass
+class Capture:
+    """One transient of a probe and what judges it."""
+    point: session.Point
+    rail: float
+    start: float
+    kind: str
+
+
+class Bench:
+    """Decks for the constraints of one latch against its enable's closing edge."""
+
+    def __init__(self, config, cell, netlist=None):
+        self.config, self.cell = config, cell
+        enable, data = cells.latch_pins(cell)
+        self.enable, self.data = enable, data
+        output, _ = cells.output_function(cell)
+        self.output = output
+        header = config.header
+        if header["slew_derate_from_library"] != 1.0:
+            raise LatchError("slew_derate_from_library other than 1 is not supported")
+        self.header = header
+        self.ramp_per_slew = header["ramp_per_slew"]
+        self.swing_in = cells.pin_swing(cell, enable, config)
+        self.swing_data = cells.pin_swing(cell, data, config)
+        self.swing_out = cells.pin_swing(cell, output, config)
+
+        # Load Q with the smallest load of the kit's data arc
+        _, loads = arcs.kit_grid(cell, output, data)
+        self.load = loads[0] * 1e-12
+
+        nodes = []
+        for port in cells.port_order(cell["name"], netlist):
+            if port == enable:
+                nodes.append("in")
+            elif port == data:
+                nodes.append("data")
+            elif port == output:
+                nodes.append("out")
+            elif port in cell["pins"]:
+                raise LatchError(f"{cell['name']}: pin {port} has no place in the constraint deck")
+            else:
+                nodes.append(port.lower())
+        self.frame = {
+            "cell": cell["name"], "config": config.name, "data_pin": data,
+            "enable_pin": enable, "models": config.models, "section": config.section,
+            "temp": f"{config.temp:g}", "options": config.option_line(),
+            "startup": config.startup_text,
+            "subckts": [cells.subckt_text(cell["name"], netlist)],
+            "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
+            "swing": f"{self.swing_in:.6g}", "data_swing": f"{self.swing_data:.6g}",
+            "mark": f"{self.threshold('rise'):.6g}", "ports": " ".join(nodes),
+        }
+
+    def share(self, edge):
+        """Share of an input ramp that lies before its threshold."""
+        if edge == "rise":
+            return self.header["input_threshold_pct_rise"] / 100
+        return 1 - self.header["input_threshold_pct_fall"] / 100
+
+    def threshold(self, edge):
+        return self.swing_out * self.header[f"output_threshold_pct_{edge}"] / 100
+
+    def mark(self, edge, sample):
+        """Output threshold until the sample, then past the far rail of Q's expected edge."""
+        level = self.threshold(edge)
+        beyond = -self.swing_out / 2 if edge == "rise" else 1.5 * self.swing_out
+        return (0, level, sample, level, sample + MARK_RAMP, beyond)
+
+    def point(self, ident, enable, data, mark, stop, measures):
+        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
+                  ("@vmark[pwl]", pwl(mark)), ("cload", f"{self.load:.6g}")]
+        return session.Point(id=ident, step=f"{STEP:.4g}", stop=f"{stop:.9g}",
+                             measures=measures, alters=alters)
+
+    def closing(self, ident, kind, margin, related, constrained, edge):
+        """D against the enable's closing edge; margin is setup or hold time in s.
+
+        Q starts from the transparent DC state at D's first level. The sample
+        follows the later of the two edges, so a late D edge is always seen.
+        """
+        related_ramp = related * self.ramp_per_slew
+        data_ramp = constrained * self.ramp_per_slew
+        offset = -margin if kind == SETUP else margin
+        data_start, data_end = edge_times(offset, data_ramp, self.share(edge))
+        close_start, close_end = edge_times(0.0, related_ramp, self.share("fall"))
+        shift = arcs.FIRST - min(data_start, close_start)
+        data_start, data_end = data_start + shift, data_end + shift
+        close_start, close_end = close_start + shift, close_end + shift
+        sample = max(data_end, close_end) + SETTLE
+        stop = sample + 2 * MARK_RAMP
+
+        first, last = (0.0, self.swing_data) if edge == "rise" else (self.swing_data, 0.0)
+        enable = (0, self.swing_in, close_start, self.swing_in, close_end, 0)
+        data = (0, first, data_start, first, data_end, last)
+        measures = [("level", f"find v(out) at={sample:.9g}")]
+        if kind == SETUP:
+            rail = self.swing_out if edge == "rise" else 0.0
+            measures.append(("cross", f"when v(out)=v(mark) {edge}=1 td={data_start:.9g}"))
+        else:
+            rail = 0.0 if edge == "rise" else self.swing_out
+            window = f"from={close_start:.9g} to={sample:.9g}"
+            measures.append(("high", f"max v(out) {window}"))
+            measures.append(("low", f"min v(out) {window}"))
+        point = self.point(ident, enable, data, self.mark(edge, sample), stop, measures)
+        return Capture(point, rail, shift + offset, kind)
+
+    def narrowest(self, ramp):
+        """The narrowest pulse in s whose edges both reach the rail, 50% to 50%."""
+        share = self.share("rise")
+        if abs(share - self.share("fall")) > 1e-12:
+            raise LatchError("a pulse width needs equal rise and fall input thresholds")
+        return ramp * (2 - 2 * share)
+
+    def pulse(self, ident, width, related, edge):
+        """A high enable pulse of width in s, 50% to 50%, that must move Q to D's new level.
+
+        The latch is closed from the transparent DC state, D changes while it is
+        closed, and the pulse follows.
+        """
+        ramp = related * self.ramp_per_slew
+        share = self.share("rise")
+        if width < self.narrowest(ramp) * (1 - 1e-9):
+            raise LatchError(f"a pulse of {width * 1e9:.4g} ns cannot reach the rail with"
+                             f" {ramp * 1e9:.4g} ns edges")
+        close_end = arcs.FIRST + ramp
+        data_start = close_end + SETTLE
+        data_end = data_start + ramp
+        begin = data_end + SETTLE
+        fall = max(begin + width + ramp * (2 * share - 1), begin + ramp)
+        shape = (begin, 0, begin + ramp, self.swing_in)
+        if fall > begin + ramp:
+            shape += (fall, self.swing_in)
+        shape += (fall + ramp, 0)
+        sample = fall + ramp + SETTLE
+        stop = sample + 2 * MARK_RAMP
+
+        first, last = (0.0, self.swing_data) if edge == "rise" else (self.swing_data, 0.0)
+        enable = (0, self.swing_in, arcs.FIRST, self.swing_in, close_end, 0) + shape
+        data = (0, first, data_start, first, data_end, last)
+        measures = [("level", f"find v(out) at={sample:.9g}"),
+                    ("cross", f"when v(out)=v(mark) {edge}=1 td={begin:.9g}")]
+        rail = self.swing_out if edge == "rise" else 0.0
+        point = self.point(ident, enable, data, self.mark(edge, sample), stop, measures)
+        return Capture(point, rail, begin + share * ramp, PULSE)
+
+
+# Batched searches
+
+SHORT = {SETUP: "setup", HOLD: "hold", PULSE: "pulse"}
+
+
+@dataclass
+class Search:
+    """One table entry of one constraint, with its bisection and references."""
+    kind: str
+    table: str
+    row: int
+    column: int
+    related: float
+    constrained: float
+    edge: str
+    bisection: Bisection
+    references: list = None
+    runs: int = 0
+    floored: bool = False
+    narrowed: bool = False
+    contradicted: list = None
+    history: list = field(default_factory=list)
+
+    @property
+    def key(self):
+        return f"{SHORT[self.kind]}_{self.edge}_{self.row}_{self.column}"
+
+
+def kit_constraints(cell):
+    """Constraint groups that the kit lists, as (pin, related pin, timing type, tables)."""
+    enable, data = cells.latch_pins(cell)
+    found = []
+    for pin in cells.inputs(cell):
+        for arc in cell["pins"][pin]["timing"]:
+            kind = arc.get("timing_type")
+            where = f"{cell['name']} {arc.get('related_pin')}->{pin} {kind}"
+            if kind not in SHORT:
+                raise LatchError(f"{where}: not a constraint that the bench measures")
+            wanted = (enable, enable) if kind == PULSE else (data, enable)
+            if (pin, arc.get("related_pin")) != wanted:
+                raise LatchError(f"{where}: expected {wanted[0]} against {wanted[1]}")
+            tables = {name: arc["tables"][name] for name in CONSTRAINT_TABLES
+                      if name in arc["tables"]}
+            if not tables or (kind == PULSE and set(tables) != {"rise_constraint"}):
+                raise LatchError(f"{where}: unexpected tables {sorted(arc['tables'])}")
+            grids = {(tuple(table["index_1"]), tuple(table["index_2"]))
+                     for table in tables.values()}
+            if len(grids) != 1:
+                raise LatchError(f"{where}: tables differ in breakpoints")
+            index_1, index_2 = grids.pop()
+            if (kind == PULSE) != (not index_2):
+                raise LatchError(f"{where}: unexpected breakpoints")
+            found.append((pin, arc["related_pin"], kind, list(index_1), list(index_2),
+                          sorted(tables)))
+    return found
+
+
+def half_bracket(config, groups):
+    """The ramp of the slowest edge in ns, over both pins of every constraint."""
+    slews = [slew for group in groups for slew in group[3] + group[4]]
+    return max(slews) * config.header["ramp_per_slew"]
+
+
+def plan(config, cell):
+    """Every search of the cell's constraints, each with the same bracket width and count.
+
+    A pulse search starts at the narrowest pulse whose edges reach the rail,
+    because a narrower one is a runt and not a pulse of the related transition.
+    """
+    groups = kit_constraints(cell)
+    half = half_bracket(config, groups)
+    count = halvings(2 * half)
+    share = config.header["input_threshold_pct_rise"] / 100
+    searches = []
+    for pin, related, kind, index_1, index_2, tables in groups:
+        for table in tables:
+            edge = "rise" if table == "rise_constraint" else "fall"
+            if kind == PULSE:
+                for column, slew in enumerate(index_1):
+                    low = slew * config.header["ramp_per_slew"] * (2 - 2 * share)
+                    searches.append(Search(kind, table, 0, column, slew, None, edge,
+                                           Bisection(low, low + 2 * half, count)))
+                continue
+            for row, slew in enumerate(index_1):
+                for column, constrained in enumerate(index_2):
+                    searches.append(Search(kind, table, row, column, slew, constrained, edge,
+                                           Bisection(-half, half, count)))
+    return groups, searches, half, count
+
+
+def captures(bench, search, margin, label):
+    """The transients of one probe of a search at a margin in ns."""
+    ident = f"{search.key}_{label}"
+    if search.kind == PULSE:
+        return [bench.pulse(f"{ident}_{edge}", margin * 1e-9, search.related * 1e-9, edge)
+                for edge in ("rise", "fall")]
+    return [bench.closing(ident, search.kind, margin * 1e-9, search.related * 1e-9,
+                          search.constrained * 1e-9, search.edge)]
+
+
+def reference_of(bench, search, capture, values):
+    """What a probe is judged against: the delay, or for hold the captured level."""
+    where = f"{bench.cell['name']} {search.kind} {search.key} reference"
+    level, = measured(values, ("level",))
+    if not captured(level, capture.rail, bench.swing_out):
+        raise LatchError(f"{where}: Q at {level:.4g} V, not at {capture.rail:.4g} V")
+    if capture.kind == HOLD:
+        if departure(values, level) > GLITCH_SHARE * bench.swing_out:
+            raise LatchError(f"{where}: Q leaves its level by more than"
+                             f" {GLITCH_SHARE:.0%} of the supply")
+        return level
+    cross, = measured(values, ("cross",))
+    delay = cross - capture.start
+    if delay <= 0:
+        raise LatchError(f"{where}: delay {delay * 1e9:.4g} ns is not positive")
+    return delay
+
+
+def passes(bench, search, probe, values):
+    """A probe passes when every transient of it passes."""
+    for capture, reference in zip(probe, search.references):
+        found = values[capture.point.id]
+        if capture.kind == HOLD:
+            if not hold_passes(found, reference, bench.swing_out):
+                return False
+        elif not delay_passes(found, capture.start, capture.rail, reference, bench.swing_out):
+            return False
+    return True
+
+
+def run_batch(bench, probes, folder, store):
+    points = [capture.point for probe in probes for capture in probe]
+    return session.run(TEMPLATE, bench.frame, points, folder, store=store)
+
+
+def deck_key(bench):
+    """SHA-256 of what the constraint searches depend on, the kit's install folder left out."""
+    capture = bench.closing("key", SETUP, 0.1e-9, 0.01e-9, 0.01e-9, "rise")
+    text = session.deck_text(TEMPLATE, bench.frame, capture.point)
+    rules = (f"{DEGRADATION} {GLITCH_SHARE} {BOUND_NS} {BOUND_SHARE} {SETTLE} {STEP}"
+             f" {MARK_RAMP} {NARROW_HALVINGS}")
+    return cache.key(text.replace(str(kit.pdk_root()), "$PDK_ROOT") + rules,
+                     cache.ngspice_version())
+
+
+def brackets(found, key):
+    """Each search's bracket NARROW_HALVINGS halvings before its end, with the key.
+
+    The bracket's ends are probes of the full search itself (or its plan's ends), so
+    a narrow search halves it through exactly the full search's last probes and ends
+    on its value, even where passing is not monotonic in the margin.
+    """
+    committed = {"key": key}
+    for record in found.values():
+        for table, rows in record["tables"].items():
+            for row, values in enumerate(rows):
+                for column, value in enumerate(values):
+                    width = record["widths"][table][row][column]
+                    history = record["probes"][table][row][column]
+                    name = search_key(record["timing_type"], table, row, column)
+                    committed[name] = rewound(value, width, history)
+    return committed
+
+
+def rewound(value, width, history):
+    """The bracket of a search NARROW_HALVINGS halvings before it ended on [value - width, value]."""
+    if width == 0:
+        return [value, value]
+    if len(history) < NARROW_HALVINGS:
+        raise LatchError(f"a search of {len(history)} halvings cannot be narrowed")
+    early = history[:len(history) - NARROW_HALVINGS]
+    failing = [margin for margin, passed in early if not passed]
+    passing = [margin for margin, passed in early if passed]
+    wide = width * 2 ** NARROW_HALVINGS
+    low = max(failing) if failing else None
+    high = min(passing) if passing else None
+    if low is None:
+        low = (high if high is not None else value) - wide
+    if high is None:
+        high = low + wide
+    if not math.isclose(high - low, wide, rel_tol=1e-6) or not low <= value - width < value <= high:
+        raise LatchError(f"the probes do not rewind to a bracket of {wide:.4g} ns around"
+                         f" {value:.6g} ns")
+    return [low, high]
+
+
+def search_key(kind, table, row, column):
+    edge = "rise" if table == "rise_constraint" else "fall"
+    return f"{SHORT[kind]}_{edge}_{row}_{column}"
+
+
+def narrow(searches, committed, where):
+    """Searches started from their committed brackets, each halved NARROW_HALVINGS times.
+
+    A committed bracket of zero width is a pulse that was already passing at its
+    narrowest full swing; its search keeps the plan's bracket and is floored again.
+    """
+    for search in searches:
+        if search.key not in committed:
+            raise LatchError(f"{where}: no committed bracket for {search.key};"
+                             f" run `make refine`")
+        low, high = committed[search.key]
+        if high - low <= 0:
+            search.bisection = Bisection(search.bisection.low, search.bisection.high,
+                                         NARROW_HALVINGS)
+            continue
+        search.bisection = Bisection(low, high, NARROW_HALVINGS)
+        search.narrowed = True
+
+
+def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, only=None,
+                committed=None):
+    """Setup, hold and pulse width of a latch by batched bisection, tables in ns.
+
+    One session holds the current probe of every search, so a configuration costs
+    one session for the references and bracket ends and one a halving. The keys
+    in only (such as setup_fall_0_0) limit the searches, and the other entries are
+    left as None. With committed brackets of a full search (see brackets()), each
+    search starts from its own committed interval widened and halves it
+    NARROW_HALVINGS times, which ends at the same width, and the run stops with the
+    command to run where the brackets were found under other decks.
+    """
+    bench = Bench(config, cell, netlist)
+    groups, searches, half, count = plan(config, cell)
+    if committed is not None:
+        where = f"{cell['name']} at {config.name}"
+        if committed.get("key") != deck_key(bench):
+            raise LatchError(f"{where}: the constraint brackets were found under other"
+                             f" decks; run `make refine CONFIGS={config.name}` and commit"
+                             f" {BRACKETS}")
+        narrow(searches, committed, where)
+        count = NARROW_HALVINGS
+    if only is not None:
+        unknown = set(only) - {search.key for search in searches}
+        if unknown:
+            raise LatchError(f"{cell['name']}: no searches {sorted(unknown)}")
+        searches = [search for search in searches if search.key in only]
+    run_dir = Path(run_dir)
+    report = progress or (lambda text: None)
+
+    # Run the references and both bracket ends together
+    labels = ("reference", "high", "low")
+    batch = {}
+    for search in searches:
+        far = search.bisection.high + SETTLE * 1e9
+        margins = (far, search.bisection.high, search.bisection.low)
+        batch[search.key] = [captures(bench, search, margin, label)
+                             for margin, label in zip(margins, labels)]
+    report(f"{cell['name']} at {config.name}: {len(searches)} searches, bracket"
+           f" {2 * half:.4g} ns, {count} halvings, references and bracket ends")
+    values = run_batch(bench, [probe for probes in batch.values() for probe in probes],
+                       run_dir / "reference", store)
+    for search in searches:
+        reference, high, low = batch[search.key]
+        search.references = [reference_of(bench, search, capture, values[capture.point.id])
+                             for capture in reference]
+        search.runs += sum(len(probe) for probe in (reference, high, low))
+        high_passes = passes(bench, search, high, values)
+        low_passes = passes(bench, search, low, values)
+
+        # Within a fraction of a picosecond of the boundary a committed end can read the
+        # other way from one session to the next, so note it and halve on
+        if search.narrowed:
+            if low_passes or not high_passes:
+                search.contradicted = [search.bisection.low, search.bisection.high]
+                report(f"{cell['name']} {search.key} at {config.name}: a committed end reads"
+                       f" the other way (low passes: {low_passes}, high passes:"
+                       f" {high_passes})")
+            continue
+        if not high_passes:
+            raise LatchError(f"{cell['name']} {search.kind} {search.key} at {config.name}:"
+                             f" the bracket's passing end {search.bisection.high:.4g} ns fails")
+
+        # Take the narrowest full-swing pulse where it already passes
+        if low_passes:
+            if search.kind != PULSE:
+                raise LatchError(f"{cell['name']} {search.kind} {search.key} at"
+                                 f" {config.name}: the bracket's failing end"
+                                 f" {search.bisection.low:.4g} ns passes")
+            search.floored = True
+    active = [search for search in searches if not search.floored]
+
+    # Halve every bracket once a session
+    for number in range(1, count + 1 if active else 1):
+        report(f"{cell['name']} at {config.name}: halving {number} of {count},"
+               f" {len(active)} searches")
+        probes = {search.key: captures(bench, search, search.bisection.probe(), "probe")
+                  for search in active}
+        values = run_batch(bench, list(probes.values()), run_dir / f"step{number:02d}", store)
+        for search in active:
+            margin = search.bisection.probe()
+            passed = passes(bench, search, probes[search.key], values)
+            search.bisection.record(passed)
+            search.history.append((margin, passed))
+            search.runs += len(probes[search.key])
+    return results(groups, searches, count)
+
+
+def results(groups, searches, count):
+    found = {}
+    for pin, related, kind, index_1, index_2, tables in groups:
+        rows = 1 if kind == PULSE else len(index_1)
+        columns = len(index_1) if kind == PULSE else len(index_2)
+        record = {"pin": pin, "related_pin": related, "timing_type": kind,
+                  "index_1": index_1, "halvings": count,
+                  "tables": {}, "widths": {}, "runs": {}, "probes": {}, "contradicted": {}}
+        if kind != PULSE:
+            record["index_2"] = index_2
+        for table in tables:
+            for part in ("tables", "widths", "runs", "probes"):
+                record[part][table] = [[None] * columns for _ in range(rows)]
+        found[kind] = record
+    for search in searches:
+        record = found[search.kind]
+        if search.floored:
+            value, width = search.bisection.low, 0.0
+        else:
+            value, width = search.bisection.high, search.bisection.width
+        record["tables"][search.table][search.row][search.column] = value
+        record["widths"][search.table][search.row][search.column] = width
+        record["runs"][search.table][search.row][search.column] = search.runs
+        record["probes"][search.table][search.row][search.column] = [
+            [margin, passed] for margin, passed in search.history]
+        if search.contradicted:
+            record["contradicted"][search.key] = search.contradicted
+    return found
+
+
+# Liberty groups
+
+def template_name(constraint):
+    if "index_2" in constraint:
+        return f"vio_{len(constraint['index_1'])}_{len(constraint['index_2'])}_1"
+    return f"constraint_{len(constraint['index_1'])}_0_1"
+
+
+def numbers(values):
+    return ", ".join(f"{value:.{arcs.WRITTEN_DIGITS}g}" for value in values)
+
+
+def template_lines(constraints_found, level=1):
+    """lu_table_template groups for every constraint template in use."""
+    pad, inner = INDENT * level, INDENT * (level + 1)
+    lines = []
+    used = {template_name(constraint): constraint for constraint in constraints_found.values()}
+    for name, constraint in sorted(used.items()):
+        lines.append(f"{pad}lu_table_template ({name}) {{")
+        lines.append(f"{inner}variable_1 : related_pin_transition;")
+        if "index_2" in constraint:
+            lines.append(f"{inner}variable_2 : constrained_pin_transition;")
+        axes = [constraint["index_1"]]
+        if "index_2" in constraint:
+            axes.append(constraint["index_2"])
+        for number, axis in enumerate(axes, 1):
+            places = ", ".join(str(place + 1) for place in range(len(axis)))
+            lines.append(f'{inner}index_{number} ("{places}");')
+        lines.append(f"{pad}}}")
+    return lines
+
+
+def timing_groups(constraints_found, pin, level):
+    """timing groups of every constraint on a pin, as lines of the cell's Liberty."""
+    lines = []
+    for constraint in constraints_found.values():
+        if constraint["pin"] != pin:
+            continue
+        pad = INDENT * level
+        inner, body = INDENT * (level + 1), INDENT * (level + 2)
+        template = template_name(constraint)
+        lines.append(f"{pad}timing () {{")
+        lines.append(f'{inner}related_pin : "{constraint["related_pin"]}";')
+        lines.append(f"{inner}timing_type : {constraint['timing_type']};")
+        for table in CONSTRAINT_TABLES:
+            if table not in constraint["tables"]:
+                continue
+            rows = constraint["tables"][table]
+            if any(value is None for row in rows for value in row):
+                raise LatchError(f"{constraint['timing_type']} {table} of {pin} has entries"
+                                 " that were not searched")
+            lines.append(f"{inner}{table} ({template}) {{")
+            lines.append(f'{body}index_1 ("{numbers(constraint["index_1"])}");')
+            if "index_2" in constraint:
+                lines.append(f'{body}index_2 ("{numbers(constraint["index_2"])}");')
+            text = ", \\\n".join(f'{body}{INDENT}"{numbers(row)}"' for row in rows)
+            lines.append(f"{body}values ( \\\n{text});")
+            lines.append(f"{inner}}}")
+        lines.append(f"{pad}}}")
+    return lines

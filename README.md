@@ -36,7 +36,9 @@ example `RUN="srun --ntasks=1"` under Slurm.
 |---|---|
 | `make` | signoff-typical characterised, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
 | `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
-| `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, where they are committed |
+| `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's full constraint searches written to `configs/brackets.toml`, both committed |
+| `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
+| `make baseline` | the results tables copied to `results/CONFIG.csv`, the committed regression baseline |
 | `make liberty` | `make refine`, then the built libraries copied to `liberty/`, where they are committed |
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
 | `make report AGAINST=REV` | the same report with every figure's move against the libraries committed at `REV` |
@@ -52,10 +54,11 @@ kit's `libs.tech/ngspice/spinit`, which every run folder gets as `.spiceinit`, s
 by the SHA-256 of the start-up text, the fully expanded deck and the ngspice
 version, so a second run of an unchanged target reads the cache.
 
-`make libs` measures each table on the breakpoints committed in `configs/grids.toml`
-and stops, naming `make refine`, when those were refined under other decks. After a
-change of model library, start-up file, options, netlist or deck template you run
-`make refine` and commit `configs/grids.toml`.
+`make libs` measures each table on the breakpoints committed in `configs/grids.toml`,
+and each latch constraint by three halvings of the bracket committed in
+`configs/brackets.toml`, and stops, naming `make refine`, when those were found under
+other decks. After a change of model library, start-up file, options, netlist or deck
+template you run `make refine` and commit both files.
 
 ## Speed
 
@@ -83,5 +86,7 @@ same delays and slews to 0.001 ps. Each point sets its ramp and load with `alter
 |---|---|
 | `doc/guide.rst` | method, measurements, checks and budgets |
 | `doc/design_review.rst` | the findings of the plan's reviews and what shows each fix |
-| `reports/first-cells.md` | capacitances and kit errors of the first two cells |
+| `reports/first-cells.md` | capacitances and kit errors of every pin, and moves against a commit |
+| `reports/invariants.md` | the capacitance invariants of every pin at every configuration |
+| `results/CONFIG.csv` | the regression baseline: every pin's switching, held, transition and written figures |
 | `signoff/pending` | every part of the specification not built yet and every figure not yet met |
