@@ -12,7 +12,7 @@ export JOBS RUN
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 GRIDS := configs/grids.toml
 
-.PHONY: default all lib libs refine liberty report invariants baseline test signoff bench clean
+.PHONY: default all lib libs refine liberty report invariants delta histograms baseline test signoff bench clean
 
 default: lib
 
@@ -41,7 +41,11 @@ $(foreach config,$(CONFIGS),$(eval $(call lib_rule,$(config))))
 
 lib: build/lib/$(CONFIG)/egcapwatch__$(CONFIG).lib
 
-libs: $(foreach config,$(CONFIGS),build/lib/$(config)/egcapwatch__$(config).lib)
+# Start the latch's constraint searches first, the longest jobs, so that make -j
+# spreads the rest around them
+FIRST_CELLS ?= sky130_fd_sc_hd__lpflow_inputisolatch_1
+libs: $(foreach config,$(CONFIGS),$(foreach cell,$(FIRST_CELLS),build/results/$(config)/$(cell).json)) \
+	$(foreach config,$(CONFIGS),build/lib/$(config)/egcapwatch__$(config).lib)
 
 all: libs
 
@@ -61,6 +65,15 @@ report: libs
 
 invariants: libs
 	$(PYTHON) -m egcapwatch invariants $(CONFIGS)
+
+# Delta reports of every configuration pair, and error histograms once signoff has run
+delta: libs invariants
+	$(PYTHON) -m egcapwatch delta signoff-typical slow-hot
+	$(PYTHON) -m egcapwatch delta signoff-typical fast-cold
+	$(PYTHON) -m egcapwatch delta slow-hot fast-cold
+
+histograms: libs
+	$(PYTHON) -m egcapwatch histograms $(CONFIGS)
 
 test: libs invariants
 	$(PYTHON) -m pytest -v -ra

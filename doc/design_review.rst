@@ -52,7 +52,8 @@ First review
    * - 6
      - The capacitance suspect flag fires on ordinary corner pairs.
      - medium
-     - Not built yet: ``spec:solver`` and ``spec:report:delta``.
+     - Not built yet: ``spec:solver`` (the delta report exists, the suspect flag
+       needs the solver).
    * - 7
      - The level shifter is never run as one.
      - medium
@@ -129,8 +130,9 @@ Review of the capacitance definition
        a stimulus change into every corner delta.
      - medium
      - One absolute slew of 0.1225 ns at every configuration
-       (``egcapwatch/capacitance.py``, ``TRANSITION_SLEW``). The delta report of
-       signoff-typical against slow-hot waits: ``spec:report:delta``.
+       (``egcapwatch/capacitance.py``, ``TRANSITION_SLEW``), shown by the delta
+       report of signoff-typical against slow-hot
+       (``reports/delta/signoff-typical__slow-hot.md``).
    * - 16
      - A swap on a pin whose values differ by 5% to 10% can land inside the
        tolerance.

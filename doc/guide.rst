@@ -287,11 +287,12 @@ That took 671 s at slow-hot and 373 s at signoff-typical on two cores, too long
 for CI. ``make refine`` therefore runs the full searches and commits, in
 ``configs/brackets.toml`` with the key of the constraint deck, each search's
 bracket three halvings before its end. Its ends are probes of the full search
-itself, so ``make libs`` halves each committed bracket three times through the
-full search's own last probes and ends on the same value at the same width. Within
-a fraction of a picosecond of the boundary a committed end can read the other way
-from one session to the next (slow-hot ``setup_fall_2_0``, whose pass and fail
-alternate there). Such an end is noted in the results and the halving goes on.
+itself, so ``make libs`` runs each search's reference and halves its committed
+bracket three times through the full search's own last probes, ending on the same
+value at the same width. The ends are not probed again, because within a fraction
+of a picosecond of the boundary an end can read the other way from one session to
+the next (slow-hot ``setup_fall_2_0``, whose pass and fail alternate there), and
+the key already holds the brackets to the decks that found them.
 
 Liberty
 -------
@@ -347,20 +348,114 @@ Checks
    * - a conflicting ``.spiceinit`` in ``HOME`` moves no figure
      - equal to the Liberty's six digits
      - ``tests/test_startup.py``
-   * - committed breakpoints refined under the current decks
+   * - committed breakpoints and constraint brackets found under the current decks
      - equal deck keys
-     - ``make libs`` and ``tests/test_refine.py``
+     - ``make libs``, ``tests/test_refine.py`` and ``tests/test_latch.py``
+   * - every written capacitance and Miller part against the direct decks
+     - 5% or 0.05 fF, every value (accuracy gate)
+     - ``tests/test_direct.py``
+   * - median of every written capacitance attribute against the shipped Liberty
+     - 25% (accuracy gate)
+     - ``tests/test_direct.py::test_kit_median``
+   * - Miller part of the zero-by-definition pins, measured
+     - 0.5% or 0.0025 fF
+     - ``tests/test_miller.py``
+   * - held at most switching, Miller at least zero, capacitance rising with
+       drive across clkinvkapwr, held at least the Miller-free sum of equation 4
+     - every pin (invariants)
+     - ``make invariants``, with every broken pin in ``signoff/pending``
+   * - delay and slew at held-out points, off the grid in both axes and in the
+       last interval
+     - worst 5% or 2 ps (accuracy gate)
+     - ``tests/test_heldout.py``
+   * - whole timed paths, OpenSTA against a transistor-level chain
+     - 10% (accuracy gate)
+     - ``tests/test_timed_paths.py``
+   * - OpenSTA reads every Liberty, SDF and SPEF written
+     - no error or warning
+     - ``tests/test_timed_paths.py``
+   * - Yosys maps a small design with each written library
+     - every gate a written cell
+     - ``tests/test_mapping.py``
 
-The further checks of the specification (direct runs, kit capacitance median, invariants,
-held-out points, timed paths, Yosys mapping) are listed in ``signoff/pending``
-until they are built.
+The direct decks (``tests/cases/direct/CONFIG.sp``) are plain ngspice decks that
+``tests/cases/direct/generate.py`` writes out in full, without the deck templates
+or the bench's capacitance code. Each holds every input pin of the six cells and
+of the four other clkinvkapwr sizes as its own switching and held instances with
+its own sources and measures, in one transient run as one process with no cache
+(45 s to 72 s a deck on one core). A test holds the committed decks equal to their
+generator's output.
+
+The invariants follow the specification. The Miller-free sum of equation 4 of
+"Capacitance analysis and time estimation of a CMOS inverter" (section A) is taken
+per device as W (CGSO + CGDO) + W Leff Cox, with Leff = L - 2 DLC and Cox from
+TOXE, over every device whose gate is the pin. ``egcapwatch/devices.py`` reads
+TOXE, CGSO, CGDO and DLC of each device's bin with ``showmod`` in one ngspice
+session per configuration. Every pin's held capacitance lies below that sum (0.57
+to 0.78 of it in ``reports/invariants.md``), because over a full swing a channel
+holds only about Cox W L (VDD - VT) of charge. The invariant is kept as specified
+and every pin stands in ``signoff/pending`` with its ratio. A pin whose Miller part
+is zero by definition meets "held at most switching" and "Miller at least zero"
+by definition, with the measured figures beside it.
+
+The results tables of ``make libs`` are committed as ``results/CONFIG.csv`` by
+``make baseline``, whose first line names the commit that made them.
+
+Delta reports and histograms
+----------------------------
+
+``python3 -m egcapwatch delta A B`` compares two configurations pin by pin and
+edge by edge (switching rise and fall, held, capacitance, rise, fall and Miller)
+and table by table on the breakpoints that both grids hold, and writes
+``reports/delta/A__B.md`` and ``.csv``. A value is flagged moved when it differs by
+more than 5% or 0.05 fF (capacitance) or 5% or 2 ps (time) from the first
+configuration's, and invariant broken when either configuration breaks an
+invariant on that pin. ``--baseline CONFIG`` compares a fresh run's results table
+with the committed ``results/CONFIG.csv`` in the same way, so that a change of
+model file or ngspice option shows up against the baseline. ``tests/test_delta.py``
+halves the nfet's TOXE in a copied model library and expects every pin whose nfet
+gates move to be flagged, and an unedited copy to flag nothing.
+
+``python3 -m egcapwatch histograms CONFIG...`` draws the error against the shipped
+tables as PNG files with a text table beside each (``reports/histograms/``):
+capacitance from the bench's own comparison, delays and slews from signoff's
+``models/reference.CONFIG.csv``. A missing or empty CSV stops it with the command
+that makes it.
+
+Held-out points, timed paths and mapping
+----------------------------------------
+
+The held-out decks (``tests/cases/heldout/CONFIG.inside.sp`` and
+``CONFIG.last.sp``, written by ``tests/cases/heldout/generate.py`` without the deck
+templates) hold two points of every delay arc that no table holds: one at a third
+of a middle slew interval and two thirds of a middle load interval, and one in the
+last interval of both axes. Every point is its own instance with its own ramp and
+load, and each deck is one transient in one process. ``tests/test_heldout.py``
+holds every delay and slew within 5% or 2 ps of the written table's bilinear
+value there. The latch's constraints are not yet among these points
+(``signoff/pending``).
+
+``sta/chain.v`` chains the six written cells (iso1p, isobufsrc_4, clkbufkapwr_2,
+clkinvkapwr_8, the level shifter and the latch, transparent) with a lumped
+capacitance on every internal net (``sta/chain.spef``, written by
+``sta/make_spef.py``). ``sta/time.tcl`` times it in OpenSTA with each written
+library, writes an SDF and reads it back, and ``tests/test_timed_paths.py`` holds
+both launch edges within 10% of the same chain simulated with ngspice, and every
+OpenSTA step free of warnings. The latch stands last, because OpenSTA takes a
+latch's output slew from its enable arc, which the tied SLEEP_B disables, and the
+next cell then reads a zero slew.
+
+``synth/isolation_sample.sv`` is mapped by Yosys with each written library
+(``synth/map.tcl``), and ``tests/test_mapping.py`` fails unless every instance is
+a cell of that library. abc places iso1p, isobufsrc_4 and clkinvkapwr_8,
+``dfflibmap`` maps the latch and ``insbuf`` places clkbufkapwr_2. The level
+shifter is never placed, because it belongs at a supply crossing.
 
 Planted faults
 --------------
 
 Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
-``signoff/egcapwatch.toml``. Its build measures only pin A of inputiso1p_1 at
-signoff-typical again and merges that configuration's library.
+``signoff/egcapwatch.toml``, and its command remakes only its own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +466,17 @@ signoff-typical again and merges that configuration's library.
      - signoff ``arcs``, capacitance of inputiso1p_1 A
    * - the first A-gated transistor's length doubled on its way into the deck
      - signoff ``arcs``, capacitance of inputiso1p_1 A
+   * - rise_capacitance and fall_capacitance of the latch's D swapped in the
+       Liberty writer, at signoff-typical
+     - the Liberty against the raw records
+       (``tests/test_written.py::test_liberty_equals_measured_records``)
+   * - slow-hot alone pushed to 1.1 times each value's own tolerance, max(5%,
+       0.05 fF), from the direct value, by factors that
+       ``tests/faults/make_slow_hot_push.py`` sets from the clean residuals
+     - the direct decks at slow-hot
+       (``tests/test_direct.py::test_written_capacitance_matches_direct_runs``)
+
+The swap and the push print every value that they swapped or pushed.
 
 Budgets
 -------

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, capacitance, cells, checks, config as config_module, devices, grids, kit,
-               latch, liberty, report)
+from . import (arcs, capacitance, cells, checks, config as config_module, delta, devices, grids,
+               histograms, kit, latch, liberty, report)
 
 BUILD = Path("build")
 
@@ -214,6 +214,17 @@ def invariants(config_names, output):
     print(f"wrote {output} and {listing}: {len(found)} findings, {broken} broken")
 
 
+def compare(args, parser):
+    if args.baseline:
+        if args.configs:
+            parser.error("delta --baseline takes no other configuration")
+        delta.against_baseline(args.baseline, args.output, load_results, BUILD)
+    elif len(args.configs) == 2:
+        delta.configuration_pair(*args.configs, args.output, load_results, BUILD)
+    else:
+        parser.error("delta needs two configurations, or --baseline CONFIG")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="egcapwatch")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -240,6 +251,16 @@ def main(argv=None):
                                    " invariants")
     checking.add_argument("configs", nargs="+")
     checking.add_argument("--output", default="reports/invariants.md")
+    comparing = commands.add_parser("delta", help="compare two configurations, or a fresh"
+                                    " results table with the committed baseline")
+    comparing.add_argument("configs", nargs="*", metavar="CONFIG")
+    comparing.add_argument("--baseline", metavar="CONFIG", help="compare"
+                           " build/results/CONFIG.csv with results/CONFIG.csv")
+    comparing.add_argument("--output", default="reports/delta")
+    plotting = commands.add_parser("histograms", help="plot the capacitance and timing errors"
+                                   " against the kit")
+    plotting.add_argument("configs", nargs="+")
+    plotting.add_argument("--output", default="reports/histograms")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
@@ -255,8 +276,14 @@ def main(argv=None):
         elif args.command == "report":
             report.write(args.configs, args.output, load_results, args.against, args.signoff,
                          args.notes)
+        elif args.command == "delta":
+            compare(args, parser)
+        elif args.command == "histograms":
+            for config_name in args.configs:
+                histograms.write(config_name, args.output, load_results)
     except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError,
-            checks.CheckError, devices.DeviceError, latch.LatchError) as error:
+            checks.CheckError, devices.DeviceError, latch.LatchError, delta.DeltaError,
+            histograms.HistogramError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -398,7 +398,6 @@ class Search:
     runs: int = 0
     floored: bool = False
     narrowed: bool = False
-    contradicted: list = None
     history: list = field(default_factory=list)
 
     @property
@@ -618,41 +617,34 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     run_dir = Path(run_dir)
     report = progress or (lambda text: None)
 
-    # Run the references and both bracket ends together
-    labels = ("reference", "high", "low")
+    # Run the references, and both bracket ends of every search not started from a
+    # committed bracket, whose ends the full search already probed
     batch = {}
     for search in searches:
         far = search.bisection.high + SETTLE * 1e9
-        margins = (far, search.bisection.high, search.bisection.low)
+        margins = [(far, "reference")]
+        if not search.narrowed:
+            margins += [(search.bisection.high, "high"), (search.bisection.low, "low")]
         batch[search.key] = [captures(bench, search, margin, label)
-                             for margin, label in zip(margins, labels)]
-    report(f"{cell['name']} at {config.name}: {len(searches)} searches, bracket"
-           f" {2 * half:.4g} ns, {count} halvings, references and bracket ends")
+                             for margin, label in margins]
+    report(f"{cell['name']} at {config.name}: {len(searches)} searches, {count} halvings,"
+           f" references and bracket ends")
     values = run_batch(bench, [probe for probes in batch.values() for probe in probes],
                        run_dir / "reference", store)
     for search in searches:
-        reference, high, low = batch[search.key]
+        reference = batch[search.key][0]
         search.references = [reference_of(bench, search, capture, values[capture.point.id])
                              for capture in reference]
-        search.runs += sum(len(probe) for probe in (reference, high, low))
-        high_passes = passes(bench, search, high, values)
-        low_passes = passes(bench, search, low, values)
-
-        # Within a fraction of a picosecond of the boundary a committed end can read the
-        # other way from one session to the next, so note it and halve on
+        search.runs += sum(len(probe) for probe in batch[search.key])
         if search.narrowed:
-            if low_passes or not high_passes:
-                search.contradicted = [search.bisection.low, search.bisection.high]
-                report(f"{cell['name']} {search.key} at {config.name}: a committed end reads"
-                       f" the other way (low passes: {low_passes}, high passes:"
-                       f" {high_passes})")
             continue
-        if not high_passes:
+        _, high, low = batch[search.key]
+        if not passes(bench, search, high, values):
             raise LatchError(f"{cell['name']} {search.kind} {search.key} at {config.name}:"
                              f" the bracket's passing end {search.bisection.high:.4g} ns fails")
 
         # Take the narrowest full-swing pulse where it already passes
-        if low_passes:
+        if passes(bench, search, low, values):
             if search.kind != PULSE:
                 raise LatchError(f"{cell['name']} {search.kind} {search.key} at"
                                  f" {config.name}: the bracket's failing end"
@@ -683,7 +675,7 @@ def results(groups, searches, count):
         columns = len(index_1) if kind == PULSE else len(index_2)
         record = {"pin": pin, "related_pin": related, "timing_type": kind,
                   "index_1": index_1, "halvings": count,
-                  "tables": {}, "widths": {}, "runs": {}, "probes": {}, "contradicted": {}}
+                  "tables": {}, "widths": {}, "runs": {}, "probes": {}}
         if kind != PULSE:
             record["index_2"] = index_2
         for table in tables:
@@ -701,8 +693,6 @@ def results(groups, searches, count):
         record["runs"][search.table][search.row][search.column] = search.runs
         record["probes"][search.table][search.row][search.column] = [
             [margin, passed] for margin, passed in search.history]
-        if search.contradicted:
-            record["contradicted"][search.key] = search.contradicted
     return found
 
 

@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+# Held-out delay and transition decks
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from liberty.parser import parse_liberty  # noqa: E402
+
+from egcapwatch import config as config_module, kit  # noqa: E402
+
+CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
+FOLDER = Path(__file__).resolve().parent
+GENERATOR = "tests/cases/heldout/generate.py"
+PREFIX = "sky130_fd_sc_hd__lpflow_"
+START = 0.1e-9
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Step and settle rules of the bench: a 25th of the fastest output transition within
+# 0.25 ps to 25 ps, and the ramp, the delay, six transitions and 50 ps after each edge
+STEP_PER_EDGE = 25
+STEP_LIMITS = (0.25e-12, 25e-12)
+SETTLE_TRANSITIONS = 6
+SETTLE_MARGIN = 0.05e-9
+
+# Side inputs of every delay arc, None for the latch's enable, which has its own stimulus
+ARCS = {
+    "inputiso1p_1": {"A": {"SLEEP": 0}, "SLEEP": {"A": 0}},
+    "clkinvkapwr_8": {"A": {}},
+    "isobufsrc_4": {"A": {"SLEEP": 0}, "SLEEP": {"A": 1}},
+    "clkbufkapwr_2": {"A": {}},
+    "inputisolatch_1": {"D": {"SLEEP_B": 1}, "SLEEP_B": None},
+    "lsbuf_lh_isowell_tap_1": {"A": {}},
+}
+
+# Held-out points: name, interval of both axes, and the share of the slew and load
+# intervals. Every refinement probe sat at a midpoint, so no share is a half.
+POINTS = (("inside", "middle", 1 / 3, 2 / 3),
+          ("last", "last", 2 / 3, 1 / 3))
+
+CELLS = [PREFIX + short for short in ARCS]
+
+
+class DeckError(Exception):
+    pass
+
+
+def short_name(cell_name):
+    return cell_name[len(PREFIX):]
+
+
+def seconds(value):
+    return f"{value:.10g}"
+
+
+def written_number(value):
+    """A point's slew or load in the six digits that the Liberty writes."""
+    return float(f"{value:.6g}")
+
+
+def library_path(config_name, root=ROOT, tree="liberty"):
+    return Path(root) / tree / config_name / f"egcapwatch__{config_name}.lib"
+
+
+def read_arcs(path):
+    """{(cell, related, pin): {"type", "sense", "tables"}} of every delay arc of a library."""
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = kit.plain(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                names = [group.group_name for group in timing.groups]
+                if not set(TABLES) & set(names):
+                    continue
+                if sorted(names) != sorted(TABLES):
+                    raise DeckError(f"{path}: {cell_name} {pin.args[0]} carries tables"
+                                    f" {names}, not the four delay tables")
+                tables = {name: kit.table(timing.get_group(name)) for name in TABLES}
+                grids = {(tuple(table["index_1"]), tuple(table["index_2"]))
+                         for table in tables.values()}
+                if len(grids) != 1:
+                    raise DeckError(f"{path}: {cell_name} {pin.args[0]} tables differ in"
+                                    " breakpoints")
+                key = (cell_name, kit.plain(timing.get_attribute("related_pin")),
+                       kit.plain(pin.args[0]))
+                kind = (kit.plain(timing.get_attribute("timing_type"))
+                        if "timing_type" in timing else "combinational")
+                sense = (kit.plain(timing.get_attribute("timing_sense"))
+                         if "timing_sense" in timing else None)
+                found[key] = {"type": kind, "sense": sense, "tables": tables}
+    return found
+
+
+def interval(index, where):
+    if len(index) < 3:
+        raise DeckError(f"breakpoints {index} hold no middle interval")
+    return len(index) - 2 if where == "last" else (len(index) - 1) // 2
+
+
+def place(index, where, share):
+    """A value inside one interval of the breakpoints, off every breakpoint and midpoint."""
+    number = interval(index, where)
+    low, high = index[number], index[number + 1]
+    value = written_number(low + share * (high - low))
+    if not low < value < high or value == written_number((low + high) / 2):
+        raise DeckError(f"{value} does not sit off the grid inside {low} to {high}")
+    return value, number
+
+
+def corners(table, slew_interval, load_interval):
+    values = table["values"]
+    return [values[i][j] for i in (slew_interval, slew_interval + 1)
+            for j in (load_interval, load_interval + 1)]
+
+
+def step_for(transition):
+    low, high = STEP_LIMITS
+    return min(max(transition / STEP_PER_EDGE, low), high)
+
+
+def points(arcs):
+    """Every held-out point with its rough delay and transitions from the table corners."""
+    found = []
+    for cell_name in CELLS:
+        for related, side in ARCS[short_name(cell_name)].items():
+            matches = [key for key in arcs if key[0] == cell_name and key[1] == related]
+            if len(matches) != 1:
+                raise DeckError(f"{cell_name} {related}: expected one delay arc, found"
+                                f" {len(matches)}")
+            key = matches[0]
+            arc = arcs[key]
+            table = arc["tables"]["cell_rise"]
+            for name, where, slew_share, load_share in POINTS:
+                slew, i = place(table["index_1"], where, slew_share)
+                load, j = place(table["index_2"], where, load_share)
+                transitions = [value for table_name in ("rise_transition", "fall_transition")
+                               for value in corners(arc["tables"][table_name], i, j)]
+                delays = [value for table_name in ("cell_rise", "cell_fall")
+                          for value in corners(arc["tables"][table_name], i, j)]
+                tag = f"{short_name(cell_name)}_{related}_{name}".lower()
+                found.append({"tag": tag, "name": name, "cell": cell_name, "related": related,
+                              "pin": key[2], "type": arc["type"], "sense": arc["sense"],
+                              "side": side, "slew": slew, "load": load,
+                              "fastest": min(transitions) * 1e-9,
+                              "slowest": max(transitions) * 1e-9,
+                              "delay": max(delays) * 1e-9})
+    extra = sorted(set(arcs) - {(point["cell"], point["related"], point["pin"])
+                                for point in found})
+    if extra:
+        raise DeckError(f"the library holds delay arcs without held-out points: {extra}")
+    return found
+
+
+def models_path(config):
+    root = kit.pdk_root().resolve()
+    path = Path(config.models).resolve()
+    if not path.is_relative_to(root):
+        raise DeckError(f"{config.name}: model library {path} is not under {root}")
+    return f"pdk/{path.relative_to(root).as_posix()}"
+
+
+def pwl(name, node, corners):
+    text = " ".join(f"{seconds(time)} {level:.6g}" for time, level in corners)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def swing(config, cell, pin):
+    related = cell["pins"][pin]["related_power_pin"]
+    return config.volts(cell["pg_pins"][related]["voltage_name"])
+
+
+def tie(cell, pin, level):
+    record = cell["pins"][pin]
+    return (record["related_power_pin"] if level else record["related_ground_pin"]).lower()
+
+
+def edge_measures(header, tag, edge_in, edge_out, start, vin, vout, input_node="in"):
+    """Delay and 20-80 transition of one output edge after start, by the library's thresholds."""
+    trig = vin * header[f"input_threshold_pct_{edge_in}"] / 100
+    targ = vout * header[f"output_threshold_pct_{edge_out}"] / 100
+    low = vout * header[f"slew_lower_threshold_pct_{edge_out}"] / 100
+    high = vout * header[f"slew_upper_threshold_pct_{edge_out}"] / 100
+    first, last = (low, high) if edge_out == "rise" else (high, low)
+    td = seconds(start)
+    return [f".measure tran cell_{edge_out}_{tag} trig v({input_node}_{tag}) val={trig:.6g}"
+            f" td={td} {edge_in}=1 targ v(out_{tag}) val={targ:.6g} td={td} {edge_out}=1",
+            f".measure tran {edge_out}_transition_{tag} trig v(out_{tag}) val={first:.6g}"
+            f" td={td} {edge_out}=1 targ v(out_{tag}) val={last:.6g} td={td} {edge_out}=1"]
+
+
+def level_measure(name, tag, time, rail):
+    return f".measure tran {name}_{tag} find v(out_{tag}) at={seconds(time)}", rail
+
+
+def point_block(config, point, ports, measures):
+    """One cell instance with its own input source and load, and its measures."""
+    cell = config.cells[point["cell"]]
+    header = config.header
+    tag = point["tag"]
+    ramp = point["slew"] * 1e-9 * header["ramp_per_slew"]
+    settle = (ramp + point["delay"] + SETTLE_TRANSITIONS * point["slowest"] + SETTLE_MARGIN)
+    vin = swing(config, cell, point["related"])
+    vout = swing(config, cell, point["pin"])
+    latch = cell.get("latch", {})
+    enable = point["side"] is None
+    if enable and (latch.get("enable"), point["type"]) != (point["related"], "rising_edge"):
+        raise DeckError(f"{point['cell']} {point['related']}: no stimulus for a"
+                        f" {point['type']} arc")
+    if not enable and point["type"] != "combinational":
+        raise DeckError(f"{point['cell']} {point['related']}: {point['type']} is not"
+                        " combinational")
+
+    lines = [f"*@point tag={tag} cell={point['cell']} related={point['related']}"
+             f" pin={point['pin']} type={point['type']} slew={point['slew']:.6g}"
+             f" load={point['load']:.6g}"]
+    levels = []
+    if enable:
+        data = latch["data_in"]
+        vdata = swing(config, cell, data)
+        gap = ramp + settle
+        at = [START + number * gap for number in range(7)]
+        close_first, data_rise, open_first, close_second, data_fall, open_second, stop = at
+        lines.append(f"* {point['cell']} {point['related']} to {point['pin']}, {point['name']}:"
+                     f" close, {data} rises, open, close, {data} falls, open")
+        lines.append(pwl(f"vin_{tag}", f"in_{tag}", (
+            (0, vin), (close_first, vin), (close_first + ramp, 0), (open_first, 0),
+            (open_first + ramp, vin), (close_second, vin), (close_second + ramp, 0),
+            (open_second, 0), (open_second + ramp, vin))))
+        lines.append(pwl(f"vdata_{tag}", f"data_{tag}", (
+            (0, 0), (data_rise, 0), (data_rise + ramp, vdata), (data_fall, vdata),
+            (data_fall + ramp, 0))))
+        measures += edge_measures(header, tag, "rise", "rise", open_first, vin, vout)
+        measures += edge_measures(header, tag, "rise", "fall", open_second, vin, vout)
+        levels += [level_measure("level_open_first", tag, open_first, 0.0),
+                   level_measure("level_open_second", tag, open_second, vout),
+                   level_measure("level_end", tag, open_second + ramp + 0.999 * settle, 0.0)]
+        nodes = {data: f"data_{tag}"}
+    else:
+        second = START + ramp + settle
+        stop = second + ramp + settle
+        edges = (("rise", "fall") if point["sense"] == "positive_unate" else ("fall", "rise"))
+        if point["sense"] not in ("positive_unate", "negative_unate"):
+            raise DeckError(f"{point['cell']} {point['related']}: sense {point['sense']}")
+        side = ", ".join(f"{pin}={level}" for pin, level in point["side"].items())
+        lines.append(f"* {point['cell']} {point['related']} to {point['pin']}, {point['name']},"
+                     f" {side or 'no other input'}")
+        lines.append(pwl(f"vin_{tag}", f"in_{tag}", (
+            (0, 0), (START, 0), (START + ramp, vin), (second, vin), (second + ramp, 0))))
+        measures += edge_measures(header, tag, "rise", edges[0], START, vin, vout)
+        measures += edge_measures(header, tag, "fall", edges[1], second, vin, vout)
+        rails = {"rise": vout, "fall": 0.0}
+        levels += [level_measure("level_first", tag, second, rails[edges[0]]),
+                   level_measure("level_second", tag, second + ramp + 0.999 * settle,
+                                 rails[edges[1]])]
+        nodes = {pin: tie(cell, pin, level) for pin, level in point["side"].items()}
+
+    nodes.update({point["related"]: f"in_{tag}", point["pin"]: f"out_{tag}"})
+    connections = []
+    for port in ports:
+        if port in nodes:
+            connections.append(nodes[port])
+        elif port in cell["pg_pins"]:
+            connections.append(port.lower())
+        else:
+            raise DeckError(f"{point['cell']}: port {port} has no node in the deck")
+    lines.append(f"x_{tag} {' '.join(connections)} {point['cell']}")
+    lines.append(f"cload_{tag} out_{tag} 0 {point['load']:.6g}p")
+    for text, rail in levels:
+        lines.append(f"*@level {text.split()[2]} rail={rail:.6g} swing={vout:.6g}")
+        measures.append(text)
+    return lines, stop
+
+
+def deck_text(config, library, kind):
+    """The held-out deck of one configuration and one kind of point."""
+    arcs = read_arcs(library)
+    header = config.header
+    if header["slew_derate_from_library"] != 1.0:
+        raise DeckError(f"{config.name}: slew_derate_from_library other than 1")
+    found = [point for point in points(arcs) if point["name"] == kind]
+    if not found:
+        raise DeckError(f"no held-out point of kind {kind!r}")
+    step = min(step_for(point["fastest"]) for point in found)
+    lines = [f"* egcapwatch held-out delay and transition points at {config.name}, {kind}",
+             f"* Generated by {GENERATOR} from configs/{config.name}.toml, the written"
+             f" liberty/{config.name}/egcapwatch__{config.name}.lib, the shipped"
+             f" {config.liberty}.lib header and the kit netlist.",
+             "* Run it in a folder where pdk links to PDK_ROOT and .spiceinit is the"
+             " configuration's start-up file.",
+             f'.lib "{models_path(config)}" {config.section}',
+             f".temp {config.temp:g}",
+             f".option {config.option_line()}",
+             f"* ramp per slew {header['ramp_per_slew']:.10g}, first edge at {seconds(START)} s,"
+             f" step {seconds(step)} s from the fastest transition"
+             f" {seconds(min(point['fastest'] for point in found))} s"]
+
+    # Copy each subcircuit from the kit netlist
+    ports = {}
+    for cell_name in CELLS:
+        cell_ports, body = kit.read_subckt(cell_name)
+        kit.check_ports(config.cells[cell_name], cell_ports)
+        ports[cell_name] = cell_ports
+        lines += ["", f".subckt {cell_name} {' '.join(cell_ports)}", *body,
+                  f".ends {cell_name}"]
+
+    # Supplies, one a pg pin name
+    supplies = {}
+    for cell_name in CELLS:
+        for pg, record in config.cells[cell_name]["pg_pins"].items():
+            volts = config.volts(record["voltage_name"])
+            if supplies.setdefault(pg, volts) != volts:
+                raise DeckError(f"{config.name}: pg pin {pg} has two voltages")
+    lines += ["", "* supplies"]
+    lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
+
+    # One instance a point, every one in the same transient
+    measures, stops, saved = [], [], []
+    for point in found:
+        block, stop = point_block(config, point, ports[point["cell"]], measures)
+        lines += [""] + block
+        stops.append(stop)
+        saved += [f"v({node}_{point['tag']})" for node in ("in", "out")]
+        if point["side"] is None:
+            saved.append(f"v(data_{point['tag']})")
+
+    # Keep only the measured nodes, which saves memory on a long fine-stepped run
+    lines += ["", f".save {' '.join(saved)}",
+              f".tran {seconds(step)} {seconds(max(stops))}", "", *measures, "",
+              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load(config_name):
+    return config_module.load(config_name, cells=CELLS, directory=ROOT / "configs",
+                              kit_cache=ROOT / "build" / "kit")
+
+
+def deck_path(config_name, kind):
+    return FOLDER / f"{config_name}.{kind}.sp"
+
+
+def kinds():
+    return [name for name, *_ in POINTS]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the held-out delay and transition decks")
+    parser.add_argument("configs", nargs="*", default=list(CONFIGS))
+    parser.add_argument("--check", action="store_true",
+                        help="compare with the committed decks instead of writing them")
+    args = parser.parse_args(argv)
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
+    stale = []
+    for config_name in args.configs:
+        config = load(config_name)
+        for kind in kinds():
+            text = deck_text(config, library_path(config_name), kind)
+            path = deck_path(config_name, kind)
+            if args.check:
+                current = path.read_text() if path.is_file() else None
+                print(f"{path.relative_to(ROOT)}: {'current' if current == text else 'stale'}")
+                if current != text:
+                    stale.append(path.name)
+            else:
+                path.write_text(text)
+                print(f"wrote {path.relative_to(ROOT)}")
+    return 1 if stale else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -38,6 +38,8 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
 | `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's full constraint searches written to `configs/brackets.toml`, both committed |
 | `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
+| `make delta` | `reports/delta/A__B.md` and `.csv` for every configuration pair, with moved and invariant flags; `python3 -m egcapwatch delta --baseline CONFIG` compares a fresh run with `results/CONFIG.csv` |
+| `make histograms` | `reports/histograms/CONFIG.*.png` and `.txt`, capacitance error against the kit and, after `make signoff`, delay and slew error from signoff's reference tables |
 | `make baseline` | the results tables copied to `results/CONFIG.csv`, the committed regression baseline |
 | `make liberty` | `make refine`, then the built libraries copied to `liberty/`, where they are committed |
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
