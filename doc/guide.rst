@@ -483,11 +483,13 @@ Budgets
 
 The figures below were measured by the bench itself with ngspice 45 on fresh
 clones, pinned to two cores with ``taskset`` and with an empty ``HOME``. The CI
-rows come from one run of ``.ci/run`` at commit ``e71ff8a`` on cores 0 and 1.
-``make refine`` ran at commit ``bff65df`` on cores 2 and 3 while ``make -j2 libs
-JOBS=1`` ran at the same commit on cores 0 and 1. Both gave the committed
-``configs/grids.toml`` and the committed libraries exactly. The session rows come
-from ``scripts/session_benchmark.py`` (see the README).
+rows come from one run of ``.ci/run`` at commit ``053f2e6`` on cores 0 and 1, with
+the six cells, the four other clkinvkapwr sizes and the latch's constraint
+searches. ``make refine`` ran at commit ``bff65df``, with the first two cells,
+while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both
+gave the committed grids and libraries exactly. The full constraint searches ran
+once a configuration on cores 6 and 7 with ``JOBS=2``. The session rows come from
+``scripts/session_benchmark.py`` (see the README).
 
 .. list-table::
    :header-rows: 1
@@ -498,63 +500,31 @@ from ``scripts/session_benchmark.py`` (see the README).
      - 8.7 s
    * - one arc point inside a session (clkinvkapwr_8, 26.7 fF)
      - 0.37 s
-   * - arc points per configuration in CI (the committed grids of the three arcs;
-       the calibration is committed with them and not run again)
-     - 347, 438, 472 at signoff-typical, slow-hot, fast-cold
-   * - committed grids (inputiso1p_1 A to X and SLEEP to X, clkinvkapwr_8 A to Y)
-     - 8x10, 8x9, 13x15 at signoff-typical; 10x10, 10x10, 14x17 at slow-hot;
-       10x11, 9x10, 17x16 at fast-cold
-   * - arc points per configuration in ``make refine`` (grids and probes of every
-       round, plus three calibration points an arc)
-     - 1274, 1622, 1754
-   * - capacitance transients per configuration
-     - 2 (one a cell, every pin and edge, switching and held copies)
-   * - ngspice sessions per configuration in CI
-     - 5 (two capacitance transients, three arcs)
-   * - ``make refine``, 2 cores
+   * - arc points per configuration in CI (the committed grids of nine arcs; the
+       calibration is committed with them and not run again)
+     - 766, 1091, 1046 at signoff-typical, slow-hot, fast-cold
+   * - constraint runs per configuration in CI (39 references and three halvings of
+       37 searches, two runs a pulse probe)
+     - 126 and 38 a halving
+   * - full constraint searches per configuration (``make refine``), 2 cores
+     - 373 s at signoff-typical, 671 s at slow-hot, 389 s at fast-cold
+   * - ``make refine`` with the first two cells, 2 cores
      - 882 s
-   * - ``make -j2 libs JOBS=1``, 2 cores
-     - 339 s
+   * - characterisation CPU time summed over the 30 targets
+     - 2206 s, of which the latch 461 s at slow-hot
    * - CI step ``install``
-     - 13 s
-   * - CI step ``characterise``, ``make -j2 libs JOBS=1``
-     - 337 s
-   * - CI step ``signoff``, the whole run with both planted faults
-     - 31 s
-   * - CI step ``tests`` (277 tests)
-     - 183 s
+     - 11 s
+   * - CI step ``characterise``, ``make -j2 libs JOBS=1``, latch first
+     - 1174 s
+   * - CI step ``signoff``, the whole run with the four planted faults
+     - 125 s (faults 107 s)
+   * - CI step ``tests`` (524 tests, with the direct decks, the held-out decks,
+       the timed paths and the edited model library)
+     - 797 s
    * - CI in all, 2 cores
-     - 9 min 24 s
-   * - direct runs, held-out points, timed paths
-     - not built yet (``signoff/pending``)
+     - 35 min 7 s
 
-The projection below is for CI on 2 cores with the six cells and the latch's
-constraint searches. It takes the committed grids above, trial refinements of the
-other combinational arcs at this commit (isobufsrc_4 A and SLEEP 49 and 143 points
-at signoff-typical, 88 and 195 at fast-cold; clkbufkapwr_2 A 80, 90 and 90 at the
-three configurations; the level shifter's A 49 at signoff-typical and fast-cold),
-about 90 points for each of the latch's two arcs, 0.28 s of CPU time an arc point
-(the mean of the CI characterise step, sessions and capacitance left out), 8.7 s a
-session, 11 s a capacitance transient and 39 searches of 14 runs a configuration
-at 0.2 s a run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - item
-     - CPU time, three configurations
-   * - about 2,930 arc points
-     - 820 s
-   * - 27 arc sessions
-     - 235 s
-   * - 30 capacitance transients (six cells and four more clkinvkapwr sizes)
-     - 330 s
-   * - 1,638 constraint runs in 42 sessions
-     - 700 s
-   * - characterisation in all, on 2 cores with the imbalance of the step above
-     - about 20 minutes
-
-With signoff (about 4 minutes with six cells and four faults), the tests with the
-direct decks (about 7 minutes), and the held-out points and timed paths (about 5
-minutes), CI comes to about 36 minutes, which leaves room within 60 minutes. No
-further cut was needed.
+The same CI with the first two cells alone (commit ``e71ff8a``) took 9 min 24 s:
+337 s to characterise, 31 s for signoff and 183 s for the tests. With six cells and
+the latch's full constraint searches in every run, characterisation would have
+taken about 40 minutes of the 60, which is why the brackets are committed.
