@@ -525,6 +525,6 @@ once a configuration on cores 6 and 7 with ``JOBS=2``. The session rows come fro
      - 35 min 7 s
 
 The same CI with the first two cells alone (commit ``e71ff8a``) took 9 min 24 s:
-337 s to characterise, 31 s for signoff and 183 s for the tests. With six cells and
-the latch's full constraint searches in every run, characterisation would have
-taken about 40 minutes of the 60, which is why the brackets are committed.
+337 s to characterise, 31 s for signoff and 183 s for the tests. The full
+constraint searches of the three configurations take 1433 s on two cores, which
+is why CI halves committed brackets instead.
