@@ -216,5 +216,8 @@ Second review, cases
        dips Q through mid-rail and recovers before the sample passes. A hold
        probe must also fail when Q leaves its captured level by more than 20%
        of VPWR at any time from the closing edge to the sample.
-     - not built yet
-     - ``spec:case:latch-hold-glitch``
+     - built
+     - A hold probe fails when Q leaves its captured level by more than 20% of
+       VPWR from the closing ramp to the sample
+       (``tests/test_latch.py::test_hold_glitch_judging``,
+       ``test_greatest_departure_in_either_direction``).
