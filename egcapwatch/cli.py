@@ -161,7 +161,7 @@ def merge(config_name):
     for name, record in kept.items():
         groups = {}
         if "constraints" in record:
-            groups = {pin: latch.timing_groups(record["constraints"], pin, 3)
+            groups = {pin: liberty.constraint_groups(record["constraints"], pin, 3)
                       for pin in cells.inputs(config.cells[name])}
         (fragments / f"{name}.lib").write_text(
             liberty.fragment(config.cells[name], record["area"], record["capacitance"],

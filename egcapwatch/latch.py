@@ -134,7 +134,6 @@ MARK_RAMP = 10e-12
 TEMPLATE = "constraint.sp"
 NARROW_HALVINGS = 3
 BRACKETS = "configs/brackets.toml"
-INDENT = "    "
 
 
 def halvings(bracket, bound=BOUND_NS):
@@ -694,65 +693,3 @@ def results(groups, searches, count):
         record["probes"][search.table][search.row][search.column] = [
             [margin, passed] for margin, passed in search.history]
     return found
-
-
-# Liberty groups
-
-def template_name(constraint):
-    if "index_2" in constraint:
-        return f"vio_{len(constraint['index_1'])}_{len(constraint['index_2'])}_1"
-    return f"constraint_{len(constraint['index_1'])}_0_1"
-
-
-def numbers(values):
-    return ", ".join(f"{value:.{arcs.WRITTEN_DIGITS}g}" for value in values)
-
-
-def template_lines(constraints_found, level=1):
-    """lu_table_template groups for every constraint template in use."""
-    pad, inner = INDENT * level, INDENT * (level + 1)
-    lines = []
-    used = {template_name(constraint): constraint for constraint in constraints_found.values()}
-    for name, constraint in sorted(used.items()):
-        lines.append(f"{pad}lu_table_template ({name}) {{")
-        lines.append(f"{inner}variable_1 : related_pin_transition;")
-        if "index_2" in constraint:
-            lines.append(f"{inner}variable_2 : constrained_pin_transition;")
-        axes = [constraint["index_1"]]
-        if "index_2" in constraint:
-            axes.append(constraint["index_2"])
-        for number, axis in enumerate(axes, 1):
-            places = ", ".join(str(place + 1) for place in range(len(axis)))
-            lines.append(f'{inner}index_{number} ("{places}");')
-        lines.append(f"{pad}}}")
-    return lines
-
-
-def timing_groups(constraints_found, pin, level):
-    """timing groups of every constraint on a pin, as lines of the cell's Liberty."""
-    lines = []
-    for constraint in constraints_found.values():
-        if constraint["pin"] != pin:
-            continue
-        pad = INDENT * level
-        inner, body = INDENT * (level + 1), INDENT * (level + 2)
-        template = template_name(constraint)
-        lines.append(f"{pad}timing () {{")
-        lines.append(f'{inner}related_pin : "{constraint["related_pin"]}";')
-        lines.append(f"{inner}timing_type : {constraint['timing_type']};")
-        for table in CONSTRAINT_TABLES:
-            if table not in constraint["tables"]:
-                continue
-            rows = constraint["tables"][table]
-            if any(value is None for row in rows for value in row):
-                raise LatchError(f"{constraint['timing_type']} {table} of {pin} has entries"
-                                 " that were not searched")
-            lines.append(f"{inner}{table} ({template}) {{")
-            lines.append(f'{body}index_1 ("{numbers(constraint["index_1"])}");')
-            if "index_2" in constraint:
-                lines.append(f'{body}index_2 ("{numbers(constraint["index_2"])}");')
-            text = ", \\\n".join(f'{body}{INDENT}"{numbers(row)}"' for row in rows)
-            lines.append(f"{body}values ( \\\n{text});")
-            lines.append(f"{inner}}}")
-        lines.append(f"{pad}}}")
-    return lines

@@ -45,6 +45,19 @@ def attribute(level, name, value):
     return f"{INDENT * level}{name} : {value};"
 
 
+def table_group(level, name, template, index_1, index_2, rows):
+    """One lookup table; index_2 is None for a table of one variable."""
+    inner = INDENT * (level + 1)
+    lines = [f"{INDENT * level}{name} ({template}) {{",
+             f'{inner}index_1 ("{numbers(index_1)}");']
+    if index_2 is not None:
+        lines.append(f'{inner}index_2 ("{numbers(index_2)}");')
+    body = ", \\\n".join(f'{inner}{INDENT}"{numbers(row)}"' for row in rows)
+    lines.append(f"{inner}values ( \\\n{body});")
+    lines.append(f"{INDENT * level}}}")
+    return lines
+
+
 def timing_group(arc, level):
     pad = INDENT * level
     lines = [f"{pad}timing () {{",
@@ -53,15 +66,58 @@ def timing_group(arc, level):
              attribute(level + 1, "timing_type", arc["timing_type"])]
     template = template_name(arc["index_1"], arc["index_2"])
     for name in TABLE_ORDER:
-        rows = arc["tables"][name]
-        inner = INDENT * (level + 2)
-        lines.append(f"{INDENT * (level + 1)}{name} ({template}) {{")
-        lines.append(f'{inner}index_1 ("{numbers(arc["index_1"])}");')
-        lines.append(f'{inner}index_2 ("{numbers(arc["index_2"])}");')
-        body = ", \\\n".join(f'{inner}{INDENT}"{numbers(row)}"' for row in rows)
-        lines.append(f"{inner}values ( \\\n{body});")
-        lines.append(f"{INDENT * (level + 1)}}}")
+        lines += table_group(level + 1, name, template, arc["index_1"], arc["index_2"],
+                             arc["tables"][name])
     lines.append(f"{pad}}}")
+    return lines
+
+
+# Latch constraints
+
+def constraint_template(constraint):
+    if "index_2" in constraint:
+        return f"vio_{len(constraint['index_1'])}_{len(constraint['index_2'])}_1"
+    return f"constraint_{len(constraint['index_1'])}_0_1"
+
+
+def constraint_templates(constraints, level=1):
+    """lu_table_template groups for every constraint template in use."""
+    pad, inner = INDENT * level, INDENT * (level + 1)
+    lines = []
+    used = {constraint_template(constraint): constraint for constraint in constraints.values()}
+    for name, constraint in sorted(used.items()):
+        lines.append(f"{pad}lu_table_template ({name}) {{")
+        lines.append(f"{inner}variable_1 : related_pin_transition;")
+        axes = [constraint["index_1"]]
+        if "index_2" in constraint:
+            lines.append(f"{inner}variable_2 : constrained_pin_transition;")
+            axes.append(constraint["index_2"])
+        for number, axis in enumerate(axes, 1):
+            places = ", ".join(str(place + 1) for place in range(len(axis)))
+            lines.append(f'{inner}index_{number} ("{places}");')
+        lines.append(f"{pad}}}")
+    return lines
+
+
+def constraint_groups(constraints, pin, level):
+    """Timing groups of every constraint on a pin, as lines of the cell's Liberty."""
+    lines = []
+    for constraint in constraints.values():
+        if constraint["pin"] != pin:
+            continue
+        lines += [f"{INDENT * level}timing () {{",
+                  attribute(level + 1, "related_pin", quoted(constraint["related_pin"])),
+                  attribute(level + 1, "timing_type", constraint["timing_type"])]
+        for table in latch.CONSTRAINT_TABLES:
+            if table not in constraint["tables"]:
+                continue
+            rows = constraint["tables"][table]
+            if any(value is None for row in rows for value in row):
+                raise latch.LatchError(f"{constraint['timing_type']} {table} of {pin} has"
+                                       " entries that were not searched")
+            lines += table_group(level + 1, table, constraint_template(constraint),
+                                 constraint["index_1"], constraint.get("index_2"), rows)
+        lines.append(f"{INDENT * level}}}")
     return lines
 
 
@@ -186,5 +242,5 @@ def merge(config, results, fragments_dir):
         for kind, constraint in record.get("constraints", {}).items():
             constraints[f"{name} {kind}"] = constraint
         bodies.append(Path(fragments_dir, f"{name}.lib").read_text())
-    extra = latch.template_lines(constraints)
+    extra = constraint_templates(constraints)
     return header(config, templates, voltages, extra) + "\n" + "\n".join(bodies) + "}\n"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from egcapwatch import arcs, cache, config as config_module, kit, latch, session
+from egcapwatch import arcs, cache, config as config_module, kit, latch, liberty, session
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -308,10 +308,10 @@ def test_liberty_groups_parse():
                       "index_1": [0.01, 2.5, 5.0],
                       "tables": {"rise_constraint": [[0.27, 4.1, 8.3]]}},
     }
-    lines = ['library ("check") {'] + latch.template_lines(found)
+    lines = ['library ("check") {'] + liberty.constraint_templates(found)
     lines += ['    cell ("latch") {', '        pin ("D") {']
-    lines += latch.timing_groups(found, "D", 3) + ["        }", '        pin ("SLEEP_B") {']
-    lines += latch.timing_groups(found, "SLEEP_B", 3) + ["        }", "    }", "}"]
+    lines += liberty.constraint_groups(found, "D", 3) + ["        }", '        pin ("SLEEP_B") {']
+    lines += liberty.constraint_groups(found, "SLEEP_B", 3) + ["        }", "    }", "}"]
     text = "\n".join(lines) + "\n"
     print(text)
     library = parse_liberty(text)
@@ -330,7 +330,7 @@ def test_liberty_refuses_an_entry_that_was_not_searched():
                            "timing_type": latch.PULSE, "index_1": [0.01, 2.5, 5.0],
                            "tables": {"rise_constraint": [[0.27, None, 8.3]]}}}
     with pytest.raises(latch.LatchError):
-        latch.timing_groups(found, "SLEEP_B", 3)
+        liberty.constraint_groups(found, "SLEEP_B", 3)
 
 
 # With ngspice
