@@ -4,15 +4,13 @@ import csv
 import importlib.util
 import math
 import re
-import shutil
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
+import standalone
 from liberty.parser import parse_liberty
 
-from egcapwatch import config as config_module, kit, session
+from egcapwatch import config as config_module
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 DIRECT = Path("tests/cases/direct")
@@ -112,22 +110,9 @@ def parse_output(stdout, stderr, expected):
 def run_deck(config, folder):
     """Run a configuration's direct deck as one ngspice process; return charges and seconds."""
     deck = built(DIRECT / f"{config.name}.sp")
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = session.prepare(folder, config.startup_text)
-    (folder / "pdk").symlink_to(kit.pdk_root())
     text = deck.read_text()
-    (folder / "deck.sp").write_text(text)
-    print(f"{config.name}: running {deck} in {folder}", flush=True)
-    started = time.time()
-    result = subprocess.run(session.launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=900,
-                            stdin=subprocess.DEVNULL)
-    seconds = time.time() - started
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    print(f"{config.name}: ngspice took {seconds:.1f} s", flush=True)
-    assert result.returncode == 0, (f"ngspice exited with {result.returncode}:\n"
-                                    + result.stdout[-2000:] + result.stderr[-2000:])
-    values, problems = parse_output(result.stdout, result.stderr, deck_measures(text))
+    stdout, stderr, seconds = standalone.run(config, text, folder, str(deck))
+    values, problems = parse_output(stdout, stderr, deck_measures(text))
     assert problems == [], "\n".join(problems)
     return deck_pins(text), values, seconds
 
