@@ -1,5 +1,7 @@
 # Shared test fixtures
 
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -27,3 +29,16 @@ def load_config():
 @pytest.fixture
 def cases():
     return Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def copied_models(tmp_path):
+    """A copy of the kit's combined model library, and signoff-typical pointed at it."""
+    kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    root = tmp_path / "sky130A"
+    library = root / "libs.tech" / "combined"
+    shutil.copytree(kit_root / "libs.tech" / "combined", library)
+    (root / "libs.ref").symlink_to(kit_root / "libs.ref")
+    loaded = config.load("signoff-typical")
+    loaded.models = str(library / "sky130.lib.spice")
+    return library, loaded

@@ -13,14 +13,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
 @pytest.fixture
-def copied(tmp_path):
+def copied(copied_models):
     """An arc point whose deck reads a copy of the combined model library."""
-    root = tmp_path / "sky130A"
-    library = root / "libs.tech" / "combined"
-    shutil.copytree(KIT / "libs.tech" / "combined", library)
-    (root / "libs.ref").symlink_to(KIT / "libs.ref")
-    config = config_module.load("signoff-typical")
-    config.models = str(library / "sky130.lib.spice")
+    library, config = copied_models
     cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
     arc = arcs.Arc(config, cell, "Y", "A")
     point = arc.point("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)

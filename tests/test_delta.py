@@ -1,16 +1,13 @@
 # Deltas between configurations and against the baseline
 
 import copy
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from egcapwatch import cache, capacitance, cells, cli, config as config_module, delta, devices
+from egcapwatch import cache, capacitance, cells, cli, delta, devices
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 ISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -346,13 +343,8 @@ def halve_nfet_toxe(library):
 
 
 @pytest.mark.ngspice
-def test_edited_nfet_card_moves_the_nfet_pins(tmp_path):
-    root = tmp_path / "sky130A"
-    library = root / "libs.tech" / "combined"
-    shutil.copytree(KIT / "libs.tech" / "combined", library)
-    (root / "libs.ref").symlink_to(KIT / "libs.ref")
-    config = config_module.load("signoff-typical")
-    config.models = str(library / "sky130.lib.spice")
+def test_edited_nfet_card_moves_the_nfet_pins(tmp_path, copied_models):
+    library, config = copied_models
     store = cache.Cache(tmp_path / "cache")
     names = (ISO, INVERTER)
 
