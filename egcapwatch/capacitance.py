@@ -112,16 +112,15 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
                 measures.append((f"qt_{copy}_{entry['key']}_{edge}",
                                  f"integ i({source}) from={begin:.6g} to={begin + ramp:.6g}"))
     # Read each clamp's level from an operating point before the first edge, then hold it
-    commands = []
+    holds = []
     for entry in benches:
         for clamp in entry["clamps"]:
             level = f"level_{clamp['node']}"
-            commands += ["op" if not commands else None,
-                         f"let {level} = v({clamp['source']})",
-                         f"alter v{clamp['node']} dc = $&{level}"]
+            holds += [f"let {level} = v({clamp['source']})",
+                      f"alter v{clamp['node']} dc = $&{level}"]
             measures.append((level, f"find v({clamp['node']}) at={START:.6g}"))
     point = session.Point(id="cap", step=f"{step:.6g}", stop=f"{START + 4 * window:.6g}",
-                          measures=measures, commands=[line for line in commands if line])
+                          measures=measures, commands=["op"] + holds if holds else [])
     return frame, [point], benches
 
 

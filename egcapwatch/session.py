@@ -29,7 +29,6 @@ class Point:
     step: str
     stop: str
     measures: list
-    params: list = field(default_factory=list)
     alters: list = field(default_factory=list)
     commands: list = field(default_factory=list)
 

@@ -17,12 +17,6 @@ vsupply_{{ name }} {{ name }} 0 {{ volts }}
 set num_threads=1
 {% for point in deck.points %}
 echo @point {{ point.id }}
-{% for name, value in point.params %}
-alterparam {{ name }}={{ value }}
-{% endfor %}
-{% if point.params %}
-reset
-{% endif %}
 {% for name, value in point.alters %}
 alter {{ name }} = {{ value }}
 {% endfor %}
