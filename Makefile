@@ -10,7 +10,7 @@ RUN ?=
 export JOBS RUN
 
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
-GRIDS := configs/grids.toml
+GRIDS := configs/grids.toml configs/brackets.toml
 
 .PHONY: default all lib libs refine liberty report invariants delta histograms baseline test signoff bench clean
 

@@ -69,8 +69,15 @@ First review
        the step at slow-hot points that include the grid's largest slew and
        load (5.0 ns and 2.82517 pF). The bisection count follows the bracket
        (``tests/test_latch.py::test_slow_hot_bracket_needs_at_least_13_halvings``,
-       ``test_final_interval_below_a_fifth_of_the_bound``). The held-out
-       constraint points wait: ``spec:gate:held-out-points``.
+       ``test_final_interval_below_a_fifth_of_the_bound``). The constraint
+       breakpoints are refined until every probe holds within the tolerance
+       (``tests/test_latch.py::test_constraint_refine_splits_where_a_probe_misses``).
+       At slow-hot, whose slews reach 5.0 ns, the refinement is capped at one
+       split round for CI's hour, and ``setup_falling`` and ``hold_falling``
+       still miss by up to 4.70 of the tolerance near 2.6 ns, so they are left
+       out and stand on ``signoff/pending``; its pulse width holds at the
+       held-out points
+       (``tests/test_heldout.py::test_heldout_constraints_match_the_tables``).
    * - 9
      - A pure 0.5% step-halving criterion has no floor, and delays cross zero
        on the grid.

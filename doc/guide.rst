@@ -254,8 +254,8 @@ SLEEP_B opens it again and Q falls (``cell_fall``, ``fall_transition``). Q must 
 at its starting rail before each opening edge and at 0 V at the end.
 
 ``setup_falling`` and ``hold_falling`` of D against the closing edge of SLEEP_B,
-and ``min_pulse_width`` of SLEEP_B high, are found by bisection on the kit's
-constraint breakpoints (``egcapwatch/decks/constraint.sp``). A probe is judged by
+and ``min_pulse_width`` of SLEEP_B high, are found by bisection on breakpoints
+refined from the kit's (``egcapwatch/decks/constraint.sp``). A probe is judged by
 Q's level at a sample taken 2 ns after the later of the two ramps, a measure that
 cannot fail, so a probe that the latch does not capture is a failed probe and not
 a failed run.
@@ -281,15 +281,61 @@ below a fifth of the 2 ps floor of the tolerance: 16 at slow-hot and 14 at the
 others. A pulse narrower than its own full-swing ramp is a runt, so a pulse
 search starts at that width and takes it where it already passes.
 
-One session holds the current probe of every search, so a full search of the 39
-entries costs one session for the references and bracket ends and one a halving.
-That took 671 s at slow-hot and 373 s at signoff-typical on two cores, too long
-for CI. ``make refine`` therefore runs the full searches and commits, in
-``configs/brackets.toml`` with the key of the constraint deck, each search's
-bracket three halvings before its end. Its ends are probes of the full search
+One session holds the current probe of every search, so a full search costs one
+session for the references and bracket ends and one a halving, whatever the number
+of searches. The 39 entries on the kit's breakpoints took 671 s at slow-hot and
+373 s at signoff-typical on two cores, too long for CI.
+
+The kit's three breakpoints a constraint axis (0.01, 0.5 and 1.5 ns at
+signoff-typical) do not hold the constraints between them. A held-out check of
+the kit's grid at signoff-typical, a third of the way into the first interval of
+the related slew and two thirds into that of the constrained slew, found setup
+rise 12.34 ps against the table's 18.92 ps (3.29 of the tolerance), hold rise
+-1.90 ps against -7.87 ps (2.98) and the pulse width 288.89 ps against 388.99 ps
+(6.93); the last interval held within 0.45. Refining from those three breakpoints
+by midpoints did not settle: at signoff-typical the first round split both axes of
+``setup_falling`` and ``hold_falling`` into five, and the second asked for 207 more
+full searches. ``make refine`` therefore starts each constraint axis from the kit's
+delay-table slews of the same pin, seven breakpoints over the same span (0.01 to
+1.5 ns, and to 5.0 ns at slow-hot): SLEEP_B's for the related axis, D's for the
+constrained axis. From there it refines the constraint breakpoints as it refines
+the delay arcs'. Each round searches every grid point in full, then checks every
+probe of the grid (the centre of every cell and the midpoint of every cell edge, or
+of every interval of the pulse width's one axis) at both ends of the tolerance
+around each table's value, the greatest and least constraints that the value lies
+within 5% or 2 ps of. The tolerance holds the constraint where its upper end passes
+and its lower end fails, so a probe costs a reference and two runs, not a search.
+A probe that the tolerance does not hold splits its axes, except a cell's centre
+beside a failing edge of the same cell, which waits for that edge's split instead
+of splitting both axes. The pulse width is the larger of the narrowest working
+pulse and the narrowest full-swing pulse, so it bends where the two meet, and a
+midpoint probe can miss the bend: the held-out point of signoff-typical's first
+refined grid, a third of the way into 0.0878 to 0.1225 ns, passed 8.3 ps below the
+table's 174.76 ps. An interval that runs from an unfloored search to a floored one
+therefore also splits where the unfloored side's line meets the floor, unless the
+table already holds the floor there within the tolerance. After the last of three
+rounds a probe that the tolerance does not hold is searched in full, so that its
+miss is measured. A timing type with such a miss is left out of the latch: its
+timing groups are not written, CI does not search it, and its worst measured miss
+stands in ``build/lib/CONFIG/left-out-constraints.txt`` and on ``signoff/pending``
+under ``spec:left-out:CELL/CONFIG/TIMING_TYPE``. The rise and fall tables of a
+timing type share one grid.
+
+A configuration may cap the split rounds, with its reason, in a ``[constraints]``
+table (``refine_rounds``, ``reason``); the cap is part of the constraint deck key.
+slow-hot caps them at one: its third round asked for 356 more full searches, on
+top of the 409 of the first two, a grid that CI cannot search again within its
+hour. A probe is held to the whole tolerance, not to the delay arcs' 0.7
+of it: from the seven starting breakpoints at signoff-typical, 0.7 asked for 455
+more full searches in the second round, a grid too large for CI to search again.
+
+``make refine`` commits, in ``configs/brackets.toml`` with the key of the
+constraint deck, the refined breakpoints of each timing type and each grid
+search's bracket one halving before its end. Its ends are probes of the full search
 itself, so ``make libs`` runs each search's reference and halves its committed
-bracket three times through the full search's own last probes, ending on the same
-value at the same width. The ends are not probed again, because within a fraction
+bracket once, through the full search's own last probe, ending on the same value at
+the same width. One halving, not three as before the grids were refined, keeps CI's
+constraint runs to two an entry (four a pulse entry). The ends are not probed again, because within a fraction
 of a picosecond of the boundary an end can read the other way from one session to
 the next (slow-hot ``setup_fall_2_0``, whose pass and fail alternate there), and
 the key already holds the brackets to the decks that found them.
@@ -368,6 +414,11 @@ Checks
        last interval
      - worst 5% or 2 ps (accuracy gate)
      - ``tests/test_heldout.py``
+   * - setup, hold and pulse width at held-out points, off the grid in both axes
+       and in the last interval
+     - the upper end of the 5%-or-2-ps tolerance passes and the lower end fails
+       (accuracy gate)
+     - ``tests/test_heldout.py::test_heldout_constraints_match_the_tables``
    * - whole timed paths, OpenSTA against a transistor-level chain
      - 10% (accuracy gate)
      - ``tests/test_timed_paths.py``
@@ -432,8 +483,29 @@ of a middle slew interval and two thirds of a middle load interval, and one in t
 last interval of both axes. Every point is its own instance with its own ramp and
 load, and each deck is one transient in one process. ``tests/test_heldout.py``
 holds every delay and slew within 5% or 2 ps of the written table's bilinear
-value there. The latch's constraints are not yet among these points
-(``signoff/pending``).
+value there.
+
+The latch's constraints have held-out decks of their own
+(``tests/cases/heldout/CONFIG.setup-hold.inside.sp``, ``CONFIG.setup-hold.last.sp``,
+``CONFIG.pulse.inside.sp`` and ``CONFIG.pulse.last.sp``, from the same generator),
+one a kind of point and a length of transient, so that no short probe runs as long
+as the longest pulse. Each table of ``setup_falling``, ``hold_falling`` and
+``min_pulse_width`` has its two points placed as the delay arcs' are, the related
+slew standing for the input slew and the constrained slew for the load. The
+written table's value there, read as
+a timer reads it (bilinear, or linear along the pulse width's one axis), is probed
+at both ends of the tolerance around it: the greatest and least constraints that
+the value lies within 5% or 2 ps of. Each end is one latch instance with its own
+enable, data, crossing mark and load, judged against a reference instance whose
+data edge lies 2 ns further out, by the bench's own rules for a probe. The upper
+end must pass and the lower end must fail, which holds the constraint inside the
+tolerance. A lower end below the narrowest full-swing pulse is not run, because no
+search goes below it. ``tests/test_heldout.py`` runs the decks of a
+configuration side by side. A timing type that is left out of the latch at a
+configuration has no deck there, and the test then requires its row on
+``signoff/pending`` with the error that ``left-out-constraints.txt`` gives: at
+slow-hot that is ``setup_falling`` and ``hold_falling``, whose decks are not
+written.
 
 ``sta/chain.v`` chains the six written cells (iso1p, isobufsrc_4, clkbufkapwr_2,
 clkinvkapwr_8, the level shifter and the latch, transparent) with a lumped
@@ -503,11 +575,14 @@ once a configuration on cores 6 and 7 with ``JOBS=2``. The session rows come fro
    * - arc points per configuration in CI (the committed grids of nine arcs; the
        calibration is committed with them and not run again)
      - 766, 1091, 1046 at signoff-typical, slow-hot, fast-cold
-   * - constraint runs per configuration in CI (39 references and three halvings of
-       37 searches, two runs a pulse probe)
-     - 126 and 38 a halving
-   * - full constraint searches per configuration (``make refine``), 2 cores
-     - 373 s at signoff-typical, 671 s at slow-hot, 389 s at fast-cold
+   * - constraint entries per configuration in CI, each a reference and one halving
+       (two runs a pulse probe)
+     - 429 at signoff-typical, 409 at fast-cold, 9 at slow-hot (its setup and hold
+       are left out)
+   * - constraint refinement per configuration (``make refine``): full searches and
+       probe checks, counted again where a split moved a probe's table value
+     - 429 and 1441 at signoff-typical, 409 and 1329 at fast-cold, 442 and 1329 at
+       slow-hot
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
    * - characterisation CPU time summed over the 30 targets

@@ -81,6 +81,31 @@ def within(model, reference, pct=TOLERANCE_PCT, ps=TOLERANCE_PS, share=1.0):
     return miss(model, reference, pct, ps) <= share
 
 
+def tolerance_ends(model, pct=TOLERANCE_PCT, ps=TOLERANCE_PS):
+    """The least and greatest reference times in ns that a model time lies within.
+
+    The tolerance is taken around the reference, as in within(), so the two ends
+    are not the same distance from the model: a reference t holds the model where
+    |model - t| <= max(pct% of |t|, ps). Both pieces hold the model itself, so
+    the times that hold it form one interval.
+    """
+    share, floor = pct / 100, ps / 1000
+    if model >= 0:
+        low, high = model / (1 + share), model / (1 - share)
+    else:
+        low, high = model / (1 - share), model / (1 + share)
+    return min(model - floor, low), max(model + floor, high)
+
+
+def linear(index, values, x):
+    """Linear value of a one-axis table, as a timer reads it; extrapolates past the edges."""
+    if len(index) < 2 or len(values) != len(index):
+        raise ArcError("a one-axis table needs two breakpoints and a value each")
+    i = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+    u = (x - index[i]) / (index[i + 1] - index[i])
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
 # Decks
 
 class Arc:

@@ -66,14 +66,49 @@ def characterise(config_name, cell_name, pins=None):
                 raise latch.LatchError(f"{cell_name} at {config_name}: no committed constraint"
                                        f" brackets; run `make refine CONFIGS={config_name}`")
             print(f"{config_name} {cell_name}: constraint searches", flush=True)
-            record["constraints"] = latch.constraints(
-                config, cell, run_dir / "constraints", committed=committed,
-                progress=lambda text: print(text, flush=True))
+            record["constraints"] = measure_constraints(config, cell, run_dir / "constraints",
+                                                        committed)
     record["seconds"] = round(time.time() - started, 1)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1))
     print(f"{config_name} {cell_name}: done in {record['seconds']} s", flush=True)
+
+
+def measure_constraints(config, cell, run_dir, committed):
+    """The latch's constraints on the committed grids, less those that still miss.
+
+    A timing type whose refined grid still misses between points is not searched;
+    its record holds the measured misses under "left_out" instead of tables.
+    """
+    grids = committed.get("grids", {})
+    missed = {kind for kind, grid in grids.items() if grid.get("misses")}
+    only = None
+    if missed:
+        _, searches, _, _ = latch.plan(config, cell, grids)
+        only = {search.key for search in searches if search.kind not in missed}
+    found = latch.constraints(config, cell, run_dir, committed=committed, only=only,
+                              progress=lambda text: print(text, flush=True))
+    for kind, record in found.items():
+        if kind in missed:
+            found[kind] = {"pin": record["pin"], "related_pin": record["related_pin"],
+                           "timing_type": kind, "left_out": grids[kind]["misses"]}
+    return found
+
+
+def left_out_constraints(results):
+    """Every constraint left out of a cell, with its worst measured miss."""
+    found = []
+    for name, record in results.items():
+        for kind, constraint in record.get("constraints", {}).items():
+            misses = constraint.get("left_out")
+            if misses:
+                worst = max(misses, key=lambda miss: miss["error"])
+                where = f"{worst['related']:.5g} ns related"
+                if "constrained" in worst:
+                    where += f", {worst['constrained']:.5g} ns constrained"
+                found.append((name, kind, worst, where))
+    return found
 
 
 def refine(config_name, cell_name):
@@ -87,11 +122,22 @@ def refine(config_name, cell_name):
               f" {record['points']} points, worst probe {record['worst_probe']:.2f}"
               f" of the tolerance", flush=True)
     if "latch" in cell:
-        print(f"{config_name} {cell_name}: full constraint searches", flush=True)
-        found = latch.constraints(config, cell, BUILD / "run" / config_name / cell_name
-                                  / "refine" / "constraints",
-                                  progress=lambda text: print(text, flush=True))
+        print(f"{config_name} {cell_name}: refining the constraint breakpoints with full"
+              f" searches", flush=True)
+        rounds = (config.constraint_rounds if config.constraint_rounds is not None
+                  else arcs.REFINE_ROUNDS)
+        found, refined_grids = latch.refine(config, cell, BUILD / "run" / config_name
+                                            / cell_name / "refine" / "constraints",
+                                            progress=lambda text: print(text, flush=True),
+                                            rounds=rounds)
+        for kind, grid in refined_grids.items():
+            shape = "x".join(str(len(axis)) for axis in (grid["index_1"], grid["index_2"])
+                             if axis)
+            print(f"{config_name} {cell_name} {kind}: {shape} after {grid['rounds']} split"
+                  f" rounds, {grid['searches']} searches, worst probe"
+                  f" {grid['worst_probe']:.2f} of the tolerance", flush=True)
         committed = latch.brackets(found, latch.deck_key(latch.Bench(config, cell)))
+        committed["grids"] = refined_grids
         brackets_path(config_name, cell_name).write_text(json.dumps(committed, indent=1))
     path = refine_path(config_name, cell_name)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -132,8 +178,8 @@ def left_out(results):
     """Cells with an arc that misses between points, each with its worst miss."""
     found = {}
     for name, record in results.items():
-        misses = [dict(miss, arc=arc) for arc, table in record["arcs"].items()
-                  for miss in table.get("misses", [])]
+        misses = [dict(miss, arc=arc, where=f"{miss['slew']:.5g} ns, {miss['load']:.5g} pF")
+                  for arc, table in record["arcs"].items() for miss in table.get("misses", [])]
         if misses:
             found[name] = max(misses, key=lambda miss: miss["error"])
     return found
@@ -150,10 +196,18 @@ def merge(config_name):
     lines = []
     for name, worst in missed.items():
         lines.append(f"{name} {config_name} {worst['arc']} {worst['table']}"
-                     f" {worst['error']:.2f} of the tolerance at {worst['slew']:.5g} ns,"
-                     f" {worst['load']:.5g} pF")
+                     f" {worst['error']:.2f} of the tolerance at {worst['where']}")
         print(f"{config_name}: left out {lines[-1]}")
     (out.parent / "left-out.txt").write_text("".join(line + "\n" for line in lines))
+
+    # Keep every constraint whose grid still misses out of its cell, and say so
+    lines = []
+    for name, kind, worst, where in left_out_constraints(results):
+        lines.append(f"{name} {config_name} {kind} {worst['table']} {worst['error']:.2f} of"
+                     f" the tolerance at {where}")
+        print(f"{config_name}: left out {lines[-1]}")
+    (out.parent / "left-out-constraints.txt").write_text("".join(line + "\n"
+                                                                 for line in lines))
     kept = {name: record for name, record in results.items()
             if name not in missed and not record["capacitance_only"]}
     fragments = BUILD / "fragments" / config_name

@@ -9,7 +9,7 @@ from . import kit
 
 CONFIG_DIR = Path("configs")
 CELLS_FILE = CONFIG_DIR / "cells.toml"
-KEYS = {"liberty", "models", "ngspice", "capacitance"}
+KEYS = {"liberty", "models", "ngspice", "capacitance", "constraints"}
 NGSPICE_KEYS = {"options", "method", "startup"}
 KIT_STARTUP = "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit"
 
@@ -32,6 +32,7 @@ class Config:
     cells: dict
     startup: str = ""
     startup_text: str = ""
+    constraint_rounds: int = None
 
     @property
     def vdd(self):
@@ -102,6 +103,17 @@ def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
     if window <= 0:
         raise ConfigError(f"{path}: capacitance window must be positive")
 
+    # Split rounds of the latch's constraint breakpoints, where a configuration caps them
+    constraints = data.get("constraints", {})
+    if set(constraints) - {"refine_rounds", "reason"}:
+        raise ConfigError(f"{path}: unknown [constraints] keys"
+                          f" {sorted(set(constraints) - {'refine_rounds', 'reason'})}")
+    rounds = constraints.get("refine_rounds")
+    if rounds is not None and (isinstance(rounds, bool) or not isinstance(rounds, int)
+                               or rounds < 0 or not constraints.get("reason")):
+        raise ConfigError(f"{path}: [constraints] refine_rounds must be a whole number of at"
+                          f" least 0, with a reason")
+
     # Read the start-up file that every run folder gets as .spiceinit
     startup = os.path.expandvars(engine.get("startup", KIT_STARTUP))
     try:
@@ -118,4 +130,4 @@ def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
                   section=section, options=options, method=method, window=window,
                   header=data_kit["header"],
                   cells={c: data_kit["cells"][c] for c in cells},
-                  startup=startup, startup_text=startup_text)
+                  startup=startup, startup_text=startup_text, constraint_rounds=rounds)

@@ -1,5 +1,6 @@
 # Latch enable arcs and constraints
 
+from bisect import bisect_left
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -132,7 +133,7 @@ SETTLE = 2e-9
 STEP = 1e-12
 MARK_RAMP = 10e-12
 TEMPLATE = "constraint.sp"
-NARROW_HALVINGS = 3
+NARROW_HALVINGS = 1
 BRACKETS = "configs/brackets.toml"
 
 
@@ -232,11 +233,12 @@ def edge_times(middle, ramp, share):
 
 @dataclass
 class Capture:
-    """One transient of a probe and what judges it."""
+    """One transient of a probe and what judges it, with its enable, data and mark corners."""
     point: session.Point
     rail: float
     start: float
     kind: str
+    waves: dict = field(default_factory=dict)
 
 
 class Bench:
@@ -334,8 +336,10 @@ class Bench:
             window = f"from={close_start:.9g} to={sample:.9g}"
             measures.append(("high", f"max v(out) {window}"))
             measures.append(("low", f"min v(out) {window}"))
-        point = self.point(ident, enable, data, self.mark(edge, sample), stop, measures)
-        return Capture(point, rail, shift + offset, kind)
+        mark = self.mark(edge, sample)
+        point = self.point(ident, enable, data, mark, stop, measures)
+        return Capture(point, rail, shift + offset, kind,
+                       {"in": enable, "data": data, "mark": mark})
 
     def narrowest(self, ramp):
         """The narrowest pulse in s whose edges both reach the rail, 50% to 50%."""
@@ -373,8 +377,10 @@ class Bench:
         measures = [("level", f"find v(out) at={sample:.9g}"),
                     ("cross", f"when v(out)=v(mark) {edge}=1 td={begin:.9g}")]
         rail = self.swing_out if edge == "rise" else 0.0
-        point = self.point(ident, enable, data, self.mark(edge, sample), stop, measures)
-        return Capture(point, rail, begin + share * ramp, PULSE)
+        mark = self.mark(edge, sample)
+        point = self.point(ident, enable, data, mark, stop, measures)
+        return Capture(point, rail, begin + share * ramp, PULSE,
+                       {"in": enable, "data": data, "mark": mark})
 
 
 # Batched searches
@@ -433,20 +439,42 @@ def kit_constraints(cell):
     return found
 
 
+def regridded(cell, groups, grids):
+    """The kit's constraint groups on other breakpoints, one grid a timing type."""
+    found = []
+    for pin, related, kind, index_1, index_2, tables in groups:
+        grid = grids.get(kind)
+        if grid is None:
+            raise LatchError(f"{cell['name']}: no breakpoints for {kind}")
+        first, second = list(grid["index_1"]), list(grid.get("index_2", []))
+        if bool(second) != bool(index_2) or len(first) < 2 or (second and len(second) < 2):
+            raise LatchError(f"{cell['name']} {kind}: breakpoints {first} and {second} do not"
+                             f" fit a table of {len(index_1)}x{len(index_2)}")
+        if first != sorted(set(first)) or second != sorted(set(second)):
+            raise LatchError(f"{cell['name']} {kind}: breakpoints are not strictly rising")
+        found.append((pin, related, kind, first, second, tables))
+    return found
+
+
 def half_bracket(config, groups):
     """The ramp of the slowest edge in ns, over both pins of every constraint."""
     slews = [slew for group in groups for slew in group[3] + group[4]]
     return max(slews) * config.header["ramp_per_slew"]
 
 
-def plan(config, cell):
+def plan(config, cell, grids=None):
     """Every search of the cell's constraints, each with the same bracket width and count.
 
-    A pulse search starts at the narrowest pulse whose edges reach the rail,
-    because a narrower one is a runt and not a pulse of the related transition.
+    The breakpoints are the kit's, or those of grids ({timing type: {"index_1",
+    "index_2"}}). The bracket always comes from the kit's slowest edge, so a search
+    at one point ends on the same value whatever grid holds it. A pulse search
+    starts at the narrowest pulse whose edges reach the rail, because a narrower
+    one is a runt and not a pulse of the related transition.
     """
     groups = kit_constraints(cell)
     half = half_bracket(config, groups)
+    if grids is not None:
+        groups = regridded(cell, groups, grids)
     count = halvings(2 * half)
     share = config.header["input_threshold_pct_rise"] / 100
     searches = []
@@ -516,7 +544,9 @@ def deck_key(bench):
     capture = bench.closing("key", SETUP, 0.1e-9, 0.01e-9, 0.01e-9, "rise")
     text = session.deck_text(TEMPLATE, bench.frame, capture.point)
     rules = (f"{DEGRADATION} {GLITCH_SHARE} {BOUND_NS} {BOUND_SHARE} {SETTLE} {STEP}"
-             f" {MARK_RAMP} {NARROW_HALVINGS}")
+             f" {MARK_RAMP} {NARROW_HALVINGS} {PROBE_SHARES} {arcs.REFINE_ROUNDS}")
+    if bench.config.constraint_rounds is not None:
+        rules += f" rounds {bench.config.constraint_rounds}"
     return cache.key(text.replace(str(kit.pdk_root()), "$PDK_ROOT") + rules,
                      cache.ngspice_version())
 
@@ -587,7 +617,7 @@ def narrow(searches, committed, where):
 
 
 def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, only=None,
-                committed=None):
+                committed=None, grids=None):
     """Setup, hold and pulse width of a latch by batched bisection, tables in ns.
 
     One session holds the current probe of every search, so a configuration costs
@@ -599,13 +629,18 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     command to run where the brackets were found under other decks.
     """
     bench = Bench(config, cell, netlist)
-    groups, searches, half, count = plan(config, cell)
     if committed is not None:
         where = f"{cell['name']} at {config.name}"
         if committed.get("key") != deck_key(bench):
             raise LatchError(f"{where}: the constraint brackets were found under other"
                              f" decks; run `make refine CONFIGS={config.name}` and commit"
                              f" {BRACKETS}")
+        if "grids" not in committed:
+            raise LatchError(f"{where}: no committed constraint breakpoints; run"
+                             f" `make refine CONFIGS={config.name}` and commit {BRACKETS}")
+        grids = committed["grids"]
+    groups, searches, half, count = plan(config, cell, grids)
+    if committed is not None:
         narrow(searches, committed, where)
         count = NARROW_HALVINGS
     if only is not None:
@@ -693,3 +728,353 @@ def results(groups, searches, count):
         record["probes"][search.table][search.row][search.column] = [
             [margin, passed] for margin, passed in search.history]
     return found
+
+
+# Refined breakpoints of the constraint tables
+
+def constraint_probes(index_1, index_2):
+    """Refinement probes of one constraint grid, each with the axes that a miss splits.
+
+    A two-axis grid takes the arcs' probes; a one-axis grid the midpoint of every
+    interval, which splits the related axis.
+    """
+    if index_2:
+        return arcs.probes(index_1, index_2)
+    return [((arcs.middle(low, high), None), "slew") for low, high in zip(index_1, index_1[1:])]
+
+
+def table_value(grid, values, related, constrained):
+    """The constraint that a timer reads from a table on grid at one point, in ns."""
+    if grid["index_2"]:
+        return arcs.interpolate(grid["index_1"], grid["index_2"], values, related, constrained)
+    return arcs.linear(grid["index_1"], values[0], related)
+
+
+def grid_values(grid, known, kind, table):
+    """A table's rows on a grid from the searched points."""
+    if not grid["index_2"]:
+        return [[known[(kind, table, slew, None)][0] for slew in grid["index_1"]]]
+    return [[known[(kind, table, slew, constrained)][0] for constrained in grid["index_2"]]
+            for slew in grid["index_1"]]
+
+
+def check_points(config, cell, run_dir, checks, store=None, netlist=None):
+    """Whether each margin of each point passes, every check with its own reference.
+
+    checks maps (kind, table, related, constrained) to margins in ns, and the
+    result maps it to one pass or fail a margin. One session runs them all. A pulse
+    narrower than the narrowest full-swing pulse of its slew is no pulse, so it
+    reads as failing without a run, as no search goes below it.
+    """
+    bench = Bench(config, cell, netlist)
+    batch, below = {}, {}
+    for number, (point, margins) in enumerate(sorted(checks.items(), key=str)):
+        kind, table, related, constrained = point
+        edge = "rise" if table == "rise_constraint" else "fall"
+        search = Search(kind, table, number, 0, related, constrained, edge, None)
+        floor = (bench.narrowest(related * 1e-9 * bench.ramp_per_slew) * 1e9
+                 if kind == PULSE else -math.inf)
+        below[point] = [margin < floor * (1 - 1e-9) for margin in margins]
+        far = max(margins) + SETTLE * 1e9
+        probes = [captures(bench, search, far, "reference")]
+        probes += [captures(bench, search, margin, f"check{index}")
+                   for index, margin in enumerate(margins) if not below[point][index]]
+        batch[point] = (search, probes)
+    if not batch:
+        return {}
+    values = run_batch(bench, [probe for _, probes in batch.values() for probe in probes],
+                       Path(run_dir), store)
+    found = {}
+    for point, (search, probes) in batch.items():
+        search.references = [reference_of(bench, search, capture, values[capture.point.id])
+                             for capture in probes[0]]
+        outcomes = iter(passes(bench, search, probe, values) for probe in probes[1:])
+        found[point] = [False if under else next(outcomes) for under in below[point]]
+    return found
+
+
+# A constraint probe is checked at the ends of the whole tolerance. The delay arcs'
+# refining share, 0.7, asked at signoff-typical for 455 more full searches in the
+# second round, a grid too large for CI to search again.
+PROBE_SHARES = (1.0,)
+
+
+def probe_margins(model):
+    """The ends of every band of PROBE_SHARES around a table's value, in ns."""
+    margins = []
+    for share in PROBE_SHARES:
+        margins += arcs.tolerance_ends(model, arcs.TOLERANCE_PCT * share,
+                                       arcs.TOLERANCE_PS * share)
+    return margins
+
+
+def band(outcomes):
+    """The least share of PROBE_SHARES whose band holds the constraint, or None.
+
+    A band holds it where its upper end passes and its lower end fails.
+    """
+    for number, share in enumerate(PROBE_SHARES):
+        low, high = outcomes[2 * number], outcomes[2 * number + 1]
+        if high and not low:
+            return share
+    return None
+
+
+def constraint_probe_bands(grid, known, kind, tables, outcomes):
+    """Every probe of a grid with its worst table's band, None past the tolerance."""
+    found = []
+    for (related, constrained), axes in constraint_probes(grid["index_1"], grid["index_2"]):
+        worst = None
+        for table in tables:
+            share = band(outcomes[(kind, table, related, constrained)])
+            rank = math.inf if share is None else share
+            if worst is None or rank > worst[0]:
+                worst = (rank, table, share)
+        found.append({"slew": related, "load": constrained, "axes": axes,
+                      "table": worst[1], "band": worst[2]})
+    return found
+
+
+def search_points(config, cell, run_dir, wanted, groups, store=None, netlist=None,
+                  progress=None):
+    """Full searches at every (kind, table, related, constrained) of wanted, in ns.
+
+    Each timing type's points go on one grid of their own coordinates and the
+    kit's, and only the wanted entries of it are searched. Returns {point: (value,
+    width, history)}.
+    """
+    grids, only = {}, set()
+    for pin, related, kind, index_1, index_2, tables in groups:
+        points = [point for point in wanted if point[0] == kind]
+        first = sorted({point[2] for point in points} | set(index_1))
+        second = sorted({point[3] for point in points if point[3] is not None} | set(index_2))
+        grids[kind] = {"index_1": first, "index_2": second}
+        for _, table, slew, constrained in points:
+            row, column = ((0, first.index(slew)) if not index_2 else
+                           (first.index(slew), second.index(constrained)))
+            only.add(search_key(kind, table, row, column))
+    if not only:
+        return {}
+    found = constraints(config, cell, run_dir, store=store, netlist=netlist, progress=progress,
+                        only=only, grids=grids)
+    result = {}
+    for point in wanted:
+        kind, table, slew, constrained = point
+        record, grid = found[kind], grids[kind]
+        row, column = ((0, grid["index_1"].index(slew)) if not grid["index_2"] else
+                       (grid["index_1"].index(slew), grid["index_2"].index(constrained)))
+        value = record["tables"][table][row][column]
+        if value is None:
+            raise LatchError(f"{cell['name']} {kind} {table}: no search at {slew:g} ns")
+        result[point] = (value, record["widths"][table][row][column],
+                         record["probes"][table][row][column])
+    return result
+
+
+def missed(probe):
+    """A probe past the whole tolerance, in the constraint table's own axes."""
+    found = {"related": probe["slew"], "table": probe["table"], "error": probe["error"]}
+    if probe["load"] is not None:
+        found["constrained"] = probe["load"]
+    return found
+
+
+def start_grids(cell, groups):
+    """Starting breakpoints of each constraint: the kit's delay-table slews of its pins.
+
+    The kit's constraint tables hold three breakpoints an axis, far too few for the
+    constraints' bend at small slews; the kit's delay tables of the same pins hold
+    seven over the same span. The related axis takes the enable's arc to the
+    output, the constrained axis the data pin's.
+    """
+    output, _ = cells.output_function(cell)
+    grids = {}
+    for pin, related, kind, index_1, index_2, _ in groups:
+        first = arcs.kit_grid(cell, output, related)[0]
+        second = arcs.kit_grid(cell, output, pin)[0] if index_2 else []
+        for kit_axis, start in ((index_1, first), (index_2, second)):
+            if kit_axis and (start[0], start[-1]) != (kit_axis[0], kit_axis[-1]):
+                raise LatchError(f"{cell['name']} {kind}: the delay breakpoints {start} do"
+                                 f" not span the constraint breakpoints {kit_axis}")
+        grids[kind] = {"index_1": list(first), "index_2": list(second)}
+    return grids
+
+
+def splits(grid, found):
+    """The probes that split a grid: each edge probe that its band does not hold, and
+    each such centre of a cell none of whose edge probes failed.
+
+    A failing edge names its axis; a failing centre beside a failing edge waits for
+    that edge's split, which halves its cell, instead of splitting both axes.
+    """
+    failing = [probe for probe in found if probe["band"] != PROBE_SHARES[0]]
+    edges = {(probe["slew"], probe["load"]) for probe in failing if probe["axes"] != "both"}
+    chosen = [probe for probe in failing if probe["axes"] != "both"]
+    index_1, index_2 = grid["index_1"], grid["index_2"]
+    for probe in failing:
+        if probe["axes"] != "both":
+            continue
+        i = bisect_left(index_1, probe["slew"]) - 1
+        j = bisect_left(index_2, probe["load"]) - 1
+        if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
+            raise LatchError(f"centre probe at {probe['slew']:g} ns, {probe['load']:g} ns"
+                             f" lies outside the grid")
+        cell_edges = {(probe["slew"], index_2[j]), (probe["slew"], index_2[j + 1]),
+                      (index_1[i], probe["load"]), (index_1[i + 1], probe["load"])}
+        if not cell_edges & edges:
+            chosen.append(probe)
+    return chosen
+
+
+def floor_splits(grid, known, kind, table, floor_per_slew):
+    """Breakpoints at the bend where a pulse width meets its full-swing floor.
+
+    The bench's pulse width is the larger of the narrowest working pulse and the
+    narrowest full-swing pulse, floor_per_slew times the related slew, so it bends
+    where the two meet. A midpoint probe can miss that bend. In an interval that
+    runs from an unfloored search to a floored one, the bend is estimated where the
+    unfloored side's line (through its left neighbour, or flat at the first
+    breakpoint) meets the floor, and the interval splits there unless the table's
+    value at the bend lies within the tolerance of the floor.
+    """
+    index = grid["index_1"]
+    found = []
+    for number in range(len(index) - 1):
+        low, high = index[number], index[number + 1]
+        value_low, width_low = known[(kind, table, low, None)][:2]
+        value_high, width_high = known[(kind, table, high, None)][:2]
+        if width_low == 0 or width_high != 0:
+            continue
+        slope = 0.0
+        if number > 0:
+            before = index[number - 1]
+            value_before, width_before = known[(kind, table, before, None)][:2]
+            if width_before != 0:
+                slope = (value_low - value_before) / (low - before)
+        if floor_per_slew <= slope:
+            continue
+        bend = (value_low - slope * low) / (floor_per_slew - slope)
+        if not low < bend < high:
+            continue
+        model = value_low + (bend - low) * (value_high - value_low) / (high - low)
+        where = float(f"{bend:.{arcs.WRITTEN_DIGITS}g}")
+        if arcs.within(model, floor_per_slew * bend) or where in (low, high):
+            continue
+        found.append({"slew": where, "load": None, "axes": "slew", "table": table,
+                      "band": None})
+    return found
+
+
+def refine(config, cell, run_dir, store=None, netlist=None, progress=None,
+           rounds=arcs.REFINE_ROUNDS):
+    """Constraint breakpoints refined from start_grids(), and the full searches on them.
+
+    Each round searches every grid point not yet searched, then checks every probe
+    of the grid (arcs.probes, or interval midpoints of a one-axis grid) at both ends
+    of the tolerance around each table's value. The probes that the tolerance does
+    not hold split the grid as splits() picks them, and a pulse width also splits
+    where it meets its floor (floor_splits()). A probe that the tolerance does not hold
+    after the last round is searched in full, so that its miss is measured. Returns
+    (found, grids): found as constraints() gives it on the final grids, and each
+    timing type's grid with its rounds, the widest band that its probes needed or
+    the worst measured miss, and its misses.
+    """
+    groups, _, _, count = plan(config, cell)
+    report = progress or (lambda text: None)
+    grids = start_grids(cell, groups)
+    share = config.header["input_threshold_pct_rise"] / 100
+    floor = config.header["ramp_per_slew"] * (2 - 2 * share)
+    tables_of = {kind: tables for _, _, kind, _, _, tables in groups}
+    known, outcomes, checked_at, bands, done, checked = {}, {}, {}, {}, {}, 0
+    for round_ in range(rounds + 1):
+        open_kinds = [kind for kind in grids if kind not in done]
+        wanted = [(kind, table, slew, constrained) for kind in open_kinds
+                  for slew in grids[kind]["index_1"]
+                  for constrained in (grids[kind]["index_2"] or [None])
+                  for table in tables_of[kind]
+                  if (kind, table, slew, constrained) not in known]
+        report(f"{cell['name']} at {config.name}: refining round {round_}, {len(wanted)}"
+               f" searches")
+        known.update(search_points(config, cell, Path(run_dir) / f"round{round_}", wanted,
+                                   groups, store, netlist, progress))
+
+        # Check every probe at both ends of the tolerance around the table's value
+        checks = {}
+        for kind in open_kinds:
+            grid = grids[kind]
+            for table in tables_of[kind]:
+                values = grid_values(grid, known, kind, table)
+                for (related, constrained), _ in constraint_probes(grid["index_1"],
+                                                                   grid["index_2"]):
+                    # A probe whose table value moved with a split is checked again
+                    point = (kind, table, related, constrained)
+                    margins = probe_margins(table_value(grid, values, related, constrained))
+                    if margins != checked_at.get(point):
+                        checks[point] = margins
+        report(f"{cell['name']} at {config.name}: round {round_}, {len(checks)} probes")
+        outcomes.update(check_points(config, cell, Path(run_dir) / f"probes{round_}", checks,
+                                     store, netlist))
+        checked_at.update(checks)
+        checked += len(checks)
+        for kind in open_kinds:
+            grid = grids[kind]
+            bands[kind] = constraint_probe_bands(grid, known, kind, tables_of[kind], outcomes)
+            splitting = splits(grid, bands[kind])
+            if kind == PULSE:
+                splitting += [bend for table in tables_of[kind]
+                              for bend in floor_splits(grid, known, kind, table, floor)]
+            if not splitting or round_ == rounds:
+                done[kind] = round_
+                continue
+            first, second = arcs.split(grid["index_1"], grid["index_2"], splitting)
+            grids[kind] = {"index_1": first, "index_2": second}
+        if len(done) == len(grids):
+            break
+
+    # Measure every probe past the whole tolerance with a full search
+    missing = [(kind, table, probe["slew"], probe["load"]) for kind in grids
+               for probe in bands[kind] if probe["band"] is None
+               for table in tables_of[kind]
+               if band(outcomes[(kind, table, probe["slew"], probe["load"])]) is None]
+    known.update(search_points(config, cell, Path(run_dir) / "misses",
+                               [point for point in missing if point not in known], groups,
+                               store, netlist, progress))
+
+    # The searches on the final grids, in the form that constraints() returns
+    found = {}
+    for pin, related, kind, _, _, tables in groups:
+        grid = grids[kind]
+        record = {"pin": pin, "related_pin": related, "timing_type": kind,
+                  "index_1": grid["index_1"], "halvings": count,
+                  "tables": {}, "widths": {}, "probes": {}}
+        if grid["index_2"]:
+            record["index_2"] = grid["index_2"]
+        for table in tables:
+            if grid["index_2"]:
+                keys = [[(kind, table, slew, constrained) for constrained in grid["index_2"]]
+                        for slew in grid["index_1"]]
+            else:
+                keys = [[(kind, table, slew, None) for slew in grid["index_1"]]]
+            for part, number in (("tables", 0), ("widths", 1), ("probes", 2)):
+                record[part][table] = [[known[key][number] for key in line] for line in keys]
+        found[kind] = record
+    refined = {}
+    for kind, grid in grids.items():
+        misses = []
+        for point in missing:
+            if point[0] != kind:
+                continue
+            _, table, related, constrained = point
+            model = table_value(grid, grid_values(grid, known, kind, table), related,
+                                constrained)
+            misses.append(missed({"slew": related, "load": constrained, "table": table,
+                                  "error": arcs.miss(model, known[point][0])}))
+        held = [probe["band"] for probe in bands[kind] if probe["band"] is not None]
+        refined[kind] = {
+            "index_1": grid["index_1"], "index_2": grid["index_2"], "rounds": done[kind],
+            "searches": sum(1 for key in known if key[0] == kind),
+            "worst_probe": max([miss["error"] for miss in misses] + held),
+            "misses": misses}
+    report(f"{cell['name']} at {config.name}: {len(known)} searches and {checked} probe"
+           f" checks")
+    return found, refined

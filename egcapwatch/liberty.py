@@ -84,7 +84,8 @@ def constraint_templates(constraints, level=1):
     """lu_table_template groups for every constraint template in use."""
     pad, inner = INDENT * level, INDENT * (level + 1)
     lines = []
-    used = {constraint_template(constraint): constraint for constraint in constraints.values()}
+    used = {constraint_template(constraint): constraint for constraint in constraints.values()
+            if not constraint.get("left_out")}
     for name, constraint in sorted(used.items()):
         lines.append(f"{pad}lu_table_template ({name}) {{")
         lines.append(f"{inner}variable_1 : related_pin_transition;")
@@ -100,10 +101,13 @@ def constraint_templates(constraints, level=1):
 
 
 def constraint_groups(constraints, pin, level):
-    """Timing groups of every constraint on a pin, as lines of the cell's Liberty."""
+    """Timing groups of every constraint on a pin, as lines of the cell's Liberty.
+
+    A constraint whose refined grid still misses between points is left out.
+    """
     lines = []
     for constraint in constraints.values():
-        if constraint["pin"] != pin:
+        if constraint["pin"] != pin or constraint.get("left_out"):
             continue
         lines += [f"{INDENT * level}timing () {{",
                   attribute(level + 1, "related_pin", quoted(constraint["related_pin"])),

@@ -123,3 +123,60 @@ def test_within_percentage_from_reference():
     # 0.052 is 5.2% of 1.0 but 4.94% of 1.052
     assert not arcs.within(1.052, 1.0)
     assert arcs.within(1.0, 1.052)
+
+
+# Ends of the tolerance around a model time, for the constraint probes
+
+@pytest.mark.parametrize("model, low, high", [
+    # 5% rules on both sides: 1 / 1.05 and 1 / 0.95
+    (1.0, 1 / 1.05, 1 / 0.95),
+    # 2 ps rules on both sides
+    (0.01, 0.008, 0.012),
+    (0.0, -0.002, 0.002),
+    # Negative times: 5% of the reference's size, so the ends swap their divisors
+    (-1.0, -1 / 0.95, -1 / 1.05),
+    (-0.01, -0.012, -0.008),
+    # 2 ps rules below, 5% above: 0.0399 / 0.95 - 0.0399 = 0.0021 ns
+    (0.0399, 0.0379, 0.0399 / 0.95),
+])
+def test_tolerance_ends(model, low, high):
+    found = arcs.tolerance_ends(model)
+    assert found == pytest.approx((low, high), abs=1e-15)
+    assert arcs.miss(model, found[0]) == pytest.approx(1.0, abs=1e-9)
+    assert arcs.miss(model, found[1]) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model", [1.0, 0.01, 0.0, -1.0, -0.01, 0.0399, -0.0399, 2.5])
+def test_tolerance_ends_just_inside_and_just_past(model):
+    low, high = arcs.tolerance_ends(model)
+    nudge = 1e-7
+    assert arcs.within(model, low + nudge) and arcs.within(model, high - nudge)
+    assert not arcs.within(model, low - nudge) and not arcs.within(model, high + nudge)
+
+
+# One-axis tables, as the pulse width is written
+
+PULSE_SLEWS = [0.01, 0.5, 1.5]
+PULSE_WIDTHS = [0.17, 0.83, 2.6]
+
+
+@pytest.mark.parametrize("x, expected", [
+    # A third into the first interval: 0.17 + (0.66 / 3)
+    (0.01 + 0.49 / 3, 0.39),
+    # Two thirds into the last interval: 0.83 + 1.77 * 2 / 3
+    (0.5 + 2 / 3, 2.01),
+    # On the breakpoints
+    (0.5, 0.83),
+    (1.5, 2.6),
+    # Past both ends, along the outer intervals
+    (1.6, 2.6 + 0.177),
+    (0.0, 0.17 - 0.66 / 49),
+])
+def test_linear(x, expected):
+    assert arcs.linear(PULSE_SLEWS, PULSE_WIDTHS, x) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("index, values", [([0.1], [1.0]), ([0.1, 0.2], [1.0]), ([], [])])
+def test_linear_needs_two_breakpoints_and_a_value_each(index, values):
+    with pytest.raises(arcs.ArcError):
+        arcs.linear(index, values, 0.15)

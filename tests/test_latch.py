@@ -436,8 +436,13 @@ def test_rewound_bracket_replays_the_last_halvings():
     committed = latch.rewound(value, width, history)
     print(f"final [{low}, {high}], rewound {committed}")
 
-    # Two halvings in: low 0, high 0.5, so three more end where the full search did
-    assert committed == [0.0, 0.5]
+    # The bracket after the halvings before the last NARROW_HALVINGS: four in with one
+    # left, [0.25, 0.375], and the rest end where the full search did
+    states, state_low, state_high = [], -1.0, 1.0
+    for margin, passed in history:
+        state_low, state_high = (state_low, margin) if passed else (margin, state_high)
+        states.append([state_low, state_high])
+    assert committed == states[len(history) - latch.NARROW_HALVINGS - 1]
     search = latch.Bisection(*committed, latch.NARROW_HALVINGS)
     for _, passed in history[-latch.NARROW_HALVINGS:]:
         search.record(passed)
@@ -448,10 +453,10 @@ def test_rewound_bracket_takes_plan_ends_where_no_probe_failed_or_passed():
     # Every probe passes: the bracket's low end is the plan's, below the first probe
     history = [[0.5 / 2 ** number, True] for number in range(5)]
     committed = latch.rewound(0.5 / 16, 0.5 / 16, history)
-    assert committed == pytest.approx([0.0, 0.25])
+    assert committed == pytest.approx([0.0, 0.5 / 2 ** (4 - latch.NARROW_HALVINGS)])
     assert latch.rewound(4.2, 0.0, []) == [4.2, 4.2]
     with pytest.raises(latch.LatchError):
-        latch.rewound(0.5, 0.25, [[0.5, True]])
+        latch.rewound(0.5, 0.25, [[0.5, True]][:latch.NARROW_HALVINGS - 1])
     with pytest.raises(latch.LatchError, match="rewind"):
         latch.rewound(0.5, 0.25, [[0.9, False], [0.1, True], [0.3, True], [0.2, False]])
 
@@ -473,7 +478,14 @@ def test_brackets_from_found_tables():
                                       "fall_constraint": [[[]]]}}}
     committed = latch.brackets(found, "abc")
     assert committed["key"] == "abc"
-    assert committed["setup_rise_0_0"] == [0.25, 0.5]
+
+    # The last halvings from the committed bracket end on the found value and width
+    low, high = committed["setup_rise_0_0"]
+    assert high - low == pytest.approx(0.03125 * 2 ** latch.NARROW_HALVINGS)
+    search = latch.Bisection(low, high, latch.NARROW_HALVINGS)
+    for _, passed in history[-latch.NARROW_HALVINGS:]:
+        search.record(passed)
+    assert (search.low, search.high) == (0.28125, 0.3125)
     assert committed["setup_fall_0_0"] == [0.7, 0.7]
     with pytest.raises(KeyError):
         latch.brackets({latch.SETUP: {"timing_type": latch.SETUP,
@@ -484,3 +496,272 @@ def test_stale_constraint_key_names_the_command(load, tmp_path):
     config = load("signoff-typical")
     with pytest.raises(latch.LatchError, match="other decks.*make refine"):
         latch.constraints(config, config.cells[CELL], tmp_path, committed={"key": "0" * 64})
+
+
+# Refined constraint breakpoints
+
+def test_one_axis_probes_sit_at_each_interval_midpoint():
+    found = latch.constraint_probes([0.01, 0.5, 1.5], [])
+    assert found == [((0.255, None), "slew"), ((1.0, None), "slew")]
+    two = latch.constraint_probes([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+    assert two == arcs.probes([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+
+
+def test_table_value_reads_both_shapes():
+    # Corners all differ; a third into the first interval of both axes
+    grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
+    values = [[0.1, 0.2, 0.4], [0.3, 0.5, 0.8], [0.7, 1.0, 1.6]]
+    related, constrained = 0.01 + 0.49 / 3, 0.01 + 0.49 * 2 / 3
+    expected = (2 / 3 * 1 / 3 * 0.1 + 1 / 3 * 1 / 3 * 0.3 + 2 / 3 * 2 / 3 * 0.2
+                + 1 / 3 * 2 / 3 * 0.5)
+    assert latch.table_value(grid, values, related, constrained) == pytest.approx(expected)
+    line = {"index_1": [0.01, 0.5, 1.5], "index_2": []}
+    assert latch.table_value(line, [[0.17, 0.83, 2.6]], 1.25, None) == pytest.approx(2.1575)
+
+
+@pytest.mark.parametrize("grids, match", [
+    ({latch.SETUP: {"index_1": [0.01, 0.5], "index_2": []}}, "do not fit"),
+    ({latch.SETUP: {"index_1": [0.5, 0.01], "index_2": [0.01, 0.5]}}, "strictly rising"),
+    ({latch.SETUP: {"index_1": [0.01], "index_2": [0.01, 0.5]}}, "do not fit"),
+    ({}, "no breakpoints"),
+])
+def test_regridded_refuses_a_grid_that_does_not_fit(grids, match):
+    groups = [("D", "SLEEP_B", latch.SETUP, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
+               ["rise_constraint"])]
+    with pytest.raises(latch.LatchError, match=match):
+        latch.regridded({"name": "nokit_latch"}, groups, grids)
+
+
+def fake_searches(function, calls):
+    """A stand-in for search_points that returns a function's value at every point."""
+    def search(config, cell, run_dir, wanted, groups, store=None, netlist=None,
+               progress=None):
+        calls.append(sorted(wanted, key=str))
+        return {point: (function(*point), 0.0003, []) for point in wanted}
+    return search
+
+
+def fake_checks(function, calls):
+    """A stand-in for check_points: a margin passes at or above the function's value."""
+    def check(config, cell, run_dir, checks, store=None, netlist=None):
+        calls.append(sorted(((point, tuple(margins)) for point, margins in checks.items()),
+                            key=str))
+        return {point: [margin >= function(*point) for margin in margins]
+                for point, margins in checks.items()}
+    return check
+
+
+def kit_start(cell, groups):
+    """The kit's own constraint breakpoints as the starting grids."""
+    return {kind: {"index_1": list(index_1), "index_2": list(index_2)}
+            for _, _, kind, index_1, index_2, _ in groups}
+
+
+def kinked(kind, table, related, constrained):
+    # Flat beyond 0.255 ns of related slew, steep below it, plane in the constrained slew
+    base = 0.4 * max(0.255 - related, 0.0) + (0.05 if table == "fall_constraint" else 0.0)
+    return base + (0.02 * constrained if constrained is not None else 0.0)
+
+
+def test_constraint_refine_splits_where_a_probe_misses(load, monkeypatch):
+    config = load("signoff-typical")
+    calls, checked = [], []
+    monkeypatch.setattr(latch, "search_points", fake_searches(kinked, calls))
+    monkeypatch.setattr(latch, "check_points", fake_checks(kinked, checked))
+    monkeypatch.setattr(latch, "start_grids", kit_start)
+    found, refined = latch.refine(config, config.cells[CELL], "unused")
+    for kind, grid in refined.items():
+        print(f"{kind}: {grid['index_1']} by {grid['index_2']}, {grid['rounds']} rounds,"
+              f" worst {grid['worst_probe']:.3f}")
+
+    # The kink at 0.255 ns splits the related axis there, and the plane needs nothing more
+    for kind in (latch.SETUP, latch.HOLD):
+        assert refined[kind]["index_1"] == [0.01, 0.255, 0.5, 1.5]
+        assert refined[kind]["worst_probe"] == latch.PROBE_SHARES[0]
+        assert refined[kind]["misses"] == [] and refined[kind]["rounds"] == 1
+        assert found[kind]["index_1"] == refined[kind]["index_1"]
+        table = found[kind]["tables"]["fall_constraint"]
+        assert table[1][0] == pytest.approx(kinked(kind, "fall_constraint", 0.255, 0.01))
+    assert refined[latch.PULSE]["index_2"] == [] and "index_2" not in found[latch.PULSE]
+    assert refined[latch.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
+
+    # No point is searched twice, and no probe is searched in full
+    searched = [point for call in calls for point in call]
+    assert len(searched) == len(set(searched))
+    probed = [point for call in checked for point, _ in call]
+    assert not any(point[2] == 1.0 for point in searched)
+    assert any(point[2] == 1.0 for point in probed)
+
+    # A probe is checked again only where a split moved its table value: the centre
+    # (0.255, 0.255) of the first grid is a load probe of the second
+    again = {point for point in probed if probed.count(point) > 1}
+    assert (latch.SETUP, "rise_constraint", 0.255, 0.255) in again
+    for point in again:
+        margins = [found for call in checked for each, found in call if each == point]
+        assert len(set(margins)) == len(margins), point
+
+
+def test_constraint_refine_lists_what_still_misses_after_the_last_round(load, monkeypatch):
+    config = load("signoff-typical")
+    curved = lambda kind, table, related, constrained: 0.3 * related ** 0.5  # noqa: E731
+    monkeypatch.setattr(latch, "search_points", fake_searches(curved, []))
+    monkeypatch.setattr(latch, "check_points", fake_checks(curved, []))
+    monkeypatch.setattr(latch, "start_grids", kit_start)
+    _, refined = latch.refine(config, config.cells[CELL], "unused", rounds=0)
+    pulse = refined[latch.PULSE]
+    print(f"after no split: {pulse['misses']}")
+    assert pulse["index_1"] == [0.01, 0.5, 1.5] and pulse["rounds"] == 0
+
+    # 0.3 * sqrt(0.255) is 0.151493, the line through 0.03 and 0.212132 gives 0.121066:
+    # 0.030427 off, against 5% of 0.151493
+    assert pulse["misses"] == [{"related": 0.255, "table": "rise_constraint",
+                                "error": pytest.approx(0.030427 / (0.05 * 0.151493),
+                                                       rel=1e-4)}]
+    assert pulse["worst_probe"] == pulse["misses"][0]["error"]
+    assert all("constrained" in miss for miss in refined[latch.SETUP]["misses"])
+
+
+def test_committed_grids_round_trip_through_the_brackets_file(tmp_path):
+    from egcapwatch import grids
+    path = tmp_path / "brackets.toml"
+    grid = {"index_1": [0.01, 0.255, 0.5, 1.5], "index_2": [], "rounds": 1, "searches": 7,
+            "worst_probe": 0.25, "misses": [{"related": 0.1325, "table": "rise_constraint",
+                                             "error": 1.5}]}
+    found = {"slow-hot": {CELL: {"key": "k", "pulse_rise_0_0": [0.1, 0.2],
+                                 "grids": {latch.PULSE: grid}}}}
+    grids.update_brackets(path, found)
+    assert grids.read_brackets(path) == found
+    text = path.read_text().replace("worst_probe = 0.25\n", "")
+    path.write_text(text)
+    with pytest.raises(grids.GridError, match="lacks worst_probe"):
+        grids.read_brackets(path)
+
+
+@pytest.mark.parametrize("outcomes, share", [
+    # Lower end, upper end of the whole tolerance
+    ([False, True], 1.0),
+    ([True, True], None),
+    ([False, False], None),
+    # Passing below and failing above is not a band
+    ([True, False], None),
+])
+def test_band_holds_where_the_upper_end_passes_and_the_lower_fails(outcomes, share):
+    assert latch.band(outcomes) == share
+
+
+def test_probe_margins_are_the_ends_of_the_whole_tolerance():
+    low, high = latch.probe_margins(0.1)
+    assert (low, high) == pytest.approx((0.1 / 1.05, 0.1 / 0.95))
+    assert arcs.within(0.1, high * (1 - 1e-9)) and not arcs.within(0.1, high * (1 + 1e-9))
+    assert arcs.within(0.1, low * (1 + 1e-9)) and not arcs.within(0.1, low * (1 - 1e-9))
+
+
+@pytest.mark.parametrize("rise, fall, table, share", [
+    ([False, True], [True, True], "fall_constraint", None),
+    ([True, True], [False, True], "rise_constraint", None),
+    ([False, True], [False, True], "rise_constraint", 1.0),
+    ([False, False], [True, True], "rise_constraint", None),
+])
+def test_probe_band_takes_the_worst_table_in_either_order(rise, fall, table, share):
+    grid = {"index_1": [0.01, 0.5], "index_2": []}
+    outcomes = {(latch.PULSE, "rise_constraint", 0.255, None): rise,
+                (latch.PULSE, "fall_constraint", 0.255, None): fall}
+    found = latch.constraint_probe_bands(grid, {}, latch.PULSE,
+                                         ["rise_constraint", "fall_constraint"], outcomes)
+    assert found == [{"slew": 0.255, "load": None, "axes": "slew", "table": table,
+                      "band": share}]
+
+
+def test_search_points_puts_a_lone_point_on_a_grid_with_the_kit_breakpoints(load, monkeypatch):
+    config = load("signoff-typical")
+    cell = config.cells[CELL]
+    groups, _, _, _ = latch.plan(config, cell)
+    seen = {}
+
+    def fake(config, cell, run_dir, store=None, netlist=None, progress=None, only=None,
+             grids=None):
+        seen.update(grids=grids, only=only)
+        groups_on, searches, _, count = latch.plan(config, cell, grids)
+        searches = [search for search in searches if search.key in only]
+        for search in searches:
+            search.bisection.high, search.bisection.left = 0.3, 0
+        return latch.results(groups_on, searches, count)
+
+    monkeypatch.setattr(latch, "constraints", fake)
+    point = (latch.PULSE, "rise_constraint", 0.255, None)
+    found = latch.search_points(config, cell, "unused", [point], groups)
+    assert seen["grids"][latch.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
+    assert seen["only"] == {"pulse_rise_0_1"}
+    assert found[point][0] == 0.3
+
+
+@pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
+def test_constraint_grids_start_from_the_kit_delay_slews_of_their_pins(load, config_name):
+    config = load(config_name)
+    cell = config.cells[CELL]
+    groups, _, _, _ = latch.plan(config, cell)
+    grids = latch.start_grids(cell, groups)
+    enable = arcs.kit_grid(cell, "Q", "SLEEP_B")[0]
+    data = arcs.kit_grid(cell, "Q", "D")[0]
+    print(f"{config_name}: related {enable}, constrained {data}")
+    assert grids[latch.SETUP] == {"index_1": enable, "index_2": data}
+    assert grids[latch.HOLD] == {"index_1": enable, "index_2": data}
+    assert grids[latch.PULSE] == {"index_1": enable, "index_2": []}
+    assert len(enable) == 7 and enable[-1] == max(groups[0][3])
+
+    # A delay grid that stops short of the constraint grid does not serve
+    short = [(pin, related, kind, index_1 + [index_1[-1] * 2], index_2, tables)
+             for pin, related, kind, index_1, index_2, tables in groups]
+    with pytest.raises(latch.LatchError, match="do not span"):
+        latch.start_grids(cell, short)
+
+
+def probe(slew, load, axes, band=None):
+    return {"slew": slew, "load": load, "axes": axes, "table": "rise_constraint", "band": band}
+
+
+def test_a_failing_centre_waits_for_a_failing_edge_of_its_own_cell():
+    grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
+    centre = probe(0.255, 0.255, "both")
+    edge = probe(0.255, 0.01, "slew")
+    other_edge = probe(1.0, 0.01, "slew")
+    held = probe(0.01, 0.255, "load", 1.0)
+    for found in ([centre, edge, held], [edge, held, centre]):
+        assert latch.splits(grid, found) == [edge]
+
+    # An edge of another cell does not stand for this centre
+    assert latch.splits(grid, [centre, other_edge]) == [other_edge, centre]
+    assert latch.splits(grid, [centre]) == [centre]
+    assert latch.splits(grid, [held]) == []
+    with pytest.raises(latch.LatchError, match="outside"):
+        latch.splits(grid, [probe(2.0, 0.255, "both")])
+
+
+def pulse_known(values, floored):
+    index = [0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474]
+    return index, {(latch.PULSE, "rise_constraint", slew, None):
+                   (value, 0.0 if slew in floored else 0.0003, [])
+                   for slew, value in zip(index, values)}
+
+
+def test_a_pulse_width_splits_where_it_meets_its_floor():
+    # Widths from a search at signoff-typical: the last is the full-swing floor, 1/0.6
+    # ns a ns of slew. The line through 0.0531 and 0.0878 ns meets the floor at
+    # (0.160072 + 0.0849 * 0.0878035) / (1.66667 + 0.0849) = 0.0956 ns, where the
+    # table reads 0.1700 ns against the floor's 0.1594 ns, 6.7% off
+    index, known = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.204123],
+                               {0.122474})
+    grid = {"index_1": index, "index_2": []}
+    found = latch.floor_splits(grid, known, latch.PULSE, "rise_constraint", 1 / 0.6)
+    assert [probe["slew"] for probe in found] == [pytest.approx(0.09564, abs=2e-5)]
+    assert found[0]["axes"] == "slew"
+
+    # No bend inside an interval of two unfloored or two floored searches
+    _, unfloored = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.204123], set())
+    assert latch.floor_splits(grid, unfloored, latch.PULSE, "rise_constraint", 1 / 0.6) == []
+
+    # A bend that the table already holds within the tolerance does not split: the
+    # floor at the last breakpoint just above the unfloored line
+    index, close = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.161], {0.122474})
+    grid = {"index_1": index, "index_2": []}
+    assert latch.floor_splits(grid, close, latch.PULSE, "rise_constraint", 1.3) == []

@@ -93,6 +93,25 @@ def test_left_out_picks_the_worst_miss_in_either_order():
     assert cli.left_out({"cell": {"arcs": {"A_X": {"misses": []}}}}) == {}
 
 
+def test_left_out_constraint_takes_the_worst_miss_in_either_order():
+    low = {"related": 0.1325, "constrained": 0.07125, "table": "rise_constraint",
+           "error": 1.2}
+    high = {"related": 2.5, "constrained": 0.01, "table": "fall_constraint", "error": 1.9}
+    pulse = {"related": 0.2, "table": "rise_constraint", "error": 1.1}
+    for misses in ([low, high], [high, low]):
+        results = {"cell": {"arcs": {}, "constraints": {
+            "setup_falling": {"left_out": misses},
+            "hold_falling": {"tables": {}},
+            "min_pulse_width": {"left_out": [pulse]}}}}
+        found = cli.left_out_constraints(results)
+        assert [(name, kind, worst["error"], where) for name, kind, worst, where in found] == [
+            ("cell", "setup_falling", 1.9, "2.5 ns related, 0.01 ns constrained"),
+            ("cell", "min_pulse_width", 1.1, "0.2 ns related")]
+
+    # A constraint miss leaves out the constraint, not the cell
+    assert cli.left_out(results) == {}
+
+
 # Broken invariants stand on the list with their figures
 
 def invariant_rows_unlisted(built, listed):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Held-out delay and transition decks
+# Held-out delay, transition and latch constraint decks
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from egcapwatch import config as config_module, kit  # noqa: E402
+from egcapwatch import arcs, config as config_module, kit, latch  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 FOLDER = Path(__file__).resolve().parent
@@ -43,6 +44,20 @@ POINTS = (("inside", "middle", 1 / 3, 2 / 3),
           ("last", "last", 2 / 3, 1 / 3))
 
 CELLS = [PREFIX + short for short in ARCS]
+
+# Held-out constraint points of the latch, placed as the delay points are, the shares
+# taken of the related and constrained slew intervals
+LATCH = PREFIX + "inputisolatch_1"
+CONSTRAINT_POINTS = POINTS
+CONSTRAINT_KINDS = (latch.SETUP, latch.HOLD, latch.PULSE)
+# One deck a kind of point and a length of transient, so that no short probe runs for
+# as long as the longest pulse: each deck's name, timing types and point
+CONSTRAINT_DECKS = (("setup-hold.inside", (latch.SETUP, latch.HOLD), "inside"),
+                    ("setup-hold.last", (latch.SETUP, latch.HOLD), "last"),
+                    ("pulse.inside", (latch.PULSE,), "inside"),
+                    ("pulse.last", (latch.PULSE,), "last"))
+# Probe margins are rounded to a femtosecond toward the Liberty's value
+MARGIN_DIGITS = 6
 
 
 class DeckError(Exception):
@@ -335,6 +350,178 @@ def deck_text(config, library, kind):
     return "\n".join(lines) + "\n"
 
 
+# Latch constraints at held-out points
+
+def read_constraints(path, cell_name=LATCH):
+    """{(timing_type, table): table} of every constraint group of the latch in a library."""
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    cells = [cell for cell in library.get_groups("cell") if kit.plain(cell.args[0]) == cell_name]
+    if len(cells) != 1:
+        raise DeckError(f"{path}: expected one cell {cell_name}, found {len(cells)}")
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = (kit.plain(timing.get_attribute("timing_type"))
+                    if "timing_type" in timing else "combinational")
+            if kind not in CONSTRAINT_KINDS:
+                continue
+            names = [group.group_name for group in timing.groups]
+            for name in latch.CONSTRAINT_TABLES:
+                if name not in names:
+                    continue
+                if (kind, name) in found:
+                    raise DeckError(f"{path}: {cell_name} {kind} {name} twice")
+                found[(kind, name)] = dict(kit.table(timing.get_group(name)),
+                                           pin=kit.plain(pin.args[0]),
+                                           related_pin=kit.plain(timing.get_attribute(
+                                               "related_pin")))
+    # A timing type is written whole or left out whole
+    expected = {latch.SETUP: set(latch.CONSTRAINT_TABLES), latch.HOLD:
+                set(latch.CONSTRAINT_TABLES), latch.PULSE: {"rise_constraint"}}
+    for kind, tables in expected.items():
+        written = {name for written_kind, name in found if written_kind == kind}
+        if written and written != tables:
+            raise DeckError(f"{path}: {cell_name} {kind} holds {sorted(written)}, expected"
+                            f" {sorted(tables)}")
+    return found
+
+
+def liberty_value(table, related, constrained):
+    """The constraint that a timer reads from a table, in ns."""
+    if table["index_2"]:
+        return arcs.interpolate(table["index_1"], table["index_2"], table["values"], related,
+                                constrained)
+    if len(table["values"]) != 1:
+        raise DeckError("a one-axis table needs one row of values")
+    return arcs.linear(table["index_1"], table["values"][0], related)
+
+
+def probe_margins(value):
+    """The tolerance's ends around a constraint in ns, rounded toward the value."""
+    low, high = arcs.tolerance_ends(value)
+    scale = 10 ** MARGIN_DIGITS
+    return math.ceil(low * scale) / scale, math.floor(high * scale) / scale
+
+
+def constraint_points(tables):
+    """Every held-out constraint point with its Liberty value and probe margins."""
+    found = []
+    for kind in CONSTRAINT_KINDS:
+        for table_name in latch.CONSTRAINT_TABLES:
+            table = tables.get((kind, table_name))
+            if table is None:
+                continue
+            edge = "rise" if table_name == "rise_constraint" else "fall"
+            for name, where, related_share, constrained_share in CONSTRAINT_POINTS:
+                related, _ = place(table["index_1"], where, related_share)
+                constrained = None
+                if table["index_2"]:
+                    constrained, _ = place(table["index_2"], where, constrained_share)
+                value = liberty_value(table, related, constrained)
+                low, high = probe_margins(value)
+                found.append({"group": f"{latch.SHORT[kind]}_{edge}_{name}", "name": name,
+                              "kind": kind, "table": table_name, "edge": edge,
+                              "related": related, "constrained": constrained,
+                              "liberty": value, "low": low, "high": high})
+    return found
+
+
+def constraint_captures(bench, point, margin, role):
+    """The transients of one probe of a point at a margin in ns."""
+    ident = f"{point['group']}_{role}"
+    if point["kind"] == latch.PULSE:
+        return [bench.pulse(f"{ident}_{edge}", margin * 1e-9, point["related"] * 1e-9, edge)
+                for edge in ("rise", "fall")]
+    return [bench.closing(ident, point["kind"], margin * 1e-9, point["related"] * 1e-9,
+                          point["constrained"] * 1e-9, point["edge"])]
+
+
+def instance_block(bench, point, role, margin, capture, measures):
+    """One latch with its own enable, data, mark and load, and its measures."""
+    tag = capture.point.id
+    edge = tag.rsplit("_", 1)[1] if point["kind"] == latch.PULSE else point["edge"]
+    lines = [f"*@instance tag={tag} group={point['group']} role={role} edge={edge}"
+             f" margin={margin:.6f} start={seconds(capture.start)} rail={capture.rail:.6g}"
+             f" swing={bench.swing_out:.6g}"]
+    for node, corners in capture.waves.items():
+        pairs = list(zip(corners[0::2], corners[1::2]))
+        lines.append(pwl(f"v{node}_{tag}", f"{node}_{tag}", pairs))
+    nodes = {"in": f"in_{tag}", "data": f"data_{tag}", "out": f"out_{tag}"}
+    ports = [nodes.get(port, port) for port in bench.frame["ports"].split()]
+    lines.append(f"x_{tag} {' '.join(ports)} {bench.cell['name']}")
+    lines.append(f"cload_{tag} out_{tag} 0 {bench.load:.6g}")
+    for name, text in capture.point.measures:
+        local = text.replace("v(out)", f"v(out_{tag})").replace("v(mark)", f"v(mark_{tag})")
+        if local.count("v(") != local.count(f"_{tag})"):
+            raise DeckError(f"{tag}: measure {name} reads a node outside the instance")
+        measures.append(f".measure tran {name}_{tag} {local}")
+    return lines
+
+
+def constraint_deck_text(config, library, part):
+    """One held-out latch constraint deck of one configuration, or None where the
+    library holds none of its timing types (they were left out)."""
+    cell = config.cells[LATCH]
+    bench = latch.Bench(config, cell)
+    decks = {name: (kinds, point) for name, kinds, point in CONSTRAINT_DECKS}
+    if part not in decks:
+        raise DeckError(f"no held-out constraint deck {part!r}")
+    kinds, name = decks[part]
+    found = [point for point in constraint_points(read_constraints(library))
+             if point["kind"] in kinds and point["name"] == name]
+    if not found:
+        return None
+    lines = [f"* egcapwatch held-out latch constraint points at {config.name}, {part}",
+             f"* Generated by {GENERATOR} from configs/{config.name}.toml, the written"
+             f" liberty/{config.name}/egcapwatch__{config.name}.lib, the shipped"
+             f" {config.liberty}.lib header and the kit netlist.",
+             "* Run it in a folder where pdk links to PDK_ROOT and .spiceinit is the"
+             " configuration's start-up file.",
+             "* Each point is probed at both ends of the tolerance around the Liberty's value:"
+             " the upper end must pass",
+             "* and the lower end must fail, each judged against a reference far from the"
+             " edge, as the bench's searches judge.",
+             f'.lib "{models_path(config)}" {config.section}',
+             f".temp {config.temp:g}",
+             f".option {config.option_line()}"]
+    ports, body = kit.read_subckt(LATCH)
+    kit.check_ports(cell, ports)
+    lines += ["", f".subckt {LATCH} {' '.join(ports)}", *body, f".ends {LATCH}"]
+    lines += ["", "* supplies"]
+    lines += [f"vsupply_{node} {node} 0 {volts}" for node, volts in bench.frame["supplies"]]
+
+    measures, stops, saved = [], [], []
+    for point in found:
+        ramp = point["related"] * 1e-9 * config.header["ramp_per_slew"]
+        narrowest = bench.narrowest(ramp) * 1e9 if point["kind"] == latch.PULSE else None
+        probes = [("reference", point["high"] + latch.SETTLE * 1e9), ("high", point["high"])]
+        floored = narrowest is not None and point["low"] < narrowest
+        if not floored:
+            probes.append(("low", point["low"]))
+        constrained = (f"{point['constrained']:.6g}" if point["constrained"] is not None
+                       else "none")
+        lines += ["", f"*@probe group={point['group']} kind={point['kind']}"
+                  f" table={point['table']} related={point['related']:.6g}"
+                  f" constrained={constrained} liberty={point['liberty']:.9g}"
+                  f" low={point['low']:.6f} high={point['high']:.6f}"
+                  f" floored={'yes' if floored else 'no'}"]
+        if floored:
+            lines.append(f"* {point['group']}: the lower end {point['low']:.6f} ns lies below"
+                         f" the narrowest full-swing pulse, {narrowest:.6f} ns, which no"
+                         " search goes under")
+        for role, margin in probes:
+            for capture in constraint_captures(bench, point, margin, role):
+                lines += instance_block(bench, point, role, margin, capture, measures)
+                stops.append(float(capture.point.stop))
+                tag = capture.point.id
+                saved += [f"v({node}_{tag})" for node in ("out", "mark")]
+
+    lines += ["", f".save {' '.join(saved)}",
+              f".tran {seconds(latch.STEP)} {seconds(max(stops))}", "", *measures, "",
+              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def load(config_name):
     return config_module.load(config_name, cells=CELLS, directory=ROOT / "configs",
                               kit_cache=ROOT / "build" / "kit")
@@ -344,12 +531,21 @@ def deck_path(config_name, kind):
     return FOLDER / f"{config_name}.{kind}.sp"
 
 
+def constraint_deck_path(config_name, part):
+    return FOLDER / f"{config_name}.{part}.sp"
+
+
+def constraint_parts():
+    return [name for name, *_ in CONSTRAINT_DECKS]
+
+
 def kinds():
     return [name for name, *_ in POINTS]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the held-out delay and transition decks")
+    parser = argparse.ArgumentParser(
+        description="write the held-out delay, transition and constraint decks")
     parser.add_argument("configs", nargs="*", default=list(CONFIGS))
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed decks instead of writing them")
@@ -359,14 +555,20 @@ def main(argv=None):
     stale = []
     for config_name in args.configs:
         config = load(config_name)
-        for kind in kinds():
-            text = deck_text(config, library_path(config_name), kind)
-            path = deck_path(config_name, kind)
+        decks = [(deck_path(config_name, kind),
+                  deck_text(config, library_path(config_name), kind)) for kind in kinds()]
+        decks += [(constraint_deck_path(config_name, part),
+                   constraint_deck_text(config, library_path(config_name), part))
+                  for part in constraint_parts()]
+        for path, text in decks:
             if args.check:
                 current = path.read_text() if path.is_file() else None
                 print(f"{path.relative_to(ROOT)}: {'current' if current == text else 'stale'}")
                 if current != text:
                     stale.append(path.name)
+            elif text is None:
+                path.unlink(missing_ok=True)
+                print(f"no {path.relative_to(ROOT)}: its constraints are left out")
             else:
                 path.write_text(text)
                 print(f"wrote {path.relative_to(ROOT)}")

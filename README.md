@@ -36,7 +36,7 @@ example `RUN="srun --ntasks=1"` under Slurm.
 |---|---|
 | `make` | signoff-typical characterised, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
 | `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
-| `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's full constraint searches written to `configs/brackets.toml`, both committed |
+| `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's constraint breakpoints refined from the kit's with the brackets of their full searches written to `configs/brackets.toml`, both committed |
 | `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
 | `make delta` | `reports/delta/A__B.md` and `.csv` for every configuration pair, with moved and invariant flags; `python3 -m egcapwatch delta --baseline CONFIG` compares a fresh run with `results/CONFIG.csv` |
 | `make histograms` | `reports/histograms/CONFIG.*.png` and `.txt`, capacitance error against the kit and, after `make signoff`, delay and slew error from signoff's reference tables |
@@ -57,9 +57,9 @@ by the SHA-256 of the start-up text, the fully expanded deck and the ngspice
 version, so a second run of an unchanged target reads the cache.
 
 `make libs` measures each table on the breakpoints committed in `configs/grids.toml`,
-and each latch constraint by three halvings of the bracket committed in
-`configs/brackets.toml`, and stops, naming `make refine`, when those were found under
-other decks. After a change of model library, start-up file, options, netlist or deck
+and each latch constraint, on the constraint breakpoints committed in
+`configs/brackets.toml`, by the last halving of the bracket committed there, and
+stops, naming `make refine`, when those were found under other decks. After a change of model library, start-up file, options, netlist or deck
 template you run `make refine` and commit both files.
 
 ## Speed
