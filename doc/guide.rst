@@ -287,15 +287,16 @@ of searches. The 39 entries on the kit's breakpoints took 671 s at slow-hot and
 373 s at signoff-typical on two cores, too long for CI.
 
 The kit's three breakpoints a constraint axis (0.01, 0.5 and 1.5 ns at
-signoff-typical) do not hold the constraints between them. A held-out check of
-the kit's grid at signoff-typical, a third of the way into the first interval of
-the related slew and two thirds into that of the constrained slew, found setup
-rise 12.34 ps against the table's 18.92 ps (3.29 of the tolerance), hold rise
--1.90 ps against -7.87 ps (2.98) and the pulse width 288.89 ps against 388.99 ps
-(6.93); the last interval held within 0.45. Refining from those three breakpoints
-by midpoints did not settle: at signoff-typical the first round split both axes of
-``setup_falling`` and ``hold_falling`` into five, and the second asked for 207 more
-full searches. ``make refine`` therefore starts each constraint axis from the kit's
+signoff-typical) do not hold the constraints between them. Full searches run once
+with the bench's search code at two points of the signoff-typical library of commit
+``51b16a0``, a third of the way into the first interval of the related slew and two
+thirds into that of the constrained slew, and the reverse in the last interval,
+found setup rise 12.34 ps against the table's 18.92 ps (3.29 of the tolerance),
+hold rise -1.90 ps against -7.87 ps (2.98) and the pulse width 288.89 ps against
+388.99 ps (6.93); the last interval held within 0.45. Refining from those three
+breakpoints by midpoints did not settle: at signoff-typical the first round split
+both axes of ``setup_falling`` and ``hold_falling`` into five, and the third asked
+for 207 more full searches. ``make refine`` therefore starts each constraint axis from the kit's
 delay-table slews of the same pin, seven breakpoints over the same span (0.01 to
 1.5 ns, and to 5.0 ns at slow-hot): SLEEP_B's for the related axis, D's for the
 constrained axis. From there it refines the constraint breakpoints as it refines
@@ -555,12 +556,13 @@ Budgets
 
 The figures below were measured by the bench itself with ngspice 45 on fresh
 clones, pinned to two cores with ``taskset`` and with an empty ``HOME``. The CI
-rows come from one run of ``.ci/run`` at commit ``053f2e6`` on cores 0 and 1, with
-the six cells, the four other clkinvkapwr sizes and the latch's constraint
-searches. ``make refine`` ran at commit ``bff65df``, with the first two cells,
-while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both
-gave the committed grids and libraries exactly. The full constraint searches ran
-once a configuration on cores 6 and 7 with ``JOBS=2``. The session rows come from
+rows come from one run of ``.ci/run`` at commit ``f1bad49`` on cores 0 and 1, with
+the six cells, the four other clkinvkapwr sizes and the latch's constraints on
+their refined grids. ``make refine`` ran at commit ``bff65df``, with the first two
+cells, while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores,
+and both gave the committed grids and libraries exactly. The constraint refinement
+of ``f1bad49`` ran on eight cores and was resumed from the cache more than once,
+so only its counts are given. The session rows come from
 ``scripts/session_benchmark.py`` (see the README).
 
 .. list-table::
@@ -586,20 +588,23 @@ once a configuration on cores 6 and 7 with ``JOBS=2``. The session rows come fro
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
    * - characterisation CPU time summed over the 30 targets
-     - 2206 s, of which the latch 461 s at slow-hot
+     - 3304 s, of which the latch 828 s at signoff-typical, 817 s at fast-cold and
+       336 s at slow-hot
    * - CI step ``install``
-     - 11 s
+     - 13 s
    * - CI step ``characterise``, ``make -j2 libs JOBS=1``, latch first
-     - 1174 s
+     - 1731 s
    * - CI step ``signoff``, the whole run with the four planted faults
-     - 125 s (faults 107 s)
-   * - CI step ``tests`` (524 tests, with the direct decks, the held-out decks,
-       the timed paths and the edited model library)
-     - 797 s
+     - 214 s (faults 190 s)
+   * - CI step ``tests`` (585 tests, with the direct decks, the held-out delay and
+       constraint decks, the timed paths and the edited model library)
+     - 1159 s
    * - CI in all, 2 cores
-     - 35 min 7 s
+     - 51 min 57 s
 
-The same CI with the first two cells alone (commit ``e71ff8a``) took 9 min 24 s:
-337 s to characterise, 31 s for signoff and 183 s for the tests. The full
-constraint searches of the three configurations take 1433 s on two cores, which
-is why CI halves committed brackets instead.
+The same CI before the constraint grids were refined (commit ``053f2e6``, 39
+constraint entries a configuration halved three times) took 35 min 7 s: 1174 s to
+characterise, 125 s for signoff and 797 s for 524 tests. With the first two cells
+alone (commit ``e71ff8a``) it took 9 min 24 s. The refined grids' full searches
+are far beyond CI, which is why CI halves committed brackets instead, and why
+slow-hot caps its refinement at one round.
