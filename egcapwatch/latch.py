@@ -750,12 +750,17 @@ def table_value(grid, values, related, constrained):
     return arcs.linear(grid["index_1"], values[0], related)
 
 
+def grid_keys(grid, kind, table):
+    """The searched points of a table on grid, row by row as the Liberty writes them."""
+    if not grid["index_2"]:
+        return [[(kind, table, slew, None) for slew in grid["index_1"]]]
+    return [[(kind, table, slew, constrained) for constrained in grid["index_2"]]
+            for slew in grid["index_1"]]
+
+
 def grid_values(grid, known, kind, table):
     """A table's rows on a grid from the searched points."""
-    if not grid["index_2"]:
-        return [[known[(kind, table, slew, None)][0] for slew in grid["index_1"]]]
-    return [[known[(kind, table, slew, constrained)][0] for constrained in grid["index_2"]]
-            for slew in grid["index_1"]]
+    return [[known[key][0] for key in line] for line in grid_keys(grid, kind, table)]
 
 
 def check_points(config, cell, run_dir, checks, store=None, netlist=None):
@@ -843,40 +848,36 @@ def search_points(config, cell, run_dir, wanted, groups, store=None, netlist=Non
     kit's, and only the wanted entries of it are searched. Returns {point: (value,
     width, history)}.
     """
-    grids, only = {}, set()
+    grids = {}
     for pin, related, kind, index_1, index_2, tables in groups:
         points = [point for point in wanted if point[0] == kind]
         first = sorted({point[2] for point in points} | set(index_1))
         second = sorted({point[3] for point in points if point[3] is not None} | set(index_2))
         grids[kind] = {"index_1": first, "index_2": second}
-        for _, table, slew, constrained in points:
-            row, column = ((0, first.index(slew)) if not index_2 else
-                           (first.index(slew), second.index(constrained)))
-            only.add(search_key(kind, table, row, column))
+
+    def place(point):
+        kind, _, slew, constrained = point
+        grid = grids[kind]
+        if not grid["index_2"]:
+            return 0, grid["index_1"].index(slew)
+        return grid["index_1"].index(slew), grid["index_2"].index(constrained)
+
+    only = {search_key(point[0], point[1], *place(point)) for point in wanted}
     if not only:
         return {}
     found = constraints(config, cell, run_dir, store=store, netlist=netlist, progress=progress,
                         only=only, grids=grids)
     result = {}
     for point in wanted:
-        kind, table, slew, constrained = point
-        record, grid = found[kind], grids[kind]
-        row, column = ((0, grid["index_1"].index(slew)) if not grid["index_2"] else
-                       (grid["index_1"].index(slew), grid["index_2"].index(constrained)))
+        kind, table, slew, _ = point
+        record = found[kind]
+        row, column = place(point)
         value = record["tables"][table][row][column]
         if value is None:
             raise LatchError(f"{cell['name']} {kind} {table}: no search at {slew:g} ns")
         result[point] = (value, record["widths"][table][row][column],
                          record["probes"][table][row][column])
     return result
-
-
-def missed(probe):
-    """A probe past the whole tolerance, in the constraint table's own axes."""
-    found = {"related": probe["slew"], "table": probe["table"], "error": probe["error"]}
-    if probe["load"] is not None:
-        found["constrained"] = probe["load"]
-    return found
 
 
 def start_grids(cell, groups):
@@ -982,8 +983,9 @@ def refine(config, cell, run_dir, store=None, netlist=None, progress=None,
     groups, _, _, count = plan(config, cell)
     report = progress or (lambda text: None)
     grids = start_grids(cell, groups)
-    share = config.header["input_threshold_pct_rise"] / 100
-    floor = config.header["ramp_per_slew"] * (2 - 2 * share)
+
+    # The narrowest full-swing pulse is proportional to the slew: this is its ns a ns
+    floor = Bench(config, cell, netlist).narrowest(config.header["ramp_per_slew"])
     tables_of = {kind: tables for _, _, kind, _, _, tables in groups}
     known, outcomes, checked_at, bands, done, checked = {}, {}, {}, {}, {}, 0
     for round_ in range(rounds + 1):
@@ -1050,11 +1052,7 @@ def refine(config, cell, run_dir, store=None, netlist=None, progress=None,
         if grid["index_2"]:
             record["index_2"] = grid["index_2"]
         for table in tables:
-            if grid["index_2"]:
-                keys = [[(kind, table, slew, constrained) for constrained in grid["index_2"]]
-                        for slew in grid["index_1"]]
-            else:
-                keys = [[(kind, table, slew, None) for slew in grid["index_1"]]]
+            keys = grid_keys(grid, kind, table)
             for part, number in (("tables", 0), ("widths", 1), ("probes", 2)):
                 record[part][table] = [[known[key][number] for key in line] for line in keys]
         found[kind] = record
@@ -1064,11 +1062,15 @@ def refine(config, cell, run_dir, store=None, netlist=None, progress=None,
         for point in missing:
             if point[0] != kind:
                 continue
+            # Each miss in the table's own axes, the constrained one where it has one
             _, table, related, constrained = point
             model = table_value(grid, grid_values(grid, known, kind, table), related,
                                 constrained)
-            misses.append(missed({"slew": related, "load": constrained, "table": table,
-                                  "error": arcs.miss(model, known[point][0])}))
+            miss = {"related": related, "table": table,
+                    "error": arcs.miss(model, known[point][0])}
+            if constrained is not None:
+                miss["constrained"] = constrained
+            misses.append(miss)
         held = [probe["band"] for probe in bands[kind] if probe["band"] is not None]
         refined[kind] = {
             "index_1": grid["index_1"], "index_2": grid["index_2"], "rounds": done[kind],

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 import standalone
+from test_pending import rows as pending_list_rows
 
 from egcapwatch import arcs, config as config_module, latch, session
 
@@ -423,7 +424,7 @@ def left_out_kinds(config_name, listing=None, pending=None):
         listing = built(f"build/lib/{config_name}/left-out-constraints.txt").read_text()
     if pending is None:
         pending = Path("signoff/pending").read_text()
-    pending = dict(pending_rows(pending))
+    pending = dict(pending_list_rows(pending))
     kinds = set()
     for line in listing.splitlines():
         cell, config, kind, table, error = line.split()[:5]
@@ -434,16 +435,6 @@ def left_out_kinds(config_name, listing=None, pending=None):
             f"{key} does not give the error {table} {error}"
         kinds.add(kind)
     return kinds
-
-
-def pending_rows(text):
-    rows = []
-    for line in text.splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            assert reason.strip(), f"pending row without a reason: {line}"
-            rows.append((key, reason.strip()))
-    return rows
 
 
 def deck_probes(text):

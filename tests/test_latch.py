@@ -765,3 +765,30 @@ def test_a_pulse_width_splits_where_it_meets_its_floor():
     index, close = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.161], {0.122474})
     grid = {"index_1": index, "index_2": []}
     assert latch.floor_splits(grid, close, latch.PULSE, "rise_constraint", 1.3) == []
+
+
+@pytest.mark.ngspice
+def test_probe_checks_agree_with_the_committed_search_ends(load, tmp_path):
+    # The committed bracket's ends are probes of the full search: the low end failed
+    # and the high end passed, so a check at each must read the same
+    from egcapwatch import grids
+    config = load("signoff-typical")
+    committed = grids.read_brackets(ROOT / latch.BRACKETS)["signoff-typical"][CELL]
+    points = {}
+    for name, kind, table in (("setup_fall_0_0", latch.SETUP, "fall_constraint"),
+                              ("hold_rise_0_0", latch.HOLD, "rise_constraint"),
+                              ("pulse_rise_0_0", latch.PULSE, "rise_constraint")):
+        grid = committed["grids"][kind]
+        low, high = committed[name]
+        constrained = grid["index_2"][0] if grid["index_2"] else None
+        points[(kind, table, grid["index_1"][0], constrained)] = [low, high]
+
+    # A pulse of 1 ps is far below the narrowest full-swing pulse: it fails unrun
+    pulse = next(point for point in points if point[0] == latch.PULSE)
+    points[pulse].append(0.001)
+    found = latch.check_points(config, config.cells[CELL], tmp_path, points,
+                               store=cache.Cache(tmp_path / "cache"))
+    for point, margins in points.items():
+        print(f"{point}: {margins} read {found[point]}")
+        assert found[point][:2] == [False, True]
+    assert found[pulse][2] is False
