@@ -3,8 +3,9 @@ Design review
 
 The findings below come from the design review of the plan, which looked for three
 kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
-from a later review of the capacitance definition, from a review of the first
-landing, and from a second review of the plan that was filed as a list of cases.
+from a later review of the capacitance definition, from reviews of the first
+landing and of the six cells' landing, and from a second review of the plan that
+was filed as a list of cases.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -206,6 +207,61 @@ Review of the first landing
      - medium
      - Not built yet: ``spec:config:signoff-typical-extracted`` and
        ``spec:solver``.
+
+Review of the six cells' landing
+--------------------------------
+
+The libraries of commit ``0fc2802`` were reviewed against an independent ngspice
+draw at 135 random points of every arc (540 figures, no miss, worst 0.74 of the
+tolerance) and 36 capacitance figures, a random draw of twelve code changes, and a
+reading of the latch, the invariants and the bench's own checks, with short ngspice
+runs. The rows below are the findings that concern the latch's constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 23
+     - The slow-hot library held the latch with ``min_pulse_width`` alone. Its
+       setup and hold missed (4.70 and 4.58 of the tolerance) and were dropped,
+       while a delay-arc miss drops the whole cell, so STA at slow-hot reported
+       every path into D as unconstrained. The cap's reason named no run.
+     - high
+     - A constraint miss now leaves the whole cell out of that library and puts
+       it on ``signoff/pending`` with its error
+       (``tests/test_pending.py::test_a_constraint_miss_leaves_the_latch_out_and_on_the_list``).
+       slow-hot is refined without a cap, and its library holds
+       ``setup_falling`` and ``hold_falling`` again (signoff's ``liberty`` and
+       ``arcs`` checks, and the held-out and standalone constraint decks).
+   * - 24
+     - Constraint decks ran at a fixed 1 ps step at every slew, and no test
+       halved the step on a constraint probe.
+     - medium
+     - The largest step follows the ramp of the run, a 500th of the faster ramp
+       between 1 ps and 10 ps
+       (``tests/test_latch.py::test_constraint_step_follows_the_ramp_between_its_limits``,
+       ``test_constraint_step_takes_the_faster_ramp_of_either_pin``). A step
+       taken from the slower ramp moved fast-cold's hold with D rising at 0.01 ns
+       and 1.5 ns by three times the tolerance (the step table of
+       ``doc/guide.rst``). ``test_halving_the_step_moves_no_constraint_at_the_largest_slews``
+       halves it on setup and hold at slow-hot's largest slews and on hold at the
+       fastest closing edge with the slowest D.
+   * - 25
+     - The held-out constraint decks were built with the bench's own ``Bench``
+       and judged by its own functions, and the constraint deck key hashed one
+       setup-rise capture, so changes to the other waveforms or to the settle
+       share kept old values in CI.
+     - high
+     - Standalone decks in ``tests/cases/constraints/`` state their pass
+       criterion in their own measures and hold each written value at both ends
+       of the tolerance (``tests/test_constraint_decks.py``). The key renders every
+       capture kind and edge at four slew pairs and holds every constant of the
+       judge and the search (``tests/test_latch.py::test_constraint_key_changes_with_each_constant``,
+       ``test_constraint_key_changes_with_each_capture_waveform``).
 
 Second review, cases
 --------------------

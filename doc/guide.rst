@@ -281,6 +281,52 @@ below a fifth of the 2 ps floor of the tolerance: 16 at slow-hot and 14 at the
 others. A pulse narrower than its own full-swing ramp is a runt, so a pulse
 search starts at that width and takes it where it already passes.
 
+Each run's largest time step is the faster of its two input ramps divided by 500,
+held between 1 ps and 10 ps. The floor is the fixed step that every constraint run
+took before, so a run with a ramp below 0.5 ns keeps its deck, and the cap applies
+once both ramps reach 5 ns (a 5 ns slow-hot slew is an 8.3 ns ramp). The capture is
+decided at the closing edge, so the faster ramp sets the step, and it takes a fine
+one: the latch resolves in picoseconds whatever the ramps. Full searches at
+fast-cold (``scripts/constraint_step_benchmark.py --config fast-cold``, run as
+Budgets gives) found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - search (related, constrained slew)
+     - 0.5 ps
+     - 1 ps
+     - 2 ps
+     - 4 ps
+     - 10 ps, or ramp/25 of the slower ramp
+   * - hold, D rising (0.01 ns, 1.5 ns)
+     - -10.99 ps
+     - -10.99 ps
+     - -11.29 ps
+     - -12.21 ps
+     - -17.09 ps (slower ramp)
+   * - setup, D rising (0.01 ns, 1.5 ns)
+     - 29.91 ps
+     - 30.21 ps
+     -
+     -
+     - 33.88 ps (slower ramp)
+   * - hold, D rising (0.5 ns, 0.5 ns)
+     -
+     - 97.66 ps
+     - 97.66 ps
+     - 97.35 ps
+     - 95.22 ps (10 ps)
+
+Each search ends on an interval of 0.31 ps. A step taken from the slower ramp, as
+an arc deck's output transition would suggest, moved hold by three times the
+tolerance.
+``tests/test_latch.py::test_halving_the_step_moves_no_constraint_at_the_largest_slews``
+halves the step on setup and hold, D rising and falling, at slow-hot's largest
+related and constrained slews (5 ns each), and on hold with D rising at the
+fastest closing edge and the slowest D: a tenth of the tolerance below each
+search's final interval still fails and a tenth above it still passes.
+
 One session holds the current probe of every search, so a full search costs one
 session for the references and bracket ends and one a halving, whatever the number
 of searches. The 39 entries on the kit's breakpoints took 671 s at slow-hot and
@@ -316,19 +362,21 @@ table's 174.76 ps. An interval that runs from an unfloored search to a floored o
 therefore also splits where the unfloored side's line meets the floor, unless the
 table already holds the floor there within the tolerance. After the last of three
 rounds a probe that the tolerance does not hold is searched in full, so that its
-miss is measured. A timing type with such a miss is left out of the latch: its
-timing groups are not written, CI does not search it, and its worst measured miss
-stands in ``build/lib/CONFIG/left-out-constraints.txt`` and on ``signoff/pending``
-under ``spec:left-out:CELL/CONFIG/TIMING_TYPE``. The rise and fall tables of a
-timing type share one grid.
+miss is measured. A timing type with such a miss leaves the whole latch out of
+that library, as a missed delay arc leaves its cell out, because a latch written
+without its setup and hold would let a timer report every path into D as
+unconstrained. CI does not search the missed timing type, and the cell's worst
+measured miss, delay or constraint, stands in ``build/lib/CONFIG/left-out.txt``
+and on ``signoff/pending`` under ``egcapwatch:liberty:CELL/CONFIG/present``. The
+rise and fall tables of a timing type share one grid.
 
 A configuration may cap the split rounds, with its reason, in a ``[constraints]``
-table (``refine_rounds``, ``reason``); the cap is part of the constraint deck key.
-slow-hot caps them at one: its third round asked for 356 more full searches, on
-top of the 409 of the first two, a grid that CI cannot search again within its
-hour. A probe is held to the whole tolerance, not to the delay arcs' 0.7
-of it: from the seven starting breakpoints at signoff-typical, 0.7 asked for 455
-more full searches in the second round, a grid too large for CI to search again.
+table (``refine_rounds``, ``reason``); the cap is part of the constraint deck key,
+and the reason must give the measured searches, seconds and CI entries that the
+cap saves. No configuration caps them. A probe is held to the whole tolerance, not
+to the delay arcs' 0.7 of it: from the seven starting breakpoints at
+signoff-typical, 0.7 asked for 455 more full searches in the second round, a grid
+too large for CI to search again.
 
 ``make refine`` commits, in ``configs/brackets.toml`` with the key of the
 constraint deck, the refined breakpoints of each timing type and each grid
@@ -420,6 +468,17 @@ Checks
      - the upper end of the 5%-or-2-ps tolerance passes and the lower end fails
        (accuracy gate)
      - ``tests/test_heldout.py::test_heldout_constraints_match_the_tables``
+   * - setup, hold and pulse width at two grid points a table, in standalone decks
+       with their own waveforms and pass criterion
+     - the late end of value plus or minus 5% or 2 ps passes and the early end
+       fails (accuracy gate)
+     - ``tests/test_constraint_decks.py``
+   * - halving the constraint step at slow-hot's largest slews
+     - a tenth of the tolerance
+     - ``tests/test_latch.py``
+   * - constraint deck key against every capture, waveform and constant
+     - a new key for each change
+     - ``tests/test_latch.py``
    * - whole timed paths, OpenSTA against a transistor-level chain
      - 10% (accuracy gate)
      - ``tests/test_timed_paths.py``
@@ -437,6 +496,25 @@ of the four other clkinvkapwr sizes as its own switching and held instances with
 its own sources and measures, in one transient run as one process with no cache
 (45 s to 72 s a deck on one core). A test holds the committed decks equal to their
 generator's output.
+
+The standalone constraint decks (``tests/cases/constraints/CONFIG.sp``) check the
+latch's written constraints without any of the bench's constraint code.
+``tests/cases/constraints/generate.py`` writes them from the committed library,
+the kit's netlist and the configuration, with waveforms, timing and a judge of its
+own: a fixed 1 ps step, the sample 1 ns after the later edge, and a reference
+0.5 ns beyond the late end. Each table gets two grid points, the first breakpoint
+of both axes and the middle one, where the written value is the searched value.
+Each point is probed at the value plus and minus max(5% of the value, 2 ps), and
+the late end (more setup, more hold, a wider pulse) must pass while the early end
+must fail. Every probe is its own latch instance with its own sources, and its
+``.measure`` lines state the pass criterion: Q within 2% of the swing of its rail
+at the sample, a D-to-Q delay (setup) or SLEEP_B-to-Q delay (pulse) at most 1.1
+times the reference's, and for hold no departure of Q from its level beyond 20% of
+the swing. A comparison node holds Q's threshold until the sample and then leaves
+past the far rail, so every crossing measure exists even where Q does not switch.
+The test recomputes each pass measure from the raw ones, runs the three decks side
+by side and holds the committed decks equal to their generator's output. An early
+pulse end below the narrowest full-swing pulse fails by definition and is not run.
 
 The invariants follow the specification. The Miller-free sum of equation 4 of
 "Capacitance analysis and time estimation of a CMOS inverter" (section A) is taken
@@ -502,11 +580,9 @@ data edge lies 2 ns further out, by the bench's own rules for a probe. The upper
 end must pass and the lower end must fail, which holds the constraint inside the
 tolerance. A lower end below the narrowest full-swing pulse is not run, because no
 search goes below it. ``tests/test_heldout.py`` runs the decks of a
-configuration side by side. A timing type that is left out of the latch at a
-configuration has no deck there, and the test then requires its row on
-``signoff/pending`` with the error that ``left-out-constraints.txt`` gives: at
-slow-hot that is ``setup_falling`` and ``hold_falling``, whose decks are not
-written.
+configuration side by side. Where the latch is left out of a configuration's
+library, that configuration has no constraint decks, and ``tests/test_pending.py``
+holds the cell's row on ``signoff/pending``.
 
 ``sta/chain.v`` chains the six written cells (iso1p, isobufsrc_4, clkbufkapwr_2,
 clkinvkapwr_8, the level shifter and the latch, transparent) with a lumped
@@ -554,16 +630,18 @@ The swap and the push print every value that they swapped or pushed.
 Budgets
 -------
 
-The figures below were measured by the bench itself with ngspice 45 on fresh
-clones, pinned to two cores with ``taskset`` and with an empty ``HOME``. The CI
-rows come from one run of ``.ci/run`` at commit ``f1bad49`` on cores 0 and 1, with
-the six cells, the four other clkinvkapwr sizes and the latch's constraints on
-their refined grids. ``make refine`` ran at commit ``bff65df``, with the first two
-cells, while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores,
-and both gave the committed grids and libraries exactly. The constraint refinement
-of ``f1bad49`` ran on eight cores and was resumed from the cache more than once,
-so only its counts are given. The session rows come from
-``scripts/session_benchmark.py`` (see the README).
+The figures below were measured by the bench itself with ngspice 45. The CI rows
+come from one run of ``.ci/run`` on a fresh clone of commit ``@CI_COMMIT@``, pinned
+to cores 0 and 1 with ``taskset`` and with an empty ``HOME``, with the six cells,
+the four other clkinvkapwr sizes and the latch's constraints on their refined grids.
+``make refine`` ran at commit ``bff65df``, with the first two cells, while
+``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both gave
+the committed grids and libraries exactly. The constraint refinement of the latch
+ran with the decks of ``@CI_COMMIT@`` on an eight-core machine, two workers each at
+signoff-typical and fast-cold and four, then six, at slow-hot, resumed once from
+the cache. The session rows come from ``scripts/session_benchmark.py`` and the
+step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
+pinned to one core of its own.
 
 .. list-table::
    :header-rows: 1
@@ -579,32 +657,38 @@ so only its counts are given. The session rows come from
      - 766, 1091, 1046 at signoff-typical, slow-hot, fast-cold
    * - constraint entries per configuration in CI, each a reference and one halving
        (two runs a pulse probe)
-     - 429 at signoff-typical, 409 at fast-cold, 9 at slow-hot (its setup and hold
-       are left out)
+     - 429 at signoff-typical, 939 at slow-hot, 409 at fast-cold
    * - constraint refinement per configuration (``make refine``): full searches and
        probe checks, counted again where a split moved a probe's table value
-     - 429 and 1441 at signoff-typical, 409 and 1329 at fast-cold, 442 and 1329 at
-       slow-hot
+     - 429 and 1441 at signoff-typical (3883 s on two workers), 939 and 3661 at
+       slow-hot (three split rounds; 15x15 setup and 15x16 hold breakpoints), 409
+       and 1329 at fast-cold (3577 s on two workers)
+   * - two full slow-hot searches, setup and hold with D rising at 5 ns related and
+       constrained slew (17 sessions each of two probes, one core)
+     - @STEP_OLD@ s at the fixed 1 ps step, @STEP_NEW@ s at the step set by the
+       ramp (10 ps there), the values within @STEP_DIFF@
+   * - the latch's characterisation in CI, one core each (capacitance, enable arc
+       and constraints)
+     - @LATCH_CPU@
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
-   * - characterisation CPU time summed over the 30 targets
-     - 3304 s, of which the latch 828 s at signoff-typical, 817 s at fast-cold and
-       336 s at slow-hot
    * - CI step ``install``
-     - 13 s
+     - @CI_INSTALL@ s
    * - CI step ``characterise``, ``make -j2 libs JOBS=1``, latch first
-     - 1731 s
+     - @CI_CHARACTERISE@ s
    * - CI step ``signoff``, the whole run with the four planted faults
-     - 214 s (faults 190 s)
-   * - CI step ``tests`` (585 tests, with the direct decks, the held-out delay and
-       constraint decks, the timed paths and the edited model library)
-     - 1159 s
+     - @CI_SIGNOFF@ s
+   * - CI step ``tests`` (@CI_TESTS_COUNT@ tests, with the direct decks, the held-out
+       delay and constraint decks, the standalone constraint decks, the timed paths
+       and the edited model library)
+     - @CI_TESTS@ s
    * - CI in all, 2 cores
-     - 51 min 57 s
+     - @CI_TOTAL@
 
-The same CI before the constraint grids were refined (commit ``053f2e6``, 39
-constraint entries a configuration halved three times) took 35 min 7 s: 1174 s to
-characterise, 125 s for signoff and 797 s for 524 tests. With the first two cells
-alone (commit ``e71ff8a``) it took 9 min 24 s. The refined grids' full searches
-are far beyond CI, which is why CI halves committed brackets instead, and why
-slow-hot caps its refinement at one round.
+The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
+slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:
+1731 s to characterise, 214 s for signoff and 1159 s for 585 tests. Before the
+constraint grids were refined (commit ``053f2e6``, 39 constraint entries a
+configuration halved three times) it took 35 min 7 s, and with the first two cells
+alone (commit ``e71ff8a``) 9 min 24 s. The refined grids' full searches are far
+beyond CI, which is why CI halves committed brackets instead.

@@ -79,7 +79,8 @@ def measure_constraints(config, cell, run_dir, committed):
     """The latch's constraints on the committed grids, less those that still miss.
 
     A timing type whose refined grid still misses between points is not searched;
-    its record holds the measured misses under "left_out" instead of tables.
+    its record holds the measured misses under "left_out" instead of tables, and the
+    merge leaves the whole cell out.
     """
     grids = committed.get("grids", {})
     missed = {kind for kind, grid in grids.items() if grid.get("misses")}
@@ -93,21 +94,6 @@ def measure_constraints(config, cell, run_dir, committed):
         if kind in missed:
             found[kind] = {"pin": record["pin"], "related_pin": record["related_pin"],
                            "timing_type": kind, "left_out": grids[kind]["misses"]}
-    return found
-
-
-def left_out_constraints(results):
-    """Every constraint left out of a cell, with its worst measured miss."""
-    found = []
-    for name, record in results.items():
-        for kind, constraint in record.get("constraints", {}).items():
-            misses = constraint.get("left_out")
-            if misses:
-                worst = max(misses, key=lambda miss: miss["error"])
-                where = f"{worst['related']:.5g} ns related"
-                if "constrained" in worst:
-                    where += f", {worst['constrained']:.5g} ns constrained"
-                found.append((name, kind, worst, where))
     return found
 
 
@@ -175,11 +161,21 @@ def load_results(config_name, names):
 
 
 def left_out(results):
-    """Cells with an arc that misses between points, each with its worst miss."""
+    """Cells with an arc or a constraint that misses between points, each with its worst miss.
+
+    A latch without its setup or hold would let a timer report every path into its data
+    pin as unconstrained, so a constraint miss leaves the cell out as a delay miss does.
+    """
     found = {}
     for name, record in results.items():
         misses = [dict(miss, arc=arc, where=f"{miss['slew']:.5g} ns, {miss['load']:.5g} pF")
                   for arc, table in record["arcs"].items() for miss in table.get("misses", [])]
+        for kind, constraint in record.get("constraints", {}).items():
+            for miss in constraint.get("left_out", []):
+                where = f"{miss['related']:.5g} ns related"
+                if "constrained" in miss:
+                    where += f", {miss['constrained']:.5g} ns constrained"
+                misses.append(dict(miss, arc=kind, where=where))
         if misses:
             found[name] = max(misses, key=lambda miss: miss["error"])
     return found
@@ -191,7 +187,7 @@ def merge(config_name):
     out = BUILD / "lib" / config_name / f"egcapwatch__{config_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
 
-    # Keep every cell with a missed arc out of the library, and say so
+    # Keep every cell with a missed arc or constraint out of the library, and say so
     missed = left_out(results)
     lines = []
     for name, worst in missed.items():
@@ -200,14 +196,6 @@ def merge(config_name):
         print(f"{config_name}: left out {lines[-1]}")
     (out.parent / "left-out.txt").write_text("".join(line + "\n" for line in lines))
 
-    # Keep every constraint whose grid still misses out of its cell, and say so
-    lines = []
-    for name, kind, worst, where in left_out_constraints(results):
-        lines.append(f"{name} {config_name} {kind} {worst['table']} {worst['error']:.2f} of"
-                     f" the tolerance at {where}")
-        print(f"{config_name}: left out {lines[-1]}")
-    (out.parent / "left-out-constraints.txt").write_text("".join(line + "\n"
-                                                                 for line in lines))
     kept = {name: record for name, record in results.items()
             if name not in missed and not record["capacitance_only"]}
     fragments = BUILD / "fragments" / config_name

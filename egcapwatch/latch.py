@@ -130,11 +130,24 @@ GLITCH_SHARE = 0.2
 BOUND_NS = arcs.TOLERANCE_PS / 1000
 BOUND_SHARE = 5
 SETTLE = 2e-9
-STEP = 1e-12
+STEP_PER_RAMP = 500
+STEP_LIMITS = (1e-12, 10e-12)
 MARK_RAMP = 10e-12
 TEMPLATE = "constraint.sp"
 NARROW_HALVINGS = 1
 BRACKETS = "configs/brackets.toml"
+
+
+def step_for(ramp):
+    """Largest time step of a constraint run whose faster input ramp is ramp, in s.
+
+    The faster ramp sets it, not the slower: with a fast closing edge and a slow D,
+    a step set by D's ramp moved fast-cold's hold with D rising at 0.01 ns and
+    1.5 ns from -10.99 ps to -17.09 ps, where 1 ps and 0.5 ps agree. The floor is
+    the fixed step that every run took before.
+    """
+    low, high = STEP_LIMITS
+    return min(max(ramp / STEP_PER_RAMP, low), high)
 
 
 def halvings(bracket, bound=BOUND_NS):
@@ -301,10 +314,10 @@ class Bench:
         beyond = -self.swing_out / 2 if edge == "rise" else 1.5 * self.swing_out
         return (0, level, sample, level, sample + MARK_RAMP, beyond)
 
-    def point(self, ident, enable, data, mark, stop, measures):
+    def point(self, ident, enable, data, mark, stop, measures, ramp):
         alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
                   ("@vmark[pwl]", pwl(mark)), ("cload", f"{self.load:.6g}")]
-        return session.Point(id=ident, step=f"{STEP:.4g}", stop=f"{stop:.9g}",
+        return session.Point(id=ident, step=f"{step_for(ramp):.4g}", stop=f"{stop:.9g}",
                              measures=measures, alters=alters)
 
     def closing(self, ident, kind, margin, related, constrained, edge):
@@ -337,7 +350,8 @@ class Bench:
             measures.append(("high", f"max v(out) {window}"))
             measures.append(("low", f"min v(out) {window}"))
         mark = self.mark(edge, sample)
-        point = self.point(ident, enable, data, mark, stop, measures)
+        point = self.point(ident, enable, data, mark, stop, measures,
+                           min(related_ramp, data_ramp))
         return Capture(point, rail, shift + offset, kind,
                        {"in": enable, "data": data, "mark": mark})
 
@@ -378,7 +392,7 @@ class Bench:
                     ("cross", f"when v(out)=v(mark) {edge}=1 td={begin:.9g}")]
         rail = self.swing_out if edge == "rise" else 0.0
         mark = self.mark(edge, sample)
-        point = self.point(ident, enable, data, mark, stop, measures)
+        point = self.point(ident, enable, data, mark, stop, measures, ramp)
         return Capture(point, rail, begin + share * ramp, PULSE,
                        {"in": enable, "data": data, "mark": mark})
 
@@ -539,16 +553,51 @@ def run_batch(bench, probes, folder, store):
     return session.run(TEMPLATE, bench.frame, points, folder, store=store)
 
 
+# Slew pairs (related, constrained) in ns of the captures that the deck key renders:
+# the step at its floor, between its limits from either pin and at its cap
+KEY_SLEWS = ((0.01, 0.01), (1.0, 5.0), (5.0, 1.0), (5.0, 5.0))
+KEY_MARGIN = 0.1
+
+
+def key_captures(bench):
+    """A capture of every kind and edge at each of KEY_SLEWS."""
+    found = []
+    for related, constrained in KEY_SLEWS:
+        for kind in (SETUP, HOLD):
+            for edge in ("rise", "fall"):
+                found.append(bench.closing(f"key_{SHORT[kind]}_{edge}", kind, KEY_MARGIN * 1e-9,
+                                           related * 1e-9, constrained * 1e-9, edge))
+        width = bench.narrowest(related * 1e-9 * bench.ramp_per_slew) + KEY_MARGIN * 1e-9
+        for edge in ("rise", "fall"):
+            found.append(bench.pulse(f"key_pulse_{edge}", width, related * 1e-9, edge))
+    return found
+
+
+def key_rules(config):
+    """Every constant that a search, its judge or its refinement reads."""
+    rules = {
+        "degradation": DEGRADATION, "glitch_share": GLITCH_SHARE, "bound_ns": BOUND_NS,
+        "bound_share": BOUND_SHARE, "settle": SETTLE, "step_per_ramp": STEP_PER_RAMP,
+        "step_limits": STEP_LIMITS, "mark_ramp": MARK_RAMP,
+        "narrow_halvings": NARROW_HALVINGS, "probe_shares": PROBE_SHARES,
+        "refine_rounds": arcs.REFINE_ROUNDS, "settle_fraction": arcs.SETTLE_FRACTION,
+        "tolerance_pct": arcs.TOLERANCE_PCT, "tolerance_ps": arcs.TOLERANCE_PS,
+        "first": arcs.FIRST, "written_digits": arcs.WRITTEN_DIGITS}
+    if config.constraint_rounds is not None:
+        rules["rounds"] = config.constraint_rounds
+    return " ".join(f"{name}={value!r}" for name, value in rules.items())
+
+
 def deck_key(bench):
-    """SHA-256 of what the constraint searches depend on, the kit's install folder left out."""
-    capture = bench.closing("key", SETUP, 0.1e-9, 0.01e-9, 0.01e-9, "rise")
-    text = session.deck_text(TEMPLATE, bench.frame, capture.point)
-    rules = (f"{DEGRADATION} {GLITCH_SHARE} {BOUND_NS} {BOUND_SHARE} {SETTLE} {STEP}"
-             f" {MARK_RAMP} {NARROW_HALVINGS} {PROBE_SHARES} {arcs.REFINE_ROUNDS}")
-    if bench.config.constraint_rounds is not None:
-        rules += f" rounds {bench.config.constraint_rounds}"
-    return cache.key(text.replace(str(kit.pdk_root()), "$PDK_ROOT") + rules,
-                     cache.ngspice_version())
+    """SHA-256 of what the constraint searches depend on, the kit's install folder left out.
+
+    It holds the deck of every capture kind and edge, with their waveforms and steps,
+    and every constant of the judge and the search.
+    """
+    texts = [session.deck_text(TEMPLATE, bench.frame, capture.point)
+             for capture in key_captures(bench)]
+    text = "\n".join(texts).replace(str(kit.pdk_root()), "$PDK_ROOT")
+    return cache.key(text + key_rules(bench.config), cache.ngspice_version())
 
 
 def brackets(found, key):

@@ -80,12 +80,20 @@ def constraint_template(constraint):
     return f"constraint_{len(constraint['index_1'])}_0_1"
 
 
+def check_written(constraints):
+    """A cell whose constraint missed is left out whole, so none reaches the writer."""
+    left = sorted(kind for kind, constraint in constraints.items() if constraint.get("left_out"))
+    if left:
+        raise latch.LatchError(f"{', '.join(left)} missed between points and cannot be written;"
+                               f" the cell must be left out")
+
+
 def constraint_templates(constraints, level=1):
     """lu_table_template groups for every constraint template in use."""
     pad, inner = INDENT * level, INDENT * (level + 1)
     lines = []
-    used = {constraint_template(constraint): constraint for constraint in constraints.values()
-            if not constraint.get("left_out")}
+    check_written(constraints)
+    used = {constraint_template(constraint): constraint for constraint in constraints.values()}
     for name, constraint in sorted(used.items()):
         lines.append(f"{pad}lu_table_template ({name}) {{")
         lines.append(f"{inner}variable_1 : related_pin_transition;")
@@ -101,13 +109,11 @@ def constraint_templates(constraints, level=1):
 
 
 def constraint_groups(constraints, pin, level):
-    """Timing groups of every constraint on a pin, as lines of the cell's Liberty.
-
-    A constraint whose refined grid still misses between points is left out.
-    """
+    """Timing groups of every constraint on a pin, as lines of the cell's Liberty."""
+    check_written(constraints)
     lines = []
     for constraint in constraints.values():
-        if constraint["pin"] != pin or constraint.get("left_out"):
+        if constraint["pin"] != pin:
             continue
         lines += [f"{INDENT * level}timing () {{",
                   attribute(level + 1, "related_pin", quoted(constraint["related_pin"])),

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import pytest
 import standalone
-from test_pending import rows as pending_list_rows
 
 from egcapwatch import arcs, config as config_module, latch, session
 
@@ -414,27 +413,24 @@ def all_constraint_decks(config_name):
 
 
 def constraint_decks(config_name):
-    """The held-out constraint decks of a configuration, less those of left-out constraints."""
+    """The held-out constraint decks of a configuration; none where the latch is left out."""
     return [path for path in all_constraint_decks(config_name) if path.is_file()]
 
 
-def left_out_kinds(config_name, listing=None, pending=None):
-    """Timing types left out of the latch at a configuration, each on the pending list."""
+def latch_left_out(config_name, listing=None):
+    """Whether the merge left the latch out of a configuration's library.
+
+    test_pending holds every left-out cell to its row on signoff/pending.
+    """
     if listing is None:
-        listing = built(f"build/lib/{config_name}/left-out-constraints.txt").read_text()
-    if pending is None:
-        pending = Path("signoff/pending").read_text()
-    pending = dict(pending_list_rows(pending))
-    kinds = set()
+        listing = built(f"build/lib/{config_name}/left-out.txt").read_text()
+    cells = set()
     for line in listing.splitlines():
-        cell, config, kind, table, error = line.split()[:5]
-        assert config == config_name, line
-        key = f"spec:left-out:{cell}/{config}/{kind}"
-        assert key in pending, f"{key} is left out but not on signoff/pending"
-        assert f"{table} {error} of the tolerance" in pending[key], \
-            f"{key} does not give the error {table} {error}"
-        kinds.add(kind)
-    return kinds
+        fields = line.split()
+        if len(fields) < 5 or fields[1] != config_name:
+            raise ValueError(f"unreadable left-out line at {config_name}: {line!r}")
+        cells.add(fields[0])
+    return generator().LATCH in cells
 
 
 def deck_probes(text):
@@ -561,14 +557,16 @@ def test_heldout_constraints_match_the_tables(config_name, tmp_path):
         found = deck_probes(built(deck).read_text())
         assert not set(found) & set(probes), f"{deck}: a probe of another deck"
         probes.update(found)
-    print(f"{config_name}: left out {sorted(left_out_kinds(config_name))}")
 
-    # Every timing type is judged here or left out and listed
+    # Every timing type is judged here, or the whole latch is left out and listed
     tables = written_constraints(config_name)
-    left_out = left_out_kinds(config_name)
     judged = {probe["kind"] for probe in probes.values()}
-    assert judged | left_out == set(generator().CONSTRAINT_KINDS), (judged, left_out)
-    assert not judged & left_out and {kind for kind, _ in tables} == judged
+    if latch_left_out(config_name):
+        print(f"{config_name}: the latch is left out of the library")
+        assert not tables and not decks, f"{config_name}: constraints of a left-out latch"
+        return
+    assert judged == set(generator().CONSTRAINT_KINDS), judged
+    assert {kind for kind, _ in tables} == judged
 
     # The decks' values and margins are those of the built library
     for group, probe in probes.items():
@@ -593,8 +591,7 @@ def test_heldout_constraints_match_the_tables(config_name, tmp_path):
         print(f"{config_name}: {name} {seconds:.1f} s")
     for miss in misses:
         print(f"MISS {miss}")
-    assert rows or len(left_out) == len(generator().CONSTRAINT_KINDS), \
-        f"{config_name}: no held-out constraint was judged"
+    assert rows, f"{config_name}: no held-out constraint was judged"
     assert misses == []
 
 
@@ -750,17 +747,14 @@ def test_probe_and_instance_lines_are_strict():
         deck_probes("* nothing\n")
 
 
-def test_left_out_constraints_must_stand_on_the_list_with_their_error():
-    listing = ("nokit_latch slow-hot setup_falling rise_constraint 4.70 of the tolerance at"
-               " 2.5811 ns related, 3.3874 ns constrained\n")
-    key = "spec:left-out:nokit_latch/slow-hot/setup_falling"
-    good = f"{key} left out: rise_constraint 4.70 of the tolerance at 2.5811 ns related\n"
-    assert left_out_kinds("slow-hot", listing, good) == {"setup_falling"}
-    assert left_out_kinds("slow-hot", "", good) == set()
-    for pending in ("", good.replace("4.70", "4.07"), good.replace("setup_falling", "hold")):
-        with pytest.raises(AssertionError):
-            left_out_kinds("slow-hot", listing, pending)
-    with pytest.raises(AssertionError):
-        left_out_kinds("fast-cold", listing, good)
+def test_left_out_latch_is_read_from_the_listing():
+    line = ("{cell} slow-hot setup_falling rise_constraint 4.70 of the tolerance at"
+            " 2.5811 ns related, 3.3874 ns constrained\n")
+    latch_cell = generator().LATCH
+    assert latch_left_out("slow-hot", line.format(cell=latch_cell))
+    assert not latch_left_out("slow-hot", line.format(cell="nokit_cell"))
+    assert not latch_left_out("slow-hot", "")
     with pytest.raises(ValueError):
-        left_out_kinds("slow-hot", "nokit_latch slow-hot\n", good)
+        latch_left_out("fast-cold", line.format(cell=latch_cell))
+    with pytest.raises(ValueError):
+        latch_left_out("slow-hot", f"{latch_cell} slow-hot\n")

@@ -1,5 +1,7 @@
 # Latch enable arc and constraint searches
 
+import dataclasses
+import json
 import math
 from pathlib import Path
 
@@ -496,6 +498,142 @@ def test_stale_constraint_key_names_the_command(load, tmp_path):
     config = load("signoff-typical")
     with pytest.raises(latch.LatchError, match="other decks.*make refine"):
         latch.constraints(config, config.cells[CELL], tmp_path, committed={"key": "0" * 64})
+
+
+# The step set by the ramp
+
+@pytest.mark.parametrize("ramp, step", [(0.0, 1e-12), (500e-12, 1e-12), (499e-12, 1e-12),
+                                        (501e-12, 1.002e-12), (2e-9, 4e-12),
+                                        (5e-9, 10e-12), (5.01e-9, 10e-12), (8.3e-9, 10e-12)])
+def test_constraint_step_follows_the_ramp_between_its_limits(ramp, step):
+    assert latch.step_for(ramp) == pytest.approx(step, rel=1e-12)
+
+
+def test_constraint_step_takes_the_faster_ramp_of_either_pin(load):
+    config = load("slow-hot")
+    bench = latch.Bench(config, config.cells[CELL])
+    ramp = config.header["ramp_per_slew"]
+    for related, constrained in ((0.5e-9, 2e-9), (2e-9, 0.5e-9)):
+        capture = bench.closing("step", latch.SETUP, 0.1e-9, related, constrained, "rise")
+        assert float(capture.point.step) == pytest.approx(latch.step_for(0.5e-9 * ramp),
+                                                          rel=1e-3)
+        assert float(capture.point.step) < latch.step_for(2e-9 * ramp)
+    capture = bench.pulse("step", 4e-9, 2e-9, "rise")
+    assert float(capture.point.step) == pytest.approx(latch.step_for(2e-9 * ramp), rel=1e-3)
+
+
+def halved_step(monkeypatch):
+    low, high = latch.STEP_LIMITS
+    monkeypatch.setattr(latch, "STEP_LIMITS", (low / 2, high / 2))
+    monkeypatch.setattr(latch, "STEP_PER_RAMP", latch.STEP_PER_RAMP * 2)
+
+
+@pytest.mark.ngspice
+def test_halving_the_step_moves_no_constraint_at_the_largest_slews(load, tmp_path, monkeypatch):
+    # The search at slow-hot's largest related and constrained slews ended on an
+    # interval [value - width, value]; at half the step, a tenth of the tolerance below
+    # that interval must still fail and a tenth above it must still pass
+    config = load("slow-hot")
+    path = ROOT / "build" / "results" / "slow-hot" / f"{CELL}.json"
+    assert path.is_file(), f"{path} is missing: run make libs before the tests"
+    record = json.loads(path.read_text())["constraints"]
+    kit_slews = {kind: (index_1[-1], index_2[-1])
+                 for _, _, kind, index_1, index_2, _ in latch.kit_constraints(config.cells[CELL])
+                 if kind != latch.PULSE}
+    # Also hold with D rising at the fastest closing edge and the slowest D, where a
+    # step set by D's ramp would have moved it
+    entries = [(kind, table, -1, -1) for kind in (latch.SETUP, latch.HOLD)
+               for table in latch.CONSTRAINT_TABLES] + [(latch.HOLD, "rise_constraint", 0, -1)]
+    checks = {}
+    for kind, table, row, column in entries:
+        constraint = record[kind]
+        assert "tables" in constraint, f"{kind} is left out at slow-hot"
+        related, constrained = constraint["index_1"][row], constraint["index_2"][column]
+        assert constrained == kit_slews[kind][1] and related in (constraint["index_1"][0],
+                                                                 kit_slews[kind][0])
+        value = constraint["tables"][table][row][column]
+        width = constraint["widths"][table][row][column]
+        low, high = arcs.tolerance_ends(value, arcs.TOLERANCE_PCT / 10, arcs.TOLERANCE_PS / 10)
+        checks[(kind, table, related, constrained)] = [low - width, high]
+    for label in ("step set by the ramp", "half that step"):
+        if label == "half that step":
+            halved_step(monkeypatch)
+        found = latch.check_points(config, config.cells[CELL], tmp_path / label.replace(" ", "-"),
+                                   checks, store=cache.Cache(tmp_path / "cache"))
+        for point, margins in checks.items():
+            print(f"{label}: {point[0]} {point[1]} at {point[2]:g} ns, {point[3]:g} ns:"
+                  f" {margins[0]:.6f} ns {'passes' if found[point][0] else 'fails'},"
+                  f" {margins[1]:.6f} ns {'passes' if found[point][1] else 'fails'}")
+        assert all(found[point] == [False, True] for point in checks), found
+
+
+# What the constraint deck key holds
+
+KEY_CONSTANTS = [
+    (latch, "DEGRADATION", 1.2), (latch, "GLITCH_SHARE", 0.3), (latch, "BOUND_NS", 0.003),
+    (latch, "BOUND_SHARE", 4), (latch, "SETTLE", 3e-9), (latch, "STEP_PER_RAMP", 50),
+    (latch, "STEP_LIMITS", (0.5e-12, 10e-12)), (latch, "STEP_LIMITS", (1e-12, 20e-12)),
+    (latch, "MARK_RAMP", 20e-12), (latch, "NARROW_HALVINGS", 2),
+    (latch, "PROBE_SHARES", (0.7, 1.0)), (arcs, "REFINE_ROUNDS", 4),
+    (arcs, "SETTLE_FRACTION", 0.03), (arcs, "TOLERANCE_PCT", 4.0), (arcs, "TOLERANCE_PS", 1.0),
+    (arcs, "FIRST", 0.2e-9), (arcs, "WRITTEN_DIGITS", 5)]
+
+
+@pytest.fixture(scope="module")
+def committed_key(load):
+    config = load("signoff-typical")
+    return latch.deck_key(latch.Bench(config, config.cells[CELL]))
+
+
+@pytest.mark.parametrize("module, name, value", KEY_CONSTANTS,
+                         ids=[f"{name}={value}" for _, name, value in KEY_CONSTANTS])
+def test_constraint_key_changes_with_each_constant(load, committed_key, monkeypatch, module,
+                                                   name, value):
+    config = load("signoff-typical")
+    monkeypatch.setattr(module, name, value)
+    assert latch.deck_key(latch.Bench(config, config.cells[CELL])) != committed_key
+
+
+CAPTURES = [(latch.SETUP, "rise"), (latch.SETUP, "fall"), (latch.HOLD, "rise"),
+            (latch.HOLD, "fall"), (latch.PULSE, "rise"), (latch.PULSE, "fall")]
+
+
+@pytest.mark.parametrize("kind, edge", CAPTURES)
+def test_constraint_key_changes_with_each_capture_waveform(load, committed_key, monkeypatch,
+                                                          kind, edge):
+    # Move the data edge of one kind and edge of capture by 1 ps, and no other
+    config = load("signoff-typical")
+    closing, pulse = latch.Bench.closing, latch.Bench.pulse
+
+    def moved(capture, wanted):
+        if not wanted:
+            return capture
+        data = list(capture.waves["data"])
+        data[2:] = [value + 1e-12 if number % 2 == 0 else value
+                    for number, value in enumerate(data[2:])]
+        capture.point.alters = [(name, latch.pwl(data) if name == "@vdata[pwl]" else text)
+                                for name, text in capture.point.alters]
+        return capture
+
+    monkeypatch.setattr(latch.Bench, "closing", lambda self, ident, which, margin, related,
+                        constrained, side: moved(closing(self, ident, which, margin, related,
+                                                         constrained, side),
+                                                 (which, side) == (kind, edge)))
+    monkeypatch.setattr(latch.Bench, "pulse", lambda self, ident, width, related, side: moved(
+        pulse(self, ident, width, related, side), (latch.PULSE, side) == (kind, edge)))
+    assert latch.deck_key(latch.Bench(config, config.cells[CELL])) != committed_key
+
+
+def test_constraint_key_follows_the_configuration_rounds(load, committed_key):
+    config = load("signoff-typical")
+    capped = dataclasses.replace(config, constraint_rounds=1)
+    assert latch.deck_key(latch.Bench(capped, capped.cells[CELL])) != committed_key
+
+
+def test_constraint_key_is_the_committed_one(load, committed_key):
+    from egcapwatch import grids
+    committed = grids.read_brackets(ROOT / latch.BRACKETS)["signoff-typical"][CELL]
+    assert committed["key"] == committed_key
 
 
 # Refined constraint breakpoints

@@ -1,5 +1,6 @@
 # The pending list
 
+import json
 from pathlib import Path
 
 import pytest
@@ -98,18 +99,61 @@ def test_left_out_constraint_takes_the_worst_miss_in_either_order():
            "error": 1.2}
     high = {"related": 2.5, "constrained": 0.01, "table": "fall_constraint", "error": 1.9}
     pulse = {"related": 0.2, "table": "rise_constraint", "error": 1.1}
+    arc = {"slew": 0.1, "load": 0.01, "table": "cell_rise", "error": 1.5}
     for misses in ([low, high], [high, low]):
-        results = {"cell": {"arcs": {}, "constraints": {
+        results = {"cell": {"arcs": {"A_X": {"misses": [arc]}}, "constraints": {
             "setup_falling": {"left_out": misses},
             "hold_falling": {"tables": {}},
             "min_pulse_width": {"left_out": [pulse]}}}}
-        found = cli.left_out_constraints(results)
-        assert [(name, kind, worst["error"], where) for name, kind, worst, where in found] == [
-            ("cell", "setup_falling", 1.9, "2.5 ns related, 0.01 ns constrained"),
-            ("cell", "min_pulse_width", 1.1, "0.2 ns related")]
+        worst = cli.left_out(results)["cell"]
+        assert (worst["arc"], worst["table"], worst["error"], worst["where"]) == (
+            "setup_falling", "fall_constraint", 1.9, "2.5 ns related, 0.01 ns constrained")
 
-    # A constraint miss leaves out the constraint, not the cell
-    assert cli.left_out(results) == {}
+    # A delay miss beyond the constraint's is the worst, and a pulse miss alone leaves out
+    arc["error"] = 2.0
+    assert cli.left_out(results)["cell"]["arc"] == "A_X"
+    results = {"cell": {"arcs": {}, "constraints": {"min_pulse_width": {"left_out": [pulse]}}}}
+    assert cli.left_out(results)["cell"]["where"] == "0.2 ns related"
+    assert cli.left_out({"cell": {"arcs": {}, "constraints": {
+        "setup_falling": {"tables": {}}}}}) == {}
+
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+def test_a_constraint_miss_leaves_the_latch_out_and_on_the_list(tmp_path, monkeypatch):
+    source = Path("build/results/signoff-typical")
+    assert (source / f"{LATCH}.json").is_file(), f"{source} is missing: run make libs first"
+    target = tmp_path / "build" / "results" / "signoff-typical"
+    target.mkdir(parents=True)
+    for path in source.glob("*.json"):
+        record = json.loads(path.read_text())
+        if path.stem == LATCH:
+            setup = record["constraints"]["setup_falling"]
+            record["constraints"]["setup_falling"] = {
+                "pin": setup["pin"], "related_pin": setup["related_pin"],
+                "timing_type": "setup_falling", "left_out": [
+                    {"related": 2.5811, "constrained": 3.3874, "table": "rise_constraint",
+                     "error": 1.37}]}
+        (target / path.name).write_text(json.dumps(record))
+
+    # Merge into a build of its own
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    cli.merge("signoff-typical")
+    folder = tmp_path / "build" / "lib" / "signoff-typical"
+    library = (folder / "egcapwatch__signoff-typical.lib").read_text()
+    print(f"merged {len(library)} characters without {LATCH}")
+    assert f"cell ({LATCH})" not in library and f'cell ("{LATCH}")' not in library
+    assert "sky130_fd_sc_hd__lpflow_inputiso1p_1" in library
+    listing = (folder / "left-out.txt").read_text()
+    assert listing.split()[:5] == [LATCH, "signoff-typical", "setup_falling",
+                                   "rise_constraint", "1.37"]
+
+    # The cell must stand on the list with its error
+    key = f"egcapwatch:liberty:{LATCH}/signoff-typical/present"
+    assert left_out_unlisted(listing, dict(rows(PENDING.read_text())), "signoff-typical")
+    reason = "setup_falling rise_constraint 1.37 of the tolerance at 2.5811 ns related"
+    assert not left_out_unlisted(listing, {key: reason}, "signoff-typical")
 
 
 # Broken invariants stand on the list with their figures

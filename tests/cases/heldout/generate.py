@@ -334,7 +334,7 @@ def deck_text(config, library, kind):
     lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
 
     # One instance a point, every one in the same transient
-    measures, stops, saved = [], [], []
+    measures, stops, steps, saved = [], [], [], []
     for point in found:
         block, stop = point_block(config, point, ports[point["cell"]], measures)
         lines += [""] + block
@@ -353,10 +353,13 @@ def deck_text(config, library, kind):
 # Latch constraints at held-out points
 
 def read_constraints(path, cell_name=LATCH):
-    """{(timing_type, table): table} of every constraint group of the latch in a library."""
+    """{(timing_type, table): table} of every constraint group of the latch in a library,
+    empty where the library leaves the latch out."""
     library = parse_liberty(Path(path).read_text())
     found = {}
     cells = [cell for cell in library.get_groups("cell") if kit.plain(cell.args[0]) == cell_name]
+    if not cells:
+        return found
     if len(cells) != 1:
         raise DeckError(f"{path}: expected one cell {cell_name}, found {len(cells)}")
     for pin in cells[0].get_groups("pin"):
@@ -375,14 +378,12 @@ def read_constraints(path, cell_name=LATCH):
                                            pin=kit.plain(pin.args[0]),
                                            related_pin=kit.plain(timing.get_attribute(
                                                "related_pin")))
-    # A timing type is written whole or left out whole
-    expected = {latch.SETUP: set(latch.CONSTRAINT_TABLES), latch.HOLD:
-                set(latch.CONSTRAINT_TABLES), latch.PULSE: {"rise_constraint"}}
-    for kind, tables in expected.items():
-        written = {name for written_kind, name in found if written_kind == kind}
-        if written and written != tables:
-            raise DeckError(f"{path}: {cell_name} {kind} holds {sorted(written)}, expected"
-                            f" {sorted(tables)}")
+    # A latch is written with every constraint table or left out
+    expected = {(kind, name) for kind in (latch.SETUP, latch.HOLD)
+                for name in latch.CONSTRAINT_TABLES} | {(latch.PULSE, "rise_constraint")}
+    if set(found) != expected:
+        raise DeckError(f"{path}: {cell_name} holds {sorted(found)}, expected"
+                        f" {sorted(expected)}")
     return found
 
 
@@ -460,7 +461,7 @@ def instance_block(bench, point, role, margin, capture, measures):
 
 def constraint_deck_text(config, library, part):
     """One held-out latch constraint deck of one configuration, or None where the
-    library holds none of its timing types (they were left out)."""
+    library leaves the latch out."""
     cell = config.cells[LATCH]
     bench = latch.Bench(config, cell)
     decks = {name: (kinds, point) for name, kinds, point in CONSTRAINT_DECKS}
@@ -481,6 +482,7 @@ def constraint_deck_text(config, library, part):
              " the upper end must pass",
              "* and the lower end must fail, each judged against a reference far from the"
              " edge, as the bench's searches judge.",
+             "* The largest step is the least that the bench gives any of the runs here.",
              f'.lib "{models_path(config)}" {config.section}',
              f".temp {config.temp:g}",
              f".option {config.option_line()}"]
@@ -490,7 +492,7 @@ def constraint_deck_text(config, library, part):
     lines += ["", "* supplies"]
     lines += [f"vsupply_{node} {node} 0 {volts}" for node, volts in bench.frame["supplies"]]
 
-    measures, stops, saved = [], [], []
+    measures, stops, steps, saved = [], [], [], []
     for point in found:
         ramp = point["related"] * 1e-9 * config.header["ramp_per_slew"]
         narrowest = bench.narrowest(ramp) * 1e9 if point["kind"] == latch.PULSE else None
@@ -513,11 +515,12 @@ def constraint_deck_text(config, library, part):
             for capture in constraint_captures(bench, point, margin, role):
                 lines += instance_block(bench, point, role, margin, capture, measures)
                 stops.append(float(capture.point.stop))
+                steps.append(float(capture.point.step))
                 tag = capture.point.id
                 saved += [f"v({node}_{tag})" for node in ("out", "mark")]
 
     lines += ["", f".save {' '.join(saved)}",
-              f".tran {seconds(latch.STEP)} {seconds(max(stops))}", "", *measures, "",
+              f".tran {seconds(min(steps))} {seconds(max(stops))}", "", *measures, "",
               ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -568,7 +571,7 @@ def main(argv=None):
                     stale.append(path.name)
             elif text is None:
                 path.unlink(missing_ok=True)
-                print(f"no {path.relative_to(ROOT)}: its constraints are left out")
+                print(f"no {path.relative_to(ROOT)}: the latch is left out")
             else:
                 path.write_text(text)
                 print(f"wrote {path.relative_to(ROOT)}")

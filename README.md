@@ -47,6 +47,7 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
 | `make test` | the bench's own checks and tests |
 | `make bench` | the session benchmark of `scripts/session_benchmark.py` |
+| `python3 scripts/constraint_step_benchmark.py` | two full latch constraint searches at slow-hot's largest slews, timed at the fixed 1 ps step and at the step set by the ramp (`--config`, `--searches`, `--step` for others) |
 | `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's results kept |
 
 The sample of cells is `configs/cells.toml` and each run configuration is a file in
