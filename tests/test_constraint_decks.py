@@ -1,7 +1,6 @@
 # Standalone latch constraint decks against the written tables
 
 import importlib.util
-import math
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -30,15 +29,12 @@ GLITCH_SHARE = 0.2
 # stands
 RESOLUTION = 1e-5
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = standalone.NUMBER
 POINT_LINE = re.compile(rf"^\*@point name=(\w+) kind=(\w+) table=(rise|fall)_constraint"
                         rf" related=({NUMBER}) constrained=({NUMBER}|none) value=({NUMBER})"
                         rf" late=({NUMBER}) early=({NUMBER}) swing=({NUMBER})$")
 FLOORED_LINE = re.compile(rf"^\*@floored name=(\w+) role=(early|late) narrowest=({NUMBER})$")
 MEASURE_LINE = re.compile(r"^\.measure tran (\w+) (find|when|max|min|param=)")
-RESULT_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?$")
-FAILURE = re.compile(r"\berror\b|failed|timestep too small|singular matrix|aborted",
-                     re.IGNORECASE)
 
 
 class JudgeError(Exception):
@@ -124,30 +120,7 @@ def expected_measures(point):
 
 def parse_output(stdout, stderr, expected):
     """Measured values, strictly: every expected measure once, as one finite number."""
-    problems = []
-    for line in (stdout + "\n" + stderr).splitlines():
-        if FAILURE.search(line):
-            problems.append(f"ngspice reports: {line.strip()}")
-    values = {}
-    for line in stdout.splitlines():
-        stripped = line.strip()
-        name = re.match(r"\w+", stripped)
-        if not name or name.group(0) not in expected:
-            continue
-        match = RESULT_LINE.match(stripped)
-        if not match:
-            problems.append(f"unparsed measure line: {stripped!r}")
-            continue
-        key, value = match.group(1), float(match.group(2))
-        if key in values:
-            problems.append(f"{key} given twice")
-        elif not math.isfinite(value):
-            problems.append(f"{key} is not finite: {stripped!r}")
-        else:
-            values[key] = value
-    missing = sorted(set(expected) - set(values))
-    if missing:
-        problems.append(f"no value for {len(missing)} measures: {', '.join(missing)}")
+    values, problems = standalone.parse_measures(stdout, stderr, expected)
     if problems:
         raise JudgeError("\n".join(problems))
     return values

@@ -15,16 +15,12 @@ CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 HELDOUT = Path("tests/cases/heldout")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SETTLED = arcs.SETTLE_FRACTION
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = standalone.NUMBER
 MEASURE_LINE = re.compile(r"^\.measure tran (\w+) (trig|find|when|max|min) .*$")
 POINT_LINE = re.compile(r"^\*@point tag=(\w+) cell=(\w+) related=(\w+) pin=(\w+) type=(\w+)"
                         rf" slew=({NUMBER}) load=({NUMBER})$")
 LEVEL_LINE = re.compile(rf"^\*@level (\w+) rail=({NUMBER}) swing=({NUMBER})$")
 TRAN_LINE = re.compile(rf"^\.tran ({NUMBER}) ({NUMBER})$")
-RESULT_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})"
-                         rf"(?:\s+targ=\s*{NUMBER}\s+trig=\s*{NUMBER}|\s+at=\s*{NUMBER})?$")
-FAILURE = re.compile(r"\berror\b|failed|timestep too small|singular matrix|aborted",
-                     re.IGNORECASE)
 
 
 def built(path):
@@ -93,33 +89,7 @@ def deck_tran(text):
 
 
 def parse_output(stdout, stderr, expected):
-    """Measured values, strictly: every expected measure once, as one number."""
-    problems = []
-    for line in (stdout + "\n" + stderr).splitlines():
-        if FAILURE.search(line):
-            problems.append(f"ngspice reports: {line.strip()}")
-    values = {}
-    for line in stdout.splitlines():
-        stripped = line.strip()
-        name = re.match(r"\w+", stripped)
-        if not name or name.group(0) not in expected:
-            continue
-        match = RESULT_LINE.match(stripped)
-        if not match:
-            problems.append(f"unparsed measure line: {stripped!r}")
-            continue
-        key = match.group(1)
-        if key in values:
-            problems.append(f"{key} given twice")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            problems.append(f"{key} is not finite: {stripped!r}")
-            continue
-        values[key] = value
-    missing = sorted(set(expected) - set(values))
-    if missing:
-        problems.append(f"no value for {len(missing)} measures: {', '.join(missing)}")
-    return values, problems
+    return standalone.parse_measures(stdout, stderr, expected)
 
 
 def run_deck(config, deck, folder):
