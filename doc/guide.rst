@@ -287,8 +287,9 @@ took before, so a run with a ramp below 0.5 ns keeps its deck, and the cap appli
 once both ramps reach 5 ns (a 5 ns slow-hot slew is an 8.3 ns ramp). The capture is
 decided at the closing edge, so the faster ramp sets the step, and it takes a fine
 one: the latch resolves in picoseconds whatever the ramps. Full searches at
-fast-cold (``scripts/constraint_step_benchmark.py --config fast-cold``, run as
-Budgets gives) found:
+fast-cold (``scripts/constraint_step_benchmark.py --config fast-cold --searches
+hold_rise_0_2 setup_rise_0_2 hold_rise_1_1``, with each step of the table) found,
+in ps:
 
 .. list-table::
    :header-rows: 1
@@ -298,29 +299,39 @@ Budgets gives) found:
      - 1 ps
      - 2 ps
      - 4 ps
-     - 10 ps, or ramp/25 of the slower ramp
+     - 10 ps
+     - slower ramp / 25
+     - faster ramp / 500
    * - hold, D rising (0.01 ns, 1.5 ns)
-     - -10.99 ps
-     - -10.99 ps
-     - -11.29 ps
-     - -12.21 ps
-     - -17.09 ps (slower ramp)
+     - -10.99
+     - -10.99
+     - -11.29
+     - -12.21
+     - -17.09
+     - -17.09
+     - -10.99
    * - setup, D rising (0.01 ns, 1.5 ns)
-     - 29.91 ps
-     - 30.21 ps
-     -
-     -
-     - 33.88 ps (slower ramp)
+     - 29.91
+     - 30.21
+     - 30.21
+     - 30.52
+     - 33.88
+     - 33.88
+     - 30.21
    * - hold, D rising (0.5 ns, 0.5 ns)
-     -
-     - 97.66 ps
-     - 97.66 ps
-     - 97.35 ps
-     - 95.22 ps (10 ps)
+     - 97.66
+     - 97.66
+     - 97.66
+     - 97.35
+     - 95.22
+     - 95.22
+     - 97.66
 
-Each search ends on an interval of 0.31 ps. A step taken from the slower ramp, as
-an arc deck's output transition would suggest, moved hold by three times the
-tolerance.
+Each search ends on an interval of 0.31 ps. A step taken from the slower ramp
+(10 ps at all three points) moved the first hold by three times the tolerance. The
+committed rule moved 11 of the 429 signoff-typical entries and 11 of the 409
+fast-cold entries from their values at the fixed 1 ps step (commit ``0fc2802``),
+by at most 0.15 of the tolerance, one bisection interval.
 ``tests/test_latch.py::test_halving_the_step_moves_no_constraint_at_the_largest_slews``
 halves the step on setup and hold, D rising and falling, at slow-hot's largest
 related and constrained slews (5 ns each), and on hold with D rising at the
@@ -631,13 +642,17 @@ Budgets
 -------
 
 The figures below were measured by the bench itself with ngspice 45. The CI rows
-come from one run of ``.ci/run`` on a fresh clone of commit ``@CI_COMMIT@``, pinned
-to cores 0 and 1 with ``taskset`` and with an empty ``HOME``, with the six cells,
+come from one run of ``.ci/run`` on a fresh clone of commit ``c4f2451``, pinned
+to cores 2 and 3 with ``taskset`` and with an empty ``HOME``, with the six cells,
 the four other clkinvkapwr sizes and the latch's constraints on their refined grids.
+A second run, of commit ``23a466c`` with the same package and decks, ran at the
+same time on cores 0 and 1 and took 52 min 15 s (characterise 1915 s, signoff
+192 s, tests 1017 s). Both stay within the hour but above the 50 minutes aimed at,
+because the latch's constraints at slow-hot now take 939 entries.
 ``make refine`` ran at commit ``bff65df``, with the first two cells, while
 ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both gave
 the committed grids and libraries exactly. The constraint refinement of the latch
-ran with the decks of ``@CI_COMMIT@`` on an eight-core machine, two workers each at
+ran with the decks of ``c4f2451`` on an eight-core machine, two workers each at
 signoff-typical and fast-cold and four, then six, at slow-hot, resumed once from
 the cache. The session rows come from ``scripts/session_benchmark.py`` and the
 step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
@@ -665,25 +680,27 @@ pinned to one core of its own.
        and 1329 at fast-cold (3577 s on two workers)
    * - two full slow-hot searches, setup and hold with D rising at 5 ns related and
        constrained slew (17 sessions each of two probes, one core)
-     - @STEP_OLD@ s at the fixed 1 ps step, @STEP_NEW@ s at the step set by the
-       ramp (10 ps there), the values within @STEP_DIFF@
+     - 196.0 s at the fixed 1 ps step, 147.8 s at the step set by the ramp (10 ps
+       there), each with 17 sessions that load the model library (8.7 s a load);
+       setup -222.27 and -222.02 ps, hold 277.46 and 276.44 ps (0.07 of the
+       tolerance)
    * - the latch's characterisation in CI, one core each (capacitance, enable arc
        and constraints)
-     - @LATCH_CPU@
+     - 567 s at signoff-typical, 1475 s at slow-hot, 577 s at fast-cold
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
    * - CI step ``install``
-     - @CI_INSTALL@ s
+     - 9 s
    * - CI step ``characterise``, ``make -j2 libs JOBS=1``, latch first
-     - @CI_CHARACTERISE@ s
+     - 1919 s
    * - CI step ``signoff``, the whole run with the four planted faults
-     - @CI_SIGNOFF@ s
-   * - CI step ``tests`` (@CI_TESTS_COUNT@ tests, with the direct decks, the held-out
+     - 150 s
+   * - CI step ``tests`` (650 tests, with the direct decks, the held-out
        delay and constraint decks, the standalone constraint decks, the timed paths
        and the edited model library)
-     - @CI_TESTS@ s
+     - 1033 s
    * - CI in all, 2 cores
-     - @CI_TOTAL@
+     - 51 min 51 s
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
 slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:
