@@ -335,6 +335,24 @@ def test_liberty_refuses_an_entry_that_was_not_searched():
         liberty.constraint_groups(found, "SLEEP_B", 3)
 
 
+def test_liberty_refuses_a_constraint_that_missed():
+    written = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": latch.SETUP,
+               "index_1": [0.01, 0.5], "index_2": [0.01, 0.5],
+               "tables": {"rise_constraint": [[0.01, 0.02], [0.03, 0.04]]}}
+    missed = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": latch.HOLD,
+              "left_out": [{"related": 0.2, "constrained": 0.3, "table": "rise_constraint",
+                            "error": 1.4}]}
+    assert liberty.constraint_groups({latch.SETUP: written}, "D", 3)
+    assert liberty.constraint_templates({latch.SETUP: written})
+    for first, second in ((latch.SETUP, latch.HOLD), (latch.HOLD, latch.SETUP)):
+        constraints = {first: written if first == latch.SETUP else missed,
+                       second: written if second == latch.SETUP else missed}
+        with pytest.raises(latch.LatchError, match="hold_falling missed"):
+            liberty.constraint_groups(constraints, "D", 3)
+        with pytest.raises(latch.LatchError, match="hold_falling missed"):
+            liberty.constraint_templates(constraints)
+
+
 # With ngspice
 
 @pytest.mark.ngspice

@@ -124,8 +124,9 @@ def read_constraints(path):
                 if bool(table["index_2"]) == (kind == PULSE):
                     raise DeckError(f"{path}: {kind} {name} has the wrong number of axes")
             groups[kind] = tables
-    if not groups:
-        raise DeckError(f"{path}: {LATCH} is written without any constraint")
+    if set(groups) != set(KINDS):
+        raise DeckError(f"{path}: {LATCH} holds {sorted(groups)}; a latch is written with"
+                        f" {', '.join(KINDS)} or left out")
     return groups
 
 
