@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 CONFIG ?= signoff-typical
-CONFIGS ?= signoff-typical slow-hot fast-cold
+CONFIGS ?= $(shell $(PYTHON) -m egcapwatch pairs --configurations)
+SAMPLE ?= $(shell $(PYTHON) -m egcapwatch pairs --sample)
 CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('configs/cells.toml', 'rb'))['cell']))")
 ARC_CELLS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('configs/cells.toml', 'rb'))['cell'] if not c.get('capacitance_only')))")
 JOBS ?= $(shell nproc)
@@ -12,7 +13,8 @@ export JOBS RUN
 SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 GRIDS := configs/grids.toml configs/brackets.toml
 
-.PHONY: default all lib libs refine liberty report invariants delta histograms baseline test signoff bench clean
+.PHONY: default all lib libs sample keys records merge refine liberty report invariants delta \
+	histograms baseline test signoff bench clean
 
 default: lib
 
@@ -33,57 +35,73 @@ build/results/$(1)/$(2).json: configs/$(1).toml $(SOURCES) $(GRIDS)
 endef
 $(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(config),$(cell)))))
 
-define lib_rule
-build/lib/$(1)/egcapwatch__$(1).lib: $(foreach cell,$(CELLS),build/results/$(1)/$(cell).json)
-	$(PYTHON) -m egcapwatch merge $(1)
-endef
-$(foreach config,$(CONFIGS),$(eval $(call lib_rule,$(config))))
+# Write every configuration's library from the records, fresh where this tree has
+# characterised a pair and committed for the rest
+merge:
+	$(foreach config,$(CONFIGS),$(PYTHON) -m egcapwatch merge $(config) &&) true
 
-lib: build/lib/$(CONFIG)/egcapwatch__$(CONFIG).lib
+lib: $(foreach cell,$(CELLS),build/results/$(CONFIG)/$(cell).json)
+	$(PYTHON) -m egcapwatch merge $(CONFIG)
 
 # Start the latch's constraint searches first, the longest jobs, so that make -j
 # spreads the rest around them
 FIRST_CELLS ?= sky130_fd_sc_hd__lpflow_inputisolatch_1
-libs: $(foreach config,$(CONFIGS),$(foreach cell,$(FIRST_CELLS),build/results/$(config)/$(cell).json)) \
-	$(foreach config,$(CONFIGS),build/lib/$(config)/egcapwatch__$(config).lib)
+FIRST = $(filter $(foreach cell,$(FIRST_CELLS),%/$(cell)),$(1))
+ordered = $(call FIRST,$(1)) $(filter-out $(call FIRST,$(1)),$(1))
+ALL_PAIRS := $(foreach config,$(CONFIGS),$(foreach cell,$(CELLS),$(config)/$(cell)))
+
+libs: $(foreach pair,$(call ordered,$(ALL_PAIRS)),build/results/$(pair).json)
+	$(MAKE) merge
+
+# Characterise the CI sample afresh and write every library
+sample: $(foreach pair,$(call ordered,$(SAMPLE)),build/results/$(pair).json)
+	$(PYTHON) -m egcapwatch pairs --sample > /dev/null
+	$(MAKE) merge
 
 all: libs
 
-# Refine, build and copy the libraries into the committed tree
-liberty:
-	$(MAKE) refine
-	$(MAKE) libs
+# Check every committed record against the decks that it was measured with
+keys:
+	$(PYTHON) -m egcapwatch keys
+
+# Commit the fresh records whose keys are current
+records:
+	$(PYTHON) -m egcapwatch records
+
+# Write the committed libraries from the records, with no ngspice run
+liberty: merge
 	$(foreach config,$(CONFIGS),mkdir -p liberty/$(config) && cp build/lib/$(config)/egcapwatch__$(config).lib liberty/$(config)/;)
 
 # List moves against AGAINST, a commit, and signoff's largest items where it has run
 AGAINST ?=
 SIGNOFF_REPORT := build/signoff/egcapwatch/report.json
-report: libs
+report: sample
 	$(PYTHON) -m egcapwatch report $(CONFIGS) $(if $(AGAINST),--against $(AGAINST)) \
 		$(if $(wildcard $(SIGNOFF_REPORT)),--signoff $(SIGNOFF_REPORT)) \
 		$(if $(wildcard reports/first-cells.notes.md),--notes reports/first-cells.notes.md)
 
-invariants: libs
+invariants: sample
 	$(PYTHON) -m egcapwatch invariants $(CONFIGS)
 
 # Delta reports of every configuration pair, and error histograms once signoff has run
-delta: libs invariants
+delta: sample invariants
 	$(PYTHON) -m egcapwatch delta signoff-typical slow-hot
 	$(PYTHON) -m egcapwatch delta signoff-typical fast-cold
 	$(PYTHON) -m egcapwatch delta slow-hot fast-cold
 
-histograms: libs
+histograms: sample
 	$(PYTHON) -m egcapwatch histograms $(CONFIGS)
 
-test: libs invariants
-	$(PYTHON) -m pytest -v -ra
+test: sample invariants
+	$(PYTHON) -m egcapwatch keys
+	$(PYTHON) -m pytest -v -ra --durations=60
 
 # Commit the results tables as the regression baseline, naming the commit they came from
-baseline: libs
+baseline: sample
 	$(foreach config,$(CONFIGS),(echo "# Baseline from make libs at commit $$(git describe --always --dirty)"; \
 		cat build/results/$(config).csv) > results/$(config).csv;)
 
-signoff: libs
+signoff: sample
 	signoff run signoff/egcapwatch.toml
 
 bench:

@@ -4,8 +4,8 @@ Design review
 The findings below come from the design review of the plan, which looked for three
 kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
 from a later review of the capacitance definition, from reviews of the first
-landing and of the six cells' landing, and from a second review of the plan that
-was filed as a list of cases.
+landing and of the six cells' landing, from a review of the plan for the fixed CI
+sample, and from a second review of the plan that was filed as a list of cases.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -262,6 +262,66 @@ runs. The rows below are the findings that concern the latch's constraints.
        capture kind and edge at four slew pairs and holds every constant of the
        judge and the search (``tests/test_latch.py::test_constraint_key_changes_with_each_constant``,
        ``test_constraint_key_changes_with_each_capture_waveform``).
+
+Review of the fixed sample
+--------------------------
+
+The plan for CI on a fixed sample of pairs was reviewed by reading the Makefile, the
+CI script, the signoff configuration, the merge code and the fault patches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 35
+     - A header written from the sample's records alone would lack the table
+       templates that the committed fragments use, so OpenSTA and Yosys would stop
+       on an undefined template.
+     - high
+     - Every pair has a committed record (``results/CONFIG/CELL.json``), and
+       ``egcapwatch merge`` writes every fragment and every header from the fresh
+       and committed records, so signoff's ``liberty`` check reads whole libraries
+       in every CI run. ``tests/test_records.py::test_writer_change_needs_no_ngspice``
+       writes all three libraries from the committed records of a copy with no
+       ngspice on its path.
+   * - 36
+     - A slow-hot push applied at the merge of fresh fragments would reach only
+       the sample's slow-hot cells, so six of nine written slow-hot pins would never
+       be pushed.
+     - high
+     - The merge writes every cell from its record, so the push reaches every
+       slow-hot value, and the fault's message names inputiso1p_1 A, a pin that CI
+       does not characterise at slow-hot (signoff ``faults``, ``slow_hot_push``).
+   * - 37
+     - A key of decks, start-up, models, netlist and ngspice version would not tie a
+       record to the code that turns measurements into values.
+     - high
+     - The key holds the source of every module that ``egcapwatch/characterise.py``
+       imports. ``tests/test_records.py::test_measurement_function_fails_the_latch``
+       changes the latch's delay judge on a copy, with no constant touched, and
+       finds the key step failing on the latch's pairs (on all 30, as every key
+       holds that source).
+   * - 38
+     - A pair left out of its library and outside the sample would leave no file
+       for CI to check.
+     - medium
+     - Every pair, written or left out, has a record with its key.
+       ``tests/test_records.py::test_deleted_record_is_named`` deletes one on a
+       copy and finds the key step naming the pair and the command that measures it
+       again, and the merge naming the file.
+   * - 39
+     - Netlists for signoff's ``netlist`` key would exist only for the simulated
+       pairs, and written through the bench's own deck text a planted length fault
+       would reach signoff's netlist too.
+     - high (with the extracted configurations)
+     - Not built yet: no configuration reads an extracted netlist, and signoff
+       reads the kit's netlist at every configuration. The row
+       ``spec:config:signoff-typical-extracted`` stands until the key step writes
+       ``build/netlists/CONFIG/CELL.sp`` for every pair by code of its own.
 
 Second review, cases
 --------------------

@@ -229,8 +229,7 @@ written as ``$PDK_ROOT``. ``make libs`` measures the tables on the committed
 breakpoints only, with the committed calibration and no probes, and stops with
 the command to run when an arc's key differs from the current decks. You run
 ``make refine`` and commit ``configs/grids.toml`` after a change of model
-library, start-up file, options, netlist or deck template. ``make liberty`` runs
-it first.
+library, start-up file, options, netlist or deck template.
 
 A probe still past the whole tolerance after the last round keeps its cell out
 of the library. ``build/lib/CONFIG/left-out.txt`` gives the cell's worst probe
@@ -403,18 +402,91 @@ the key already holds the brackets to the decks that found them.
 Liberty
 -------
 
-``python3 -m egcapwatch characterise CONFIG CELL`` writes the measured records
-to ``build/results/CONFIG/CELL.json``. ``make lib`` writes each cell's fragment
-``build/fragments/CONFIG/CELL.lib`` from those records, merges the fragments under
-a header generated from the configuration into
+``python3 -m egcapwatch characterise CONFIG CELL`` writes the measured record of
+one pair of configuration and cell to ``build/results/CONFIG/CELL.json`` (see
+Records below). ``python3 -m egcapwatch merge CONFIG`` writes each cell's fragment
+``build/fragments/CONFIG/CELL.lib`` from the records of that configuration, merges
+the fragments under a header generated from the configuration into
 ``build/lib/CONFIG/egcapwatch__CONFIG.lib`` and writes the results table
 ``build/results/CONFIG.csv``. The header carries the kit's units, thresholds,
-``operating_conditions`` and every ``voltage_map`` that a ``pg_pin`` names. Each
-cell carries its area, its ``pg_pin`` groups (KAPWR as ``backup_power``),
-``related_power_pin`` and ``related_ground_pin`` on every signal pin, its function
-and the isolation and always-on attributes. ``make liberty`` copies the libraries
-to ``liberty/``, where signoff's ``rebuilt`` check holds them equal to a fresh
-build.
+``operating_conditions``, every ``voltage_map`` that a ``pg_pin`` names and every
+table template that its cells use. Each cell carries its area, its ``pg_pin``
+groups (KAPWR as ``backup_power``), ``related_power_pin`` and
+``related_ground_pin`` on every signal pin, its function and the isolation and
+always-on attributes. ``make liberty`` writes every library from the records, with
+no ngspice run, and copies it to ``liberty/``, where signoff's ``rebuilt`` check
+holds it equal to the libraries that CI writes.
+
+Records and the CI sample
+-------------------------
+
+Every pair of configuration and cell, written to its library or left out, has a
+committed record ``results/CONFIG/CELL.json``. It holds the measured values only:
+each pin's switching, held and transition charges per edge with its swing, states
+and clamp levels, the delay and transition tables on the committed breakpoints
+with the arcs' misses, the latch's constraint tables with each entry's final
+interval, and the misses of a timing type that is left out. Search histories, run
+counts and times are not kept. The 30 records take 328 kB.
+
+Each record carries its measurement key, the SHA-256 of what its values depend on:
+
+- every deck that the pair's characterisation renders on the committed breakpoints
+  and calibration of ``configs/grids.toml`` and from the committed brackets of
+  ``configs/brackets.toml`` (each search's reference, its bracket ends where it is
+  not narrowed, and its first probe), each with its start-up text and its model
+  library section and netlist expanded in full;
+- the pair's entries of both committed files and its settings in
+  ``configs/cells.toml``;
+- the ngspice version;
+- the source of every module that ``egcapwatch/characterise.py`` imports (arcs,
+  cache, capacitance, cells, characterise, config, grids, kit, latch, records and
+  session).
+
+The kit's install folder is written as ``$PDK_ROOT``, so the key does not depend
+on where the kit or the project lies. The Liberty writer, the checks and the
+reports are not in the key, because CI runs them afresh on every record.
+
+``make keys`` renders the decks of every pair, which runs no ngspice, and fails
+on a pair whose committed record is missing, cannot be read or was measured under
+another key, naming the pair and the command that measures it again,
+``python3 -m egcapwatch record CONFIG CELL``. That command characterises the pair
+and copies its fresh record to ``results/``. A fresh record in ``build/results/``
+whose key is no longer current fails the step as well. After a change of deck
+template, measurement code, model library, start-up file, options, netlist or
+breakpoints, you run ``make refine`` where the step asks for it, then
+``make libs``, ``make records`` and ``make liberty``, and commit ``results/``,
+``liberty/`` and the grids. A change of the Liberty writer alone needs
+``make liberty`` only.
+
+``configs/sample.toml`` names the configurations that are written and the pairs
+that CI characterises afresh. It holds every cell at one configuration at least,
+every configuration with a cell, the latch once (its constraint searches are the
+longest job) and the four capacitance-only clkinvkapwr sizes at every
+configuration, which the rise of capacitance with drive reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - pairs characterised in CI
+   * - signoff-typical
+     - inputisolatch_1, inputiso1p_1, clkinvkapwr_1, _2, _4 and _16
+   * - slow-hot
+     - isobufsrc_4, lsbuf_lh_isowell_tap_1, clkinvkapwr_1, _2, _4 and _16
+   * - fast-cold
+     - clkinvkapwr_8, clkbufkapwr_2, clkinvkapwr_1, _2, _4 and _16
+
+``make sample`` characterises these pairs and writes every library with the
+current writer, from the fresh record of a pair where this tree has one and from
+the committed record for the rest. signoff then judges each merged library whole,
+so every cell and arc is simulated again by signoff at every configuration, and
+its ``rebuilt`` check holds the libraries to ``liberty/``. The bench's own checks
+(direct runs, kit median, invariants, delta reports, held-out points, timed paths
+and mapping) read the merged libraries and every record in the same way. A sample
+file that names a configuration or cell that does not exist, names a pair twice or
+leaves a cell or configuration out, a pair of the sample without committed
+breakpoints, and a record that cannot be parsed each stop the run with the file
+and line named.
 
 Checks
 ------
@@ -457,6 +529,10 @@ Checks
    * - committed breakpoints and constraint brackets found under the current decks
      - equal deck keys
      - ``make libs``, ``tests/test_refine.py`` and ``tests/test_latch.py``
+   * - every pair's committed record measured under the current decks, code and
+       breakpoints
+     - equal measurement keys
+     - ``make keys`` (CI's first step) and ``tests/test_records.py``
    * - every written capacitance and Miller part against the direct decks
      - 5% or 0.05 fF, every value (accuracy gate)
      - ``tests/test_direct.py``
@@ -539,8 +615,9 @@ and every pin stands in ``signoff/pending`` with its ratio. A pin whose Miller p
 is zero by definition meets "held at most switching" and "Miller at least zero"
 by definition, with the measured figures beside it.
 
-The results tables of ``make libs`` are committed as ``results/CONFIG.csv`` by
-``make baseline``, whose first line names the commit that made them.
+The results tables that the merge writes from every record are committed as
+``results/CONFIG.csv`` by ``make baseline``, whose first line names the commit that
+made them.
 
 Delta reports and histograms
 ----------------------------

@@ -374,6 +374,12 @@ class Characteriser:
         for pair, request in zip(wanted, requests):
             self.results[pair] = self.arc.tables(values[request[0]])
 
+    def grid_points(self, slews, loads, calibration):
+        """The points that measure() runs on committed breakpoints (ns, pF)."""
+        self.calibration = calibration
+        return [self.arc.point(*self.request(slew * 1e-9, load * 1e-12))
+                for slew in slews for load in loads]
+
     def grid_tables(self, slews, loads):
         return {name: [[self.results[(slew, load)][name] for load in loads] for slew in slews]
                 for name in TABLES}

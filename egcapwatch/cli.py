@@ -7,14 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, capacitance, cells, checks, config as config_module, delta, devices, grids,
-               histograms, kit, latch, liberty, report)
+from . import (arcs, capacitance, cells, characterise as characterisation, checks,
+               config as config_module, delta, devices, grids, histograms, kit, latch, liberty,
+               records, report)
 
 BUILD = Path("build")
-
-
-def results_path(config_name, cell):
-    return BUILD / "results" / config_name / f"{cell}.json"
 
 
 def refine_path(config_name, cell):
@@ -27,78 +24,8 @@ def brackets_path(config_name, cell):
     return path
 
 
-def prepare(config_name, cell_name):
-    config = config_module.load(config_name)
-    if cell_name not in config.cells:
-        raise SystemExit(f"{cell_name} is not in the sample (configs/cells.toml)")
-    cell = config.cells[cell_name]
-    kit.check_ports(cell, kit.read_subckt(cell_name)[0])
-    return config, cell
-
-
-def characterise(config_name, cell_name, pins=None):
-    config, cell = prepare(config_name, cell_name)
-    run_dir = BUILD / "run" / config_name / cell_name
-    path = results_path(config_name, cell_name)
-    started = time.time()
-    if pins:
-        # Measure only the named pins again and keep the rest of the stored results
-        if not path.is_file():
-            raise SystemExit(f"no results for {cell_name} at {config_name} to update")
-        record = json.loads(path.read_text())
-        print(f"{config_name} {cell_name}: capacitance of {', '.join(pins)}", flush=True)
-        record["capacitance"].update(capacitance.measure(config, cell, run_dir / "capacitance",
-                                                         pins=pins))
-    else:
-        only = config_module.sample()[cell_name].get("capacitance_only", False)
-        print(f"{config_name} {cell_name}: capacitance", flush=True)
-        measured = capacitance.measure(config, cell, run_dir / "capacitance")
-        record = {"config": config_name, "cell": cell_name, "area": kit.lef_area(cell_name),
-                  "temperature_outside": kit.temperature_outside(config.temp),
-                  "capacitance_only": only, "capacitance": measured, "arcs": {}}
-        if not only:
-            refined = grids.lookup(grids.read(arcs.GRIDS), config_name, cell_name)
-            print(f"{config_name} {cell_name}: delay and transition tables", flush=True)
-            record["arcs"] = arcs.measure(config, cell, run_dir / "arcs", refined)
-        if "latch" in cell:
-            committed = grids.read_brackets(latch.BRACKETS).get(config_name, {}).get(cell_name)
-            if committed is None:
-                raise latch.LatchError(f"{cell_name} at {config_name}: no committed constraint"
-                                       f" brackets; run `make refine CONFIGS={config_name}`")
-            print(f"{config_name} {cell_name}: constraint searches", flush=True)
-            record["constraints"] = measure_constraints(config, cell, run_dir / "constraints",
-                                                        committed)
-    record["seconds"] = round(time.time() - started, 1)
-
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
-    print(f"{config_name} {cell_name}: done in {record['seconds']} s", flush=True)
-
-
-def measure_constraints(config, cell, run_dir, committed):
-    """The latch's constraints on the committed grids, less those that still miss.
-
-    A timing type whose refined grid still misses between points is not searched;
-    its record holds the measured misses under "left_out" instead of tables, and the
-    merge leaves the whole cell out.
-    """
-    grids = committed.get("grids", {})
-    missed = {kind for kind, grid in grids.items() if grid.get("misses")}
-    only = None
-    if missed:
-        _, searches, _, _ = latch.plan(config, cell, grids)
-        only = {search.key for search in searches if search.kind not in missed}
-    found = latch.constraints(config, cell, run_dir, committed=committed, only=only,
-                              progress=lambda text: print(text, flush=True))
-    for kind, record in found.items():
-        if kind in missed:
-            found[kind] = {"pin": record["pin"], "related_pin": record["related_pin"],
-                           "timing_type": kind, "left_out": grids[kind]["misses"]}
-    return found
-
-
 def refine(config_name, cell_name):
-    config, cell = prepare(config_name, cell_name)
+    config, cell = characterisation.prepare(config_name, cell_name)
     started = time.time()
     print(f"{config_name} {cell_name}: refining the breakpoints", flush=True)
     refined = arcs.refine(config, cell, BUILD / "run" / config_name / cell_name / "refine")
@@ -151,13 +78,98 @@ def collect(config_names):
 
 
 def load_results(config_name, names):
-    results = {}
-    for name in names:
-        path = results_path(config_name, name)
-        if not path.is_file():
-            raise SystemExit(f"no results for {name} at {config_name}: run make first")
-        results[name] = json.loads(path.read_text())
-    return results
+    """Every cell's record, fresh where this tree has characterised it, else committed."""
+    return {name: records.load(config_name, name, BUILD.parent) for name in names}
+
+
+def pairs(only_sample=False, configurations=False):
+    """Every pair as CONFIG/CELL, the CI sample's alone, or the written configurations."""
+    sample = config_module.sample()
+    if configurations:
+        print(" ".join(sample.configurations))
+        return
+    chosen = sample.pairs if only_sample else sample.every_pair(config_module.cell_entries())
+    for config_name, cell in chosen:
+        print(f"{config_name}/{cell}")
+
+
+def current_keys(sample):
+    """Each pair's measurement key from its decks, or the error that stops it from rendering."""
+    found = {}
+    for config_name in sample.configurations:
+        config = config_module.load(config_name)
+        for cell in config.cells:
+            try:
+                found[(config_name, cell)] = characterisation.measurement_key(
+                    config, config.cells[cell])
+            except (arcs.ArcError, latch.LatchError, grids.GridError) as error:
+                if (config_name, cell) in sample.lines:
+                    error = f"{sample.where(config_name, cell)}: {error}"
+                found[(config_name, cell)] = RuntimeError(str(error))
+    return found
+
+
+def keys():
+    """Check the committed record of every pair, and any fresh one, against its decks."""
+    sample = config_module.sample()
+    started = time.time()
+    found = current_keys(sample)
+    stale = []
+    for (config_name, cell), key in found.items():
+        command = characterisation.rebuild_command(config_name, cell)
+        committed = records.committed_path(config_name, cell, BUILD.parent)
+        problems = []
+        if isinstance(key, Exception):
+            problems.append(str(key))
+        else:
+            try:
+                if records.read(committed, config_name, cell)["key"] != key:
+                    problems.append(f"{committed} was measured under other decks, models,"
+                                    f" breakpoints or code; run `{command}` and commit it")
+            except records.RecordError as error:
+                problems.append(f"{error}; run `{command}` and commit {committed}")
+            fresh = records.fresh_path(config_name, cell, BUILD.parent)
+            if fresh.is_file():
+                try:
+                    if records.read(fresh, config_name, cell)["key"] != key:
+                        problems.append(f"{fresh} is stale; run `python3 -m egcapwatch"
+                                        f" characterise {config_name} {cell}` or delete it")
+                except records.RecordError as error:
+                    problems.append(str(error))
+        print(f"{config_name} {cell}: {'; '.join(problems) if problems else 'current'}",
+              flush=True)
+        stale += [f"{config_name} {cell}: {problem}" for problem in problems]
+    print(f"checked the keys of {len(found)} pairs in {time.time() - started:.1f} s")
+    if stale:
+        raise records.RecordError(f"{len(stale)} stale or missing records:\n"
+                                  + "\n".join(stale))
+
+
+def commit_records(chosen=None):
+    """Copy every fresh record whose key is current into the committed records.
+
+    chosen limits the copy to some (configuration, cell) pairs.
+    """
+    sample = config_module.sample()
+    copied = 0
+    for config_name in sample.configurations:
+        config = config_module.load(config_name)
+        for cell in config.cells:
+            if chosen is not None and (config_name, cell) not in chosen:
+                continue
+            fresh = records.fresh_path(config_name, cell, BUILD.parent)
+            if not fresh.is_file():
+                continue
+            record = records.read(fresh, config_name, cell)
+            if record["key"] != characterisation.measurement_key(config, config.cells[cell]):
+                raise records.RecordError(f"{fresh} is stale; run `python3 -m egcapwatch"
+                                          f" characterise {config_name} {cell}` first")
+            target = records.committed_path(config_name, cell, BUILD.parent)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_bytes(fresh.read_bytes())
+            copied += 1
+            print(f"{config_name} {cell}: {target}")
+    print(f"committed {copied} records")
 
 
 def left_out(results):
@@ -187,6 +199,10 @@ def merge(config_name):
     out = BUILD / "lib" / config_name / f"egcapwatch__{config_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
 
+    fresh = [name for name in results
+             if records.fresh_path(config_name, name, BUILD.parent).is_file()]
+    print(f"{config_name}: {len(fresh)} fresh records, {len(results) - len(fresh)} committed")
+
     # Keep every cell with a missed arc or constraint out of the library, and say so
     missed = left_out(results)
     lines = []
@@ -210,6 +226,7 @@ def merge(config_name):
                              record["arcs"], groups))
     out.write_text(liberty.merge(config, kept, fragments))
     table = BUILD / "results" / f"{config_name}.csv"
+    table.parent.mkdir(parents=True, exist_ok=True)
     write_table(results, table)
     print(f"{config_name}: wrote {out} and {table}")
 
@@ -270,10 +287,20 @@ def compare(args, parser):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="egcapwatch")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("characterise", help="measure one cell at one configuration")
+    run = commands.add_parser("characterise", help="measure one cell at one configuration"
+                              " into its fresh record")
     run.add_argument("config")
     run.add_argument("cell")
     run.add_argument("--pins", nargs="+", help="measure only these pins' capacitance again")
+    again = commands.add_parser("record", help="measure one pair and commit its record")
+    again.add_argument("config")
+    again.add_argument("cell")
+    commands.add_parser("records", help="commit every fresh record whose key is current")
+    commands.add_parser("keys", help="check every committed record's key against its decks")
+    listing = commands.add_parser("pairs", help="list every pair of configuration and cell")
+    listing.add_argument("--sample", action="store_true", help="only the CI sample's pairs")
+    listing.add_argument("--configurations", action="store_true", help="only the names of the"
+                         " configurations that are written")
     refining = commands.add_parser("refine", help="refine the breakpoints of one cell's arcs")
     refining.add_argument("config")
     refining.add_argument("cell")
@@ -306,7 +333,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
-            characterise(args.config, args.cell, args.pins)
+            characterisation.characterise(args.config, args.cell, args.pins)
+        elif args.command == "record":
+            characterisation.characterise(args.config, args.cell)
+            commit_records([(args.config, args.cell)])
+        elif args.command == "records":
+            commit_records()
+        elif args.command == "keys":
+            keys()
+        elif args.command == "pairs":
+            pairs(args.sample, args.configurations)
         elif args.command == "refine":
             refine(args.config, args.cell)
         elif args.command == "grids":
@@ -325,7 +361,7 @@ def main(argv=None):
                 histograms.write(config_name, args.output, load_results)
     except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError,
             checks.CheckError, devices.DeviceError, latch.LatchError, delta.DeltaError,
-            histograms.HistogramError) as error:
+            histograms.HistogramError, records.RecordError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

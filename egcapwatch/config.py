@@ -9,6 +9,7 @@ from . import kit
 
 CONFIG_DIR = Path("configs")
 CELLS_FILE = CONFIG_DIR / "cells.toml"
+SAMPLE_FILE = CONFIG_DIR / "sample.toml"
 KEYS = {"liberty", "models", "ngspice", "capacitance", "constraints"}
 NGSPICE_KEYS = {"options", "method", "startup"}
 KIT_STARTUP = "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit"
@@ -56,8 +57,8 @@ class Config:
         return " ".join(words + [f"method={self.method}"])
 
 
-def sample(path=CELLS_FILE):
-    """The fixed sample of cells, in order, with their settings."""
+def cell_entries(path=CELLS_FILE):
+    """The cells of every configuration, in order, with their settings."""
     data = tomllib.loads(Path(path).read_text())
     cells = data.get("cell", [])
     if not cells:
@@ -71,8 +72,104 @@ def sample(path=CELLS_FILE):
 
 
 def library_cells(path=CELLS_FILE):
-    """Cells of the sample that the written library holds, with their arcs."""
-    return [name for name, entry in sample(path).items() if not entry.get("capacitance_only")]
+    """Cells that the written library holds, with their arcs."""
+    return [name for name, entry in cell_entries(path).items() if not entry.get("capacitance_only")]
+
+
+def line_of(text, value, occurrence=1):
+    """Line number of the given occurrence of a quoted value in a TOML text, else 0.
+
+    Basic and literal strings both count, and comment lines do not.
+    """
+    seen = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("#"):
+            continue
+        seen += line.count(f'"{value}"') + line.count(f"'{value}'")
+        if seen >= occurrence:
+            return number
+    return 0
+
+
+@dataclass
+class Sample:
+    """The configurations that are written and the pairs that CI characterises afresh."""
+    configurations: list
+    pairs: list
+    path: Path
+    lines: dict
+
+    def where(self, config_name, cell):
+        return f"{self.path} line {self.lines[(config_name, cell)]}"
+
+    def every_pair(self, cells):
+        return [(config_name, cell) for config_name in self.configurations for cell in cells]
+
+
+def sample(path=SAMPLE_FILE, cells_path=CELLS_FILE, directory=CONFIG_DIR):
+    """The CI sample: every configuration and the pairs of configuration and cell in it.
+
+    Every named configuration needs its file, every cell must be in the cell list,
+    and the pairs must hold every cell and every configuration once at least.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+        data = tomllib.loads(text)
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    unknown = set(data) - {"configurations", "sample"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    names = data.get("configurations")
+    if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
+        raise ConfigError(f"{path} line {line_of(text, 'configurations') or 1}: configurations"
+                          " must be a list of names")
+    known_cells = cell_entries(cells_path)
+    for number, name in enumerate(names):
+        if not (Path(directory) / f"{name}.toml").is_file():
+            raise ConfigError(f"{path} line {line_of(text, name)}: no run configuration"
+                              f" {Path(directory) / f'{name}.toml'}")
+        if name in names[:number]:
+            raise ConfigError(f"{path} line {line_of(text, name, 2)}: {name} is named twice")
+
+    # Read the pairs, each with the line that names it
+    pairs, lines, seen = [], {}, {}
+    groups = data.get("sample", [])
+    if not isinstance(groups, list) or not groups:
+        raise ConfigError(f"{path}: no [[sample]] entries")
+    for group in groups:
+        if set(group) != {"config", "cells"} or not isinstance(group["cells"], list):
+            raise ConfigError(f"{path}: a [[sample]] holds a config and a list of cells,"
+                              f" not {sorted(group)}")
+        config_name = group["config"]
+        seen[config_name] = seen.get(config_name, 0) + 1
+        if config_name not in names:
+            raise ConfigError(f"{path} line {line_of(text, config_name, seen[config_name])}: sample"
+                              f" configuration {config_name} is not one of {names}")
+        for cell in group["cells"]:
+            seen[cell] = seen.get(cell, 0) + 1
+            where = f"{path} line {line_of(text, cell, seen[cell])}"
+            if cell not in known_cells:
+                raise ConfigError(f"{where}: cell {cell} is not in {cells_path}")
+            if (config_name, cell) in lines:
+                raise ConfigError(f"{where}: {config_name} {cell} is named twice")
+            lines[(config_name, cell)] = line_of(text, cell, seen[cell])
+            pairs.append((config_name, cell))
+
+    # Hold every cell and every configuration
+    for cell in known_cells:
+        if cell not in {cell for _, cell in pairs}:
+            cells_text = Path(cells_path).read_text()
+            raise ConfigError(f"{cells_path} line {line_of(cells_text, cell)}: {path} holds no"
+                              f" pair of {cell}")
+    for name in names:
+        if name not in {name for name, _ in pairs}:
+            raise ConfigError(f"{path} line {line_of(text, name)}: the sample holds no pair of"
+                              f" {name}")
+    return Sample(configurations=list(names), pairs=pairs, path=path, lines=lines)
 
 
 def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
@@ -124,7 +221,7 @@ def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
         raise ConfigError(f"{path}: ngspice start-up file {startup} is unreadable"
                           f" ({error})") from None
 
-    cells = list(cells if cells is not None else sample())
+    cells = list(cells if cells is not None else cell_entries())
     data_kit = kit.load_liberty(stem, cells, kit_cache)
     return Config(name=name, liberty=stem, process=kit.process_of(stem), models=models,
                   section=section, options=options, method=method, window=window,

@@ -665,6 +665,55 @@ def narrow(searches, committed, where):
         search.narrowed = True
 
 
+def checked_grids(bench, committed):
+    """The committed breakpoints, once the brackets' key is the current decks'."""
+    where = f"{bench.cell['name']} at {bench.config.name}"
+    if committed.get("key") != deck_key(bench):
+        raise LatchError(f"{where}: the constraint brackets were found under other"
+                         f" decks; run `make refine CONFIGS={bench.config.name}` and commit"
+                         f" {BRACKETS}")
+    if "grids" not in committed:
+        raise LatchError(f"{where}: no committed constraint breakpoints; run"
+                         f" `make refine CONFIGS={bench.config.name}` and commit {BRACKETS}")
+    return committed["grids"]
+
+
+def searched(config, cell, grids):
+    """Keys of the searches on committed grids, less those of a timing type that misses.
+
+    None where every timing type is searched.
+    """
+    missed = {kind for kind, grid in grids.items() if grid.get("misses")}
+    if not missed:
+        return None
+    _, searches, _, _ = plan(config, cell, grids)
+    return {search.key for search in searches if search.kind not in missed}
+
+
+def committed_captures(config, cell, committed, netlist=None):
+    """Every capture that constraints() can run from committed brackets, with its deck.
+
+    That is each search's reference, the bracket ends where it is not narrowed, and
+    its first probe, whether or not the bracket ends leave it one to make.
+    """
+    bench = Bench(config, cell, netlist)
+    grids = checked_grids(bench, committed)
+    only = searched(config, cell, grids)
+    _, searches, _, _ = plan(config, cell, grids)
+    narrow(searches, committed, f"{cell['name']} at {config.name}")
+    found = []
+    for search in searches:
+        if only is not None and search.key not in only:
+            continue
+        margins = [(search.bisection.high + SETTLE * 1e9, "reference")]
+        if not search.narrowed:
+            margins += [(search.bisection.high, "high"), (search.bisection.low, "low")]
+        margins.append((search.bisection.probe(), "probe"))
+        for margin, label in margins:
+            found += captures(bench, search, margin, label)
+    return bench, found
+
+
 def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, only=None,
                 committed=None, grids=None):
     """Setup, hold and pulse width of a latch by batched bisection, tables in ns.
@@ -679,18 +728,10 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     """
     bench = Bench(config, cell, netlist)
     if committed is not None:
-        where = f"{cell['name']} at {config.name}"
-        if committed.get("key") != deck_key(bench):
-            raise LatchError(f"{where}: the constraint brackets were found under other"
-                             f" decks; run `make refine CONFIGS={config.name}` and commit"
-                             f" {BRACKETS}")
-        if "grids" not in committed:
-            raise LatchError(f"{where}: no committed constraint breakpoints; run"
-                             f" `make refine CONFIGS={config.name}` and commit {BRACKETS}")
-        grids = committed["grids"]
+        grids = checked_grids(bench, committed)
     groups, searches, half, count = plan(config, cell, grids)
     if committed is not None:
-        narrow(searches, committed, where)
+        narrow(searches, committed, f"{cell['name']} at {config.name}")
         count = NARROW_HALVINGS
     if only is not None:
         unknown = set(only) - {search.key for search in searches}

@@ -1,5 +1,6 @@
 # ngspice sessions
 
+import hashlib
 import math
 import os
 import re
@@ -102,6 +103,28 @@ def deck_text(template, deck, point):
 
 def point_key(template, deck, point, version):
     return cache_module.key(deck_text(template, deck, point), version)
+
+
+_digests = {}
+
+
+def deck_digest(template, deck, point, root):
+    """SHA-256 of the start-up text and the deck that holds this point alone.
+
+    The kit's install folder root is written as $PDK_ROOT, and the expanded head is
+    hashed once, so every point of a pair can be hashed in seconds.
+    """
+    text = render(template, deck, [point])
+    head, marker, tail = text.partition(".control")
+    expanded = _expanded_head(head)
+    if expanded not in _digests:
+        _digests[expanded] = hashlib.sha256(expanded.replace(root, "$PDK_ROOT").encode()
+                                            ).hexdigest()
+    digest = hashlib.sha256()
+    for part in (startup(deck), _digests[expanded], marker + tail.replace(root, "$PDK_ROOT")):
+        digest.update(part.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()
 
 
 def parse(text, points, origin):

@@ -9,7 +9,7 @@ import pytest
 from egcapwatch import config
 
 ROOT = Path(__file__).resolve().parents[1]
-SAMPLE = list(config.sample(ROOT / "configs" / "cells.toml"))
+SAMPLE = list(config.cell_entries(ROOT / "configs" / "cells.toml"))
 
 
 @pytest.fixture(scope="session")

@@ -28,7 +28,7 @@ FAILURE = re.compile(r"\berror\b|failed|timestep too small|singular matrix|abort
 
 def built(path):
     path = Path(path)
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
+    assert path.is_file(), f"{path} is missing: run make sample before the tests"
     return path
 
 
@@ -210,7 +210,7 @@ def compare(written, direct, left_out, scale=1e3):
 
 def direct_sample(config_name, direct):
     """Direct figures of the library's cells, of the capacitance-only cells, and of the rest."""
-    sample = config_module.sample()
+    sample = config_module.cell_entries()
     missing = sorted(set(sample) - {cell for cell, _ in direct})
     assert not missing, f"{config_name}: the direct deck lacks sample cells {missing}"
     groups = ({}, {}, {})

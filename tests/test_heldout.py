@@ -25,7 +25,7 @@ TRAN_LINE = re.compile(rf"^\.tran ({NUMBER}) ({NUMBER})$")
 
 def built(path):
     path = Path(path)
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
+    assert path.is_file(), f"{path} is missing: run make sample before the tests"
     return path
 
 

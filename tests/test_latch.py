@@ -1,14 +1,14 @@
 # Latch enable arc and constraint searches
 
 import dataclasses
-import json
 import math
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from egcapwatch import arcs, cache, config as config_module, kit, latch, liberty, session
+from egcapwatch import (arcs, cache, config as config_module, kit, latch, liberty, records,
+                        session)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -552,9 +552,7 @@ def test_halving_the_step_moves_no_constraint_at_the_largest_slews(load, tmp_pat
     # interval [value - width, value]; at half the step, a tenth of the tolerance below
     # that interval must still fail and a tenth above it must still pass
     config = load("slow-hot")
-    path = ROOT / "build" / "results" / "slow-hot" / f"{CELL}.json"
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
-    record = json.loads(path.read_text())["constraints"]
+    record = records.load("slow-hot", CELL, ROOT)["constraints"]
     kit_slews = {kind: (index_1[-1], index_2[-1])
                  for _, _, kind, index_1, index_2, _ in latch.kit_constraints(config.cells[CELL])
                  if kind != latch.PULSE}

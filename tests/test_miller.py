@@ -1,11 +1,8 @@
 # Miller part: zero by definition and clamped nodes
 
-import json
-from pathlib import Path
-
 import pytest
 
-from egcapwatch import capacitance, cells
+from egcapwatch import capacitance, cells, records
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 FLOOR_FF = 0.0025
@@ -28,9 +25,7 @@ X5 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 
 
 def record(config_name, name):
-    path = Path(f"build/results/{config_name}/{name}.json")
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
-    return json.loads(path.read_text())
+    return records.load(config_name, name)
 
 
 def made_up_cell():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from egcapwatch import cli
+from egcapwatch import cli, config as config_module, records
 
 PENDING = Path("signoff/pending")
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -55,7 +55,7 @@ def test_garbled_row_fails():
 @pytest.mark.parametrize("config_name", CONFIGS)
 def test_every_left_out_cell_stands_on_the_list(config_name):
     listing = Path(f"build/lib/{config_name}/left-out.txt")
-    assert listing.is_file(), f"{listing} is missing: run make libs before the tests"
+    assert listing.is_file(), f"{listing} is missing: run make sample before the tests"
     assert left_out_unlisted(listing.read_text(), dict(rows(PENDING.read_text())),
                              config_name) == []
 
@@ -122,20 +122,18 @@ LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 
 def test_a_constraint_miss_leaves_the_latch_out_and_on_the_list(tmp_path, monkeypatch):
-    source = Path("build/results/signoff-typical")
-    assert (source / f"{LATCH}.json").is_file(), f"{source} is missing: run make libs first"
     target = tmp_path / "build" / "results" / "signoff-typical"
     target.mkdir(parents=True)
-    for path in source.glob("*.json"):
-        record = json.loads(path.read_text())
-        if path.stem == LATCH:
+    for name in config_module.cell_entries():
+        record = records.load("signoff-typical", name)
+        if name == LATCH:
             setup = record["constraints"]["setup_falling"]
             record["constraints"]["setup_falling"] = {
                 "pin": setup["pin"], "related_pin": setup["related_pin"],
                 "timing_type": "setup_falling", "left_out": [
                     {"related": 2.5811, "constrained": 3.3874, "table": "rise_constraint",
                      "error": 1.37}]}
-        (target / path.name).write_text(json.dumps(record))
+        (target / f"{name}.json").write_text(json.dumps(record))
 
     # Merge into a build of its own
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")

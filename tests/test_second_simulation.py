@@ -1,6 +1,5 @@
 # Capacitance figures against a second simulation
 
-import json
 import os
 import re
 import subprocess
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from egcapwatch import config as config_module, session
+from egcapwatch import config as config_module, records, session
 
 CONFIG = "signoff-typical"
 DECK = Path(f"tests/cases/second_simulation_{CONFIG}.sp")
@@ -75,9 +74,7 @@ def test_capacitance_figures_match_a_second_simulation(tmp_path):
     values = run_deck(tmp_path)
     found = []
     for prefix, (cell, pin) in PINS.items():
-        path = Path(f"build/results/{CONFIG}/{cell}.json")
-        assert path.is_file(), f"{path} is missing: run make libs before the tests"
-        record = json.loads(path.read_text())["capacitance"][pin]
+        record = records.load(CONFIG, cell)["capacitance"][pin]
         second = figures(values, prefix)
         print(f"{cell} {pin}: second simulation {second}")
         found += [f"{cell} {pin} {m}" for m in misses(bench_figures(record), second)]

@@ -66,7 +66,7 @@ def show(label, figures):
 
 def written(path):
     """The four tables of the arc at the point, as the built Liberty holds them."""
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
+    assert path.is_file(), f"{path} is missing: run make sample before the tests"
     library = parse_liberty(path.read_text())
     cell = library.get_groups("cell", CELL)
     assert cell, f"{path} has no cell {CELL}"

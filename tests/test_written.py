@@ -1,7 +1,6 @@
 # Written Liberty against the bench's results
 
 import csv
-import json
 import os
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from egcapwatch import config as config_module
+from egcapwatch import config as config_module, records
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 AGREEMENT_PCT = 0.5
@@ -25,14 +24,12 @@ CLKINV_A = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "A")
 
 def built(path):
     path = Path(path)
-    assert path.is_file(), f"{path} is missing: run make libs before the tests"
+    assert path.is_file(), f"{path} is missing: run make sample before the tests"
     return path
 
 
 def results(config_name):
-    names = config_module.sample()
-    return {name: json.loads(built(f"build/results/{config_name}/{name}.json").read_text())
-            for name in names}
+    return {name: records.load(config_name, name) for name in config_module.cell_entries()}
 
 
 def rise_fall_misses(record, cell):
@@ -135,14 +132,13 @@ def written_misses(root, config_name):
     """Capacitances of a built library under root that differ from its raw records."""
     root = Path(root)
     names = config_module.library_cells(root / "configs" / "cells.toml")
-    records = {name: json.loads(built(root / "build" / "results" / config_name
-                                      / f"{name}.json").read_text()) for name in names}
+    found = {name: records.load(config_name, name, root) for name in names}
     folder = root / "build" / "lib" / config_name
 
     # Cells kept out of the library for a missed arc are not written
     left_out = {line.split()[0] for line in
                 built(folder / "left-out.txt").read_text().splitlines()}
-    kept = {name: record for name, record in records.items() if name not in left_out}
+    kept = {name: record for name, record in found.items() if name not in left_out}
     written = liberty_capacitances(folder / f"egcapwatch__{config_name}.lib")
     return compare(written, record_capacitances(kept))
 
@@ -178,8 +174,8 @@ def merged_copy(folder, config_name, patch=None):
     # Link the measured records and copy the kit facts, which a merge may write again
     results = folder / "build" / "results" / config_name
     results.mkdir(parents=True)
-    for name in config_module.sample():
-        source = built(f"build/results/{config_name}/{name}.json")
+    for name in config_module.cell_entries():
+        source = built(records.located(config_name, name))
         (results / source.name).symlink_to(source.resolve())
     shutil.copytree("build/kit", folder / "build" / "kit")
 

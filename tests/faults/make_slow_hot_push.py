@@ -91,7 +91,7 @@ def written_values():
     for key, values in library.items():
         found[key] = {attribute: test_direct.strict_number(values.get(attribute)) * 1e3
                       for _, attribute in EDGES}
-    sample = config_module.sample()
+    sample = config_module.cell_entries()
     only = {name for name, entry in sample.items() if entry.get("capacitance_only")}
     if only:
         table = test_direct.table_capacitances(f"build/results/{CONFIG}.csv", only)

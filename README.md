@@ -21,8 +21,9 @@ and characterises the default configuration (signoff-typical), writing
 
     python3 -m pip install -e ".[test]" && make
 
-The second characterises the other configurations that the tests need and passes
-the tests:
+The second checks every committed record against its decks, characterises the CI
+sample of `configs/sample.toml`, writes every library from the fresh and committed
+records and passes the tests:
 
     make test
 
@@ -34,23 +35,27 @@ example `RUN="srun --ntasks=1"` under Slurm.
 
 | command | result |
 |---|---|
-| `make` | signoff-typical characterised, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
-| `make libs` | every configuration of `CONFIGS` (signoff-typical, slow-hot, fast-cold), tables on the committed breakpoints |
+| `make` | every cell characterised at signoff-typical, `build/lib/signoff-typical/egcapwatch__signoff-typical.lib` |
+| `make keys` | every committed record `results/CONFIG/CELL.json` checked against the decks, code and breakpoints that it was measured with, with no ngspice run |
+| `make sample` | the pairs of `configs/sample.toml` characterised and every library written from the fresh and committed records, as CI does |
+| `make libs` | every cell at every configuration of `configs/sample.toml` (signoff-typical, slow-hot, fast-cold) characterised, tables on the committed breakpoints |
+| `make records` | every fresh record whose key is current copied to `results/`, where it is committed |
+| `python3 -m egcapwatch record CONFIG CELL` | one pair characterised and its record committed |
 | `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's constraint breakpoints refined from the kit's with the brackets of their full searches written to `configs/brackets.toml`, both committed |
 | `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
 | `make delta` | `reports/delta/A__B.md` and `.csv` for every configuration pair, with moved and invariant flags; `python3 -m egcapwatch delta --baseline CONFIG` compares a fresh run with `results/CONFIG.csv` |
 | `make histograms` | `reports/histograms/CONFIG.*.png` and `.txt`, capacitance error against the kit and, after `make signoff`, delay and slew error from signoff's reference tables |
 | `make baseline` | the results tables copied to `results/CONFIG.csv`, the committed regression baseline |
-| `make liberty` | `make refine`, then the built libraries copied to `liberty/`, where they are committed |
+| `make liberty` | every library written from the records, with no ngspice run, and copied to `liberty/`, where it is committed |
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
 | `make report AGAINST=REV` | the same report with every figure's move against the libraries committed at `REV` |
 | `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
 | `make test` | the bench's own checks and tests |
 | `make bench` | the session benchmark of `scripts/session_benchmark.py` |
 | `python3 scripts/constraint_step_benchmark.py` | two full latch constraint searches at slow-hot's largest slews, timed at the fixed 1 ps step and at the step set by the ramp (`--config`, `--searches`, `--step` for others) |
-| `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's results kept |
+| `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's record kept |
 
-The sample of cells is `configs/cells.toml` and each run configuration is a file in
+The cells are listed in `configs/cells.toml` and each run configuration is a file in
 `configs/`. Each configuration names its ngspice start-up file, by default the
 kit's `libs.tech/ngspice/spinit`, which every run folder gets as `.spiceinit`, so a
 `.spiceinit` in your `HOME` changes nothing. Results are cached under `build/cache/`
@@ -60,8 +65,12 @@ version, so a second run of an unchanged target reads the cache.
 `make libs` measures each table on the breakpoints committed in `configs/grids.toml`,
 and each latch constraint, on the constraint breakpoints committed in
 `configs/brackets.toml`, by the last halving of the bracket committed there, and
-stops, naming `make refine`, when those were found under other decks. After a change of model library, start-up file, options, netlist or deck
-template you run `make refine` and commit both files.
+stops, naming `make refine`, when those were found under other decks. After a change
+of model library, start-up file, options, netlist, deck template or measurement code
+you run `make refine` where `make keys` asks for it, then `make libs records liberty`,
+and commit `results/`, `liberty/` and the grids. CI characterises only the pairs of
+`configs/sample.toml` and writes the rest of every library from the committed
+records, so a stale record fails its first step.
 
 ## Speed
 
@@ -92,4 +101,5 @@ same delays and slews to 0.001 ps. Each point sets its ramp and load with `alter
 | `reports/first-cells.md` | capacitances and kit errors of every pin, and moves against a commit |
 | `reports/invariants.md` | the capacitance invariants of every pin at every configuration |
 | `results/CONFIG.csv` | the regression baseline: every pin's switching, held, transition and written figures |
+| `results/CONFIG/CELL.json` | the measured record of every pair, with its measurement key |
 | `signoff/pending` | every part of the specification not built yet and every figure not yet met |
