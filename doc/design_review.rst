@@ -285,7 +285,8 @@ CI script, the signoff configuration, the merge code and the fault patches.
      - Every pair has a committed record (``results/CONFIG/CELL.json``), and
        ``egcapwatch merge`` writes every fragment and every header from the fresh
        and committed records, so signoff's ``liberty`` check reads whole libraries
-       in every CI run. ``tests/test_records.py::test_writer_change_needs_no_ngspice``
+       in every CI run (66 of 66 items in the CI run of a fresh clone of
+       ``fd54dd1``). ``tests/test_records.py::test_writer_change_needs_no_ngspice``
        writes all three libraries from the committed records of a copy with no
        ngspice on its path.
    * - 36
@@ -295,7 +296,8 @@ CI script, the signoff configuration, the merge code and the fault patches.
      - high
      - The merge writes every cell from its record, so the push reaches every
        slow-hot value, and the fault's message names inputiso1p_1 A, a pin that CI
-       does not characterise at slow-hot (signoff ``faults``, ``slow_hot_push``).
+       does not characterise at slow-hot (signoff ``faults``, ``slow_hot_push``,
+       caught with the other three in the CI run of ``fd54dd1``).
    * - 37
      - A key of decks, start-up, models, netlist and ngspice version would not tie a
        record to the code that turns measurements into values.

@@ -709,9 +709,12 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
        (``tests/test_written.py::test_liberty_equals_measured_records``)
    * - slow-hot alone pushed to 1.1 times each value's own tolerance, max(5%,
        0.05 fF), from the direct value, by factors that
-       ``tests/faults/make_slow_hot_push.py`` sets from the clean residuals
+       ``tests/faults/make_slow_hot_push.py`` sets from the clean residuals; the
+       merge pushes every slow-hot value, from fresh and committed records alike
      - the direct decks at slow-hot
-       (``tests/test_direct.py::test_written_capacitance_matches_direct_runs``)
+       (``tests/test_direct.py::test_written_capacitance_matches_direct_runs``),
+       whose message names inputiso1p_1 A, a pin that CI does not characterise at
+       slow-hot
 
 The swap and the push print every value that they swapped or pushed.
 
@@ -719,18 +722,21 @@ Budgets
 -------
 
 The figures below were measured by the bench itself with ngspice 45. The CI rows
-come from one run of ``.ci/run`` on a fresh clone of commit ``c4f2451``, pinned
-to cores 2 and 3 with ``taskset`` and with an empty ``HOME``, with the six cells,
-the four other clkinvkapwr sizes and the latch's constraints on their refined grids.
-A second run, of commit ``23a466c`` with the same package and decks, ran at the
-same time on cores 0 and 1 and took 52 min 15 s (characterise 1915 s, signoff
-192 s, tests 1017 s). Both stay within the hour but above the 50 minutes aimed at,
-because the latch's constraints at slow-hot now take 939 entries.
-``make refine`` ran at commit ``bff65df``, with the first two cells, while
-``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both gave
-the committed grids and libraries exactly. The constraint refinement of the latch
-ran with the decks of ``c4f2451`` on an eight-core machine, two workers each at
-signoff-typical and fast-cold and four, then six, at slow-hot, resumed once from
+come from one run of ``.ci/run`` on a fresh clone of commit ``fd54dd1``, pinned to
+cores 0 and 1 with ``taskset`` and with an empty ``HOME``, which characterised the
+18 pairs of ``configs/sample.toml`` and wrote the other 12 from their committed
+records. The CI run of the commit before it, ``d4c992e``, which characterised all
+30 pairs, took 51 min 32 s on cores 6 and 7 of the same machine while other
+characterisation ran on its other cores (install 27 s, characterise 2060 s,
+signoff 168 s, tests 837 s). The tests step of ``fd54dd1`` is longer because the
+slow-hot latch is no longer characterised in CI, so the slow-hot search of
+``test_slow_hot_setup_search_crosses_failing_probes`` runs its own decks (171 s), and
+because the key step's tests run the key step eight times on copies of the project
+(265 s in all). ``make refine`` ran at commit ``bff65df``, with the first two cells,
+while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both
+gave the committed grids and libraries exactly. The constraint refinement of the
+latch ran with the decks of ``c4f2451`` on an eight-core machine, two workers each
+at signoff-typical and fast-cold and four, then six, at slow-hot, resumed once from
 the cache. The session rows come from ``scripts/session_benchmark.py`` and the
 step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
 pinned to one core of its own.
@@ -744,12 +750,13 @@ pinned to one core of its own.
      - 8.7 s
    * - one arc point inside a session (clkinvkapwr_8, 26.7 fF)
      - 0.37 s
-   * - arc points per configuration in CI (the committed grids of nine arcs; the
+   * - arc points per configuration on the committed grids (nine arcs; the
        calibration is committed with them and not run again)
      - 766, 1091, 1046 at signoff-typical, slow-hot, fast-cold
-   * - constraint entries per configuration in CI, each a reference and one halving
-       (two runs a pulse probe)
-     - 429 at signoff-typical, 939 at slow-hot, 409 at fast-cold
+   * - constraint entries per configuration on the committed grids, each a
+       reference and one halving (two runs a pulse probe)
+     - 429 at signoff-typical (the only configuration whose latch CI
+       characterises), 939 at slow-hot, 409 at fast-cold
    * - constraint refinement per configuration (``make refine``): full searches and
        probe checks, counted again where a split moved a probe's table value
      - 429 and 1441 at signoff-typical (3883 s on two workers), 939 and 3661 at
@@ -761,23 +768,40 @@ pinned to one core of its own.
        there), each with 17 sessions that load the model library (8.7 s a load);
        setup -222.27 and -222.02 ps, hold 277.46 and 276.44 ps (0.07 of the
        tolerance)
-   * - the latch's characterisation in CI, one core each (capacitance, enable arc
-       and constraints)
-     - 567 s at signoff-typical, 1475 s at slow-hot, 577 s at fast-cold
+   * - the latch's characterisation, one core each (capacitance, enable arc and
+       constraints)
+     - 564 s at signoff-typical in the CI run of ``fd54dd1``; 1475 s at slow-hot
+       and 577 s at fast-cold in the CI run of ``c4f2451``
+   * - every other pair, one core each, in ``make -j6 libs JOBS=1`` at
+       ``d4c992e``
+     - 8 s to 145 s (isobufsrc_4 at slow-hot), 1130 s for the 27 pairs
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
+   * - ``make libs records`` after a change of measurement code alone, every deck
+       a cache hit, six cores
+     - 1 min 43 s
+   * - the committed records, 30 pairs
+     - 328 kB
    * - CI step ``install``
-     - 9 s
-   * - CI step ``characterise``, ``make -j2 libs JOBS=1``, latch first
-     - 1919 s
+     - 13 s
+   * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
+       no ngspice, and the kit's Liberty parsed once for each configuration)
+     - 65 s
+   * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
+     - 606 s
    * - CI step ``signoff``, the whole run with the four planted faults
-     - 150 s
-   * - CI step ``tests`` (650 tests, with the direct decks, the held-out
-       delay and constraint decks, the standalone constraint decks, the timed paths
-       and the edited model library)
-     - 1033 s
+     - 151 s: 53 s for the checks other than ``faults`` over three
+       configurations (about 18 s a configuration), 128 s for the faults
+   * - CI step ``tests`` (683 tests, with the direct decks, the held-out delay
+       and constraint decks, the standalone constraint decks, the timed paths, the
+       edited model library and the key step on copies)
+     - 1492 s
+   * - the tests' own decks per configuration in that step (direct, held-out
+       delay and constraint, convergence and timed paths)
+     - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
+       for the standalone constraint decks of all three
    * - CI in all, 2 cores
-     - 51 min 51 s
+     - 38 min 47 s
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
 slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:
