@@ -451,18 +451,24 @@ def refine(config, cell, run_dir, netlist=None, store=None, rounds=REFINE_ROUNDS
     return result
 
 
+def committed_grid(arc, refined):
+    """The arc's committed breakpoints, once their key is the current decks'."""
+    grid = refined.get(arc.name)
+    where = f"{arc.cell['name']} {arc.name} at {arc.config.name}"
+    command = f"make refine CONFIGS={arc.config.name}"
+    if grid is None:
+        raise ArcError(f"{where}: no refined breakpoints in {GRIDS}; run `{command}`")
+    if grid["key"] != deck_key(arc):
+        raise ArcError(f"{where}: the breakpoints were refined under other decks;"
+                       f" run `{command}` and commit {GRIDS}")
+    return grid
+
+
 def measure(config, cell, run_dir, refined, netlist=None, store=None):
     """Tables of every arc on the committed breakpoints of refine()."""
     result = {}
     for arc, _, _ in cell_arcs(config, cell, netlist):
-        grid = refined.get(arc.name)
-        where = f"{cell['name']} {arc.name} at {config.name}"
-        command = f"make refine CONFIGS={config.name}"
-        if grid is None:
-            raise ArcError(f"{where}: no refined breakpoints; run `{command}`")
-        if grid["key"] != deck_key(arc):
-            raise ArcError(f"{where}: the breakpoints were refined under other decks;"
-                           f" run `{command}` and commit {GRIDS}")
+        grid = committed_grid(arc, refined)
         characteriser = Characteriser(arc, Path(run_dir) / arc.name, store)
         tables = characteriser.measure(grid["index_1"], grid["index_2"], grid["calibration"])
         result[arc.name] = {

@@ -122,15 +122,7 @@ def rendered(config, cell):
         return found
     refined = grids.lookup(grids.read(arcs.GRIDS), config.name, cell["name"])
     for arc, _, _ in arcs.cell_arcs(config, cell):
-        grid = refined.get(arc.name)
-        where = f"{cell['name']} {arc.name} at {config.name}"
-        command = f"make refine CONFIGS={config.name}"
-        if grid is None:
-            raise arcs.ArcError(f"{where}: no committed breakpoints in {arcs.GRIDS};"
-                                f" run `{command}`")
-        if grid["key"] != arcs.deck_key(arc):
-            raise arcs.ArcError(f"{where}: the breakpoints were refined under other decks;"
-                                f" run `{command}` and commit {arcs.GRIDS}")
+        grid = arcs.committed_grid(arc, refined)
         characteriser = arcs.Characteriser(arc, BUILD / "run")
         found += [(arc.template, arc.frame, point) for point in
                   characteriser.grid_points(grid["index_1"], grid["index_2"],

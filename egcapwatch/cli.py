@@ -94,18 +94,18 @@ def pairs(only_sample=False, configurations=False):
 
 
 def current_keys(sample):
-    """Each pair's measurement key from its decks, or the error that stops it from rendering."""
+    """Each pair's measurement key from its decks and, where they cannot render, why not."""
     found = {}
     for config_name in sample.configurations:
         config = config_module.load(config_name)
         for cell in config.cells:
             try:
-                found[(config_name, cell)] = characterisation.measurement_key(
-                    config, config.cells[cell])
+                found[(config_name, cell)] = (characterisation.measurement_key(
+                    config, config.cells[cell]), None)
             except (arcs.ArcError, latch.LatchError, grids.GridError) as error:
-                if (config_name, cell) in sample.lines:
-                    error = f"{sample.where(config_name, cell)}: {error}"
-                found[(config_name, cell)] = RuntimeError(str(error))
+                where = (f"{sample.where(config_name, cell)}: "
+                         if (config_name, cell) in sample.lines else "")
+                found[(config_name, cell)] = (None, f"{where}{error}")
     return found
 
 
@@ -115,12 +115,12 @@ def keys():
     started = time.time()
     found = current_keys(sample)
     stale = []
-    for (config_name, cell), key in found.items():
+    for (config_name, cell), (key, unrendered) in found.items():
         command = characterisation.rebuild_command(config_name, cell)
         committed = records.committed_path(config_name, cell, BUILD.parent)
         problems = []
-        if isinstance(key, Exception):
-            problems.append(str(key))
+        if unrendered:
+            problems.append(unrendered)
         else:
             try:
                 if records.read(committed, config_name, cell)["key"] != key:

@@ -690,6 +690,14 @@ def searched(config, cell, grids):
     return {search.key for search in searches if search.kind not in missed}
 
 
+def opening_margins(search):
+    """The reference and, where the search is not narrowed, both bracket ends, in ns."""
+    margins = [(search.bisection.high + SETTLE * 1e9, "reference")]
+    if not search.narrowed:
+        margins += [(search.bisection.high, "high"), (search.bisection.low, "low")]
+    return margins
+
+
 def committed_captures(config, cell, committed, netlist=None):
     """Every capture that constraints() can run from committed brackets, with its deck.
 
@@ -705,10 +713,7 @@ def committed_captures(config, cell, committed, netlist=None):
     for search in searches:
         if only is not None and search.key not in only:
             continue
-        margins = [(search.bisection.high + SETTLE * 1e9, "reference")]
-        if not search.narrowed:
-            margins += [(search.bisection.high, "high"), (search.bisection.low, "low")]
-        margins.append((search.bisection.probe(), "probe"))
+        margins = opening_margins(search) + [(search.bisection.probe(), "probe")]
         for margin, label in margins:
             found += captures(bench, search, margin, label)
     return bench, found
@@ -745,12 +750,8 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     # committed bracket, whose ends the full search already probed
     batch = {}
     for search in searches:
-        far = search.bisection.high + SETTLE * 1e9
-        margins = [(far, "reference")]
-        if not search.narrowed:
-            margins += [(search.bisection.high, "high"), (search.bisection.low, "low")]
         batch[search.key] = [captures(bench, search, margin, label)
-                             for margin, label in margins]
+                             for margin, label in opening_margins(search)]
     report(f"{cell['name']} at {config.name}: {len(searches)} searches, {count} halvings,"
            f" references and bracket ends")
     values = run_batch(bench, [probe for probes in batch.values() for probe in probes],

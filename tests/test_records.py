@@ -168,39 +168,25 @@ def test_bad_sample_names_file_and_line(tmp_path, name, text, line, words):
     assert re.findall(r"\bline (\d+)", message) == [str(line)]
 
 
-def test_sample_without_a_cell(tmp_path):
-    path = tmp_path / "sample.toml"
-    path.write_text(NO_CELL)
-    print(f"loading {path}, which holds no pair of {UNHELD_CELL}")
-    message = sample_error(path)
-    assert str(path) in message
-    assert f"holds no pair of {UNHELD_CELL}" in message
-
-
-def test_sample_without_a_configuration(tmp_path):
-    path = tmp_path / "sample.toml"
-    path.write_text(NO_CONFIGURATION)
-    print(f"loading {path}, which holds no pair of fast-cold")
-    message = sample_error(path)
-    assert message.startswith(f"{path} line")
-    assert "holds no pair of fast-cold" in message
-
-
 def test_sample_without_a_cell_names_its_line(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_text(NO_CELL)
     line = CELLS_FILE.read_text().splitlines().index(f'name = "{UNHELD_CELL}"') + 1
-    print(f"loading {path}, expecting {CELLS_FILE} line {line}")
+    print(f"loading {path}, which holds no pair of {UNHELD_CELL}, expecting {CELLS_FILE}"
+          f" line {line}")
     message = sample_error(path)
+    assert str(path) in message
+    assert f"holds no pair of {UNHELD_CELL}" in message
     assert f"{CELLS_FILE} line {line}" in message
 
 
 def test_sample_without_a_configuration_names_its_line(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_text(NO_CONFIGURATION)
-    print(f"loading {path}, expecting line 1")
+    print(f"loading {path}, which holds no pair of fast-cold, expecting line 1")
     message = sample_error(path)
-    assert f"{path} line 1:" in message
+    assert message.startswith(f"{path} line 1:")
+    assert "holds no pair of fast-cold" in message
 
 
 def test_literal_string_names_its_line(tmp_path):
