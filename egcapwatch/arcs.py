@@ -212,6 +212,113 @@ class Arc:
                 f"{second}_transition": values["slew_second"] * 1e9}
 
 
+def pwl(corners):
+    return "[ " + " ".join(f"{value:.9g}" for value in corners) + " ]"
+
+
+class EnableArc(Arc):
+    """The opening edge of a latch's enable to its output, Q rising and falling in one run."""
+
+    template = "latch.sp"
+
+    def __init__(self, config, cell, pin, related, timing_type, netlist=None):
+        enable, data = cells.latch_pins(cell)
+        if related != enable:
+            raise ArcError(f"{cell['name']} {related}->{pin}: {related} is not the latch"
+                           f" enable {enable}")
+
+        # A plain enable name is transparent high, so only its rising edge opens the latch
+        if timing_type != "rising_edge":
+            raise ArcError(f"{cell['name']} {related}->{pin}: {timing_type} does not open a"
+                           f" latch that is transparent while {enable} is high")
+        self.config, self.cell, self.pin, self.related = config, cell, pin, related
+        self.netlist = netlist
+        self.data = data
+        self.timing_type = timing_type
+        self.sense = "non_unate"
+        self.state = {}
+        header = config.header
+        if header["slew_derate_from_library"] != 1.0:
+            raise ArcError("slew_derate_from_library other than 1 is not supported")
+        self.header = header
+        self.ramp_per_slew = header["ramp_per_slew"]
+        self.swing_in = cells.pin_swing(cell, related, config)
+        self.swing_data = cells.pin_swing(cell, data, config)
+        self.swing_out = cells.pin_swing(cell, pin, config)
+
+        nodes, others = [], []
+        for port in cells.port_order(cell["name"], netlist):
+            if port == related:
+                nodes.append("in")
+            elif port == data:
+                nodes.append("data")
+            elif port == pin:
+                nodes.append("out")
+            elif port in cells.outputs(cell):
+                nodes.append(f"other_{port.lower()}")
+                others.append(f"other_{port.lower()}")
+            elif port in cell["pins"]:
+                raise ArcError(f"{cell['name']}: input {port} has no level in the enable deck")
+            else:
+                nodes.append(port.lower())
+        self.frame = {
+            "cell": cell["name"], "config": config.name, "pin": pin, "related_pin": related,
+            "data_pin": data, "models": config.models, "section": config.section,
+            "temp": f"{config.temp:g}", "options": config.option_line(),
+            "startup": config.startup_text,
+            "subckts": [cells.subckt_text(cell["name"], netlist)],
+            "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
+            "swing": f"{self.swing_in:.6g}", "data_swing": f"{self.swing_data:.6g}",
+            "ports": " ".join(nodes), "other_loads": others, "side_label": "none",
+        }
+
+    def edges(self):
+        return ("rise", "fall")
+
+    def times(self, ramp, settle):
+        """Start of every edge: close, D rises, open, close, D falls, open, then the stop."""
+        gap = ramp + settle
+        starts = [FIRST + number * gap for number in range(7)]
+        return dict(zip(("close_first", "data_rise", "open_first", "close_second",
+                         "data_fall", "open_second", "stop"), starts))
+
+    def point(self, ident, slew, load, settle, step):
+        ramp = slew * self.ramp_per_slew
+        at = self.times(ramp, settle)
+        vin, vdata = self.swing_in, self.swing_data
+
+        # Q starts low from the transparent DC state, then each opening edge is measured
+        measures = []
+        for label, start, edge_out in (("first", at["open_first"], "rise"),
+                                       ("second", at["open_second"], "fall")):
+            measures += self.edge_measures(label, start, "rise", edge_out)
+        measures.append(("level_first", f"find v(out) at={at['open_first']:.6g}"))
+        measures.append(("level_second", f"find v(out) at={at['open_second']:.6g}"))
+        measures.append(("level_end",
+                         f"find v(out) at={at['open_second'] + ramp + 0.999 * settle:.6g}"))
+
+        enable = (0, vin, at["close_first"], vin, at["close_first"] + ramp, 0,
+                  at["open_first"], 0, at["open_first"] + ramp, vin,
+                  at["close_second"], vin, at["close_second"] + ramp, 0,
+                  at["open_second"], 0, at["open_second"] + ramp, vin)
+        data = (0, 0, at["data_rise"], 0, at["data_rise"] + ramp, vdata,
+                at["data_fall"], vdata, at["data_fall"] + ramp, 0)
+        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
+                  ("cload", f"{load:.6g}")]
+        alters += [(f"cother_{number}", f"{load:.6g}")
+                   for number in range(1, len(self.frame["other_loads"]) + 1)]
+        return session.Point(id=ident, step=f"{step:.4g}", stop=f"{at['stop']:.9g}",
+                             measures=measures, alters=alters)
+
+    def check_settled(self, ident, values):
+        """Q at its starting rail before each opening edge and back low at the end."""
+        for name, rail in (("level_first", 0.0), ("level_second", self.swing_out),
+                           ("level_end", 0.0)):
+            if abs(values[name] - rail) > SETTLE_FRACTION * self.swing_out:
+                raise ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
+                               f" {values[name]:.4g} V has not settled to {rail:.4g} V")
+
+
 def step_for(transition):
     low, high = STEP_LIMITS
     return min(max(transition / STEP_PER_EDGE, low), high)
@@ -434,8 +541,7 @@ def cell_arcs(config, cell, netlist=None):
         if kind == "combinational":
             arc = Arc(config, cell, pin, related, netlist)
         else:
-            from . import latch
-            arc = latch.EnableArc(config, cell, pin, related, kind, netlist)
+            arc = EnableArc(config, cell, pin, related, kind, netlist)
         if kit_sense and kit_sense != arc.sense:
             raise ArcError(f"{cell['name']} {related}->{pin}: function gives {arc.sense},"
                            f" the kit lists {kit_sense}")

@@ -6,8 +6,8 @@ import json
 import time
 from pathlib import Path
 
-from . import (arcs, cache, capacitance, config as config_module, grids, kit, latch, records,
-               session)
+from . import (arcs, cache, capacitance, config as config_module, constraints, grids, kit,
+               records, session)
 
 BUILD = Path("build")
 PACKAGE = Path(__file__).resolve().parent
@@ -63,10 +63,10 @@ def characterise(config_name, cell_name, pins=None, root="."):
 
 
 def committed_brackets(config_name, cell_name):
-    committed = grids.read_brackets(latch.BRACKETS).get(config_name, {}).get(cell_name)
+    committed = grids.read_brackets(constraints.BRACKETS).get(config_name, {}).get(cell_name)
     if committed is None:
-        raise latch.LatchError(f"{cell_name} at {config_name}: no committed constraint"
-                               f" brackets; run `make refine CONFIGS={config_name}`")
+        raise constraints.ConstraintError(f"{cell_name} at {config_name}: no committed constraint"
+                                          f" brackets; run `make refine CONFIGS={config_name}`")
     return committed
 
 
@@ -78,9 +78,9 @@ def measure_constraints(config, cell, run_dir, committed):
     merge leaves the whole cell out.
     """
     grids = committed.get("grids", {})
-    found = latch.constraints(config, cell, run_dir, committed=committed,
-                              only=latch.searched(config, cell, grids),
-                              progress=lambda text: print(text, flush=True))
+    found = constraints.constraints(config, cell, run_dir, committed=committed,
+                                    only=constraints.searched(config, cell, grids),
+                                    progress=lambda text: print(text, flush=True))
     for kind, record in found.items():
         if grids.get(kind, {}).get("misses"):
             found[kind] = {"pin": record["pin"], "related_pin": record["related_pin"],
@@ -128,9 +128,9 @@ def rendered(config, cell):
                   characteriser.grid_points(grid["index_1"], grid["index_2"],
                                             grid["calibration"])]
     if "latch" in cell:
-        bench, captures = latch.committed_captures(
+        bench, captures = constraints.committed_captures(
             config, cell, committed_brackets(config.name, cell["name"]))
-        found += [(latch.TEMPLATE, bench.frame, capture.point) for capture in captures]
+        found += [(constraints.TEMPLATE, bench.frame, capture.point) for capture in captures]
     return found
 
 
@@ -155,7 +155,7 @@ def measurement_key(config, cell):
         add((PACKAGE / f"{module}.py").read_text())
     add(json.dumps(config_module.cell_entries()[name], sort_keys=True))
     add(json.dumps(grids.lookup(grids.read(arcs.GRIDS), config.name, name), sort_keys=True))
-    add(json.dumps(grids.read_brackets(latch.BRACKETS).get(config.name, {}).get(name),
+    add(json.dumps(grids.read_brackets(constraints.BRACKETS).get(config.name, {}).get(name),
                    sort_keys=True))
     for template, frame, point in rendered(config, cell):
         add(session.deck_digest(template, frame, point, root))

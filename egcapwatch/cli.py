@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, capacitance, cells, characterise as characterisation, checks,
-               config as config_module, delta, devices, grids, histograms, kit, latch, liberty,
-               records, report)
+from . import (arcs, bisection, capacitance, cells, characterise as characterisation, checks,
+               config as config_module, constraints, delta, devices, grids, histograms, kit,
+               liberty, records, report)
 
 BUILD = Path("build")
 
@@ -39,7 +39,7 @@ def refine(config_name, cell_name):
               f" searches", flush=True)
         rounds = (config.constraint_rounds if config.constraint_rounds is not None
                   else arcs.REFINE_ROUNDS)
-        found, refined_grids = latch.refine(config, cell, BUILD / "run" / config_name
+        found, refined_grids = constraints.refine(config, cell, BUILD / "run" / config_name
                                             / cell_name / "refine" / "constraints",
                                             progress=lambda text: print(text, flush=True),
                                             rounds=rounds)
@@ -49,7 +49,8 @@ def refine(config_name, cell_name):
             print(f"{config_name} {cell_name} {kind}: {shape} after {grid['rounds']} split"
                   f" rounds, {grid['searches']} searches, worst probe"
                   f" {grid['worst_probe']:.2f} of the tolerance", flush=True)
-        committed = latch.brackets(found, latch.deck_key(latch.Bench(config, cell)))
+        bench = constraints.Bench(config, cell)
+        committed = constraints.brackets(found, constraints.deck_key(bench))
         committed["grids"] = refined_grids
         brackets_path(config_name, cell_name).write_text(json.dumps(committed, indent=1))
     path = refine_path(config_name, cell_name)
@@ -73,8 +74,8 @@ def collect(config_names):
                 brackets.setdefault(config_name, {})[cell_name] = json.loads(
                     searched.read_text())
     grids.update(arcs.GRIDS, found)
-    grids.update_brackets(latch.BRACKETS, brackets)
-    print(f"wrote {arcs.GRIDS} and {latch.BRACKETS}")
+    grids.update_brackets(constraints.BRACKETS, brackets)
+    print(f"wrote {arcs.GRIDS} and {constraints.BRACKETS}")
 
 
 def load_results(config_name, names):
@@ -102,7 +103,8 @@ def current_keys(sample):
             try:
                 found[(config_name, cell)] = (characterisation.measurement_key(
                     config, config.cells[cell]), None)
-            except (arcs.ArcError, latch.LatchError, grids.GridError) as error:
+            except (arcs.ArcError, bisection.BisectionError, constraints.ConstraintError,
+                    grids.GridError) as error:
                 where = (f"{sample.where(config_name, cell)}: "
                          if (config_name, cell) in sample.lines else "")
                 found[(config_name, cell)] = (None, f"{where}{error}")
@@ -360,8 +362,9 @@ def main(argv=None):
             for config_name in args.configs:
                 histograms.write(config_name, args.output, load_results)
     except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError,
-            checks.CheckError, devices.DeviceError, latch.LatchError, delta.DeltaError,
-            histograms.HistogramError, records.RecordError) as error:
+            bisection.BisectionError, checks.CheckError, devices.DeviceError,
+            constraints.ConstraintError, delta.DeltaError, histograms.HistogramError,
+            records.RecordError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

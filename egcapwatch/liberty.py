@@ -3,7 +3,8 @@
 from decimal import Decimal
 from pathlib import Path
 
-from . import arcs, capacitance, cells, latch
+from . import arcs, capacitance, cells
+from .constraints import CONSTRAINT_TABLES, ConstraintError
 
 INDENT = "    "
 CAPACITANCE_DIGITS = 7
@@ -84,8 +85,8 @@ def check_written(constraints):
     """A cell whose constraint missed is left out whole, so none reaches the writer."""
     left = sorted(kind for kind, constraint in constraints.items() if constraint.get("left_out"))
     if left:
-        raise latch.LatchError(f"{', '.join(left)} missed between points and cannot be written;"
-                               f" the cell must be left out")
+        raise ConstraintError(f"{', '.join(left)} missed between points and cannot be written;"
+                              f" the cell must be left out")
 
 
 def constraint_templates(constraints, level=1):
@@ -118,13 +119,13 @@ def constraint_groups(constraints, pin, level):
         lines += [f"{INDENT * level}timing () {{",
                   attribute(level + 1, "related_pin", quoted(constraint["related_pin"])),
                   attribute(level + 1, "timing_type", constraint["timing_type"])]
-        for table in latch.CONSTRAINT_TABLES:
+        for table in CONSTRAINT_TABLES:
             if table not in constraint["tables"]:
                 continue
             rows = constraint["tables"][table]
             if any(value is None for row in rows for value in row):
-                raise latch.LatchError(f"{constraint['timing_type']} {table} of {pin} has"
-                                       " entries that were not searched")
+                raise ConstraintError(f"{constraint['timing_type']} {table} of {pin} has"
+                                      " entries that were not searched")
             lines += table_group(level + 1, table, constraint_template(constraint),
                                  constraint["index_1"], constraint.get("index_2"), rows)
         lines.append(f"{INDENT * level}}}")

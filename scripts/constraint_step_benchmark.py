@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from egcapwatch import config as config_module, latch  # noqa: E402
+from egcapwatch import config as config_module, constraints  # noqa: E402
 
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 WORK = Path("build/bench/constraint-step")
@@ -20,23 +20,23 @@ STEPS = ("fixed 0.5 ps", "fixed 1 ps", "fixed 2 ps", "fixed 4 ps", "fixed 10 ps"
 
 def use_step(name, limits):
     """Set the step rule of the constraint runs for one benchmark."""
-    latch.STEP_LIMITS = limits
-    latch.Bench.closing = CLOSING
+    constraints.STEP_LIMITS = limits
+    constraints.Bench.closing = CLOSING
     if name.startswith("fixed"):
         step = float(name.split()[1]) * 1e-12
-        latch.STEP_LIMITS = (step, step)
+        constraints.STEP_LIMITS = (step, step)
     elif name == "set by the slower ramp":
         # Take the step from the slower of the two ramps at 25 a ramp, as a comparison
         def closing(bench, ident, kind, margin, related, constrained, edge):
             capture = CLOSING(bench, ident, kind, margin, related, constrained, edge)
             ramp = max(related, constrained) * bench.ramp_per_slew
-            step = min(max(ramp / 25, latch.STEP_LIMITS[0]), latch.STEP_LIMITS[1])
+            step = min(max(ramp / 25, constraints.STEP_LIMITS[0]), constraints.STEP_LIMITS[1])
             capture.point.step = f"{step:.4g}"
             return capture
-        latch.Bench.closing = closing
+        constraints.Bench.closing = closing
 
 
-CLOSING = latch.Bench.closing
+CLOSING = constraints.Bench.closing
 
 
 class NoStore:
@@ -62,7 +62,7 @@ def main(argv=None):
     os.environ["JOBS"] = "1"
     config = config_module.load(args.config)
     cell = config.cells[CELL]
-    limits = latch.STEP_LIMITS
+    limits = constraints.STEP_LIMITS
     for name in args.step:
         # Run every probe in one ngspice process a halving, outside the cache
         use_step(name, limits)
@@ -70,7 +70,8 @@ def main(argv=None):
         print(f"{args.config}: full searches {', '.join(args.searches)}, step {name}",
               flush=True)
         started = time.perf_counter()
-        found = latch.constraints(config, cell, folder, store=NoStore(), only=set(args.searches))
+        found = constraints.constraints(config, cell, folder, store=NoStore(),
+                                        only=set(args.searches))
         seconds = time.perf_counter() - started
         for record in found.values():
             for table, rows in record["tables"].items():

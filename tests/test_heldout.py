@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import standalone
 
-from egcapwatch import arcs, config as config_module, latch, session
+from egcapwatch import arcs, config as config_module, constraints, session
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 HELDOUT = Path("tests/cases/heldout")
@@ -375,7 +375,7 @@ PROBE_LINE = re.compile(rf"^\*@probe group=(\w+) kind=(\w+) table=(\w+) related=
 INSTANCE_LINE = re.compile(rf"^\*@instance tag=(\w+) group=(\w+) role=(reference|high|low)"
                            rf" edge=(rise|fall) margin=({NUMBER}) start=({NUMBER})"
                            rf" rail=({NUMBER}) swing=({NUMBER})$")
-DELAY_KINDS = (latch.SETUP, latch.PULSE)
+DELAY_KINDS = (constraints.SETUP, constraints.PULSE)
 
 
 def all_constraint_decks(config_name):
@@ -437,13 +437,13 @@ def constraint_reference(kind, instance, found):
     """The delay in s, or for hold the captured level, of a reference; None where it fails."""
     swing = instance["swing"]
     try:
-        level, = latch.measured(found, ("level",))
-        if not latch.captured(level, instance["rail"], swing):
+        level, = constraints.measured(found, ("level",))
+        if not constraints.captured(level, instance["rail"], swing):
             return None
-        if kind == latch.HOLD:
-            return level if latch.departure(found, level) <= latch.GLITCH_SHARE * swing else None
-        cross, = latch.measured(found, ("cross",))
-    except latch.LatchError:
+        if kind == constraints.HOLD:
+            return level if constraints.departure(found, level) <= constraints.GLITCH_SHARE * swing else None
+        cross, = constraints.measured(found, ("cross",))
+    except constraints.ConstraintError:
         return None
     delay = cross - instance["start"]
     return delay if delay > 0 else None
@@ -452,11 +452,11 @@ def constraint_reference(kind, instance, found):
 def transient_passes(kind, instance, found, reference):
     """A probe transient passes as the bench's searches judge it; unreadable fails."""
     try:
-        if kind == latch.HOLD:
-            return latch.hold_passes(found, reference, instance["swing"])
-        return latch.delay_passes(found, instance["start"], instance["rail"], reference,
+        if kind == constraints.HOLD:
+            return constraints.hold_passes(found, reference, instance["swing"])
+        return constraints.delay_passes(found, instance["start"], instance["rail"], reference,
                                   instance["swing"])
-    except latch.LatchError:
+    except constraints.ConstraintError:
         return False
 
 
@@ -468,7 +468,7 @@ def judge_constraints(probes, values):
     bench will probe.
     """
     rows, misses = [], []
-    names = {latch.HOLD: ("level", "high", "low")}
+    names = {constraints.HOLD: ("level", "high", "low")}
     for group, probe in sorted(probes.items()):
         kind = probe["kind"]
         wanted = names.get(kind, ("level", "cross"))
@@ -602,7 +602,7 @@ def test_constraint_points_are_held_out(config_name):
 
 # Judging the constraint probes
 
-def delay_probe(kind=latch.SETUP, floored=False):
+def delay_probe(kind=constraints.SETUP, floored=False):
     instances = [{"tag": f"g_{role}", "role": role, "edge": "rise", "margin": margin,
                   "start": 1e-9, "rail": 1.8, "swing": 1.8}
                  for role, margin in (("reference", 2.02), ("high", 0.02), ("low", 0.018))]
@@ -645,17 +645,17 @@ def test_constraint_judge_fails_a_probe_that_did_not_capture():
 
 
 def test_constraint_judge_floored_pulse_has_no_lower_end():
-    probe = delay_probe(latch.PULSE, floored=True)
+    probe = delay_probe(constraints.PULSE, floored=True)
     values = delay_values(105e-12, 105e-12)
     del values["level_g_low"], values["cross_g_low"]
     rows, misses = judge_constraints(probe, values)
     assert misses == [] and rows[0]["floored"]
     # A floored probe with a lower end, or an unfloored one without, is not judged
-    floored = delay_probe(latch.PULSE)
+    floored = delay_probe(constraints.PULSE)
     floored["g"]["floored"] = True
     misses = judge_constraints(floored, delay_values(105e-12, 120e-12))[1]
     assert len(misses) == 1 and "no judgeable" in misses[0]
-    unfloored = delay_probe(latch.PULSE)
+    unfloored = delay_probe(constraints.PULSE)
     unfloored["g"]["instances"].pop()
     misses = judge_constraints(unfloored, values)[1]
     assert len(misses) == 1 and "no judgeable" in misses[0]
@@ -688,7 +688,7 @@ def hold_values(high_departure, low_departure):
 
 
 def test_constraint_judge_hold_glitch_just_inside_and_past():
-    probe = delay_probe(latch.HOLD)
+    probe = delay_probe(constraints.HOLD)
     for instance in probe["g"]["instances"]:
         instance["rail"] = 0.0
     assert judge_constraints(probe, hold_values(0.359, 0.361))[1] == []

@@ -7,13 +7,13 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from egcapwatch import (arcs, cache, config as config_module, kit, latch, liberty, records,
-                        session)
+from egcapwatch import (arcs, bisection, cache, config as config_module, constraints, kit,
+                        liberty, records, session)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 SWING = 1.6
-BOUND = latch.BOUND_NS / latch.BOUND_SHARE
+BOUND = constraints.BOUND_NS / constraints.BOUND_SHARE
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +33,7 @@ def load():
 
 @pytest.mark.parametrize("bracket", [16.6666649, 5.0, 2 * 8.3333333, 0.4, 1e-3])
 def test_final_interval_below_a_fifth_of_the_bound(bracket):
-    count = latch.halvings(bracket)
+    count = constraints.halvings(bracket)
     print(f"bracket {bracket:g} ns: {count} halvings, final interval"
           f" {bracket / 2 ** count * 1000:.4f} ps against {BOUND * 1000:.4f} ps")
     assert bracket / 2 ** count < BOUND
@@ -42,14 +42,14 @@ def test_final_interval_below_a_fifth_of_the_bound(bracket):
 
 def test_slow_hot_bracket_needs_at_least_13_halvings():
     ramp = 5.0 / 0.6
-    count = latch.halvings(2 * ramp)
+    count = constraints.halvings(2 * ramp)
     print(f"bracket {2 * ramp:.4f} ns: {count} halvings")
     assert count >= 13
     assert count == math.ceil(math.log2(2 * ramp / BOUND))
 
 
 def test_bracket_that_is_a_power_of_two_of_the_interval():
-    count = latch.halvings(BOUND * 2 ** 10)
+    count = constraints.halvings(BOUND * 2 ** 10)
     print(f"exactly 1024 intervals: {count} halvings")
     assert count == 11
 
@@ -57,8 +57,8 @@ def test_bracket_that_is_a_power_of_two_of_the_interval():
 @pytest.mark.parametrize("low, high", [(-8.0, 8.0), (0.0, 16.0)])
 def test_pass_exactly_at_a_probe(low, high):
     edge = (low + high) / 2
-    count = latch.halvings(high - low)
-    value, width = latch.bisect(lambda margin: margin >= edge, low, high, count)
+    count = constraints.halvings(high - low)
+    value, width = bisection.bisect(lambda margin: margin >= edge, low, high, count)
     print(f"edge {edge:g} ns on the first probe: found {value:g} ns, width {width * 1000:.4f} ps")
     assert value == edge
     assert width < BOUND
@@ -68,31 +68,31 @@ def test_pass_exactly_at_a_probe(low, high):
 def test_pass_just_past_a_probe(nudge):
     low, high = -8.0, 8.0
     edge = nudge
-    count = latch.halvings(high - low)
-    value, width = latch.bisect(lambda margin: margin >= edge, low, high, count)
+    count = constraints.halvings(high - low)
+    value, width = bisection.bisect(lambda margin: margin >= edge, low, high, count)
     print(f"edge {edge:g} ns: found {value:.7f} ns, width {width * 1000:.4f} ps")
     assert edge <= value <= edge + width
     assert width < BOUND
 
 
 def test_every_probe_failing_leaves_the_high_end():
-    value, width = latch.bisect(lambda margin: False, -1.0, 1.0, 12)
+    value, width = bisection.bisect(lambda margin: False, -1.0, 1.0, 12)
     print(f"no probe passes: {value:g} ns, width {width:g} ns")
     assert value == 1.0
 
 
 def test_bisection_stops_at_its_count():
-    search = latch.Bisection(-1.0, 1.0, 2)
+    search = bisection.Bisection(-1.0, 1.0, 2)
     search.record(True)
     search.record(False)
-    with pytest.raises(latch.LatchError):
+    with pytest.raises(bisection.BisectionError):
         search.record(True)
 
 
 @pytest.mark.parametrize("low, high, count", [(1.0, 1.0, 4), (1.0, -1.0, 4), (-1.0, 1.0, 0)])
 def test_bisection_refuses_an_empty_bracket(low, high, count):
-    with pytest.raises(latch.LatchError):
-        latch.Bisection(low, high, count)
+    with pytest.raises(bisection.BisectionError):
+        bisection.Bisection(low, high, count)
 
 
 # Judging a probe
@@ -115,7 +115,7 @@ def setup_values(level, delay):
     (SWING / 2, REFERENCE, False),
 ])
 def test_delay_judging(level, delay, passed):
-    found = latch.delay_passes(setup_values(level, delay), START, SWING, REFERENCE, SWING)
+    found = constraints.delay_passes(setup_values(level, delay), START, SWING, REFERENCE, SWING)
     print(f"Q {level:.6g} V, delay {delay / REFERENCE:.7f} of the reference: {found}")
     assert found is passed
 
@@ -127,7 +127,7 @@ def test_delay_judging(level, delay, passed):
     (0.01, -0.2 * SWING - 1e-6, False),
 ])
 def test_hold_glitch_judging(high, low, passed):
-    found = latch.hold_passes({"level": 0.0, "high": high, "low": low}, 0.0, SWING)
+    found = constraints.hold_passes({"level": 0.0, "high": high, "low": low}, 0.0, SWING)
     print(f"Q between {low:.6g} V and {high:.6g} V around 0 V: {found}")
     assert found is passed
 
@@ -136,13 +136,13 @@ def test_hold_level_at_the_sample():
     kept = {"level": SWING - 0.01, "high": SWING, "low": SWING - 0.05}
     lost = {"level": SWING - 0.1, "high": SWING, "low": SWING - 0.1}
     print("Q 0.01 V and 0.1 V below its captured high level at the sample")
-    assert latch.hold_passes(kept, SWING, SWING)
-    assert not latch.hold_passes(lost, SWING, SWING)
+    assert constraints.hold_passes(kept, SWING, SWING)
+    assert not constraints.hold_passes(lost, SWING, SWING)
 
 
 @pytest.mark.parametrize("high, low", [(0.3, -0.1), (0.1, -0.3)])
 def test_greatest_departure_in_either_direction(high, low):
-    found = latch.departure({"high": high, "low": low}, 0.0)
+    found = constraints.departure({"high": high, "low": low}, 0.0)
     print(f"Q between {low} V and {high} V: departure {found:g} V")
     assert found == pytest.approx(0.3)
 
@@ -156,8 +156,8 @@ def test_greatest_departure_in_either_direction(high, low):
 ])
 def test_garbled_or_missing_measure_stops_the_search(values):
     print(f"measures {values}")
-    with pytest.raises(latch.LatchError):
-        latch.delay_passes(values, START, SWING, REFERENCE, SWING)
+    with pytest.raises(constraints.ConstraintError):
+        constraints.delay_passes(values, START, SWING, REFERENCE, SWING)
 
 
 @pytest.mark.parametrize("values", [
@@ -166,15 +166,15 @@ def test_garbled_or_missing_measure_stops_the_search(values):
 ])
 def test_garbled_or_missing_hold_measure_stops_the_search(values):
     print(f"measures {values}")
-    with pytest.raises(latch.LatchError):
-        latch.hold_passes(values, 0.0, SWING)
+    with pytest.raises(constraints.ConstraintError):
+        constraints.hold_passes(values, 0.0, SWING)
 
 
 # Plan and decks without ngspice
 
 def test_slow_hot_plan(load):
     config = load("slow-hot")
-    groups, searches, half, count = latch.plan(config, config.cells[CELL])
+    groups, searches, half, count = constraints.plan(config, config.cells[CELL])
     print(f"{len(searches)} searches, half bracket {half:.5f} ns, {count} halvings")
     assert len(searches) == 39
     assert half == pytest.approx(5.0 * config.header["ramp_per_slew"])
@@ -185,8 +185,8 @@ def test_slow_hot_plan(load):
 @pytest.mark.parametrize("first, second", [([0.01, 5.0], [0.01, 2.5]), ([0.01, 2.5], [5.0, 0.01])])
 def test_bracket_from_the_slowest_edge_on_either_pin(load, first, second):
     config = load("slow-hot")
-    groups = [("D", "SLEEP_B", latch.SETUP, first, second, ["rise_constraint"])]
-    half = latch.half_bracket(config, groups)
+    groups = [("D", "SLEEP_B", constraints.SETUP, first, second, ["rise_constraint"])]
+    half = constraints.half_bracket(config, groups)
     print(f"slews {first} and {second}: half bracket {half:.5f} ns")
     assert half == pytest.approx(5.0 * config.header["ramp_per_slew"])
 
@@ -196,11 +196,11 @@ def times(point, word):
             if f"{word}=" in text]
 
 
-@pytest.mark.parametrize("kind, margin", [(latch.SETUP, 3.0), (latch.SETUP, -3.0),
-                                          (latch.HOLD, 3.0), (latch.HOLD, -3.0)])
+@pytest.mark.parametrize("kind, margin", [(constraints.SETUP, 3.0), (constraints.SETUP, -3.0),
+                                          (constraints.HOLD, 3.0), (constraints.HOLD, -3.0)])
 def test_sample_follows_the_later_edge(load, kind, margin):
     config = load("slow-hot")
-    bench = latch.Bench(config, config.cells[CELL])
+    bench = constraints.Bench(config, config.cells[CELL])
     ramp = 5.0 * config.header["ramp_per_slew"] * 1e-9
     capture = bench.closing("probe", kind, margin * 1e-9, 5e-9, 5e-9, "rise")
     sample = times(capture.point, "at")[0]
@@ -211,14 +211,14 @@ def test_sample_follows_the_later_edge(load, kind, margin):
     print(f"{kind} at {margin:g} ns: first edge at {first * 1e9:.4f} ns, later edge ends"
           f" {later * 1e9:.4f} ns, sample {sample * 1e9:.4f} ns")
     assert first == pytest.approx(arcs.FIRST)
-    assert sample == pytest.approx(later + latch.SETTLE)
+    assert sample == pytest.approx(later + constraints.SETTLE)
     assert enable[4] - enable[2] == pytest.approx(ramp)
 
 
 @pytest.mark.parametrize("width", [5.0 / 0.6, 8.4, 12.0])
 def test_pulse_width_at_half_swing(load, width):
     config = load("slow-hot")
-    bench = latch.Bench(config, config.cells[CELL])
+    bench = constraints.Bench(config, config.cells[CELL])
     capture = bench.pulse("probe", width * 1e-9, 5e-9, "rise")
     corners = [float(word) for word in capture.point.alters[0][1].strip("[ ]").split()]
     shape = list(zip(corners[6::2], corners[7::2]))
@@ -237,18 +237,18 @@ def test_pulse_width_at_half_swing(load, width):
 
 def test_runt_pulse_is_refused(load):
     config = load("slow-hot")
-    bench = latch.Bench(config, config.cells[CELL])
+    bench = constraints.Bench(config, config.cells[CELL])
     narrowest = bench.narrowest(5e-9 * bench.ramp_per_slew)
     print(f"narrowest full-swing pulse at 5 ns slew: {narrowest * 1e9:.5f} ns")
     bench.pulse("probe", narrowest, 5e-9, "rise")
-    with pytest.raises(latch.LatchError):
+    with pytest.raises(constraints.ConstraintError):
         bench.pulse("probe", 0.99 * narrowest, 5e-9, "rise")
 
 
 def test_pulse_searches_start_at_the_narrowest_full_swing_pulse(load):
     config = load("slow-hot")
-    _, searches, half, _ = latch.plan(config, config.cells[CELL])
-    pulses = [search for search in searches if search.kind == latch.PULSE]
+    _, searches, half, _ = constraints.plan(config, config.cells[CELL])
+    pulses = [search for search in searches if search.kind == constraints.PULSE]
     for search in pulses:
         ramp = search.related * config.header["ramp_per_slew"]
         print(f"{search.key}: {search.bisection.low:.5f} to {search.bisection.high:.5f} ns")
@@ -260,7 +260,7 @@ def test_pulse_searches_start_at_the_narrowest_full_swing_pulse(load):
 def test_enable_deck_keeps_data_clear_of_the_enable(load):
     config = load("signoff-typical")
     cell = config.cells[CELL]
-    arc = latch.EnableArc(config, cell, "Q", "SLEEP_B", "rising_edge")
+    arc = arcs.EnableArc(config, cell, "Q", "SLEEP_B", "rising_edge")
     ramp, settle = 1.5e-9 * arc.ramp_per_slew, 0.8e-9
     point = arc.point("probe", 1.5e-9, 1e-14, settle, 1e-12)
     enable = [float(word) for word in point.alters[0][1].strip("[ ]").split()]
@@ -280,7 +280,7 @@ def test_enable_deck_keeps_data_clear_of_the_enable(load):
 @pytest.mark.parametrize("name", ["level_first", "level_second", "level_end"])
 def test_enable_arc_checks_q_before_each_edge(load, name):
     config = load("signoff-typical")
-    arc = latch.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "rising_edge")
+    arc = arcs.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "rising_edge")
     settled = {"level_first": 0.0, "level_second": arc.swing_out, "level_end": 0.0}
     level = settled[name]
     arc.check_settled("settled", settled)
@@ -296,17 +296,17 @@ def test_enable_arc_checks_q_before_each_edge(load, name):
 
 def test_enable_arc_refuses_a_falling_edge(load):
     config = load("signoff-typical")
-    with pytest.raises(latch.LatchError):
-        latch.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "falling_edge")
+    with pytest.raises(arcs.ArcError):
+        arcs.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "falling_edge")
 
 
 def test_liberty_groups_parse():
     found = {
-        latch.SETUP: {"pin": "D", "related_pin": "SLEEP_B", "timing_type": latch.SETUP,
+        constraints.SETUP: {"pin": "D", "related_pin": "SLEEP_B", "timing_type": constraints.SETUP,
                       "index_1": [0.01, 2.5, 5.0], "index_2": [0.01, 2.5, 5.0],
                       "tables": {"rise_constraint": [[0.1, 0.2, 0.3]] * 3,
                                  "fall_constraint": [[0.4, 0.5, 0.6]] * 3}},
-        latch.PULSE: {"pin": "SLEEP_B", "related_pin": "SLEEP_B", "timing_type": latch.PULSE,
+        constraints.PULSE: {"pin": "SLEEP_B", "related_pin": "SLEEP_B", "timing_type": constraints.PULSE,
                       "index_1": [0.01, 2.5, 5.0],
                       "tables": {"rise_constraint": [[0.27, 4.1, 8.3]]}},
     }
@@ -328,29 +328,29 @@ def test_liberty_groups_parse():
 
 
 def test_liberty_refuses_an_entry_that_was_not_searched():
-    found = {latch.PULSE: {"pin": "SLEEP_B", "related_pin": "SLEEP_B",
-                           "timing_type": latch.PULSE, "index_1": [0.01, 2.5, 5.0],
+    found = {constraints.PULSE: {"pin": "SLEEP_B", "related_pin": "SLEEP_B",
+                           "timing_type": constraints.PULSE, "index_1": [0.01, 2.5, 5.0],
                            "tables": {"rise_constraint": [[0.27, None, 8.3]]}}}
-    with pytest.raises(latch.LatchError):
+    with pytest.raises(constraints.ConstraintError):
         liberty.constraint_groups(found, "SLEEP_B", 3)
 
 
 def test_liberty_refuses_a_constraint_that_missed():
-    written = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": latch.SETUP,
+    written = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": constraints.SETUP,
                "index_1": [0.01, 0.5], "index_2": [0.01, 0.5],
                "tables": {"rise_constraint": [[0.01, 0.02], [0.03, 0.04]]}}
-    missed = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": latch.HOLD,
+    missed = {"pin": "D", "related_pin": "SLEEP_B", "timing_type": constraints.HOLD,
               "left_out": [{"related": 0.2, "constrained": 0.3, "table": "rise_constraint",
                             "error": 1.4}]}
-    assert liberty.constraint_groups({latch.SETUP: written}, "D", 3)
-    assert liberty.constraint_templates({latch.SETUP: written})
-    for first, second in ((latch.SETUP, latch.HOLD), (latch.HOLD, latch.SETUP)):
-        constraints = {first: written if first == latch.SETUP else missed,
-                       second: written if second == latch.SETUP else missed}
-        with pytest.raises(latch.LatchError, match="hold_falling missed"):
-            liberty.constraint_groups(constraints, "D", 3)
-        with pytest.raises(latch.LatchError, match="hold_falling missed"):
-            liberty.constraint_templates(constraints)
+    assert liberty.constraint_groups({constraints.SETUP: written}, "D", 3)
+    assert liberty.constraint_templates({constraints.SETUP: written})
+    for first, second in ((constraints.SETUP, constraints.HOLD), (constraints.HOLD, constraints.SETUP)):
+        given = {first: written if first == constraints.SETUP else missed,
+                 second: written if second == constraints.SETUP else missed}
+        with pytest.raises(constraints.ConstraintError, match="hold_falling missed"):
+            liberty.constraint_groups(given, "D", 3)
+        with pytest.raises(constraints.ConstraintError, match="hold_falling missed"):
+            liberty.constraint_templates(given)
 
 
 # With ngspice
@@ -358,16 +358,16 @@ def test_liberty_refuses_a_constraint_that_missed():
 @pytest.mark.ngspice
 def test_capture_failure_reads_as_a_failed_probe(load, tmp_path):
     config = load("slow-hot")
-    bench = latch.Bench(config, config.cells[CELL])
-    capture = bench.closing("setup_fall_late", latch.SETUP, -0.1e-9, 0.01e-9, 0.01e-9, "fall")
-    values = session.run(latch.TEMPLATE, bench.frame, [capture.point], tmp_path / "run",
+    bench = constraints.Bench(config, config.cells[CELL])
+    capture = bench.closing("setup_fall_late", constraints.SETUP, -0.1e-9, 0.01e-9, 0.01e-9, "fall")
+    values = session.run(constraints.TEMPLATE, bench.frame, [capture.point], tmp_path / "run",
                          store=cache.Cache(tmp_path / "cache"))[capture.point.id]
     log = (tmp_path / "run" / "worker0" / "ngspice.log").read_text()
     print(f"D falls 0.1 ns after the closing edge: Q {values['level']:.4g} V at the sample,"
           f" mark crossed at {values['cross'] * 1e9:.4f} ns")
     assert "failed" not in log.lower()
-    assert not latch.captured(values["level"], capture.rail, bench.swing_out)
-    assert not latch.delay_passes(values, capture.start, capture.rail, 1e-9, bench.swing_out)
+    assert not constraints.captured(values["level"], capture.rail, bench.swing_out)
+    assert not constraints.delay_passes(values, capture.start, capture.rail, 1e-9, bench.swing_out)
 
 
 @pytest.mark.ngspice
@@ -375,16 +375,16 @@ def test_slow_hot_setup_search_crosses_failing_probes(load, tmp_path):
     config = load("slow-hot")
     cell = config.cells[CELL]
     only = {"setup_rise_0_0", "setup_fall_0_0"}
-    found = latch.constraints(config, cell, tmp_path, store=cache.Cache(ROOT / "build" / "cache"),
-                              progress=print, only=only)[latch.SETUP]
+    found = constraints.constraints(config, cell, tmp_path, store=cache.Cache(ROOT / "build" / "cache"),
+                              progress=print, only=only)[constraints.SETUP]
     kit_tables = {arc["timing_type"]: arc["tables"] for arc in cell["pins"]["D"]["timing"]}
-    for table in latch.CONSTRAINT_TABLES:
+    for table in constraints.CONSTRAINT_TABLES:
         value = found["tables"][table][0][0]
         width = found["widths"][table][0][0]
         history = found["probes"][table][0][0]
         failed = [margin for margin, passed in history if not passed]
         print(f"{table} at 0.01 ns, 0.01 ns: found {value:.5f} ns, kit"
-              f" {kit_tables[latch.SETUP][table]['values'][0][0]:.5f} ns, final width"
+              f" {kit_tables[constraints.SETUP][table]['values'][0][0]:.5f} ns, final width"
               f" {width * 1000:.4f} ps, {found['runs'][table][0][0]} runs, failing probes at"
               f" {', '.join(f'{margin:.4f}' for margin in failed)} ns")
         assert value is not None and math.isfinite(value)
@@ -400,7 +400,7 @@ def test_enable_arc_point(load, tmp_path):
     config = load("signoff-typical")
     cell = config.cells[CELL]
     found = [(arc, slews, loads) for arc, slews, loads in arcs.cell_arcs(config, cell)
-             if isinstance(arc, latch.EnableArc)]
+             if isinstance(arc, arcs.EnableArc)]
     assert len(found) == 1
     arc, slews, loads = found[0]
     assert (arc.name, arc.sense, arc.timing_type) == ("SLEEP_B_Q", "non_unate", "rising_edge")
@@ -423,7 +423,7 @@ def test_enable_arc_point(load, tmp_path):
 
 def searches_of(load, name="slow-hot"):
     config = load(name)
-    _, searches, half, count = latch.plan(config, config.cells[CELL])
+    _, searches, half, count = constraints.plan(config, config.cells[CELL])
     return config, searches, half
 
 
@@ -433,12 +433,12 @@ def test_narrow_search_starts_from_the_committed_bracket(load):
     for number, search in enumerate(searches):
         low = search.bisection.low + 0.01 * (1 + number)
         committed[search.key] = [low, low + 0.0032]
-    pulse = next(search for search in searches if search.kind == latch.PULSE)
+    pulse = next(search for search in searches if search.kind == constraints.PULSE)
     plan = (pulse.bisection.low, pulse.bisection.high)
     committed[pulse.key] = [plan[0], plan[0]]
-    latch.narrow(searches, committed, "nokit")
+    constraints.narrow(searches, committed, "nokit")
     for search in searches:
-        assert search.bisection.left == latch.NARROW_HALVINGS
+        assert search.bisection.left == constraints.NARROW_HALVINGS
         if search is pulse:
             assert (search.bisection.low, search.bisection.high) == plan
         else:
@@ -453,7 +453,7 @@ def test_rewound_bracket_replays_the_last_halvings():
         history.append([middle, passed])
         low, high = (low, middle) if passed else (middle, high)
     value, width = high, high - low
-    committed = latch.rewound(value, width, history)
+    committed = constraints.rewound(value, width, history)
     print(f"final [{low}, {high}], rewound {committed}")
 
     # The bracket after the halvings before the last NARROW_HALVINGS: four in with one
@@ -462,9 +462,9 @@ def test_rewound_bracket_replays_the_last_halvings():
     for margin, passed in history:
         state_low, state_high = (state_low, margin) if passed else (margin, state_high)
         states.append([state_low, state_high])
-    assert committed == states[len(history) - latch.NARROW_HALVINGS - 1]
-    search = latch.Bisection(*committed, latch.NARROW_HALVINGS)
-    for _, passed in history[-latch.NARROW_HALVINGS:]:
+    assert committed == states[len(history) - constraints.NARROW_HALVINGS - 1]
+    search = bisection.Bisection(*committed, constraints.NARROW_HALVINGS)
+    for _, passed in history[-constraints.NARROW_HALVINGS:]:
         search.record(passed)
     assert (search.low, search.high) == (low, high)
 
@@ -472,50 +472,50 @@ def test_rewound_bracket_replays_the_last_halvings():
 def test_rewound_bracket_takes_plan_ends_where_no_probe_failed_or_passed():
     # Every probe passes: the bracket's low end is the plan's, below the first probe
     history = [[0.5 / 2 ** number, True] for number in range(5)]
-    committed = latch.rewound(0.5 / 16, 0.5 / 16, history)
-    assert committed == pytest.approx([0.0, 0.5 / 2 ** (4 - latch.NARROW_HALVINGS)])
-    assert latch.rewound(4.2, 0.0, []) == [4.2, 4.2]
-    with pytest.raises(latch.LatchError):
-        latch.rewound(0.5, 0.25, [[0.5, True]][:latch.NARROW_HALVINGS - 1])
-    with pytest.raises(latch.LatchError, match="rewind"):
-        latch.rewound(0.5, 0.25, [[0.9, False], [0.1, True], [0.3, True], [0.2, False]])
+    committed = constraints.rewound(0.5 / 16, 0.5 / 16, history)
+    assert committed == pytest.approx([0.0, 0.5 / 2 ** (4 - constraints.NARROW_HALVINGS)])
+    assert constraints.rewound(4.2, 0.0, []) == [4.2, 4.2]
+    with pytest.raises(constraints.ConstraintError):
+        constraints.rewound(0.5, 0.25, [[0.5, True]][:constraints.NARROW_HALVINGS - 1])
+    with pytest.raises(constraints.ConstraintError, match="rewind"):
+        constraints.rewound(0.5, 0.25, [[0.9, False], [0.1, True], [0.3, True], [0.2, False]])
 
 
 def test_narrow_search_without_a_committed_bracket_fails(load):
     _, searches, _ = searches_of(load)
-    with pytest.raises(latch.LatchError, match="make refine"):
-        latch.narrow(searches, {"key": "k"}, "nokit")
+    with pytest.raises(constraints.ConstraintError, match="make refine"):
+        constraints.narrow(searches, {"key": "k"}, "nokit")
 
 
 def test_brackets_from_found_tables():
     history = [[0.5, True], [0.25, False], [0.375, True], [0.3125, True], [0.28125, False]]
-    found = {latch.SETUP: {"timing_type": latch.SETUP,
+    found = {constraints.SETUP: {"timing_type": constraints.SETUP,
                            "tables": {"rise_constraint": [[0.3125]],
                                       "fall_constraint": [[0.7]]},
                            "widths": {"rise_constraint": [[0.03125]],
                                       "fall_constraint": [[0.0]]},
                            "probes": {"rise_constraint": [[history]],
                                       "fall_constraint": [[[]]]}}}
-    committed = latch.brackets(found, "abc")
+    committed = constraints.brackets(found, "abc")
     assert committed["key"] == "abc"
 
     # The last halvings from the committed bracket end on the found value and width
     low, high = committed["setup_rise_0_0"]
-    assert high - low == pytest.approx(0.03125 * 2 ** latch.NARROW_HALVINGS)
-    search = latch.Bisection(low, high, latch.NARROW_HALVINGS)
-    for _, passed in history[-latch.NARROW_HALVINGS:]:
+    assert high - low == pytest.approx(0.03125 * 2 ** constraints.NARROW_HALVINGS)
+    search = bisection.Bisection(low, high, constraints.NARROW_HALVINGS)
+    for _, passed in history[-constraints.NARROW_HALVINGS:]:
         search.record(passed)
     assert (search.low, search.high) == (0.28125, 0.3125)
     assert committed["setup_fall_0_0"] == [0.7, 0.7]
     with pytest.raises(KeyError):
-        latch.brackets({latch.SETUP: {"timing_type": latch.SETUP,
+        constraints.brackets({constraints.SETUP: {"timing_type": constraints.SETUP,
                                       "tables": {"rise_constraint": [[0.5]]}}}, "abc")
 
 
 def test_stale_constraint_key_names_the_command(load, tmp_path):
     config = load("signoff-typical")
-    with pytest.raises(latch.LatchError, match="other decks.*make refine"):
-        latch.constraints(config, config.cells[CELL], tmp_path, committed={"key": "0" * 64})
+    with pytest.raises(constraints.ConstraintError, match="other decks.*make refine"):
+        constraints.constraints(config, config.cells[CELL], tmp_path, committed={"key": "0" * 64})
 
 
 # The step set by the ramp
@@ -524,26 +524,26 @@ def test_stale_constraint_key_names_the_command(load, tmp_path):
                                         (501e-12, 1.002e-12), (2e-9, 4e-12),
                                         (5e-9, 10e-12), (5.01e-9, 10e-12), (8.3e-9, 10e-12)])
 def test_constraint_step_follows_the_ramp_between_its_limits(ramp, step):
-    assert latch.step_for(ramp) == pytest.approx(step, rel=1e-12)
+    assert constraints.step_for(ramp) == pytest.approx(step, rel=1e-12)
 
 
 def test_constraint_step_takes_the_faster_ramp_of_either_pin(load):
     config = load("slow-hot")
-    bench = latch.Bench(config, config.cells[CELL])
+    bench = constraints.Bench(config, config.cells[CELL])
     ramp = config.header["ramp_per_slew"]
     for related, constrained in ((0.5e-9, 2e-9), (2e-9, 0.5e-9)):
-        capture = bench.closing("step", latch.SETUP, 0.1e-9, related, constrained, "rise")
-        assert float(capture.point.step) == pytest.approx(latch.step_for(0.5e-9 * ramp),
+        capture = bench.closing("step", constraints.SETUP, 0.1e-9, related, constrained, "rise")
+        assert float(capture.point.step) == pytest.approx(constraints.step_for(0.5e-9 * ramp),
                                                           rel=1e-3)
-        assert float(capture.point.step) < latch.step_for(2e-9 * ramp)
+        assert float(capture.point.step) < constraints.step_for(2e-9 * ramp)
     capture = bench.pulse("step", 4e-9, 2e-9, "rise")
-    assert float(capture.point.step) == pytest.approx(latch.step_for(2e-9 * ramp), rel=1e-3)
+    assert float(capture.point.step) == pytest.approx(constraints.step_for(2e-9 * ramp), rel=1e-3)
 
 
 def halved_step(monkeypatch):
-    low, high = latch.STEP_LIMITS
-    monkeypatch.setattr(latch, "STEP_LIMITS", (low / 2, high / 2))
-    monkeypatch.setattr(latch, "STEP_PER_RAMP", latch.STEP_PER_RAMP * 2)
+    low, high = constraints.STEP_LIMITS
+    monkeypatch.setattr(constraints, "STEP_LIMITS", (low / 2, high / 2))
+    monkeypatch.setattr(constraints, "STEP_PER_RAMP", constraints.STEP_PER_RAMP * 2)
 
 
 @pytest.mark.ngspice
@@ -554,12 +554,12 @@ def test_halving_the_step_moves_no_constraint_at_the_largest_slews(load, tmp_pat
     config = load("slow-hot")
     record = records.load("slow-hot", CELL, ROOT)["constraints"]
     kit_slews = {kind: (index_1[-1], index_2[-1])
-                 for _, _, kind, index_1, index_2, _ in latch.kit_constraints(config.cells[CELL])
-                 if kind != latch.PULSE}
+                 for _, _, kind, index_1, index_2, _ in constraints.kit_constraints(config.cells[CELL])
+                 if kind != constraints.PULSE}
     # Also hold with D rising at the fastest closing edge and the slowest D, where a
     # step set by D's ramp would have moved it
-    entries = [(kind, table, -1, -1) for kind in (latch.SETUP, latch.HOLD)
-               for table in latch.CONSTRAINT_TABLES] + [(latch.HOLD, "rise_constraint", 0, -1)]
+    entries = [(kind, table, -1, -1) for kind in (constraints.SETUP, constraints.HOLD)
+               for table in constraints.CONSTRAINT_TABLES] + [(constraints.HOLD, "rise_constraint", 0, -1)]
     checks = {}
     for kind, table, row, column in entries:
         constraint = record[kind]
@@ -574,7 +574,7 @@ def test_halving_the_step_moves_no_constraint_at_the_largest_slews(load, tmp_pat
     for label in ("step set by the ramp", "half that step"):
         if label == "half that step":
             halved_step(monkeypatch)
-        found = latch.check_points(config, config.cells[CELL], tmp_path / label.replace(" ", "-"),
+        found = constraints.check_points(config, config.cells[CELL], tmp_path / label.replace(" ", "-"),
                                    checks, store=cache.Cache(tmp_path / "cache"))
         for point, margins in checks.items():
             print(f"{label}: {point[0]} {point[1]} at {point[2]:g} ns, {point[3]:g} ns:"
@@ -586,11 +586,11 @@ def test_halving_the_step_moves_no_constraint_at_the_largest_slews(load, tmp_pat
 # What the constraint deck key holds
 
 KEY_CONSTANTS = [
-    (latch, "DEGRADATION", 1.2), (latch, "GLITCH_SHARE", 0.3), (latch, "BOUND_NS", 0.003),
-    (latch, "BOUND_SHARE", 4), (latch, "SETTLE", 3e-9), (latch, "STEP_PER_RAMP", 50),
-    (latch, "STEP_LIMITS", (0.5e-12, 10e-12)), (latch, "STEP_LIMITS", (1e-12, 20e-12)),
-    (latch, "MARK_RAMP", 20e-12), (latch, "NARROW_HALVINGS", 2),
-    (latch, "PROBE_SHARES", (0.7, 1.0)), (arcs, "REFINE_ROUNDS", 4),
+    (constraints, "DEGRADATION", 1.2), (constraints, "GLITCH_SHARE", 0.3), (constraints, "BOUND_NS", 0.003),
+    (constraints, "BOUND_SHARE", 4), (constraints, "SETTLE", 3e-9), (constraints, "STEP_PER_RAMP", 50),
+    (constraints, "STEP_LIMITS", (0.5e-12, 10e-12)), (constraints, "STEP_LIMITS", (1e-12, 20e-12)),
+    (constraints, "MARK_RAMP", 20e-12), (constraints, "NARROW_HALVINGS", 2),
+    (constraints, "PROBE_SHARES", (0.7, 1.0)), (arcs, "REFINE_ROUNDS", 4),
     (arcs, "SETTLE_FRACTION", 0.03), (arcs, "TOLERANCE_PCT", 4.0), (arcs, "TOLERANCE_PS", 1.0),
     (arcs, "FIRST", 0.2e-9), (arcs, "WRITTEN_DIGITS", 5)]
 
@@ -598,7 +598,7 @@ KEY_CONSTANTS = [
 @pytest.fixture(scope="module")
 def committed_key(load):
     config = load("signoff-typical")
-    return latch.deck_key(latch.Bench(config, config.cells[CELL]))
+    return constraints.deck_key(constraints.Bench(config, config.cells[CELL]))
 
 
 @pytest.mark.parametrize("module, name, value", KEY_CONSTANTS,
@@ -607,11 +607,11 @@ def test_constraint_key_changes_with_each_constant(load, committed_key, monkeypa
                                                    name, value):
     config = load("signoff-typical")
     monkeypatch.setattr(module, name, value)
-    assert latch.deck_key(latch.Bench(config, config.cells[CELL])) != committed_key
+    assert constraints.deck_key(constraints.Bench(config, config.cells[CELL])) != committed_key
 
 
-CAPTURES = [(latch.SETUP, "rise"), (latch.SETUP, "fall"), (latch.HOLD, "rise"),
-            (latch.HOLD, "fall"), (latch.PULSE, "rise"), (latch.PULSE, "fall")]
+CAPTURES = [(constraints.SETUP, "rise"), (constraints.SETUP, "fall"), (constraints.HOLD, "rise"),
+            (constraints.HOLD, "fall"), (constraints.PULSE, "rise"), (constraints.PULSE, "fall")]
 
 
 @pytest.mark.parametrize("kind, edge", CAPTURES)
@@ -619,7 +619,7 @@ def test_constraint_key_changes_with_each_capture_waveform(load, committed_key, 
                                                           kind, edge):
     # Move the data edge of one kind and edge of capture by 1 ps, and no other
     config = load("signoff-typical")
-    closing, pulse = latch.Bench.closing, latch.Bench.pulse
+    closing, pulse = constraints.Bench.closing, constraints.Bench.pulse
 
     def moved(capture, wanted):
         if not wanted:
@@ -627,37 +627,37 @@ def test_constraint_key_changes_with_each_capture_waveform(load, committed_key, 
         data = list(capture.waves["data"])
         data[2:] = [value + 1e-12 if number % 2 == 0 else value
                     for number, value in enumerate(data[2:])]
-        capture.point.alters = [(name, latch.pwl(data) if name == "@vdata[pwl]" else text)
+        capture.point.alters = [(name, arcs.pwl(data) if name == "@vdata[pwl]" else text)
                                 for name, text in capture.point.alters]
         return capture
 
-    monkeypatch.setattr(latch.Bench, "closing", lambda self, ident, which, margin, related,
+    monkeypatch.setattr(constraints.Bench, "closing", lambda self, ident, which, margin, related,
                         constrained, side: moved(closing(self, ident, which, margin, related,
                                                          constrained, side),
                                                  (which, side) == (kind, edge)))
-    monkeypatch.setattr(latch.Bench, "pulse", lambda self, ident, width, related, side: moved(
-        pulse(self, ident, width, related, side), (latch.PULSE, side) == (kind, edge)))
-    assert latch.deck_key(latch.Bench(config, config.cells[CELL])) != committed_key
+    monkeypatch.setattr(constraints.Bench, "pulse", lambda self, ident, width, related, side: moved(
+        pulse(self, ident, width, related, side), (constraints.PULSE, side) == (kind, edge)))
+    assert constraints.deck_key(constraints.Bench(config, config.cells[CELL])) != committed_key
 
 
 def test_constraint_key_follows_the_configuration_rounds(load, committed_key):
     config = load("signoff-typical")
     capped = dataclasses.replace(config, constraint_rounds=1)
-    assert latch.deck_key(latch.Bench(capped, capped.cells[CELL])) != committed_key
+    assert constraints.deck_key(constraints.Bench(capped, capped.cells[CELL])) != committed_key
 
 
 def test_constraint_key_is_the_committed_one(load, committed_key):
     from egcapwatch import grids
-    committed = grids.read_brackets(ROOT / latch.BRACKETS)["signoff-typical"][CELL]
+    committed = grids.read_brackets(ROOT / constraints.BRACKETS)["signoff-typical"][CELL]
     assert committed["key"] == committed_key
 
 
 # Refined constraint breakpoints
 
 def test_one_axis_probes_sit_at_each_interval_midpoint():
-    found = latch.constraint_probes([0.01, 0.5, 1.5], [])
+    found = constraints.constraint_probes([0.01, 0.5, 1.5], [])
     assert found == [((0.255, None), "slew"), ((1.0, None), "slew")]
-    two = latch.constraint_probes([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+    two = constraints.constraint_probes([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
     assert two == arcs.probes([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
 
 
@@ -668,22 +668,22 @@ def test_table_value_reads_both_shapes():
     related, constrained = 0.01 + 0.49 / 3, 0.01 + 0.49 * 2 / 3
     expected = (2 / 3 * 1 / 3 * 0.1 + 1 / 3 * 1 / 3 * 0.3 + 2 / 3 * 2 / 3 * 0.2
                 + 1 / 3 * 2 / 3 * 0.5)
-    assert latch.table_value(grid, values, related, constrained) == pytest.approx(expected)
+    assert constraints.table_value(grid, values, related, constrained) == pytest.approx(expected)
     line = {"index_1": [0.01, 0.5, 1.5], "index_2": []}
-    assert latch.table_value(line, [[0.17, 0.83, 2.6]], 1.25, None) == pytest.approx(2.1575)
+    assert constraints.table_value(line, [[0.17, 0.83, 2.6]], 1.25, None) == pytest.approx(2.1575)
 
 
 @pytest.mark.parametrize("grids, match", [
-    ({latch.SETUP: {"index_1": [0.01, 0.5], "index_2": []}}, "do not fit"),
-    ({latch.SETUP: {"index_1": [0.5, 0.01], "index_2": [0.01, 0.5]}}, "strictly rising"),
-    ({latch.SETUP: {"index_1": [0.01], "index_2": [0.01, 0.5]}}, "do not fit"),
+    ({constraints.SETUP: {"index_1": [0.01, 0.5], "index_2": []}}, "do not fit"),
+    ({constraints.SETUP: {"index_1": [0.5, 0.01], "index_2": [0.01, 0.5]}}, "strictly rising"),
+    ({constraints.SETUP: {"index_1": [0.01], "index_2": [0.01, 0.5]}}, "do not fit"),
     ({}, "no breakpoints"),
 ])
 def test_regridded_refuses_a_grid_that_does_not_fit(grids, match):
-    groups = [("D", "SLEEP_B", latch.SETUP, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
+    groups = [("D", "SLEEP_B", constraints.SETUP, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
                ["rise_constraint"])]
-    with pytest.raises(latch.LatchError, match=match):
-        latch.regridded({"name": "nokit_latch"}, groups, grids)
+    with pytest.raises(constraints.ConstraintError, match=match):
+        constraints.regridded({"name": "nokit_latch"}, groups, grids)
 
 
 def fake_searches(function, calls):
@@ -720,28 +720,34 @@ def kinked(kind, table, related, constrained):
 def test_constraint_refine_splits_where_a_probe_misses(load, monkeypatch):
     config = load("signoff-typical")
     calls, checked = [], []
-    monkeypatch.setattr(latch, "search_points", fake_searches(kinked, calls))
-    monkeypatch.setattr(latch, "check_points", fake_checks(kinked, checked))
-    monkeypatch.setattr(latch, "start_grids", kit_start)
-    found, refined = latch.refine(config, config.cells[CELL], "unused")
+    monkeypatch.setattr(constraints, "search_points", fake_searches(kinked, calls))
+    monkeypatch.setattr(constraints, "check_points", fake_checks(kinked, checked))
+    monkeypatch.setattr(constraints, "start_grids", kit_start)
+    found, refined = constraints.refine(config, config.cells[CELL], "unused")
     for kind, grid in refined.items():
         print(f"{kind}: {grid['index_1']} by {grid['index_2']}, {grid['rounds']} rounds,"
               f" worst {grid['worst_probe']:.3f}")
 
     # The kink at 0.255 ns splits the related axis there, and the plane needs nothing more
-    for kind in (latch.SETUP, latch.HOLD):
+    for kind in (constraints.SETUP, constraints.HOLD):
         assert refined[kind]["index_1"] == [0.01, 0.255, 0.5, 1.5]
-        assert refined[kind]["worst_probe"] == latch.PROBE_SHARES[0]
+        assert refined[kind]["worst_probe"] == constraints.PROBE_SHARES[0]
         assert refined[kind]["misses"] == [] and refined[kind]["rounds"] == 1
         assert found[kind]["index_1"] == refined[kind]["index_1"]
         table = found[kind]["tables"]["fall_constraint"]
         assert table[1][0] == pytest.approx(kinked(kind, "fall_constraint", 0.255, 0.01))
-    assert refined[latch.PULSE]["index_2"] == [] and "index_2" not in found[latch.PULSE]
-    assert refined[latch.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
+    assert refined[constraints.PULSE]["index_2"] == [] and "index_2" not in found[constraints.PULSE]
+    assert refined[constraints.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
 
     # No point is searched twice, and no probe is searched in full
     searched = [point for call in calls for point in call]
     assert len(searched) == len(set(searched))
+
+    # The count that make refine commits is each timing type's own searches
+    counts = {kind: sum(1 for point in searched if point[0] == kind) for kind in refined}
+    print(f"searches by timing type: {counts}")
+    assert {kind: grid["searches"] for kind, grid in refined.items()} == counts
+    assert counts[constraints.PULSE] < counts[constraints.SETUP]
     probed = [point for call in checked for point, _ in call]
     assert not any(point[2] == 1.0 for point in searched)
     assert any(point[2] == 1.0 for point in probed)
@@ -749,7 +755,7 @@ def test_constraint_refine_splits_where_a_probe_misses(load, monkeypatch):
     # A probe is checked again only where a split moved its table value: the centre
     # (0.255, 0.255) of the first grid is a load probe of the second
     again = {point for point in probed if probed.count(point) > 1}
-    assert (latch.SETUP, "rise_constraint", 0.255, 0.255) in again
+    assert (constraints.SETUP, "rise_constraint", 0.255, 0.255) in again
     for point in again:
         margins = [found for call in checked for each, found in call if each == point]
         assert len(set(margins)) == len(margins), point
@@ -758,11 +764,11 @@ def test_constraint_refine_splits_where_a_probe_misses(load, monkeypatch):
 def test_constraint_refine_lists_what_still_misses_after_the_last_round(load, monkeypatch):
     config = load("signoff-typical")
     curved = lambda kind, table, related, constrained: 0.3 * related ** 0.5  # noqa: E731
-    monkeypatch.setattr(latch, "search_points", fake_searches(curved, []))
-    monkeypatch.setattr(latch, "check_points", fake_checks(curved, []))
-    monkeypatch.setattr(latch, "start_grids", kit_start)
-    _, refined = latch.refine(config, config.cells[CELL], "unused", rounds=0)
-    pulse = refined[latch.PULSE]
+    monkeypatch.setattr(constraints, "search_points", fake_searches(curved, []))
+    monkeypatch.setattr(constraints, "check_points", fake_checks(curved, []))
+    monkeypatch.setattr(constraints, "start_grids", kit_start)
+    _, refined = constraints.refine(config, config.cells[CELL], "unused", rounds=0)
+    pulse = refined[constraints.PULSE]
     print(f"after no split: {pulse['misses']}")
     assert pulse["index_1"] == [0.01, 0.5, 1.5] and pulse["rounds"] == 0
 
@@ -772,7 +778,7 @@ def test_constraint_refine_lists_what_still_misses_after_the_last_round(load, mo
                                 "error": pytest.approx(0.030427 / (0.05 * 0.151493),
                                                        rel=1e-4)}]
     assert pulse["worst_probe"] == pulse["misses"][0]["error"]
-    assert all("constrained" in miss for miss in refined[latch.SETUP]["misses"])
+    assert all("constrained" in miss for miss in refined[constraints.SETUP]["misses"])
 
 
 def test_committed_grids_round_trip_through_the_brackets_file(tmp_path):
@@ -782,7 +788,7 @@ def test_committed_grids_round_trip_through_the_brackets_file(tmp_path):
             "worst_probe": 0.25, "misses": [{"related": 0.1325, "table": "rise_constraint",
                                              "error": 1.5}]}
     found = {"slow-hot": {CELL: {"key": "k", "pulse_rise_0_0": [0.1, 0.2],
-                                 "grids": {latch.PULSE: grid}}}}
+                                 "grids": {constraints.PULSE: grid}}}}
     grids.update_brackets(path, found)
     assert grids.read_brackets(path) == found
     text = path.read_text().replace("worst_probe = 0.25\n", "")
@@ -800,11 +806,11 @@ def test_committed_grids_round_trip_through_the_brackets_file(tmp_path):
     ([True, False], None),
 ])
 def test_band_holds_where_the_upper_end_passes_and_the_lower_fails(outcomes, share):
-    assert latch.band(outcomes) == share
+    assert constraints.band(outcomes) == share
 
 
 def test_probe_margins_are_the_ends_of_the_whole_tolerance():
-    low, high = latch.probe_margins(0.1)
+    low, high = constraints.probe_margins(0.1)
     assert (low, high) == pytest.approx((0.1 / 1.05, 0.1 / 0.95))
     assert arcs.within(0.1, high * (1 - 1e-9)) and not arcs.within(0.1, high * (1 + 1e-9))
     assert arcs.within(0.1, low * (1 + 1e-9)) and not arcs.within(0.1, low * (1 - 1e-9))
@@ -818,9 +824,9 @@ def test_probe_margins_are_the_ends_of_the_whole_tolerance():
 ])
 def test_probe_band_takes_the_worst_table_in_either_order(rise, fall, table, share):
     grid = {"index_1": [0.01, 0.5], "index_2": []}
-    outcomes = {(latch.PULSE, "rise_constraint", 0.255, None): rise,
-                (latch.PULSE, "fall_constraint", 0.255, None): fall}
-    found = latch.constraint_probe_bands(grid, {}, latch.PULSE,
+    outcomes = {(constraints.PULSE, "rise_constraint", 0.255, None): rise,
+                (constraints.PULSE, "fall_constraint", 0.255, None): fall}
+    found = constraints.constraint_probe_bands(grid, {}, constraints.PULSE,
                                          ["rise_constraint", "fall_constraint"], outcomes)
     assert found == [{"slew": 0.255, "load": None, "axes": "slew", "table": table,
                       "band": share}]
@@ -829,22 +835,22 @@ def test_probe_band_takes_the_worst_table_in_either_order(rise, fall, table, sha
 def test_search_points_puts_a_lone_point_on_a_grid_with_the_kit_breakpoints(load, monkeypatch):
     config = load("signoff-typical")
     cell = config.cells[CELL]
-    groups, _, _, _ = latch.plan(config, cell)
+    groups, _, _, _ = constraints.plan(config, cell)
     seen = {}
 
     def fake(config, cell, run_dir, store=None, netlist=None, progress=None, only=None,
              grids=None):
         seen.update(grids=grids, only=only)
-        groups_on, searches, _, count = latch.plan(config, cell, grids)
+        groups_on, searches, _, count = constraints.plan(config, cell, grids)
         searches = [search for search in searches if search.key in only]
         for search in searches:
             search.bisection.high, search.bisection.left = 0.3, 0
-        return latch.results(groups_on, searches, count)
+        return constraints.results(groups_on, searches, count)
 
-    monkeypatch.setattr(latch, "constraints", fake)
-    point = (latch.PULSE, "rise_constraint", 0.255, None)
-    found = latch.search_points(config, cell, "unused", [point], groups)
-    assert seen["grids"][latch.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
+    monkeypatch.setattr(constraints, "constraints", fake)
+    point = (constraints.PULSE, "rise_constraint", 0.255, None)
+    found = constraints.search_points(config, cell, "unused", [point], groups)
+    assert seen["grids"][constraints.PULSE]["index_1"] == [0.01, 0.255, 0.5, 1.5]
     assert seen["only"] == {"pulse_rise_0_1"}
     assert found[point][0] == 0.3
 
@@ -853,21 +859,21 @@ def test_search_points_puts_a_lone_point_on_a_grid_with_the_kit_breakpoints(load
 def test_constraint_grids_start_from_the_kit_delay_slews_of_their_pins(load, config_name):
     config = load(config_name)
     cell = config.cells[CELL]
-    groups, _, _, _ = latch.plan(config, cell)
-    grids = latch.start_grids(cell, groups)
+    groups, _, _, _ = constraints.plan(config, cell)
+    grids = constraints.start_grids(cell, groups)
     enable = arcs.kit_grid(cell, "Q", "SLEEP_B")[0]
     data = arcs.kit_grid(cell, "Q", "D")[0]
     print(f"{config_name}: related {enable}, constrained {data}")
-    assert grids[latch.SETUP] == {"index_1": enable, "index_2": data}
-    assert grids[latch.HOLD] == {"index_1": enable, "index_2": data}
-    assert grids[latch.PULSE] == {"index_1": enable, "index_2": []}
+    assert grids[constraints.SETUP] == {"index_1": enable, "index_2": data}
+    assert grids[constraints.HOLD] == {"index_1": enable, "index_2": data}
+    assert grids[constraints.PULSE] == {"index_1": enable, "index_2": []}
     assert len(enable) == 7 and enable[-1] == max(groups[0][3])
 
     # A delay grid that stops short of the constraint grid does not serve
     short = [(pin, related, kind, index_1 + [index_1[-1] * 2], index_2, tables)
              for pin, related, kind, index_1, index_2, tables in groups]
-    with pytest.raises(latch.LatchError, match="do not span"):
-        latch.start_grids(cell, short)
+    with pytest.raises(constraints.ConstraintError, match="do not span"):
+        constraints.start_grids(cell, short)
 
 
 def probe(slew, load, axes, band=None):
@@ -881,19 +887,19 @@ def test_a_failing_centre_waits_for_a_failing_edge_of_its_own_cell():
     other_edge = probe(1.0, 0.01, "slew")
     held = probe(0.01, 0.255, "load", 1.0)
     for found in ([centre, edge, held], [edge, held, centre]):
-        assert latch.splits(grid, found) == [edge]
+        assert constraints.splits(grid, found) == [edge]
 
     # An edge of another cell does not stand for this centre
-    assert latch.splits(grid, [centre, other_edge]) == [other_edge, centre]
-    assert latch.splits(grid, [centre]) == [centre]
-    assert latch.splits(grid, [held]) == []
-    with pytest.raises(latch.LatchError, match="outside"):
-        latch.splits(grid, [probe(2.0, 0.255, "both")])
+    assert constraints.splits(grid, [centre, other_edge]) == [other_edge, centre]
+    assert constraints.splits(grid, [centre]) == [centre]
+    assert constraints.splits(grid, [held]) == []
+    with pytest.raises(constraints.ConstraintError, match="outside"):
+        constraints.splits(grid, [probe(2.0, 0.255, "both")])
 
 
 def pulse_known(values, floored):
     index = [0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474]
-    return index, {(latch.PULSE, "rise_constraint", slew, None):
+    return index, {(constraints.PULSE, "rise_constraint", slew, None):
                    (value, 0.0 if slew in floored else 0.0003, [])
                    for slew, value in zip(index, values)}
 
@@ -906,19 +912,19 @@ def test_a_pulse_width_splits_where_it_meets_its_floor():
     index, known = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.204123],
                                {0.122474})
     grid = {"index_1": index, "index_2": []}
-    found = latch.floor_splits(grid, known, latch.PULSE, "rise_constraint", 1 / 0.6)
+    found = constraints.floor_splits(grid, known, constraints.PULSE, "rise_constraint", 1 / 0.6)
     assert [probe["slew"] for probe in found] == [pytest.approx(0.09564, abs=2e-5)]
     assert found[0]["axes"] == "slew"
 
     # No bend inside an interval of two unfloored or two floored searches
     _, unfloored = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.204123], set())
-    assert latch.floor_splits(grid, unfloored, latch.PULSE, "rise_constraint", 1 / 0.6) == []
+    assert constraints.floor_splits(grid, unfloored, constraints.PULSE, "rise_constraint", 1 / 0.6) == []
 
     # A bend that the table already holds within the tolerance does not split: the
     # floor at the last breakpoint just above the unfloored line
     index, close = pulse_known([0.166813, 0.165676, 0.163018, 0.160072, 0.161], {0.122474})
     grid = {"index_1": index, "index_2": []}
-    assert latch.floor_splits(grid, close, latch.PULSE, "rise_constraint", 1.3) == []
+    assert constraints.floor_splits(grid, close, constraints.PULSE, "rise_constraint", 1.3) == []
 
 
 @pytest.mark.ngspice
@@ -927,20 +933,20 @@ def test_probe_checks_agree_with_the_committed_search_ends(load, tmp_path):
     # and the high end passed, so a check at each must read the same
     from egcapwatch import grids
     config = load("signoff-typical")
-    committed = grids.read_brackets(ROOT / latch.BRACKETS)["signoff-typical"][CELL]
+    committed = grids.read_brackets(ROOT / constraints.BRACKETS)["signoff-typical"][CELL]
     points = {}
-    for name, kind, table in (("setup_fall_0_0", latch.SETUP, "fall_constraint"),
-                              ("hold_rise_0_0", latch.HOLD, "rise_constraint"),
-                              ("pulse_rise_0_0", latch.PULSE, "rise_constraint")):
+    for name, kind, table in (("setup_fall_0_0", constraints.SETUP, "fall_constraint"),
+                              ("hold_rise_0_0", constraints.HOLD, "rise_constraint"),
+                              ("pulse_rise_0_0", constraints.PULSE, "rise_constraint")):
         grid = committed["grids"][kind]
         low, high = committed[name]
         constrained = grid["index_2"][0] if grid["index_2"] else None
         points[(kind, table, grid["index_1"][0], constrained)] = [low, high]
 
     # A pulse of 1 ps is far below the narrowest full-swing pulse: it fails unrun
-    pulse = next(point for point in points if point[0] == latch.PULSE)
+    pulse = next(point for point in points if point[0] == constraints.PULSE)
     points[pulse].append(0.001)
-    found = latch.check_points(config, config.cells[CELL], tmp_path, points,
+    found = constraints.check_points(config, config.cells[CELL], tmp_path, points,
                                store=cache.Cache(tmp_path / "cache"))
     for point, margins in points.items():
         print(f"{point}: {margins} read {found[point]}")

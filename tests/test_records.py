@@ -366,7 +366,7 @@ def test_dump_writes_a_row_a_line_and_reads_back_exactly():
 def test_key_modules():
     found = characterise.modules()
     print(f"modules in every key: {', '.join(found)}")
-    assert {"characterise", "latch", "arcs", "records", "session"} <= set(found)
+    assert {"characterise", "constraints", "bisection", "arcs", "records", "session"} <= set(found)
     assert not {"liberty", "checks", "report", "delta"} & set(found)
     with pytest.raises(config.ConfigError, match="nokit.py: no such module"):
         characterise.modules("nokit")
@@ -498,7 +498,7 @@ def test_netlist_line_fails_the_cell(tmp_path):
 
 def test_measurement_function_fails_the_latch(tmp_path):
     project = copy_project(tmp_path / "egcapwatch")
-    edit(project / "egcapwatch" / "latch.py", "cross - start <= DEGRADATION",
+    edit(project / "egcapwatch" / "constraints.py", "cross - start <= DEGRADATION",
          "cross - start < DEGRADATION")
     done, found, failing = key_step(project)
     print(f"{len(failing)} of {len(PAIRS)} pairs fail")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from egcapwatch import arcs, config as config_module, kit, latch  # noqa: E402
+from egcapwatch import arcs, config as config_module, constraints, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 FOLDER = Path(__file__).resolve().parent
@@ -49,13 +49,13 @@ CELLS = [PREFIX + short for short in ARCS]
 # taken of the related and constrained slew intervals
 LATCH = PREFIX + "inputisolatch_1"
 CONSTRAINT_POINTS = POINTS
-CONSTRAINT_KINDS = (latch.SETUP, latch.HOLD, latch.PULSE)
+CONSTRAINT_KINDS = (constraints.SETUP, constraints.HOLD, constraints.PULSE)
 # One deck a kind of point and a length of transient, so that no short probe runs for
 # as long as the longest pulse: each deck's name, timing types and point
-CONSTRAINT_DECKS = (("setup-hold.inside", (latch.SETUP, latch.HOLD), "inside"),
-                    ("setup-hold.last", (latch.SETUP, latch.HOLD), "last"),
-                    ("pulse.inside", (latch.PULSE,), "inside"),
-                    ("pulse.last", (latch.PULSE,), "last"))
+CONSTRAINT_DECKS = (("setup-hold.inside", (constraints.SETUP, constraints.HOLD), "inside"),
+                    ("setup-hold.last", (constraints.SETUP, constraints.HOLD), "last"),
+                    ("pulse.inside", (constraints.PULSE,), "inside"),
+                    ("pulse.last", (constraints.PULSE,), "last"))
 # Probe margins are rounded to a femtosecond toward the Liberty's value
 MARGIN_DIGITS = 6
 
@@ -369,7 +369,7 @@ def read_constraints(path, cell_name=LATCH):
             if kind not in CONSTRAINT_KINDS:
                 continue
             names = [group.group_name for group in timing.groups]
-            for name in latch.CONSTRAINT_TABLES:
+            for name in constraints.CONSTRAINT_TABLES:
                 if name not in names:
                     continue
                 if (kind, name) in found:
@@ -379,8 +379,9 @@ def read_constraints(path, cell_name=LATCH):
                                            related_pin=kit.plain(timing.get_attribute(
                                                "related_pin")))
     # A latch is written with every constraint table or left out
-    expected = {(kind, name) for kind in (latch.SETUP, latch.HOLD)
-                for name in latch.CONSTRAINT_TABLES} | {(latch.PULSE, "rise_constraint")}
+    expected = ({(kind, name) for kind in (constraints.SETUP, constraints.HOLD)
+                 for name in constraints.CONSTRAINT_TABLES}
+                | {(constraints.PULSE, "rise_constraint")})
     if set(found) != expected:
         raise DeckError(f"{path}: {cell_name} holds {sorted(found)}, expected"
                         f" {sorted(expected)}")
@@ -408,7 +409,7 @@ def constraint_points(tables):
     """Every held-out constraint point with its Liberty value and probe margins."""
     found = []
     for kind in CONSTRAINT_KINDS:
-        for table_name in latch.CONSTRAINT_TABLES:
+        for table_name in constraints.CONSTRAINT_TABLES:
             table = tables.get((kind, table_name))
             if table is None:
                 continue
@@ -420,7 +421,7 @@ def constraint_points(tables):
                     constrained, _ = place(table["index_2"], where, constrained_share)
                 value = liberty_value(table, related, constrained)
                 low, high = probe_margins(value)
-                found.append({"group": f"{latch.SHORT[kind]}_{edge}_{name}", "name": name,
+                found.append({"group": f"{constraints.SHORT[kind]}_{edge}_{name}", "name": name,
                               "kind": kind, "table": table_name, "edge": edge,
                               "related": related, "constrained": constrained,
                               "liberty": value, "low": low, "high": high})
@@ -430,7 +431,7 @@ def constraint_points(tables):
 def constraint_captures(bench, point, margin, role):
     """The transients of one probe of a point at a margin in ns."""
     ident = f"{point['group']}_{role}"
-    if point["kind"] == latch.PULSE:
+    if point["kind"] == constraints.PULSE:
         return [bench.pulse(f"{ident}_{edge}", margin * 1e-9, point["related"] * 1e-9, edge)
                 for edge in ("rise", "fall")]
     return [bench.closing(ident, point["kind"], margin * 1e-9, point["related"] * 1e-9,
@@ -440,7 +441,7 @@ def constraint_captures(bench, point, margin, role):
 def instance_block(bench, point, role, margin, capture, measures):
     """One latch with its own enable, data, mark and load, and its measures."""
     tag = capture.point.id
-    edge = tag.rsplit("_", 1)[1] if point["kind"] == latch.PULSE else point["edge"]
+    edge = tag.rsplit("_", 1)[1] if point["kind"] == constraints.PULSE else point["edge"]
     lines = [f"*@instance tag={tag} group={point['group']} role={role} edge={edge}"
              f" margin={margin:.6f} start={seconds(capture.start)} rail={capture.rail:.6g}"
              f" swing={bench.swing_out:.6g}"]
@@ -463,7 +464,7 @@ def constraint_deck_text(config, library, part):
     """One held-out latch constraint deck of one configuration, or None where the
     library leaves the latch out."""
     cell = config.cells[LATCH]
-    bench = latch.Bench(config, cell)
+    bench = constraints.Bench(config, cell)
     decks = {name: (kinds, point) for name, kinds, point in CONSTRAINT_DECKS}
     if part not in decks:
         raise DeckError(f"no held-out constraint deck {part!r}")
@@ -495,8 +496,8 @@ def constraint_deck_text(config, library, part):
     measures, stops, steps, saved = [], [], [], []
     for point in found:
         ramp = point["related"] * 1e-9 * config.header["ramp_per_slew"]
-        narrowest = bench.narrowest(ramp) * 1e9 if point["kind"] == latch.PULSE else None
-        probes = [("reference", point["high"] + latch.SETTLE * 1e9), ("high", point["high"])]
+        narrowest = bench.narrowest(ramp) * 1e9 if point["kind"] == constraints.PULSE else None
+        probes = [("reference", point["high"] + constraints.SETTLE * 1e9), ("high", point["high"])]
         floored = narrowest is not None and point["low"] < narrowest
         if not floored:
             probes.append(("low", point["low"]))

@@ -1,127 +1,16 @@
-# Latch enable arcs and constraints
+# Latch constraints
 
 from bisect import bisect_left
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, cache, cells, kit, session
+from . import arcs, bisection, cache, cells, kit, session
 
 
-class LatchError(Exception):
+class ConstraintError(Exception):
     pass
 
-
-def pwl(corners):
-    return "[ " + " ".join(f"{value:.9g}" for value in corners) + " ]"
-
-
-# Enable to output delay
-
-class EnableArc(arcs.Arc):
-    """The opening edge of a latch's enable to its output, Q rising and falling in one run."""
-
-    template = "latch.sp"
-
-    def __init__(self, config, cell, pin, related, timing_type, netlist=None):
-        enable, data = cells.latch_pins(cell)
-        if related != enable:
-            raise LatchError(f"{cell['name']} {related}->{pin}: {related} is not the latch"
-                             f" enable {enable}")
-
-        # A plain enable name is transparent high, so only its rising edge opens the latch
-        if timing_type != "rising_edge":
-            raise LatchError(f"{cell['name']} {related}->{pin}: {timing_type} does not open a"
-                             f" latch that is transparent while {enable} is high")
-        self.config, self.cell, self.pin, self.related = config, cell, pin, related
-        self.netlist = netlist
-        self.data = data
-        self.timing_type = timing_type
-        self.sense = "non_unate"
-        self.state = {}
-        header = config.header
-        if header["slew_derate_from_library"] != 1.0:
-            raise LatchError("slew_derate_from_library other than 1 is not supported")
-        self.header = header
-        self.ramp_per_slew = header["ramp_per_slew"]
-        self.swing_in = cells.pin_swing(cell, related, config)
-        self.swing_data = cells.pin_swing(cell, data, config)
-        self.swing_out = cells.pin_swing(cell, pin, config)
-
-        nodes, others = [], []
-        for port in cells.port_order(cell["name"], netlist):
-            if port == related:
-                nodes.append("in")
-            elif port == data:
-                nodes.append("data")
-            elif port == pin:
-                nodes.append("out")
-            elif port in cells.outputs(cell):
-                nodes.append(f"other_{port.lower()}")
-                others.append(f"other_{port.lower()}")
-            elif port in cell["pins"]:
-                raise LatchError(f"{cell['name']}: input {port} has no level in the enable deck")
-            else:
-                nodes.append(port.lower())
-        self.frame = {
-            "cell": cell["name"], "config": config.name, "pin": pin, "related_pin": related,
-            "data_pin": data, "models": config.models, "section": config.section,
-            "temp": f"{config.temp:g}", "options": config.option_line(),
-            "startup": config.startup_text,
-            "subckts": [cells.subckt_text(cell["name"], netlist)],
-            "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
-            "swing": f"{self.swing_in:.6g}", "data_swing": f"{self.swing_data:.6g}",
-            "ports": " ".join(nodes), "other_loads": others, "side_label": "none",
-        }
-
-    def edges(self):
-        return ("rise", "fall")
-
-    def times(self, ramp, settle):
-        """Start of every edge: close, D rises, open, close, D falls, open, then the stop."""
-        gap = ramp + settle
-        starts = [arcs.FIRST + number * gap for number in range(7)]
-        return dict(zip(("close_first", "data_rise", "open_first", "close_second",
-                         "data_fall", "open_second", "stop"), starts))
-
-    def point(self, ident, slew, load, settle, step):
-        ramp = slew * self.ramp_per_slew
-        at = self.times(ramp, settle)
-        vin, vdata = self.swing_in, self.swing_data
-
-        # Q starts low from the transparent DC state, then each opening edge is measured
-        measures = []
-        for label, start, edge_out in (("first", at["open_first"], "rise"),
-                                       ("second", at["open_second"], "fall")):
-            measures += self.edge_measures(label, start, "rise", edge_out)
-        measures.append(("level_first", f"find v(out) at={at['open_first']:.6g}"))
-        measures.append(("level_second", f"find v(out) at={at['open_second']:.6g}"))
-        measures.append(("level_end",
-                         f"find v(out) at={at['open_second'] + ramp + 0.999 * settle:.6g}"))
-
-        enable = (0, vin, at["close_first"], vin, at["close_first"] + ramp, 0,
-                  at["open_first"], 0, at["open_first"] + ramp, vin,
-                  at["close_second"], vin, at["close_second"] + ramp, 0,
-                  at["open_second"], 0, at["open_second"] + ramp, vin)
-        data = (0, 0, at["data_rise"], 0, at["data_rise"] + ramp, vdata,
-                at["data_fall"], vdata, at["data_fall"] + ramp, 0)
-        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
-                  ("cload", f"{load:.6g}")]
-        alters += [(f"cother_{number}", f"{load:.6g}")
-                   for number in range(1, len(self.frame["other_loads"]) + 1)]
-        return session.Point(id=ident, step=f"{step:.4g}", stop=f"{at['stop']:.9g}",
-                             measures=measures, alters=alters)
-
-    def check_settled(self, ident, values):
-        """Q at its starting rail before each opening edge and back low at the end."""
-        for name, rail in (("level_first", 0.0), ("level_second", self.swing_out),
-                           ("level_end", 0.0)):
-            if abs(values[name] - rail) > arcs.SETTLE_FRACTION * self.swing_out:
-                raise arcs.ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
-                                    f" {values[name]:.4g} V has not settled to {rail:.4g} V")
-
-
-# Constraints
 
 SETUP, HOLD, PULSE = "setup_falling", "hold_falling", "min_pulse_width"
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -162,44 +51,6 @@ def halvings(bracket, bound=BOUND_NS):
     return count
 
 
-class Bisection:
-    """A margin that fails at the low end and passes at the high end, halved a set count."""
-
-    def __init__(self, low, high, count):
-        if not low < high or count < 1:
-            raise LatchError(f"bisection needs low < high and a count, not {low}, {high}, {count}")
-        self.low, self.high, self.left = low, high, count
-
-    @property
-    def done(self):
-        return self.left == 0
-
-    @property
-    def width(self):
-        return self.high - self.low
-
-    def probe(self):
-        return (self.low + self.high) / 2
-
-    def record(self, passed):
-        if self.done:
-            raise LatchError("bisection has no halvings left")
-        middle = self.probe()
-        if passed:
-            self.high = middle
-        else:
-            self.low = middle
-        self.left -= 1
-
-
-def bisect(judge, low, high, count):
-    """The smallest passing margin that count halvings of judge find, with the final width."""
-    search = Bisection(low, high, count)
-    while not search.done:
-        search.record(judge(search.probe()))
-    return search.high, search.width
-
-
 # Judging a probe
 
 def measured(values, names):
@@ -209,7 +60,7 @@ def measured(values, names):
         value = values.get(name)
         readable = isinstance(value, (int, float)) and not isinstance(value, bool)
         if not readable or not math.isfinite(value):
-            raise LatchError(f"measure {name} is missing or unreadable: {value!r}")
+            raise ConstraintError(f"measure {name} is missing or unreadable: {value!r}")
         found.append(float(value))
     return found
 
@@ -265,7 +116,7 @@ class Bench:
         self.output = output
         header = config.header
         if header["slew_derate_from_library"] != 1.0:
-            raise LatchError("slew_derate_from_library other than 1 is not supported")
+            raise ConstraintError("slew_derate_from_library other than 1 is not supported")
         self.header = header
         self.ramp_per_slew = header["ramp_per_slew"]
         self.swing_in = cells.pin_swing(cell, enable, config)
@@ -285,7 +136,8 @@ class Bench:
             elif port == output:
                 nodes.append("out")
             elif port in cell["pins"]:
-                raise LatchError(f"{cell['name']}: pin {port} has no place in the constraint deck")
+                raise ConstraintError(f"{cell['name']}: pin {port} has no place in the"
+                                      f" constraint deck")
             else:
                 nodes.append(port.lower())
         self.frame = {
@@ -315,8 +167,8 @@ class Bench:
         return (0, level, sample, level, sample + MARK_RAMP, beyond)
 
     def point(self, ident, enable, data, mark, stop, measures, ramp):
-        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
-                  ("@vmark[pwl]", pwl(mark)), ("cload", f"{self.load:.6g}")]
+        alters = [("@vin[pwl]", arcs.pwl(enable)), ("@vdata[pwl]", arcs.pwl(data)),
+                  ("@vmark[pwl]", arcs.pwl(mark)), ("cload", f"{self.load:.6g}")]
         return session.Point(id=ident, step=f"{step_for(ramp):.4g}", stop=f"{stop:.9g}",
                              measures=measures, alters=alters)
 
@@ -359,7 +211,7 @@ class Bench:
         """The narrowest pulse in s whose edges both reach the rail, 50% to 50%."""
         share = self.share("rise")
         if abs(share - self.share("fall")) > 1e-12:
-            raise LatchError("a pulse width needs equal rise and fall input thresholds")
+            raise ConstraintError("a pulse width needs equal rise and fall input thresholds")
         return ramp * (2 - 2 * share)
 
     def pulse(self, ident, width, related, edge):
@@ -371,8 +223,8 @@ class Bench:
         ramp = related * self.ramp_per_slew
         share = self.share("rise")
         if width < self.narrowest(ramp) * (1 - 1e-9):
-            raise LatchError(f"a pulse of {width * 1e9:.4g} ns cannot reach the rail with"
-                             f" {ramp * 1e9:.4g} ns edges")
+            raise ConstraintError(f"a pulse of {width * 1e9:.4g} ns cannot reach the rail with"
+                                  f" {ramp * 1e9:.4g} ns edges")
         close_end = arcs.FIRST + ramp
         data_start = close_end + SETTLE
         data_end = data_start + ramp
@@ -412,7 +264,7 @@ class Search:
     related: float
     constrained: float
     edge: str
-    bisection: Bisection
+    bisection: bisection.Bisection
     references: list = None
     runs: int = 0
     floored: bool = False
@@ -433,21 +285,21 @@ def kit_constraints(cell):
             kind = arc.get("timing_type")
             where = f"{cell['name']} {arc.get('related_pin')}->{pin} {kind}"
             if kind not in SHORT:
-                raise LatchError(f"{where}: not a constraint that the bench measures")
+                raise ConstraintError(f"{where}: not a constraint that the bench measures")
             wanted = (enable, enable) if kind == PULSE else (data, enable)
             if (pin, arc.get("related_pin")) != wanted:
-                raise LatchError(f"{where}: expected {wanted[0]} against {wanted[1]}")
+                raise ConstraintError(f"{where}: expected {wanted[0]} against {wanted[1]}")
             tables = {name: arc["tables"][name] for name in CONSTRAINT_TABLES
                       if name in arc["tables"]}
             if not tables or (kind == PULSE and set(tables) != {"rise_constraint"}):
-                raise LatchError(f"{where}: unexpected tables {sorted(arc['tables'])}")
+                raise ConstraintError(f"{where}: unexpected tables {sorted(arc['tables'])}")
             grids = {(tuple(table["index_1"]), tuple(table["index_2"]))
                      for table in tables.values()}
             if len(grids) != 1:
-                raise LatchError(f"{where}: tables differ in breakpoints")
+                raise ConstraintError(f"{where}: tables differ in breakpoints")
             index_1, index_2 = grids.pop()
             if (kind == PULSE) != (not index_2):
-                raise LatchError(f"{where}: unexpected breakpoints")
+                raise ConstraintError(f"{where}: unexpected breakpoints")
             found.append((pin, arc["related_pin"], kind, list(index_1), list(index_2),
                           sorted(tables)))
     return found
@@ -459,13 +311,13 @@ def regridded(cell, groups, grids):
     for pin, related, kind, index_1, index_2, tables in groups:
         grid = grids.get(kind)
         if grid is None:
-            raise LatchError(f"{cell['name']}: no breakpoints for {kind}")
+            raise ConstraintError(f"{cell['name']}: no breakpoints for {kind}")
         first, second = list(grid["index_1"]), list(grid.get("index_2", []))
         if bool(second) != bool(index_2) or len(first) < 2 or (second and len(second) < 2):
-            raise LatchError(f"{cell['name']} {kind}: breakpoints {first} and {second} do not"
-                             f" fit a table of {len(index_1)}x{len(index_2)}")
+            raise ConstraintError(f"{cell['name']} {kind}: breakpoints {first} and {second} do not"
+                                  f" fit a table of {len(index_1)}x{len(index_2)}")
         if first != sorted(set(first)) or second != sorted(set(second)):
-            raise LatchError(f"{cell['name']} {kind}: breakpoints are not strictly rising")
+            raise ConstraintError(f"{cell['name']} {kind}: breakpoints are not strictly rising")
         found.append((pin, related, kind, first, second, tables))
     return found
 
@@ -499,12 +351,12 @@ def plan(config, cell, grids=None):
                 for column, slew in enumerate(index_1):
                     low = slew * config.header["ramp_per_slew"] * (2 - 2 * share)
                     searches.append(Search(kind, table, 0, column, slew, None, edge,
-                                           Bisection(low, low + 2 * half, count)))
+                                           bisection.Bisection(low, low + 2 * half, count)))
                 continue
             for row, slew in enumerate(index_1):
                 for column, constrained in enumerate(index_2):
                     searches.append(Search(kind, table, row, column, slew, constrained, edge,
-                                           Bisection(-half, half, count)))
+                                           bisection.Bisection(-half, half, count)))
     return groups, searches, half, count
 
 
@@ -523,16 +375,16 @@ def reference_of(bench, search, capture, values):
     where = f"{bench.cell['name']} {search.kind} {search.key} reference"
     level, = measured(values, ("level",))
     if not captured(level, capture.rail, bench.swing_out):
-        raise LatchError(f"{where}: Q at {level:.4g} V, not at {capture.rail:.4g} V")
+        raise ConstraintError(f"{where}: Q at {level:.4g} V, not at {capture.rail:.4g} V")
     if capture.kind == HOLD:
         if departure(values, level) > GLITCH_SHARE * bench.swing_out:
-            raise LatchError(f"{where}: Q leaves its level by more than"
-                             f" {GLITCH_SHARE:.0%} of the supply")
+            raise ConstraintError(f"{where}: Q leaves its level by more than"
+                                  f" {GLITCH_SHARE:.0%} of the supply")
         return level
     cross, = measured(values, ("cross",))
     delay = cross - capture.start
     if delay <= 0:
-        raise LatchError(f"{where}: delay {delay * 1e9:.4g} ns is not positive")
+        raise ConstraintError(f"{where}: delay {delay * 1e9:.4g} ns is not positive")
     return delay
 
 
@@ -620,11 +472,12 @@ def brackets(found, key):
 
 
 def rewound(value, width, history):
-    """The bracket of a search NARROW_HALVINGS halvings before it ended on [value - width, value]."""
+    """The bracket of a search NARROW_HALVINGS halvings before it ended on
+    [value - width, value]."""
     if width == 0:
         return [value, value]
     if len(history) < NARROW_HALVINGS:
-        raise LatchError(f"a search of {len(history)} halvings cannot be narrowed")
+        raise ConstraintError(f"a search of {len(history)} halvings cannot be narrowed")
     early = history[:len(history) - NARROW_HALVINGS]
     failing = [margin for margin, passed in early if not passed]
     passing = [margin for margin, passed in early if passed]
@@ -636,8 +489,8 @@ def rewound(value, width, history):
     if high is None:
         high = low + wide
     if not math.isclose(high - low, wide, rel_tol=1e-6) or not low <= value - width < value <= high:
-        raise LatchError(f"the probes do not rewind to a bracket of {wide:.4g} ns around"
-                         f" {value:.6g} ns")
+        raise ConstraintError(f"the probes do not rewind to a bracket of {wide:.4g} ns around"
+                              f" {value:.6g} ns")
     return [low, high]
 
 
@@ -654,14 +507,14 @@ def narrow(searches, committed, where):
     """
     for search in searches:
         if search.key not in committed:
-            raise LatchError(f"{where}: no committed bracket for {search.key};"
-                             f" run `make refine`")
+            raise ConstraintError(f"{where}: no committed bracket for {search.key};"
+                                  f" run `make refine`")
         low, high = committed[search.key]
         if high - low <= 0:
-            search.bisection = Bisection(search.bisection.low, search.bisection.high,
+            search.bisection = bisection.Bisection(search.bisection.low, search.bisection.high,
                                          NARROW_HALVINGS)
             continue
-        search.bisection = Bisection(low, high, NARROW_HALVINGS)
+        search.bisection = bisection.Bisection(low, high, NARROW_HALVINGS)
         search.narrowed = True
 
 
@@ -669,12 +522,12 @@ def checked_grids(bench, committed):
     """The committed breakpoints, once the brackets' key is the current decks'."""
     where = f"{bench.cell['name']} at {bench.config.name}"
     if committed.get("key") != deck_key(bench):
-        raise LatchError(f"{where}: the constraint brackets were found under other"
-                         f" decks; run `make refine CONFIGS={bench.config.name}` and commit"
-                         f" {BRACKETS}")
+        raise ConstraintError(f"{where}: the constraint brackets were found under other"
+                              f" decks; run `make refine CONFIGS={bench.config.name}` and commit"
+                              f" {BRACKETS}")
     if "grids" not in committed:
-        raise LatchError(f"{where}: no committed constraint breakpoints; run"
-                         f" `make refine CONFIGS={bench.config.name}` and commit {BRACKETS}")
+        raise ConstraintError(f"{where}: no committed constraint breakpoints; run"
+                              f" `make refine CONFIGS={bench.config.name}` and commit {BRACKETS}")
     return committed["grids"]
 
 
@@ -741,7 +594,7 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     if only is not None:
         unknown = set(only) - {search.key for search in searches}
         if unknown:
-            raise LatchError(f"{cell['name']}: no searches {sorted(unknown)}")
+            raise ConstraintError(f"{cell['name']}: no searches {sorted(unknown)}")
         searches = [search for search in searches if search.key in only]
     run_dir = Path(run_dir)
     report = progress or (lambda text: None)
@@ -765,15 +618,16 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
             continue
         _, high, low = batch[search.key]
         if not passes(bench, search, high, values):
-            raise LatchError(f"{cell['name']} {search.kind} {search.key} at {config.name}:"
-                             f" the bracket's passing end {search.bisection.high:.4g} ns fails")
+            raise ConstraintError(f"{cell['name']} {search.kind} {search.key} at {config.name}:"
+                                  f" the bracket's passing end {search.bisection.high:.4g} ns"
+                                  f" fails")
 
         # Take the narrowest full-swing pulse where it already passes
         if passes(bench, search, low, values):
             if search.kind != PULSE:
-                raise LatchError(f"{cell['name']} {search.kind} {search.key} at"
-                                 f" {config.name}: the bracket's failing end"
-                                 f" {search.bisection.low:.4g} ns passes")
+                raise ConstraintError(f"{cell['name']} {search.kind} {search.key} at"
+                                      f" {config.name}: the bracket's failing end"
+                                      f" {search.bisection.low:.4g} ns passes")
             search.floored = True
     active = [search for search in searches if not search.floored]
 
@@ -965,7 +819,7 @@ def search_points(config, cell, run_dir, wanted, groups, store=None, netlist=Non
         row, column = place(point)
         value = record["tables"][table][row][column]
         if value is None:
-            raise LatchError(f"{cell['name']} {kind} {table}: no search at {slew:g} ns")
+            raise ConstraintError(f"{cell['name']} {kind} {table}: no search at {slew:g} ns")
         result[point] = (value, record["widths"][table][row][column],
                          record["probes"][table][row][column])
     return result
@@ -986,8 +840,8 @@ def start_grids(cell, groups):
         second = arcs.kit_grid(cell, output, pin)[0] if index_2 else []
         for kit_axis, start in ((index_1, first), (index_2, second)):
             if kit_axis and (start[0], start[-1]) != (kit_axis[0], kit_axis[-1]):
-                raise LatchError(f"{cell['name']} {kind}: the delay breakpoints {start} do"
-                                 f" not span the constraint breakpoints {kit_axis}")
+                raise ConstraintError(f"{cell['name']} {kind}: the delay breakpoints {start} do"
+                                      f" not span the constraint breakpoints {kit_axis}")
         grids[kind] = {"index_1": list(first), "index_2": list(second)}
     return grids
 
@@ -1009,8 +863,8 @@ def splits(grid, found):
         i = bisect_left(index_1, probe["slew"]) - 1
         j = bisect_left(index_2, probe["load"]) - 1
         if not (0 <= i < len(index_1) - 1 and 0 <= j < len(index_2) - 1):
-            raise LatchError(f"centre probe at {probe['slew']:g} ns, {probe['load']:g} ns"
-                             f" lies outside the grid")
+            raise ConstraintError(f"centre probe at {probe['slew']:g} ns, {probe['load']:g} ns"
+                                  f" lies outside the grid")
         cell_edges = {(probe["slew"], index_2[j]), (probe["slew"], index_2[j + 1]),
                       (index_1[i], probe["load"]), (index_1[i + 1], probe["load"])}
         if not cell_edges & edges:
