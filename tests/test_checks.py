@@ -221,6 +221,19 @@ def test_a_cell_without_capacitance_records_fails():
         checks.held_at_most_switching(CONFIG, {ISO: {"arcs": {}}})
 
 
+@pytest.mark.parametrize("table", [{}, [], "A", [pin_record(1.0, 1.0)]],
+                         ids=["empty", "empty-list", "text", "list"])
+def test_an_empty_or_garbled_capacitance_table_fails(table):
+    print(f"capacitance given as {table!r}")
+    records = {ISO: {"capacitance": table}}
+    with pytest.raises(checks.CheckError, match=f"{ISO} at {CONFIG}: no capacitance records"):
+        checks.pins(records[ISO], ISO, CONFIG)
+
+    # Check that the whole run stops rather than dropping the cell's invariants
+    with pytest.raises(checks.CheckError, match=ISO):
+        checks.run({CONFIG: records}, {CONFIG: {ISO: {"A": 1.0}}})
+
+
 def test_an_unknown_held_kind_fails():
     print("held_kind given as 'floating'")
     with pytest.raises(checks.CheckError, match="held_kind"):

@@ -69,16 +69,25 @@ def test_netlist_sizes_multipliers_and_gates(tmp_path):
                                               devices.Size(PFET, 1.0, 0.15)]
 
 
-def test_multiplier_counts_in_the_sum(tmp_path):
-    print("m=2 doubles a device's part")
+def probe_sum(tmp_path):
     path = tmp_path / "probe.sp"
     path.write_text(NETLIST)
     card = {"scale": 1e-6, "toxe": 4.23e-9, "cgso": 5.93202e-11, "cgdo": 5.93202e-11,
             "dlc": -2.56e-9, "epsrox": 3.9, "bin": "b"}
     cards = {devices.Size(NFET, 0.65, 0.15).key: card, devices.Size(PFET, 1.0, 0.15).key: card}
-    entry = devices.equation4("probe", "A", cards, path)
-    single, double = entry["devices"]
+    return devices.equation4("probe", "A", cards, path)
+
+
+def test_multiplier_counts_in_the_sum(tmp_path):
+    print("m=2 doubles a device's part")
+    single, double = probe_sum(tmp_path)["devices"]
     assert double["total"] == pytest.approx(2 * single["total"] / 0.65 * 1.0, rel=1e-12)
+
+
+def test_multiplier_is_listed_with_each_device(tmp_path):
+    print("X1 of m=2 listed with multiplier 2")
+    parts = probe_sum(tmp_path)["devices"]
+    assert [(part["name"], part["multiplier"]) for part in parts] == [("X0", 1.0), ("X1", 2.0)]
 
 
 @pytest.mark.parametrize("line, message", [
