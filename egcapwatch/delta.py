@@ -23,7 +23,7 @@ TEXT_COLUMNS = ("swing_v", "held_kind", "miller_zero_by_definition")
 KEY_COLUMNS = ("cell", "pin")
 CSV_COLUMNS = ("kind", "cell", "pin", "related_pin", "timing_type", "quantity", "index_1",
                "index_2", "unit", "first", "second", "difference", "percent", "tolerance",
-               "compared", "moved", "invariant_broken")
+               "compared", "moved", "invariant_differs")
 
 
 class DeltaError(Exception):
@@ -155,20 +155,22 @@ def same_pins(first, second, names):
             raise DeltaError(f"{listed}: in {name} but not in {other_name}")
 
 
-def compare_pins(first, second, quantities=PIN_QUANTITIES, broken=(frozenset(), frozenset()),
+def compare_pins(first, second, quantities=PIN_QUANTITIES, broken=None,
                  names=("the first", "the second")):
-    """Every quantity of every pin; both sides must hold the same pins."""
+    """Every quantity of every pin; both sides must hold the same pins. broken holds each
+    side's {(cell, pin): broken invariants}."""
     same_pins(first, second, names)
+    broken = broken or ({}, {})
     items = []
     for key in first:
         cell, pin = key
-        flagged = key in broken[0] or key in broken[1]
+        flagged = "; ".join(differing(broken, key, names))
         for quantity in quantities:
             for side, found in zip(names, (first, second)):
                 if quantity not in found[key]:
                     raise DeltaError(f"{cell} {pin}: no {quantity} in {side}")
             items.append({"kind": "pin", "cell": cell, "pin": pin, "quantity": quantity,
-                          "unit": "fF", "invariant_broken": flagged,
+                          "unit": "fF", "invariant_differs": flagged,
                           **compare(values_of(first, key, quantity),
                                     values_of(second, key, quantity), CAPACITANCE_FLOOR)})
     return items
@@ -178,18 +180,18 @@ def values_of(values, key, quantity):
     return number(values[key][quantity], f"{key[0]} {key[1]} {quantity}")
 
 
-def compare_rows(first, second, broken=(frozenset(), frozenset()),
-                 names=("the first", "the second")):
+def compare_rows(first, second, broken=None, names=("the first", "the second")):
     """Every column of two results tables, value by value."""
     if first["columns"] != second["columns"]:
         raise DeltaError(f"{first['path']} and {second['path']} have different columns:"
                          f" {','.join(first['columns'])} against {','.join(second['columns'])}")
     same_pins(first["rows"], second["rows"], names)
+    broken = broken or ({}, {})
     items = []
     for key, row in first["rows"].items():
         cell, pin = key
         other = second["rows"][key]
-        flagged = key in broken[0] or key in broken[1]
+        flagged = "; ".join(differing(broken, key, names))
         for column in first["columns"]:
             if column in KEY_COLUMNS:
                 continue
@@ -204,7 +206,7 @@ def compare_rows(first, second, broken=(frozenset(), frozenset()),
             else:
                 raise DeltaError(f"{first['path']}: no rule to compare column {column}")
             items.append({"kind": "pin", "cell": cell, "pin": pin, "quantity": column,
-                          "unit": unit, "invariant_broken": flagged, **found})
+                          "unit": unit, "invariant_differs": flagged, **found})
     return items
 
 
@@ -248,8 +250,7 @@ def is_delay(key):
     return key[3] in arcs.DELAY_TYPES
 
 
-def compare_tables(first, second, broken=(frozenset(), frozenset()),
-                   names=("the first", "the second")):
+def compare_tables(first, second, broken=None, names=("the first", "the second")):
     """Every breakpoint that both grids hold, in ps; delay tables must be on both sides."""
     for this, other, name, other_name in ((first, second, *names), (second, first,
                                                                     *reversed(names))):
@@ -257,18 +258,20 @@ def compare_tables(first, second, broken=(frozenset(), frozenset()),
         if missing:
             listed = "; ".join(" ".join(key) for key in missing)
             raise DeltaError(f"{listed}: in {name} but not in {other_name}")
+    broken = broken or ({}, {})
     items, one_side = [], []
     for key in list(first) + [key for key in second if key not in first]:
         if key not in first or key not in second:
             one_side.append((key, name_of(key in first, names)))
             continue
         cell, pin, related, timing_type, table = key
-        flagged = any((cell, name) in side for name in (pin, related) for side in broken)
+        flagged = "; ".join(text for name in dict.fromkeys((pin, related))
+                            for text in differing(broken, (cell, name), names, shown_pin=name))
         old, new = breakpoints(first[key], key), breakpoints(second[key], key)
         common = [point for point in old if point in new]
         base = {"kind": "table", "cell": cell, "pin": pin, "related_pin": related,
                 "timing_type": timing_type, "quantity": table, "unit": "ps",
-                "invariant_broken": flagged}
+                "invariant_differs": flagged}
         if not common:
             items.append({**base, "index_1": None, "index_2": None, "first": None, "second": None,
                           "difference": None, "percent": None, "tolerance": None,
@@ -291,26 +294,23 @@ def members(cell, pin):
     return {(cell, pin)}
 
 
-def broken_pins(findings, config_name):
-    """(cell, pin) of every broken invariant at one configuration; a family finding covers
-    every member."""
-    found = set()
+def broken_checks(findings, config_name):
+    """{(cell, pin): broken invariants} at one configuration; a family finding covers every
+    member."""
+    found = {}
     for item in findings:
         if item["config"] == config_name and not item["met"]:
-            found |= members(item["cell"], item["pin"])
+            for key in members(item["cell"], item["pin"]):
+                found.setdefault(key, set()).add(item["check"])
     return found
 
 
-def broken_names(findings):
-    return ", ".join(sorted({item["check"] for item in findings if not item["met"]})) or "none"
-
-
-def pending_pins(path, config_name):
-    """(cell, pin) of every key of the invariants' pending list at one configuration."""
+def pending_checks(path, config_name):
+    """{(cell, pin): broken invariants} of the invariants' pending list at one configuration."""
     path = Path(path)
     if not path.is_file():
         raise DeltaError(f"{path} not found: run `make invariants`, which writes it")
-    found = set()
+    found = {}
     for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
@@ -318,10 +318,51 @@ def pending_pins(path, config_name):
         parts = key.split(":")
         if len(parts) != 5 or parts[:2] != ["spec", "invariant"] or "/" not in parts[4]:
             raise DeltaError(f"{path} line {line_number}: unreadable key {key!r}")
+        if parts[2] not in checks.LIMITS:
+            raise DeltaError(f"{path} line {line_number}: no invariant is called {parts[2]!r}")
         pin, _, config_name_found = parts[4].partition("/")
         if config_name_found == config_name:
-            found |= members(parts[3], pin)
+            for member in members(parts[3], pin):
+                found.setdefault(member, set()).add(parts[2])
     return found
+
+
+def joined(*sources):
+    """One {(cell, pin): broken invariants} from several."""
+    found = {}
+    for source in sources:
+        for key, broken in source.items():
+            found.setdefault(key, set()).update(broken)
+    return {key: frozenset(broken) for key, broken in found.items()}
+
+
+def differing(broken, key, names, shown_pin=None):
+    """Each invariant of one pin broken at one side only, named with the side."""
+    first, second = (side.get(key, frozenset()) for side in broken)
+    where = f" on {shown_pin}" if shown_pin else ""
+    return ([f"{check}{where} broken at {names[0]} only" for check in sorted(first - second)]
+            + [f"{check}{where} broken at {names[1]} only" for check in sorted(second - first)])
+
+
+def broken_at_both(broken, keys):
+    """{invariant: count of the pins where both sides break it}."""
+    found = {}
+    for key in keys:
+        for check in broken[0].get(key, frozenset()) & broken[1].get(key, frozenset()):
+            found[check] = found.get(check, 0) + 1
+    return dict(sorted(found.items()))
+
+
+def invariant_text(broken, keys, names, found):
+    """The sentence above the tables on flagged pins and invariants broken at both sides."""
+    keys = set(keys)
+    both = broken_at_both(broken, keys)
+    text = (f"{found['pin_count']} pins, {found['pins_differing']} of them flagged for an"
+            f" invariant that only one of {names[0]} and {names[1]} breaks.")
+    if not both:
+        return f"{text} No invariant is broken at both."
+    listed = ", ".join(f"{check} at {count} of {len(keys)} pins" for check, count in both.items())
+    return f"{text} Broken at both and so not flagged: {listed}."
 
 
 # Output
@@ -350,8 +391,8 @@ def counts(items):
     compared = {key: found for key, found in tables.items() if found[0]["compared"]}
     points = [item for found in compared.values() for item in found]
     return {"pins": len(pins), "pins_moved": sum(item["moved"] for item in pins),
-            "pins_broken": len({(item["cell"], item["pin"]) for item in pins
-                                if item["invariant_broken"]}),
+            "pins_differing": len({(item["cell"], item["pin"]) for item in pins
+                                   if item["invariant_differs"]}),
             "pin_count": len({(item["cell"], item["pin"]) for item in pins}),
             "tables": len(compared),
             "tables_moved": sum(any(item["moved"] for item in found)
@@ -395,8 +436,8 @@ def flags(item):
         found.append("not compared")
     if item["moved"]:
         found.append("moved")
-    if item["invariant_broken"]:
-        found.append("invariant broken")
+    if item["invariant_differs"]:
+        found.append(item["invariant_differs"])
     return ", ".join(found)
 
 
@@ -445,7 +486,8 @@ def write_csv(path, items, run):
         handle.write(f"# Generated by egcapwatch delta ({GENERATOR}) at {run};"
                      " capacitances in fF, times in ps; index_1 and index_2 are the input slew"
                      " (ns) and load (pF) of a delay table, and the related and constrained"
-                     " pin's transitions (ns) of a constraint\n")
+                     " pin's transitions (ns) of a constraint; invariant_differs names every"
+                     " invariant that one side breaks and the other meets\n")
         writer = csv.writer(handle)
         writer.writerow(CSV_COLUMNS)
         for item in items:
@@ -457,7 +499,7 @@ def write_csv(path, items, run):
                 item["unit"], text_of(item["first"]), text_of(item["second"]),
                 text_of(item["difference"]), text_of(item["percent"]),
                 text_of(item["tolerance"]), str(item["compared"]).lower(),
-                str(item["moved"]).lower(), str(item["invariant_broken"]).lower()])
+                str(item["moved"]).lower(), item["invariant_differs"]])
 
 
 def text_of(value):
@@ -507,19 +549,22 @@ def library_path(build, config_name):
 
 
 def invariant_sets(configs, results, build, store=None):
-    """Broken pins of each configuration from checks.run and from the pending list, the
-    broken invariants' names, and a note where the two sources differ."""
+    """{(cell, pin): broken invariants} of each configuration from checks.run and from the
+    pending list, and a note where the two sources differ."""
     findings, _ = checks.evaluate(configs, results, Path(build) / "run", store)
     notes, sets = [], []
     listing = Path(build) / "invariants" / "pending.txt"
     for config in configs:
-        found = broken_pins(findings, config.name)
-        listed = pending_pins(listing, config.name)
-        if found != listed:
+        found = joined(broken_checks(findings, config.name))
+        listed = joined(pending_checks(listing, config.name))
+        disagreed = [key for key in found.keys() | listed.keys()
+                     if found.get(key) != listed.get(key)]
+        if disagreed:
             notes.append(f"At {config.name}, {listing} and checks.run disagree on"
-                         f" {len(found ^ listed)} pins, and the pins of either are flagged.")
-        sets.append(frozenset(found | listed))
-    return sets, broken_names(findings), notes
+                         f" {len(disagreed)} pins, and the invariants broken in either are"
+                         " taken as broken.")
+        sets.append(joined(found, listed))
+    return tuple(sets), notes
 
 
 def configuration_pair(first_name, second_name, output, results_loader, build=Path("build"),
@@ -536,7 +581,7 @@ def configuration_pair(first_name, second_name, output, results_loader, build=Pa
             raise DeltaError(f"{path} not found: run `make libs`, which writes it")
         libraries.append(library_tables(path.read_text()))
     results = {config.name: results_loader(config.name, config.cells) for config in configs}
-    broken, invariants, notes = invariant_sets(configs, results, build, store)
+    broken, notes = invariant_sets(configs, results, build, store)
 
     items = compare_pins(values[0], values[1], broken=broken, names=names)
     table_items, one_side = compare_tables(libraries[0], libraries[1], broken=broken,
@@ -554,10 +599,12 @@ def configuration_pair(first_name, second_name, output, results_loader, build=Pa
         f"Every figure of {second_name} is compared with the same figure of {first_name}."
         f" A figure has moved when it differs by more than 5% of its {first_name} value or"
         f" by more than {CAPACITANCE_FLOOR} fF (capacitance) or {TIME_FLOOR:g} ps (time),"
-        " whichever is larger. A pin is flagged when an invariant of `make invariants` is"
-        " broken at either configuration, and an arc table when its pin or related pin is."
-        " The invariants come from checks.run over the records of the build and from"
-        f" {build / 'invariants' / 'pending.txt'}.",
+        " whichever is larger. A pin is flagged where an invariant of `make invariants` is"
+        " broken at one configuration and met at the other, and the flag names the invariant"
+        " and the configuration where it is broken. An arc table is flagged the same way"
+        " through its pin or related pin. An invariant broken at both configurations flags"
+        " nothing and is counted below instead. The invariants come from checks.run over"
+        f" the records of the build and from {build / 'invariants' / 'pending.txt'}.",
         "",
         *configuration_rows(configs, build),
         "",
@@ -568,8 +615,7 @@ def configuration_pair(first_name, second_name, output, results_loader, build=Pa
     else:
         lines += ["The two netlists differ, so any move can come from a netlist change.", ""]
     lines += [*notes, ""] if notes else []
-    lines += [f"{found['pin_count']} pins, {found['pins_broken']} of them with a broken"
-              f" invariant (broken: {invariants}).", "", "## Pins", "",
+    lines += [invariant_text(broken, values[0], names, found), "", "## Pins", "",
               "Capacitances in fF. Held is the mean of the rising and falling held figures.", "",
               *pin_lines(items, names), "", "## Arc tables", "",
               "Each row is one table, compared on the breakpoints that both grids hold, and"
@@ -604,11 +650,10 @@ def against_baseline(config_name, output, results_loader, build=Path("build"),
     # Check the baseline's records with the equation-4 sums of the fresh run's cards
     results = {config.name: results_loader(config.name, config.cells)}
     findings, sums = checks.evaluate([config], results, build / "run", store)
-    fresh_broken = (broken_pins(findings, config.name)
-                    | pending_pins(build / "invariants" / "pending.txt", config.name))
+    fresh_broken = joined(broken_checks(findings, config.name),
+                          pending_checks(build / "invariants" / "pending.txt", config.name))
     baseline_findings = checks.run({config.name: table_records(committed)}, sums)
-    baseline_broken = broken_pins(baseline_findings, config.name)
-    broken = (frozenset(baseline_broken), frozenset(fresh_broken))
+    broken = (joined(broken_checks(baseline_findings, config.name)), fresh_broken)
 
     items = compare_rows(committed, fresh, broken=broken, names=names)
     run = run_name()
@@ -623,8 +668,10 @@ def against_baseline(config_name, output, results_loader, build=Path("build"),
         f"Every value of the fresh results table is compared with the committed baseline."
         f" A capacitance has moved when it differs by more than 5% of its baseline value or by"
         f" more than {CAPACITANCE_FLOOR} fF, whichever is larger, and any other value when it"
-        " differs at all. A pin is flagged when an invariant is broken in either table: the"
-        " baseline is checked by checks.run from its own values, and the fresh run by"
+        " differs at all. A pin is flagged where an invariant is broken in one table and met"
+        " in the other, and the flag names the invariant and the table where it is broken."
+        " An invariant broken in both tables flags nothing and is counted below instead."
+        " The baseline is checked by checks.run from its own values, and the fresh run by"
         f" checks.run and {build / 'invariants' / 'pending.txt'}.",
         "",
         "| | baseline | fresh |",
@@ -634,8 +681,7 @@ def against_baseline(config_name, output, results_loader, build=Path("build"),
         f"| netlist | not recorded in the table | {spelled(kit.netlist_path())} (SHA-256"
         f" {digest(kit.netlist_path())}) |",
         "",
-        f"{found['pin_count']} pins, {found['pins_broken']} of them with a broken invariant"
-        f" (broken: {broken_names(findings + baseline_findings)}).",
+        invariant_text(broken, committed["rows"], names, found),
         "",
         "## Pins",
         "",

@@ -21,6 +21,7 @@ SIGNOFF = Path("build/signoff/egcapwatch")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 GROUPS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 MAKE_SIGNOFF = "`make signoff`"
+POOLED = "pooled"
 
 
 class HistogramError(Exception):
@@ -62,6 +63,27 @@ def summary(items):
             "worst": worst(items), "edges": edges, "counts": counts}
 
 
+def attribute_medians(items, attributes=report.KIT_ATTRIBUTES):
+    """Count, median and median of size of each attribute alone, then of all of them pooled."""
+    found = {}
+    for attribute in attributes:
+        errors = [item["error"] for item in items if item["attribute"] == attribute]
+        if not errors:
+            raise HistogramError(f"no {attribute} errors to summarise")
+        found[attribute] = medians(errors)
+    others = sorted({item["attribute"] for item in items} - set(attributes))
+    if others:
+        raise HistogramError(f"errors of {', '.join(others)}, which is not one of"
+                             f" {', '.join(attributes)}")
+    found[POOLED] = medians([item["error"] for item in items])
+    return found
+
+
+def medians(errors):
+    return {"count": len(errors), "median": statistics.median(errors),
+            "median_magnitude": statistics.median(abs(error) for error in errors)}
+
+
 # Errors
 
 def time_error(own, reference):
@@ -78,7 +100,8 @@ def capacitance_items(config, results, library_text):
             if name.replace(kit.CELL_PREFIX, "") in written}
     if not kept:
         raise HistogramError(f"{config.name}: the library holds none of the measured cells")
-    return [{"name": f"{row['cell']} {row['pin']} {key}", "error": row[f"error_{key}"],
+    return [{"name": f"{row['cell']} {row['pin']} {key}", "attribute": key,
+             "error": row[f"error_{key}"],
              "own": row["switching" if key == "capacitance" else key.split("_")[0]],
              "kit": row[f"kit_{key}"]}
             for row in report.pin_rows(config, kept) for key in report.KIT_ATTRIBUTES]
@@ -154,6 +177,15 @@ def table_text(name, found, unit):
     return lines + [""]
 
 
+def attribute_text(found):
+    lines = ["## capacitance by attribute", "",
+             f"{'attribute':<18} {'count':>6} {'median (%)':>11} {'median of size (%)':>19}"]
+    for attribute, figures in found.items():
+        lines.append(f"{attribute:<18} {figures['count']:>6} {figures['median']:>+11.2f}"
+                     f" {figures['median_magnitude']:>19.2f}")
+    return lines + [""]
+
+
 def plotted_edges(edges):
     """Finite edges for drawing, an outer bin drawn one width wide."""
     inner = [edge for edge in edges if math.isfinite(edge)]
@@ -204,37 +236,55 @@ def signoff_run(config_name, signoff=SIGNOFF, build=Path("build")):
     return f"signoff's last run on {library} (SHA-256 {read[:12]}, {state})"
 
 
-def write(config_name, output, results_loader, signoff=SIGNOFF, build=Path("build")):
-    """Capacitance and timing histograms of one configuration, each a PNG and a text table."""
-    config = config_module.load(config_name)
-    library = Path(build) / "lib" / config_name / f"egcapwatch__{config_name}.lib"
+def build_capacitances(config, results_loader, build=Path("build")):
+    """Capacitance errors of one configuration of the build against the kit."""
+    library = Path(build) / "lib" / config.name / f"egcapwatch__{config.name}.lib"
     if not library.is_file():
         raise HistogramError(f"{library} not found: run `make libs`, which writes it")
-    reference = reference_path(config_name, signoff)
-    groups, zero = timing_items(reference)
-    capacitances = capacitance_items(config, results_loader(config_name, config.cells),
-                                     library.read_text())
+    return capacitance_items(config, results_loader(config.name, config.cells),
+                             library.read_text())
 
+
+def bench_run_name():
     version = cache.ngspice_version().strip("* ").split(" :")[0]
-    bench_run = f"make libs at commit {report.commit()} with {version}"
-    timing_run = signoff_run(config_name, signoff, build)
+    return f"make libs at commit {report.commit()} with {version}"
+
+
+def write_capacitance(config, capacitances, output, bench_run):
+    """The capacitance histogram of one configuration, a PNG and a text table."""
+    found = summary(capacitances)
+    by_attribute = attribute_medians(capacitances)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    written = []
-
-    # Capacitance against the shipped Liberty
-    found = summary(capacitances)
-    stem = output / f"{config_name}.capacitance"
-    draw(Path(f"{stem}.png"), f"{config_name}: written capacitance against"
+    stem = output / f"{config.name}.capacitance"
+    draw(Path(f"{stem}.png"), f"{config.name}: written capacitance against"
          f" {config.liberty}", bench_run, {"capacitance": found})
     lines = [f"# Generated by egcapwatch histograms ({GENERATOR}) from {bench_run}.",
              f"# Error of capacitance, rise_capacitance and fall_capacitance of every pin in"
-             f" build/lib/{config_name} against {config.liberty}, as report.pin_rows"
+             f" build/lib/{config.name} against {config.liberty}, as report.pin_rows"
              " computes it, in percent. miller_capacitance has no kit counterpart.",
-             f"# Bins are {BIN_WIDTH:g}% wide and hold their lower edge.", "",
-             *table_text("capacitance", found, "fF")]
+             f"# Bins are {BIN_WIDTH:g}% wide and hold their lower edge.",
+             "# The specification's kit median is the pooled median of size, and each"
+             " attribute's own median is listed below the histogram.", "",
+             *table_text("capacitance", found, "fF"), *attribute_text(by_attribute)]
     Path(f"{stem}.txt").write_text("\n".join(lines))
-    written.append(stem)
+    return stem
+
+
+def write(config_name, output, results_loader, signoff=SIGNOFF, build=Path("build")):
+    """Capacitance and timing histograms of one configuration, each a PNG and a text table."""
+    config = config_module.load(config_name)
+    capacitances = build_capacitances(config, results_loader, build)
+    reference = reference_path(config_name, signoff)
+    groups, zero = timing_items(reference)
+
+    bench_run = bench_run_name()
+    timing_run = signoff_run(config_name, signoff, build)
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+
+    # Capacitance against the shipped Liberty
+    written = [write_capacitance(config, capacitances, output, bench_run)]
 
     # Delay and slew against the kit's tables
     panels = {name: summary(items) for name, items in groups.items()}

@@ -1,14 +1,16 @@
 # Deltas between configurations and against the baseline
 
 import copy
+import csv
 import re
 from pathlib import Path
 
 import pytest
 
-from egcapwatch import cache, capacitance, cells, cli, delta, devices
+from egcapwatch import cache, capacitance, cells, checks, cli, config, delta, devices, session
 
 ISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+NOKIT = "sky130_fd_sc_hd__nokit_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 NFET = "sky130_fd_pr__nfet_01v8"
 BASELINE = Path("results/signoff-typical.csv")
@@ -253,35 +255,140 @@ def test_identical_inputs_flag_nothing():
     assert found["pins"] > 0 and found["points"] > 0 and not one_side
     assert not any(item["moved"] for item in items)
     assert all(item["difference"] in (None, 0) for item in items)
-    assert not any(item["invariant_broken"] for item in items)
+    assert not any(item["invariant_differs"] for item in items)
 
 
-# Invariants
+# Invariant flags
 
-def test_pending_keys_and_family_findings(tmp_path):
+NAMES = ("signoff-typical", "slow-hot")
+
+
+def broken(*keys, check=checks.EQUATION4):
+    return {key: frozenset({check}) for key in keys}
+
+
+def flags_by_pin(items):
+    return {item["pin"]: item["invariant_differs"] for item in items}
+
+
+def test_a_pin_broken_at_both_is_counted_and_not_flagged():
+    values = pins()
+    sides = (broken((NOKIT, "A"), (NOKIT, "B")), broken((NOKIT, "A"), (NOKIT, "B")))
+    items = delta.compare_pins(values, values, quantities=("capacitance",), broken=sides,
+                               names=NAMES)
+    text = delta.invariant_text(sides, values, NAMES, delta.counts(items))
+    print(text)
+    assert flags_by_pin(items) == {"A": "", "B": ""}
+    assert delta.broken_at_both(sides, values) == {checks.EQUATION4: 2}
+    assert text == ("2 pins, 0 of them flagged for an invariant that only one of signoff-typical"
+                    " and slow-hot breaks. Broken at both and so not flagged:"
+                    f" {checks.EQUATION4} at 2 of 2 pins.")
+
+
+@pytest.mark.parametrize("names", [NAMES, tuple(reversed(NAMES))])
+@pytest.mark.parametrize("side", [0, 1])
+def test_a_pin_broken_at_one_side_only_is_flagged(side, names, tmp_path):
+    values = pins()
+    sides = [broken((NOKIT, "A")), broken((NOKIT, "A"))]
+    sides[side] = {**broken((NOKIT, "A")), **broken((NOKIT, "B"))}
+    items = delta.compare_pins(values, values, quantities=("capacitance",), broken=tuple(sides),
+                               names=names)
+    found = delta.counts(items)
+    print(f"broken at {names[side]} only: {flags_by_pin(items)}")
+    expected = f"{checks.EQUATION4} broken at {names[side]} only"
+    assert flags_by_pin(items) == {"A": "", "B": expected}
+    assert found["pins_differing"] == 1
+    assert delta.broken_at_both(tuple(sides), values) == {checks.EQUATION4: 1}
+
+    # The same flag reaches the report's flags column and the CSV
+    row = next(line for line in delta.pin_lines(items, names) if "| B |" in line)
+    assert row.endswith(f"| {expected} |")
+    delta.write_csv(tmp_path / "flags.csv", items, "a test")
+    rows = list(csv.DictReader((tmp_path / "flags.csv").read_text().splitlines()[1:]))
+    assert {row["pin"]: row["invariant_differs"] for row in rows} == {"A": "", "B": expected}
+
+
+def test_only_the_invariant_that_differs_is_named():
+    values = pins()
+    sides = ({(NOKIT, "A"): frozenset({checks.EQUATION4, checks.MILLER})},
+             {(NOKIT, "A"): frozenset({checks.EQUATION4, checks.HELD})})
+    items = delta.compare_pins(values, values, quantities=("capacitance",), broken=sides,
+                               names=NAMES)
+    print(flags_by_pin(items)["A"])
+    assert flags_by_pin(items)["A"] == (f"{checks.MILLER} broken at signoff-typical only;"
+                                        f" {checks.HELD} broken at slow-hot only")
+    assert delta.broken_at_both(sides, values) == {checks.EQUATION4: 1}
+
+
+def test_arc_tables_are_flagged_through_their_pin_or_related_pin():
+    tables = delta.library_tables(library())
+
+    # D is the setup and pulse width tables' pin, and cell_rise's related pin
+    items, _ = delta.compare_tables(tables, tables, broken=({}, broken((NOKIT, "D"))),
+                                    names=NAMES)
+    flagged = {item["timing_type"]: item["invariant_differs"] for item in items}
+    print(flagged)
+    expected = f"{checks.EQUATION4} on D broken at slow-hot only"
+    assert flagged == {"setup_falling": expected, "min_pulse_width": expected,
+                       "combinational": expected}
+
+    # CLK is only a related pin, and broken at both it flags nothing
+    items, _ = delta.compare_tables(tables, tables, broken=(broken((NOKIT, "CLK")), {}),
+                                    names=NAMES)
+    flagged = {item["timing_type"]: item["invariant_differs"] for item in items}
+    expected = f"{checks.EQUATION4} on CLK broken at signoff-typical only"
+    assert flagged == {"setup_falling": expected, "min_pulse_width": expected,
+                       "combinational": ""}
+    both = broken((NOKIT, "CLK"))
+    items, _ = delta.compare_tables(tables, tables, broken=(both, both), names=NAMES)
+    assert not any(item["invariant_differs"] for item in items)
+
+
+def test_a_family_finding_covers_every_member(tmp_path):
+    findings = [checks.finding(checks.DRIVE, checks.FAMILY_NAME, checks.FAMILY_PIN,
+                               "slow-hot", False, {}, "_4 0.9000 fF not above _2 1.0000 fF"),
+                checks.finding(checks.DRIVE, checks.FAMILY_NAME, checks.FAMILY_PIN,
+                               "signoff-typical", True, {}, "rises")]
+    members = {(f"{checks.FAMILY_NAME}_{size}", "A") for size in checks.FAMILY_SIZES}
+    assert delta.broken_checks(findings, "slow-hot") == {key: {checks.DRIVE} for key in members}
+    assert delta.broken_checks(findings, "signoff-typical") == {}
+
+    # The pending list that make invariants writes names the same pins
+    listing = tmp_path / "pending.txt"
+    listing.write_text("".join(row + "\n" for row in checks.pending_rows(findings)))
+    print(listing.read_text())
+    assert delta.pending_checks(listing, "slow-hot") == {key: {checks.DRIVE} for key in members}
+
+    # Every member in the comparison is flagged at slow-hot
+    values = {key: {"capacitance": 1.0} for key in sorted(members)}
+    sides = tuple(delta.joined(delta.broken_checks(findings, name)) for name in NAMES)
+    items = delta.compare_pins(values, values, quantities=("capacitance",), broken=sides,
+                               names=NAMES)
+    assert {item["cell"] for item in items
+            if item["invariant_differs"] == f"{checks.DRIVE} broken at slow-hot only"} == {
+        cell for cell, _ in members}
+
+
+def test_pending_keys_and_garbled_lines(tmp_path):
     listing = tmp_path / "pending.txt"
     listing.write_text(
         f"spec:invariant:miller-at-least-zero:{ISO}:A/slow-hot  broken: Miller -0.1 fF\n"
-        "spec:invariant:clkinvkapwr-rises-with-drive:sky130_fd_sc_hd__lpflow_clkinvkapwr:A"
-        "/fast-cold  broken: _4 not above _2\n")
-    assert delta.pending_pins(listing, "slow-hot") == {(ISO, "A")}
-    assert delta.pending_pins(listing, "signoff-typical") == set()
-    family = delta.pending_pins(listing, "fast-cold")
-    print(f"family finding covers {sorted(family)}")
-    assert (INVERTER, "A") in family and len(family) == 5
-
-    # A broken pin flags every value of that pin on either side, and nothing else
-    values = pins()
-    items = delta.compare_pins(values, values, quantities=("capacitance",),
-                               broken=(frozenset(), frozenset({("sky130_fd_sc_hd__nokit_1",
-                                                                "B")})))
-    assert [item["pin"] for item in items if item["invariant_broken"]] == ["B"]
+        f"spec:invariant:held-gate-above-equation-4:{ISO}:A/slow-hot  broken: held 0.72 fF\n"
+        "\n")
+    assert delta.pending_checks(listing, "slow-hot") == {
+        (ISO, "A"): {checks.MILLER, checks.EQUATION4}}
+    assert delta.pending_checks(listing, "signoff-typical") == {}
 
     with pytest.raises(delta.DeltaError, match="make invariants"):
-        delta.pending_pins(tmp_path / "absent.txt", "slow-hot")
-    listing.write_text("not a key\n")
-    with pytest.raises(delta.DeltaError, match="unreadable key"):
-        delta.pending_pins(listing, "slow-hot")
+        delta.pending_checks(tmp_path / "absent.txt", "slow-hot")
+    for garbled, message in (("not a key", "line 1: unreadable key"),
+                             (f"spec:invariant:{checks.EQUATION4}:{ISO}:A  broken", "unreadable"),
+                             (f"spec:invariant:nokit-check:{ISO}:A/slow-hot  broken",
+                              "no invariant is called 'nokit-check'")):
+        listing.write_text(garbled + "\n")
+        with pytest.raises(delta.DeltaError, match=message) as raised:
+            delta.pending_checks(listing, "slow-hot")
+        print(raised.value)
 
 
 # Reports from the build
@@ -295,9 +402,13 @@ def test_identical_configurations_from_the_build(tmp_path):
     assert re.match(r"Generated by `egcapwatch delta` .* at commit \S+ with ngspice-\d+: 0 of"
                     r" \d+ pin values moved, 0 of \d+ tables moved", first)
     assert "no move comes from a netlist change" in text
+    assert re.search(r"\n\d+ pins, 0 of them flagged for an invariant that only one of"
+                     r" signoff-typical and signoff-typical breaks\.", text)
     rows = (tmp_path / "signoff-typical__signoff-typical.csv").read_text().splitlines()
     assert rows[0].startswith("# Generated by egcapwatch delta")
+    assert rows[1].split(",")[-1] == "invariant_differs"
     assert not any(line.split(",")[15] == "true" for line in rows[2:])
+    assert not any(line.split(",")[16] for line in rows[2:])
 
 
 def test_baseline_report_from_the_build(tmp_path):
@@ -307,6 +418,8 @@ def test_baseline_report_from_the_build(tmp_path):
     assert re.match(r"Generated by `egcapwatch delta --baseline` .* at commit \S+ with"
                     r" ngspice-\d+: \d+ of \d+ pin values moved", text)
     assert "| made by | Baseline from make libs at commit" in text
+    assert re.search(r"\n\d+ pins, \d+ of them flagged for an invariant that only one of"
+                     r" baseline and fresh breaks\.", text)
     rows = (tmp_path / "signoff-typical__baseline.csv").read_text().splitlines()
     pins_in_table = len(delta.read_table(BASELINE)["rows"])
     assert len(rows) - 2 == 14 * pins_in_table
@@ -318,6 +431,187 @@ def test_delta_needs_two_configurations_or_a_baseline(tmp_path):
         with pytest.raises(SystemExit):
             cli.main(argv + ["--output", str(tmp_path)])
     assert not any(tmp_path.iterdir())
+
+
+# Committed reports against the build
+
+REPORTS = Path("reports/delta")
+MAKE_DELTA = "`make delta`"
+SUFFIXES = ("md", "csv")
+
+
+def make_delta_stems(makefile=Path("Makefile")):
+    """The report of every `egcapwatch delta A B` line of the Makefile's delta target."""
+    return [f"{first}__{second}" for first, second in
+            re.findall(r"-m egcapwatch delta (\S+) (\S+)\s*$", makefile.read_text(),
+                       flags=re.MULTILINE)]
+
+
+def committed_stems(folder=REPORTS):
+    return {path.stem for suffix in SUFFIXES for path in folder.glob(f"*.{suffix}")}
+
+
+STEMS = sorted(set(make_delta_stems()) | committed_stems())
+
+
+def is_header(line):
+    return line.startswith(("Generated by ", "# Generated by "))
+
+
+def first_difference(committed, rebuilt):
+    """(line number, committed line, rebuilt line, lines that differ) of the first difference,
+    else None. The first line is left out where both texts open with a generator's header."""
+    old, new = committed.splitlines(), rebuilt.splitlines()
+    start = 1 if old and new and is_header(old[0]) and is_header(new[0]) else 0
+    pairs = [(old[number] if number < len(old) else None,
+              new[number] if number < len(new) else None)
+             for number in range(start, max(len(old), len(new)))]
+    differing = [(number, before, after) for number, (before, after) in
+                 enumerate(pairs, start=start + 1) if before != after]
+    if not differing:
+        return None
+    return (*differing[0], len(differing))
+
+
+def excerpts(before, after, width=100):
+    """Both lines clipped around their first differing character."""
+    if before is None or after is None:
+        return ["(no line)" if line is None else repr(line[:width]) for line in (before, after)]
+    at = next((index for index, pair in enumerate(zip(before, after)) if pair[0] != pair[1]),
+              min(len(before), len(after)))
+    start = max(0, at - width // 2)
+    return [("..." if start else "") + repr(line[start:start + width])
+            + ("..." if len(line) > start + width else "") for line in (before, after)]
+
+
+def stale_report(committed, rebuilt):
+    """Why a committed report is not its rebuild from the current build, else None."""
+    committed, rebuilt = Path(committed), Path(rebuilt)
+    if not committed.is_file():
+        return f"{committed} is missing: run {MAKE_DELTA} and commit {committed.parent}"
+    if not rebuilt.is_file():
+        return f"{committed} has no rebuild: {rebuilt} was not written"
+    found = first_difference(committed.read_text(), rebuilt.read_text())
+    if found is None:
+        return None
+    number, before, after, count = found
+    shown = excerpts(before, after)
+    lines = "1 line" if count == 1 else f"{count} lines"
+    return (f"{committed} differs from its rebuild from the current build in {lines},"
+            f" first at line {number}: committed {shown[0]}, rebuilt {shown[1]}. Run"
+            f" {MAKE_DELTA} and commit {committed.parent}")
+
+
+class NgspiceStarted(Exception):
+    pass
+
+
+def refuse_ngspice():
+    raise NgspiceStarted("the rebuild would start ngspice")
+
+
+def rebuild(stem, output, monkeypatch):
+    """One delta report from the current build, as `make delta` writes it, with no ngspice."""
+    first, _, second = stem.partition("__")
+    monkeypatch.setattr(session, "launcher", refuse_ngspice)
+    try:
+        if second == "baseline":
+            delta.against_baseline(first, output, cli.load_results, cli.BUILD)
+        else:
+            delta.configuration_pair(first, second, output, cli.load_results, cli.BUILD)
+    except NgspiceStarted:
+        pytest.fail(f"rebuilding {stem} would start ngspice, so the equation-4 cards are not"
+                    f" in {cli.BUILD / 'cache'}: run {MAKE_DELTA}, whose `make invariants` step"
+                    " reads them")
+
+
+def test_make_delta_writes_reports():
+    stems = make_delta_stems()
+    print(f"make delta writes {stems}; committed {sorted(committed_stems())}")
+    written = set(config.sample().configurations)
+    assert stems and all(set(stem.split("__")) <= written for stem in stems)
+
+
+@pytest.mark.parametrize("stem", STEMS)
+def test_committed_report_matches_the_build(stem, tmp_path, monkeypatch):
+    rebuild(stem, tmp_path, monkeypatch)
+    problems = [stale_report(REPORTS / f"{stem}.{suffix}", tmp_path / f"{stem}.{suffix}")
+                for suffix in SUFFIXES]
+    problems = [problem for problem in problems if problem]
+    print(f"{stem}: {len(problems)} of {len(SUFFIXES)} committed files differ from the rebuild")
+    if problems:
+        pytest.fail("\n".join(problems), pytrace=False)
+
+
+def test_two_rebuilds_agree(tmp_path, monkeypatch):
+    stem = make_delta_stems()[0]
+    for folder in ("first", "second"):
+        rebuild(stem, tmp_path / folder, monkeypatch)
+    for suffix in SUFFIXES:
+        found = stale_report(tmp_path / "first" / f"{stem}.{suffix}",
+                             tmp_path / "second" / f"{stem}.{suffix}")
+        print(f"{stem}.{suffix}: {found or 'same past the header'}")
+        assert found is None
+
+
+MARKDOWN = ("Generated by `egcapwatch delta` (egcapwatch/delta.py) from the build at commit"
+            " {commit} with ngspice-45: 1 of 2 pin values moved.\n\n"
+            "# Delta from nokit to nokit\n\n"
+            "| lpflow_inputiso1p_1 | A | capacitance | 1.09022 | {value} | -0.04608 |\n")
+TABLE = ("# Generated by egcapwatch delta (egcapwatch/delta.py) at commit {commit}\n"
+         "kind,cell,pin,first,second\npin,nokit,A,1.09022,{value}\n")
+
+
+@pytest.mark.parametrize("text", [MARKDOWN, TABLE])
+def test_report_comparison(text, tmp_path):
+    committed, rebuilt = tmp_path / "committed", tmp_path / "rebuilt"
+    committed.write_text(text.format(commit="84e282a", value="1.04415"))
+
+    # The generator's header may differ
+    rebuilt.write_text(text.format(commit="4c95be8-dirty", value="1.04415"))
+    assert stale_report(committed, rebuilt) is None
+
+    # One changed figure fails at its line, naming the target
+    rebuilt.write_text(text.format(commit="84e282a", value="1.04416"))
+    found = stale_report(committed, rebuilt)
+    print(found)
+    number = text.splitlines().index(next(line for line in text.splitlines()
+                                          if "{value}" in line)) + 1
+    assert f"in 1 line, first at line {number}: committed" in found and "1.04416" in found
+    assert MAKE_DELTA in found
+
+    # A line more or less fails too
+    rebuilt.write_text(text.format(commit="84e282a", value="1.04415") + "extra\n")
+    assert "committed (no line), rebuilt 'extra'" in stale_report(committed, rebuilt)
+    rebuilt.write_text(text.format(commit="84e282a", value="1.04415").split("\n", 1)[1])
+    assert "at line 1:" in stale_report(committed, rebuilt)
+
+
+def test_a_missing_report_fails(tmp_path):
+    present = tmp_path / "present.md"
+    present.write_text("Generated by nothing\n")
+    found = stale_report(tmp_path / "absent.md", present)
+    print(found)
+    assert "absent.md is missing" in found and MAKE_DELTA in found
+    assert "was not written" in stale_report(present, tmp_path / "absent.md")
+
+
+def test_pending_list_is_current(monkeypatch):
+    listing = cli.BUILD / "invariants" / "pending.txt"
+    names = config.sample().configurations
+    configs = [config.load(name) for name in names]
+    results = {item.name: cli.load_results(item.name, item.cells) for item in configs}
+    monkeypatch.setattr(session, "launcher", refuse_ngspice)
+    try:
+        findings, _ = checks.evaluate(configs, results, cli.BUILD / "run")
+    except NgspiceStarted:
+        pytest.fail("the invariants would start ngspice: run `make invariants`")
+    for name in names:
+        listed = delta.pending_checks(listing, name)
+        found = delta.broken_checks(findings, name)
+        print(f"{name}: {sum(map(len, listed.values()))} broken invariants listed,"
+              f" {sum(map(len, found.values()))} found")
+        assert listed == found, f"{listing} is not current at {name}: run `make invariants`"
 
 
 # A model card edited in a copy of the kit's library
