@@ -161,24 +161,33 @@ class Arc:
             return ("rise", "fall")
         return ("fall", "rise")
 
-    def point(self, ident, slew, load, settle, step):
+    def points(self, ident, slew, load, settle, step):
+        """One transient an edge, each from the operating point of the level before it.
+
+        A node between series devices keeps what an earlier edge left on it, so no
+        edge follows another in the same run.
+        """
         ramp = slew * self.ramp_per_slew
-        second = FIRST + ramp + settle
-        stop = second + ramp + settle
+        stop = FIRST + ramp + settle
         vin = self.swing_in
-        measures = []
-        for label, td, edge_in, edge_out in (("first", FIRST, "rise", self.edges()[0]),
-                                             ("second", second, "fall", self.edges()[1])):
-            measures += self.edge_measures(label, td, edge_in, edge_out)
-        measures.append(("level_first", f"find v(out) at={second:.6g}"))
-        measures.append(("level_second", f"find v(out) at={second + ramp + 0.999 * settle:.6g}"))
-        corners = (0, 0, FIRST, 0, FIRST + ramp, vin, second, vin, second + ramp, 0)
-        alters = [("@vin[pwl]", "[ " + " ".join(f"{value:.9g}" for value in corners) + " ]"),
-                  ("cload", f"{load:.6g}")]
-        alters += [(f"cother_{number}", f"{load:.6g}")
-                   for number in range(1, len(self.frame["other_loads"]) + 1)]
-        return session.Point(id=ident, step=f"{step:.4g}", stop=f"{stop:.9g}",
-                             measures=measures, alters=alters)
+        found = []
+        for label, edge_in, edge_out, (start, end) in (
+                ("first", "rise", self.edges()[0], (0, vin)),
+                ("second", "fall", self.edges()[1], (vin, 0))):
+            measures = self.edge_measures(label, FIRST, edge_in, edge_out)
+            measures.append((f"start_{label}", f"find v(out) at={FIRST:.6g}"))
+            measures.append((f"level_{label}",
+                             f"find v(out) at={FIRST + ramp + 0.999 * settle:.6g}"))
+            corners = (0, start, FIRST, start, FIRST + ramp, end)
+            found.append(session.Point(id=f"{ident}_{label}", step=f"{step:.4g}",
+                                       stop=f"{stop:.9g}", measures=measures,
+                                       alters=[("@vin[pwl]", pwl(corners))] + self.loads(load)))
+        return found
+
+    def loads(self, load):
+        return [("cload", f"{load:.6g}")] + [
+            (f"cother_{number}", f"{load:.6g}")
+            for number in range(1, len(self.frame["other_loads"]) + 1)]
 
     def edge_measures(self, label, td, edge_in, edge_out):
         """Delay and output slew of one edge, by the library's thresholds, after td."""
@@ -196,12 +205,14 @@ class Arc:
                  f" targ v(out) val={end:.6g} td={td:.6g} {edge_out}=1")]
 
     def check_settled(self, ident, values):
+        """The output at the rail opposite each edge before it, and at the edge's rail after."""
         rails = {"rise": self.swing_out, "fall": 0.0}
         first, second = self.edges()
-        for name, edge in (("level_first", first), ("level_second", second)):
-            if abs(values[name] - rails[edge]) > SETTLE_FRACTION * self.swing_out:
+        for name, rail in (("start_first", rails[second]), ("level_first", rails[first]),
+                           ("start_second", rails[first]), ("level_second", rails[second])):
+            if abs(values[name] - rail) > SETTLE_FRACTION * self.swing_out:
                 raise ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
-                               f" {values[name]:.4g} V has not settled to {rails[edge]:.4g} V")
+                               f" {values[name]:.4g} V has not settled to {rail:.4g} V")
 
     def tables(self, values):
         """Map one point's measures onto the four Liberty tables, in ns."""
@@ -276,44 +287,39 @@ class EnableArc(Arc):
         return ("rise", "fall")
 
     def times(self, ramp, settle):
-        """Start of every edge: close, D rises, open, close, D falls, open, then the stop."""
+        """Start of every edge of one run: close, D moves, open, then the stop."""
         gap = ramp + settle
-        starts = [FIRST + number * gap for number in range(7)]
-        return dict(zip(("close_first", "data_rise", "open_first", "close_second",
-                         "data_fall", "open_second", "stop"), starts))
+        return dict(zip(("close", "data", "open", "stop"),
+                        (FIRST + number * gap for number in range(4))))
 
-    def point(self, ident, slew, load, settle, step):
+    def points(self, ident, slew, load, settle, step):
+        """One run an opening edge, each from the transparent DC state with D at its old level.
+
+        Q follows D there, so the run closes the latch, moves D and opens it again.
+        """
         ramp = slew * self.ramp_per_slew
         at = self.times(ramp, settle)
         vin, vdata = self.swing_in, self.swing_data
-
-        # Q starts low from the transparent DC state, then each opening edge is measured
-        measures = []
-        for label, start, edge_out in (("first", at["open_first"], "rise"),
-                                       ("second", at["open_second"], "fall")):
-            measures += self.edge_measures(label, start, "rise", edge_out)
-        measures.append(("level_first", f"find v(out) at={at['open_first']:.6g}"))
-        measures.append(("level_second", f"find v(out) at={at['open_second']:.6g}"))
-        measures.append(("level_end",
-                         f"find v(out) at={at['open_second'] + ramp + 0.999 * settle:.6g}"))
-
-        enable = (0, vin, at["close_first"], vin, at["close_first"] + ramp, 0,
-                  at["open_first"], 0, at["open_first"] + ramp, vin,
-                  at["close_second"], vin, at["close_second"] + ramp, 0,
-                  at["open_second"], 0, at["open_second"] + ramp, vin)
-        data = (0, 0, at["data_rise"], 0, at["data_rise"] + ramp, vdata,
-                at["data_fall"], vdata, at["data_fall"] + ramp, 0)
-        alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data)),
-                  ("cload", f"{load:.6g}")]
-        alters += [(f"cother_{number}", f"{load:.6g}")
-                   for number in range(1, len(self.frame["other_loads"]) + 1)]
-        return session.Point(id=ident, step=f"{step:.4g}", stop=f"{at['stop']:.9g}",
-                             measures=measures, alters=alters)
+        enable = (0, vin, at["close"], vin, at["close"] + ramp, 0,
+                  at["open"], 0, at["open"] + ramp, vin)
+        found = []
+        for label, edge_out, (old, new), before, after in (
+                ("first", "rise", (0, vdata), "level_first", "end_first"),
+                ("second", "fall", (vdata, 0), "level_second", "level_end")):
+            measures = self.edge_measures(label, at["open"], "rise", edge_out)
+            measures.append((before, f"find v(out) at={at['open']:.6g}"))
+            measures.append((after, f"find v(out) at={at['open'] + ramp + 0.999 * settle:.6g}"))
+            data = (0, old, at["data"], old, at["data"] + ramp, new)
+            alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data))] + self.loads(load)
+            found.append(session.Point(id=f"{ident}_{label}", step=f"{step:.4g}",
+                                       stop=f"{at['stop']:.9g}", measures=measures,
+                                       alters=alters))
+        return found
 
     def check_settled(self, ident, values):
-        """Q at its starting rail before each opening edge and back low at the end."""
-        for name, rail in (("level_first", 0.0), ("level_second", self.swing_out),
-                           ("level_end", 0.0)):
+        """Q at its old level before each opening edge and at the new one after it."""
+        for name, rail in (("level_first", 0.0), ("end_first", self.swing_out),
+                           ("level_second", self.swing_out), ("level_end", 0.0)):
             if abs(values[name] - rail) > SETTLE_FRACTION * self.swing_out:
                 raise ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
                                f" {values[name]:.4g} V has not settled to {rail:.4g} V")
@@ -402,6 +408,15 @@ def latest(values):
     return max(values["delay_first"], values["delay_second"])
 
 
+def merged(arc, idents, values):
+    """Each point's measures from its two runs, once the output settled in both."""
+    found = {}
+    for ident in idents:
+        found[ident] = {**values[f"{ident}_first"], **values[f"{ident}_second"]}
+        arc.check_settled(ident, found[ident])
+    return found
+
+
 class Characteriser:
     """Measures one arc over a grid that starts from the kit's breakpoints."""
 
@@ -413,14 +428,10 @@ class Characteriser:
         self.results = {}
 
     def run(self, requests, label):
-        points = []
-        for ident, slew, load, settle, step in requests:
-            points.append(self.arc.point(ident, slew, load, settle, step))
+        points = [point for request in requests for point in self.arc.points(*request)]
         values = session.run(self.arc.template, self.arc.frame, points, self.run_dir / label,
                              store=self.store)
-        for point in points:
-            self.arc.check_settled(point.id, values[point.id])
-        return values
+        return merged(self.arc, [request[0] for request in requests], values)
 
     def calibrate(self, slews, loads):
         """Output transitions at three corners of the grid (s, F), for step and settle times."""
@@ -484,8 +495,8 @@ class Characteriser:
     def grid_points(self, slews, loads, calibration):
         """The points that measure() runs on committed breakpoints (ns, pF)."""
         self.calibration = calibration
-        return [self.arc.point(*self.request(slew * 1e-9, load * 1e-12))
-                for slew in slews for load in loads]
+        return [point for slew in slews for load in loads
+                for point in self.arc.points(*self.request(slew * 1e-9, load * 1e-12))]
 
     def grid_tables(self, slews, loads):
         return {name: [[self.results[(slew, load)][name] for load in loads] for slew in slews]
@@ -527,8 +538,8 @@ def deck_key(arc):
     A refined grid holds only as long as this key: model library, start-up file,
     options, netlist, deck template, ngspice version and the step and settle rules.
     """
-    point = arc.point("key", 1e-10, 1e-15, 1e-9, 1e-12)
-    text = session.deck_text(arc.template, arc.frame, point)
+    text = "".join(session.deck_text(arc.template, arc.frame, point)
+                   for point in arc.points("key", 1e-10, 1e-15, 1e-9, 1e-12))
     root = str(kit.pdk_root())
     rules = (f"{STEP_PER_EDGE} {STEP_LIMITS} {SETTLE_TRANSITIONS} {SETTLE_FRACTION}"
              f" {CALIBRATION_SETTLE} {CALIBRATION_STEPS} {SETTLE_RULE}")

@@ -18,7 +18,7 @@ def copied(copied_models):
     library, config = copied_models
     cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
     arc = arcs.Arc(config, cell, "Y", "A")
-    point = arc.point("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
+    point, _ = arc.points("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
     version = cache.ngspice_version()
 
     def key():
@@ -79,7 +79,7 @@ def startup_copy(tmp_path):
 def arc_key(config):
     cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
     arc = arcs.Arc(config, cell, "Y", "A")
-    point = arc.point("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
+    point, _ = arc.points("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
     return session.point_key("arc.sp", arc.frame, point, cache.ngspice_version())
 
 
@@ -112,7 +112,7 @@ def test_a_deck_without_a_start_up_file_raises(tmp_path, startup):
     config = config_module.load("signoff-typical")
     cell = config.cells["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
     arc = arcs.Arc(config, cell, "Y", "A")
-    point = arc.point("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
+    point, _ = arc.points("p0", 0.1e-9, 5e-15, 1e-9, 1e-12)
     frame = dict(arc.frame)
     if startup is None:
         del frame["startup"]

@@ -87,13 +87,15 @@ def test_halving_the_step_moves_no_time(config_name, tmp_path):
 
     results = {}
     for factor in (1, 0.5):
-        points = []
+        points, idents = [], []
         for number, (slew, load) in enumerate(ARC_POINTS[config_name]):
             _, slew_s, load_f, settle, step = characteriser.request(slew * 1e-9, load * 1e-12)
-            points.append(arc.point(f"p{number}", slew_s, load_f, settle, step * factor))
+            points += arc.points(f"p{number}", slew_s, load_f, settle, step * factor)
+            idents.append(f"p{number}")
         print(f"{config_name}: arc points at {factor} of the step")
         values = session.run("arc.sp", arc.frame, points, tmp_path / f"step{factor}")
-        results[factor] = {p.id: arc.tables(values[p.id]) for p in points}
+        values = arcs.merged(arc, idents, values)
+        results[factor] = {ident: arc.tables(values[ident]) for ident in idents}
 
     # Check the zero crossing where the configuration has one
     if config_name in CROSSING:
@@ -108,5 +110,50 @@ def test_halving_the_step_moves_no_time(config_name, tmp_path):
             line = f"{ident} {table}: {value * 1e3:.4f} ps against {halved * 1e3:.4f} ps"
             print(line)
             if not close(halved, value, TIME_PCT, TIME_FLOOR_NS):
+                misses.append(line)
+    assert misses == []
+
+
+# The latch's enable arc starts each run transparent, then holds the closed latch for a
+# settle time before D moves and again before it opens. Doubling both holds must move
+# nothing, or the held state was not yet settled.
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
+def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path):
+    config = config_module.load(config_name)
+    cell = config.cells[LATCH]
+    arc = next(arc for arc, _, _ in arcs.cell_arcs(config, cell)
+               if isinstance(arc, arcs.EnableArc))
+    record = arcs.committed_grid(arc, grids.lookup(grids.read(arcs.GRIDS), config_name, LATCH))
+    characteriser = arcs.Characteriser(arc, tmp_path / "arc")
+    characteriser.calibration = record["calibration"]
+    slews, loads = record["index_1"], record["index_2"]
+    corners = [(slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+
+    results = {}
+    for factor in (1, 2):
+        points, idents = [], []
+        for slew, load in corners:
+            ident, slew_s, load_f, settle, step = characteriser.request(slew * 1e-9,
+                                                                        load * 1e-12)
+            ramp = slew_s * arc.ramp_per_slew
+            held = factor * (ramp + settle) - ramp
+            points += arc.points(ident, slew_s, load_f, held, step)
+            idents.append(ident)
+        print(f"{config_name}: enable arc points with {factor} times the hold")
+        values = session.run(arc.template, arc.frame, points, tmp_path / f"hold{factor}")
+        values = arcs.merged(arc, idents, values)
+        results[factor] = {ident: arc.tables(values[ident]) for ident in idents}
+
+    misses = []
+    for ident, nominal in results[1].items():
+        for table, value in nominal.items():
+            doubled = results[2][ident][table]
+            line = f"{ident} {table}: {value * 1e3:.4f} ps against {doubled * 1e3:.4f} ps"
+            print(line)
+            if not close(doubled, value, TIME_PCT, TIME_FLOOR_NS):
                 misses.append(line)
     assert misses == []

@@ -21,6 +21,8 @@ POINT_LINE = re.compile(r"^\*@point tag=(\w+) cell=(\w+) related=(\w+) pin=(\w+)
                         rf" slew=({NUMBER}) load=({NUMBER})$")
 LEVEL_LINE = re.compile(rf"^\*@level (\w+) rail=({NUMBER}) swing=({NUMBER})$")
 TRAN_LINE = re.compile(rf"^\.tran ({NUMBER}) ({NUMBER})$")
+NODE = re.compile(r"v\((\w+)\)")
+AT = re.compile(rf"\bat=({NUMBER})")
 
 
 def built(path):
@@ -78,6 +80,17 @@ def deck_measures(text):
             assert match, f"unreadable measure line: {line}"
             assert match.group(1) not in found, f"measure {match.group(1)} twice"
             found.append(match.group(1))
+    return found
+
+
+def deck_reads(text):
+    """{measure: (nodes, time)} of every .measure line, the time None unless it finds at one."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if match:
+            at = AT.search(line)
+            found[match.group(1)] = (NODE.findall(line), float(at.group(1)) if at else None)
     return found
 
 
@@ -298,18 +311,18 @@ def test_judge_fails_a_garbled_value():
 
 
 def test_settling_levels():
-    levels = {"level_first_p": (1.8, 1.8), "level_second_p": (0.0, 1.8)}
-    assert settling_misses(levels, {"level_first_p": 1.78, "level_second_p": 0.03}) == []
-    assert len(settling_misses(levels, {"level_first_p": 1.7, "level_second_p": 0.0})) == 1
-    assert len(settling_misses(levels, {"level_first_p": 1.8})) == 1
+    levels = {"before_fall_p": (1.8, 1.8), "after_fall_p": (0.0, 1.8)}
+    assert settling_misses(levels, {"before_fall_p": 1.78, "after_fall_p": 0.03}) == []
+    assert len(settling_misses(levels, {"before_fall_p": 1.7, "after_fall_p": 0.0})) == 1
+    assert len(settling_misses(levels, {"before_fall_p": 1.8})) == 1
 
 
 def test_output_parser_is_strict():
-    expected = ["cell_rise_p", "level_first_p"]
+    expected = ["cell_rise_p", "after_rise_p"]
     good = ("cell_rise_p         =  1.23456e-10 targ=  3.34560e-10 trig=  2.11000e-10\n"
-            "level_first_p       =  1.79999e+00\n")
+            "after_rise_p        =  1.79999e+00\n")
     values, problems = parse_output(good, "", expected)
-    assert problems == [] and values == {"cell_rise_p": 1.23456e-10, "level_first_p": 1.79999}
+    assert problems == [] and values == {"cell_rise_p": 1.23456e-10, "after_rise_p": 1.79999}
     assert parse_output(good.splitlines()[0], "", expected)[1]
     assert parse_output(good.replace("1.23456e-10", "failed"), "", expected)[1]
     assert parse_output(good.replace("1.23456e-10", "1.2x"), "", expected)[1]
@@ -365,6 +378,48 @@ def test_heldout_decks_are_current(config_name):
         current = path.read_text() if path.is_file() else None
         assert current == text, (f"{path} differs from its generator:"
                                  f" run python3 {HELDOUT / 'generate.py'}")
+
+
+@pytest.mark.parametrize("config_name", CONFIGS)
+def test_every_edge_has_its_own_instance(config_name):
+    for deck in decks(config_name):
+        text = built(deck).read_text()
+        print(f"{config_name}: checking the instances of {deck.name}")
+        _, stop = deck_tran(text)
+        reads, levels = deck_reads(text), deck_levels(text)
+        elements = {line.split()[0]: line.split()[1:] for line in text.splitlines()
+                    if line[:1] in ("v", "x", "c")}
+        names = {element[2:] for element in elements if element.startswith("x_")}
+        points = deck_points(text)
+        assert names == {f"{tag}_{edge}" for tag in points for edge in ("rise", "fall")}, deck
+
+        # Drive and load each instance on its own nodes
+        for name in names:
+            nodes = [node for node in elements[f"x_{name}"] if node.endswith(f"_{name}")]
+            assert f"in_{name}" in nodes and f"out_{name}" in nodes, f"{deck}: x_{name}"
+            for node in nodes:
+                if node != f"out_{name}":
+                    assert elements[f"v{node}"][0] == node, f"{deck}: no source on {node}"
+            assert elements[f"cload_{name}"][0] == f"out_{name}", f"{deck}: no load on {name}"
+
+        # Measure each edge on its own instance, from its old rail to its new one
+        for tag in points:
+            for edge, old, new in (("rise", 0.0, 1.0), ("fall", 1.0, 0.0)):
+                name = f"{tag}_{edge}"
+                for measure in (f"cell_{edge}_{tag}", f"{edge}_transition_{tag}",
+                                f"before_{edge}_{tag}", f"after_{edge}_{tag}"):
+                    assert measure in reads, f"{deck}: no measure {measure}"
+                    nodes, at = reads[measure]
+                    assert nodes and all(node.endswith(f"_{name}") for node in nodes), \
+                        f"{deck}: {measure} reads {nodes}"
+                    assert at is None or 0 < at < stop, f"{deck}: {measure} at {at} s"
+                for measure, share in ((f"before_{edge}_{tag}", old),
+                                       (f"after_{edge}_{tag}", new)):
+                    rail, swing = levels[measure]
+                    assert rail == share * swing, f"{deck}: {measure} expects {rail} V"
+                assert reads[f"before_{edge}_{tag}"][1] < reads[f"after_{edge}_{tag}"][1]
+        assert set(levels) == {f"{when}_{edge}_{tag}" for tag in points
+                               for edge in ("rise", "fall") for when in ("before", "after")}
 
 
 # Latch constraints at held-out points
@@ -441,7 +496,8 @@ def constraint_reference(kind, instance, found):
         if not constraints.captured(level, instance["rail"], swing):
             return None
         if kind == constraints.HOLD:
-            return level if constraints.departure(found, level) <= constraints.GLITCH_SHARE * swing else None
+            glitch = constraints.departure(found, level)
+            return level if glitch <= constraints.GLITCH_SHARE * swing else None
         cross, = constraints.measured(found, ("cross",))
     except constraints.ConstraintError:
         return None
@@ -455,7 +511,7 @@ def transient_passes(kind, instance, found, reference):
         if kind == constraints.HOLD:
             return constraints.hold_passes(found, reference, instance["swing"])
         return constraints.delay_passes(found, instance["start"], instance["rail"], reference,
-                                  instance["swing"])
+                                        instance["swing"])
     except constraints.ConstraintError:
         return False
 

@@ -262,26 +262,33 @@ def test_enable_deck_keeps_data_clear_of_the_enable(load):
     cell = config.cells[CELL]
     arc = arcs.EnableArc(config, cell, "Q", "SLEEP_B", "rising_edge")
     ramp, settle = 1.5e-9 * arc.ramp_per_slew, 0.8e-9
-    point = arc.point("probe", 1.5e-9, 1e-14, settle, 1e-12)
-    enable = [float(word) for word in point.alters[0][1].strip("[ ]").split()]
-    data = [float(word) for word in point.alters[1][1].strip("[ ]").split()]
-    enable_edges = [(start, end) for start, end in zip(enable[2::4], enable[4::4])]
-    data_edges = [(start, end) for start, end in zip(data[2::4], data[4::4])]
-    print(f"enable edges {enable_edges}, data edges {data_edges}, stop {point.stop}")
-    assert len(enable_edges) == 4 and len(data_edges) == 2
-    for start, end in data_edges:
-        gaps = [min(abs(start - other_end), abs(other_start - end))
-                for other_start, other_end in enable_edges]
-        assert end - start == pytest.approx(ramp)
-        assert min(gaps) >= settle * (1 - 1e-9)
-    assert float(point.stop) >= enable_edges[-1][1] + settle * (1 - 1e-9)
+    points = arc.points("probe", 1.5e-9, 1e-14, settle, 1e-12)
+    assert [point.id for point in points] == ["probe_first", "probe_second"]
+    for point, levels in zip(points, ((0.0, arc.swing_data), (arc.swing_data, 0.0))):
+        enable = [float(word) for word in point.alters[0][1].strip("[ ]").split()]
+        data = [float(word) for word in point.alters[1][1].strip("[ ]").split()]
+        enable_edges = [(start, end) for start, end in zip(enable[2::4], enable[4::4])]
+        data_edges = [(start, end) for start, end in zip(data[2::4], data[4::4])]
+        print(f"{point.id}: enable edges {enable_edges}, data edges {data_edges},"
+              f" stop {point.stop}")
+
+        # Each run starts transparent with D at its old level, then closes, moves D, opens
+        assert enable[1] == arc.swing_in and (data[1], data[-1]) == levels
+        assert len(enable_edges) == 2 and len(data_edges) == 1
+        for start, end in data_edges:
+            gaps = [min(abs(start - other_end), abs(other_start - end))
+                    for other_start, other_end in enable_edges]
+            assert end - start == pytest.approx(ramp)
+            assert min(gaps) >= settle * (1 - 1e-9)
+        assert float(point.stop) >= enable_edges[-1][1] + settle * (1 - 1e-9)
 
 
-@pytest.mark.parametrize("name", ["level_first", "level_second", "level_end"])
+@pytest.mark.parametrize("name", ["level_first", "end_first", "level_second", "level_end"])
 def test_enable_arc_checks_q_before_each_edge(load, name):
     config = load("signoff-typical")
     arc = arcs.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "rising_edge")
-    settled = {"level_first": 0.0, "level_second": arc.swing_out, "level_end": 0.0}
+    settled = {"level_first": 0.0, "end_first": arc.swing_out, "level_second": arc.swing_out,
+               "level_end": 0.0}
     level = settled[name]
     arc.check_settled("settled", settled)
     inside = dict(settled, **{name: level + (0.9 if level == 0.0 else -0.9)
@@ -412,8 +419,9 @@ def test_enable_arc_point(load, tmp_path):
     tables = arc.tables(values)
     print(f"SLEEP_B to Q at {slew:g} ns, {load:g} pF: "
           + ", ".join(f"{name} {value:.5f} ns" for name, value in tables.items())
-          + f"; Q {values['level_first']:.3g}, {values['level_second']:.3g},"
-          f" {values['level_end']:.3g} V before each opening edge and at the end")
+          + f"; Q {values['level_first']:.3g} and {values['level_second']:.3g} V before"
+          f" each opening edge, {values['end_first']:.3g} and {values['level_end']:.3g} V"
+          " at the end of its run")
     assert tables["cell_rise"] > 0 and tables["cell_fall"] > 0
     assert tables["rise_transition"] > 0 and tables["fall_transition"] > 0
     arc.check_settled(ident, values)

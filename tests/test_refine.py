@@ -367,9 +367,11 @@ def test_fit_missing_corner():
 
 SWING = 1.8
 
-# Output levels after the first and second input edge, by sense
-RAILS = {"positive_unate": {"level_first": 1.8, "level_second": 0.0},
-         "negative_unate": {"level_first": 0.0, "level_second": 1.8}}
+# Output levels before and after the first and second input edge, by sense
+RAILS = {"positive_unate": {"start_first": 0.0, "level_first": 1.8, "start_second": 1.8,
+                            "level_second": 0.0},
+         "negative_unate": {"start_first": 1.8, "level_first": 0.0, "start_second": 0.0,
+                            "level_second": 1.8}}
 
 
 def settled_arc(sense):
@@ -380,7 +382,7 @@ def settled_arc(sense):
 
 
 @pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
-@pytest.mark.parametrize("level", ["level_first", "level_second"])
+@pytest.mark.parametrize("level", ["start_first", "level_first", "start_second", "level_second"])
 @pytest.mark.parametrize("direction", [-1, 1])
 def test_check_settled_limit(sense, level, direction):
     arc = settled_arc(sense)
@@ -407,7 +409,8 @@ def test_check_settled_opposite_rails(sense):
 
 def test_check_settled_missing_level():
     with pytest.raises(KeyError):
-        settled_arc("positive_unate").check_settled("p1", {"level_first": 1.8})
+        settled_arc("positive_unate").check_settled("p1", {"start_first": 0.0, "level_first": 1.8,
+                                                           "start_second": 1.8})
 
 
 # Committed breakpoints against the current decks

@@ -177,8 +177,8 @@ def test_jobs_rejects(monkeypatch, value):
 def test_run_names_failed_point(load_config, tmp_path):
     typical = load_config("signoff-typical")
     arc = arcs.Arc(typical, typical.cells[CLKINV], "Y", "A")
-    good = arc.point("good_point", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
-    bad = arc.point("bad_threshold", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
+    good, _ = arc.points("good_point", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
+    bad, _ = arc.points("bad_threshold", 0.1e-9, 0.005e-12, 0.5e-9, 2e-12)
 
     # Trigger at 5 V, which the input never reaches
     bad.measures = [("bad", "trig v(in) val=5 rise=1 targ v(out) val=0.9 fall=1")]
@@ -186,6 +186,6 @@ def test_run_names_failed_point(load_config, tmp_path):
     with pytest.raises(session.RunError) as caught:
         session.run("arc.sp", arc.frame, [good, bad], tmp_path / "run", store=store, workers=1)
     message = str(caught.value)
-    assert "point bad_threshold" in message
+    assert "point bad_threshold_first" in message
     assert "good_point" not in message
     assert list((tmp_path / "cache").rglob("*.json")) == []

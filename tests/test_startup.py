@@ -105,17 +105,19 @@ def test_home_start_up_file_moves_nothing(setting, tmp_path, monkeypatch):
 
     # Run the same deck where the folder has no .spiceinit, so HOME's file is read
     config, arc, _ = setting
-    point = arc.point(*characteriser.request(SLEW_NS * 1e-9, LOAD_PF * 1e-12))
+    request = characteriser.request(SLEW_NS * 1e-9, LOAD_PF * 1e-12)
+    points = arc.points(*request)
     folder = tmp_path / "unprepared"
     folder.mkdir()
-    (folder / "deck.sp").write_text(session.render("arc.sp", arc.frame, [point]))
+    (folder / "deck.sp").write_text(session.render("arc.sp", arc.frame, points))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL, timeout=600,
                             env=dict(os.environ, HOME=str(tmp_path / "conflicting_home")))
     assert not (folder / ".spiceinit").exists()
     output = result.stdout + result.stderr
     assert result.returncode == 0, output[-2000:]
-    moved = arc.tables(session.parse(output, [point], str(folder / "deck.sp"))[point.id])
+    values = session.parse(output, points, str(folder / "deck.sp"))
+    moved = arc.tables(arcs.merged(arc, [request[0]], values)[request[0]])
     show("conflicting HOME, no .spiceinit", moved)
     shifts = {name: abs(moved[name] - clean[name]) / abs(clean[name]) * 100
               for name in arcs.TABLES}

@@ -194,26 +194,28 @@ def tie(cell, pin, level):
     return (record["related_power_pin"] if level else record["related_ground_pin"]).lower()
 
 
-def edge_measures(header, tag, edge_in, edge_out, start, vin, vout, input_node="in"):
-    """Delay and 20-80 transition of one output edge after start, by the library's thresholds."""
+def edge_measures(header, tag, name, edge_in, edge_out, start, vin, vout):
+    """Delay and transition of one instance's output edge after start, by the library's
+    thresholds, under the point's measure names."""
     trig = vin * header[f"input_threshold_pct_{edge_in}"] / 100
     targ = vout * header[f"output_threshold_pct_{edge_out}"] / 100
     low = vout * header[f"slew_lower_threshold_pct_{edge_out}"] / 100
     high = vout * header[f"slew_upper_threshold_pct_{edge_out}"] / 100
     first, last = (low, high) if edge_out == "rise" else (high, low)
     td = seconds(start)
-    return [f".measure tran cell_{edge_out}_{tag} trig v({input_node}_{tag}) val={trig:.6g}"
-            f" td={td} {edge_in}=1 targ v(out_{tag}) val={targ:.6g} td={td} {edge_out}=1",
-            f".measure tran {edge_out}_transition_{tag} trig v(out_{tag}) val={first:.6g}"
-            f" td={td} {edge_out}=1 targ v(out_{tag}) val={last:.6g} td={td} {edge_out}=1"]
+    return [f".measure tran cell_{edge_out}_{tag} trig v(in_{name}) val={trig:.6g}"
+            f" td={td} {edge_in}=1 targ v(out_{name}) val={targ:.6g} td={td} {edge_out}=1",
+            f".measure tran {edge_out}_transition_{tag} trig v(out_{name}) val={first:.6g}"
+            f" td={td} {edge_out}=1 targ v(out_{name}) val={last:.6g} td={td} {edge_out}=1"]
 
 
-def level_measure(name, tag, time, rail):
-    return f".measure tran {name}_{tag} find v(out_{tag}) at={seconds(time)}", rail
+def level_measure(measure, name, time, rail):
+    return f".measure tran {measure} find v(out_{name}) at={seconds(time)}", rail
 
 
 def point_block(config, point, ports, measures):
-    """One cell instance with its own input source and load, and its measures."""
+    """Two cell instances, one an output edge, each with its own sources and load, and
+    their measures."""
     cell = config.cells[point["cell"]]
     header = config.header
     tag = point["tag"]
@@ -233,62 +235,67 @@ def point_block(config, point, ports, measures):
     lines = [f"*@point tag={tag} cell={point['cell']} related={point['related']}"
              f" pin={point['pin']} type={point['type']} slew={point['slew']:.6g}"
              f" load={point['load']:.6g}"]
-    levels = []
+    roles = {point["related"]: "in", point["pin"]: "out"}
+
+    # Collect each instance's edges, waveforms and note
+    instances = []
     if enable:
         data = latch["data_in"]
         vdata = swing(config, cell, data)
         gap = ramp + settle
-        at = [START + number * gap for number in range(7)]
-        close_first, data_rise, open_first, close_second, data_fall, open_second, stop = at
+        close, data_start, opening, stop = (START + number * gap for number in range(4))
         lines.append(f"* {point['cell']} {point['related']} to {point['pin']}, {point['name']}:"
-                     f" close, {data} rises, open, close, {data} falls, open")
-        lines.append(pwl(f"vin_{tag}", f"in_{tag}", (
-            (0, vin), (close_first, vin), (close_first + ramp, 0), (open_first, 0),
-            (open_first + ramp, vin), (close_second, vin), (close_second + ramp, 0),
-            (open_second, 0), (open_second + ramp, vin))))
-        lines.append(pwl(f"vdata_{tag}", f"data_{tag}", (
-            (0, 0), (data_rise, 0), (data_rise + ramp, vdata), (data_fall, vdata),
-            (data_fall + ramp, 0))))
-        measures += edge_measures(header, tag, "rise", "rise", open_first, vin, vout)
-        measures += edge_measures(header, tag, "rise", "fall", open_second, vin, vout)
-        levels += [level_measure("level_open_first", tag, open_first, 0.0),
-                   level_measure("level_open_second", tag, open_second, vout),
-                   level_measure("level_end", tag, open_second + ramp + 0.999 * settle, 0.0)]
-        nodes = {data: f"data_{tag}"}
+                     f" close, {data} moves, open")
+        opens = ((0, vin), (close, vin), (close + ramp, 0), (opening, 0), (opening + ramp, vin))
+        for edge_out, (old, new) in (("rise", (0, vdata)), ("fall", (vdata, 0))):
+            waves = {"in": opens,
+                     "data": ((0, old), (data_start, old), (data_start + ramp, new))}
+            note = f"{data} {edge_out}s while closed, {point['related']} rises"
+            instances.append((edge_out, "rise", opening, waves, note))
+        roles[data] = "data"
+        ties = {}
     else:
-        second = START + ramp + settle
-        stop = second + ramp + settle
+        stop = START + ramp + settle
         edges = (("rise", "fall") if point["sense"] == "positive_unate" else ("fall", "rise"))
         if point["sense"] not in ("positive_unate", "negative_unate"):
             raise DeckError(f"{point['cell']} {point['related']}: sense {point['sense']}")
         side = ", ".join(f"{pin}={level}" for pin, level in point["side"].items())
         lines.append(f"* {point['cell']} {point['related']} to {point['pin']}, {point['name']},"
                      f" {side or 'no other input'}")
-        lines.append(pwl(f"vin_{tag}", f"in_{tag}", (
-            (0, 0), (START, 0), (START + ramp, vin), (second, vin), (second + ramp, 0))))
-        measures += edge_measures(header, tag, "rise", edges[0], START, vin, vout)
-        measures += edge_measures(header, tag, "fall", edges[1], second, vin, vout)
-        rails = {"rise": vout, "fall": 0.0}
-        levels += [level_measure("level_first", tag, second, rails[edges[0]]),
-                   level_measure("level_second", tag, second + ramp + 0.999 * settle,
-                                 rails[edges[1]])]
-        nodes = {pin: tie(cell, pin, level) for pin, level in point["side"].items()}
+        for edge_in, edge_out, (old, new) in (("rise", edges[0], (0, vin)),
+                                              ("fall", edges[1], (vin, 0))):
+            waves = {"in": ((0, old), (START, old), (START + ramp, new))}
+            instances.append((edge_out, edge_in, START, waves,
+                              f"{point['related']} {edge_in}s"))
+        ties = {pin: tie(cell, pin, level) for pin, level in point["side"].items()}
 
-    nodes.update({point["related"]: f"in_{tag}", point["pin"]: f"out_{tag}"})
-    connections = []
-    for port in ports:
-        if port in nodes:
-            connections.append(nodes[port])
-        elif port in cell["pg_pins"]:
-            connections.append(port.lower())
-        else:
-            raise DeckError(f"{point['cell']}: port {port} has no node in the deck")
-    lines.append(f"x_{tag} {' '.join(connections)} {point['cell']}")
-    lines.append(f"cload_{tag} out_{tag} 0 {point['load']:.6g}p")
-    for text, rail in levels:
-        lines.append(f"*@level {text.split()[2]} rail={rail:.6g} swing={vout:.6g}")
-        measures.append(text)
-    return lines, stop
+    # Start each instance from the operating point of the level before its edge
+    rails = {"rise": vout, "fall": 0.0}
+    for edge_out, edge_in, start, waves, note in instances:
+        name = f"{tag}_{edge_out}"
+        lines.append(f"* {note}, {point['pin']} {edge_out}s")
+        for node, corners in waves.items():
+            lines.append(pwl(f"v{node}_{name}", f"{node}_{name}", corners))
+        connections = []
+        for port in ports:
+            if port in roles:
+                connections.append(f"{roles[port]}_{name}")
+            elif port in ties:
+                connections.append(ties[port])
+            elif port in cell["pg_pins"]:
+                connections.append(port.lower())
+            else:
+                raise DeckError(f"{point['cell']}: port {port} has no node in the deck")
+        lines.append(f"x_{name} {' '.join(connections)} {point['cell']}")
+        lines.append(f"cload_{name} out_{name} 0 {point['load']:.6g}p")
+        measures += edge_measures(header, tag, name, edge_in, edge_out, start, vin, vout)
+        other = "fall" if edge_out == "rise" else "rise"
+        for text, rail in (level_measure(f"before_{edge_out}_{tag}", name, start, rails[other]),
+                           level_measure(f"after_{edge_out}_{tag}", name,
+                                         start + ramp + 0.999 * settle, rails[edge_out])):
+            lines.append(f"*@level {text.split()[2]} rail={rail:.6g} swing={vout:.6g}")
+            measures.append(text)
+    return lines, stop, [f"{tag}_{edge_out}" for edge_out, *_ in instances]
 
 
 def deck_text(config, library, kind):
@@ -310,6 +317,8 @@ def deck_text(config, library, kind):
              f'.lib "{models_path(config)}" {config.section}',
              f".temp {config.temp:g}",
              f".option {config.option_line()}",
+             "* Each point drives two instances, one an output edge, so that the operating"
+             " point settles each in the state before its edge.",
              f"* ramp per slew {header['ramp_per_slew']:.10g}, first edge at {seconds(START)} s,"
              f" step {seconds(step)} s from the fastest transition"
              f" {seconds(min(point['fastest'] for point in found))} s"]
@@ -333,15 +342,14 @@ def deck_text(config, library, kind):
     lines += ["", "* supplies"]
     lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
 
-    # One instance a point, every one in the same transient
-    measures, stops, steps, saved = [], [], [], []
+    # Two instances a point, every one in the same transient
+    measures, stops, saved = [], [], []
     for point in found:
-        block, stop = point_block(config, point, ports[point["cell"]], measures)
+        block, stop, names = point_block(config, point, ports[point["cell"]], measures)
         lines += [""] + block
         stops.append(stop)
-        saved += [f"v({node}_{point['tag']})" for node in ("in", "out")]
-        if point["side"] is None:
-            saved.append(f"v(data_{point['tag']})")
+        nodes = ("in", "out") if point["side"] is not None else ("in", "data", "out")
+        saved += [f"v({node}_{name})" for name in names for node in nodes]
 
     # Keep only the measured nodes, which saves memory on a long fine-stepped run
     lines += ["", f".save {' '.join(saved)}",
