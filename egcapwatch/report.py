@@ -109,10 +109,12 @@ def committed_library(revision, config_name):
 def render_moves(config_name, revision, old_text, new_text):
     caps, tables = moves(old_text, new_text)
     lines = [f"### Moves against commit {revision}", "",
-             "| cell | pin | attribute | before (fF) | now (fF) | change |", "|---|---|---|---|---|---|"]
+             "| cell | pin | attribute | before (fF) | now (fF) | change |",
+             "|---|---|---|---|---|---|"]
     for (cell, pin, key), before, after in caps:
-        lines.append(f"| {cell} | {pin} | {key} | {before:.5f} | {after:.5f}"
-                     f" | {100 * (after - before) / before:+.2f}% |")
+        # A Miller part that is zero by definition has no percent change
+        change = f"{100 * (after - before) / before:+.2f}%" if before else "n/a"
+        lines.append(f"| {cell} | {pin} | {key} | {before:.5f} | {after:.5f} | {change} |")
     lines += ["", "Each table's largest change over the breakpoints that both grids hold, as a"
               " share of the agreement tolerance (5% or 2 ps):", "",
               "| cell | arc | table | slew (ns) | load (pF) | before (ps) | now (ps)"

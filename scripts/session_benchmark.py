@@ -37,8 +37,8 @@ def simulate(arc, points, folder):
     values = session.parse(log.read_text(errors="replace"), points, str(deck))
     if code != 0:
         raise session.RunError(f"{deck}: ngspice exited with {code}")
-    for point in points:
-        arc.check_settled(point.id, values[point.id])
+    idents = list(dict.fromkeys(point.id.rsplit("_", 1)[0] for point in points))
+    arcs.merged(arc, idents, values)
     return seconds, values
 
 
@@ -75,10 +75,12 @@ def main(argv=None):
     started = time.perf_counter()
     characteriser.calibrate([slew * 1e-9 for slew in slews], [load * 1e-12 for load in loads])
     print(f"calibrated in {time.perf_counter() - started:.1f} s", flush=True)
-    points = [arc.point(*characteriser.request(slew * 1e-9, load * 1e-12))
-              for slew in slews[:args.points]]
+    # Each point is two runs, one an edge
+    grid = [arc.points(*characteriser.request(slew * 1e-9, load * 1e-12))
+            for slew in slews[:args.points]]
+    points = [point for pair in grid for point in pair]
     listed = ", ".join(f"{slew:g}" for slew in slews[:args.points])
-    print(f"{len(points)} points at {load:g} pF, slews {listed} ns", flush=True)
+    print(f"{len(grid)} points at {load:g} pF, slews {listed} ns", flush=True)
 
     try:
         # Load the models and quit
@@ -87,18 +89,18 @@ def main(argv=None):
         print(f"model load: {loading:.2f} s", flush=True)
 
         # Loop over every point in one session
-        print(f"session: running {len(points)} points in one ngspice process", flush=True)
+        print(f"session: running {len(grid)} points in one ngspice process", flush=True)
         looped, session_values = simulate(arc, points, work / "session")
         print(f"session: {looped:.2f} s", flush=True)
 
         # Start one process a point, one after another
         separate = 0.0
         single_values = {}
-        for index, point in enumerate(points, 1):
-            seconds, values = simulate(arc, [point], work / "single" / f"point{index}")
+        for index, pair in enumerate(grid, 1):
+            seconds, values = simulate(arc, pair, work / "single" / f"point{index}")
             separate += seconds
             single_values.update(values)
-            print(f"single {index}/{len(points)} {point.id}: {seconds:.2f} s", flush=True)
+            print(f"single {index}/{len(grid)} {pair[0].id}: {seconds:.2f} s", flush=True)
     except (session.RunError, arcs.ArcError) as error:
         print(f"session_benchmark: {error}", file=sys.stderr)
         return 1
@@ -111,8 +113,8 @@ def main(argv=None):
           flush=True)
 
     # Print the result table
-    per_point = (looped - loading) / len(points)
-    rows = (("points", f"{len(points)}"),
+    per_point = (looped - loading) / len(grid)
+    rows = (("points", f"{len(grid)}"),
             ("session (s)", f"{looped:.2f}"),
             ("one process a point (s)", f"{separate:.2f}"),
             ("ratio, processes over session", f"{separate / looped:.2f}"),

@@ -115,3 +115,62 @@ def test_missing_bench_edge():
     del record["switching"]["fall"]
     with pytest.raises(KeyError):
         report.pin_rows(typical(), results(record))
+
+
+# Moves against another commit's library
+
+def library(miller, rows, index_1="0.01, 0.5"):
+    """A one-cell library in ns and pF with one delay table."""
+    values = ", ".join(f'"{", ".join(f"{value:g}" for value in row)}"' for row in rows)
+    return f"""library (moves) {{
+  cell ("sky130_fd_sc_hd__nokit_1") {{
+    pin ("A") {{
+      direction : input;
+      capacitance : 0.002;
+      miller_capacitance : {miller:g};
+    }}
+    pin ("Y") {{
+      direction : output;
+      timing () {{
+        related_pin : "A";
+        cell_rise ("delay_2x2") {{
+          index_1 ("{index_1}");
+          index_2 ("0.001, 0.1");
+          values ({values});
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def test_moves_with_a_zero_miller_part():
+    old = library(0.0, [[0.1, 0.2], [0.3, 0.4]])
+    new = library(0.0005, [[0.1, 0.2], [0.3, 0.4]])
+    lines = report.render_moves("signoff-typical", "abc1234", old, new)
+    print("\n".join(lines))
+    assert "| nokit_1 | A | miller_capacitance | 0.00000 | 0.50000 | n/a |" in lines
+    assert "| nokit_1 | A | capacitance | 2.00000 | 2.00000 | +0.00% |" in lines
+
+
+@pytest.mark.parametrize("first, second", [((0, 1), (1, 0)), ((1, 0), (0, 1))])
+def test_table_move_picks_the_largest_share_in_either_order(first, second):
+    # 0.1 to 0.104 ns is 4% of 100 ps (0.8 of 5%); 0.4 to 0.42 ns is 5% of 400 ps (1.0)
+    rows = [[0.1, 0.2], [0.3, 0.4]]
+    moved = [row[:] for row in rows]
+    moved[first[0]][first[1]] *= 1.04
+    moved[second[0]][second[1]] *= 1.05
+    _, tables = report.moves(library(0.0, rows), library(0.0, moved))
+    (_, move), = tables
+    print(f"largest move at {move['slew']} ns, {move['load']} pF: {move['share']:.3f}")
+    assert (move["slew"], move["load"]) == ([0.01, 0.5][second[0]], [0.001, 0.1][second[1]])
+    assert move["share"] == pytest.approx(1.0)
+    assert move["ps"] == pytest.approx(1e3 * rows[second[0]][second[1]] * 0.05)
+
+
+def test_table_move_without_a_common_breakpoint():
+    old = library(0.0, [[0.1, 0.2], [0.3, 0.4]])
+    new = library(0.0, [[0.1, 0.2], [0.3, 0.4]], index_1="0.02, 0.6")
+    lines = report.render_moves("signoff-typical", "abc1234", old, new)
+    assert "| nokit_1 | A to Y | cell_rise | no common breakpoint | | | | | |" in lines
