@@ -5,7 +5,8 @@ The findings below come from the design review of the plan, which looked for thr
 kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
 from a later review of the capacitance definition, from reviews of the first
 landing and of the six cells' landing, from a review of the plan for the fixed CI
-sample, and from a second review of the plan that was filed as a list of cases.
+sample, from the rest of the six cells' review, and from a second review of the plan
+that was filed as a list of cases.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -324,6 +325,92 @@ CI script, the signoff configuration, the merge code and the fault patches.
        reads the kit's netlist at every configuration. The row
        ``spec:config:signoff-typical-extracted`` stands until the key step writes
        ``build/netlists/CONFIG/CELL.sp`` for every pair by code of its own.
+
+Review of the six cells' landing, outside the constraints
+---------------------------------------------------------
+
+The same review of commit ``0fc2802`` found the rows below outside the latch's
+constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 40
+     - The arc deck drove the related pin up and then down in one transient, so
+       the second edge started from what the first left on a node between series
+       devices. At isobufsrc_4's ``a_27_297#`` the committed SLEEP-to-X
+       ``cell_rise`` at signoff-typical, 122.5 ps slew and 1.413 fF, read 85.05 ps
+       against 87.83 ps from the operating point with SLEEP high.
+     - high
+     - Every edge is its own transient from the operating point of the input's
+       level before it, and the latch's enable arc from the transparent DC state
+       with holds that a doubling test shows to be long enough. isobufsrc_4 SLEEP
+       to X moved most, at slow-hot ``cell_rise`` +6.51% and ``rise_transition``
+       -6.89% (the table of moves in ``doc/guide.rst``), and signoff's largest
+       arcs item at slow-hot is 0.36 of the tolerance, against 1.01 in the report
+       of commit ``be5834b``.
+       ``tests/test_settled.py::test_sleep_fall_matches_a_deck_from_the_operating_point``
+       holds that point within 1% of a deck of its own at signoff-typical and
+       slow-hot, ``tests/test_convergence.py::test_doubling_the_latch_hold_moves_no_time``
+       doubles the latch's holds, and the held-out decks give every edge an
+       instance of its own (``tests/test_heldout.py::test_every_edge_has_its_own_instance``).
+   * - 41
+     - ``reports/delta/*.md`` came from commit ``84e282a`` and listed slow-hot
+       ``setup_falling`` and ``hold_falling`` and 3x3 constraint grids that no
+       committed library holds.
+     - medium
+     - Every committed report (delta, histograms, invariants and first-cells) was
+       written again from the build of the clean commit ``9c32f7f``.
+       ``tests/test_delta.py::test_committed_report_matches_the_build`` rebuilds
+       the delta reports from the build with no ngspice run and fails, naming
+       ``make delta``, where a committed figure differs.
+   * - 42
+     - Every pin row of every delta report carried "invariant broken", because
+       the equation-4 invariant is broken at every pin at every configuration.
+     - low
+     - A row is flagged where an invariant is broken at one configuration and met
+       at the other, and the invariants broken at both are stated once above the
+       tables with their count of pins
+       (``tests/test_delta.py::test_a_pin_broken_at_both_is_counted_and_not_flagged``,
+       ``test_a_pin_broken_at_one_side_only_is_flagged``).
+   * - 43
+     - The kit median pooled every written capacitance attribute, so slow-hot's
+       ``rise_capacitance`` alone at 25.08% stood behind a pooled 19.29%.
+     - medium
+     - The gate stays the pooled median of the specification, and the capacitance
+       report gives each attribute's median beside it at every configuration
+       (``tests/test_histograms.py::test_medians_by_attribute_by_hand``,
+       ``test_one_pin_against_the_kit_by_hand``, ``test_capacitance_medians_of_the_build``).
+   * - 44
+     - Four changes to a copy passed every test: each device's multiplier listed
+       as 1 by ``devices.equation4``, the constraint refinement's searches counted
+       from the wrong part of a key, the report's run line replaced instead of
+       extended, and an empty capacitance record taken as absent by
+       ``checks.pins``.
+     - medium
+     - Each now fails a test: ``tests/test_devices.py::test_multiplier_is_listed_with_each_device``,
+       ``tests/test_latch.py::test_constraint_refine_splits_where_a_probe_misses``,
+       ``tests/test_report.py::test_run_line_names_commit_version_and_signoff`` and
+       ``tests/test_checks.py::test_an_empty_or_garbled_capacitance_table_fails``.
+   * - 45
+     - ``egcapwatch/latch.py`` held the enable arc, the bisection and every
+       constraint search in 1.1k lines and imported ``arcs.py``, which imported
+       it back.
+     - low
+     - The searches, brackets, refinement and table data are in
+       ``egcapwatch/constraints.py``, the enable arc in ``egcapwatch/arcs.py`` and
+       the bisection in ``egcapwatch/bisection.py``.
+       ``tests/test_modules.py::test_no_import_circle`` finds no module that
+       reaches itself through the package's imports. With every deck a cache hit
+       (``make libs RUN=false``, which fails on any ngspice run), the three
+       libraries came out byte for byte as committed and every grid and bracket
+       key stayed equal. The measurement keys changed, because they hold the
+       source of the modules.
 
 Second review, cases
 --------------------

@@ -202,12 +202,67 @@ Delay and transition tables
 
 ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are
 measured for every arc that the kit lists, with the kit's thresholds (50% delay,
-20% and 80% slew). One transient holds both edges of a point. Three calibration
-points (smallest slew and load, smallest slew and largest load, largest slew and
-smallest load) give a rough output transition, from which each point's step
-(one 25th of it, from 0.25 ps to 25 ps) and settling time (six of it plus the
-ramp) are set. The output must lie within 2% of its rail before the next edge and
-at the end, or the run stops.
+20% and 80% slew). Each edge of a point is its own transient, which starts from
+the operating point of the input's level before the edge: the rising input from
+the operating point with the input low, the falling input from the one with it
+high. A node between series devices keeps what an earlier edge left on it, so an
+edge that followed another in the same transient would start from a state that
+the cell never holds in a design at rest. isobufsrc_4's pull-up is SLEEP's PMOS in
+series with the PMOS gated by the inverted A, and the node between them,
+``a_27_297#``, sits at 0.48 V at the operating point with SLEEP high.
+``tests/test_settled.py`` runs SLEEP falling to X rising at 122.5 ps slew and
+1.413 fF from that operating point in a deck of its own and holds the written
+``cell_rise`` and ``rise_transition`` within 1% of it at signoff-typical and
+slow-hot. Three calibration points (smallest slew and load, smallest slew and
+largest load, largest slew and smallest load) give a rough output transition, from
+which each point's step (one 25th of it, from 0.25 ps to 25 ps) and settling time
+(six of it plus the ramp) are set. The output must lie within 2% of its starting
+rail at the edge and of its final rail at the end of each transient, or the run
+stops.
+
+Measuring each edge from its settled state moved the tables below, as
+``reports/first-cells.md`` lists them against the libraries of commit ``4c80a63``
+(the rebuild at ``451b599``, each table's largest change over the breakpoints that
+both grids hold). Every other table moved by less than 0.1 of the tolerance. The
+tables that moved are those whose falling-input edge meets a node between series
+devices: isobufsrc_4's pull-up, inputiso1p_1's SLEEP-gated stack and the latch's
+D path. In the report committed before the change (from the build of commit
+``be5834b``), signoff's largest arcs item was isobufsrc_4 SLEEP to X ``cell_rise``
+at 0.63 of the tolerance at signoff-typical and 1.01 at slow-hot. In the signoff
+run of the rebuilt libraries the largest is 0.37, 0.36 and 0.59 (an A-to-X slew
+between points at fast-cold). The slow-hot grid of isobufsrc_4 SLEEP
+to X gained one load breakpoint in ``make refine`` (14 by 19), and every other
+grid kept its breakpoints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc and table
+     - signoff-typical
+     - slow-hot
+     - fast-cold
+   * - isobufsrc_4 SLEEP to X ``cell_rise``
+     - +4.74% (+1.97 ps)
+     - +6.51% (+4.01 ps)
+     - +3.09% (+1.15 ps)
+   * - isobufsrc_4 SLEEP to X ``rise_transition``
+     - -4.81% (-2.46 ps)
+     - -6.89% (-6.47 ps)
+     - -3.03% (-1.26 ps)
+   * - inputiso1p_1 SLEEP to X ``cell_fall``
+     - +1.33% (+2.13 ps)
+     - +1.60% (+3.96 ps)
+     - +1.19% (+1.34 ps)
+   * - inputisolatch_1 D to Q ``cell_fall``
+     - +0.93% (+2.09 ps)
+     - +1.12% (+4.10 ps)
+     - +0.71% (+1.13 ps)
+   * - other tables past 0.1 of the tolerance
+     - none
+     - inputiso1p_1 SLEEP to X ``fall_transition`` -0.86%, the latch's D to Q
+       ``fall_transition`` +0.64%
+     - isobufsrc_4 A to X ``fall_transition`` +0.74%, lsbuf A to X
+       ``cell_fall`` -0.61%
 
 The breakpoints of every arc are refined once, in their own step, and committed.
 ``make refine`` starts from the kit's breakpoints for the cell and simulates the
@@ -247,10 +302,17 @@ The latch
 
 The latch has two delay arcs. D to Q is measured like a combinational arc with
 SLEEP_B tied high. SLEEP_B to Q is a ``rising_edge`` arc with its own deck
-(``egcapwatch/decks/latch.sp``): with the latch closed, D rises, SLEEP_B opens it
-and Q rises (``cell_rise``, ``rise_transition``), then the latch closes, D falls,
-SLEEP_B opens it again and Q falls (``cell_fall``, ``fall_transition``). Q must sit
-at its starting rail before each opening edge and at 0 V at the end.
+(``egcapwatch/decks/latch.sp``) and one transient an edge. Each starts from the
+transparent DC state with D at its old level, then SLEEP_B closes the latch, D
+moves and SLEEP_B opens it again: D rising gives Q rising (``cell_rise``,
+``rise_transition``) and D falling gives Q falling (``cell_fall``,
+``fall_transition``). The closed latch has no operating point of its own, because
+it holds either level, so the state before the opening edge is held for the
+settling time after each of the closing edge and D's edge.
+``tests/test_convergence.py::test_doubling_the_latch_hold_moves_no_time`` doubles
+both holds at three corners of the grid at signoff-typical and slow-hot and finds
+every table within 0.5% or 0.1 ps. Q must sit at its old level before the opening
+edge and at its new one at the end of each transient.
 
 ``setup_falling`` and ``hold_falling`` of D against the closing edge of SLEEP_B,
 and ``min_pulse_width`` of SLEEP_B high, are found by bisection on breakpoints
@@ -609,9 +671,21 @@ per device as W (CGSO + CGDO) + W Leff Cox, with Leff = L - 2 DLC and Cox from
 TOXE, over every device whose gate is the pin. ``egcapwatch/devices.py`` reads
 TOXE, CGSO, CGDO and DLC of each device's bin with ``showmod`` in one ngspice
 session per configuration. Every pin's held capacitance lies below that sum (0.57
-to 0.78 of it in ``reports/invariants.md``), because over a full swing a channel
-holds only about Cox W L (VDD - VT) of charge. The invariant is kept as specified
-and every pin stands in ``signoff/pending`` with its ratio. A pin whose Miller part
+at inputiso1p_1 A to 0.89 at the latch's SLEEP_B in ``reports/invariants.md``),
+because over a full swing a channel holds only about Cox W L (VDD - VT) of charge.
+The invariant is kept as specified and every pin stands in ``signoff/pending`` with
+its ratio.
+
+The overlap part of the sum takes CGSO and CGDO only. It leaves out the fringe
+capacitance CF and the lightly doped overlaps CGSL and CGDL, which BSIM4 adds on
+each side of a device as CF W and, at most, CGSL W. At inputiso1p_1 A at
+signoff-typical (the nfet_01v8 and pfet_01v8_hvt devices, both 0.42 by 0.15 um)
+they come to 0.0113 fF for CF and 0.0063 fF for CGSL and CGDL (the nfet's bin sets
+them to zero), 1.4% of the 1.24 fF sum in all. These figures were computed by hand
+from each bin's card as ``showmod`` prints it in ngspice 45, and the instance's
+``cgso`` reading, which is W (CGSO + CF) plus the CGSL part at the operating point,
+agrees with them to 0.000001 fF. With the three terms added, the pin's ratio would
+fall from 0.583 to 0.575, so they do not account for the shortfall. A pin whose Miller part
 is zero by definition meets "held at most switching" and "Miller at least zero"
 by definition, with the measured figures beside it.
 
@@ -627,8 +701,11 @@ edge by edge (switching rise and fall, held, capacitance, rise, fall and Miller)
 and table by table on the breakpoints that both grids hold, and writes
 ``reports/delta/A__B.md`` and ``.csv``. A value is flagged moved when it differs by
 more than 5% or 0.05 fF (capacitance) or 5% or 2 ps (time) from the first
-configuration's, and invariant broken when either configuration breaks an
-invariant on that pin. ``--baseline CONFIG`` compares a fresh run's results table
+configuration's. A pin row is flagged where an invariant is broken at one
+configuration and met at the other, naming the invariant and where it is broken,
+and an arc table where its pin or related pin is so flagged. The invariants broken
+at both configurations are stated once above the tables, each with its count of
+pins, because a flag that every row carries tells the reader nothing. ``--baseline CONFIG`` compares a fresh run's results table
 with the committed ``results/CONFIG.csv`` in the same way, so that a change of
 model file or ngspice option shows up against the baseline. ``tests/test_delta.py``
 halves the nfet's TOXE in a copied model library and expects every pin whose nfet
@@ -639,6 +716,38 @@ tables as PNG files with a text table beside each (``reports/histograms/``):
 capacitance from the bench's own comparison, delays and slews from signoff's
 ``models/reference.CONFIG.csv``. A missing or empty CSV stops it with the command
 that makes it.
+
+The specification's kit median is one median over every written capacitance of a
+configuration, and the capacitance text lists each attribute's own median beside
+it. In ``reports/histograms/`` from the build at commit ``9c32f7f`` the medians of
+size are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - ``capacitance``
+     - ``rise_capacitance``
+     - ``fall_capacitance``
+     - pooled (the gate, 25%)
+   * - signoff-typical
+     - 21.26%
+     - 23.96%
+     - 16.90%
+     - 18.53%
+   * - slow-hot
+     - 20.97%
+     - 25.08%
+     - 16.39%
+     - 19.29%
+   * - fast-cold
+     - 20.69%
+     - 23.36%
+     - 16.92%
+     - 17.82%
+
+Every median lies below the kit's value. ``rise_capacitance`` alone lies past 25%
+at slow-hot, which the pooled median does not show.
 
 Held-out points, timed paths and mapping
 ----------------------------------------
