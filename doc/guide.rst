@@ -671,23 +671,24 @@ per device as W (CGSO + CGDO) + W Leff Cox, with Leff = L - 2 DLC and Cox from
 TOXE, over every device whose gate is the pin. ``egcapwatch/devices.py`` reads
 TOXE, CGSO, CGDO and DLC of each device's bin with ``showmod`` in one ngspice
 session per configuration. Every pin's held capacitance lies below that sum (0.57
-at inputiso1p_1 A to 0.89 at the latch's SLEEP_B in ``reports/invariants.md``),
+at inputiso1p_1 A at slow-hot to 0.89 at the latch's SLEEP_B at fast-cold in
+``reports/invariants.md``),
 because over a full swing a channel holds only about Cox W L (VDD - VT) of charge.
 The invariant is kept as specified and every pin stands in ``signoff/pending`` with
-its ratio.
+its ratio. A pin whose Miller part is zero by definition meets "held at most
+switching" and "Miller at least zero" by definition, with the measured figures
+beside it.
 
 The overlap part of the sum takes CGSO and CGDO only. It leaves out the fringe
 capacitance CF and the lightly doped overlaps CGSL and CGDL, which BSIM4 adds on
 each side of a device as CF W and, at most, CGSL W. At inputiso1p_1 A at
 signoff-typical (the nfet_01v8 and pfet_01v8_hvt devices, both 0.42 by 0.15 um)
 they come to 0.0113 fF for CF and 0.0063 fF for CGSL and CGDL (the nfet's bin sets
-them to zero), 1.4% of the 1.24 fF sum in all. These figures were computed by hand
-from each bin's card as ``showmod`` prints it in ngspice 45, and the instance's
-``cgso`` reading, which is W (CGSO + CF) plus the CGSL part at the operating point,
-agrees with them to 0.000001 fF. With the three terms added, the pin's ratio would
-fall from 0.583 to 0.575, so they do not account for the shortfall. A pin whose Miller part
-is zero by definition meets "held at most switching" and "Miller at least zero"
-by definition, with the measured figures beside it.
+them to zero), 1.4% of the 1.24 fF sum in all. These figures come from each bin's
+card as ``showmod`` printed it in a single ngspice 45 session outside the bench,
+and the same session's instance reading of ``cgso``, which is W (CGSO + CF) plus
+the CGSL part at the operating point, agrees with them to 0.000001 fF. With the three terms added, the pin's ratio would
+fall from 0.583 to 0.575, so they do not account for the shortfall.
 
 The results tables that the merge writes from every record are committed as
 ``results/CONFIG.csv`` by ``make baseline``, whose first line names the commit that
@@ -831,17 +832,17 @@ Budgets
 -------
 
 The figures below were measured by the bench itself with ngspice 45. The CI rows
-come from one run of ``.ci/run`` on a fresh clone of commit ``fd54dd1``, pinned to
-cores 0 and 1 with ``taskset`` and with an empty ``HOME``, which characterised the
-18 pairs of ``configs/sample.toml`` and wrote the other 12 from their committed
-records. The CI run of the commit before it, ``d4c992e``, which characterised all
-30 pairs, took 51 min 32 s on cores 6 and 7 of the same machine while other
-characterisation ran on its other cores (install 27 s, characterise 2060 s,
-signoff 168 s, tests 837 s). The tests step of ``fd54dd1`` is longer because the
-slow-hot latch is no longer characterised in CI, so the slow-hot search of
-``test_slow_hot_setup_search_crosses_failing_probes`` runs its own decks (171 s), and
-because the key step's tests run the key step eight times on copies of the project
-(265 s in all). ``make refine`` ran at commit ``bff65df``, with the first two cells,
+come from one run of ``.ci/run`` on a fresh clone of commit ``a860991``, pinned to
+cores 0 and 1 with ``taskset`` and with an empty ``HOME`` while a test run used five
+other cores, which characterised the 18 pairs of ``configs/sample.toml``, each edge
+in a transient of its own, and wrote the other 12 from their committed records. The
+commits after it change only documents and tests. The CI run of ``fd54dd1``, the
+first on the fixed sample and with both edges of a point in one transient, took
+38 min 47 s (characterise 606 s, signoff 151 s, tests 1492 s for 683 tests). The
+CI run of ``d4c992e``, which characterised all 30 pairs, took 51 min 32 s on cores
+6 and 7 while other characterisation ran on the machine's other cores (install
+27 s, characterise 2060 s, signoff 168 s, tests 837 s). ``make refine`` ran at
+commit ``bff65df``, with the first two cells,
 while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both
 gave the committed grids and libraries exactly. The constraint refinement of the
 latch ran with the decks of ``c4f2451`` on an eight-core machine, two workers each
@@ -856,12 +857,17 @@ pinned to one core of its own.
    * - item
      - figure
    * - loading the model library, per session
-     - 8.7 s
-   * - one arc point inside a session (clkinvkapwr_8, 26.7 fF)
-     - 0.37 s
-   * - arc points per configuration on the committed grids (nine arcs; the
-       calibration is committed with them and not run again)
-     - 766, 1091, 1046 at signoff-typical, slow-hot, fast-cold
+     - 5.5 s and 8.3 s in two runs of ``scripts/session_benchmark.py`` on the
+       code of ``9c32f7f`` on a busy machine (8.7 s at ``bc78dd2``)
+   * - one arc point inside a session (clkinvkapwr_8, 26.7 fF), two transients
+       since ``451b599``
+     - 0.30 s in the run that measured 5.5 s, no finer than the spread of the
+       load
+       (0.37 s for one transient of both edges at ``bc78dd2``)
+   * - arc points per configuration on the committed grids (nine arcs, each
+       point two transients; the calibration is committed with them and not run
+       again)
+     - 766, 1105, 1046 at signoff-typical, slow-hot, fast-cold
    * - constraint entries per configuration on the committed grids, each a
        reference and one halving (two runs a pulse probe)
      - 429 at signoff-typical (the only configuration whose latch CI
@@ -879,38 +885,48 @@ pinned to one core of its own.
        tolerance)
    * - the latch's characterisation, one core each (capacitance, enable arc and
        constraints)
-     - 564 s at signoff-typical in the CI run of ``fd54dd1``; 1475 s at slow-hot
-       and 577 s at fast-cold in the CI run of ``c4f2451``
+     - 588 s at signoff-typical in the CI run of ``a860991`` (564 s at
+       ``fd54dd1``); 1475 s at slow-hot and 577 s at fast-cold in the CI run of
+       ``c4f2451``
    * - every other pair, one core each, in ``make -j6 libs JOBS=1`` at
        ``d4c992e``
      - 8 s to 145 s (isobufsrc_4 at slow-hot), 1130 s for the 27 pairs
    * - ``make refine`` with the first two cells, 2 cores
      - 882 s
+   * - ``make -j8 refine JOBS=1`` of the delay arcs after each edge got a
+       transient of its own (``451b599``), one core a pair
+     - 80 s (lsbuf at fast-cold) to 708 s (isobufsrc_4 at slow-hot), 3920 s for
+       the 15 pairs other than the latch, 15 min 47 s in all. The latch's target
+       also runs its constraint refinement, whose decks had not changed and
+       whose full searches were not in the cache, so it was stopped after the
+       latch's arcs and the committed brackets kept.
    * - ``make libs records`` after a change of measurement code alone, every deck
        a cache hit, six cores
      - 1 min 43 s
    * - the committed records, 30 pairs
      - 328 kB
    * - CI step ``install``
-     - 13 s
+     - 11 s
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 65 s
+     - 78 s
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 606 s
+     - 628 s (606 s at ``fd54dd1`` with both edges in one transient)
    * - CI step ``signoff``, the whole run with the four planted faults
-     - 151 s: 53 s for the checks other than ``faults`` over three
-       configurations (about 18 s a configuration), 128 s for the faults
-   * - CI step ``tests`` (683 tests, with the direct decks, the held-out delay
-       and constraint decks, the standalone constraint decks, the timed paths, the
-       edited model library and the key step on copies)
-     - 1492 s
-   * - the tests' own decks per configuration in that step (direct, held-out
-       delay and constraint, convergence and timed paths)
+     - 158 s: 46 s for the checks other than ``faults`` over three
+       configurations, 137 s for the faults
+   * - CI step ``tests`` (732 tests, with the direct decks, the held-out delay
+       and constraint decks, the standalone constraint decks, the settled-state
+       deck, the timed paths, the edited model library and the key step on
+       copies)
+     - 1298 s
+   * - the tests' own decks per configuration in the tests step of
+       ``fd54dd1`` (direct, held-out delay and constraint, convergence and timed
+       paths)
      - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
        for the standalone constraint decks of all three
    * - CI in all, 2 cores
-     - 38 min 47 s
+     - 36 min 13 s
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
 slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:

@@ -17,6 +17,19 @@ def close(a, b, pct, floor):
     return abs(a - b) <= max(pct / 100 * abs(b), floor)
 
 
+def time_misses(nominal, varied):
+    """Every table value of the varied run outside the time limit around the nominal one."""
+    misses = []
+    for ident, tables in nominal.items():
+        for table, value in tables.items():
+            other = varied[ident][table]
+            line = f"{ident} {table}: {value * 1e3:.4f} ps against {other * 1e3:.4f} ps"
+            print(line)
+            if not close(other, value, TIME_PCT, TIME_FLOOR_NS):
+                misses.append(line)
+    return misses
+
+
 def capacitances(record):
     for copy in ("switching", "held", "switching_transition", "held_transition"):
         for edge in ("rise", "fall"):
@@ -103,15 +116,7 @@ def test_halving_the_step_moves_no_time(config_name, tmp_path):
         assert abs(crossing) < 0.01, (f"cell_fall at (1.0 ns, 0.5 fF) is {crossing} ns,"
                                       " not near zero")
 
-    misses = []
-    for ident, nominal in results[1].items():
-        for table, value in nominal.items():
-            halved = results[0.5][ident][table]
-            line = f"{ident} {table}: {value * 1e3:.4f} ps against {halved * 1e3:.4f} ps"
-            print(line)
-            if not close(halved, value, TIME_PCT, TIME_FLOOR_NS):
-                misses.append(line)
-    assert misses == []
+    assert time_misses(results[1], results[0.5]) == []
 
 
 # The latch's enable arc starts each run transparent, then holds the closed latch for a
@@ -148,12 +153,4 @@ def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path):
         values = arcs.merged(arc, idents, values)
         results[factor] = {ident: arc.tables(values[ident]) for ident in idents}
 
-    misses = []
-    for ident, nominal in results[1].items():
-        for table, value in nominal.items():
-            doubled = results[2][ident][table]
-            line = f"{ident} {table}: {value * 1e3:.4f} ps against {doubled * 1e3:.4f} ps"
-            print(line)
-            if not close(doubled, value, TIME_PCT, TIME_FLOOR_NS):
-                misses.append(line)
-    assert misses == []
+    assert time_misses(results[1], results[2]) == []

@@ -80,17 +80,20 @@ the sky130 model library costs far more than one transient point.
 
 | figure | value |
 |---|---|
-| points | 7 (slews 0.01 ns to 1.5 ns at 26.7 fF) |
-| one session looping over the points | 11.30 s |
-| one ngspice process a point | 66.47 s |
-| ratio | 5.88 |
-| model library load | 8.70 s |
-| one point inside the session | 0.37 s |
+| points | 7 (slews 0.01 ns to 1.5 ns at 26.7 fF), each two runs, one an edge |
+| one session looping over the points | 7.59 s |
+| one ngspice process a point | 47.69 s |
+| ratio | 6.29 |
+| model library load | 5.48 s |
+| one point inside the session | 0.30 s |
 
 These figures come from one run of `python3 scripts/session_benchmark.py` at
-signoff-typical and commit bc78dd2, pinned to one core (`taskset -c 4`) of an 8-core
-machine while two characterisation runs used four other cores. Both ways gave the
-same delays and slews to 0.001 ps. Each point sets its ramp and load with `alter`.
+signoff-typical and commit a860991, pinned to one core (`taskset -c 7`) of an 8-core
+machine while CI used two other cores and a test run five. Both ways gave the same
+delays and slews to 0.001 ps. A run of the same command on the same code a few
+minutes earlier (at 9c32f7f) measured the model load at 8.30 s and the whole session
+at 7.34 s, so the figure for one point is no finer than the spread of the load. Each run sets its ramp and load with
+`alter`.
 
 ## Documents
 
