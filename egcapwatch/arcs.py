@@ -108,6 +108,14 @@ def linear(index, values, x):
 
 # Decks
 
+def library_header(config):
+    """The configuration's Liberty header, whose slews the decks take as written."""
+    header = config.header
+    if header["slew_derate_from_library"] != 1.0:
+        raise ArcError("slew_derate_from_library other than 1 is not supported")
+    return header
+
+
 class Arc:
     timing_type = "combinational"
     template = "arc.sp"
@@ -118,13 +126,10 @@ class Arc:
         switching, _ = cells.side_states(cell, related)
         self.state = switching
         self.sense = cells.sense(cell, related, switching)
-        self.ramp_per_slew = config.header["ramp_per_slew"]
-        header = config.header
-        if header["slew_derate_from_library"] != 1.0:
-            raise ArcError("slew_derate_from_library other than 1 is not supported")
+        self.header = library_header(config)
+        self.ramp_per_slew = self.header["ramp_per_slew"]
         self.swing_in = cells.pin_swing(cell, related, config)
         self.swing_out = cells.pin_swing(cell, pin, config)
-        self.header = header
 
         ports = cells.port_order(cell["name"], netlist)
         nodes, others = [], []
@@ -208,8 +213,14 @@ class Arc:
         """The output at the rail opposite each edge before it, and at the edge's rail after."""
         rails = {"rise": self.swing_out, "fall": 0.0}
         first, second = self.edges()
-        for name, rail in (("start_first", rails[second]), ("level_first", rails[first]),
-                           ("start_second", rails[first]), ("level_second", rails[second])):
+        self.check_levels(ident, values, (("start_first", rails[second]),
+                                          ("level_first", rails[first]),
+                                          ("start_second", rails[first]),
+                                          ("level_second", rails[second])))
+
+    def check_levels(self, ident, values, rails):
+        """Each named output level within the settling share of the swing of its rail."""
+        for name, rail in rails:
             if abs(values[name] - rail) > SETTLE_FRACTION * self.swing_out:
                 raise ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
                                f" {values[name]:.4g} V has not settled to {rail:.4g} V")
@@ -228,7 +239,8 @@ def pwl(corners):
 
 
 class EnableArc(Arc):
-    """The opening edge of a latch's enable to its output, Q rising and falling in one run."""
+    """The opening edge of a latch's enable to its output, Q rising in one run and falling
+    in the next."""
 
     template = "latch.sp"
 
@@ -248,11 +260,8 @@ class EnableArc(Arc):
         self.timing_type = timing_type
         self.sense = "non_unate"
         self.state = {}
-        header = config.header
-        if header["slew_derate_from_library"] != 1.0:
-            raise ArcError("slew_derate_from_library other than 1 is not supported")
-        self.header = header
-        self.ramp_per_slew = header["ramp_per_slew"]
+        self.header = library_header(config)
+        self.ramp_per_slew = self.header["ramp_per_slew"]
         self.swing_in = cells.pin_swing(cell, related, config)
         self.swing_data = cells.pin_swing(cell, data, config)
         self.swing_out = cells.pin_swing(cell, pin, config)
@@ -318,11 +327,8 @@ class EnableArc(Arc):
 
     def check_settled(self, ident, values):
         """Q at its old level before each opening edge and at the new one after it."""
-        for name, rail in (("level_first", 0.0), ("end_first", self.swing_out),
-                           ("level_second", self.swing_out), ("level_end", 0.0)):
-            if abs(values[name] - rail) > SETTLE_FRACTION * self.swing_out:
-                raise ArcError(f"{self.cell['name']} {self.name} point {ident}: output at"
-                               f" {values[name]:.4g} V has not settled to {rail:.4g} V")
+        self.check_levels(ident, values, (("level_first", 0.0), ("end_first", self.swing_out),
+                                          ("level_second", self.swing_out), ("level_end", 0.0)))
 
 
 def step_for(transition):

@@ -114,11 +114,8 @@ class Bench:
         self.enable, self.data = enable, data
         output, _ = cells.output_function(cell)
         self.output = output
-        header = config.header
-        if header["slew_derate_from_library"] != 1.0:
-            raise ConstraintError("slew_derate_from_library other than 1 is not supported")
-        self.header = header
-        self.ramp_per_slew = header["ramp_per_slew"]
+        self.header = arcs.library_header(config)
+        self.ramp_per_slew = self.header["ramp_per_slew"]
         self.swing_in = cells.pin_swing(cell, enable, config)
         self.swing_data = cells.pin_swing(cell, data, config)
         self.swing_out = cells.pin_swing(cell, output, config)

@@ -58,9 +58,7 @@ def summary(items):
         raise HistogramError("no errors to summarise")
     errors = [item["error"] for item in items]
     edges, counts = bins(errors)
-    return {"count": len(errors), "median": statistics.median(errors),
-            "median_magnitude": statistics.median(abs(error) for error in errors),
-            "worst": worst(items), "edges": edges, "counts": counts}
+    return {**medians(errors), "worst": worst(items), "edges": edges, "counts": counts}
 
 
 def attribute_medians(items, attributes=report.KIT_ATTRIBUTES):

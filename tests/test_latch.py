@@ -301,6 +301,21 @@ def test_enable_arc_checks_q_before_each_edge(load, name):
         arc.check_settled("outside", outside)
 
 
+@pytest.mark.parametrize("derate", [0.99, 1.01])
+def test_every_latch_deck_refuses_a_slew_derate(load, derate):
+    config = load("signoff-typical")
+    derated = dataclasses.replace(config, header=dict(config.header,
+                                                      slew_derate_from_library=derate))
+    cell = derated.cells[CELL]
+    arcs.EnableArc(config, config.cells[CELL], "Q", "SLEEP_B", "rising_edge")
+    constraints.Bench(config, config.cells[CELL])
+    for build in (lambda: arcs.EnableArc(derated, cell, "Q", "SLEEP_B", "rising_edge"),
+                  lambda: arcs.Arc(derated, cell, "Q", "D"),
+                  lambda: constraints.Bench(derated, cell)):
+        with pytest.raises(arcs.ArcError, match="slew_derate_from_library"):
+            build()
+
+
 def test_enable_arc_refuses_a_falling_edge(load):
     config = load("signoff-typical")
     with pytest.raises(arcs.ArcError):
