@@ -836,7 +836,9 @@ come from one run of ``.ci/run`` on a fresh clone of commit ``a860991``, pinned 
 cores 0 and 1 with ``taskset`` and with an empty ``HOME`` while a test run used five
 other cores, which characterised the 18 pairs of ``configs/sample.toml``, each edge
 in a transient of its own, and wrote the other 12 from their committed records. The
-commits after it change only documents and tests. The CI run of ``fd54dd1``, the
+commits after it change documents and tests and, in ``fb38d7c``, share the header
+and settle-level checks of the decks without changing any deck text, so every record
+kept its values and took a new key. The CI run of ``fd54dd1``, the
 first on the fixed sample and with both edges of a point in one transient, took
 38 min 47 s (characterise 606 s, signoff 151 s, tests 1492 s for 683 tests). The
 CI run of ``d4c992e``, which characterised all 30 pairs, took 51 min 32 s on cores
