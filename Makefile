@@ -14,7 +14,7 @@ SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 GRIDS := configs/grids.toml configs/brackets.toml
 
 .PHONY: default all lib libs sample keys records merge refine liberty report invariants delta \
-	histograms baseline test signoff bench clean
+	histograms solver baseline test signoff bench clean
 
 default: lib
 
@@ -91,6 +91,10 @@ delta: sample invariants
 
 histograms: sample
 	$(PYTHON) -m egcapwatch histograms $(CONFIGS)
+
+# The switch-resistor solver against ngspice, stage by stage
+solver: sample
+	$(PYTHON) -m egcapwatch solver $(CONFIGS)
 
 test: sample invariants
 	$(PYTHON) -m egcapwatch keys

@@ -34,7 +34,13 @@ First review
    * - 2
      - ``showmod`` prints a bin's raw card values and no instance ``delvto``.
      - high
-     - Not built yet: ``spec:solver``.
+     - The solver resolves the size terms with Leff and Weff, reads each instance's
+       ``delvto`` with ``show`` and applies the temperature terms.
+       ``tests/test_solver.py::test_two_bins_meeting_at_one_micron_resolve_alike``
+       resolves the hvt pfet's two bins (raw VTH0 -0.468 V and -0.961 V) to the
+       same VT, 1.11565 V, at W = 1 um, and
+       ``test_an_edited_sw_vth0_moves_the_solver_as_it_moves_ngspice`` moves
+       clkinvkapwr_8's falling Y by +36% in the solver and +37% in ngspice.
    * - 3
      - A latch probe that does not capture has no Q crossing and stops the run.
      - high
@@ -50,12 +56,18 @@ First review
    * - 5
      - The solver's Cout leaves out the gate-edge sidewall junction.
      - medium
-     - Not built yet: ``spec:solver``.
+     - Cout takes the bottom, sidewall and gate-edge sidewall junctions with
+       equations 8 to 10 at the temperature.
+       ``tests/test_solver.py::test_output_capacitance_of_clkinvkapwr_8_by_hand``
+       holds clkinvkapwr_8 Y to 5.6349 fF worked out from the cards.
    * - 6
      - The capacitance suspect flag fires on ordinary corner pairs.
      - medium
-     - Not built yet: ``spec:solver`` (the delta report exists, the suspect flag
-       needs the solver).
+     - The solver's capacitance prediction scales each channel term by
+       (VDD - VT)/VDD and stands beside every measured pin in
+       ``reports/solver.md``
+       (``tests/test_solver.py::test_scaled_input_capacitance_of_inputiso1p_1_a_by_hand``).
+       The flag itself is not built yet: ``spec:suspect-flag``.
    * - 7
      - The level shifter is never run as one.
      - medium
@@ -206,8 +218,9 @@ Review of the first landing
      - A delta between a plain and an extracted configuration would flag every
        pin a simulator-option suspect.
      - medium
-     - Not built yet: ``spec:config:signoff-typical-extracted`` and
-       ``spec:solver``.
+     - The solver's Cin takes the netlist's capacitors on the pin node
+       (``egcapwatch/solver.py``), but no extracted netlist is built yet:
+       ``spec:config:signoff-typical-extracted`` and ``spec:suspect-flag``.
 
 Review of the six cells' landing
 --------------------------------
@@ -411,6 +424,37 @@ constraints.
        libraries came out byte for byte as committed and every grid and bracket
        key stayed equal. The measurement keys changed, because they hold the
        source of the modules.
+   * - 46
+     - The solver's R, from VTH0 and the low-field U0 alone, puts its t50 far from
+       ngspice: the falling (nfet) stages come out 2 to 17 times fast and the
+       rising (pfet) stages 1.6 to 7.4 times slow. The 0.15 um hvt pfet resolves to
+       a VT of about 1.1 V, which ngspice's BSIM4 lowers by its short-channel and
+       DIBL terms, and its current is limited by velocity saturation and mobility
+       degradation, none of which the solver carries.
+     - low
+     - Kept as specified, because the solver is built to predict moves, and
+       reported stage by stage in ``reports/solver.md``, which gates nothing.
+   * - 47
+     - "Series devices add their resistance" leaves out isobufsrc_4's X, whose
+       four pfet pairs lie in parallel legs through ``a_27_297#``, and the
+       parallel fingers of clkinvkapwr_8.
+     - low
+     - The conducting devices of a stage edge are solved as a resistor network
+       from the output to the rail (``egcapwatch/stages.py``,
+       ``tests/test_stages.py`` with series, parallel and bridge cases).
+   * - 48
+     - The level shifter's cross-coupled nodes switch while the old rail still
+       conducts, which no switch-resistor step describes.
+     - low
+     - Switch-level propagation resolves the contention by the stronger network
+       and the report lists those two stage edges as ratioed, with the devices
+       that fight, at every configuration.
+   * - 49
+     - The plan gives one VT to a stage edge and none to a series path.
+     - low
+     - The path takes the highest VT of its conducting devices on the output node,
+       where the drain sees the whole swing, and Vbs is taken as zero for every
+       device (KT2 and the body effect left out), as the guide states.
 
 Second review, cases
 --------------------

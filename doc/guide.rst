@@ -750,6 +750,93 @@ size are:
 Every median lies below the kit's value. ``rise_capacitance`` alone lies past 25%
 at slow-hot, which the pooled median does not show.
 
+Switch-resistor solver
+----------------------
+
+The solver is the bench's own first-order model of every stage of the six cells,
+after the inverter paper (Capacitance analysis and time estimation of a CMOS
+inverter, sections A to C and the analysis of characteristic times) and the
+Uyemura chapter (Switching behaviour of CMOS inverters, sections 2.1, 2.2, 6 and
+7). ``python3 -m egcapwatch solver CONFIG...`` (``make solver``) writes
+``reports/solver.md``: every stage against ngspice, and every input pin's
+predicted capacitance against the measured one. Its figures are reported and never
+gated.
+
+``egcapwatch/stages.py`` splits a cell's netlist into channel-connected groups, and
+each group into stages, one an output node that is a port or drives a gate. An
+input edge is propagated at switch level. Each stage that switches is recorded with
+the node that triggered it and the devices that conduct towards the new rail at
+that moment. ``egcapwatch/solver.py`` reads each device's bin card and its instance
+values (``delvto``, AD, AS, PD and PS) with ``showmod`` and ``show`` in one ngspice
+start a configuration, cached like every deck, and works out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - model
+   * - Leff, Weff
+     - the drawn size less 2 LINT and 2 WINT, with the LL, LW, WL and WW terms of
+       BSIM4, as BSIM4 forms them for binning
+   * - VT, U0
+     - each binned term P0 + PL/Leff + PW/Weff + PP/(Leff Weff), ``delvto`` added to
+       VTH0, then KT1 and KT1L times (T/TNOM - 1) and U0 times (T/TNOM)^UTE, with
+       Vbs taken as zero
+   * - R of a device
+     - 1 / (U0 Cox (Weff/Leff)(VGS - VT)), VGS the stage's supply
+   * - R of a stage edge
+     - the resistance of the conducting devices as a network, from the output to
+       the new rail (series legs add, parallel legs combine)
+   * - Cin of a node
+     - equation 4 of every gate on it, the gate-drain overlap doubled, and any
+       netlist capacitor on it
+   * - Cout of a node
+     - equation 11: the overlap of every drain or source on the node doubled, and
+       the bottom, sidewall and gate-edge sidewall junctions (CJ, CJSW and CJSWG at
+       the temperature, equations 8 to 10 at a reverse bias of half the swing)
+   * - t50, t10-90
+     - a step into R and the load (Cin of what the stage drives, its own Cout and,
+       on the cell's output, the kit's middle load), saturated until the output
+       has moved by VT and linear after, integrated in closed form; VT is the
+       highest of the conducting devices on the output node
+
+A stage whose old rail still conducts when it switches (the level shifter's
+cross-coupled pair) is ratioed, and the report lists it with that reason and no
+solver figure.
+
+ngspice runs the same edges from the operating point, every edge of a cell in one
+deck and one session, with the kit's fastest slew of the arc and its middle load
+on the output, a 0.5 ps step, and every stage measured in place from its trigger's
+50% crossing. Each stage output must end within 2% of its swing of the new rail.
+The report gives the trigger's own 10-90 time beside each stage, because only the
+first stage of a cell sees an edge near a step.
+
+The capacitance prediction scales the channel term of equation 4 by
+(VDD - VT)/VDD, since over a full swing a channel holds about Cox W L (VDD - VT) of
+charge. The plain equation 4 stays for the invariant.
+
+In ``reports/solver.md`` the solver models 44 of the 46 stage edges at every
+configuration. Its median error against ngspice is 111%, 94% and 180% for t50 at
+signoff-typical, slow-hot and fast-cold, and 288%, 229% and 354% for t10-90. The
+falling (nfet) stages come out 2 to 17 times fast and the rising (pfet) stages 1.6
+to 7.4 times slow. The resolved VTH0 of the 0.15 um hvt pfet is about 1.1 V, which
+ngspice's BSIM4 lowers by its short-channel and DIBL terms, and neither that VT nor
+the low-field U0 carries velocity saturation or mobility degradation. The predicted capacitance lies 5% to 29% below the
+measured switching value at every pin. What the solver is built for is the sign and
+size of a move: ``tests/test_solver.py`` sets ``sw_vth0`` of the nfet to 0.05 V in
+a copied parameter file, and clkinvkapwr_8's falling Y moves by +36% in the solver
+(4.84 to 6.56 ps) and by +37% in ngspice (30.77 to 42.12 ps).
+
+The hand calculations of ``tests/test_solver.py`` hold R of inputiso1p_1's nfet X2
+and pfet X4, Cin of inputiso1p_1 A (1.37056 fF, 0.94535 fF scaled), Cout of
+clkinvkapwr_8 Y (5.6349 fF) and t50 of both of its edges at signoff-typical to 1e-9,
+and a resistor in place of the channel to RC ln 2 and RC ln 9. The two bins of the
+hvt pfet that meet at W = 1 um read raw VTH0 -0.468 V and -0.961 V and resolve to
+the same VT (1.11565 V) and U0 there. ``tests/test_comparison.py`` runs
+clkinvkapwr_8's falling edge in a deck of its own and holds the bench's stage
+figures to it within 0.1%, and holds the committed report equal to one written
+from the build.
+
 Held-out points, timed paths and mapping
 ----------------------------------------
 
@@ -825,6 +912,11 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
        (``tests/test_direct.py::test_written_capacitance_matches_direct_runs``),
        whose message names inputiso1p_1 A, a pin that CI does not characterise at
        slow-hot
+
+   * - the gate-drain overlap counted once in the solver's input capacitance
+     - the hand calculation of inputiso1p_1 A
+       (``tests/test_solver.py::test_input_capacitance_of_inputiso1p_1_a_by_hand``,
+       1.24278 fF against 1.37056 fF)
 
 The swap and the push print every value that they swapped or pushed.
 
@@ -907,6 +999,11 @@ pinned to one core of its own.
      - 1 min 43 s
    * - the committed records, 30 pairs
      - 328 kB
+   * - the solver report, ``python3 -m egcapwatch solver`` of the three
+       configurations on an empty cache, ``JOBS=2`` pinned to two cores (one card
+       deck a configuration, and one deck and session a cell with two cells side
+       by side), on the code of this section's commit
+     - 160 s, 266 s of CPU
    * - CI step ``install``
      - 11 s
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,

@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 from . import (arcs, bisection, capacitance, cells, characterise as characterisation, checks,
-               config as config_module, constraints, delta, devices, grids, histograms, kit,
-               liberty, records, report)
+               comparison, config as config_module, constraints, delta, devices, grids,
+               histograms, kit, liberty, records, report, session, solver, stages)
 
 BUILD = Path("build")
 
@@ -332,6 +332,10 @@ def main(argv=None):
                                    " against the kit")
     plotting.add_argument("configs", nargs="+")
     plotting.add_argument("--output", default="reports/histograms")
+    solving = commands.add_parser("solver", help="compare the switch-resistor solver with"
+                                  " ngspice, stage by stage")
+    solving.add_argument("configs", nargs="+")
+    solving.add_argument("--output", default="reports/solver.md")
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
@@ -361,10 +365,13 @@ def main(argv=None):
         elif args.command == "histograms":
             for config_name in args.configs:
                 histograms.write(config_name, args.output, load_results)
+        elif args.command == "solver":
+            comparison.write(args.configs, args.output, load_results, report.commit())
     except (kit.KitError, config_module.ConfigError, arcs.ArcError, grids.GridError,
             bisection.BisectionError, checks.CheckError, devices.DeviceError,
             constraints.ConstraintError, delta.DeltaError, histograms.HistogramError,
-            records.RecordError) as error:
+            records.RecordError, session.RunError, solver.SolverError,
+            stages.StageError) as error:
         print(f"egcapwatch: {error}", file=sys.stderr)
         return 1
     return 0

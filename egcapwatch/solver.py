@@ -1,0 +1,434 @@
+# Switch-resistor solver
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cache as cache_module, cells, devices, session, stages
+
+KELVIN = 273.15
+FEMTO = devices.FEMTO
+SIZE_TERMS = ("vth0", "u0", "kt1", "kt1l", "ute")
+CARD = (
+    tuple(f"{prefix}{name}" for name in SIZE_TERMS for prefix in ("", "l", "w", "p"))
+    + ("tnom", "toxe", "epsrox", "cgso", "cgdo", "dlc", "wint", "lint", "ll", "lln", "lw",
+       "lwn", "lwl", "wl", "wln", "ww", "wwn", "wwl", "xl", "xw", "dwj", "wlc", "wwc", "wwlc",
+       "binunit", "permod", "lmin", "lmax", "wmin", "wmax")
+    + tuple(f"{name}{side}" for name in ("cj", "cjsw", "cjswg", "mj", "mjsw", "mjswg", "pb",
+                                         "pbsw", "pbswg") for side in ("d", "s"))
+    + ("tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg"))
+INSTANCE = ("delvto", "ad", "as", "pd", "ps", "w", "l", "nf")
+MARKER = re.compile(r"^@(device|end)\s+(\S+)\s+(\S+)$")
+BANNER = re.compile(r"^BSIM4\w*(?: models)?\b.*$")
+# BSIM4 reads a U0 above 1 as cm^2/Vs
+U0_IN_CM2 = 1.0
+
+
+class SolverError(Exception):
+    pass
+
+
+# Card and instance values from ngspice
+
+def probe_name(model, w, l):
+    return f"{model}:w={w:.9g}:l={l:.9g}"
+
+
+def card_deck(config, names, probes=(), netlist=None):
+    """One deck that prints the bin card and the instance values of every device."""
+    lines = [f"* egcapwatch solver cards at {config.name}",
+             f'.lib "{config.models}" {config.section}',
+             f".temp {config.temp:g}"]
+    wanted = []
+    for index, name in enumerate(names, 1):
+        read = stages.read(name, netlist)
+        lines.append(cells.subckt_text(name, netlist))
+        lines.append(f"xc{index} {' '.join('0' for _ in read.ports)} {name}")
+        wanted += [(name, device.name, f"m.xc{index}.{device.name.lower()}.m{device.model}")
+                   for device in read.devices]
+    for index, (model, w, l) in enumerate(probes, 1):
+        lines.append(f"xp{index} 0 0 0 0 {model} w={w:.9g} l={l:.9g}")
+        wanted.append(("probe", probe_name(model, w, l), f"m.xp{index}.m{model}"))
+
+    # showmod prints the bin card of an instance, show its own values
+    lines += [".control", "set num_threads=1", "op"]
+    for owner, name, path in wanted:
+        lines += [f"echo @device {owner} {name}", f"showmod {path} : {' '.join(CARD)}",
+                  f"show {path} : {' '.join(INSTANCE)}", f"echo @end {owner} {name}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), [(owner, name) for owner, name, _ in wanted]
+
+
+def parse_cards(text, wanted, origin):
+    """{(owner, device): values} from one ngspice log, every parameter present."""
+    found = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        marker = MARKER.match(stripped)
+        if marker:
+            kind, key = marker.group(1), (marker.group(2), marker.group(3))
+            if kind == "device":
+                if current is not None or key not in wanted or key in found:
+                    raise SolverError(f"{origin}: unexpected device marker at line {number}")
+                current = key
+                found[key] = {}
+                continue
+            if key != current:
+                raise SolverError(f"{origin}: end of {key[1]} inside {current}")
+            missing = [name for name in CARD + INSTANCE + ("bin",) if name not in found[key]]
+            if missing:
+                raise SolverError(f"{origin}: {key[0]} {key[1]}: missing card parameter"
+                                  f" {', '.join(missing)}")
+            current = None
+            continue
+        if session.FAILURE.search(stripped):
+            raise SolverError(f"{origin}: ngspice reports: {stripped}")
+        if current is None:
+            continue
+
+        values = found[current]
+        fields = stripped.split()
+        if not fields or BANNER.match(stripped) or (fields[0] == "device" and len(fields) == 2):
+            continue
+        if fields[0] == "model" and len(fields) == 2:
+            values.setdefault("bin", fields[1])
+            continue
+        if len(fields) != 2 or fields[0] not in CARD + INSTANCE or fields[0] in values:
+            raise SolverError(f"{origin}: {current[0]} {current[1]}: unparsed line {number}:"
+                              f" {stripped!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise SolverError(f"{origin}: {current[0]} {current[1]}: missing card parameter"
+                              f" {fields[0]} (ngspice prints {fields[1]!r})") from None
+        if not math.isfinite(value):
+            raise SolverError(f"{origin}: {current[0]} {current[1]}: {fields[0]} = {value}")
+        values[fields[0]] = value
+    if current is not None:
+        raise SolverError(f"{origin}: {current[1]} did not finish")
+    missing = [f"{owner} {name}" for owner, name in wanted if (owner, name) not in found]
+    if missing:
+        raise SolverError(f"{origin}: no values for {', '.join(missing)}")
+    return found
+
+
+def read_cards(config, names, run_dir, probes=(), store=None, netlist=None):
+    """{(cell or 'probe', device): card and instance values} at one configuration."""
+    if not config.startup_text:
+        raise SolverError(f"{config.name} names no ngspice start-up file")
+    store = store or cache_module.Cache()
+    text, wanted = card_deck(config, names, probes, netlist)
+    expanded = cache_module.expand(text)
+    key = cache_module.key(f"* .spiceinit\n{config.startup_text}\n{expanded}",
+                           cache_module.ngspice_version())
+    stored = store.get(key)
+    if stored is None:
+        folder = session.prepare(Path(run_dir), config.startup_text)
+        (folder / "deck.sp").write_text(text)
+        with open(folder / "ngspice.log", "w") as log:
+            code = subprocess.run(session.launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
+                                  stdout=log, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL).returncode
+        origin = str(folder / "deck.sp")
+        found = parse_cards((folder / "ngspice.log").read_text(errors="replace"), wanted,
+                            origin)
+        if code != 0:
+            raise SolverError(f"{origin}: ngspice exited with {code}")
+        stored = {f"{owner}\t{name}": values for (owner, name), values in found.items()}
+        stored["scale"] = devices.library_scale(expanded)
+        store.put(key, stored)
+    scale = stored["scale"]
+    return {(owner, name): dict(stored[f"{owner}\t{name}"], scale=scale)
+            for owner, name in wanted}
+
+
+# Size terms and temperature
+
+@dataclass(frozen=True)
+class Values:
+    """One device's first-order values at a configuration, SI units."""
+    kind: str
+    leff: float
+    weff: float
+    cox: float
+    vt: float
+    u0: float
+    weffcj: float
+
+    @property
+    def gain(self):
+        return self.u0 * self.cox * self.weff / self.leff
+
+
+def need(card, names, where):
+    missing = [name for name in names if name not in card]
+    if missing:
+        raise SolverError(f"{where}: missing card parameter {', '.join(missing)}")
+
+
+def resolve(card, device, temp, where=None):
+    """Bin values of a device resolved for its size, delvto and the temperature.
+
+    Each binned term is P0 + PL/Leff + PW/Weff + PP/(Leff Weff), with Leff and Weff
+    as BSIM4 forms them for binning.
+    """
+    where = where or device.name
+    need(card, CARD + ("delvto", "scale"), where)
+    if device.kind not in ("n", "p"):
+        raise SolverError(f"{where}: unknown device kind {device.kind!r}")
+
+    # Drawn size in metres, per finger, then the binning lengths
+    scale = card["scale"]
+    fingers = device.nf
+    length = device.l * scale + card["xl"]
+    width = device.w * scale / fingers + card["xw"]
+    inside = (card["lmin"] * (1 - 1e-9) <= length <= card["lmax"] * (1 + 1e-9)
+              and card["wmin"] * (1 - 1e-9) <= width <= card["wmax"] * (1 + 1e-9))
+    if not inside:
+        raise SolverError(f"{where}: {device.model} w={width:.4g} l={length:.4g} m falls in no"
+                          f" bin (card {card.get('bin', '?')} holds w {card['wmin']:.4g} to"
+                          f" {card['wmax']:.4g}, l {card['lmin']:.4g} to {card['lmax']:.4g})")
+    def shrink(offset, by_length, by_width, by_area, length_power, width_power):
+        along = length ** card[length_power]
+        across = width ** card[width_power]
+        return (card[offset] + card[by_length] / along + card[by_width] / across
+                + card[by_area] / (along * across))
+
+    shrink_l = shrink("lint", "ll", "lw", "lwl", "lln", "lwn")
+    shrink_w = shrink("wint", "wl", "ww", "wwl", "wln", "wwn")
+    junction = shrink("dwj", "wlc", "wwc", "wwlc", "wln", "wwn")
+    leff = length - 2 * shrink_l
+    weff = width - 2 * shrink_w
+    if leff <= 0 or weff <= 0:
+        raise SolverError(f"{where}: effective size {weff:.4g} x {leff:.4g} m is not positive")
+    unit = 1e-6 if card["binunit"] == 1 else 1.0
+
+    def binned(name):
+        return (card[name] + card[f"l{name}"] * unit / leff + card[f"w{name}"] * unit / weff
+                + card[f"p{name}"] * unit * unit / (leff * weff))
+
+    # Threshold and mobility at the configuration's temperature (BSIM4 tempmod 0, Vbs = 0)
+    tnom = card["tnom"]
+    if not 150 < tnom < 500:
+        raise SolverError(f"{where}: tnom {tnom} is not a temperature in kelvin")
+    ratio = (temp + KELVIN) / tnom
+    sign = 1 if device.kind == "n" else -1
+    vt = (sign * (binned("vth0") + card["delvto"])
+          + (binned("kt1") + binned("kt1l") / leff) * (ratio - 1))
+    u0 = binned("u0")
+    if u0 > U0_IN_CM2:
+        u0 *= 1e-4
+    if u0 <= 0:
+        raise SolverError(f"{where}: resolved u0 {u0:.4g} is not positive")
+    u0 *= ratio ** binned("ute")
+    cox = card["epsrox"] * devices.EPSILON0 / card["toxe"]
+    return Values(device.kind, leff, fingers * weff, cox, vt, u0,
+                  fingers * (width - 2 * junction))
+
+
+def resistance(values, vgs, where):
+    """R = 1 / (k'(W/L)(VGS - VT)), k' = U0 Cox, of one device; its m is the network's."""
+    overdrive = vgs - values.vt
+    if overdrive <= 0:
+        raise SolverError(f"{where}: VT {values.vt:.3f} V is not below VGS {vgs:.3f} V")
+    return 1 / (values.gain * overdrive)
+
+
+# Capacitances
+
+def gate(card, device, values=None, supply=None):
+    """Equation 4 of one device in fF, the gate-drain overlap doubled for the Miller effect.
+
+    With values and supply given, the channel term is scaled by (VDD - VT)/VDD.
+    """
+    size = devices.Size(device.model, device.w, device.l, device.nf)
+    terms = devices.gate_terms(card, size, device.m)
+    miller = device.m * terms["w"] * card["cgdo"] / FEMTO
+    channel = terms["channel"]
+    if values is not None:
+        channel *= max(supply - values.vt, 0.0) / supply
+    return {"overlap": terms["overlap"] + miller, "channel": channel,
+            "total": terms["overlap"] + miller + channel}
+
+
+def junction(card, side, area, perimeter, weffcj, swing, temp):
+    """Equation 7 with the bias correction of equations 8 to 10, reverse-biased by half the
+    swing, at the configuration's temperature; in F."""
+    rise = temp + KELVIN - card["tnom"]
+    reverse = swing / 2
+    sidewall = max(perimeter - weffcj, 0.0) if card["permod"] == 1 else perimeter
+    total = 0.0
+    for kind, size, slope, drop in (("cj", area, "tcj", "tpb"),
+                                    ("cjsw", sidewall, "tcjsw", "tpbsw"),
+                                    ("cjswg", weffcj, "tcjswg", "tpbswg")):
+        grading = kind.replace("cj", "mj")
+        built_in = kind.replace("cj", "pb")
+        zero_bias = card[f"{kind}{side}"] * (1 + card[slope] * rise)
+        potential = card[f"{built_in}{side}"] - card[drop] * rise
+        if potential <= 0:
+            raise SolverError(f"{kind}{side}: built-in potential {potential:.3g} V at"
+                              f" {temp:g} C is not positive")
+        total += size * zero_bias * (1 + reverse / potential) ** -card[f"{grading}{side}"]
+    return total
+
+
+def drain(card, device, node, values, swing, temp):
+    """Equation 11 of one device on a node in fF: overlap doubled and the junction."""
+    total = 0.0
+    width = device.w * card["scale"]
+    for terminal, side, overlap, area, perimeter in (
+            (device.drain, "d", "cgdo", "ad", "pd"), (device.source, "s", "cgso", "as", "ps")):
+        if terminal != node:
+            continue
+        total += 2 * width * card[overlap]
+        total += junction(card, side, card[area], card[perimeter], values.weffcj, swing, temp)
+    return device.m * total / FEMTO
+
+
+# Step response of one path
+
+def swing_time(resistance_, capacitance, supply, vt, start, end):
+    """Time for the output to move from start to end volts short of its final rail.
+
+    The channel stays saturated until the output has moved by VT, then conducts
+    linearly (Uyemura, sections 2.1 and 2.2). vt None is a plain resistor.
+    """
+    if not 0 < end < start <= supply:
+        raise SolverError(f"swing from {start} to {end} V is outside 0 to {supply} V")
+    tau = resistance_ * capacitance
+    if vt is None:
+        return tau * math.log(start / end)
+    overdrive = supply - vt
+    if overdrive <= 0:
+        raise SolverError(f"VT {vt:.3f} V is not below the supply {supply:.3f} V")
+    time = 0.0
+    if start > overdrive:
+        time += 2 * tau * (start - max(end, overdrive)) / overdrive
+    if end < overdrive:
+        high = min(start, overdrive)
+        time += tau * math.log(high * (2 * overdrive - end) / (end * (2 * overdrive - high)))
+    return time
+
+
+def step_times(resistance_, capacitance, supply, vt):
+    """(t50, t10-90) of a step input."""
+    return (swing_time(resistance_, capacitance, supply, vt, supply, supply / 2),
+            swing_time(resistance_, capacitance, supply, vt, 0.9 * supply, 0.1 * supply))
+
+
+# One cell at one configuration
+
+class Cell:
+    def __init__(self, config, name, cards, netlist=None):
+        self.config, self.name = config, name
+        if name not in config.cells:
+            raise SolverError(f"{config.name}: no Liberty cell {name}")
+        self.liberty = config.cells[name]
+        self.netlist = stages.read(name, netlist)
+        self.rails = {pin: config.volts(pg["voltage_name"])
+                      for pin, pg in self.liberty["pg_pins"].items()}
+        self.stages = stages.stages(self.netlist, self.rails)
+        self.devices = {device.name: device for device in self.netlist.devices}
+        self.cards = {}
+        self.values = {}
+        for device in self.netlist.devices:
+            key = (name, device.name)
+            if key not in cards:
+                raise SolverError(f"{name} {device.name}: no card values")
+            self.cards[device.name] = cards[key]
+            self.values[device.name] = resolve(cards[key], device, config.temp,
+                                               f"{name} {device.name}")
+
+    def stage_of(self, node):
+        for stage in self.stages:
+            if stage.output == node:
+                return stage
+        raise SolverError(f"{self.name}: {node} is no stage output")
+
+    def resistance(self, device, supply=None):
+        supply = supply if supply is not None else self.stage_supply(device)
+        return resistance(self.values[device.name], supply,
+                          f"{self.name} {device.name}")
+
+    def stage_supply(self, device):
+        for stage in self.stages:
+            if device.name in stage.devices:
+                return stage.supply
+        raise SolverError(f"{self.name} {device.name}: in no stage")
+
+    def cin(self, node, scaled_supply=None):
+        """Gate load of a node in fF, with the netlist's capacitors on it."""
+        parts = []
+        for device in self.netlist.devices:
+            if device.gate == node:
+                values = self.values[device.name] if scaled_supply else None
+                parts.append(dict(gate(self.cards[device.name], device, values, scaled_supply),
+                                  device=device.name))
+        wires = 0.0
+        for capacitor in self.netlist.capacitors:
+            if node in (capacitor.a, capacitor.b) and capacitor.a != capacitor.b:
+                wires += capacitor.value / FEMTO
+        return {"total": sum(part["total"] for part in parts) + wires, "devices": parts,
+                "capacitors": wires}
+
+    def cout(self, node, swing):
+        """Equation 11 of a node in fF."""
+        return sum(drain(self.cards[device.name], device, node, self.values[device.name],
+                         swing, self.config.temp)
+                   for device in self.netlist.devices if node in (device.drain, device.source))
+
+    def load(self, node, external=0.0):
+        """What a stage output drives in fF: the gates on it, its own Cout and any load."""
+        stage = self.stage_of(node)
+        return {"cin": self.cin(node)["total"], "cout": self.cout(node, stage.supply),
+                "external": external}
+
+    def sequence_events(self, sequence):
+        return stages.events(self.netlist, self.stages, self.rails, sequence,
+                             resistance=self.resistance)
+
+    def predict(self, event, external=0.0):
+        """Solver figures of one stage event, or the reason it cannot be modelled."""
+        stage = self.stage_of(event.output)
+        load = self.load(event.output, external)
+        result = {"load": load, "supply": stage.supply}
+        if event.fighting:
+            result["reason"] = (f"ratioed: {', '.join(event.fighting)} still conducting to"
+                                " the old rail, outside the switch-resistor model")
+            return result
+        path = [self.devices[name] for name in event.path]
+        try:
+            ohms = stages.effective_resistance(path, event.output, {event.rail},
+                                               self.resistance)
+        except (SolverError, stages.StageError) as error:
+            result["reason"] = str(error)
+            return result
+        if not math.isfinite(ohms):
+            raise SolverError(f"{self.name} {event.output}: no path to {event.rail}")
+        vt = path_threshold(self.values, path, event.output)
+        capacitance = sum(load.values()) * FEMTO
+        try:
+            t50, t1090 = step_times(ohms, capacitance, stage.supply, vt)
+        except SolverError as error:
+            result["reason"] = f"{self.name} {event.output}: {error}"
+            return result
+        result.update(resistance=ohms, vt=vt, t50=t50, t1090=t1090)
+        return result
+
+
+def path_threshold(values, path, output):
+    """The highest VT of the conducting devices on the output node, whose drain sees the
+    whole swing."""
+    outer = [values[device.name].vt for device in path
+             if output in (device.drain, device.source)]
+    if not outer:
+        raise SolverError(f"no conducting device on {output}")
+    return max(outer)
+
+
+def cells_at(config, names, run_dir, store=None, netlist=None):
+    cards = read_cards(config, names, run_dir, store=store, netlist=netlist)
+    return {name: Cell(config, name, cards, netlist) for name in names}

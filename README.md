@@ -45,6 +45,7 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
 | `make delta` | `reports/delta/A__B.md` and `.csv` for every configuration pair, with moved and invariant flags; `python3 -m egcapwatch delta --baseline CONFIG` compares a fresh run with `results/CONFIG.csv` |
 | `make histograms` | `reports/histograms/CONFIG.*.png` and `.txt`, capacitance error against the kit and, after `make signoff`, delay and slew error from signoff's reference tables |
+| `make solver` | `reports/solver.md`, the switch-resistor solver against ngspice for every stage of the six cells, and its capacitance prediction for every input pin, at every configuration |
 | `make baseline` | the results tables copied to `results/CONFIG.csv`, the committed regression baseline |
 | `make liberty` | every library written from the records, with no ngspice run, and copied to `liberty/`, where it is committed |
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
@@ -103,6 +104,7 @@ at 7.34 s, so the figure for one point is no finer than the spread of the load. 
 | `doc/design_review.rst` | the findings of the plan's reviews and what shows each fix |
 | `reports/first-cells.md` | capacitances and kit errors of every pin, and moves against a commit |
 | `reports/invariants.md` | the capacitance invariants of every pin at every configuration |
+| `reports/solver.md` | the switch-resistor solver's t50, t10-90 and input capacitance against ngspice, reported and never gated |
 | `results/CONFIG.csv` | the regression baseline: every pin's switching, held, transition and written figures |
 | `results/CONFIG/CELL.json` | the measured record of every pair, with its measurement key |
 | `signoff/pending` | every part of the specification not built yet and every figure not yet met |
