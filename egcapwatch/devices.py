@@ -132,55 +132,70 @@ def _value(text, origin, number, line):
     return value
 
 
-def parse(text, sizes_, origin):
-    """Cards of every size from one ngspice log, strictly."""
-    cards = {}
-    current = None
+def marked_blocks(text, marker, wanted, origin, error):
+    """{key: [(line number, line)]} of every block between a start and an end marker.
+
+    The marker's first group is the start word or end, its second the key. A failure
+    line anywhere, a key not wanted or seen twice, a crossed or unfinished block each
+    raise error.
+    """
+    blocks = {}
+    current = word = None
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
-        marker = MARKER.match(stripped)
-        if marker:
-            index = int(marker.group(2))
-            if marker.group(1) == "card":
-                if current is not None or not 1 <= index <= len(sizes_) or index in cards:
-                    raise DeviceError(f"{origin}: unexpected card marker at line {number}")
-                current = index
-                cards[index] = {}
-                continue
-            if index != current:
-                raise DeviceError(f"{origin}: end of card {index} inside card {current}")
-            missing = [name for name in CARD_PARAMETERS + ("bin", "w_simulated", "l_simulated")
-                       if name not in cards[index]]
-            if missing:
-                raise DeviceError(f"{origin}: {sizes_[index - 1].key}: no value for"
-                                  f" {', '.join(missing)}")
-            current = None
+        found = marker.match(stripped)
+        if found:
+            kind, key = found.group(1), found.group(2)
+            if kind != "end":
+                if current is not None or key not in wanted or key in blocks:
+                    raise error(f"{origin}: unexpected {kind} marker at line {number}")
+                current, word = key, kind
+                blocks[key] = []
+            elif key != current:
+                raise error(f"{origin}: end of {word or 'block'} {key} inside"
+                            f" {word or 'block'} {current}")
+            else:
+                current = None
             continue
         if session.FAILURE.search(stripped):
-            raise DeviceError(f"{origin}: ngspice reports: {stripped}")
-        if current is None:
-            continue
-
-        card = cards[current]
-        fields = stripped.split()
-        if not fields or HEADER.match(stripped):
-            continue
-        if fields[0] == "model" and len(fields) == 2 and "bin" not in card:
-            card["bin"] = fields[1]
-        elif fields[0] == "@size" and len(fields) == 3 and "w_simulated" not in card:
-            card["w_simulated"] = _value(fields[1], origin, number, line)
-            card["l_simulated"] = _value(fields[2], origin, number, line)
-        elif fields[0] in CARD_PARAMETERS and len(fields) == 2 and fields[0] not in card:
-            card[fields[0]] = _value(fields[1], origin, number, line)
-        else:
-            raise DeviceError(f"{origin}: card {sizes_[current - 1].key}: unparsed line"
-                              f" {number}: {stripped!r}")
+            raise error(f"{origin}: ngspice reports: {stripped}")
+        if current is not None:
+            blocks[current].append((number, stripped))
     if current is not None:
-        raise DeviceError(f"{origin}: card {sizes_[current - 1].key} did not finish")
-    missing = [size.key for index, size in enumerate(sizes_, 1) if index not in cards]
+        raise error(f"{origin}: {word} {current} did not finish")
+    return blocks
+
+
+def parse(text, sizes_, origin):
+    """Cards of every size from one ngspice log, strictly."""
+    keys = {str(index): size for index, size in enumerate(sizes_, 1)}
+    blocks = marked_blocks(text, MARKER, keys, origin, DeviceError)
+    cards = {}
+    for index, lines in blocks.items():
+        size = keys[index]
+        card = cards[size.key] = {}
+        for number, stripped in lines:
+            fields = stripped.split()
+            if not fields or HEADER.match(stripped):
+                continue
+            if fields[0] == "model" and len(fields) == 2 and "bin" not in card:
+                card["bin"] = fields[1]
+            elif fields[0] == "@size" and len(fields) == 3 and "w_simulated" not in card:
+                card["w_simulated"] = _value(fields[1], origin, number, stripped)
+                card["l_simulated"] = _value(fields[2], origin, number, stripped)
+            elif fields[0] in CARD_PARAMETERS and len(fields) == 2 and fields[0] not in card:
+                card[fields[0]] = _value(fields[1], origin, number, stripped)
+            else:
+                raise DeviceError(f"{origin}: card {size.key}: unparsed line {number}:"
+                                  f" {stripped!r}")
+        missing = [name for name in CARD_PARAMETERS + ("bin", "w_simulated", "l_simulated")
+                   if name not in card]
+        if missing:
+            raise DeviceError(f"{origin}: {size.key}: no value for {', '.join(missing)}")
+    missing = [size.key for index, size in keys.items() if index not in blocks]
     if missing:
         raise DeviceError(f"{origin}: no card for {', '.join(missing)}")
-    return {size.key: cards[index] for index, size in enumerate(sizes_, 1)}
+    return {size.key: cards[size.key] for size in sizes_}
 
 
 def check_cards(cards, sizes_, scale, origin):
@@ -202,6 +217,18 @@ def check_cards(cards, sizes_, scale, origin):
         card["scale"] = scale
 
 
+def single_run(config, text, run_dir):
+    """(log, exit code, deck path) of one deck run in a folder of its own, whose
+    .spiceinit is the configuration's start-up file."""
+    folder = session.prepare(Path(run_dir), config.startup_text)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "ngspice.log", "w") as log:
+        code = subprocess.run(session.launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL).returncode
+    return (folder / "ngspice.log").read_text(errors="replace"), code, str(folder / "deck.sp")
+
+
 def read_cards(config, sizes_, run_dir, store=None):
     """{Size.key: card} at one configuration, from one ngspice start or the cache."""
     sizes_ = sorted(set(sizes_))
@@ -218,15 +245,8 @@ def read_cards(config, sizes_, run_dir, store=None):
     if stored is not None and all(size.key in stored for size in sizes_):
         return {size.key: stored[size.key] for size in sizes_}
 
-    # Run in a folder of its own, whose .spiceinit is the configuration's start-up file
-    folder = session.prepare(Path(run_dir), config.startup_text)
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        code = subprocess.run(session.launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
-    origin = str(folder / "deck.sp")
-    cards = parse((folder / "ngspice.log").read_text(errors="replace"), sizes_, origin)
+    output, code, origin = single_run(config, text, run_dir)
+    cards = parse(output, sizes_, origin)
     if code != 0:
         raise DeviceError(f"{origin}: ngspice exited with {code}")
     check_cards(cards, sizes_, library_scale(expanded), origin)

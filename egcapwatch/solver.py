@@ -2,11 +2,9 @@
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
-from . import cache as cache_module, cells, devices, session, stages
+from . import cache as cache_module, cells, devices, stages
 
 KELVIN = 273.15
 FEMTO = devices.FEMTO
@@ -20,7 +18,7 @@ CARD = (
                                          "pbsw", "pbswg") for side in ("d", "s"))
     + ("tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg"))
 INSTANCE = ("delvto", "ad", "as", "pd", "ps", "w", "l", "nf")
-MARKER = re.compile(r"^@(device|end)\s+(\S+)\s+(\S+)$")
+MARKER = re.compile(r"^@(device|end)\s+(\S+)$")
 BANNER = re.compile(r"^BSIM4\w*(?: models)?\b.*$")
 # BSIM4 reads a U0 above 1 as cm^2/Vs
 U0_IN_CM2 = 1.0
@@ -55,60 +53,43 @@ def card_deck(config, names, probes=(), netlist=None):
     # showmod prints the bin card of an instance, show its own values
     lines += [".control", "set num_threads=1", "op"]
     for owner, name, path in wanted:
-        lines += [f"echo @device {owner} {name}", f"showmod {path} : {' '.join(CARD)}",
-                  f"show {path} : {' '.join(INSTANCE)}", f"echo @end {owner} {name}"]
+        lines += [f"echo @device {owner}/{name}", f"showmod {path} : {' '.join(CARD)}",
+                  f"show {path} : {' '.join(INSTANCE)}", f"echo @end {owner}/{name}"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), [(owner, name) for owner, name, _ in wanted]
 
 
 def parse_cards(text, wanted, origin):
     """{(owner, device): values} from one ngspice log, every parameter present."""
+    keys = {f"{owner}/{name}": (owner, name) for owner, name in wanted}
+    blocks = devices.marked_blocks(text, MARKER, keys, origin, SolverError)
     found = {}
-    current = None
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        marker = MARKER.match(stripped)
-        if marker:
-            kind, key = marker.group(1), (marker.group(2), marker.group(3))
-            if kind == "device":
-                if current is not None or key not in wanted or key in found:
-                    raise SolverError(f"{origin}: unexpected device marker at line {number}")
-                current = key
-                found[key] = {}
+    for key, lines in blocks.items():
+        owner, name = keys[key]
+        values = found[keys[key]] = {}
+        for number, stripped in lines:
+            fields = stripped.split()
+            if not fields or BANNER.match(stripped) or (fields[0] == "device"
+                                                          and len(fields) == 2):
                 continue
-            if key != current:
-                raise SolverError(f"{origin}: end of {key[1]} inside {current}")
-            missing = [name for name in CARD + INSTANCE + ("bin",) if name not in found[key]]
-            if missing:
-                raise SolverError(f"{origin}: {key[0]} {key[1]}: missing card parameter"
-                                  f" {', '.join(missing)}")
-            current = None
-            continue
-        if session.FAILURE.search(stripped):
-            raise SolverError(f"{origin}: ngspice reports: {stripped}")
-        if current is None:
-            continue
-
-        values = found[current]
-        fields = stripped.split()
-        if not fields or BANNER.match(stripped) or (fields[0] == "device" and len(fields) == 2):
-            continue
-        if fields[0] == "model" and len(fields) == 2:
-            values.setdefault("bin", fields[1])
-            continue
-        if len(fields) != 2 or fields[0] not in CARD + INSTANCE or fields[0] in values:
-            raise SolverError(f"{origin}: {current[0]} {current[1]}: unparsed line {number}:"
-                              f" {stripped!r}")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise SolverError(f"{origin}: {current[0]} {current[1]}: missing card parameter"
-                              f" {fields[0]} (ngspice prints {fields[1]!r})") from None
-        if not math.isfinite(value):
-            raise SolverError(f"{origin}: {current[0]} {current[1]}: {fields[0]} = {value}")
-        values[fields[0]] = value
-    if current is not None:
-        raise SolverError(f"{origin}: {current[1]} did not finish")
+            if fields[0] == "model" and len(fields) == 2:
+                values.setdefault("bin", fields[1])
+                continue
+            if len(fields) != 2 or fields[0] not in CARD + INSTANCE or fields[0] in values:
+                raise SolverError(f"{origin}: {owner} {name}: unparsed line {number}:"
+                                  f" {stripped!r}")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise SolverError(f"{origin}: {owner} {name}: missing card parameter"
+                                  f" {fields[0]} (ngspice prints {fields[1]!r})") from None
+            if not math.isfinite(value):
+                raise SolverError(f"{origin}: {owner} {name}: {fields[0]} = {value}")
+            values[fields[0]] = value
+        missing = [item for item in CARD + INSTANCE + ("bin",) if item not in values]
+        if missing:
+            raise SolverError(f"{origin}: {owner} {name}: missing card parameter"
+                              f" {', '.join(missing)}")
     missing = [f"{owner} {name}" for owner, name in wanted if (owner, name) not in found]
     if missing:
         raise SolverError(f"{origin}: no values for {', '.join(missing)}")
@@ -126,15 +107,8 @@ def read_cards(config, names, run_dir, probes=(), store=None, netlist=None):
                            cache_module.ngspice_version())
     stored = store.get(key)
     if stored is None:
-        folder = session.prepare(Path(run_dir), config.startup_text)
-        (folder / "deck.sp").write_text(text)
-        with open(folder / "ngspice.log", "w") as log:
-            code = subprocess.run(session.launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
-                                  stdout=log, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL).returncode
-        origin = str(folder / "deck.sp")
-        found = parse_cards((folder / "ngspice.log").read_text(errors="replace"), wanted,
-                            origin)
+        output, code, origin = devices.single_run(config, text, run_dir)
+        found = parse_cards(output, wanted, origin)
         if code != 0:
             raise SolverError(f"{origin}: ngspice exited with {code}")
         stored = {f"{owner}\t{name}": values for (owner, name), values in found.items()}

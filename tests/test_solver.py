@@ -307,13 +307,16 @@ def test_a_device_in_no_bin_is_named(typical):
 
 
 def test_an_unprinted_parameter_in_the_log_is_named():
-    log = ("@device probe dev\n BSIM4v5 models (Berkeley Short Channel IGFET Model-4)\n"
-           "      model   x1:nshort_model.48\n       vth0             ?????????\n@end probe dev\n")
+    log = ("@device probe/dev\n BSIM4v5 models (Berkeley Short Channel IGFET Model-4)\n"
+           "      model   x1:nshort_model.48\n       vth0             ?????????\n"
+           "@end probe/dev\n")
     with pytest.raises(solver.SolverError, match="missing card parameter vth0"):
         solver.parse_cards(log, [("probe", "dev")], "log")
     with pytest.raises(solver.SolverError, match="unparsed line 3"):
-        solver.parse_cards("@device probe dev\n model x1:nshort_model.48\n vth0 0.5 extra\n",
-                           [("probe", "dev")], "log")
+        solver.parse_cards("@device probe/dev\n model x1:nshort_model.48\n vth0 0.5 extra\n"
+                           "@end probe/dev\n", [("probe", "dev")], "log")
+    with pytest.raises(solver.SolverError, match="device probe/dev did not finish"):
+        solver.parse_cards("@device probe/dev\n vth0 0.5\n", [("probe", "dev")], "log")
     with pytest.raises(solver.SolverError, match="no values for probe dev"):
         solver.parse_cards("ngspice-45 done\n", [("probe", "dev")], "log")
 
