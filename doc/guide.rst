@@ -924,13 +924,15 @@ Budgets
 -------
 
 The figures below were measured by the bench itself with ngspice 45. The CI rows
-come from one run of ``.ci/run`` on a fresh clone of commit ``a860991``, pinned to
-cores 0 and 1 with ``taskset`` and with an empty ``HOME`` while a test run used five
-other cores, which characterised the 18 pairs of ``configs/sample.toml``, each edge
-in a transient of its own, and wrote the other 12 from their committed records. The
-commits after it change documents and tests and, in ``fb38d7c``, share the header
-and settle-level checks of the decks without changing any deck text, so every record
-kept its values and took a new key. The CI run of ``fd54dd1``, the
+come from one run of ``.ci/run`` on a fresh clone of commit ``fefe6dc``, the
+solver's landing, pinned to cores 0 and 1 with ``taskset`` and with an empty
+``HOME`` while tests and ``make keys`` ran on other cores for part of it, which
+characterised the 18 pairs of ``configs/sample.toml``, each edge in a transient of
+its own, and wrote the other 12 from their committed records. Of the commits after
+it, ``fd7a92d`` shares one reader of marked ngspice blocks between the two card decks
+and changes no deck that characterisation runs, and the others change documents. The CI run of ``3650a0b``, the head
+before the solver with the same characterisation, took 35 min 37 s (characterise
+517 s, signoff 127 s, tests 1416 s for 734 tests). The CI run of ``fd54dd1``, the
 first on the fixed sample and with both edges of a point in one transient, took
 38 min 47 s (characterise 606 s, signoff 151 s, tests 1492 s for 683 tests). The
 CI run of ``d4c992e``, which characterised all 30 pairs, took 51 min 32 s on cores
@@ -1002,30 +1004,35 @@ pinned to one core of its own.
    * - the solver report, ``python3 -m egcapwatch solver`` of the three
        configurations on an empty cache, ``JOBS=2`` pinned to two cores (one card
        deck a configuration, and one deck and session a cell with two cells side
-       by side), on the code of this section's commit
+       by side), on the code of ``e9e5943``
      - 160 s, 266 s of CPU
    * - CI step ``install``
      - 11 s
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 78 s
+     - 100 s (78 s at ``a860991``)
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 628 s (606 s at ``fd54dd1`` with both edges in one transient)
-   * - CI step ``signoff``, the whole run with the four planted faults
-     - 158 s: 46 s for the checks other than ``faults`` over three
-       configurations, 137 s for the faults
-   * - CI step ``tests`` (732 tests, with the direct decks, the held-out delay
+     - 743 s with other work on the machine (628 s at ``a860991``, 517 s at
+       ``3650a0b``, 606 s at ``fd54dd1`` with both edges in one transient)
+   * - CI step ``signoff``, the whole run with the five planted faults
+     - 172 s, 146 s of them for the faults
+   * - CI step ``tests`` (827 tests, with the direct decks, the held-out delay
        and constraint decks, the standalone constraint decks, the settled-state
-       deck, the timed paths, the edited model library and the key step on
-       copies)
-     - 1298 s
+       deck, the timed paths, the edited model library, the key step on copies
+       and the solver's decks)
+     - 1544 s (1298 s for 732 tests at ``a860991``)
+   * - the solver's tests inside the tests step: the committed report written
+       again from the three configurations' stage and card decks, the stage deck
+       of a copied library with ``sw_vth0`` edited, the second simulation of
+       clkinvkapwr_8, and the cards of the hand calculations
+     - 124 s, 19 s, 23 s and 7 s
    * - the tests' own decks per configuration in the tests step of
        ``fd54dd1`` (direct, held-out delay and constraint, convergence and timed
        paths)
      - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
        for the standalone constraint decks of all three
    * - CI in all, 2 cores
-     - 36 min 13 s
+     - 42 min 50 s (36 min 13 s at ``a860991``)
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
 slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:
