@@ -929,8 +929,9 @@ solver's landing, pinned to cores 0 and 1 with ``taskset`` and with an empty
 ``HOME`` while tests and ``make keys`` ran on other cores for part of it, which
 characterised the 18 pairs of ``configs/sample.toml``, each edge in a transient of
 its own, and wrote the other 12 from their committed records. Of the commits after
-it, ``fd7a92d`` shares one reader of marked ngspice blocks between the two card decks
-and changes no deck that characterisation runs, and the others change documents. The CI run of ``3650a0b``, the head
+it, ``fd7a92d`` and the review mend after ``28cb98a`` share one reader of marked
+ngspice blocks and one cached single run between the two card decks and change no
+deck that characterisation runs, and the others change documents. The CI run of ``3650a0b``, the head
 before the solver with the same characterisation, took 35 min 37 s (characterise
 517 s, signoff 127 s, tests 1416 s for 734 tests). The CI run of ``fd54dd1``, the
 first on the fixed sample and with both edges of a point in one transient, took

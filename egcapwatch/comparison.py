@@ -4,13 +4,12 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import arcs, cells, config as config_module, session, solver
+from . import arcs, cells, config as config_module, report, session, solver
 
 FIRST = 0.1e-9
 GAP = 3e-9
 SETTLE = 5e-9
 STEP = 0.5e-12
-SETTLE_FRACTION = 0.02
 TEMPLATE = "stages.sp"
 
 
@@ -48,7 +47,7 @@ def swing(cell, node):
 
 def check_level(where, level, rail, volts):
     """A stage output within the settling share of its swing of the rail it moved to."""
-    if abs(level - rail) > SETTLE_FRACTION * volts:
+    if abs(level - rail) > arcs.SETTLE_FRACTION * volts:
         raise solver.SolverError(f"{where} at {level:.4g} V has not settled to {rail:.4g} V")
 
 
@@ -167,15 +166,11 @@ def capacitance_rows(config, cell, record):
         scaled = cell.cin(pin, scaled_supply=volts)["total"]
         rows.append({"config": config.name, "cell": cell.name, "pin": pin, "cin": plain,
                      "predicted": scaled, "measured": value,
-                     "error": (scaled - value) / value})
+                     "error": report.error_pct(scaled, value)})
     return rows
 
 
 # Report
-
-def error(model, reference):
-    return (model - reference) / reference
-
 
 def render(stage_rows, capacitance, commit, configs):
     lines = [
@@ -199,10 +194,11 @@ def render(stage_rows, capacitance, commit, configs):
         rows = [row for row in stage_rows if row["config"] == config_name]
         modelled = [row for row in rows if "t50" in row]
         if modelled:
-            t50 = statistics.median(abs(error(row["t50"], row["ngspice_t50"])) for row in modelled)
-            t1090 = statistics.median(abs(error(row["t1090"], row["ngspice_t1090"]))
+            t50 = statistics.median(abs(report.error_pct(row["t50"], row["ngspice_t50"]))
+                                    for row in modelled)
+            t1090 = statistics.median(abs(report.error_pct(row["t1090"], row["ngspice_t1090"]))
                                       for row in modelled)
-            figures = f"{100 * t50:.1f}% | {100 * t1090:.1f}%"
+            figures = f"{t50:.1f}% | {t1090:.1f}%"
         else:
             figures = "none | none"
         lines.append(f"| {config_name} | {len(rows)} | {len(modelled)} | {figures} |")
@@ -222,9 +218,9 @@ def render(stage_rows, capacitance, commit, configs):
         if "t50" in row:
             lines.append(
                 f"{head} {row['resistance'] / 1e3:.3f} | {row['t50'] * 1e12:.2f} |"
-                f" {measured[0]:.2f} | {100 * error(row['t50'], row['ngspice_t50']):+.1f}% |"
+                f" {measured[0]:.2f} | {report.error_pct(row['t50'], row['ngspice_t50']):+.1f}% |"
                 f" {row['t1090'] * 1e12:.2f} | {measured[1]:.2f} |"
-                f" {100 * error(row['t1090'], row['ngspice_t1090']):+.1f}% |")
+                f" {report.error_pct(row['t1090'], row['ngspice_t1090']):+.1f}% |")
         else:
             lines.append(f"{head} not modelled: {row['reason']} | | {measured[0]:.2f} | |"
                          f" | {measured[1]:.2f} | |")
@@ -239,7 +235,7 @@ def render(stage_rows, capacitance, commit, configs):
     for row in capacitance:
         lines.append(f"| {row['config']} | {row['cell'].removeprefix('sky130_fd_sc_hd__')} |"
                      f" {row['pin']} | {row['cin']:.3f} | {row['predicted']:.3f} |"
-                     f" {row['measured']:.3f} | {100 * row['error']:+.1f}% |")
+                     f" {row['measured']:.3f} | {row['error']:+.1f}% |")
     return "\n".join(lines) + "\n"
 
 

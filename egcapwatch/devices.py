@@ -229,29 +229,41 @@ def single_run(config, text, run_dir):
     return (folder / "ngspice.log").read_text(errors="replace"), code, str(folder / "deck.sp")
 
 
+def cached_run(config, text, run_dir, store, read, error):
+    """What read(log, deck path, expanded deck) makes of one deck, from the cache or one
+    ngspice start in a folder of its own."""
+    if not config.startup_text:
+        raise error(f"{config.name} names no ngspice start-up file")
+    store = store or cache_module.Cache()
+    expanded = cache_module.expand(text)
+    key = cache_module.key(f"* .spiceinit\n{config.startup_text}\n{expanded}",
+                           cache_module.ngspice_version())
+    stored = store.get(key)
+    if stored is None:
+        output, code, origin = single_run(config, text, run_dir)
+        stored = read(output, origin, expanded)
+        if code != 0:
+            raise error(f"{origin}: ngspice exited with {code}")
+        store.put(key, stored)
+    return stored
+
+
 def read_cards(config, sizes_, run_dir, store=None):
     """{Size.key: card} at one configuration, from one ngspice start or the cache."""
     sizes_ = sorted(set(sizes_))
     if not sizes_:
         raise DeviceError("no device sizes to read")
-    if not config.startup_text:
-        raise DeviceError(f"{config.name} names no ngspice start-up file")
-    store = store or cache_module.Cache()
-    text = deck_text(config, sizes_)
-    expanded = cache_module.expand(text)
-    key = cache_module.key(f"* .spiceinit\n{config.startup_text}\n{expanded}",
-                           cache_module.ngspice_version())
-    stored = store.get(key)
-    if stored is not None and all(size.key in stored for size in sizes_):
-        return {size.key: stored[size.key] for size in sizes_}
 
-    output, code, origin = single_run(config, text, run_dir)
-    cards = parse(output, sizes_, origin)
-    if code != 0:
-        raise DeviceError(f"{origin}: ngspice exited with {code}")
-    check_cards(cards, sizes_, library_scale(expanded), origin)
-    store.put(key, cards)
-    return cards
+    def read(output, origin, expanded):
+        cards = parse(output, sizes_, origin)
+        check_cards(cards, sizes_, library_scale(expanded), origin)
+        return cards
+
+    stored = cached_run(config, deck_text(config, sizes_), run_dir, store, read, DeviceError)
+    missing = [size.key for size in sizes_ if size.key not in stored]
+    if missing:
+        raise DeviceError(f"{config.name}: the cached cards lack {', '.join(missing)}")
+    return {size.key: stored[size.key] for size in sizes_}
 
 
 # Equation 4 without the Miller factor

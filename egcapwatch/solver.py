@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import cache as cache_module, cells, devices, stages
+from . import cells, devices, stages
 
 KELVIN = 273.15
 FEMTO = devices.FEMTO
@@ -98,24 +98,15 @@ def parse_cards(text, wanted, origin):
 
 def read_cards(config, names, run_dir, probes=(), store=None, netlist=None):
     """{(cell or 'probe', device): card and instance values} at one configuration."""
-    if not config.startup_text:
-        raise SolverError(f"{config.name} names no ngspice start-up file")
-    store = store or cache_module.Cache()
     text, wanted = card_deck(config, names, probes, netlist)
-    expanded = cache_module.expand(text)
-    key = cache_module.key(f"* .spiceinit\n{config.startup_text}\n{expanded}",
-                           cache_module.ngspice_version())
-    stored = store.get(key)
-    if stored is None:
-        output, code, origin = devices.single_run(config, text, run_dir)
+
+    def read(output, origin, expanded):
         found = parse_cards(output, wanted, origin)
-        if code != 0:
-            raise SolverError(f"{origin}: ngspice exited with {code}")
-        stored = {f"{owner}\t{name}": values for (owner, name), values in found.items()}
-        stored["scale"] = devices.library_scale(expanded)
-        store.put(key, stored)
-    scale = stored["scale"]
-    return {(owner, name): dict(stored[f"{owner}\t{name}"], scale=scale)
+        return dict({f"{owner}\t{name}": values for (owner, name), values in found.items()},
+                    scale=devices.library_scale(expanded))
+
+    stored = devices.cached_run(config, text, run_dir, store, read, SolverError)
+    return {(owner, name): dict(stored[f"{owner}\t{name}"], scale=stored["scale"])
             for owner, name in wanted}
 
 

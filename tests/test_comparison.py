@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from egcapwatch import cli, comparison, config as config_module, kit, solver
+from egcapwatch import arcs, cli, comparison, config as config_module, kit, solver
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff-typical"
@@ -68,7 +68,7 @@ def test_a_side_input_stays_at_its_level(load_config):
 
 @pytest.mark.parametrize("rail", [0.0, 1.8])
 def test_a_stage_level_just_past_the_settling_share_fails(rail):
-    share = comparison.SETTLE_FRACTION * 1.8
+    share = arcs.SETTLE_FRACTION * 1.8
     inward = -1 if rail else 1
     comparison.check_level("node", rail + inward * 0.99 * share, rail, 1.8)
     with pytest.raises(solver.SolverError, match="node at .* has not settled"):
