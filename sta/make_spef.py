@@ -1,33 +1,154 @@
 #!/usr/bin/env python3
-# Chain wire parasitics
+# Chain netlist and wire parasitics
 
 import argparse
+import sys
+from collections import namedtuple
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 FOLDER = Path(__file__).resolve().parent
+VERILOG = FOLDER / "chain.v"
 SPEF = FOLDER / "chain.spef"
+PENDING = FOLDER.parent / "signoff" / "pending"
 DESIGN = "chain"
+PREFIX = "sky130_fd_sc_hd__"
+LIBRARY_PREFIX = "egcapwatch__"
 
-# Driver and loads of every internal net, as instance:pin and cell
-NETS = {
-    "n1": (("iso", "X", "lpflow_inputiso1p_1"), [("isobuf", "A", "lpflow_isobufsrc_4")]),
-    "n2": (("isobuf", "X", "lpflow_isobufsrc_4"), [("buffer", "A", "lpflow_clkbufkapwr_2")]),
-    "n3": (("buffer", "X", "lpflow_clkbufkapwr_2"), [("inverter", "A", "lpflow_clkinvkapwr_8")]),
-    "n4": (("inverter", "Y", "lpflow_clkinvkapwr_8"),
-           [("shifter", "A", "lpflow_lsbuf_lh_isowell_tap_1")]),
-    "n5": (("shifter", "X", "lpflow_lsbuf_lh_isowell_tap_1"),
-           [("latch", "D", "lpflow_inputisolatch_1")]),
+Stage = namedtuple("Stage", "instance cell driven ties output net wire_ff")
+
+# Stages in path order, each with the net that it drives and that net's lumped wire
+# capacitance in fF. The last stage held by a library drives the port out, with its own wire.
+STAGES = (
+    Stage("iso", "lpflow_inputiso1p_1", "A", {"SLEEP": "1'b0"}, "X", "n1", 2.0),
+    Stage("isobuf", "lpflow_isobufsrc_4", "A", {"SLEEP": "1'b0"}, "X", "n2", 3.5),
+    Stage("buffer", "lpflow_clkbufkapwr_2", "A", {}, "X", "n3", 6.0),
+    Stage("inverter", "lpflow_clkinvkapwr_8", "A", {}, "Y", "n4", 4.5),
+    Stage("shifter", "lpflow_lsbuf_lh_isowell_tap_1", "A", {}, "X", "n5", 2.5),
+    Stage("latch", "lpflow_inputisolatch_1", "D", {"SLEEP_B": "1'b1"}, "Q", "out", None),
+)
+
+# Lumped wire capacitance of every internal net of the full chain in fF
+WIRE_FF = {stage.net: stage.wire_ff for stage in STAGES if stage.wire_ff is not None}
+
+# Notes written into the netlist above the instances, while the stage is held
+NOTES = {
+    "latch": ("The latch is placed last. OpenSTA takes a latch's output slew from its",
+              "enable arc, which the tied SLEEP_B disables. With the latch inside the",
+              "chain, the cell after it was given a zero slew and a zero delay."),
 }
-
-# Lumped wire capacitance of every internal net in fF
-WIRE_FF = {"n1": 2.0, "n2": 3.5, "n3": 6.0, "n4": 4.5, "n5": 2.5}
 
 # Join every load to its driver by this resistance in ohms, because OpenSTA counts a load
 # pin without a resistor as unannotated and drops the net's capacitance
 JOIN_OHMS = 1.0
 
+COUNTS = ("no", "one", "two", "three", "four", "five", "six")
 
-def spef_text():
+
+class ChainError(Exception):
+    pass
+
+
+# Library and pending list
+
+def library_cells(path):
+    """Configuration name and cell names of a written library."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: no such library")
+    library = parse_liberty(path.read_text())
+    name = str(library.args[0]).strip('"') if library.args else ""
+    if not name.startswith(LIBRARY_PREFIX) or name == LIBRARY_PREFIX:
+        raise ChainError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}CONFIG")
+    cells = {str(cell.args[0]).strip('"') for cell in library.get_groups("cell")}
+    if not cells:
+        raise ChainError(f"{path}: no cell group")
+    return name[len(LIBRARY_PREFIX):], cells
+
+
+def pending_keys(text, source="signoff/pending"):
+    """Keys of the pending list, every row with a reason."""
+    keys = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2 or line[0].isspace():
+            raise ChainError(f"{source} line {number} is not a key and a reason: {line!r}")
+        keys.add(fields[0])
+    return keys
+
+
+def pending_key(cell, config_name):
+    return f"egcapwatch:liberty:{cell}/{config_name}/present"
+
+
+def held_stages(cells, config_name, pending_text, source="signoff/pending"):
+    """Stages whose cell the library holds, and the left-out ones with their pending rows.
+
+    A left-out cell without its row on the pending list fails, naming the row.
+    """
+    keys = pending_keys(pending_text, source)
+    held, left_out, unlisted = [], [], []
+    for stage in STAGES:
+        cell = PREFIX + stage.cell
+        if cell in cells:
+            held.append(stage)
+            continue
+        key = pending_key(cell, config_name)
+        if key in keys:
+            left_out.append((stage, key))
+        else:
+            unlisted.append(f"{cell} is not in the {config_name} library and {source}"
+                            f" has no row {key}")
+    if unlisted:
+        raise ChainError("\n".join(unlisted))
+    if not held:
+        raise ChainError(f"the {config_name} library holds no cell of the chain")
+    return held, left_out
+
+
+# Chain text
+
+def joined(stages):
+    """(stage, input net, output net) of the held stages, the last one driving out."""
+    if not stages:
+        raise ChainError("the chain has no stage")
+    found = []
+    source = "in"
+    for index, stage in enumerate(stages):
+        net = "out" if index == len(stages) - 1 else stage.net
+        found.append((stage, source, net))
+        source = net
+    return found
+
+
+def verilog_text(stages=STAGES):
+    chain = joined(stages)
+    lines = [f"// Timed path through the {COUNTS[len(chain)]} written cells",
+             "// Generated by sta/make_spef.py from its stage table",
+             "",
+             "module chain (in, out);",
+             "  input in;",
+             "  output out;",
+             ""]
+    internal = [net for _, _, net in chain if net != "out"]
+    if internal:
+        lines += [f"  wire {', '.join(internal)};", ""]
+    for stage, _, _ in chain:
+        if stage.instance in NOTES:
+            lines += [f"  // {line}" for line in NOTES[stage.instance]] + [""]
+    for stage, source, net in chain:
+        pins = [f".{stage.driven}({source})"]
+        pins += [f".{pin}({value})" for pin, value in stage.ties.items()]
+        pins.append(f".{stage.output}({net})")
+        lines.append(f"  {PREFIX}{stage.cell} {stage.instance} ({', '.join(pins)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def spef_text(stages=STAGES):
     lines = ['*SPEF "IEEE 1481-1998"',
              f'*DESIGN "{DESIGN}"',
              '*DATE "not recorded"',
@@ -45,32 +166,74 @@ def spef_text():
              "",
              "// Generated by sta/make_spef.py, one lumped capacitance a net at the driver pin",
              ""]
-    prefix = "sky130_fd_sc_hd__"
-    for net, ((driver, driver_pin, driver_cell), loads) in NETS.items():
-        capacitance = WIRE_FF[net]
+    chain = joined(stages)
+    for index, (stage, _, net) in enumerate(chain):
+        if stage.wire_ff is None:
+            continue
+        driver = f"{stage.instance}:{stage.output}"
+        if net == "out":
+            load, connection = "out", "*P out O"
+        else:
+            following = chain[index + 1][0]
+            load = f"{following.instance}:{following.driven}"
+            connection = f"*I {load} I *D {PREFIX}{following.cell}"
+        capacitance = stage.wire_ff
         lines += [f"*D_NET {net} {capacitance:g}", "*CONN",
-                  f"*I {driver}:{driver_pin} O *D {prefix}{driver_cell}"]
-        lines += [f"*I {name}:{pin} I *D {prefix}{cell}" for name, pin, cell in loads]
-        lines += ["*CAP", f"1 {driver}:{driver_pin} {capacitance:g}", "*RES"]
-        lines += [f"{index} {driver}:{driver_pin} {name}:{pin} {JOIN_OHMS:g}"
-                  for index, (name, pin, _) in enumerate(loads, 1)]
-        lines += ["*END", ""]
+                  f"*I {driver} O *D {PREFIX}{stage.cell}", connection,
+                  "*CAP", f"1 {driver} {capacitance:g}",
+                  "*RES", f"1 {driver} {load} {JOIN_OHMS:g}",
+                  "*END", ""]
     return "\n".join(lines)
 
 
+def write_chain(liberty, pending_text, folder, source="signoff/pending"):
+    """Write chain.v and chain.spef for the stages that a library holds; return their paths."""
+    config_name, cells = library_cells(liberty)
+    held, left_out = held_stages(cells, config_name, pending_text, source)
+    for stage, key in left_out:
+        print(f"{config_name}: {PREFIX}{stage.cell} is left out ({key}), stage {stage.instance}"
+              " dropped")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog, spef = folder / "chain.v", folder / "chain.spef"
+    verilog.write_text(verilog_text(held))
+    spef.write_text(spef_text(held))
+    print(f"{config_name}: wrote {verilog} and {spef} with {len(held)} stages")
+    return verilog, spef
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the chain's SPEF")
+    parser = argparse.ArgumentParser(description="write the chain's netlist and SPEF")
     parser.add_argument("--check", action="store_true",
-                        help="compare with the committed SPEF instead of writing it")
+                        help="compare with the committed files instead of writing them")
+    parser.add_argument("--liberty", type=Path,
+                        help="write the chain for the cells that this library holds")
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help="pending list that excuses a left-out cell")
+    parser.add_argument("--out", type=Path, help="folder for the chain of --liberty")
     args = parser.parse_args(argv)
-    text = spef_text()
-    if args.check:
-        if not SPEF.is_file() or SPEF.read_text() != text:
-            raise SystemExit(f"{SPEF} differs from its generator: run python3 sta/make_spef.py")
-        print(f"{SPEF} is current")
+
+    # Write the chain of one library
+    if args.liberty or args.out:
+        if not (args.liberty and args.out) or args.check:
+            parser.error("--liberty and --out go together, without --check")
+        try:
+            if not args.pending.is_file():
+                raise ChainError(f"{args.pending}: no pending list")
+            write_chain(args.liberty, args.pending.read_text(), args.out, str(args.pending))
+        except ChainError as error:
+            sys.exit(f"make_spef.py: {error}")
         return
-    SPEF.write_text(text)
-    print(f"wrote {SPEF}")
+
+    # Check or write the committed full chain
+    for path, text in ((VERILOG, verilog_text()), (SPEF, spef_text())):
+        if args.check:
+            if not path.is_file() or path.read_text() != text:
+                sys.exit(f"{path} differs from its generator: run python3 sta/make_spef.py")
+            print(f"{path} is current")
+        else:
+            path.write_text(text)
+            print(f"wrote {path}")
 
 
 if __name__ == "__main__":

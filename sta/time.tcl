@@ -8,6 +8,13 @@ proc require {name} {
   return $::env($name)
 }
 
+proc optional {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} {
+    return $::env($name)
+  }
+  return $default
+}
+
 proc step {name} {
   puts "@step $name"
 }
@@ -16,6 +23,8 @@ set folder [file dirname [file normalize [info script]]]
 set liberty [require CHAIN_LIBERTY]
 set sdf [require CHAIN_SDF]
 set annotation [require CHAIN_READ]
+set verilog [optional CHAIN_VERILOG [file join $folder chain.v]]
+set spef [optional CHAIN_SPEF [file join $folder chain.spef]]
 if {$annotation ne "spef" && $annotation ne "sdf"} {
   puts "Error: CHAIN_READ must be spef or sdf, not $annotation"
   exit 1
@@ -25,7 +34,7 @@ if {$annotation ne "spef" && $annotation ne "sdf"} {
 step read_liberty
 read_liberty $liberty
 step read_verilog
-read_verilog [file join $folder chain.v]
+read_verilog $verilog
 step link_design
 link_design chain
 step constraints
@@ -34,7 +43,7 @@ read_sdc [file join $folder chain.sdc]
 # Annotate the wires, or the delays written by an earlier run
 if {$annotation eq "spef"} {
   step read_spef
-  read_spef [file join $folder chain.spef]
+  read_spef $spef
   report_parasitic_annotation -report_unannotated
   step report_net
   foreach net [get_nets *] {

@@ -11,8 +11,12 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from left_out import (LATCH, library_without, liberty_key, pending_with, pending_without,
+                      without_cell)
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "synth" / "map.tcl"
+PENDING = ROOT / "signoff" / "pending"
 NETLIST = "isolation_sample.json"
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 YOSYS_TIMEOUT_S = 300
@@ -80,17 +84,24 @@ def mapping_problems(netlist, library):
     return problems
 
 
-def run_mapping(library, out_dir):
-    """Run synth/map.tcl on one library; return the exit code and the log."""
+def run_mapping(library, out_dir, pending=PENDING):
+    """Run synth/map.tcl on one library; return the exit code and the log.
+
+    pending is the pending list's text, or a Path to the list.
+    """
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys is not on PATH")
+    if isinstance(pending, str):
+        text, pending = pending, Path(out_dir) / "pending"
+        pending.write_text(text)
 
     # Give Yosys a short private TMPDIR, because abc can hang under a long one and
     # the Liberty-to-SCL cache that Yosys keeps there is keyed on path and mtime only.
     with tempfile.TemporaryDirectory(prefix="yosys-", dir="/tmp") as scratch:
         environment = dict(os.environ, TMPDIR=scratch, TERM="xterm",
-                           MAP_LIBERTY=str(library), MAP_OUT=str(out_dir))
+                           MAP_LIBERTY=str(library), MAP_OUT=str(out_dir),
+                           MAP_PENDING=str(pending))
         try:
             run = subprocess.run([yosys, "-Q", "-c", str(SCRIPT)], cwd=out_dir, env=environment,
                                  capture_output=True, text=True, timeout=YOSYS_TIMEOUT_S)
@@ -197,3 +208,111 @@ def test_sample_maps_onto_written_library(config_name, tmp_path):
     unused = sorted(set(library_cells(library)) - set(counts))
     print(f"  not used: {', '.join(unused) if unused else 'none'}")
     assert mapping_problems(netlist, library) == []
+
+
+# Left-out cells
+
+OUTPUTS = {"data_n", "side_buffered", "clamped_low", "clamped_high", "held"}
+LATCH_KEY = liberty_key(LATCH, "signoff-typical")
+
+
+def output_ports(netlist):
+    module = netlist["modules"]["isolation_sample"]
+    return {port for port, body in module["ports"].items() if body["direction"] == "output"}
+
+
+def test_library_copy_drops_the_cell_and_its_templates(tmp_path):
+    library = library_without("signoff-typical", tmp_path)
+    cells = library_cells(library)
+    text = library.read_text()
+    print(f"{library.name}: {len(cells)} cells")
+    assert LATCH not in cells and len(cells) == 5
+    for template in ("constraint_9_0_1", "vio_10_10_1", "vio_10_11_1"):
+        assert template not in text
+    assert "lu_table_template (delay_template_7x7)" in text
+    with pytest.raises(ValueError, match="no cell group"):
+        without_cell(text, LATCH)
+    with pytest.raises(ValueError, match="unbalanced"):
+        without_cell(text[:text.index(f'cell ("{INVERTER}")') + 200], INVERTER)
+
+
+# Outputs dropped with each left-out cell, the inverter's because abc needs one
+DROPPED = {
+    LATCH: {"held"},
+    INVERTER: {"data_n", "clamped_low", "clamped_high"},
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_2": {"side_buffered"},
+}
+
+
+@pytest.mark.parametrize("cell", DROPPED)
+def test_sample_maps_without_a_listed_cell(cell, tmp_path):
+    library = library_without("signoff-typical", tmp_path, cell)
+    key = liberty_key(cell, "signoff-typical")
+    pending = pending_with(pending_without(PENDING.read_text(), key), key)
+    out_dir = tmp_path / "map"
+    out_dir.mkdir()
+
+    # Map with the cell's row on the list
+    print(f"mapping onto {library.name} with {key} listed")
+    status, log = run_mapping(library, out_dir, pending)
+    assert status == 0, f"yosys exited with {status}:\n{log[-4000:]}"
+    for output in DROPPED[cell]:
+        assert f"Left out: {cell} ({key}), output {output} dropped" in log
+
+    # Judge the mapped netlist without the dropped outputs
+    netlist = json.loads((out_dir / NETLIST).read_text())
+    counts = cell_counts(netlist)
+    for kind, count in sorted(counts.items()):
+        print(f"  {count} x {kind}")
+    assert output_ports(netlist) == OUTPUTS - DROPPED[cell]
+    assert cell not in counts and sum(counts.values()) == 5 - len(DROPPED[cell])
+    assert mapping_problems(netlist, library) == []
+
+
+# Rows just past the latch's own row
+UNLISTED = {
+    "no-row": None,
+    "other-config": liberty_key(LATCH, "slow-hot"),
+    "other-suffix": LATCH_KEY.replace("/present", "/absent"),
+    "other-cell": liberty_key(OR_GATE, "signoff-typical"),
+    "commented": "#" + LATCH_KEY,
+}
+
+
+@pytest.mark.parametrize("case", UNLISTED)
+def test_left_out_latch_without_its_row_fails(case, tmp_path):
+    library = library_without("signoff-typical", tmp_path)
+    pending = pending_without(PENDING.read_text(), LATCH_KEY)
+    if UNLISTED[case]:
+        pending = pending_with(pending, UNLISTED[case])
+    out_dir = tmp_path / "map"
+    out_dir.mkdir()
+    print(f"mapping onto {library.name}, pending list with {case}")
+    status, log = run_mapping(library, out_dir, pending)
+    print(log.strip().splitlines()[-1] if log.strip() else "no log")
+    assert status != 0
+    assert f"has no row {LATCH_KEY}" in log
+    assert not (out_dir / NETLIST).exists()
+
+
+def test_garbled_or_missing_pending_list_fails(tmp_path):
+    library = library_without("signoff-typical", tmp_path)
+    for name, pending, expected in (
+            ("garbled", pending_with(PENDING.read_text()) + LATCH_KEY + "\n",
+             "is not a key and a reason"),
+            ("missing", tmp_path / "nokit" / "pending", "no pending list")):
+        out_dir = tmp_path / name
+        out_dir.mkdir()
+        print(f"mapping with a {name} pending list")
+        status, log = run_mapping(library, out_dir, pending)
+        assert status != 0 and expected in log, log[-2000:]
+
+
+def test_library_without_its_configuration_fails(tmp_path):
+    source = ROOT / "liberty" / "signoff-typical" / "egcapwatch__signoff-typical.lib"
+    library = tmp_path / "nokit.lib"
+    library.write_text(source.read_text().replace('library ("egcapwatch__signoff-typical")',
+                                                  'library ("nokit")', 1))
+    print(f"mapping onto {library.name}, a library named nokit")
+    status, log = run_mapping(library, tmp_path)
+    assert status != 0 and "is not named egcapwatch__CONFIG" in log, log[-2000:]

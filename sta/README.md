@@ -1,9 +1,10 @@
 # Timed path
 
-The chain in `chain.v` passes through every cell of the written library. OpenSTA
+The chain in `chain.v` passes through the six cells of the written library. OpenSTA
 times it from the committed Liberty of each configuration, and
 `tests/test_timed_paths.py` holds the path delay against the same chain simulated
-with ngspice on the kit's transistor netlists.
+with ngspice on the kit's transistor netlists. The stages below are the stage
+table of `make_spef.py`, which writes both `chain.v` and `chain.spef`.
 
 | instance | cell (sky130_fd_sc_hd__) | arc | tied input | drives | wire (fF) |
 |---|---|---|---|---|---|
@@ -28,21 +29,57 @@ the same SPEF, so both sides carry the same capacitors and resistors.
 
 ## Running
 
-You write the SPEF again after a change of `make_spef.py`:
+You write the netlist and the SPEF again after a change of `make_spef.py`, and
+`--check` compares the committed files with the table:
 
     python3 sta/make_spef.py
 
 `time.tcl` takes the library, the SDF file and the annotation from the
 environment. With `CHAIN_READ=spef` it reads the SPEF, reports the path for a
 rising and a falling input and writes the SDF. With `CHAIN_READ=sdf` it reads
-that SDF instead and reports again.
+that SDF instead and reports again. `CHAIN_VERILOG` and `CHAIN_SPEF` name another
+netlist and SPEF, and default to `sta/chain.v` and `sta/chain.spef`.
 
     CHAIN_LIBERTY=liberty/slow-hot/egcapwatch__slow-hot.lib CHAIN_SDF=chain.sdf \
       CHAIN_READ=spef sta -no_init -no_splash -exit sta/time.tcl
 
-`python3 -m pytest tests/test_timed_paths.py` runs both OpenSTA steps and the
-ngspice chain at every configuration. A path delay more than 10% from the ngspice
-delay fails, as does any OpenSTA line that carries a warning or an error.
+`python3 -m pytest tests/test_timed_paths.py` writes the chain for each library,
+runs both OpenSTA steps on it and simulates it with ngspice, at every
+configuration. A path delay more than 10% from the ngspice delay fails, as does
+any OpenSTA line that carries a warning or an error. The tests fail when
+`chain.v` or `chain.spef` differs from the table.
+
+## Left-out cells
+
+A cell whose model misses is left out of its written library and stands on
+`signoff/pending` as the row `egcapwatch:liberty:CELL/CONFIG/present`. You write
+the chain of such a library into a folder of its own:
+
+    python3 sta/make_spef.py --liberty liberty/slow-hot/egcapwatch__slow-hot.lib \
+      --out build/chain/slow-hot
+
+The configuration is taken from the library's name (`egcapwatch__CONFIG`). The
+stage of every cell that the library does not hold is dropped, and its input net
+drives the next stage directly with the wire of the stage before. When the last
+stage is dropped, that net becomes `out`, so with the latch left out the shifter
+drives `out` through 2.5 fF. A left-out cell without its row stops the script
+with a message that names the missing row, and `--pending` reads another list.
+You then time the written files with `CHAIN_VERILOG` and `CHAIN_SPEF`. While the
+library holds all six cells, the written files equal `chain.v` and `chain.spef`.
+
+`synth/map.tcl` handles the sample design in the same way. Every output of
+`synth/isolation_sample.sv` needs the cells listed at the top of the script (the
+latch for `held`, for example), and the output of a left-out cell is dropped
+before synthesis when its row stands on the list. abc stops on a library without
+an inverter, so a left-out clkinvkapwr_8 drops every output that abc maps.
+`MAP_PENDING` names another list than `signoff/pending`.
+
+`tests/test_timed_paths.py` and `tests/test_mapping.py` remove the latch from a
+copy of the signoff-typical library, together with the templates that only the
+latch used, and hand each check the pending text with and without the latch's
+row. With the row, the five-cell chain must pass every check above, with ngspice
+at signoff-typical only, and the sample must map without `held`. Without it, or
+with the row of another configuration or cell, both must fail.
 
 ## Results
 
@@ -52,12 +89,20 @@ output.
 
 | configuration | input | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
-| signoff-typical | rise | 0.7846 | 0.8029 | -2.28% |
-| signoff-typical | fall | 0.8046 | 0.7984 | +0.77% |
-| slow-hot | rise | 1.2220 | 1.2511 | -2.33% |
+| signoff-typical | rise | 0.7862 | 0.8029 | -2.08% |
+| signoff-typical | fall | 0.8047 | 0.7984 | +0.79% |
+| slow-hot | rise | 1.2252 | 1.2511 | -2.07% |
 | slow-hot | fall | 1.2780 | 1.2686 | +0.74% |
-| fast-cold | rise | 0.5778 | 0.5908 | -2.19% |
+| fast-cold | rise | 0.5786 | 0.5908 | -2.06% |
 | fast-cold | fall | 0.6010 | 0.5956 | +0.91% |
+
+The five-cell chain of the signoff-typical copy without the latch gives these
+figures.
+
+| configuration | input | OpenSTA (ns) | ngspice (ns) | error |
+|---|---|---|---|---|
+| signoff-typical | rise | 0.5341 | 0.5478 | -2.50% |
+| signoff-typical | fall | 0.6941 | 0.6845 | +1.40% |
 
 The SDF read back gives the same arrival at `out`, to the four digits reported,
 at every configuration.
