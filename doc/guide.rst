@@ -327,13 +327,24 @@ a failed run.
    * - constraint
      - a probe passes when
    * - ``setup_falling``
-     - Q captured D, with a D to Q delay at most 1.1 times that of D far ahead
+     - Q captured D, and the time from D's 50% crossing to Q's last crossing of
+       its far slew threshold is at most 1.1 times that of D far ahead
    * - ``hold_falling``
      - Q kept its captured level at the sample and never left it by more than
        20% of VPWR from the closing ramp to the sample
    * - ``min_pulse_width``
-     - a full-swing SLEEP_B pulse of that width (50% to 50%) let Q capture D with
-       the delay degraded by at most 10%
+     - a full-swing SLEEP_B pulse of that width (50% to 50%) let Q capture D, and
+       the time from SLEEP_B's rising 50% crossing to Q's last crossing of its
+       far slew threshold is at most 1.1 times that of a wide pulse
+
+The far slew threshold is the library's upper slew threshold for Q rising and its
+lower one for Q falling (80% and 20% of VPWR). Q's 50% crossing does not show that
+the latch has resolved. At signoff-typical, setup with D rising at 0.01 ns on both
+pins, the 50% judge wrote 4.88 ps, where Q took 156.5 ps from 20% to 80% against
+20.7 ps with D far ahead and reached its far rail 233.2 ps after D against
+99.6 ps. At slow-hot a probe of setup with D falling crossed 50%, fell back to
+0.556 V and only then fell through. The last crossing is taken, so a Q that
+passes its far threshold and falls back is judged where it finally settles.
 
 The bracket spans the input ramp of the slowest breakpoint on either side of the
 closing edge (16.7 ns at slow-hot, whose breakpoints reach 5.0 ns, and 5 ns at
@@ -460,6 +471,17 @@ constraint runs to two an entry (four a pulse entry). The ends are not probed ag
 of a picosecond of the boundary an end can read the other way from one session to
 the next (slow-hot ``setup_fall_2_0``, whose pass and fail alternate there), and
 the key already holds the brackets to the decks that found them.
+
+The constraint deck key is the SHA-256 of the deck of every capture kind and edge
+at four pairs of slews, each pulse at exactly its narrowest full-swing width (the
+shape with no flat top that a floored entry takes) and 0.1 ns wider, of every
+constant that a search or its judge reads, and of the source text of every
+function and class that builds, judges or searches a probe or refines the
+breakpoints (``constraints.key_code``). A change of the judge's logic with no
+constant touched therefore asks for ``make refine``. Two states stop a run of
+``make libs`` with the entry named and ``make refine`` asked for: an entry committed
+at its floor (the narrowest full-swing pulse) whose floor no longer passes, and a
+value whose final interval is wider than that of its full search.
 
 Liberty
 -------
@@ -625,7 +647,8 @@ Checks
    * - halving the constraint step at slow-hot's largest slews
      - a tenth of the tolerance
      - ``tests/test_latch.py``
-   * - constraint deck key against every capture, waveform and constant
+   * - constraint deck key against every capture, waveform, constant and the
+       source of the search and judge
      - a new key for each change
      - ``tests/test_latch.py``
    * - whole timed paths, OpenSTA against a transistor-level chain
@@ -657,13 +680,23 @@ Each point is probed at the value plus and minus max(5% of the value, 2 ps), and
 the late end (more setup, more hold, a wider pulse) must pass while the early end
 must fail. Every probe is its own latch instance with its own sources, and its
 ``.measure`` lines state the pass criterion: Q within 2% of the swing of its rail
-at the sample, a D-to-Q delay (setup) or SLEEP_B-to-Q delay (pulse) at most 1.1
-times the reference's, and for hold no departure of Q from its level beyond 20% of
-the swing. A comparison node holds Q's threshold until the sample and then leaves
-past the far rail, so every crossing measure exists even where Q does not switch.
-The test recomputes each pass measure from the raw ones, runs the three decks side
-by side and holds the committed decks equal to their generator's output. An early
-pulse end below the narrowest full-swing pulse fails by definition and is not run.
+at the sample, a time from D's 50% crossing (setup) or SLEEP_B's rising 50%
+crossing (pulse) to Q's last crossing of its far slew threshold at most 1.1 times
+the reference's, and for hold no departure of Q from its level beyond 20% of the
+swing. The generator reads the far slew thresholds from the kit's header and
+refuses a written library that states others. A mark node holds Q's far threshold
+until the sample and then leaves past the far rail, so the last crossing exists
+even where Q does not switch. Before a deck runs, the test checks every mark
+against the header and every far-threshold measure for its last crossing. It
+recomputes each pass measure from the raw ones, runs the three decks side by side
+and holds the committed decks equal to their generator's output. An early pulse
+end below the narrowest full-swing pulse fails by definition and is not run.
+
+Run ``python3 tests/cases/constraints/generate.py`` after every change of a written
+library to write the decks again. At signoff-typical, setup with D rising at
+0.01 ns on both pins, ``test_signoff_typical_setup_rise_at_the_first_slews``
+states the outcome of that point by name. It shares the deck's run with the test
+of every point.
 
 The invariants follow the specification. The Miller-free sum of equation 4 of
 "Capacitance analysis and time estimation of a CMOS inverter" (section A) is taken
@@ -877,13 +910,18 @@ library, writes an SDF and reads it back, and ``tests/test_timed_paths.py`` hold
 both launch edges within 10% of the same chain simulated with ngspice, and every
 OpenSTA step free of warnings. The latch stands last, because OpenSTA takes a
 latch's output slew from its enable arc, which the tied SLEEP_B disables, and the
-next cell then reads a zero slew.
+next cell then reads a zero slew. The tests write the chain for each library from
+the stage table of ``sta/make_spef.py``. A cell that the library does not hold has
+its stage dropped when its row ``egcapwatch:liberty:CELL/CONFIG/present`` stands on
+``signoff/pending``, and fails the tests otherwise (``sta/README.md``).
 
 ``synth/isolation_sample.sv`` is mapped by Yosys with each written library
 (``synth/map.tcl``), and ``tests/test_mapping.py`` fails unless every instance is
 a cell of that library. abc places iso1p, isobufsrc_4 and clkinvkapwr_8,
 ``dfflibmap`` maps the latch and ``insbuf`` places clkbufkapwr_2. The level
-shifter is never placed, because it belongs at a supply crossing.
+shifter is never placed, because it belongs at a supply crossing. The output of a
+cell that the library does not hold is dropped under the same rule as a stage of
+the chain.
 
 Planted faults
 --------------

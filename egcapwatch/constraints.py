@@ -1,6 +1,7 @@
 # Latch constraints
 
 from bisect import bisect_left
+import inspect
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -70,9 +71,14 @@ def captured(level, rail, swing):
 
 
 def delay_passes(values, start, rail, reference, swing):
-    """Q took the data's level and its delay from start grew by at most the degradation."""
-    level, cross = measured(values, ("level", "cross"))
-    return captured(level, rail, swing) and cross - start <= DEGRADATION * reference
+    """Q took the data's level and reached its far slew threshold from start within the
+    degradation of the reference's time.
+
+    Q's 50% crossing is not enough: near the setup boundary Q crosses 50%, hangs or
+    falls back, and resolves hundreds of picoseconds later.
+    """
+    level, far = measured(values, ("level", "far"))
+    return captured(level, rail, swing) and far - start <= DEGRADATION * reference
 
 
 def departure(values, level):
@@ -145,7 +151,7 @@ class Bench:
             "subckts": [cells.subckt_text(cell["name"], netlist)],
             "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
             "swing": f"{self.swing_in:.6g}", "data_swing": f"{self.swing_data:.6g}",
-            "mark": f"{self.threshold('rise'):.6g}", "ports": " ".join(nodes),
+            "mark": f"{self.far('rise'):.6g}", "ports": " ".join(nodes),
         }
 
     def share(self, edge):
@@ -154,12 +160,14 @@ class Bench:
             return self.header["input_threshold_pct_rise"] / 100
         return 1 - self.header["input_threshold_pct_fall"] / 100
 
-    def threshold(self, edge):
-        return self.swing_out * self.header[f"output_threshold_pct_{edge}"] / 100
+    def far(self, edge):
+        """Q's far slew threshold of an edge in V: the upper one rising, the lower falling."""
+        side = "upper" if edge == "rise" else "lower"
+        return self.swing_out * self.header[f"slew_{side}_threshold_pct_{edge}"] / 100
 
     def mark(self, edge, sample):
-        """Output threshold until the sample, then past the far rail of Q's expected edge."""
-        level = self.threshold(edge)
+        """Far slew threshold until the sample, then past the far rail of Q's expected edge."""
+        level = self.far(edge)
         beyond = -self.swing_out / 2 if edge == "rise" else 1.5 * self.swing_out
         return (0, level, sample, level, sample + MARK_RAMP, beyond)
 
@@ -192,7 +200,7 @@ class Bench:
         measures = [("level", f"find v(out) at={sample:.9g}")]
         if kind == SETUP:
             rail = self.swing_out if edge == "rise" else 0.0
-            measures.append(("cross", f"when v(out)=v(mark) {edge}=1 td={data_start:.9g}"))
+            measures.append(("far", f"when v(out)=v(mark) {edge}=last td={data_start:.9g}"))
         else:
             rail = 0.0 if edge == "rise" else self.swing_out
             window = f"from={close_start:.9g} to={sample:.9g}"
@@ -226,9 +234,12 @@ class Bench:
         data_start = close_end + SETTLE
         data_end = data_start + ramp
         begin = data_end + SETTLE
-        fall = max(begin + width + ramp * (2 * share - 1), begin + ramp)
+        # Give the pulse a flat top only where it is wider than the narrowest, so that
+        # rounding never adds a top of 1e-24 s to a floored pulse
+        flat = width > self.narrowest(ramp) * (1 + 1e-9)
+        fall = begin + width + ramp * (2 * share - 1) if flat else begin + ramp
         shape = (begin, 0, begin + ramp, self.swing_in)
-        if fall > begin + ramp:
+        if flat:
             shape += (fall, self.swing_in)
         shape += (fall + ramp, 0)
         sample = fall + ramp + SETTLE
@@ -238,7 +249,7 @@ class Bench:
         enable = (0, self.swing_in, arcs.FIRST, self.swing_in, close_end, 0) + shape
         data = (0, first, data_start, first, data_end, last)
         measures = [("level", f"find v(out) at={sample:.9g}"),
-                    ("cross", f"when v(out)=v(mark) {edge}=1 td={begin:.9g}")]
+                    ("far", f"when v(out)=v(mark) {edge}=last td={begin:.9g}")]
         rail = self.swing_out if edge == "rise" else 0.0
         mark = self.mark(edge, sample)
         point = self.point(ident, enable, data, mark, stop, measures, ramp)
@@ -266,6 +277,7 @@ class Search:
     runs: int = 0
     floored: bool = False
     narrowed: bool = False
+    committed_floor: bool = False
     history: list = field(default_factory=list)
 
     @property
@@ -378,8 +390,8 @@ def reference_of(bench, search, capture, values):
             raise ConstraintError(f"{where}: Q leaves its level by more than"
                                   f" {GLITCH_SHARE:.0%} of the supply")
         return level
-    cross, = measured(values, ("cross",))
-    delay = cross - capture.start
+    far, = measured(values, ("far",))
+    delay = far - capture.start
     if delay <= 0:
         raise ConstraintError(f"{where}: delay {delay * 1e9:.4g} ns is not positive")
     return delay
@@ -409,16 +421,22 @@ KEY_MARGIN = 0.1
 
 
 def key_captures(bench):
-    """A capture of every kind and edge at each of KEY_SLEWS."""
+    """A capture of every kind and edge at each of KEY_SLEWS.
+
+    Pulses are rendered at exactly the narrowest full-swing width, the shape with no
+    flat top that every floored entry takes, and wider by KEY_MARGIN.
+    """
     found = []
     for related, constrained in KEY_SLEWS:
         for kind in (SETUP, HOLD):
             for edge in ("rise", "fall"):
                 found.append(bench.closing(f"key_{SHORT[kind]}_{edge}", kind, KEY_MARGIN * 1e-9,
                                            related * 1e-9, constrained * 1e-9, edge))
-        width = bench.narrowest(related * 1e-9 * bench.ramp_per_slew) + KEY_MARGIN * 1e-9
-        for edge in ("rise", "fall"):
-            found.append(bench.pulse(f"key_pulse_{edge}", width, related * 1e-9, edge))
+        narrowest = bench.narrowest(related * 1e-9 * bench.ramp_per_slew)
+        for label, width in (("narrowest", narrowest), ("wide", narrowest + KEY_MARGIN * 1e-9)):
+            for edge in ("rise", "fall"):
+                found.append(bench.pulse(f"key_pulse_{label}_{edge}", width, related * 1e-9,
+                                         edge))
     return found
 
 
@@ -437,16 +455,37 @@ def key_rules(config):
     return " ".join(f"{name}={value!r}" for name, value in rules.items())
 
 
+def key_code():
+    """Every function and class that builds, judges or searches a constraint probe, or
+    refines the breakpoints that the searches run on."""
+    return (
+        step_for, halvings, measured, captured, delay_passes, departure, hold_passes,
+        edge_times, Capture, Bench, Search, kit_constraints, regridded, half_bracket, plan,
+        captures, reference_of, passes, run_batch, rewound, brackets, search_key, narrow,
+        searched, opening_margins, constraints, results, constraint_probes, table_value,
+        grid_keys, grid_values, check_points, probe_margins, band, constraint_probe_bands,
+        search_points, start_grids, splits, floor_splits, refine, bisection.Bisection,
+        arcs.kit_grid, arcs.interpolate, arcs.linear, arcs.miss, arcs.within,
+        arcs.tolerance_ends, arcs.pwl, arcs.probes, arcs.middle, arcs.split)
+
+
+def key_source():
+    """The source text of key_code(), each part under its qualified name."""
+    return "\n".join(f"# {item.__module__}.{item.__qualname__}\n{inspect.getsource(item)}"
+                     for item in key_code())
+
+
 def deck_key(bench):
     """SHA-256 of what the constraint searches depend on, the kit's install folder left out.
 
     It holds the deck of every capture kind and edge, with their waveforms and steps,
-    and every constant of the judge and the search.
+    every constant of the judge and the search, and the source of the code that
+    builds, judges and searches a probe (key_code()).
     """
     texts = [session.deck_text(TEMPLATE, bench.frame, capture.point)
              for capture in key_captures(bench)]
     text = "\n".join(texts).replace(str(kit.pdk_root()), "$PDK_ROOT")
-    return cache.key(text + key_rules(bench.config), cache.ngspice_version())
+    return cache.key(text + key_rules(bench.config) + key_source(), cache.ngspice_version())
 
 
 def brackets(found, key):
@@ -510,6 +549,7 @@ def narrow(searches, committed, where):
         if high - low <= 0:
             search.bisection = bisection.Bisection(search.bisection.low, search.bisection.high,
                                          NARROW_HALVINGS)
+            search.committed_floor = True
             continue
         search.bisection = bisection.Bisection(low, high, NARROW_HALVINGS)
         search.narrowed = True
@@ -585,6 +625,7 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
     if committed is not None:
         grids = checked_grids(bench, committed)
     groups, searches, half, count = plan(config, cell, grids)
+    final_width = 2 * half / 2 ** count
     if committed is not None:
         narrow(searches, committed, f"{cell['name']} at {config.name}")
         count = NARROW_HALVINGS
@@ -626,6 +667,14 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
                                       f" {config.name}: the bracket's failing end"
                                       f" {search.bisection.low:.4g} ns passes")
             search.floored = True
+
+        # Stop where a floored entry no longer passes at its floor, because one halving
+        # of the whole bracket would be written as a value
+        elif search.committed_floor:
+            raise ConstraintError(f"{cell['name']} {search.kind} {search.key} at"
+                                  f" {config.name}: committed at its floor"
+                                  f" {search.bisection.low:.4g} ns, which now fails; run"
+                                  f" `make refine CONFIGS={config.name}`")
     active = [search for search in searches if not search.floored]
 
     # Halve every bracket once a session
@@ -641,6 +690,14 @@ def constraints(config, cell, run_dir, store=None, netlist=None, progress=None, 
             search.bisection.record(passed)
             search.history.append((margin, passed))
             search.runs += len(probes[search.key])
+
+    # Refuse a value whose final interval is wider than a full search's
+    for search in active:
+        if search.bisection.width > final_width * (1 + 1e-9):
+            raise ConstraintError(f"{cell['name']} {search.kind} {search.key} at {config.name}:"
+                                  f" final interval {search.bisection.width * 1e3:.4g} ps, wider"
+                                  f" than a full search's {final_width * 1e3:.4g} ps; run"
+                                  f" `make refine CONFIGS={config.name}`")
     return results(groups, searches, count)
 
 

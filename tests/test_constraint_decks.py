@@ -1,6 +1,8 @@
 # Standalone latch constraint decks against the written tables
 
+import dataclasses
 import importlib.util
+import math
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +25,13 @@ ROLES = ("late", "early")
 DEGRADATION = 1.1
 SETTLED_SHARE = 0.02
 GLITCH_SHARE = 0.2
+TOLERANCE_SHARE = 0.05
+TOLERANCE_FLOOR = 0.002
+FAR_KEYS = {"rise": "slew_upper_threshold_pct_rise", "fall": "slew_lower_threshold_pct_fall"}
+
+# The point where Q's 50% crossing passed 4.88 ps of setup while Q took 156.5 ps from 20%
+# to 80%; its outcome is asserted by name
+NAMED_CONFIG, NAMED_POINT, NAMED_SLEWS = "signoff-typical", "setup_rise_first", (0.01, 0.01)
 
 # ngspice prints a measure to six or seven digits, so a raw value this close to a limit
 # cannot decide a comparison; there the deck's own pass measure, taken at full precision,
@@ -35,6 +44,10 @@ POINT_LINE = re.compile(rf"^\*@point name=(\w+) kind=(\w+) table=(rise|fall)_con
                         rf" late=({NUMBER}) early=({NUMBER}) swing=({NUMBER})$")
 FLOORED_LINE = re.compile(rf"^\*@floored name=(\w+) role=(early|late) narrowest=({NUMBER})$")
 MEASURE_LINE = re.compile(r"^\.measure tran (\w+) (find|when|max|min|param=)")
+FAR_LINE = re.compile(rf"^\.measure tran qfar_(\w+) when v\(q_(\w+)\)=v\(mark_(\w+)\)"
+                      rf" (rise|fall)=(\w+) td=({NUMBER})$")
+SAMPLE_LINE = re.compile(rf"^\.measure tran level_(\w+) find v\(q_(\w+)\) at=({NUMBER})$")
+MARK_LINE = re.compile(rf"^vmark_(\w+) mark_(\w+) 0 pwl\(((?:{NUMBER} ?)+)\)$")
 
 
 class JudgeError(Exception):
@@ -108,14 +121,69 @@ def instances(point):
 
 def expected_measures(point):
     """Every measure that a point's instances and criteria must give."""
-    raw = {SETUP: ("level", "dcross", "qcross", "delay"), HOLD: ("level", "high", "low"),
-           PULSE: ("level", "pcross", "qcross", "delay")}[point["kind"]]
+    raw = {SETUP: ("level", "dcross", "qfar", "delay"), HOLD: ("level", "high", "low"),
+           PULSE: ("level", "pcross", "qfar", "delay")}[point["kind"]]
     names = [f"valid_{point['name']}"]
     for role, found in instances(point).items():
         names += [f"{name}_{tag}" for tag, _ in found for name in raw]
         if role != "reference":
             names.append(f"pass_{point['name']}_{role}")
     return names
+
+
+def check_marks(text, points, header):
+    """Check that every setup and pulse instance takes Q's last crossing of a mark node
+    that holds Q's far slew threshold from the header until the sample and then
+    leaves past Q's far rail."""
+    marks, far_lines, samples = {}, {}, {}
+    for line in text.splitlines():
+        if line.startswith("vmark_"):
+            match = MARK_LINE.match(line)
+            if not match or match.group(1) != match.group(2) or match.group(1) in marks:
+                raise JudgeError(f"unreadable or repeated mark source: {line}")
+            numbers = [float(number) for number in match.group(3).split()]
+            marks[match.group(1)] = list(zip(numbers[::2], numbers[1::2]))
+        elif line.startswith(".measure tran qfar_"):
+            match = FAR_LINE.match(line)
+            if not match or len({match.group(1), match.group(2), match.group(3)}) != 1:
+                raise JudgeError(f"unreadable far-threshold measure: {line}")
+            far_lines[match.group(1)] = (match.group(4), match.group(5))
+        elif line.startswith(".measure tran level_"):
+            match = SAMPLE_LINE.match(line)
+            if not match or match.group(1) != match.group(2):
+                raise JudgeError(f"unreadable level measure: {line}")
+            samples[match.group(1)] = float(match.group(3))
+
+    # Check each instance against the header's threshold of Q's edge
+    checked = 0
+    for point in points.values():
+        if point["kind"] == HOLD:
+            continue
+        swing = point["swing"]
+        for tag, rail in (found for role in instances(point).values() for found in role):
+            edge = "rise" if rail == swing else "fall"
+            pct = header.get(FAR_KEYS[edge])
+            if not isinstance(pct, float) or not 0 < pct < 100:
+                raise JudgeError(f"the header's {FAR_KEYS[edge]} is {pct!r}")
+            level = swing * pct / 100
+            if tag not in far_lines or tag not in marks or tag not in samples:
+                raise JudgeError(f"{tag}: no far-threshold measure, mark source or level measure")
+            if far_lines[tag] != (edge, "last"):
+                raise JudgeError(f"qfar_{tag} takes {'='.join(far_lines[tag])}, not {edge}=last")
+            corners = marks[tag]
+            held = corners[:2] == [(0.0, corners[0][1]), (corners[1][0], corners[0][1])]
+            if (not held or not math.isclose(corners[0][1], level, rel_tol=1e-5)
+                    or not math.isclose(corners[1][0], samples[tag], rel_tol=1e-9)):
+                raise JudgeError(f"mark_{tag} starts {corners[:2]}, not at {level:.6g} V until"
+                                 f" the sample at {samples[tag]:.6g} s")
+            beyond = corners[-1][1] < 0 if edge == "rise" else corners[-1][1] > swing
+            if len(corners) < 3 or not beyond:
+                raise JudgeError(f"mark_{tag} ends at {corners[-1][1]:.6g} V, not past Q's far"
+                                 f" rail")
+            checked += 1
+    if checked == 0:
+        raise JudgeError("the deck holds no setup or pulse instance")
+    return checked
 
 
 def parse_output(stdout, stderr, expected):
@@ -150,13 +218,13 @@ def recompute(point, values, tag, rail, reference, reference_rail):
         departure = max(values[f"high_{tag}"] - kept, kept - values[f"low_{tag}"])
         checks.append(at_most(departure, GLITCH_SHARE * swing, swing))
     else:
-        # Check ngspice's delay against its two crossings first
+        # Check ngspice's far-threshold time against its two crossings first
         start = values[f"{'dcross' if point['kind'] == SETUP else 'pcross'}_{tag}"]
-        cross = values[f"qcross_{tag}"]
+        far = values[f"qfar_{tag}"]
         delay = values[f"delay_{tag}"]
-        if abs(delay - (cross - start)) > RESOLUTION * max(abs(cross), abs(start)):
+        if abs(delay - (far - start)) > RESOLUTION * max(abs(far), abs(start)):
             raise JudgeError(f"delay_{tag} is {delay:.6g} s, but its crossings lie"
-                             f" {cross - start:.6g} s apart")
+                             f" {far - start:.6g} s apart")
         checks.append(at_most(abs(level - rail), SETTLED_SHARE * swing, swing))
         if reference is None:
             checks.append((delay > 0, False))
@@ -233,26 +301,38 @@ def misses(rows):
 
 def committed(config_name):
     module = generator()
-    text = module.deck_text(module.load(config_name), module.library_path(config_name))
-    return module.deck_path(config_name), text
+    config = module.load(config_name)
+    text = module.deck_text(config, module.library_path(config_name))
+    return module.deck_path(config_name), config, text
+
+
+def check_deck(text, config):
+    """Points and measure names of a deck that states the whole criterion."""
+    points = deck_points(text)
+    measures = deck_measures(text)
+    needed = {name for point in points.values() for name in expected_measures(point)}
+    if not needed <= set(measures):
+        raise JudgeError(f"the deck lacks measures {sorted(needed - set(measures))}")
+    check_marks(text, points, config.header)
+    return points, measures
 
 
 @pytest.mark.parametrize("config_name", CONFIGS)
 def test_decks_are_current(config_name):
-    path, text = committed(config_name)
-    current = path.read_text() if path.is_file() else None
-    assert current == text, (f"{path.relative_to(ROOT)} differs from its generator: run"
-                             f" python3 tests/cases/constraints/generate.py {config_name}")
+    path, config, text = committed(config_name)
     if text is not None:
         lines = text.splitlines()
         assert lines[0].startswith("* ") and "Generated by" in lines[1]
-        for name, point in deck_points(text).items():
-            assert set(expected_measures(point)) <= set(deck_measures(text)), name
+        points, _ = check_deck(text, config)
+        print(f"{config_name}: {len(points)} points, every mark at the header's far threshold")
+    current = path.read_text() if path.is_file() else None
+    assert current == text, (f"{path.relative_to(ROOT)} differs from its generator: run"
+                             f" python3 tests/cases/constraints/generate.py {config_name}")
 
 
 @pytest.mark.parametrize("config_name", CONFIGS)
 def test_a_left_out_latch_is_pending(config_name):
-    path, text = committed(config_name)
+    path, _, text = committed(config_name)
     if text is None:
         key = f"egcapwatch:liberty:{LATCH}/{config_name}/present"
         assert key in {found for found, _ in pending_rows(PENDING.read_text())}, \
@@ -262,33 +342,40 @@ def test_a_left_out_latch_is_pending(config_name):
 
 
 def run_deck(config, path):
+    """Judged rows, raw measures and seconds of one deck, checked before it runs."""
+    text = path.read_text()
+    points, measures = check_deck(text, config)
     folder = RUNS / path.stem
     shutil.rmtree(folder, ignore_errors=True)
-    text = path.read_text()
     stdout, stderr, seconds = standalone.run(config, text, folder, path.name)
-    points = deck_points(text)
-    expected = deck_measures(text)
-    needed = {name for point in points.values() for name in expected_measures(point)}
-    assert needed <= set(expected), f"{path.name} lacks measures {sorted(needed - set(expected))}"
-    return judge(points, parse_output(stdout, stderr, expected)), seconds
+    values = parse_output(stdout, stderr, measures)
+    return judge(points, values), values, seconds
+
+
+# Every committed deck runs once a session, and a failed run keeps its error
+DECK_RUNS = {}
+
+
+def deck_runs(names):
+    """(name, rows, values, seconds) of each named committed deck, new ones side by side."""
+    module = generator()
+    wanted = [name for name in names if name not in DECK_RUNS]
+    if wanted:
+        with ThreadPoolExecutor(max_workers=len(wanted)) as pool:
+            for name in wanted:
+                DECK_RUNS[name] = pool.submit(run_deck, module.load(name), module.deck_path(name))
+    return [(name, *DECK_RUNS[name].result()) for name in names]
 
 
 @pytest.mark.ngspice
 def test_constraint_points_hold_at_both_ends():
     module = generator()
-    decks = [(name, module.deck_path(name)) for name in CONFIGS
-             if module.deck_path(name).is_file()]
+    decks = [name for name in CONFIGS if module.deck_path(name).is_file()]
     assert decks, "no standalone constraint deck is committed"
-    configs = {name: module.load(name) for name, _ in decks}
-
-    # Run every deck at once, one ngspice process a deck
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [(name, pool.submit(run_deck, configs[name], path)) for name, path in decks]
-        results = [(name, *run.result()) for name, run in runs]
 
     # Print every point and its two ends
     found = []
-    for name, rows, seconds in results:
+    for name, rows, _, seconds in deck_runs(decks):
         print(f"{name}: {len(rows)} points in {seconds:.1f} s")
         for row in rows:
             ends = []
@@ -302,6 +389,50 @@ def test_constraint_points_hold_at_both_ends():
     for miss in found:
         print(f"MISS {miss}")
     assert found == []
+
+
+@pytest.mark.ngspice
+def test_signoff_typical_setup_rise_at_the_first_slews():
+    module = generator()
+    config = module.load(NAMED_CONFIG)
+    library = module.library_path(NAMED_CONFIG)
+
+    # Read the written value and its ends
+    print(f"{NAMED_CONFIG}: reading {SETUP} rise_constraint from {library.relative_to(ROOT)}")
+    groups = module.read_constraints(library, module.Latch(config).thresholds)
+    assert groups is not None, f"{library} leaves {LATCH} out"
+    table = groups[SETUP]["rise_constraint"]
+    assert (table["index_1"][0], table["index_2"][0]) == NAMED_SLEWS, \
+        f"the table starts at {table['index_1'][0]:g} ns and {table['index_2'][0]:g} ns"
+    value = table["values"][0][0]
+    band = max(TOLERANCE_SHARE * abs(value), TOLERANCE_FLOOR)
+    ends = {"late": value + band, "early": value - band}
+
+    # Check that the committed deck probes exactly those ends
+    point = deck_points(module.deck_path(NAMED_CONFIG).read_text()).get(NAMED_POINT)
+    assert point is not None, f"the {NAMED_CONFIG} deck has no point {NAMED_POINT}"
+    assert (point["kind"], point["edge"], point["related"], point["constrained"]) == \
+        (SETUP, "rise", *NAMED_SLEWS), point
+    assert math.isclose(point["value"], value, rel_tol=1e-8, abs_tol=1e-12), \
+        (f"the deck probes a table value of {point['value']:.9g} ns, the library holds"
+         f" {value:.9g} ns: run python3 tests/cases/constraints/generate.py {NAMED_CONFIG}")
+    for role, margin in ends.items():
+        assert abs(point[role] - margin) <= 5e-7, (role, point[role], margin)
+
+    # Judge both ends by Q's last far-threshold crossing against the reference's
+    (_, rows, values, seconds), = deck_runs([NAMED_CONFIG])
+    outcomes = next(row["outcomes"] for row in rows if row["name"] == NAMED_POINT)
+    limit = DEGRADATION * values[f"delay_{NAMED_POINT}_reference"]
+    print(f"{NAMED_CONFIG} {NAMED_POINT} at {NAMED_SLEWS[0]:g} ns, {NAMED_SLEWS[1]:g} ns:"
+          f" table {value * 1e3:.3f} ps, deck run {seconds:.1f} s, reference far threshold"
+          f" {values[f'delay_{NAMED_POINT}_reference'] * 1e12:.2f} ps, limit"
+          f" {limit * 1e12:.2f} ps")
+    for role in ROLES:
+        tag = f"{NAMED_POINT}_{role}"
+        print(f"  {role:<5} {point[role] * 1e3:7.3f} ps: Q {values[f'level_{tag}']:.4g} V at"
+              f" the sample, far threshold {values[f'delay_{tag}'] * 1e12:.2f} ps after D,"
+              f" {'passes' if outcomes[role] else 'fails'}")
+    assert outcomes == {"late": True, "early": False}
 
 
 # Judge on made-up ngspice output
@@ -320,13 +451,17 @@ EXPECTED = [name for point in POINTS.values() for name in expected_measures(poin
 
 
 def good_values():
-    """Raw measures of a clean run in which every late end passes and every early end fails."""
+    """Raw measures of a clean run in which every late end passes and every early end fails.
+
+    The early setup end never captures D, so its far-threshold crossing is the mark's
+    move at the sample.
+    """
     values = {}
     for role, delay, level in (("reference", 100e-12, SWING), ("late", 105e-12, SWING),
                                ("early", 2e-9, 1e-3)):
         values.update({f"level_setup_rise_first_{role}": level,
                        f"dcross_setup_rise_first_{role}": 1e-10,
-                       f"qcross_setup_rise_first_{role}": 1e-10 + delay,
+                       f"qfar_setup_rise_first_{role}": 1e-10 + delay,
                        f"delay_setup_rise_first_{role}": delay})
     for role, low in (("reference", SWING - 0.01), ("late", SWING - 0.3),
                       ("early", SWING - 0.5)):
@@ -337,13 +472,14 @@ def good_values():
         for direction, rail, delay in (("rise", SWING, 130e-12), ("fall", 0.0, 200e-12)):
             tag = f"pulse_rise_middle_{role}_q{direction}"
             values.update({f"level_{tag}": rail, f"pcross_{tag}": 2e-9,
-                           f"qcross_{tag}": 2e-9 + delay, f"delay_{tag}": delay})
+                           f"qfar_{tag}": 2e-9 + delay, f"delay_{tag}": delay})
     return values
 
 
-def set_delay(values, tag, delay):
+def set_far(values, tag, delay):
+    """Move Q's last far-threshold crossing to delay after the input's 50% crossing."""
     start = values[f"dcross_{tag}" if tag.startswith("setup") else f"pcross_{tag}"]
-    values[f"qcross_{tag}"] = start + delay
+    values[f"qfar_{tag}"] = start + delay
     values[f"delay_{tag}"] = delay
 
 
@@ -390,26 +526,56 @@ def test_judge_holds_a_clean_run():
 def test_constraint_just_past_the_tolerance_is_a_miss():
     # The late end degrades by 20% and the early end is captured in time
     values = good_values()
-    set_delay(values, "setup_rise_first_late", 120e-12)
-    set_delay(values, "setup_rise_first_early", 101e-12)
+    set_far(values, "setup_rise_first_late", 120e-12)
+    set_far(values, "setup_rise_first_early", 101e-12)
     values["level_setup_rise_first_early"] = SWING
     found = misses(judged(with_flags(values)))
     assert len(found) == 2
     assert "late end 105.000 ps fails" in found[0] and "early end 95.000 ps passes" in found[1]
 
 
+@pytest.mark.parametrize("share", [1 + 1e-3, 1 - 1e-3], ids=["just_past", "just_under"])
+@pytest.mark.parametrize("point, suffix", [("setup_rise_first", ""),
+                                           ("pulse_rise_middle", "_qrise"),
+                                           ("pulse_rise_middle", "_qfall")])
+def test_far_threshold_time_against_the_degradation(point, suffix, share):
+    # Q sits at its rail at the sample, so the far-threshold time alone decides
+    values = good_values()
+    limit = DEGRADATION * values[f"delay_{point}_reference{suffix}"]
+    set_far(values, f"{point}_late{suffix}", limit * share)
+    passed = outcome(judged(with_flags(values)), point)["late"]
+    print(f"{point}_late{suffix}: far threshold {limit * share * 1e12:.3f} ps against"
+          f" {limit * 1e12:.3f} ps, {'passes' if passed else 'fails'}")
+    assert passed == (share < 1)
+
+
 @pytest.mark.parametrize("late_share, early_share", [(1 - 1e-3, 1 + 1e-3),
                                                      (1 + 1e-3, 1 - 1e-3)])
-def test_delay_ratio_either_side_of_the_degradation(late_share, early_share):
+def test_far_threshold_times_of_both_ends_in_both_orders(late_share, early_share):
     values = good_values()
     for role, share in (("late", late_share), ("early", early_share)):
-        set_delay(values, f"setup_rise_first_{role}", DEGRADATION * 100e-12 * share)
+        set_far(values, f"setup_rise_first_{role}", DEGRADATION * 100e-12 * share)
         values[f"level_setup_rise_first_{role}"] = SWING
-    set_delay(values, "pulse_rise_middle_late_qfall", DEGRADATION * 200e-12 * late_share)
+    set_far(values, "pulse_rise_middle_late_qfall", DEGRADATION * 200e-12 * late_share)
     rows = judged(with_flags(values))
+    print(f"late at {late_share:.3f} and early at {early_share:.3f} of the limit:"
+          f" {outcome(rows, 'setup_rise_first')}")
     assert outcome(rows, "setup_rise_first") == {"late": late_share < 1,
                                                  "early": early_share < 1}
     assert outcome(rows, "pulse_rise_middle")["late"] == (late_share < 1)
+
+
+@pytest.mark.parametrize("past", ["qrise", "qfall"])
+def test_a_pulse_end_fails_on_either_far_threshold_time(past):
+    values = good_values()
+    for direction in ("qrise", "qfall"):
+        limit = DEGRADATION * values[f"delay_pulse_rise_middle_reference_{direction}"]
+        share = 1 + 1e-3 if direction == past else 1 - 1e-3
+        set_far(values, f"pulse_rise_middle_late_{direction}", limit * share)
+    passed = outcome(judged(with_flags(values)), "pulse_rise_middle")["late"]
+    print(f"pulse_rise_middle late with {past} just past the limit:"
+          f" {'passes' if passed else 'fails'}")
+    assert passed is False
 
 
 @pytest.mark.parametrize("late_share, early_share", [(1 - 1e-3, 1 + 1e-3),
@@ -442,7 +608,7 @@ def test_judge_refuses_a_pass_measure_that_its_raw_measures_contradict():
 
 def test_judge_takes_the_deck_measure_within_the_printing_resolution():
     values = good_values()
-    set_delay(values, "setup_rise_first_late", DEGRADATION * 100e-12 * (1 + 1e-7))
+    set_far(values, "setup_rise_first_late", DEGRADATION * 100e-12 * (1 + 1e-7))
     values = with_flags(values)
     values["pass_setup_rise_first_late"] = 1.0
     assert outcome(judged(values), "setup_rise_first")["late"] is True
@@ -470,11 +636,15 @@ def test_a_missing_or_repeated_measure_raises():
     del values["high_hold_fall_first_early"]
     with pytest.raises(JudgeError, match="no value for 1 measures"):
         judged(values)
+    values = with_flags(good_values())
+    del values["qfar_pulse_rise_middle_late_qfall"]
+    with pytest.raises(JudgeError, match="qfar_pulse_rise_middle_late_qfall"):
+        judged(values)
     text = output(with_flags(good_values()))
     with pytest.raises(JudgeError, match="twice"):
         parse_output(text + text.splitlines()[-1] + "\n", "", EXPECTED)
     with pytest.raises(JudgeError, match="ngspice reports"):
-        parse_output(text, "Error: measure qcross_x failed!", EXPECTED)
+        parse_output(text, "Error: measure qfar_x failed!", EXPECTED)
 
 
 def test_a_floored_early_end_fails_without_measures():
@@ -512,6 +682,113 @@ def test_points_sit_on_the_first_and_middle_breakpoints():
 
 
 def test_a_library_without_the_latch_gives_no_deck(tmp_path):
+    module = generator()
     library = tmp_path / "nokit.lib"
     library.write_text('library ("nokit") {\n  cell ("nokit_cell") {\n    area : 1.0;\n  }\n}\n')
-    assert generator().deck_text(None, library) is None
+    assert module.deck_text(module.load(NAMED_CONFIG), library) is None
+
+
+@pytest.mark.parametrize("edge, offset, accepted", [
+    ("rise", 0.0, False), ("rise", 1e-3, True), ("rise", 50.0, False), ("rise", 50.0 - 1e-3, True),
+    ("fall", 0.0, False), ("fall", -1e-3, True), ("fall", -50.0, False),
+    ("fall", -50.0 + 1e-3, True)])
+def test_far_thresholds_lie_between_fifty_percent_and_their_rail(edge, offset, accepted):
+    module = generator()
+    config = module.load(NAMED_CONFIG)
+    key = FAR_KEYS[edge]
+    changed = dataclasses.replace(config, header=dict(config.header, **{key: 50.0 + offset}))
+    print(f"{key} at {50.0 + offset:g}: {'accepted' if accepted else 'refused'}")
+    if accepted:
+        assert module.Latch(changed).thresholds[key] == 50.0 + offset
+    else:
+        with pytest.raises(module.DeckError, match=key):
+            module.Latch(changed)
+
+
+@pytest.mark.parametrize("value", [None, "nokit", float("nan")])
+def test_a_missing_or_garbled_far_threshold_raises(value):
+    module = generator()
+    config = module.load(NAMED_CONFIG)
+    for key in FAR_KEYS.values():
+        header = dict(config.header, **{key: value})
+        if value is None:
+            del header[key]
+        print(f"{key} as {value!r}")
+        with pytest.raises(module.DeckError, match=key):
+            module.Latch(dataclasses.replace(config, header=header))
+
+
+@pytest.mark.parametrize("change", ["past", "missing"])
+def test_a_written_far_threshold_unlike_the_header_raises(tmp_path, change):
+    module = generator()
+    config = module.load(NAMED_CONFIG)
+    thresholds = module.Latch(config).thresholds
+    source = module.library_path(NAMED_CONFIG).read_text()
+    assert module.read_constraints(module.library_path(NAMED_CONFIG), thresholds) is not None
+    for key in FAR_KEYS.values():
+        written = (f"{key} : {thresholds[key] + 1e-3:g};" if change == "past" else "")
+        text, count = re.subn(rf"\b{key} : [^;]*;", written, source)
+        assert count == 1, f"the written library states {key} {count} times"
+        library = tmp_path / f"{key}.lib"
+        library.write_text(text)
+        print(f"{key} {change} in the written library")
+        with pytest.raises(module.DeckError, match=key):
+            module.read_constraints(library, thresholds)
+
+
+def marked_deck():
+    module = generator()
+    config = module.load(NAMED_CONFIG)
+    return module.deck_text(config, module.library_path(NAMED_CONFIG)), config
+
+
+def test_marks_sit_at_the_header_far_thresholds():
+    text, config = marked_deck()
+    points = deck_points(text)
+    count = check_marks(text, points, config.header)
+    print(f"{NAMED_CONFIG}: {count} marks at the header's far thresholds")
+    assert count == sum(len(found) for point in points.values() if point["kind"] != HOLD
+                        for found in instances(point).values())
+    crossings = [line for line in text.splitlines() if " when v(q_" in line]
+    assert len(crossings) == count and all("=last td=" in line for line in crossings)
+
+
+def mark_line(text, tag):
+    return next(line for line in text.splitlines() if line.startswith(f"vmark_{tag} "))
+
+
+@pytest.mark.parametrize("change", ["first_crossing", "mark_at_half", "mark_inside_rail",
+                                    "mark_early", "no_mark", "header_unlike",
+                                    "header_garbled"])
+def test_a_wrong_far_threshold_measure_raises(change):
+    text, config = marked_deck()
+    header = dict(config.header)
+    tag = f"{NAMED_POINT}_late"
+    line = mark_line(text, tag)
+    corners = line[line.index("pwl(") + 4:-1].split()
+    if change == "first_crossing":
+        text = text.replace(f"v(mark_{tag}) rise=last", f"v(mark_{tag}) rise=1")
+    elif change == "mark_at_half":
+        text = text.replace(line, line.replace(f" {corners[1]} ", " 0.9 "))
+    elif change == "mark_inside_rail":
+        text = text.replace(line, line.replace(f" {corners[-1]})", " 0.1)"))
+    elif change == "mark_early":
+        early = f" {float(corners[2]) * (1 - 1e-8):.10g} "
+        text = text.replace(line, line.replace(f" {corners[2]} ", early))
+    elif change == "no_mark":
+        text = text.replace(line + "\n", "")
+    elif change == "header_unlike":
+        header[FAR_KEYS["rise"]] *= 1 + 2e-5
+    else:
+        header[FAR_KEYS["rise"]] = "nokit"
+    print(f"{tag}: {change}")
+    with pytest.raises(JudgeError):
+        check_marks(text, deck_points(text), header)
+
+
+def test_a_header_threshold_within_the_printed_digits_holds():
+    text, config = marked_deck()
+    header = dict(config.header)
+    header[FAR_KEYS["rise"]] *= 1 + 5e-6
+    print(f"{FAR_KEYS['rise']} at {header[FAR_KEYS['rise']]:.8g}")
+    assert check_marks(text, deck_points(text), header) > 0

@@ -498,10 +498,10 @@ def constraint_reference(kind, instance, found):
         if kind == constraints.HOLD:
             glitch = constraints.departure(found, level)
             return level if glitch <= constraints.GLITCH_SHARE * swing else None
-        cross, = constraints.measured(found, ("cross",))
+        far, = constraints.measured(found, ("far",))
     except constraints.ConstraintError:
         return None
-    delay = cross - instance["start"]
+    delay = far - instance["start"]
     return delay if delay > 0 else None
 
 
@@ -527,7 +527,7 @@ def judge_constraints(probes, values):
     names = {constraints.HOLD: ("level", "high", "low")}
     for group, probe in sorted(probes.items()):
         kind = probe["kind"]
-        wanted = names.get(kind, ("level", "cross"))
+        wanted = names.get(kind, ("level", "far"))
         by_role = {}
         for instance in probe["instances"]:
             by_role.setdefault(instance["role"], []).append(instance)
@@ -674,7 +674,7 @@ def delay_values(high, low, reference=100e-12, level=1.8):
     values = {}
     for role, delay in (("reference", reference), ("high", high), ("low", low)):
         values[f"level_g_{role}"] = level
-        values[f"cross_g_{role}"] = 1e-9 + delay
+        values[f"far_g_{role}"] = 1e-9 + delay
     return values
 
 
@@ -703,7 +703,7 @@ def test_constraint_judge_fails_a_probe_that_did_not_capture():
 def test_constraint_judge_floored_pulse_has_no_lower_end():
     probe = delay_probe(constraints.PULSE, floored=True)
     values = delay_values(105e-12, 105e-12)
-    del values["level_g_low"], values["cross_g_low"]
+    del values["level_g_low"], values["far_g_low"]
     rows, misses = judge_constraints(probe, values)
     assert misses == [] and rows[0]["floored"]
     # A floored probe with a lower end, or an unfloored one without, is not judged
@@ -718,19 +718,36 @@ def test_constraint_judge_floored_pulse_has_no_lower_end():
 
 
 def test_constraint_judge_fails_missing_or_garbled_values():
-    for change in ({"cross_g_reference": None}, {"level_g_reference": float("nan")},
-                   {"cross_g_reference": 0.5e-9}):
+    for change in ({"far_g_reference": None}, {"level_g_reference": float("nan")},
+                   {"far_g_reference": 0.5e-9}):
         values = delay_values(105e-12, 120e-12)
         values.update(change)
         values = {key: value for key, value in values.items() if value is not None}
         misses = judge_constraints(delay_probe(), values)[1]
         assert len(misses) == 1 and "no judgeable reference" in misses[0], change
-    for change in ({"cross_g_high": None}, {"cross_g_high": "1e-9"}, {"level_g_high": True}):
+    for change in ({"far_g_high": None}, {"far_g_high": "1e-9"}, {"level_g_high": True}):
         values = delay_values(105e-12, 120e-12)
         values.update(change)
         values = {key: value for key, value in values.items() if value is not None}
         misses = judge_constraints(delay_probe(), values)[1]
         assert len(misses) == 1 and "fails at" in misses[0], change
+
+
+def test_constraint_judge_reads_the_far_threshold_and_not_the_half_swing():
+    # Decks written before the far threshold hold only 50% crossings: nothing to judge
+    values = delay_values(105e-12, 120e-12)
+    old = {key.replace("far_", "cross_"): value for key, value in values.items()}
+    misses = judge_constraints(delay_probe(), old)[1]
+    print(f"50% crossings alone: {misses}")
+    assert len(misses) == 1 and "no judgeable reference" in misses[0]
+
+    # A 50% crossing in time beside a far time just past the degradation fails the upper end
+    values = delay_values(110.01e-12, 120e-12)
+    values.update({key.replace("far_", "cross_"): 1e-9 + 50e-12 for key in values
+                   if key.startswith("far_")})
+    misses = judge_constraints(delay_probe(), values)[1]
+    print(f"far time past the degradation, 50% in time: {misses}")
+    assert len(misses) == 1 and "fails at 20.00 ps" in misses[0]
 
 
 def hold_values(high_departure, low_departure):

@@ -1,7 +1,13 @@
 # Latch enable arc and constraint searches
 
+import copy
 import dataclasses
+import json
 import math
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -102,7 +108,7 @@ START = 1e-9
 
 
 def setup_values(level, delay):
-    return {"level": level, "cross": START + delay}
+    return {"level": level, "far": START + delay}
 
 
 @pytest.mark.parametrize("level, delay, passed", [
@@ -117,6 +123,18 @@ def setup_values(level, delay):
 def test_delay_judging(level, delay, passed):
     found = constraints.delay_passes(setup_values(level, delay), START, SWING, REFERENCE, SWING)
     print(f"Q {level:.6g} V, delay {delay / REFERENCE:.7f} of the reference: {found}")
+    assert found is passed
+
+
+@pytest.mark.parametrize("share, passed", [(1 - 1e-6, True), (1 + 1e-6, False)])
+@pytest.mark.parametrize("cross", [0.5 * REFERENCE, 2 * REFERENCE])
+def test_only_the_far_threshold_time_decides(share, passed, cross):
+    # A 50% crossing in the values, passing or failing on its own, must not count
+    far = constraints.DEGRADATION * REFERENCE * share
+    values = {"level": SWING, "cross": START + cross, "far": START + far}
+    found = constraints.delay_passes(values, START, SWING, REFERENCE, SWING)
+    print(f"50% at {cross / REFERENCE:.2f}, far threshold at {far / REFERENCE:.7f} of the"
+          f" reference: {found}")
     assert found is passed
 
 
@@ -149,10 +167,11 @@ def test_greatest_departure_in_either_direction(high, low):
 
 @pytest.mark.parametrize("values", [
     {"level": SWING},
-    {"level": SWING, "cross": "1.2e-9x"},
-    {"level": SWING, "cross": float("nan")},
-    {"level": None, "cross": START + REFERENCE},
-    {"cross": START + REFERENCE},
+    {"level": SWING, "far": "1.2e-9x"},
+    {"level": SWING, "far": float("nan")},
+    {"level": None, "far": START + REFERENCE},
+    {"far": START + REFERENCE},
+    {"level": SWING, "cross": START + REFERENCE},
 ])
 def test_garbled_or_missing_measure_stops_the_search(values):
     print(f"measures {values}")
@@ -375,6 +394,26 @@ def test_liberty_refuses_a_constraint_that_missed():
             liberty.constraint_templates(given)
 
 
+def test_liberty_names_every_missed_constraint_in_either_order():
+    pins = {constraints.SETUP: "D", constraints.HOLD: "D", constraints.PULSE: "SLEEP_B"}
+    missed = {kind: {"pin": pin, "related_pin": "SLEEP_B", "timing_type": kind,
+                     "left_out": [{"related": 0.2, "table": "rise_constraint", "error": 1.4}]}
+              for kind, pin in pins.items()}
+    messages = []
+    for order in ((constraints.SETUP, constraints.HOLD, constraints.PULSE),
+                  (constraints.PULSE, constraints.HOLD, constraints.SETUP)):
+        given = {kind: missed[kind] for kind in order}
+        for write in (lambda: liberty.constraint_groups(given, "D", 3),
+                      lambda: liberty.constraint_templates(given)):
+            with pytest.raises(constraints.ConstraintError) as error:
+                write()
+            messages.append(str(error.value))
+            print(f"{', '.join(order)}: {error.value}")
+    assert len(messages) == 4 and len(set(messages)) == 1
+    assert all(kind in messages[0] for kind in pins)
+    assert "missed" in messages[0] and "left out" in messages[0]
+
+
 # With ngspice
 
 @pytest.mark.ngspice
@@ -386,10 +425,104 @@ def test_capture_failure_reads_as_a_failed_probe(load, tmp_path):
                          store=cache.Cache(tmp_path / "cache"))[capture.point.id]
     log = (tmp_path / "run" / "worker0" / "ngspice.log").read_text()
     print(f"D falls 0.1 ns after the closing edge: Q {values['level']:.4g} V at the sample,"
-          f" mark crossed at {values['cross'] * 1e9:.4f} ns")
+          f" mark crossed at {values['far'] * 1e9:.4f} ns")
     assert "failed" not in log.lower()
     assert not constraints.captured(values["level"], capture.rail, bench.swing_out)
     assert not constraints.delay_passes(values, capture.start, capture.rail, 1e-9, bench.swing_out)
+
+
+# Slow-hot setup with D falling at 0.0793701 ns related and 0.01 ns constrained slew. The
+# search that judged Q's 50% crossing wrote 244.65 ps there, and its probe at 244.40 ps
+# crossed 50% before Q turned back.
+HANG_SLEWS = (0.0793701, 0.01)
+HANG_MARGINS = {"fallback": 0.2444, "written": 0.24465}
+
+
+@pytest.fixture(scope="module")
+def hanging_setup(load, tmp_path_factory):
+    config = load("slow-hot")
+    bench = constraints.Bench(config, config.cells[CELL])
+    related, constrained = HANG_SLEWS
+    search = constraints.Search(constraints.SETUP, "fall_constraint", 2, 0, related, constrained,
+                                "fall", None)
+    half = bench.swing_out * bench.header["output_threshold_pct_fall"] / 100
+
+    # Add Q's first 50% crossing and its lowest level after it to each probe
+    probes = {}
+    for label, margin in HANG_MARGINS.items():
+        capture = bench.closing(f"hang_{label}", constraints.SETUP, margin * 1e-9,
+                                related * 1e-9, constrained * 1e-9, "fall")
+        sample = times(capture.point, "at")[0]
+        window = f"from=$&half to={sample:.9g}"
+        capture.point.measures += [
+            ("half", f"when v(out)={half:.6g} fall=1 td={capture.waves['data'][2]:.9g}"),
+            ("extreme", f"min v(out) {window}"), ("extreme_at", f"min_at v(out) {window}")]
+        probes[label] = (capture, sample)
+
+    # Judge them against the reference that the search takes, SETTLE past the bracket
+    reference, = constraints.captures(bench, search,
+                                      HANG_MARGINS["written"] + constraints.SETTLE * 1e9,
+                                      "reference")
+    folder = tmp_path_factory.mktemp("hang")
+    print(f"slow-hot setup, D falling, at {related:g} ns and {constrained:g} ns:"
+          f" {', '.join(f'{margin * 1e3:.2f} ps' for margin in HANG_MARGINS.values())}")
+    values = session.run(constraints.TEMPLATE, bench.frame,
+                         [reference.point] + [capture.point for capture, _ in probes.values()],
+                         folder / "run", store=cache.Cache(folder / "cache"))
+    search.references = [constraints.reference_of(bench, search, reference,
+                                                  values[reference.point.id])]
+    print(f"reference: Q at its far threshold {search.references[0] * 1e12:.2f} ps after D")
+    return {"bench": bench, "search": search, "half": half, "probes": probes,
+            "values": values}
+
+
+def hang_figures(case, label):
+    capture, sample = case["probes"][label]
+    found = case["values"][capture.point.id]
+    reference = case["search"].references[0]
+    print(f"{label} at {HANG_MARGINS[label] * 1e3:.2f} ps: Q crosses 50% at"
+          f" {found['half'] * 1e9:.6f} ns ({(found['half'] - capture.start) * 1e12:.2f} ps after"
+          f" D), lowest after it {found['extreme']:.4f} V at {found['extreme_at'] * 1e9:.6f} ns,"
+          f" {found['level']:.4g} V at the sample, far threshold"
+          f" {(found['far'] - capture.start) * 1e12:.2f} ps after D against"
+          f" {constraints.DEGRADATION * reference * 1e12:.2f} ps")
+    return capture, sample, found, reference
+
+
+@pytest.mark.ngspice
+def test_slow_hot_probe_that_crosses_half_and_falls_back_fails(hanging_setup):
+    case = hanging_setup
+    bench, search = case["bench"], case["search"]
+    capture, sample, found, reference = hang_figures(case, "fallback")
+
+    # Q crossed 50% in time, turned back short of its far threshold, then left that level
+    assert 0 < found["half"] - capture.start <= constraints.DEGRADATION * reference
+    assert bench.far("fall") < found["extreme"] < case["half"]
+    assert found["half"] < found["extreme_at"] < sample
+    assert found["level"] - found["extreme"] > arcs.SETTLE_FRACTION * bench.swing_out
+
+    # The bench's judge fails it
+    assert found["far"] - capture.start > constraints.DEGRADATION * reference
+    assert not constraints.delay_passes(found, capture.start, capture.rail, reference,
+                                        bench.swing_out)
+    assert not constraints.passes(bench, search, [capture], case["values"])
+
+
+@pytest.mark.ngspice
+def test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed(hanging_setup):
+    case = hanging_setup
+    bench, search = case["bench"], case["search"]
+    capture, _, found, reference = hang_figures(case, "written")
+
+    # Q took D's level and crossed 50% in time, which the 50% judge passed
+    assert constraints.captured(found["level"], capture.rail, bench.swing_out)
+    assert 0 < found["half"] - capture.start <= constraints.DEGRADATION * reference
+
+    # It reached its far threshold late, so the bench's judge fails it
+    assert found["far"] - capture.start > constraints.DEGRADATION * reference
+    assert not constraints.delay_passes(found, capture.start, capture.rail, reference,
+                                        bench.swing_out)
+    assert not constraints.passes(bench, search, [capture], case["values"])
 
 
 @pytest.mark.ngspice
@@ -541,6 +674,74 @@ def test_stale_constraint_key_names_the_command(load, tmp_path):
         constraints.constraints(config, config.cells[CELL], tmp_path, committed={"key": "0" * 64})
 
 
+def current_brackets(load, name):
+    """A copy of the committed brackets of a configuration under the current deck key."""
+    from egcapwatch import grids
+    config = load(name)
+    committed = copy.deepcopy(grids.read_brackets(ROOT / constraints.BRACKETS)[name][CELL])
+    committed["key"] = constraints.deck_key(constraints.Bench(config, config.cells[CELL]))
+    return config, committed
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("place, fails", [(0, True), (-1, False)],
+                         ids=["first slew", "last slew"])
+def test_committed_floor_is_checked_at_its_floor(load, tmp_path, place, fails):
+    config, committed = current_brackets(load, "signoff-typical")
+    cell = config.cells[CELL]
+    index = committed["grids"][constraints.PULSE]["index_1"]
+    key = f"pulse_rise_0_{index.index(index[place])}"
+    _, searches, _, _ = constraints.plan(config, cell, committed["grids"])
+    floor = next(search for search in searches if search.key == key).bisection.low
+    committed[key] = [floor, floor]
+    print(f"{key} at {index[place]:g} ns committed at its floor {floor * 1e3:.3f} ps")
+    run = lambda: constraints.constraints(  # noqa: E731
+        config, cell, tmp_path / "run", store=cache.Cache(tmp_path / "cache"), progress=print,
+        committed=committed, only={key})
+    if fails:
+        with pytest.raises(constraints.ConstraintError,
+                           match=rf"{key} at signoff-typical: committed at its floor.*make refine"):
+            run()
+        return
+    found = run()[constraints.PULSE]
+    column = index.index(index[place])
+    print(f"{key}: {found['tables']['rise_constraint'][0][column]} ns, width"
+          f" {found['widths']['rise_constraint'][0][column]}")
+    assert found["tables"]["rise_constraint"][0][column] == floor
+    assert found["widths"]["rise_constraint"][0][column] == 0.0
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("factor, fails", [(4.0, True), (1 + 1e-6, True), (1.0, False)])
+def test_narrow_search_refuses_a_final_interval_wider_than_a_full_search(load, tmp_path,
+                                                                         factor, fails):
+    config, committed = current_brackets(load, "signoff-typical")
+    cell = config.cells[CELL]
+    key = "setup_fall_0_0"
+    low, high = committed[key]
+    middle, width = (low + high) / 2, high - low
+    if factor != 1.0:
+        committed[key] = [middle - factor * width / 2, middle + factor * width / 2]
+    _, _, half, count = constraints.plan(config, cell, committed["grids"])
+    full = 2 * half / 2 ** count
+    print(f"{key}: committed [{low:.6f}, {high:.6f}] ns, run from {committed[key]} ns; a full"
+          f" search ends {full * 1e3:.4f} ps wide")
+    run = lambda: constraints.constraints(  # noqa: E731
+        config, cell, tmp_path / "run", store=cache.Cache(tmp_path / "cache"), progress=print,
+        committed=committed, only={key})
+    if fails:
+        with pytest.raises(constraints.ConstraintError,
+                           match=rf"{key} at signoff-typical: final interval.*wider"):
+            run()
+        return
+    found = run()[constraints.SETUP]
+    value = found["tables"]["fall_constraint"][0][0]
+    ended = found["widths"]["fall_constraint"][0][0]
+    print(f"{key}: {value:.6f} ns, final interval {ended * 1e3:.4f} ps")
+    assert ended == pytest.approx(full, rel=1e-9)
+    assert low < value <= high
+
+
 # The step set by the ramp
 
 @pytest.mark.parametrize("ramp, step", [(0.0, 1e-12), (500e-12, 1e-12), (499e-12, 1e-12),
@@ -673,6 +874,93 @@ def test_constraint_key_is_the_committed_one(load, committed_key):
     from egcapwatch import grids
     committed = grids.read_brackets(ROOT / constraints.BRACKETS)["signoff-typical"][CELL]
     assert committed["key"] == committed_key
+
+
+KEY_SCRIPT = """
+import json
+import sys
+from pathlib import Path
+
+from egcapwatch import config, constraints
+
+cell, key = sys.argv[1:]
+loaded = config.load("signoff-typical", cells=[cell], directory=Path("configs"),
+                     kit_cache=Path("build") / "kit")
+bench = constraints.Bench(loaded, loaded.cells[cell])
+try:
+    constraints.checked_grids(bench, {"key": key, "grids": {}})
+    error = None
+except constraints.ConstraintError as stop:
+    error = str(stop)
+print(json.dumps({"module": constraints.__file__, "key": constraints.deck_key(bench),
+                  "error": error}))
+"""
+
+
+def copy_package(target):
+    """A copy of the package and configurations, with the parsed kit facts where there are some."""
+    print(f"copying the package to {target}")
+    shutil.copytree(ROOT / "egcapwatch", target / "egcapwatch",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "configs", target / "configs")
+    if (ROOT / "build" / "kit").is_dir():
+        shutil.copytree(ROOT / "build" / "kit", target / "build" / "kit")
+    return target
+
+
+def key_of_copy(project, key):
+    """The copy's signoff-typical deck key, and the error of its check against key."""
+    done = subprocess.run([sys.executable, "-c", KEY_SCRIPT, CELL, key], cwd=project,
+                          env=dict(os.environ, PYTHONPATH=str(project)), text=True,
+                          capture_output=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout.splitlines()[-1])
+    assert Path(found["module"]).resolve().is_relative_to(project.resolve()), found["module"]
+    print(f"key of {project}: {found['key']}, check: {found['error']}")
+    return found
+
+
+def test_constraint_key_follows_the_judge_code(committed_key, tmp_path):
+    project = copy_package(tmp_path / "egcapwatch")
+    same = key_of_copy(project, committed_key)
+    assert same["key"] == committed_key and same["error"] is None
+
+    # Drop the degradation from the judge's comparison, and no constant
+    path = project / "egcapwatch" / "constraints.py"
+    text = path.read_text()
+    old, new = "far - start <= DEGRADATION * reference", "far - start <= reference"
+    assert text.count(old) == 1, f"{path} no longer holds {old!r} once"
+    path.write_text(text.replace(old, new))
+    print(f"edited the copy's delay_passes: {old!r} to {new!r}")
+    changed = key_of_copy(project, committed_key)
+    assert changed["key"] != committed_key
+    assert changed["error"] is not None
+    assert "other decks" in changed["error"] and "make refine" in changed["error"]
+
+
+def test_constraint_key_holds_the_pulse_without_a_flat_top(load, committed_key, monkeypatch):
+    # Move the trailing corner of every enable pulse without a flat top by 1 ps, and no other
+    config = load("signoff-typical")
+    pulse = constraints.Bench.pulse
+    shapes = []
+
+    def moved(self, ident, width, related, edge):
+        capture = pulse(self, ident, width, related, edge)
+        enable = list(capture.waves["in"])
+        corners = len(enable[6:]) // 2
+        shapes.append(corners)
+        if corners == 3:
+            enable[-2] += 1e-12
+            capture.waves["in"] = tuple(enable)
+            capture.point.alters = [(name, arcs.pwl(enable) if name == "@vin[pwl]" else text)
+                                    for name, text in capture.point.alters]
+        return capture
+
+    monkeypatch.setattr(constraints.Bench, "pulse", moved)
+    key = constraints.deck_key(constraints.Bench(config, config.cells[CELL]))
+    print(f"pulses of the key by corner count: {sorted(shapes)}")
+    assert set(shapes) == {3, 4} and shapes.count(3) == shapes.count(4)
+    assert key != committed_key
 
 
 # Refined constraint breakpoints

@@ -498,8 +498,8 @@ def test_netlist_line_fails_the_cell(tmp_path):
 
 def test_measurement_function_fails_the_latch(tmp_path):
     project = copy_project(tmp_path / "egcapwatch")
-    edit(project / "egcapwatch" / "constraints.py", "cross - start <= DEGRADATION",
-         "cross - start < DEGRADATION")
+    edit(project / "egcapwatch" / "constraints.py", "far - start <= DEGRADATION",
+         "far - start < DEGRADATION")
     done, found, failing = key_step(project)
     print(f"{len(failing)} of {len(PAIRS)} pairs fail")
     assert done.returncode == 1

@@ -34,13 +34,14 @@ TOLERANCE_FLOOR = 0.002
 THRESHOLD_PCT = 50.0
 THRESHOLD_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
                   "output_threshold_pct_rise", "output_threshold_pct_fall")
+FAR_KEYS = {"rise": "slew_upper_threshold_pct_rise", "fall": "slew_lower_threshold_pct_fall"}
 
 # Waveform timing in s
 START = 0.1e-9
 SETTLE = 1e-9
 GAP = 0.3e-9
 FAR = 0.5e-9
-SENSE_RAMP = 10e-12
+MARK_RAMP = 10e-12
 TAIL = 20e-12
 STEP = 1e-12
 
@@ -85,8 +86,12 @@ def probe_ends(value):
 
 # Written library
 
-def read_constraints(path):
-    """{timing type: {table: table}} of the latch in a written library, or None without it."""
+def read_constraints(path, thresholds):
+    """{timing type: {table: table}} of the latch in a written library, or None without it.
+
+    thresholds maps each threshold attribute that the deck uses to its percentage,
+    which the written library must state.
+    """
     library = parse_liberty(Path(path).read_text())
     found = [cell for cell in library.get_groups("cell") if kit.plain(cell.args[0]) == LATCH]
     if not found:
@@ -95,9 +100,10 @@ def read_constraints(path):
     # Check the units and thresholds that the tables are written in
     if kit.plain(library.get_attribute("time_unit")) != "1ns":
         raise DeckError(f"{path}: time_unit is not 1ns")
-    for key in THRESHOLD_KEYS:
-        if kit.number(library.get_attribute(key)) != THRESHOLD_PCT:
-            raise DeckError(f"{path}: {key} is not {THRESHOLD_PCT:g}")
+    for key, pct in thresholds.items():
+        written = library.get_attribute(key)
+        if written is None or kit.number(written) != pct:
+            raise DeckError(f"{path}: {key} is {kit.plain(written)}, not {pct:g}")
     if len(found) > 1:
         raise DeckError(f"{path}: {LATCH} is written {len(found)} times")
     groups = {}
@@ -191,6 +197,18 @@ class Latch:
         self.ramp_per_slew = header["ramp_per_slew"]
         self.share = THRESHOLD_PCT / 100
 
+        # Take Q's far slew thresholds from the header, each between 50% and its rail
+        self.far_pct = {}
+        for edge, key in FAR_KEYS.items():
+            pct = header.get(key)
+            low, high = (THRESHOLD_PCT, 100.0) if edge == "rise" else (0.0, THRESHOLD_PCT)
+            if not isinstance(pct, float) or not low < pct < high:
+                raise DeckError(f"{config.name}: {key} is {pct}, not between {low:g} and"
+                                f" {high:g}")
+            self.far_pct[edge] = pct
+        self.thresholds = dict.fromkeys(THRESHOLD_KEYS, THRESHOLD_PCT)
+        self.thresholds.update({FAR_KEYS[edge]: pct for edge, pct in self.far_pct.items()})
+
         self.swing_enable = cells.pin_swing(cell, ENABLE, config)
         self.swing_data = cells.pin_swing(cell, DATA, config)
         self.swing = cells.pin_swing(cell, OUTPUT, config)
@@ -218,17 +236,21 @@ class Latch:
     def rail(self, high):
         return self.swing if high else 0.0
 
-    def sense(self, edge, sample):
-        """Q's threshold until the sample, then past the far rail of Q's edge."""
-        level = self.swing * self.share
+    def far(self, edge):
+        """Q's far slew threshold of an edge in V: the upper one rising, the lower falling."""
+        return self.swing * self.far_pct[edge] / 100
+
+    def mark(self, edge, sample):
+        """Q's far slew threshold until the sample, then past the far rail of Q's edge."""
+        level = self.far(edge)
         beyond = -self.swing / 2 if edge == "rise" else 1.5 * self.swing
-        return ((0, level), (sample, level), (sample + SENSE_RAMP, beyond))
+        return ((0, level), (sample, level), (sample + MARK_RAMP, beyond))
 
 
 def closing_waves(latch, point, margin):
     """D against SLEEP_B falling; margin is the setup or hold time in ns.
 
-    Returns the corners of SLEEP_B, D and the sense node, and the times that the
+    Returns the corners of SLEEP_B, D and the mark node, and the times that the
     measures need.
     """
     close_ramp = latch.ramp(point["related"])
@@ -249,9 +271,9 @@ def closing_waves(latch, point, margin):
     data = ((0, first), (data_start, first), (data_end, last))
     waves = {"en": enable, "d": data}
     if point["kind"] == SETUP:
-        waves["sense"] = latch.sense(point["edge"], sample)
+        waves["mark"] = latch.mark(point["edge"], sample)
     return waves, {"close_start": close_start, "data_start": data_start, "sample": sample,
-                   "stop": sample + SENSE_RAMP + TAIL}
+                   "stop": sample + MARK_RAMP + TAIL}
 
 
 def pulse_waves(latch, point, width, direction):
@@ -277,9 +299,9 @@ def pulse_waves(latch, point, width, direction):
         enable += ((fall_start, high),)
     enable += ((fall_end, 0.0),)
     data = ((0, first), (data_start, first), (data_end, last))
-    waves = {"en": enable, "d": data, "sense": latch.sense(direction, sample)}
+    waves = {"en": enable, "d": data, "mark": latch.mark(direction, sample)}
     return waves, {"rise_start": rise_start, "sample": sample,
-                   "stop": sample + SENSE_RAMP + TAIL}
+                   "stop": sample + MARK_RAMP + TAIL}
 
 
 # Deck text
@@ -306,15 +328,15 @@ def instance_lines(latch, ports, tag, waves):
 
 
 def closing_measures(latch, point, tag, times):
-    half = latch.swing * latch.share
     edge = point["edge"]
     sample = seconds(times["sample"])
     lines = [f".measure tran level_{tag} find v(q_{tag}) at={sample}"]
     if point["kind"] == SETUP:
+        half = latch.swing_data * latch.share
         lines += [f".measure tran dcross_{tag} when v(d_{tag})={half:.6g} {edge}=1",
-                  f".measure tran qcross_{tag} when v(q_{tag})=v(sense_{tag}) {edge}=1"
+                  f".measure tran qfar_{tag} when v(q_{tag})=v(mark_{tag}) {edge}=last"
                   f" td={seconds(times['data_start'])}"]
-        return lines, [f".measure tran delay_{tag} param='qcross_{tag} - dcross_{tag}'"]
+        return lines, [f".measure tran delay_{tag} param='qfar_{tag} - dcross_{tag}'"]
     window = f"from={seconds(times['close_start'])} to={sample}"
     lines += [f".measure tran high_{tag} max v(q_{tag}) {window}",
               f".measure tran low_{tag} min v(q_{tag}) {window}"]
@@ -322,13 +344,13 @@ def closing_measures(latch, point, tag, times):
 
 
 def pulse_measures(latch, tag, direction, times):
-    half = latch.swing * latch.share
+    half = latch.swing_enable * latch.share
     lines = [f".measure tran level_{tag} find v(q_{tag}) at={seconds(times['sample'])}",
              f".measure tran pcross_{tag} when v(en_{tag})={half:.6g} rise=1"
              f" td={seconds(times['rise_start'])}",
-             f".measure tran qcross_{tag} when v(q_{tag})=v(sense_{tag}) {direction}=1"
+             f".measure tran qfar_{tag} when v(q_{tag})=v(mark_{tag}) {direction}=last"
              f" td={seconds(times['rise_start'])}"]
-    return lines, [f".measure tran delay_{tag} param='qcross_{tag} - pcross_{tag}'"]
+    return lines, [f".measure tran delay_{tag} param='qfar_{tag} - pcross_{tag}'"]
 
 
 def settled(latch, level, high):
@@ -336,7 +358,8 @@ def settled(latch, level, high):
 
 
 def degraded(latch, tag, reference, high):
-    """Q at its new rail and the delay within the degradation of the reference's."""
+    """Q at its new rail and its far-threshold time within the degradation of the
+    reference's."""
     return (f"{settled(latch, f'level_{tag}', high)}"
             f" * (delay_{tag} <= {DEGRADATION:g} * delay_{reference})")
 
@@ -425,11 +448,12 @@ def point_block(latch, ports, point):
 def deck_text(config, library):
     """The standalone constraint deck of one configuration, or None where the written
     library leaves the latch out."""
-    groups = read_constraints(library)
+    latch = Latch(config)
+    groups = read_constraints(library, latch.thresholds)
     if groups is None:
         return None
-    latch = Latch(config)
     found = points(groups)
+    far = latch.far_pct
     lines = [f"* egcapwatch standalone latch constraint checks at {config.name}",
              f"* Generated by {GENERATOR} from configs/{config.name}.toml, the written"
              f" liberty/{config.name}/egcapwatch__{config.name}.lib, the shipped"
@@ -443,11 +467,20 @@ def deck_text(config, library):
              f"* settled within {SETTLED_SHARE:.0%} of the swing (and for hold kept its level"
              f" within {GLITCH_SHARE:.0%}).",
              f"* Setup and pulse probes pass where Q settles within {SETTLED_SHARE:.0%} of the"
-             f" swing of its new rail at the sample and the delay",
-             f"* to Q's 50% crossing is at most {DEGRADATION:g} times the reference's; hold"
-             f" probes pass where Q stays within {SETTLED_SHARE:.0%}",
-             f"* of the reference's level at the sample and within {GLITCH_SHARE:.0%} of it"
-             " from the start of the closing edge to the sample.",
+             " swing of its new rail at the sample and the time",
+             f"* from D's {THRESHOLD_PCT:g}% crossing (setup) or SLEEP_B's rising"
+             f" {THRESHOLD_PCT:g}% crossing (pulse) to Q's last crossing of its far slew"
+             " threshold",
+             f"* ({FAR_KEYS['rise']} {far['rise']:g}% of the swing for Q rising,"
+             f" {FAR_KEYS['fall']} {far['fall']:g}% for Q falling)",
+             f"* is at most {DEGRADATION:g} times the reference's. Near the setup boundary Q"
+             f" passes {THRESHOLD_PCT:g}% long before it resolves, so its {THRESHOLD_PCT:g}%"
+             " crossing is not used.",
+             "* A mark node holds the far threshold until the sample and then moves past Q's"
+             " far rail, so the last crossing always exists.",
+             f"* Hold probes pass where Q stays within {SETTLED_SHARE:.0%} of the reference's"
+             f" level at the sample and within {GLITCH_SHARE:.0%} of it",
+             "* from the start of the closing edge to the sample.",
              f'.lib "{models_path(config)}" {config.section}',
              f".temp {config.temp:g}",
              f".option {config.option_line()}",
