@@ -4,9 +4,9 @@ Design review
 The findings below come from the design review of the plan, which looked for three
 kinds of failure (ordinary operation, limits and errors and mode changes, budgets),
 from a later review of the capacitance definition, from reviews of the first
-landing and of the six cells' landing, from a review of the plan for the fixed CI
-sample, from the rest of the six cells' review, and from a second review of the plan
-that was filed as a list of cases.
+landing, of the six cells' landing and of the latch at every configuration, from a
+review of the plan for the fixed CI sample, from the rest of the six cells' review,
+and from a second review of the plan that was filed as a list of cases.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -276,6 +276,89 @@ runs. The rows below are the findings that concern the latch's constraints.
        capture kind and edge at four slew pairs and holds every constant of the
        judge and the search (``tests/test_latch.py::test_constraint_key_changes_with_each_constant``,
        ``test_constraint_key_changes_with_each_capture_waveform``).
+
+Review of the latch at every configuration
+------------------------------------------
+
+The latch at every configuration (commit ``d4c992e``) was reviewed against an
+independent draw of random off-grid delay and slew points (135 points, 540 figures,
+no miss, worst 0.74 of the tolerance), a random draw of twelve changes of the new
+code (ten killed), and a reading of the latch with short ngspice runs of single
+latch instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 31
+     - Setup and pulse-width probes were judged by Q's 50% crossing, which this
+       latch passes before it has resolved. At the written signoff-typical setup
+       rise (0.01 ns, 0.01 ns), 4.88 ps, Q's 20-80% time was 156.5 ps against
+       20.7 ps with D far ahead. At slow-hot the written setup with D falling
+       (0.0794 ns, 0.01 ns), 244.65 ps, left Q at its far threshold 1097 ps after
+       D against a limit of 402 ps.
+     - high
+     - A setup or pulse probe passes where the time to Q's last crossing of its
+       far slew threshold (80% rising, 20% falling) is at most 1.1 times the
+       reference's, in the bench and in the standalone decks, and the constraints
+       were refined again at every configuration (``doc/guide.rst``, The latch).
+       ``tests/test_latch.py::test_only_the_far_threshold_time_decides`` gives the
+       judge a far time just either side of 1.1 times the reference beside a 50%
+       crossing that passes or fails on its own.
+       ``test_slow_hot_probe_that_crosses_half_and_falls_back_fails`` and
+       ``test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed``
+       run the slow-hot case at 244.40 ps and at the old 244.65 ps.
+       ``tests/test_constraint_decks.py::test_signoff_typical_setup_rise_at_the_first_slews``
+       holds the written signoff-typical value at (0.01 ns, 0.01 ns) in a
+       standalone deck: plus the tolerance passes and minus it fails.
+   * - 32
+     - The constraint key held the judge's constants but not its code, so a judge
+       changed to ``cross - start <= reference`` kept the committed key, and CI
+       wrote values from brackets that the changed judge fails at both ends.
+     - high
+     - The key holds the source text of every function and class that builds,
+       judges or searches a probe or refines the breakpoints
+       (``constraints.key_code``).
+       ``tests/test_latch.py::test_constraint_key_follows_the_judge_code`` changes
+       the judge's comparison in a copy of the package, with no constant touched,
+       and finds the key changed and the stale-key error naming ``make refine``.
+   * - 33
+     - The key rendered every pulse with a flat top, so the shape that every
+       floored pulse entry takes was outside it, and where a floored entry's floor
+       failed, one halving of the whole bracket was written as its value
+       (fast-cold ``pulse_rise_0_8`` as 5.0 ns from an interval 2.5 ns wide).
+     - medium
+     - The key renders each pulse at exactly its narrowest full-swing width as well
+       as wider, and a pulse takes a flat top only where it is wider than the
+       narrowest by more than a relative 1e-9, so rounding gives no floored pulse
+       a top of 1e-24 s. A run stops with the entry named where a floored entry's
+       floor fails or a written value's final interval is wider than its full
+       search's
+       (``tests/test_latch.py::test_constraint_key_holds_the_pulse_without_a_flat_top``,
+       ``test_committed_floor_is_checked_at_its_floor``,
+       ``test_narrow_search_refuses_a_final_interval_wider_than_a_full_search``).
+   * - 34
+     - With the latch left out of a library, the mapping script stopped in Yosys
+       and the timed chain placed the latch, so a listed miss could not give a
+       green CI and the error named Yosys instead of the miss.
+     - medium
+     - The mapping design and the timed chain take the cells that the library
+       holds, drop the stage of a left-out cell whose pending row stands, and stop
+       naming the row where it does not. On a copy of the signoff-typical library
+       without the latch, ``tests/test_mapping.py::test_sample_maps_without_a_listed_cell``,
+       ``tests/test_timed_paths.py::test_sta_without_a_listed_latch`` and
+       ``test_path_delay_without_a_listed_latch`` pass with the row, and
+       ``test_left_out_latch_without_its_row_fails`` in both files fail without
+       it.
+
+The same draw left one behaviour untested: the writer's refusal of a record whose
+setup, hold and pulse width all missed. ``tests/test_latch.py::test_liberty_names_every_missed_constraint_in_either_order``
+gives both writer functions such a record in two orders and expects one message
+that names all three.
 
 Review of the fixed sample
 --------------------------

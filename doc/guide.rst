@@ -340,11 +340,44 @@ a failed run.
 The far slew threshold is the library's upper slew threshold for Q rising and its
 lower one for Q falling (80% and 20% of VPWR). Q's 50% crossing does not show that
 the latch has resolved. At signoff-typical, setup with D rising at 0.01 ns on both
-pins, the 50% judge wrote 4.88 ps, where Q took 156.5 ps from 20% to 80% against
-20.7 ps with D far ahead and reached its far rail 233.2 ps after D against
-99.6 ps. At slow-hot a probe of setup with D falling crossed 50%, fell back to
-0.556 V and only then fell through. The last crossing is taken, so a Q that
-passes its far threshold and falls back is judged where it finally settles.
+pins, the 50% judge wrote 4.88 ps, where a single latch instance in the review of
+commit ``d4c992e`` took 156.5 ps from 20% to 80% against 20.7 ps with D far ahead.
+At slow-hot, setup with D falling at 0.0794 ns and 0.01 ns, the 50% judge wrote
+244.65 ps, where Q crossed 50% in time but reached its far threshold 1097 ps after
+D against a limit of 402 ps, and a probe 0.25 ps earlier crossed 50%, turned at
+0.556 V and went back to its old level
+(``tests/test_latch.py::test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed``
+and ``test_slow_hot_probe_that_crosses_half_and_falls_back_fails``). The last
+crossing is taken, so a Q that passes its far threshold and turns back is judged
+where it finally settles.
+
+The far-threshold judge moved every setup and pulse width later and left hold as it
+was. The constraints were refined again at every configuration (Budgets) and the
+libraries of commit ``c70c5be`` written from them. The medians against the kit come
+from signoff's ``reference`` check, run on the libraries of ``814d615`` (before)
+and of ``c70c5be`` (after): the setup median is taken over the ``setup_falling``
+rows of its ``models/reference.CONFIG.csv`` and the constraint median is the one
+that its note gives for every constraint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - setup with D rising at 0.01 ns on both pins (ps)
+     - setup median against the kit
+     - constraint median against the kit
+   * - signoff-typical
+     - 4.88, now 11.90
+     - 26.8%, now 25.2%
+     - 23.8%, now 23.8%
+   * - slow-hot
+     - 35.60, now 48.83
+     - 37.4%, now 34.7%
+     - 32.6%, now 31.3%
+   * - fast-cold
+     - -0.31, now 3.66
+     - 20.2%, now 21.6%
+     - 16.0%, now 15.1%
 
 The bracket spans the input ramp of the slowest breakpoint on either side of the
 closing edge (16.7 ns at slow-hot, whose breakpoints reach 5.0 ns, and 5 ns at
@@ -360,8 +393,8 @@ once both ramps reach 5 ns (a 5 ns slow-hot slew is an 8.3 ns ramp). The capture
 decided at the closing edge, so the faster ramp sets the step, and it takes a fine
 one: the latch resolves in picoseconds whatever the ramps. Full searches at
 fast-cold (``scripts/constraint_step_benchmark.py --config fast-cold --searches
-hold_rise_0_2 setup_rise_0_2 hold_rise_1_1``, with each step of the table) found,
-in ps:
+hold_rise_0_2 setup_rise_0_2 hold_rise_1_1``, with each step of the table, on the
+code of commit ``23a466c``, whose setup judge took Q's 50% crossing) found, in ps:
 
 .. list-table::
    :header-rows: 1
@@ -692,11 +725,14 @@ recomputes each pass measure from the raw ones, runs the three decks side by sid
 and holds the committed decks equal to their generator's output. An early pulse
 end below the narrowest full-swing pulse fails by definition and is not run.
 
-Run ``python3 tests/cases/constraints/generate.py`` after every change of a written
-library to write the decks again. At signoff-typical, setup with D rising at
-0.01 ns on both pins, ``test_signoff_typical_setup_rise_at_the_first_slews``
-states the outcome of that point by name. It shares the deck's run with the test
-of every point.
+You write the decks again with ``python3 tests/cases/constraints/generate.py``
+after every change of a written library.
+``tests/test_constraint_decks.py::test_signoff_typical_setup_rise_at_the_first_slews``
+names the outcome at signoff-typical, setup with D rising at 0.01 ns on both pins,
+from the same run of the deck. With the libraries of ``c70c5be`` the written
+11.90 ps passes at 13.90 ps and fails at 9.90 ps. The old 4.88 ps, in a deck
+written from a copy of the library, failed at both ends: at 6.88 ps Q reached its
+far threshold 146.7 ps after D against a limit of 109.5 ps.
 
 The invariants follow the specification. The Miller-free sum of equation 4 of
 "Capacitance analysis and time estimation of a CMOS inverter" (section A) is taken
@@ -980,9 +1016,17 @@ CI run of ``d4c992e``, which characterised all 30 pairs, took 51 min 32 s on cor
 commit ``bff65df``, with the first two cells,
 while ``make -j2 libs JOBS=1`` ran at the same commit on two other cores, and both
 gave the committed grids and libraries exactly. The constraint refinement of the
-latch ran with the decks of ``c4f2451`` on an eight-core machine, two workers each
-at signoff-typical and fast-cold and four, then six, at slow-hot, resumed once from
-the cache. The session rows come from ``scripts/session_benchmark.py`` and the
+latch under the far-threshold judge ran as ``python3 -m egcapwatch refine CONFIG
+sky130_fd_sc_hd__lpflow_inputisolatch_1`` for the three configurations side by side
+on an eight-core machine, with two workers each at signoff-typical and fast-cold
+and four at slow-hot, while the other 27 pairs were characterised on three more
+cores (a load of 9 to 12). Its code was that of ``cd807fd`` less the rule that
+gives a pulse a flat top only where it is wider than the narrowest. Each
+configuration was then refined again on the code of ``cd807fd``, with every deck a
+cache hit but those of the floored pulses, and gave the same breakpoints and
+brackets under the new key (148 s at fast-cold, 182 s at signoff-typical and
+444 s at slow-hot). Each time includes the refinement of the latch's two delay
+arcs, which gave the committed grids again. The session rows come from ``scripts/session_benchmark.py`` and the
 step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
 pinned to one core of its own.
 
@@ -1006,12 +1050,15 @@ pinned to one core of its own.
    * - constraint entries per configuration on the committed grids, each a
        reference and one halving (two runs a pulse probe)
      - 429 at signoff-typical (the only configuration whose latch CI
-       characterises), 939 at slow-hot, 409 at fast-cold
+       characterises), 939 at slow-hot, 313 at fast-cold
    * - constraint refinement per configuration (``make refine``): full searches and
        probe checks, counted again where a split moved a probe's table value
-     - 429 and 1441 at signoff-typical (3883 s on two workers), 939 and 3661 at
-       slow-hot (three split rounds; 15x15 setup and 15x16 hold breakpoints), 409
-       and 1329 at fast-cold (3577 s on two workers)
+     - 429 and 1441 at signoff-typical (4008 s on two workers), 939 and 3661 at
+       slow-hot (6229 s on four workers, three split rounds; 15x15 setup and 15x16
+       hold breakpoints), 313 and 957 at fast-cold (2953 s on two workers; 8x9
+       setup and 8x10 hold breakpoints), the far-threshold judge's refinement
+       described above (3883 s and 3577 s at signoff-typical and fast-cold under
+       the 50% judge with the decks of ``c4f2451``)
    * - two full slow-hot searches, setup and hold with D rising at 5 ns related and
        constrained slew (17 sessions each of two probes, one core)
      - 196.0 s at the fixed 1 ps step, 147.8 s at the step set by the ramp (10 ps
@@ -1022,7 +1069,9 @@ pinned to one core of its own.
        constraints)
      - 588 s at signoff-typical in the CI run of ``a860991`` (564 s at
        ``fd54dd1``); 1475 s at slow-hot and 577 s at fast-cold in the CI run of
-       ``c4f2451``
+       ``c4f2451``. On the brackets of the far-threshold judge, 240 s at
+       signoff-typical on three workers, 183 s at slow-hot on seven and 189 s at
+       fast-cold on two, at ``cd807fd`` on a shared eight-core machine
    * - every other pair, one core each, in ``make -j6 libs JOBS=1`` at
        ``d4c992e``
      - 8 s to 145 s (isobufsrc_4 at slow-hot), 1130 s for the 27 pairs

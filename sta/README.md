@@ -85,7 +85,8 @@ with the row of another configuration or cell, both must fail.
 
 The ngspice delay runs from the input's 50% crossing to the output's 50%
 crossing. The inverter flips the polarity, so a rising input gives a falling
-output.
+output. The figures below come from `python3 -m pytest -s tests/test_timed_paths.py
+-k path_delay` on the libraries of commit c70c5be.
 
 | configuration | input | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
