@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+OR_GATE = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 TEMPLATE = re.compile(r"^[ \t]*lu_table_template\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
 
 
@@ -73,3 +74,13 @@ def pending_without(text, *keys):
 
 def liberty_key(cell, config_name):
     return f"egcapwatch:liberty:{cell}/{config_name}/present"
+
+
+# Rows just past the latch's own signoff-typical row, none of which excuses it
+UNLISTED = {
+    "no-row": None,
+    "other-config": liberty_key(LATCH, "slow-hot"),
+    "other-suffix": liberty_key(LATCH, "signoff-typical").replace("/present", "/absent"),
+    "other-cell": liberty_key(OR_GATE, "signoff-typical"),
+    "commented": "#" + liberty_key(LATCH, "signoff-typical"),
+}

@@ -683,6 +683,13 @@ def current_brackets(load, name):
     return config, committed
 
 
+def run_committed(config, folder, committed, key):
+    """One entry's narrow search from the given brackets, in a folder and cache of its own."""
+    return constraints.constraints(config, config.cells[CELL], folder / "run",
+                                   store=cache.Cache(folder / "cache"), progress=print,
+                                   committed=committed, only={key})
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("place, fails", [(0, True), (-1, False)],
                          ids=["first slew", "last slew"])
@@ -695,15 +702,12 @@ def test_committed_floor_is_checked_at_its_floor(load, tmp_path, place, fails):
     floor = next(search for search in searches if search.key == key).bisection.low
     committed[key] = [floor, floor]
     print(f"{key} at {index[place]:g} ns committed at its floor {floor * 1e3:.3f} ps")
-    run = lambda: constraints.constraints(  # noqa: E731
-        config, cell, tmp_path / "run", store=cache.Cache(tmp_path / "cache"), progress=print,
-        committed=committed, only={key})
     if fails:
         with pytest.raises(constraints.ConstraintError,
                            match=rf"{key} at signoff-typical: committed at its floor.*make refine"):
-            run()
+            run_committed(config, tmp_path, committed, key)
         return
-    found = run()[constraints.PULSE]
+    found = run_committed(config, tmp_path, committed, key)[constraints.PULSE]
     column = index.index(index[place])
     print(f"{key}: {found['tables']['rise_constraint'][0][column]} ns, width"
           f" {found['widths']['rise_constraint'][0][column]}")
@@ -726,15 +730,12 @@ def test_narrow_search_refuses_a_final_interval_wider_than_a_full_search(load, t
     full = 2 * half / 2 ** count
     print(f"{key}: committed [{low:.6f}, {high:.6f}] ns, run from {committed[key]} ns; a full"
           f" search ends {full * 1e3:.4f} ps wide")
-    run = lambda: constraints.constraints(  # noqa: E731
-        config, cell, tmp_path / "run", store=cache.Cache(tmp_path / "cache"), progress=print,
-        committed=committed, only={key})
     if fails:
         with pytest.raises(constraints.ConstraintError,
                            match=rf"{key} at signoff-typical: final interval.*wider"):
-            run()
+            run_committed(config, tmp_path, committed, key)
         return
-    found = run()[constraints.SETUP]
+    found = run_committed(config, tmp_path, committed, key)[constraints.SETUP]
     value = found["tables"]["fall_constraint"][0][0]
     ended = found["widths"]["fall_constraint"][0][0]
     print(f"{key}: {value:.6f} ns, final interval {ended * 1e3:.4f} ps")

@@ -11,8 +11,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from left_out import (LATCH, library_without, liberty_key, pending_with, pending_without,
-                      without_cell)
+from left_out import (LATCH, OR_GATE, UNLISTED, library_without, liberty_key, pending_with,
+                      pending_without, without_cell)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "synth" / "map.tcl"
@@ -22,7 +22,6 @@ CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 YOSYS_TIMEOUT_S = 300
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
-OR_GATE = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 
 
 def library_cells(path):
@@ -267,16 +266,6 @@ def test_sample_maps_without_a_listed_cell(cell, tmp_path):
     assert output_ports(netlist) == OUTPUTS - DROPPED[cell]
     assert cell not in counts and sum(counts.values()) == 5 - len(DROPPED[cell])
     assert mapping_problems(netlist, library) == []
-
-
-# Rows just past the latch's own row
-UNLISTED = {
-    "no-row": None,
-    "other-config": liberty_key(LATCH, "slow-hot"),
-    "other-suffix": LATCH_KEY.replace("/present", "/absent"),
-    "other-cell": liberty_key(OR_GATE, "signoff-typical"),
-    "commented": "#" + LATCH_KEY,
-}
 
 
 @pytest.mark.parametrize("case", UNLISTED)

@@ -13,7 +13,8 @@ from pathlib import Path
 import pytest
 
 from egcapwatch import cells, config as config_module, kit, session
-from left_out import LATCH, library_without, liberty_key, pending_with, pending_without
+from left_out import (LATCH, UNLISTED, library_without, liberty_key, pending_with,
+                      pending_without)
 
 ROOT = Path(__file__).resolve().parents[1]
 STA = ROOT / "sta"
@@ -497,15 +498,6 @@ def test_dropped_stage_joins_its_neighbours(tmp_path):
             assert [farads for _, farads in nets[net]["caps"]] == [pytest.approx(wire_ff * 1e-15)]
     with pytest.raises(module.ChainError):
         module.verilog_text([])
-
-
-UNLISTED = {
-    "no-row": None,
-    "other-config": liberty_key(LATCH, "slow-hot"),
-    "other-suffix": liberty_key(LATCH, "signoff-typical").replace("/present", "/absent"),
-    "other-cell": liberty_key("sky130_fd_sc_hd__lpflow_inputiso1p_1", "signoff-typical"),
-    "commented": "#" + liberty_key(LATCH, "signoff-typical"),
-}
 
 
 def test_left_out_cell_needs_its_own_row():
