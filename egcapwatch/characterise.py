@@ -42,7 +42,7 @@ def characterise(config_name, cell_name, pins=None, root="."):
         only = config_module.cell_entries()[cell_name].get("capacitance_only", False)
         print(f"{config_name} {cell_name}: capacitance", flush=True)
         measured = capacitance.measure(config, cell, run_dir / "capacitance")
-        record = {"config": config_name, "cell": cell_name, "area": kit.lef_area(cell_name),
+        record = {"config": config_name, "cell": cell_name,
                   "temperature_outside": kit.temperature_outside(config.temp),
                   "capacitance_only": only, "capacitance": measured, "arcs": {}}
         if not only:

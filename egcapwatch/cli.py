@@ -224,7 +224,7 @@ def merge(config_name):
             groups = {pin: liberty.constraint_groups(record["constraints"], pin, 3)
                       for pin in cells.inputs(config.cells[name])}
         (fragments / f"{name}.lib").write_text(
-            liberty.fragment(config.cells[name], record["area"], record["capacitance"],
+            liberty.fragment(config.cells[name], kit.lef_area(name), record["capacitance"],
                              record["arcs"], groups))
     out.write_text(liberty.merge(config, kept, fragments))
     table = BUILD / "results" / f"{config_name}.csv"

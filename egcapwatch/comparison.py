@@ -102,9 +102,13 @@ class Bench:
             volts = swing(self.cell, event.output)
             low, high = 0.1 * volts, 0.9 * volts
             start, end = (low, high) if event.edge == "rise" else (high, low)
+            # A falling trigger runs from its 90% crossing to its 10% crossing
+            first, last = 0.2 * half_in, 1.8 * half_in
+            if event.trigger_edge == "fall":
+                first, last = last, first
             measures += [
-                (f"input{number}", f"trig v({trigger}) val={0.2 * half_in:.6g} td={edge_at:.6g}"
-                 f" {event.trigger_edge}=1 targ v({trigger}) val={1.8 * half_in:.6g}"
+                (f"input{number}", f"trig v({trigger}) val={first:.6g} td={edge_at:.6g}"
+                 f" {event.trigger_edge}=1 targ v({trigger}) val={last:.6g}"
                  f" td={edge_at:.6g} {event.trigger_edge}=1"),
                 (f"delay{number}", f"trig v({trigger}) val={half_in:.6g} td={edge_at:.6g}"
                  f" {event.trigger_edge}=1 targ v({output}) val={volts / 2:.6g}"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 COMMITTED = Path("results")
 FRESH = Path("build") / "results"
-FIELDS = ("config", "cell", "key", "area", "temperature_outside", "capacitance_only",
+FIELDS = ("config", "cell", "key", "temperature_outside", "capacitance_only",
           "capacitance", "arcs")
 KEY = re.compile(r"^[0-9a-f]{64}$")
 
@@ -60,6 +60,9 @@ def read(path, config_name=None, cell=None):
     missing = [name for name in FIELDS if name not in record]
     if missing:
         raise RecordError(f"{path} line 1: no {', '.join(missing)}")
+    if "area" in record:
+        raise RecordError(f"{path} line {line_of(text, 'area')}: a record keeps no area; the"
+                          " library takes it from the kit's LEF")
     for name, wanted in (("config", config_name), ("cell", cell)):
         if wanted is not None and record[name] != wanted:
             raise RecordError(f"{path} line {line_of(text, name)}: {name} {record[name]!r},"

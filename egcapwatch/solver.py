@@ -8,7 +8,7 @@ from . import cells, devices, stages
 
 KELVIN = 273.15
 FEMTO = devices.FEMTO
-SIZE_TERMS = ("vth0", "u0", "kt1", "kt1l", "ute")
+SIZE_TERMS = ("vth0", "u0", "ute")
 CARD = (
     tuple(f"{prefix}{name}" for name in SIZE_TERMS for prefix in ("", "l", "w", "p"))
     + ("tnom", "toxe", "epsrox", "cgso", "cgdo", "dlc", "wint", "lint", "ll", "lln", "lw",
@@ -18,6 +18,7 @@ CARD = (
                                          "pbsw", "pbswg") for side in ("d", "s"))
     + ("tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg"))
 INSTANCE = ("delvto", "ad", "as", "pd", "ps", "w", "l", "nf")
+BIASED = (("vth", "vth"), ("biased_delvto", "delvto"))
 MARKER = re.compile(r"^@(device|end)\s+(\S+)$")
 BANNER = re.compile(r"^BSIM4\w*(?: models)?\b.*$")
 # BSIM4 reads a U0 above 1 as cm^2/Vs
@@ -34,35 +35,98 @@ def probe_name(model, w, l):
     return f"{model}:w={w:.9g}:l={l:.9g}"
 
 
+def kind_of(model):
+    kinds = [kind for kind, word in stages.KINDS if word in model.lower()]
+    if len(kinds) != 1:
+        raise SolverError(f"{model} is not a single nfet or pfet")
+    return kinds[0]
+
+
+def device_supplies(config, name, netlist=None):
+    """{device: supply of the stage that it sits in} of one cell."""
+    read = stages.read(name, netlist)
+    if name not in config.cells:
+        raise SolverError(f"{config.name}: no Liberty cell {name}")
+    rails = {pin: config.volts(pg["voltage_name"])
+             for pin, pg in config.cells[name]["pg_pins"].items()}
+    found = {}
+    for stage in stages.stages(read, rails):
+        found.update((device, stage.supply) for device in stage.devices)
+    missing = [device.name for device in read.devices if device.name not in found]
+    if missing:
+        raise SolverError(f"{name} {', '.join(missing)}: in no stage")
+    return read, found
+
+
+class Biased:
+    """One biased twin of every device size, VBS = 0, |VGS| = VDD and |VDS| = VDD/2, whose
+    vth ngspice evaluates with every term of the card."""
+
+    def __init__(self):
+        self.paths = {}
+        self.lines = []
+
+    def path(self, model, kind, sizes, supply):
+        key = (model, sizes, f"{supply:.6g}")
+        if key not in self.paths:
+            index = len(self.paths) + 1
+            node = f"b{index}"
+            if kind == "n":
+                self.lines += [f"x{node} {node}d {node}g 0 0 {model} {sizes}",
+                               f"v{node}g {node}g 0 {supply:.6g}"]
+            else:
+                self.lines += [f"x{node} {node}d 0 {node}s {node}s {model} {sizes}",
+                               f"v{node}s {node}s 0 {supply:.6g}"]
+            self.lines.append(f"v{node}d {node}d 0 {supply / 2:.6g}")
+            self.paths[key] = f"m.x{node}.m{model}"
+        return self.paths[key]
+
+
+def instance_sizes(device):
+    words = [f"w={device.w:.9g}", f"l={device.l:.9g}", f"nf={device.nf:.9g}"]
+    return " ".join(words + [f"{key}={value:.9g}" for key, value in device.params])
+
+
 def card_deck(config, names, probes=(), netlist=None):
-    """One deck that prints the bin card and the instance values of every device."""
+    """One deck that prints the bin card, the instance values and the biased vth of every
+    device."""
     lines = [f"* egcapwatch solver cards at {config.name}",
              f'.lib "{config.models}" {config.section}',
              f".temp {config.temp:g}"]
+    biased = Biased()
     wanted = []
     for index, name in enumerate(names, 1):
-        read = stages.read(name, netlist)
+        read, supplies = device_supplies(config, name, netlist)
         lines.append(cells.subckt_text(name, netlist))
         lines.append(f"xc{index} {' '.join('0' for _ in read.ports)} {name}")
-        wanted += [(name, device.name, f"m.xc{index}.{device.name.lower()}.m{device.model}")
+        wanted += [(name, device.name, f"m.xc{index}.{device.name.lower()}.m{device.model}",
+                    biased.path(device.model, device.kind, instance_sizes(device),
+                                supplies[device.name]))
                    for device in read.devices]
     for index, (model, w, l) in enumerate(probes, 1):
         lines.append(f"xp{index} 0 0 0 0 {model} w={w:.9g} l={l:.9g}")
-        wanted.append(("probe", probe_name(model, w, l), f"m.xp{index}.m{model}"))
+        wanted.append(("probe", probe_name(model, w, l), f"m.xp{index}.m{model}",
+                       biased.path(model, kind_of(model), f"w={w:.9g} l={l:.9g} nf=1",
+                                   config.vdd)))
+    lines += biased.lines
 
-    # showmod prints the bin card of an instance, show its own values
+    # showmod prints the bin card of an instance, show its own values, and the biased
+    # twin's vth is an operating-point value
     lines += [".control", "set num_threads=1", "op"]
-    for owner, name, path in wanted:
+    for owner, name, path, twin in wanted:
         lines += [f"echo @device {owner}/{name}", f"showmod {path} : {' '.join(CARD)}",
-                  f"show {path} : {' '.join(INSTANCE)}", f"echo @end {owner}/{name}"]
+                  f"show {path} : {' '.join(INSTANCE)}"]
+        lines += [f"echo {field} $&@{twin}[{parameter}]" for field, parameter in BIASED]
+        lines.append(f"echo @end {owner}/{name}")
     lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines), [(owner, name) for owner, name, _ in wanted]
+    return "\n".join(lines), [(owner, name) for owner, name, _, _ in wanted]
 
 
 def parse_cards(text, wanted, origin):
     """{(owner, device): values} from one ngspice log, every parameter present."""
     keys = {f"{owner}/{name}": (owner, name) for owner, name in wanted}
     blocks = devices.marked_blocks(text, MARKER, keys, origin, SolverError)
+    names = CARD + INSTANCE + tuple(field for field, _ in BIASED)
     found = {}
     for key, lines in blocks.items():
         owner, name = keys[key]
@@ -75,7 +139,10 @@ def parse_cards(text, wanted, origin):
             if fields[0] == "model" and len(fields) == 2:
                 values.setdefault("bin", fields[1])
                 continue
-            if len(fields) != 2 or fields[0] not in CARD + INSTANCE or fields[0] in values:
+            if len(fields) == 1 and fields[0] in names:
+                raise SolverError(f"{origin}: {owner} {name}: missing card parameter"
+                                  f" {fields[0]} (ngspice prints no value)")
+            if len(fields) != 2 or fields[0] not in names or fields[0] in values:
                 raise SolverError(f"{origin}: {owner} {name}: unparsed line {number}:"
                                   f" {stripped!r}")
             try:
@@ -86,10 +153,17 @@ def parse_cards(text, wanted, origin):
             if not math.isfinite(value):
                 raise SolverError(f"{origin}: {owner} {name}: {fields[0]} = {value}")
             values[fields[0]] = value
-        missing = [item for item in CARD + INSTANCE + ("bin",) if item not in values]
+        missing = [item for item in names + ("bin",) if item not in values]
         if missing:
             raise SolverError(f"{origin}: {owner} {name}: missing card parameter"
                               f" {', '.join(missing)}")
+        if values["biased_delvto"] != values["delvto"]:
+            raise SolverError(f"{origin}: {owner} {name}: the biased twin's delvto"
+                              f" {values['biased_delvto']:g} differs from the instance's"
+                              f" {values['delvto']:g}")
+        if values["vth"] <= 0:
+            raise SolverError(f"{origin}: {owner} {name}: vth {values['vth']:g} V is not"
+                              " positive")
     missing = [f"{owner} {name}" for owner, name in wanted if (owner, name) not in found]
     if missing:
         raise SolverError(f"{origin}: no values for {', '.join(missing)}")
@@ -135,13 +209,14 @@ def need(card, names, where):
 
 
 def resolve(card, device, temp, where=None):
-    """Bin values of a device resolved for its size, delvto and the temperature.
+    """Bin values of a device resolved for its size and the temperature, with the
+    threshold that ngspice evaluates for it.
 
     Each binned term is P0 + PL/Leff + PW/Weff + PP/(Leff Weff), with Leff and Weff
     as BSIM4 forms them for binning.
     """
     where = where or device.name
-    need(card, CARD + ("delvto", "scale"), where)
+    need(card, CARD + ("delvto", "vth", "scale"), where)
     if device.kind not in ("n", "p"):
         raise SolverError(f"{where}: unknown device kind {device.kind!r}")
 
@@ -175,14 +250,15 @@ def resolve(card, device, temp, where=None):
         return (card[name] + card[f"l{name}"] * unit / leff + card[f"w{name}"] * unit / weff
                 + card[f"p{name}"] * unit * unit / (leff * weff))
 
-    # Threshold and mobility at the configuration's temperature (BSIM4 tempmod 0, Vbs = 0)
+    # Mobility at the configuration's temperature (BSIM4 tempmod 0); the threshold is the
+    # biased twin's vth, which holds the short-channel, narrow-width and halo terms
     tnom = card["tnom"]
     if not 150 < tnom < 500:
         raise SolverError(f"{where}: tnom {tnom} is not a temperature in kelvin")
     ratio = (temp + KELVIN) / tnom
-    sign = 1 if device.kind == "n" else -1
-    vt = (sign * (binned("vth0") + card["delvto"])
-          + (binned("kt1") + binned("kt1l") / leff) * (ratio - 1))
+    vt = card["vth"]
+    if not math.isfinite(vt) or vt <= 0:
+        raise SolverError(f"{where}: vth {vt} V is not a positive threshold")
     u0 = binned("u0")
     if u0 > U0_IN_CM2:
         u0 *= 1e-4

@@ -114,8 +114,8 @@ def test_a_configuration_with_no_modelled_stage_says_so():
 
 # Second simulation
 
-def stage_deck(config, load_farad, ramp):
-    """clkinvkapwr_8 A rising once from the operating point, Y falling into the load."""
+def stage_deck(config, load_farad, ramp, edge):
+    """clkinvkapwr_8 A rising or falling once from the operating point, Y into the load."""
     root = kit.pdk_root().resolve()
     models = Path(config.models).resolve().relative_to(root).as_posix()
     ports, body = kit.read_subckt(CLKINV)
@@ -123,41 +123,52 @@ def stage_deck(config, load_farad, ramp):
     nodes = {"A": "a", "Y": "y"}
     supplies = [f"v{port.lower()} {port.lower()} 0 {0 if port in ('VGND', 'VNB') else 1.8:g}"
                 for port in ports if port not in nodes]
+    before, after, output = (0, 1.8, "fall") if edge == "rise" else (1.8, 0, "rise")
+    high, low = (1.62, 0.18) if output == "fall" else (0.18, 1.62)
+    first, last = (0.18, 1.62) if edge == "rise" else (1.62, 0.18)
     return "\n".join([
-        f"* {CLKINV} A rising to Y falling at {config.name}, a deck of its own",
+        f"* {CLKINV} A {edge} to Y {output} at {config.name}, a deck of its own",
         f'.lib "pdk/{models}" {config.section}',
         f".temp {config.temp:g}",
         f".option {config.option_line()}",
         f".subckt {CLKINV} {' '.join(ports)}", *body, f".ends {CLKINV}",
         *supplies,
-        f"va a 0 pwl(0 0 {start:g} 0 {start + ramp:.9g} 1.8)",
+        f"va a 0 pwl(0 {before:g} {start:g} {before:g} {start + ramp:.9g} {after:g})",
         f"x1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {CLKINV}",
         f"cload y 0 {load_farad:.6g}",
         f".tran {comparison.STEP:g} {start + ramp + comparison.SETTLE:.9g}",
-        f".measure tran t50 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1",
-        f".measure tran t1090 trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1",
+        f".measure tran input trig v(a) val={first:g} {edge}=1 targ v(a) val={last:g} {edge}=1",
+        f".measure tran t50 trig v(a) val=0.9 {edge}=1 targ v(y) val=0.9 {output}=1",
+        f".measure tran t1090 trig v(y) val={high:g} {output}=1 targ v(y) val={low:g}"
+        f" {output}=1",
         ".end", ""])
 
 
 @pytest.mark.ngspice
-def test_stage_figures_match_a_deck_of_their_own(tmp_path):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stage_figures_match_a_deck_of_their_own(tmp_path, edge):
     import standalone
     config = config_module.load(CONFIG)
     cell = solver.cells_at(config, [CLKINV], tmp_path / "cards")[CLKINV]
     rows = comparison.compare(config, cell, tmp_path / "stages")
-    fall = next(item for item in rows if item["output_edge"] == "fall")
+    output = "fall" if edge == "rise" else "rise"
+    found = next(item for item in rows if item["output_edge"] == output)
+    assert found["edge"] == edge and found["trigger"] == "A"
 
     slew, load = comparison.Bench(config, cell).conditions("A", "Y")
     ramp = slew * config.header["ramp_per_slew"]
-    stdout, stderr, _ = standalone.run(config, stage_deck(config, load, ramp), tmp_path / "own",
-                                       "clkinvkapwr_8 A rising")
-    measured, problems = standalone.parse_measures(stdout, stderr, ("t50", "t1090"))
+    stdout, stderr, _ = standalone.run(config, stage_deck(config, load, ramp, edge),
+                                       tmp_path / "own", f"clkinvkapwr_8 A {edge}")
+    measured, problems = standalone.parse_measures(stdout, stderr, ("input", "t50", "t1090"))
     assert not problems, problems
-    print(f"Y fall: bench {fall['ngspice_t50'] * 1e12:.3f} ps, {fall['ngspice_t1090'] * 1e12:.3f}"
-          f" ps; own deck {measured['t50'] * 1e12:.3f} ps, {measured['t1090'] * 1e12:.3f} ps")
-    assert fall["ngspice_input"] == pytest.approx(0.8 * ramp, rel=1e-2, abs=0)
-    assert fall["ngspice_t50"] == pytest.approx(measured["t50"], rel=1e-3, abs=0)
-    assert fall["ngspice_t1090"] == pytest.approx(measured["t1090"], rel=1e-3, abs=0)
+    print(f"A {edge}: bench {found['ngspice_input'] * 1e12:.3f} ps, own deck"
+          f" {measured['input'] * 1e12:.3f} ps; Y {output}: bench"
+          f" {found['ngspice_t50'] * 1e12:.3f} ps, {found['ngspice_t1090'] * 1e12:.3f} ps;"
+          f" own deck {measured['t50'] * 1e12:.3f} ps, {measured['t1090'] * 1e12:.3f} ps")
+    assert measured["input"] == pytest.approx(0.8 * ramp, rel=1e-2, abs=0)
+    assert found["ngspice_input"] == pytest.approx(measured["input"], rel=1e-3, abs=0)
+    assert found["ngspice_t50"] == pytest.approx(measured["t50"], rel=1e-3, abs=0)
+    assert found["ngspice_t1090"] == pytest.approx(measured["t1090"], rel=1e-3, abs=0)
 
 
 # Committed report
@@ -176,3 +187,30 @@ def test_committed_solver_report_matches_the_build(tmp_path):
         changed = [f"- {a}\n+ {b}" for a, b in zip(old, new) if a != b][:5]
         pytest.fail(f"{REPORT} differs from the build; run make solver and commit it:\n"
                     + "\n".join(changed))
+
+
+TIME_COLUMNS = ("trigger 10-90 ngspice (ps)", "t50 solver (ps)", "t50 ngspice (ps)",
+                "t10-90 solver (ps)", "t10-90 ngspice (ps)")
+
+
+def test_every_time_of_the_committed_report_is_positive():
+    lines = REPORT.read_text().splitlines()
+    start = lines.index("## Stages")
+    header = [cell.strip() for cell in lines[start + 2].strip("|").split("|")]
+    columns = [header.index(name) for name in TIME_COLUMNS]
+    rows = []
+    for line in lines[start + 4:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    assert rows, f"{REPORT} holds no stage rows"
+    checked = 0
+    for row in rows:
+        assert len(row) == len(header), f"{REPORT}: row of {len(row)} cells: {row}"
+        for column in columns:
+            if not row[column]:
+                assert row[header.index("R (kΩ)")].startswith("not modelled"), row
+                continue
+            assert float(row[column]) > 0, f"{header[column]} of {row[:7]}: {row[column]}"
+            checked += 1
+    print(f"{checked} times of {len(rows)} stage rows are positive")

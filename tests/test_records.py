@@ -235,11 +235,21 @@ def test_case_record_reads():
 def test_unparsable_record(tmp_path):
     path = tmp_path / "record.json"
     text = CASE.read_text()
-    assert text.splitlines()[3] == ' "area": 5.0048,'
-    path.write_text(text.replace('"area": 5.0048,', '"area": 5.0048'))
+    assert text.splitlines()[3] == ' "temperature_outside": false,'
+    path.write_text(text.replace('"temperature_outside": false,', '"temperature_outside": false'))
     print(f"reading {path} with no comma after line 4")
     message = record_error(path)
     assert message.startswith(f"{path} line 5:")
+
+
+def test_record_with_an_area_fails(tmp_path):
+    path = tmp_path / "record.json"
+    record = dict(case_record(), area=5.0048)
+    path.write_text(records.dump(record))
+    print(f"reading {path} with an area")
+    message = record_error(path)
+    assert message.startswith(f"{path} line ")
+    assert "a record keeps no area" in message
 
 
 def test_record_without_key(tmp_path):
@@ -606,6 +616,91 @@ def test_missing_breakpoints_name_the_sample_line(tmp_path):
 
 # Liberty writer alone
 
+INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+def copied_kit(target, size=None, drop=False):
+    """A kit whose cell LEF is a copy, with inputiso1p_1's SIZE changed or its MACRO
+    dropped, and every other part a link to the installed kit."""
+    installed = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    library = installed / "libs.ref" / "sky130_fd_sc_hd"
+    root = target / "sky130A"
+    (root / "libs.ref" / "sky130_fd_sc_hd" / "lef").mkdir(parents=True)
+    for part in installed.iterdir():
+        if part.name != "libs.ref":
+            (root / part.name).symlink_to(part)
+    for part in (installed / "libs.ref").iterdir():
+        if part.name != "sky130_fd_sc_hd":
+            (root / "libs.ref" / part.name).symlink_to(part)
+    for part in library.iterdir():
+        if part.name != "lef":
+            (root / "libs.ref" / "sky130_fd_sc_hd" / part.name).symlink_to(part)
+    for part in (library / "lef").iterdir():
+        if part.name != "sky130_fd_sc_hd.lef":
+            (root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / part.name).symlink_to(part)
+    text = (library / "lef" / "sky130_fd_sc_hd.lef").read_text()
+    start = text.index(f"MACRO {INPUTISO}\n")
+    end = text.index(f"END {INPUTISO}\n", start) + len(f"END {INPUTISO}\n")
+    block = text[start:end]
+    if drop:
+        block = ""
+    if size:
+        sized = re.sub(r"(?m)^(\s*SIZE\s+)\S+ BY \S+", rf"\g<1>{size}", block)
+        assert sized.count("SIZE") == 1 and sized != block
+        block = sized
+    (root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef").write_text(
+        text[:start] + block + text[end:])
+    print(f"copied kit at {target} with {INPUTISO} {'dropped' if drop else size}")
+    return target
+
+
+def failing_ngspice(tmp_path):
+    """A directory whose ngspice leaves a mark and fails, and the mark."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    mark = tmp_path / "ngspice-called"
+    (tools / "ngspice").write_text(f'#!/bin/sh\necho "$@" >> {mark}\n'
+                                   'echo "ngspice must not run here" >&2\nexit 3\n')
+    (tools / "ngspice").chmod(0o755)
+    return tools, mark
+
+
+def cell_area(library, name):
+    match = re.search(rf'cell \("{name}"\) {{\n\s*area : ([0-9.e+-]+);', library)
+    assert match, f"no area of {name}"
+    return float(match.group(1))
+
+
+def test_changed_lef_size_reaches_the_library_without_ngspice(tmp_path):
+    project = copy_project(tmp_path / "egcapwatch")
+    kit_copy = copied_kit(tmp_path / "pdk", size="2.760 BY 2.720")
+    tools, mark = failing_ngspice(tmp_path)
+    env = environment(project, PDK_ROOT=str(kit_copy),
+                      PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    merged = run(project, ["make", "merge"], env)
+    assert merged.returncode == 0, merged.stdout + merged.stderr
+    for name in CONFIG_NAMES:
+        library = Path(name) / f"egcapwatch__{name}.lib"
+        written = cell_area((project / "build" / "lib" / library).read_text(), INPUTISO)
+        committed = cell_area((project / "liberty" / library).read_text(), INPUTISO)
+        print(f"  {library}: {INPUTISO} area {committed} committed, {written} written")
+        assert committed == pytest.approx(6.256, abs=1e-9)
+        assert written == pytest.approx(7.5072, abs=1e-9)
+    assert not mark.exists(), mark.read_text()
+
+
+def test_lef_without_the_cell_fails_the_merge_with_the_cell_named(tmp_path):
+    project = copy_project(tmp_path / "egcapwatch")
+    kit_copy = copied_kit(tmp_path / "pdk", drop=True)
+    tools, _ = failing_ngspice(tmp_path)
+    env = environment(project, PDK_ROOT=str(kit_copy),
+                      PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    merged = run(project, ["make", "merge"], env)
+    print(f"  exit {merged.returncode}: {merged.stderr.strip()[-200:]}")
+    assert merged.returncode != 0
+    assert f"no SIZE for {INPUTISO}" in merged.stdout + merged.stderr
+
+
 def test_writer_change_needs_no_ngspice(tmp_path):
     project = copy_project(tmp_path / "egcapwatch")
     edit(project / "egcapwatch" / "liberty.py",
@@ -613,12 +708,7 @@ def test_writer_change_needs_no_ngspice(tmp_path):
          '("is_isolation_cell", "is_level_shifter"')
 
     # Put an ngspice first on PATH that leaves a mark and fails
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    mark = tmp_path / "ngspice-called"
-    (tools / "ngspice").write_text(f'#!/bin/sh\necho "$@" >> {mark}\n'
-                                   'echo "ngspice must not run here" >&2\nexit 3\n')
-    (tools / "ngspice").chmod(0o755)
+    tools, mark = failing_ngspice(tmp_path)
     env = environment(project, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
 
     merged = run(project, ["make", "merge"], env)

@@ -3,10 +3,11 @@
 import dataclasses
 import math
 import re
+from pathlib import Path
 
 import pytest
 
-from egcapwatch import comparison, devices, solver, stages
+from egcapwatch import comparison, devices, kit, solver, stages
 
 CONFIG = "signoff-typical"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
@@ -75,8 +76,9 @@ def test_a_swing_outside_the_supply_or_a_threshold_at_it_fails():
 
 # Hand calculations at signoff-typical
 
-def hand_values(card, kind, w, l, temp):
-    """Leff, Weff, VT and U0 worked out from the card as BSIM4 bins them, w and l in um."""
+def hand_values(card, w, l, temp):
+    """Leff, Weff and U0 worked out from the card as BSIM4 bins them, w and l in um, and
+    the bin's VTH0 plus delvto."""
     leff = l * 1e-6 - 2 * card["lint"]
     weff = w * 1e-6 - 2 * card["wint"]
     assert card["binunit"] == 2
@@ -88,20 +90,59 @@ def hand_values(card, kind, w, l, temp):
                 + card["p" + name] / (leff * weff))
 
     ratio = (temp + KELVIN) / card["tnom"]
-    sign = 1 if kind == "n" else -1
-    vt = (sign * (binned("vth0") + card["delvto"])
-          + (binned("kt1") + binned("kt1l") / leff) * (ratio - 1))
     u0 = binned("u0") * ratio ** binned("ute")
-    return leff, weff, vt, u0
+    return leff, weff, u0, abs(binned("vth0") + card["delvto"])
+
+
+def biased_deck(config, twins):
+    """One deck of its own: each device alone at VBS = 0, |VGS| = 1.8 V, |VDS| = 0.9 V."""
+    root = kit.pdk_root().resolve()
+    models = Path(config.models).resolve().relative_to(root).as_posix()
+    lines = [f"* biased devices at {config.name}, a deck of their own",
+             f'.lib "pdk/{models}" {config.section}', f".temp {config.temp:g}"]
+    control = [".control", "op"]
+    for name, model, kind, w, l in twins:
+        node = name.lower()
+        if kind == "n":
+            lines += [f"x{node} {node}d {node}g 0 0 {model} w={w} l={l}",
+                      f"v{node}g {node}g 0 1.8"]
+        else:
+            lines += [f"x{node} {node}d 0 {node}s {node}s {model} w={w} l={l}",
+                      f"v{node}s {node}s 0 1.8"]
+        lines.append(f"v{node}d {node}d 0 0.9")
+        control += [f"let vth_{node} = @m.x{node}.m{model}[vth]",
+                    f"echo vth_{node} = $&vth_{node}"]
+    return "\n".join(lines + control + ["quit", ".endc", ".end", ""])
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name, kind", [("X2", "n"), ("X4", "p")])
-def test_channel_resistance_by_hand(typical, name, kind):
+def test_threshold_of_x5_and_x1_is_ngspice_vth_of_a_device_alone(typical, tmp_path):
+    import standalone
+    config, found = typical
+    cell = found[INPUTISO]
+    twins = [("X5", PFET, "p", 1.0, 0.15), ("X1", NFET, "n", 0.65, 0.15)]
+    stdout, stderr, _ = standalone.run(config, biased_deck(config, twins), tmp_path / "own",
+                                       "X5 and X1 biased alone")
+    measured, problems = standalone.parse_measures(stdout, stderr, ("vth_x5", "vth_x1"))
+    assert not problems, problems
+    for name, _, _, w, l in twins:
+        vt = cell.values[name].vt
+        card_vt = hand_values(cell.cards[name], w, l, config.temp)[3]
+        print(f"{name}: solver VT {vt:.4f} V, deck of its own {measured[f'vth_{name.lower()}']:.4f}"
+              f" V, bin VTH0 plus delvto {card_vt:.4f} V")
+        assert vt == pytest.approx(measured[f"vth_{name.lower()}"], abs=1e-3, rel=0)
+        assert abs(vt - card_vt) > 0.1
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, kind, w", [("X1", "n", 0.65), ("X5", "p", 1.0)])
+def test_channel_resistance_by_hand(typical, name, kind, w):
     config, found = typical
     cell = found[INPUTISO]
     card = cell.cards[name]
-    leff, weff, vt, u0 = hand_values(card, kind, 0.42, 0.15, config.temp)
+    assert device(cell, name).kind == kind
+    leff, weff, u0, _ = hand_values(card, w, 0.15, config.temp)
+    vt = card["vth"]
     cox = 3.9 * EPSILON0 / card["toxe"]
     expected = 1 / (u0 * cox * (weff / leff) * (1.8 - vt))
     found_r = cell.resistance(device(cell, name), 1.8)
@@ -134,10 +175,10 @@ def test_scaled_input_capacitance_of_inputiso1p_1_a_by_hand(typical):
     config, found = typical
     cell = found[INPUTISO]
     total = 0.0
-    for name, kind in (("X2", "n"), ("X4", "p")):
+    for name in ("X2", "X4"):
         card = cell.cards[name]
         w, l = 0.42e-6, 0.15e-6
-        vt = hand_values(card, kind, 0.42, 0.15, config.temp)[2]
+        vt = card["vth"]
         cox = card["epsrox"] * EPSILON0 / card["toxe"]
         channel = w * (l - 2 * card["dlc"]) * cox * (1.8 - vt) / 1.8
         total += 2 * w * card["cgdo"] + channel + w * card["cgso"]
@@ -186,7 +227,8 @@ def test_t50_of_clkinvkapwr_8_by_hand(typical, edge, kind, count, width):
 
     # Parallel devices of one size share one card
     one = next(item for item in cell.netlist.devices if item.kind == kind)
-    leff, weff, vt, u0 = hand_values(cell.cards[one.name], kind, width, 0.15, config.temp)
+    leff, weff, u0, _ = hand_values(cell.cards[one.name], width, 0.15, config.temp)
+    vt = cell.cards[one.name]["vth"]
     cox = 3.9 * EPSILON0 / cell.cards[one.name]["toxe"]
     resistance = 1 / (count * u0 * cox * (weff / leff) * (1.8 - vt))
     load = (cout_by_hand(cell, config.temp, 1.8) + external) * 1e-15
@@ -219,11 +261,10 @@ def test_two_bins_meeting_at_one_micron_resolve_alike(load_config, tmp_path):
     assert below["wmax"] == pytest.approx(1e-6, rel=1e-9, abs=0)
     assert above["wmin"] == pytest.approx(1e-6, rel=1e-9, abs=0)
 
-    # Resolve both bins at exactly 1 um, with the same delvto
+    # Resolve both bins at exactly 1 um; ngspice evaluates each probe's own threshold
     meeting = stages.Device("X0", "d", "g", "s", "b", PFET, "p", 1.0, 0.15)
-    resolved = [solver.resolve(dict(card, delvto=0.0), meeting, config.temp)
-                for card in (below, above)]
-    print(f"VT {resolved[0].vt:.5f} and {resolved[1].vt:.5f} V,"
+    resolved = [solver.resolve(card, meeting, config.temp) for card in (below, above)]
+    print(f"vth {resolved[0].vt:.5f} and {resolved[1].vt:.5f} V,"
           f" U0 {resolved[0].u0:.5e} and {resolved[1].u0:.5e}")
     assert abs(below["vth0"] - above["vth0"]) > 0.1
     assert resolved[0].vt == pytest.approx(resolved[1].vt, abs=1e-3)
@@ -253,6 +294,8 @@ def test_an_edited_sw_vth0_moves_the_solver_as_it_moves_ngspice(copied_models, l
               f" ngspice {fall['ngspice_t50'] * 1e12:.2f} ps")
     solver_move = figures["edited"]["t50"] - figures["kit"]["t50"]
     ngspice_move = figures["edited"]["ngspice_t50"] - figures["kit"]["ngspice_t50"]
+    print(f"VT {figures['kit']['vt']:.4f} V, edited {figures['edited']['vt']:.4f} V")
+    assert figures["edited"]["vt"] > figures["kit"]["vt"] + 0.02
     assert figures["edited"]["resistance"] > figures["kit"]["resistance"]
     assert solver_move > 0 and ngspice_move > 0
     assert figures["edited"]["ngspice_t1090"] > figures["kit"]["ngspice_t1090"]
@@ -319,6 +362,52 @@ def test_an_unprinted_parameter_in_the_log_is_named():
         solver.parse_cards("@device probe/dev\n vth0 0.5\n", [("probe", "dev")], "log")
     with pytest.raises(solver.SolverError, match="no values for probe dev"):
         solver.parse_cards("ngspice-45 done\n", [("probe", "dev")], "log")
+
+
+BLOCK = ("@device {owner}/{name}\n BSIM4v5 models (Berkeley Short Channel IGFET Model-4)\n"
+         "      model   x1:nshort_model.48\n{values}{vth}@end {owner}/{name}\n")
+
+
+def block(card, owner, name, vth):
+    values = "".join(f"  {key} {value!r}\n" for key, value in card.items()
+                     if key in solver.CARD + solver.INSTANCE)
+    values += f"  biased_delvto {card['delvto']!r}\n"
+    return BLOCK.format(owner=owner, name=name, values=values, vth=vth)
+
+
+@pytest.mark.parametrize("vth, message", [
+    ("", "missing card parameter vth"),
+    ("  vth\n", r"missing card parameter vth \(ngspice prints no value\)"),
+    ("  vth nan\n", "vth = nan"),
+    ("  vth ?????\n", r"missing card parameter vth \(ngspice prints '\?\?\?\?\?'\)"),
+    ("  vth -0.2\n", "vth -0.2 V is not positive")])
+def test_a_missing_or_unreadable_vth_names_the_device(typical, vth, message):
+    _, found = typical
+    card = found[INPUTISO].cards["X5"]
+    good = block(card, INPUTISO, "X5", f"  vth {card['vth']!r}\n")
+    assert solver.parse_cards(good, [(INPUTISO, "X5")], "log")[(INPUTISO, "X5")]["vth"] == card["vth"]
+    with pytest.raises(solver.SolverError, match=f"{INPUTISO} X5: {message}"):
+        solver.parse_cards(block(card, INPUTISO, "X5", vth), [(INPUTISO, "X5")], "log")
+
+
+def test_a_twin_with_another_delvto_is_named(typical):
+    _, found = typical
+    card = dict(found[INPUTISO].cards["X5"])
+    text = block(card, INPUTISO, "X5", f"  vth {card['vth']!r}\n").replace(
+        f"  biased_delvto {card['delvto']!r}", "  biased_delvto 0.0")
+    with pytest.raises(solver.SolverError, match="X5: the biased twin's delvto 0"):
+        solver.parse_cards(text, [(INPUTISO, "X5")], "log")
+
+
+def test_a_card_without_vth_stops_the_resolve(typical):
+    _, found = typical
+    cell = found[INPUTISO]
+    card = dict(cell.cards["X5"])
+    del card["vth"]
+    with pytest.raises(solver.SolverError, match="X5: missing card parameter vth"):
+        solver.resolve(card, device(cell, "X5"), 25.0)
+    with pytest.raises(solver.SolverError, match="X5: vth nan V"):
+        solver.resolve(dict(card, vth=math.nan), device(cell, "X5"), 25.0)
 
 
 def test_a_garbled_netlist_line_is_quoted(load_config, tmp_path):
