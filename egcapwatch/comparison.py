@@ -184,10 +184,13 @@ def render(stage_rows, capacitance, commit, configs):
         f" {commit}. Do not edit it by hand.",
         "",
         "Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from"
-        " the resolved card values and a load of the gates that the stage drives, its own"
+        " the resolved card values, with each device's VT the vth that ngspice evaluates for"
+        " its size at VBS = 0, |VGS| = VDD and |VDS| = VDD/2, and a load of the gates that the stage drives, its own"
         " equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the"
         " same edge from the operating point with the kit's fastest slew and measures the"
-        " stage in place, from its trigger's 50% crossing to its own. These errors are"
+        " stage in place, from its trigger's 50% crossing to its own, and times the"
+        " trigger's own edge from its 10% to its 90% crossing, or 90% to 10% where it falls."
+        " These errors are"
         " reported and never gated.",
         "",
         "## Summary",

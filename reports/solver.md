@@ -1,6 +1,6 @@
 # Switch-resistor solver against ngspice
 
-Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of e9e5943. Do not edit it by hand.
+Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 2d8b18f. Do not edit it by hand.
 
 Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from the resolved card values and a load of the gates that the stage drives, its own equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the same edge from the operating point with the kit's fastest slew and measures the stage in place, from its trigger's 50% crossing to its own. These errors are reported and never gated.
 
@@ -8,152 +8,152 @@ Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R fr
 
 | configuration | stage edges | modelled | median t50 error | median t10-90 error |
 |---|---|---|---|---|
-| signoff-typical | 46 | 44 | 111.4% | 288.4% |
-| slow-hot | 46 | 44 | 93.9% | 228.6% |
-| fast-cold | 46 | 44 | 180.4% | 353.5% |
+| signoff-typical | 46 | 44 | 85.5% | 115.7% |
+| slow-hot | 46 | 44 | 79.3% | 83.0% |
+| fast-cold | 46 | 44 | 87.0% | 134.5% |
 
 ## Stages
 
 | configuration | cell | arc | input edge | stage | output edge | trigger | trigger 10-90 ngspice (ps) | path | load (fF) | R (kΩ) | t50 solver (ps) | t50 ngspice (ps) | error | t10-90 solver (ps) | t10-90 ngspice (ps) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| signoff-typical | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.28 | 0.903 | 3.93 | 17.86 | -78.0% | 8.88 | 21.60 | -58.9% |
-| signoff-typical | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | -21.60 | X5 | 9.78 | 16.029 | 420.94 | 88.56 | +375.3% | 736.34 | 150.84 | +388.2% |
-| signoff-typical | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | -13.33 | X0 X4 | 3.28 | 79.154 | 656.58 | 109.89 | +497.5% | 1164.29 | 215.35 | +440.7% |
-| signoff-typical | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 215.35 | X1 | 9.78 | 0.707 | 9.44 | 82.68 | -88.6% | 21.06 | 94.72 | -77.8% |
-| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.28 | 0.903 | 3.93 | 19.90 | -80.3% | 8.88 | 25.20 | -64.7% |
-| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | -25.20 | X5 | 9.78 | 16.029 | 420.94 | 89.41 | +370.8% | 736.34 | 151.11 | +387.3% |
-| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | -13.33 | X0 X4 | 3.28 | 79.154 | 656.58 | 121.35 | +441.0% | 1164.29 | 215.38 | +440.6% |
-| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 215.38 | X1 | 9.78 | 0.707 | 9.44 | 82.70 | -88.6% | 21.06 | 94.71 | -77.8% |
-| signoff-typical | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 32.32 | 0.113 | 4.84 | 30.77 | -84.3% | 10.95 | 38.17 | -71.3% |
-| signoff-typical | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | -13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 32.32 | 1.336 | 115.93 | 28.76 | +303.1% | 202.80 | 42.35 | +378.9% |
-| signoff-typical | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.21 | 0.707 | 10.82 | 29.84 | -63.7% | 24.14 | 41.80 | -42.3% |
-| signoff-typical | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | -41.80 | X0 X10 X14 X2 X3 X4 X6 X7 | 15.73 | 8.014 | 338.50 | 82.10 | +312.3% | 592.13 | 126.74 | +367.2% |
-| signoff-typical | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | -13.33 | X13 | 11.21 | 16.029 | 482.43 | 70.80 | +581.4% | 843.92 | 145.88 | +478.5% |
-| signoff-typical | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 145.88 | X12 X16 X17 X9 | 15.73 | 0.177 | 3.80 | 45.38 | -91.6% | 8.47 | 46.16 | -81.7% |
-| signoff-typical | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 15.73 | 0.177 | 3.80 | 22.28 | -83.0% | 8.47 | 27.86 | -69.6% |
-| signoff-typical | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | -13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 15.73 | 8.014 | 338.50 | 88.22 | +283.7% | 592.13 | 126.54 | +367.9% |
-| signoff-typical | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 4.97 | 0.903 | 5.96 | 24.39 | -75.6% | 13.48 | 32.81 | -58.9% |
-| signoff-typical | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | -32.81 | X2 X3 | 12.99 | 8.014 | 279.54 | 68.22 | +309.8% | 488.99 | 102.97 | +374.9% |
-| signoff-typical | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | -13.33 | X0 | 4.97 | 16.029 | 214.09 | 37.97 | +463.8% | 374.50 | 55.62 | +573.3% |
-| signoff-typical | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 55.62 | X4 X5 | 12.99 | 0.451 | 7.78 | 56.73 | -86.3% | 17.60 | 68.98 | -74.5% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.95 | 1.729 | 13.12 | 52.67 | -75.1% | 30.28 | 82.85 | -63.5% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | -82.85 | X1 | 9.70 | 16.029 | 417.67 | 113.22 | +268.9% | 730.62 | 158.83 | +360.0% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | -82.85 | X14 | 1.96 | 16.029 | 84.53 | 39.96 | +111.5% | 147.87 | 37.69 | +292.4% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | -13.33 | X15 X7 | 5.95 | 65.832 | 991.44 | 184.94 | +436.1% | 1758.08 | 322.47 | +445.2% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 322.47 | X6 | 9.70 | 0.707 | 9.37 | 104.45 | -91.0% | 20.90 | 119.23 | -82.5% |
-| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 322.47 | X10 | 1.96 | 0.707 | 1.90 | 27.57 | -93.1% | 4.23 | 51.33 | -91.8% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.25 | 0.903 | 3.89 | 16.72 | -76.7% | 8.79 | 19.85 | -55.7% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | -19.85 | X9 | 1.69 | 31.300 | 134.07 | 31.37 | +327.3% | 237.54 | 36.09 | +558.2% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 36.09 | X13 X5 | 5.95 | 1.729 | 13.12 | 49.72 | -73.6% | 30.28 | 84.91 | -64.3% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | -84.91 | X1 | 9.70 | 16.029 | 417.67 | 113.18 | +269.0% | 730.62 | 158.87 | +359.9% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | -84.91 | X14 | 1.96 | 16.029 | 84.53 | 40.03 | +111.2% | 147.87 | 38.46 | +284.5% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.25 | 0.903 | 3.89 | 18.03 | -78.4% | 8.79 | 21.53 | -59.2% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | -21.53 | X9 | 1.69 | 31.300 | 134.07 | 26.00 | +415.7% | 237.54 | 29.20 | +713.6% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | -21.53 | X15 X7 | 5.95 | 65.832 | 991.44 | 160.40 | +518.1% | 1758.08 | 317.08 | +454.5% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 317.08 | X6 | 9.70 | 0.707 | 9.37 | 104.51 | -91.0% | 20.90 | 119.13 | -82.5% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 317.08 | X10 | 1.96 | 0.707 | 1.90 | 27.57 | -93.1% | 4.23 | 51.27 | -91.8% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.29 | 0.903 | 6.33 | 31.48 | -79.9% | 14.33 | 37.26 | -61.6% |
+| signoff-typical | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.28 | 1.236 | 7.18 | 17.86 | -59.8% | 14.27 | 21.60 | -34.0% |
+| signoff-typical | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | 21.60 | X5 | 9.78 | 11.364 | 211.58 | 88.56 | +138.9% | 408.83 | 150.84 | +171.0% |
+| signoff-typical | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | 13.33 | X0 X4 | 3.28 | 57.401 | 345.35 | 109.89 | +214.3% | 676.60 | 215.35 | +214.2% |
+| signoff-typical | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 215.35 | X1 | 9.78 | 0.924 | 15.84 | 82.68 | -80.8% | 31.59 | 94.72 | -66.6% |
+| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.28 | 1.236 | 7.18 | 19.90 | -63.9% | 14.27 | 25.20 | -43.4% |
+| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | 25.20 | X5 | 9.78 | 11.364 | 211.58 | 89.41 | +136.6% | 408.83 | 151.11 | +170.5% |
+| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | 13.33 | X0 X4 | 3.28 | 57.401 | 345.35 | 121.35 | +184.6% | 676.60 | 215.38 | +214.1% |
+| signoff-typical | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 215.38 | X1 | 9.78 | 0.924 | 15.84 | 82.70 | -80.9% | 31.59 | 94.71 | -66.6% |
+| signoff-typical | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 32.32 | 0.154 | 8.85 | 30.77 | -71.2% | 17.58 | 38.17 | -53.9% |
+| signoff-typical | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | 13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 32.32 | 0.947 | 58.27 | 28.76 | +102.6% | 112.60 | 42.35 | +165.9% |
+| signoff-typical | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.21 | 0.924 | 18.15 | 29.84 | -39.2% | 36.21 | 41.80 | -13.4% |
+| signoff-typical | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | 41.80 | X0 X10 X14 X2 X3 X4 X6 X7 | 15.73 | 5.682 | 170.14 | 82.10 | +107.2% | 328.76 | 126.74 | +159.4% |
+| signoff-typical | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | 13.33 | X13 | 11.21 | 11.364 | 242.49 | 70.80 | +242.5% | 468.56 | 145.88 | +221.2% |
+| signoff-typical | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 145.88 | X12 X16 X17 X9 | 15.73 | 0.231 | 6.37 | 45.38 | -86.0% | 12.70 | 46.16 | -72.5% |
+| signoff-typical | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 15.73 | 0.231 | 6.37 | 22.28 | -71.4% | 12.70 | 27.86 | -54.4% |
+| signoff-typical | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | 13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 15.73 | 5.682 | 170.14 | 88.22 | +92.9% | 328.76 | 126.54 | +159.8% |
+| signoff-typical | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 4.97 | 1.236 | 10.90 | 24.39 | -55.3% | 21.64 | 32.81 | -34.0% |
+| signoff-typical | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | 32.81 | X2 X3 | 12.99 | 5.682 | 140.51 | 68.22 | +106.0% | 271.50 | 102.97 | +163.7% |
+| signoff-typical | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | 13.33 | X0 | 4.97 | 11.364 | 107.61 | 37.97 | +183.4% | 207.93 | 55.62 | +273.8% |
+| signoff-typical | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 55.62 | X4 X5 | 12.99 | 0.618 | 14.23 | 56.73 | -74.9% | 28.26 | 68.98 | -59.0% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.95 | 2.384 | 24.35 | 52.67 | -53.8% | 49.00 | 82.85 | -40.9% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | 82.85 | X1 | 9.70 | 11.364 | 209.94 | 113.22 | +85.4% | 405.66 | 158.83 | +155.4% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | 82.85 | X14 | 1.96 | 11.364 | 42.49 | 39.96 | +6.3% | 82.10 | 37.69 | +117.9% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | 13.33 | X15 X7 | 5.95 | 47.284 | 516.51 | 184.94 | +179.3% | 1011.92 | 322.47 | +213.8% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 322.47 | X6 | 9.70 | 0.924 | 15.71 | 104.45 | -85.0% | 31.35 | 119.23 | -73.7% |
+| signoff-typical | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 322.47 | X10 | 1.96 | 0.924 | 3.18 | 27.57 | -88.5% | 6.34 | 51.33 | -87.6% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.25 | 1.236 | 7.11 | 16.72 | -57.5% | 14.12 | 19.85 | -28.9% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | 19.85 | X9 | 1.69 | 22.287 | 68.00 | 31.37 | +116.7% | 133.98 | 36.09 | +271.2% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 36.09 | X13 X5 | 5.95 | 2.384 | 24.35 | 49.72 | -51.0% | 49.00 | 84.91 | -42.3% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | 84.91 | X1 | 9.70 | 11.364 | 209.94 | 113.18 | +85.5% | 405.66 | 158.87 | +155.3% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | 84.91 | X14 | 1.96 | 11.364 | 42.49 | 40.03 | +6.2% | 82.10 | 38.46 | +113.5% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.25 | 1.236 | 7.11 | 18.03 | -60.5% | 14.12 | 21.53 | -34.4% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | 21.53 | X9 | 1.69 | 22.287 | 68.00 | 26.00 | +161.5% | 133.98 | 29.20 | +358.9% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | 21.53 | X15 X7 | 5.95 | 47.284 | 516.51 | 160.40 | +222.0% | 1011.92 | 317.08 | +219.1% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 317.08 | X6 | 9.70 | 0.924 | 15.71 | 104.51 | -85.0% | 31.35 | 119.13 | -73.7% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 317.08 | X10 | 1.96 | 0.924 | 3.18 | 27.57 | -88.5% | 6.34 | 51.27 | -87.6% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.29 | 1.236 | 11.58 | 31.48 | -63.2% | 23.00 | 37.26 | -38.3% |
 | signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_714_58# | fall | A | 13.33 | X1 X10 X15 X9 | 3.01 | not modelled: ratioed: X2 still conducting to the old rail, outside the switch-resistor model | | 6.62 | | | 6.24 | |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | -37.26 | X12 | 5.33 | 20.727 | 291.44 | 44.19 | +559.4% | 511.88 | 80.90 | +532.8% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 80.90 | X11 | 2.96 | 0.707 | 2.86 | 24.89 | -88.5% | 6.38 | 24.61 | -74.1% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | -24.61 | X0 | 8.65 | 20.727 | 472.47 | 96.31 | +390.6% | 829.84 | 167.21 | +396.3% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | -13.33 | X5 | 5.29 | 16.029 | 227.55 | 32.20 | +606.7% | 398.06 | 75.96 | +424.1% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | 37.26 | X12 | 5.33 | 14.647 | 145.55 | 44.19 | +229.3% | 283.51 | 80.90 | +250.5% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 80.90 | X11 | 2.96 | 0.924 | 4.80 | 24.89 | -80.7% | 9.58 | 24.61 | -61.1% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | 24.61 | X0 | 8.65 | 14.647 | 235.97 | 96.31 | +145.0% | 459.62 | 167.21 | +174.9% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | 13.33 | X5 | 5.29 | 11.364 | 114.38 | 32.20 | +255.2% | 221.01 | 75.96 | +191.0% |
 | signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_620_911# | fall | a_505_297# | 75.96 | X3 X4 X7 X8 | 5.33 | not modelled: ratioed: X12 still conducting to the old rail, outside the switch-resistor model | | 17.73 | | | 26.17 | |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | -26.17 | X6 | 2.96 | 20.727 | 161.98 | 36.65 | +341.9% | 284.49 | 45.87 | +520.2% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | -26.17 | X2 | 3.01 | 20.727 | 164.49 | 46.64 | +252.7% | 288.91 | 40.19 | +618.8% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 45.87 | X13 | 8.65 | 0.707 | 8.35 | 46.41 | -82.0% | 18.62 | 57.88 | -67.8% |
-| slow-hot | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.27 | 1.789 | 8.04 | 27.36 | -70.6% | 17.87 | 35.91 | -50.2% |
-| slow-hot | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | -35.91 | X5 | 14.00 | 20.017 | 777.42 | 170.35 | +356.4% | 1350.58 | 295.22 | +357.5% |
-| slow-hot | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | -13.33 | X0 X4 | 3.27 | 116.504 | 1088.03 | 181.64 | +499.0% | 1879.30 | 312.20 | +501.9% |
-| slow-hot | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 312.20 | X1 | 14.00 | 1.315 | 25.99 | 169.40 | -84.7% | 57.03 | 187.05 | -69.5% |
-| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.27 | 1.789 | 8.04 | 30.77 | -73.9% | 17.87 | 41.38 | -56.8% |
-| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | -41.38 | X5 | 14.00 | 20.017 | 777.42 | 171.99 | +352.0% | 1350.58 | 295.78 | +356.6% |
-| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | -13.33 | X0 X4 | 3.27 | 116.504 | 1088.03 | 199.34 | +445.8% | 1879.30 | 312.24 | +501.9% |
-| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 312.24 | X1 | 14.00 | 1.315 | 25.99 | 169.44 | -84.7% | 57.03 | 187.02 | -69.5% |
-| slow-hot | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 43.41 | 0.224 | 13.33 | 61.46 | -78.3% | 29.66 | 87.06 | -65.9% |
-| slow-hot | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | -13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 43.41 | 1.668 | 200.89 | 48.08 | +317.9% | 349.01 | 77.22 | +352.0% |
-| slow-hot | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.14 | 1.315 | 20.67 | 43.49 | -52.5% | 45.37 | 63.84 | -28.9% |
-| slow-hot | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | -63.84 | X0 X10 X14 X2 X3 X4 X6 X7 | 20.90 | 10.009 | 580.26 | 153.25 | +278.6% | 1008.06 | 235.94 | +327.2% |
-| slow-hot | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | -13.33 | X13 | 11.14 | 20.017 | 618.47 | 94.12 | +557.1% | 1074.44 | 202.41 | +430.8% |
-| slow-hot | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 202.41 | X12 X16 X17 X9 | 20.90 | 0.329 | 9.70 | 83.18 | -88.3% | 21.28 | 78.21 | -72.8% |
-| slow-hot | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 20.90 | 0.329 | 9.70 | 39.40 | -75.4% | 21.28 | 55.23 | -61.5% |
-| slow-hot | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | -13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 20.90 | 10.009 | 580.26 | 158.61 | +265.8% | 1008.06 | 235.71 | +327.7% |
-| slow-hot | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 4.96 | 1.789 | 12.18 | 38.55 | -68.4% | 27.09 | 54.15 | -50.0% |
-| slow-hot | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | -54.15 | X2 X3 | 18.67 | 10.009 | 518.55 | 130.39 | +297.7% | 900.86 | 201.61 | +346.8% |
-| slow-hot | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | -13.33 | X0 | 4.96 | 20.017 | 275.30 | 50.67 | +443.4% | 478.27 | 73.45 | +551.1% |
-| slow-hot | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 73.45 | X4 X5 | 18.67 | 0.895 | 22.94 | 117.95 | -80.5% | 51.03 | 158.97 | -67.9% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.93 | 4.797 | 38.28 | 101.85 | -62.4% | 85.99 | 167.26 | -48.6% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | -167.26 | X1 | 13.88 | 20.017 | 771.01 | 227.98 | +238.2% | 1339.44 | 311.83 | +329.5% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | -167.26 | X14 | 2.03 | 20.017 | 112.87 | 70.19 | +60.8% | 196.08 | 59.12 | +231.7% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | -13.33 | X15 X7 | 5.93 | 92.969 | 1574.18 | 280.92 | +460.4% | 2719.01 | 477.66 | +469.2% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 477.66 | X6 | 13.88 | 1.315 | 25.77 | 213.09 | -87.9% | 56.56 | 217.41 | -74.0% |
-| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 477.66 | X10 | 2.03 | 1.315 | 3.77 | 62.30 | -93.9% | 8.28 | 74.41 | -88.9% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.29 | 1.789 | 8.09 | 25.54 | -68.3% | 17.99 | 32.69 | -45.0% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | -32.69 | X9 | 1.75 | 42.947 | 205.57 | 48.86 | +320.7% | 358.07 | 51.52 | +595.0% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 51.52 | X13 X5 | 5.93 | 4.797 | 38.28 | 99.78 | -61.6% | 85.99 | 168.88 | -49.1% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | -168.88 | X1 | 13.88 | 20.017 | 771.01 | 227.89 | +238.3% | 1339.44 | 311.90 | +329.4% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | -168.88 | X14 | 2.03 | 20.017 | 112.87 | 70.14 | +60.9% | 196.08 | 60.21 | +225.6% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.29 | 1.789 | 8.09 | 27.34 | -70.4% | 17.99 | 35.08 | -48.7% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | -35.08 | X9 | 1.75 | 42.947 | 205.57 | 41.62 | +393.9% | 358.07 | 42.65 | +739.5% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | -35.08 | X15 X7 | 5.93 | 92.969 | 1574.18 | 251.83 | +525.1% | 2719.01 | 472.21 | +475.8% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 472.21 | X6 | 13.88 | 1.315 | 25.77 | 213.18 | -87.9% | 56.56 | 217.30 | -74.0% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 472.21 | X10 | 2.03 | 1.315 | 3.77 | 62.27 | -93.9% | 8.28 | 74.12 | -88.8% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.24 | 1.789 | 12.87 | 49.66 | -74.1% | 28.62 | 61.79 | -53.7% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | 26.17 | X6 | 2.96 | 14.647 | 80.90 | 36.65 | +120.7% | 157.57 | 45.87 | +243.5% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | 26.17 | X2 | 3.01 | 14.647 | 82.15 | 46.64 | +76.1% | 160.02 | 40.19 | +298.1% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 45.87 | X13 | 8.65 | 0.924 | 14.00 | 46.41 | -69.8% | 27.93 | 57.88 | -51.7% |
+| slow-hot | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.27 | 2.599 | 16.65 | 27.36 | -39.1% | 31.84 | 35.91 | -11.3% |
+| slow-hot | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | 35.91 | X5 | 14.00 | 14.145 | 388.18 | 170.35 | +127.9% | 742.15 | 295.22 | +151.4% |
+| slow-hot | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | 13.33 | X0 X4 | 3.27 | 81.584 | 533.53 | 181.64 | +193.7% | 1012.99 | 312.20 | +224.5% |
+| slow-hot | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 312.20 | X1 | 14.00 | 1.731 | 44.42 | 169.40 | -73.8% | 87.05 | 187.05 | -53.5% |
+| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.27 | 2.599 | 16.65 | 30.77 | -45.9% | 31.84 | 41.38 | -23.1% |
+| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | 41.38 | X5 | 14.00 | 14.145 | 388.18 | 171.99 | +125.7% | 742.15 | 295.78 | +150.9% |
+| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | 13.33 | X0 X4 | 3.27 | 81.584 | 533.53 | 199.34 | +167.6% | 1012.99 | 312.24 | +224.4% |
+| slow-hot | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 312.24 | X1 | 14.00 | 1.731 | 44.42 | 169.44 | -73.8% | 87.05 | 187.02 | -53.5% |
+| slow-hot | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 43.41 | 0.325 | 27.63 | 61.46 | -55.0% | 52.83 | 87.06 | -39.3% |
+| slow-hot | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | 13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 43.41 | 1.179 | 100.31 | 48.08 | +108.6% | 191.78 | 77.22 | +148.4% |
+| slow-hot | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.14 | 1.731 | 35.34 | 43.49 | -18.7% | 69.25 | 63.84 | +8.5% |
+| slow-hot | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | 63.84 | X0 X10 X14 X2 X3 X4 X6 X7 | 20.90 | 7.072 | 289.73 | 153.25 | +89.1% | 553.93 | 235.94 | +134.8% |
+| slow-hot | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | 13.33 | X13 | 11.14 | 14.145 | 308.81 | 94.12 | +228.1% | 590.41 | 202.41 | +191.7% |
+| slow-hot | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 202.41 | X12 X16 X17 X9 | 20.90 | 0.433 | 16.58 | 83.18 | -80.1% | 32.49 | 78.21 | -58.5% |
+| slow-hot | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 20.90 | 0.433 | 16.58 | 39.40 | -57.9% | 32.49 | 55.23 | -41.2% |
+| slow-hot | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | 13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 20.90 | 7.072 | 289.73 | 158.61 | +82.7% | 553.93 | 235.71 | +135.0% |
+| slow-hot | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 4.96 | 2.599 | 25.24 | 38.55 | -34.5% | 48.27 | 54.15 | -10.9% |
+| slow-hot | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | 54.15 | X2 X3 | 18.67 | 7.072 | 258.92 | 130.39 | +98.6% | 495.03 | 201.61 | +145.5% |
+| slow-hot | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | 13.33 | X0 | 4.96 | 14.145 | 137.46 | 50.67 | +171.3% | 262.81 | 73.45 | +257.8% |
+| slow-hot | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 73.45 | X4 X5 | 18.67 | 1.299 | 47.54 | 117.95 | -59.7% | 90.91 | 158.97 | -42.8% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.93 | 7.099 | 82.95 | 101.85 | -18.6% | 158.30 | 167.26 | -5.4% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | 167.26 | X1 | 13.88 | 14.145 | 384.98 | 227.98 | +68.9% | 736.03 | 311.83 | +136.0% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | 167.26 | X14 | 2.03 | 14.145 | 56.36 | 70.19 | -19.7% | 107.75 | 59.12 | +82.2% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | 13.33 | X15 X7 | 5.93 | 64.812 | 768.47 | 280.92 | +173.6% | 1459.06 | 477.66 | +205.5% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 477.66 | X6 | 13.88 | 1.731 | 44.05 | 213.09 | -79.3% | 86.34 | 217.41 | -60.3% |
+| slow-hot | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 477.66 | X10 | 2.03 | 1.731 | 6.45 | 62.30 | -89.6% | 12.64 | 74.41 | -83.0% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.29 | 2.599 | 16.76 | 25.54 | -34.4% | 32.05 | 32.69 | -2.0% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | 32.69 | X9 | 1.75 | 29.663 | 98.07 | 48.86 | +100.7% | 189.93 | 51.52 | +268.6% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 51.52 | X13 X5 | 5.93 | 7.099 | 82.95 | 99.78 | -16.9% | 158.30 | 168.88 | -6.3% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | 168.88 | X1 | 13.88 | 14.145 | 384.98 | 227.89 | +68.9% | 736.03 | 311.90 | +136.0% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | 168.88 | X14 | 2.03 | 14.145 | 56.36 | 70.14 | -19.7% | 107.75 | 60.21 | +78.9% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.29 | 2.599 | 16.76 | 27.34 | -38.7% | 32.05 | 35.08 | -8.6% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | 35.08 | X9 | 1.75 | 29.663 | 98.07 | 41.62 | +135.6% | 189.93 | 42.65 | +345.3% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | 35.08 | X15 X7 | 5.93 | 64.812 | 768.47 | 251.83 | +205.2% | 1459.06 | 472.21 | +209.0% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 472.21 | X6 | 13.88 | 1.731 | 44.05 | 213.18 | -79.3% | 86.34 | 217.30 | -60.3% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 472.21 | X10 | 2.03 | 1.731 | 6.45 | 62.27 | -89.6% | 12.64 | 74.12 | -82.9% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.24 | 2.599 | 26.66 | 49.66 | -46.3% | 50.99 | 61.79 | -17.5% |
 | slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_714_58# | fall | A | 13.33 | X1 X10 X15 X9 | 3.04 | not modelled: ratioed: X2 still conducting to the old rail, outside the switch-resistor model | | 8.95 | | | 7.71 | |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | -61.79 | X12 | 5.34 | 26.367 | 389.38 | 59.92 | +549.8% | 677.03 | 115.36 | +486.9% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 115.36 | X11 | 2.96 | 1.315 | 5.49 | 40.89 | -86.6% | 12.06 | 35.58 | -66.1% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | -35.58 | X0 | 12.30 | 26.367 | 895.75 | 185.82 | +382.1% | 1557.48 | 330.27 | +371.6% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | -13.33 | X5 | 5.24 | 20.017 | 290.83 | 42.46 | +585.0% | 505.25 | 101.40 | +398.3% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | 61.79 | X12 | 5.34 | 18.392 | 189.45 | 59.92 | +216.2% | 364.43 | 115.36 | +215.9% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 115.36 | X11 | 2.96 | 1.731 | 9.39 | 40.89 | -77.0% | 18.40 | 35.58 | -48.3% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | 35.58 | X0 | 12.30 | 18.392 | 435.82 | 185.82 | +134.5% | 838.36 | 330.27 | +153.8% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | 13.33 | X5 | 5.24 | 14.145 | 145.22 | 42.46 | +242.0% | 277.64 | 101.40 | +173.8% |
 | slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_620_911# | fall | a_505_297# | 101.40 | X3 X4 X7 X8 | 5.34 | not modelled: ratioed: X12 still conducting to the old rail, outside the switch-resistor model | | 30.26 | | | 40.81 | |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | -40.81 | X6 | 2.96 | 26.367 | 215.61 | 55.33 | +289.6% | 374.88 | 63.42 | +491.1% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | -40.81 | X2 | 3.04 | 26.367 | 221.71 | 72.72 | +204.9% | 385.50 | 57.44 | +571.1% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 63.42 | X13 | 12.30 | 1.315 | 22.83 | 89.79 | -74.6% | 50.09 | 121.93 | -58.9% |
-| fast-cold | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.29 | 0.492 | 2.09 | 13.12 | -84.0% | 4.80 | 15.25 | -68.5% |
-| fast-cold | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | -15.25 | X5 | 11.12 | 15.295 | 463.32 | 85.16 | +444.1% | 808.04 | 151.83 | +432.2% |
-| fast-cold | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | -13.33 | X0 X4 | 3.29 | 65.367 | 508.73 | 78.87 | +545.0% | 917.72 | 159.70 | +474.6% |
-| fast-cold | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 159.70 | X1 | 11.12 | 0.387 | 5.72 | 57.33 | -90.0% | 12.93 | 73.59 | -82.4% |
-| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.29 | 0.492 | 2.09 | 14.49 | -85.5% | 4.80 | 17.97 | -73.3% |
-| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | -17.97 | X5 | 11.12 | 15.295 | 463.32 | 85.64 | +441.0% | 808.04 | 151.96 | +431.8% |
-| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | -13.33 | X0 X4 | 3.29 | 65.367 | 508.73 | 87.52 | +481.3% | 917.72 | 159.73 | +474.5% |
-| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 159.73 | X1 | 11.12 | 0.387 | 5.72 | 57.35 | -90.0% | 12.93 | 73.58 | -82.4% |
-| fast-cold | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 36.40 | 0.062 | 2.90 | 23.53 | -87.7% | 6.64 | 29.42 | -77.4% |
-| fast-cold | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | -13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 36.40 | 1.275 | 126.34 | 27.78 | +354.8% | 220.35 | 42.12 | +423.2% |
-| fast-cold | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.29 | 0.387 | 5.81 | 21.98 | -73.6% | 13.12 | 29.52 | -55.5% |
-| fast-cold | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | -29.52 | X0 X10 X14 X2 X3 X4 X6 X7 | 17.60 | 7.648 | 366.54 | 69.38 | +428.3% | 639.25 | 116.21 | +450.1% |
-| fast-cold | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | -13.33 | X13 | 11.29 | 15.295 | 470.21 | 66.50 | +607.1% | 820.06 | 128.84 | +536.5% |
-| fast-cold | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 128.84 | X12 X16 X17 X9 | 17.60 | 0.097 | 2.26 | 30.83 | -92.7% | 5.11 | 40.55 | -87.4% |
-| fast-cold | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 17.60 | 0.097 | 2.26 | 17.34 | -86.9% | 5.11 | 21.52 | -76.2% |
-| fast-cold | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | -13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 17.60 | 7.648 | 366.54 | 76.46 | +379.4% | 639.25 | 116.19 | +450.2% |
-| fast-cold | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 5.00 | 0.492 | 3.18 | 17.55 | -81.9% | 7.29 | 22.83 | -68.1% |
-| fast-cold | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | -22.83 | X2 X3 | 14.57 | 7.648 | 303.36 | 61.70 | +391.7% | 529.07 | 100.91 | +424.3% |
-| fast-cold | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | -13.33 | X0 | 5.00 | 15.295 | 208.06 | 34.31 | +506.4% | 362.86 | 50.23 | +622.4% |
-| fast-cold | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 50.23 | X4 X5 | 14.57 | 0.246 | 4.64 | 42.75 | -89.2% | 10.62 | 54.18 | -80.4% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.98 | 1.055 | 7.53 | 34.60 | -78.2% | 17.99 | 51.76 | -65.3% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | -51.76 | X1 | 11.04 | 15.295 | 459.66 | 97.46 | +371.6% | 801.65 | 154.32 | +419.5% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | -51.76 | X14 | 1.91 | 15.295 | 79.42 | 28.19 | +181.8% | 138.51 | 30.19 | +358.7% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | -13.33 | X15 X7 | 5.98 | 55.025 | 777.93 | 139.98 | +455.7% | 1403.32 | 244.19 | +474.7% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 244.19 | X6 | 11.04 | 0.387 | 5.68 | 69.29 | -91.8% | 12.83 | 94.63 | -86.4% |
-| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 244.19 | X10 | 1.91 | 0.387 | 0.98 | 7.93 | -87.6% | 2.22 | 38.97 | -94.3% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.21 | 0.492 | 2.04 | 12.18 | -83.2% | 4.68 | 14.19 | -67.0% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | -14.19 | X9 | 1.64 | 25.394 | 101.95 | 22.29 | +357.4% | 182.17 | 28.02 | +550.2% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 28.02 | X13 X5 | 5.98 | 1.055 | 7.53 | 31.03 | -75.7% | 17.99 | 54.34 | -66.9% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | -54.34 | X1 | 11.04 | 15.295 | 459.66 | 97.44 | +371.7% | 801.65 | 154.35 | +419.4% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | -54.34 | X14 | 1.91 | 15.295 | 79.42 | 28.46 | +179.0% | 138.51 | 30.90 | +348.2% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.21 | 0.492 | 2.04 | 13.24 | -84.6% | 4.68 | 15.44 | -69.7% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | -15.44 | X9 | 1.64 | 25.394 | 101.95 | 18.24 | +459.1% | 182.17 | 22.06 | +725.9% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | -15.44 | X15 X7 | 5.98 | 55.025 | 777.93 | 117.90 | +559.8% | 1403.32 | 239.02 | +487.1% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 239.02 | X6 | 11.04 | 0.387 | 5.68 | 69.31 | -91.8% | 12.83 | 94.53 | -86.4% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 239.02 | X10 | 1.91 | 0.387 | 0.98 | 7.92 | -87.6% | 2.22 | 39.04 | -94.3% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.34 | 0.492 | 3.40 | 22.39 | -84.8% | 7.79 | 25.81 | -69.8% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | 40.81 | X6 | 2.96 | 18.392 | 104.90 | 55.33 | +89.6% | 201.79 | 63.42 | +218.2% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | 40.81 | X2 | 3.04 | 18.392 | 107.87 | 72.72 | +48.3% | 207.51 | 57.44 | +261.2% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 63.42 | X13 | 12.30 | 1.731 | 39.01 | 89.79 | -56.5% | 76.46 | 121.93 | -37.3% |
+| fast-cold | lpflow_inputiso1p_1 | A->X | rise | a_68_297# | fall | A | 13.33 | X2 | 3.29 | 0.665 | 3.72 | 13.12 | -71.6% | 7.51 | 15.25 | -50.7% |
+| fast-cold | lpflow_inputiso1p_1 | A->X | rise | X | rise | a_68_297# | 15.25 | X5 | 11.12 | 10.395 | 214.04 | 85.16 | +151.4% | 417.94 | 151.83 | +175.3% |
+| fast-cold | lpflow_inputiso1p_1 | A->X | fall | a_68_297# | rise | A | 13.33 | X0 X4 | 3.29 | 47.683 | 270.99 | 78.87 | +243.6% | 543.83 | 159.70 | +240.5% |
+| fast-cold | lpflow_inputiso1p_1 | A->X | fall | X | fall | a_68_297# | 159.70 | X1 | 11.12 | 0.505 | 9.56 | 57.33 | -83.3% | 19.30 | 73.59 | -73.8% |
+| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | rise | a_68_297# | fall | SLEEP | 13.33 | X3 | 3.29 | 0.665 | 3.72 | 14.49 | -74.3% | 7.51 | 17.97 | -58.2% |
+| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | rise | X | rise | a_68_297# | 17.97 | X5 | 11.12 | 10.395 | 214.04 | 85.64 | +149.9% | 417.94 | 151.96 | +175.0% |
+| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | fall | a_68_297# | rise | SLEEP | 13.33 | X0 X4 | 3.29 | 47.683 | 270.99 | 87.52 | +209.6% | 543.83 | 159.73 | +240.5% |
+| fast-cold | lpflow_inputiso1p_1 | SLEEP->X | fall | X | fall | a_68_297# | 159.73 | X1 | 11.12 | 0.505 | 9.56 | 57.35 | -83.3% | 19.30 | 73.58 | -73.8% |
+| fast-cold | lpflow_clkinvkapwr_8 | A->Y | rise | Y | fall | A | 13.33 | X1 X17 X18 X2 X4 X5 X7 X9 | 36.40 | 0.083 | 5.14 | 23.53 | -78.2% | 10.38 | 29.42 | -64.7% |
+| fast-cold | lpflow_clkinvkapwr_8 | A->Y | fall | Y | rise | A | 13.33 | X0 X10 X11 X12 X13 X14 X15 X16 X19 X3 X6 X8 | 36.40 | 0.866 | 58.37 | 27.78 | +110.1% | 113.97 | 42.12 | +170.6% |
+| fast-cold | lpflow_isobufsrc_4 | A->X | rise | a_419_21# | fall | A | 13.33 | X15 | 11.29 | 0.505 | 9.70 | 21.98 | -55.9% | 19.58 | 29.52 | -33.7% |
+| fast-cold | lpflow_isobufsrc_4 | A->X | rise | X | rise | a_419_21# | 29.52 | X0 X10 X14 X2 X3 X4 X6 X7 | 17.60 | 5.198 | 169.33 | 69.38 | +144.0% | 330.64 | 116.21 | +184.5% |
+| fast-cold | lpflow_isobufsrc_4 | A->X | fall | a_419_21# | rise | A | 13.33 | X13 | 11.29 | 10.395 | 217.23 | 66.50 | +226.7% | 424.16 | 128.84 | +229.2% |
+| fast-cold | lpflow_isobufsrc_4 | A->X | fall | X | fall | a_419_21# | 128.84 | X12 X16 X17 X9 | 17.60 | 0.126 | 3.78 | 30.83 | -87.7% | 7.63 | 40.55 | -81.2% |
+| fast-cold | lpflow_isobufsrc_4 | SLEEP->X | rise | X | fall | SLEEP | 13.33 | X1 X11 X5 X8 | 17.60 | 0.126 | 3.78 | 17.34 | -78.2% | 7.63 | 21.52 | -64.5% |
+| fast-cold | lpflow_isobufsrc_4 | SLEEP->X | fall | X | rise | SLEEP | 13.33 | X0 X10 X14 X2 X3 X4 X6 X7 | 17.60 | 5.198 | 169.33 | 76.46 | +121.5% | 330.64 | 116.19 | +184.6% |
+| fast-cold | lpflow_clkbufkapwr_2 | A->X | rise | a_27_47# | fall | A | 13.33 | X1 | 5.00 | 0.665 | 5.64 | 17.55 | -67.8% | 11.40 | 22.83 | -50.1% |
+| fast-cold | lpflow_clkbufkapwr_2 | A->X | rise | X | rise | a_27_47# | 22.83 | X2 X3 | 14.57 | 5.198 | 140.14 | 61.70 | +127.2% | 273.65 | 100.91 | +171.2% |
+| fast-cold | lpflow_clkbufkapwr_2 | A->X | fall | a_27_47# | rise | A | 13.33 | X0 | 5.00 | 10.395 | 96.12 | 34.31 | +180.1% | 187.68 | 50.23 | +273.6% |
+| fast-cold | lpflow_clkbufkapwr_2 | A->X | fall | X | fall | a_27_47# | 50.23 | X4 X5 | 14.57 | 0.332 | 8.23 | 42.75 | -80.8% | 16.62 | 54.18 | -69.3% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | a_476_47# | fall | D | 13.33 | X13 X5 | 5.98 | 1.429 | 13.21 | 34.60 | -61.8% | 27.79 | 51.76 | -46.3% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | Q | rise | a_476_47# | 51.76 | X1 | 11.04 | 10.395 | 212.35 | 97.46 | +117.9% | 414.64 | 154.32 | +168.7% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | rise | a_629_21# | rise | a_476_47# | 51.76 | X14 | 1.91 | 10.395 | 36.69 | 28.19 | +30.2% | 71.64 | 30.19 | +137.3% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | a_476_47# | rise | D | 13.33 | X15 X7 | 5.98 | 39.451 | 407.27 | 139.98 | +190.9% | 817.33 | 244.19 | +234.7% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | Q | fall | a_476_47# | 244.19 | X6 | 11.04 | 0.505 | 9.48 | 69.29 | -86.3% | 19.14 | 94.63 | -79.8% |
+| fast-cold | lpflow_inputisolatch_1 | D->Q | fall | a_629_21# | fall | a_476_47# | 244.19 | X10 | 1.91 | 0.505 | 1.64 | 7.93 | -79.3% | 3.31 | 38.97 | -91.5% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.21 | 0.665 | 3.63 | 12.18 | -70.2% | 7.33 | 14.19 | -48.4% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_193_47# | rise | a_27_47# | 14.19 | X9 | 1.64 | 18.040 | 51.49 | 22.29 | +131.0% | 102.93 | 28.02 | +267.4% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_476_47# | fall | a_193_47# | 28.02 | X13 X5 | 5.98 | 1.429 | 13.21 | 31.03 | -57.4% | 27.79 | 54.34 | -48.9% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | Q | rise | a_476_47# | 54.34 | X1 | 11.04 | 10.395 | 212.35 | 97.44 | +117.9% | 414.64 | 154.35 | +168.6% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D rise | a_629_21# | rise | a_476_47# | 54.34 | X14 | 1.91 | 10.395 | 36.69 | 28.46 | +28.9% | 71.64 | 30.90 | +131.8% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_27_47# | fall | SLEEP_B | 13.33 | X12 | 3.21 | 0.665 | 3.63 | 13.24 | -72.6% | 7.33 | 15.44 | -52.6% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_193_47# | rise | a_27_47# | 15.44 | X9 | 1.64 | 18.040 | 51.49 | 18.24 | +182.4% | 102.93 | 22.06 | +366.6% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_476_47# | rise | a_27_47# | 15.44 | X15 X7 | 5.98 | 39.451 | 407.27 | 117.90 | +245.5% | 817.33 | 239.02 | +242.0% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | Q | fall | a_476_47# | 239.02 | X6 | 11.04 | 0.505 | 9.48 | 69.31 | -86.3% | 19.14 | 94.53 | -79.7% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B->Q | rise, D fall | a_629_21# | fall | a_476_47# | 239.02 | X10 | 1.91 | 0.505 | 1.64 | 7.92 | -79.3% | 3.31 | 39.04 | -91.5% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_505_297# | fall | A | 13.33 | X14 | 5.34 | 0.665 | 6.04 | 22.39 | -73.0% | 12.19 | 25.81 | -52.8% |
 | fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_714_58# | fall | A | 13.33 | X1 X10 X15 X9 | 2.98 | not modelled: ratioed: X2 still conducting to the old rail, outside the switch-resistor model | | 4.60 | | | 5.80 | |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | -25.81 | X12 | 5.33 | 18.631 | 262.29 | 37.64 | +596.9% | 460.50 | 65.72 | +600.7% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 65.72 | X11 | 2.97 | 0.387 | 1.53 | 15.88 | -90.4% | 3.46 | 19.60 | -82.4% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | -19.60 | X0 | 9.90 | 18.631 | 487.27 | 88.16 | +452.7% | 855.51 | 159.66 | +435.8% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | -13.33 | X5 | 5.34 | 15.295 | 222.53 | 29.90 | +644.1% | 388.10 | 67.77 | +472.7% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_620_911# | rise | a_505_297# | 25.81 | X12 | 5.33 | 12.778 | 123.42 | 37.64 | +227.9% | 242.99 | 65.72 | +269.7% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | a_1028_32# | fall | a_620_911# | 65.72 | X11 | 2.97 | 0.505 | 2.55 | 15.88 | -83.9% | 5.16 | 19.60 | -73.7% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | rise | X | rise | a_1028_32# | 19.60 | X0 | 9.90 | 12.778 | 229.28 | 88.16 | +160.1% | 451.41 | 159.66 | +182.7% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_505_297# | rise | A | 13.33 | X5 | 5.34 | 10.395 | 102.81 | 29.90 | +243.8% | 200.74 | 67.77 | +196.2% |
 | fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_620_911# | fall | a_505_297# | 67.77 | X3 X4 X7 X8 | 5.33 | not modelled: ratioed: X12 still conducting to the old rail, outside the switch-resistor model | | 10.38 | | | 20.59 | |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | -20.59 | X6 | 2.97 | 18.631 | 146.26 | 28.54 | +412.5% | 256.79 | 37.85 | +578.4% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | -20.59 | X2 | 2.98 | 18.631 | 146.85 | 34.03 | +331.5% | 257.83 | 32.66 | +689.3% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 37.85 | X13 | 9.90 | 0.387 | 5.10 | 35.74 | -85.7% | 11.51 | 46.64 | -75.3% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_1028_32# | rise | a_620_911# | 20.59 | X6 | 2.97 | 12.778 | 68.82 | 28.54 | +141.1% | 135.50 | 37.85 | +258.0% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | a_714_58# | rise | a_620_911# | 20.59 | X2 | 2.98 | 12.778 | 69.10 | 34.03 | +103.1% | 136.05 | 32.66 | +316.5% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A->X | fall | X | fall | a_1028_32# | 37.85 | X13 | 9.90 | 0.505 | 8.51 | 35.74 | -76.2% | 17.18 | 46.64 | -63.2% |
 
 ## Capacitance prediction
 
@@ -161,42 +161,42 @@ The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubl
 
 | configuration | cell | pin | Cin (fF) | scaled Cin (fF) | measured (fF) | error |
 |---|---|---|---|---|---|---|
-| signoff-typical | lpflow_inputiso1p_1 | A | 1.371 | 0.945 | 1.090 | -13.3% |
-| signoff-typical | lpflow_inputiso1p_1 | SLEEP | 1.371 | 0.945 | 1.077 | -12.2% |
-| signoff-typical | lpflow_clkinvkapwr_8 | A | 23.443 | 13.078 | 17.982 | -27.3% |
-| signoff-typical | lpflow_isobufsrc_4 | A | 2.627 | 1.653 | 2.056 | -19.6% |
-| signoff-typical | lpflow_isobufsrc_4 | SLEEP | 10.506 | 6.612 | 8.101 | -18.4% |
-| signoff-typical | lpflow_clkbufkapwr_2 | A | 2.208 | 1.310 | 1.709 | -23.3% |
-| signoff-typical | lpflow_inputisolatch_1 | D | 1.688 | 1.088 | 1.274 | -14.6% |
-| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B | 1.558 | 1.033 | 1.235 | -16.4% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.938 | 5.323 | 5.623 | -5.3% |
-| signoff-typical | lpflow_clkinvkapwr_1 | A | 3.190 | 1.762 | 2.452 | -28.1% |
-| signoff-typical | lpflow_clkinvkapwr_2 | A | 5.861 | 3.269 | 4.495 | -27.3% |
-| signoff-typical | lpflow_clkinvkapwr_4 | A | 11.721 | 6.539 | 8.991 | -27.3% |
-| signoff-typical | lpflow_clkinvkapwr_16 | A | 46.886 | 26.155 | 35.962 | -27.3% |
-| slow-hot | lpflow_inputiso1p_1 | A | 1.357 | 0.894 | 1.044 | -14.4% |
-| slow-hot | lpflow_inputiso1p_1 | SLEEP | 1.357 | 0.894 | 1.031 | -13.3% |
-| slow-hot | lpflow_clkinvkapwr_8 | A | 23.280 | 12.619 | 17.585 | -28.2% |
-| slow-hot | lpflow_isobufsrc_4 | A | 2.603 | 1.595 | 2.005 | -20.5% |
-| slow-hot | lpflow_isobufsrc_4 | SLEEP | 10.414 | 6.380 | 7.903 | -19.3% |
-| slow-hot | lpflow_clkbufkapwr_2 | A | 2.191 | 1.263 | 1.667 | -24.2% |
-| slow-hot | lpflow_inputisolatch_1 | D | 1.673 | 1.040 | 1.225 | -15.1% |
-| slow-hot | lpflow_inputisolatch_1 | SLEEP_B | 1.544 | 0.984 | 1.191 | -17.4% |
-| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.853 | 5.131 | 5.436 | -5.6% |
-| slow-hot | lpflow_clkinvkapwr_1 | A | 3.169 | 1.693 | 2.394 | -29.3% |
-| slow-hot | lpflow_clkinvkapwr_2 | A | 5.820 | 3.155 | 4.396 | -28.2% |
-| slow-hot | lpflow_clkinvkapwr_4 | A | 11.640 | 6.310 | 8.792 | -28.2% |
-| slow-hot | lpflow_clkinvkapwr_16 | A | 46.560 | 25.239 | 35.170 | -28.2% |
-| fast-cold | lpflow_inputiso1p_1 | A | 1.385 | 0.985 | 1.128 | -12.7% |
-| fast-cold | lpflow_inputiso1p_1 | SLEEP | 1.385 | 0.985 | 1.115 | -11.7% |
-| fast-cold | lpflow_clkinvkapwr_8 | A | 23.613 | 13.256 | 18.262 | -27.4% |
-| fast-cold | lpflow_isobufsrc_4 | A | 2.651 | 1.687 | 2.096 | -19.5% |
-| fast-cold | lpflow_isobufsrc_4 | SLEEP | 10.603 | 6.748 | 8.260 | -18.3% |
-| fast-cold | lpflow_clkbufkapwr_2 | A | 2.226 | 1.332 | 1.739 | -23.4% |
-| fast-cold | lpflow_inputisolatch_1 | D | 1.704 | 1.120 | 1.315 | -14.8% |
-| fast-cold | lpflow_inputisolatch_1 | SLEEP_B | 1.573 | 1.068 | 1.272 | -16.0% |
-| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A | 7.026 | 5.482 | 5.779 | -5.1% |
-| fast-cold | lpflow_clkinvkapwr_1 | A | 3.213 | 1.790 | 2.493 | -28.2% |
-| fast-cold | lpflow_clkinvkapwr_2 | A | 5.903 | 3.314 | 4.565 | -27.4% |
-| fast-cold | lpflow_clkinvkapwr_4 | A | 11.807 | 6.628 | 9.130 | -27.4% |
-| fast-cold | lpflow_clkinvkapwr_16 | A | 47.227 | 26.512 | 36.524 | -27.4% |
+| signoff-typical | lpflow_inputiso1p_1 | A | 1.371 | 0.930 | 1.090 | -14.7% |
+| signoff-typical | lpflow_inputiso1p_1 | SLEEP | 1.371 | 0.930 | 1.077 | -13.6% |
+| signoff-typical | lpflow_clkinvkapwr_8 | A | 23.443 | 14.643 | 17.982 | -18.6% |
+| signoff-typical | lpflow_isobufsrc_4 | A | 2.627 | 1.723 | 2.056 | -16.2% |
+| signoff-typical | lpflow_isobufsrc_4 | SLEEP | 10.506 | 6.892 | 8.101 | -14.9% |
+| signoff-typical | lpflow_clkbufkapwr_2 | A | 2.208 | 1.409 | 1.709 | -17.6% |
+| signoff-typical | lpflow_inputisolatch_1 | D | 1.688 | 1.123 | 1.274 | -11.9% |
+| signoff-typical | lpflow_inputisolatch_1 | SLEEP_B | 1.558 | 1.049 | 1.235 | -15.1% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.938 | 4.928 | 5.623 | -12.4% |
+| signoff-typical | lpflow_clkinvkapwr_1 | A | 3.190 | 2.000 | 2.452 | -18.4% |
+| signoff-typical | lpflow_clkinvkapwr_2 | A | 5.861 | 3.661 | 4.495 | -18.6% |
+| signoff-typical | lpflow_clkinvkapwr_4 | A | 11.721 | 7.321 | 8.991 | -18.6% |
+| signoff-typical | lpflow_clkinvkapwr_16 | A | 46.886 | 29.285 | 35.962 | -18.6% |
+| slow-hot | lpflow_inputiso1p_1 | A | 1.357 | 0.868 | 1.044 | -16.9% |
+| slow-hot | lpflow_inputiso1p_1 | SLEEP | 1.357 | 0.868 | 1.031 | -15.8% |
+| slow-hot | lpflow_clkinvkapwr_8 | A | 23.280 | 14.052 | 17.585 | -20.1% |
+| slow-hot | lpflow_isobufsrc_4 | A | 2.603 | 1.663 | 2.005 | -17.1% |
+| slow-hot | lpflow_isobufsrc_4 | SLEEP | 10.414 | 6.651 | 7.903 | -15.8% |
+| slow-hot | lpflow_clkbufkapwr_2 | A | 2.191 | 1.348 | 1.667 | -19.1% |
+| slow-hot | lpflow_inputisolatch_1 | D | 1.673 | 1.066 | 1.225 | -13.0% |
+| slow-hot | lpflow_inputisolatch_1 | SLEEP_B | 1.544 | 0.993 | 1.191 | -16.6% |
+| slow-hot | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.853 | 4.729 | 5.436 | -13.0% |
+| slow-hot | lpflow_clkinvkapwr_1 | A | 3.169 | 1.918 | 2.394 | -19.9% |
+| slow-hot | lpflow_clkinvkapwr_2 | A | 5.820 | 3.513 | 4.396 | -20.1% |
+| slow-hot | lpflow_clkinvkapwr_4 | A | 11.640 | 7.026 | 8.792 | -20.1% |
+| slow-hot | lpflow_clkinvkapwr_16 | A | 46.560 | 28.104 | 35.170 | -20.1% |
+| fast-cold | lpflow_inputiso1p_1 | A | 1.385 | 0.974 | 1.128 | -13.7% |
+| fast-cold | lpflow_inputiso1p_1 | SLEEP | 1.385 | 0.974 | 1.115 | -12.6% |
+| fast-cold | lpflow_clkinvkapwr_8 | A | 23.613 | 15.132 | 18.262 | -17.1% |
+| fast-cold | lpflow_isobufsrc_4 | A | 2.651 | 1.779 | 2.096 | -15.1% |
+| fast-cold | lpflow_isobufsrc_4 | SLEEP | 10.603 | 7.116 | 8.260 | -13.9% |
+| fast-cold | lpflow_clkbufkapwr_2 | A | 2.226 | 1.457 | 1.739 | -16.2% |
+| fast-cold | lpflow_inputisolatch_1 | D | 1.704 | 1.164 | 1.315 | -11.5% |
+| fast-cold | lpflow_inputisolatch_1 | SLEEP_B | 1.573 | 1.090 | 1.272 | -14.3% |
+| fast-cold | lpflow_lsbuf_lh_isowell_tap_1 | A | 7.026 | 5.098 | 5.779 | -11.8% |
+| fast-cold | lpflow_clkinvkapwr_1 | A | 3.213 | 2.066 | 2.493 | -17.1% |
+| fast-cold | lpflow_clkinvkapwr_2 | A | 5.903 | 3.783 | 4.565 | -17.1% |
+| fast-cold | lpflow_clkinvkapwr_4 | A | 11.807 | 7.566 | 9.130 | -17.1% |
+| fast-cold | lpflow_clkinvkapwr_16 | A | 47.227 | 30.265 | 36.524 | -17.1% |
