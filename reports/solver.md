@@ -1,8 +1,8 @@
 # Switch-resistor solver against ngspice
 
-Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 2d8b18f. Do not edit it by hand.
+Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 5b2e45c. Do not edit it by hand.
 
-Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from the resolved card values and a load of the gates that the stage drives, its own equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the same edge from the operating point with the kit's fastest slew and measures the stage in place, from its trigger's 50% crossing to its own. These errors are reported and never gated.
+Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from the resolved card values, with each device's VT the vth that ngspice evaluates for its size at VBS = 0, |VGS| = VDD and |VDS| = VDD/2, and a load of the gates that the stage drives, its own equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the same edge from the operating point with the kit's fastest slew and measures the stage in place, from its trigger's 50% crossing to its own, and times the trigger's own edge from its 10% to its 90% crossing, or 90% to 10% where it falls. These errors are reported and never gated.
 
 ## Summary
 
