@@ -100,7 +100,10 @@ drive can be checked across sizes 1, 2, 4, 8 and 16.
 Pins, functions, pg_pins and related power pins are read from the shipped Liberty
 and checked against the subcircuit ports of the kit's SPICE netlist, and a pin
 found in one and not the other stops the run. The area is the product of the SIZE
-in the kit's LEF. The level shifter's LOWLVPWR is its own ``primary_power``
+in the kit's LEF, read when the library is written (``make merge``), so a changed
+LEF reaches every library with no ngspice run. The measured record keeps no area,
+and a record that holds one is refused. A LEF without the cell's MACRO stops the
+merge with the cell named. The level shifter's LOWLVPWR is its own ``primary_power``
 pg_pin with its ``voltage_map`` entry, and A swings to LOWLVPWR. Every shipped
 header sets LOWLVPWR equal to VPWR, so at these three configurations the level
 shifter does not shift a level.
@@ -837,7 +840,14 @@ input edge is propagated at switch level. Each stage that switches is recorded w
 the node that triggered it and the devices that conduct towards the new rail at
 that moment. ``egcapwatch/solver.py`` reads each device's bin card and its instance
 values (``delvto``, AD, AS, PD and PS) with ``showmod`` and ``show`` in one ngspice
-start a configuration, cached like every deck, and works out:
+start a configuration, cached like every deck. The same deck holds a biased twin of
+every device size, an instance of the same model with the device's W, L, NF and
+other instance parameters, at VBS = 0, \|VGS\| = VDD and \|VDS\| = VDD/2, VDD being
+the supply of the device's stage. ngspice's operating-point ``vth`` of that twin is
+the device's VT, so the short-channel, narrow-width and halo terms of BSIM4 are in
+it. The twin's ``delvto`` must equal the instance's, and a twin whose ``vth`` is
+missing, not a number or not positive stops the solver with the device named. From
+these values the solver works out:
 
 .. list-table::
    :header-rows: 1
@@ -847,10 +857,11 @@ start a configuration, cached like every deck, and works out:
    * - Leff, Weff
      - the drawn size less 2 LINT and 2 WINT, with the LL, LW, WL and WW terms of
        BSIM4, as BSIM4 forms them for binning
-   * - VT, U0
-     - each binned term P0 + PL/Leff + PW/Weff + PP/(Leff Weff), ``delvto`` added to
-       VTH0, then KT1 and KT1L times (T/TNOM - 1) and U0 times (T/TNOM)^UTE, with
-       Vbs taken as zero
+   * - VT
+     - the biased twin's ``vth`` at the configuration's temperature
+   * - U0
+     - the binned term U0 + LU0/Leff + WU0/Weff + PU0/(Leff Weff), times
+       (T/TNOM)^UTE
    * - R of a device
      - 1 / (U0 Cox (Weff/Leff)(VGS - VT)), VGS the stage's supply
    * - R of a stage edge
@@ -878,33 +889,61 @@ deck and one session, with the kit's fastest slew of the arc and its middle load
 on the output, a 0.5 ps step, and every stage measured in place from its trigger's
 50% crossing. Each stage output must end within 2% of its swing of the new rail.
 The report gives the trigger's own 10-90 time beside each stage, because only the
-first stage of a cell sees an edge near a step.
+first stage of a cell sees an edge near a step. A rising trigger is timed from its
+10% to its 90% crossing and a falling one from its 90% to its 10% crossing.
 
 The capacitance prediction scales the channel term of equation 4 by
 (VDD - VT)/VDD, since over a full swing a channel holds about Cox W L (VDD - VT) of
 charge. The plain equation 4 stays for the invariant.
 
 In ``reports/solver.md`` the solver models 44 of the 46 stage edges at every
-configuration. Its median error against ngspice is 111%, 94% and 180% for t50 at
-signoff-typical, slow-hot and fast-cold, and 288%, 229% and 354% for t10-90. The
-falling (nfet) stages come out 2 to 17 times fast and the rising (pfet) stages 1.6
-to 7.4 times slow. The resolved VTH0 of the 0.15 um hvt pfet is about 1.1 V, which
-ngspice's BSIM4 lowers by its short-channel and DIBL terms, and neither that VT nor
-the low-field U0 carries velocity saturation or mobility degradation. The predicted capacitance lies 5% to 29% below the
-measured switching value at every pin. What the solver is built for is the sign and
-size of a move: ``tests/test_solver.py`` sets ``sw_vth0`` of the nfet to 0.05 V in
-a copied parameter file, and clkinvkapwr_8's falling Y moves by +36% in the solver
-(4.84 to 6.56 ps) and by +37% in ngspice (30.77 to 42.12 ps).
+configuration. The table gives its median error against ngspice before and after
+VT was taken from ngspice's ``vth``. The before figures are those of the report
+written at ``e9e5943``, where VT was the binned VTH0 plus ``delvto`` and the
+temperature terms, and the after figures those of the report written by ``python3
+-m egcapwatch solver signoff-typical slow-hot fast-cold`` at ``5b2e45c``.
 
-The hand calculations of ``tests/test_solver.py`` hold R of inputiso1p_1's nfet X2
-and pfet X4, Cin of inputiso1p_1 A (1.37056 fF, 0.94535 fF scaled), Cout of
-clkinvkapwr_8 Y (5.6349 fF) and t50 of both of its edges at signoff-typical to 1e-9,
-and a resistor in place of the channel to RC ln 2 and RC ln 9. The two bins of the
-hvt pfet that meet at W = 1 um read raw VTH0 -0.468 V and -0.961 V and resolve to
-the same VT (1.11565 V) and U0 there. ``tests/test_comparison.py`` runs
-clkinvkapwr_8's falling edge in a deck of its own and holds the bench's stage
-figures to it within 0.1%, and holds the committed report equal to one written
-from the build.
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - median t50 error
+     - median t10-90 error
+   * - signoff-typical
+     - 111.4%, now 85.5%
+     - 288.4%, now 115.7%
+   * - slow-hot
+     - 93.9%, now 79.3%
+     - 228.6%, now 83.0%
+   * - fast-cold
+     - 180.4%, now 87.0%
+     - 353.5%, now 134.5%
+
+For inputiso1p_1 at signoff-typical the evaluated VT of the hvt pfet X5 (1.0/0.15)
+is 0.854 V against 1.119 V for its binned VTH0 plus ``delvto``, and that of the nfet
+X1 (0.65/0.15) is 0.772 V against 0.453 V, so the pfets' R fell and the nfets' rose.
+The falling (nfet) stages now come out 1.2 to 9.7 times fast at t50, and the rising
+(pfet) stages from 0.8 to 3.6 times their ngspice time. Neither the low-field U0
+nor the square-law R carries velocity saturation or mobility degradation. The
+predicted capacitance lies 11.5% to 20.1% below the measured switching value at
+every pin. What the solver is built for is the sign and size of a move:
+``tests/test_solver.py`` sets ``sw_vth0`` of the nfet to 0.05 V in a copied
+parameter file, which raises the nfet's evaluated VT from 0.784 V to 0.989 V, and
+clkinvkapwr_8's falling Y moves by +57% in the solver (8.85 to 13.89 ps) and by
++37% in ngspice (30.77 to 42.12 ps).
+
+The hand calculations of ``tests/test_solver.py`` hold R of inputiso1p_1's nfet X1
+and pfet X5 from the evaluated VT, U0 and Cox, Cin of inputiso1p_1 A (1.37056 fF,
+0.93024 fF scaled), Cout of clkinvkapwr_8 Y (5.6349 fF) and t50 of both of its
+edges at signoff-typical to 1e-9, and a resistor in place of the channel to RC ln 2
+and RC ln 9. A deck of its own biases X5 and X1 alone and its ``vth`` matches the
+solver's VT within 1 mV. The two bins of the hvt pfet that meet at W = 1 um read
+raw VTH0 -0.468 V and -0.961 V, their twins at W = 0.999 um and 1.001 um give
+``vth`` 0.85438 V and 0.85450 V, and both resolve to the same U0 at 1 um.
+``tests/test_comparison.py`` runs clkinvkapwr_8's rising and falling edges in
+decks of their own and holds the bench's trigger, stage t50 and t10-90 figures to
+them within 0.1%, holds every time of the committed report positive, and holds the
+report equal to one written from the build.
 
 Held-out points, timed paths and mapping
 ----------------------------------------
