@@ -6,7 +6,8 @@ kinds of failure (ordinary operation, limits and errors and mode changes, budget
 from a later review of the capacitance definition, from reviews of the first
 landing, of the six cells' landing and of the latch at every configuration, from a
 review of the plan for the fixed CI sample, from the rest of the six cells' review,
-and from a second review of the plan that was filed as a list of cases.
+from a review of the solver and the fixed sample, and from a second review of the
+plan that was filed as a list of cases.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -538,6 +539,62 @@ constraints.
      - The path takes the highest VT of its conducting devices on the output node,
        where the drain sees the whole swing, and Vbs is taken as zero for every
        device (KT2 and the body effect left out), as the guide states.
+
+Review of the solver and the fixed sample
+-----------------------------------------
+
+A review of the solver and the fixed sample at commit ``814d615`` found the rows
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 50
+     - The solver's VT was the bin's VTH0 plus ``delvto`` and the temperature
+       terms, without BSIM4's short-channel, narrow-width and halo terms. For
+       inputiso1p_1 at signoff-typical ngspice's ``vth`` reads 0.860 V for the hvt
+       pfet X5 against the solver's 1.130 V and 0.767 V for the nfet X1 against
+       0.457 V.
+     - high
+     - The solver's card deck biases a twin of every device size at VBS = 0,
+       \|VGS\| = VDD and \|VDS\| = VDD/2 and takes ngspice's ``vth`` as VT; U0 stays
+       the resolved bin value.
+       ``tests/test_solver.py::test_threshold_of_x5_and_x1_is_ngspice_vth_of_a_device_alone``
+       holds the solver's VT of X5 (0.8545 V) and X1 (0.7723 V) to a deck of its
+       own within 1 mV and more than 0.1 V from the binned VTH0 plus ``delvto``,
+       ``test_channel_resistance_by_hand`` holds R of both to 1e-9, and
+       ``test_a_missing_or_unreadable_vth_names_the_device`` stops on a ``vth``
+       that is missing, not a number or not positive. The solver report written
+       at ``5b2e45c`` gives median t50 errors of 85.5%, 79.3% and 87.0% (111.4%,
+       93.9% and 180.4% before) and t10-90 errors of 115.7%, 83.0% and 134.5%
+       (288.4%, 228.6% and 353.5% before), as the guide's table gives them.
+   * - 51
+     - The record carried the cell's LEF area and the merge wrote it, but the LEF
+       lies outside the measurement key, so a copied kit with inputiso1p_1's SIZE
+       changed to 2.760 BY 2.720 left its library at 6.256 against 7.5072.
+     - medium
+     - The merge reads each cell's area from the kit's LEF and the record keeps
+       none (a record with an area is refused).
+       ``tests/test_records.py::test_changed_lef_size_reaches_the_library_without_ngspice``
+       merges with that copied kit and an ngspice that fails if called, and finds
+       7.5072 at every configuration, and
+       ``test_lef_without_the_cell_fails_the_merge_with_the_cell_named`` drops the
+       cell's MACRO.
+   * - 52
+     - The stage deck timed a falling trigger from its 10% to its 90% crossing, so
+       every falling trigger in the solver report was negative (-13.33 ps on A at
+       signoff-typical).
+     - low
+     - A falling trigger is timed from its 90% to its 10% crossing.
+       ``tests/test_comparison.py::test_every_time_of_the_committed_report_is_positive``
+       reads every time of the committed report, and
+       ``test_stage_figures_match_a_deck_of_their_own[fall]`` holds clkinvkapwr_8's
+       falling A (13.333 ps) to a deck of its own within 0.1%.
 
 Second review, cases
 --------------------
