@@ -14,7 +14,7 @@ SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
 GRIDS := configs/grids.toml configs/brackets.toml
 
 .PHONY: default all lib libs sample keys records merge refine liberty report invariants delta \
-	histograms solver baseline test signoff bench clean
+	histograms solver baseline test signoff bench keybench clean
 
 default: lib
 
@@ -110,6 +110,11 @@ signoff: sample
 
 bench:
 	$(PYTHON) scripts/session_benchmark.py
+
+# Time the key step of every pair on one core, core 7 unless KEYBENCH_CORE names another
+KEYBENCH_CORE ?= 7
+keybench:
+	taskset -c $(KEYBENCH_CORE) $(PYTHON) scripts/key_step_benchmark.py
 
 clean:
 	rm -rf build

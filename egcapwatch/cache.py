@@ -6,6 +6,7 @@ import os
 import re
 import shlex
 import subprocess
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
@@ -17,11 +18,79 @@ class ExpandError(Exception):
 
 
 _files = {}
+_scope = None
+
+
+class _Scope:
+    def __init__(self):
+        self.signatures = {}
+
+
+@contextmanager
+def files_unchanged():
+    """Take every file as unchanged inside, once it has been looked at.
+
+    Each file is stat'ed once inside the outermost block, so a memo whose files
+    were checked there is not checked again. Nothing may write an input inside.
+    """
+    global _scope
+    outer = _scope
+    if outer is None:
+        _scope = _Scope()
+    try:
+        yield
+    finally:
+        _scope = outer
 
 
 def signature(path):
+    path = str(path)
+    if _scope is not None and path in _scope.signatures:
+        return _scope.signatures[path]
     status = os.stat(path)
-    return (str(path), status.st_mtime_ns, status.st_size)
+    found = (path, status.st_mtime_ns, status.st_size)
+    if _scope is not None:
+        _scope.signatures[path] = found
+    return found
+
+
+def unchanged(signatures):
+    """True where every file still has the signature that it was read under."""
+    try:
+        return all(signature(path) == (path, time, size) for path, time, size in signatures)
+    except OSError:
+        return False
+
+
+class Memo:
+    """Values read from files, each kept while none of its files has changed.
+
+    A value that was found or checked inside the current files_unchanged() block
+    is returned without a look at its files. Only values go in, never errors.
+    """
+
+    def __init__(self):
+        self.entries = {}
+
+    def get(self, key):
+        entry = self.entries.get(key)
+        if entry is None:
+            return None
+        value, signatures, scope = entry
+        if scope is not None and scope is _scope:
+            return value
+        if not unchanged(signatures):
+            del self.entries[key]
+            return None
+        self.entries[key] = (value, signatures, _scope)
+        return value
+
+    def put(self, key, value, signatures):
+        self.entries[key] = (value, tuple(signatures), _scope)
+        return value
+
+    def clear(self):
+        self.entries.clear()
 
 
 def _read(path):
@@ -48,8 +117,12 @@ def _section(text, name, path):
     raise ExpandError(f"section {name} not found in {path}")
 
 
-def expand(text, base=Path("."), depth=0, reached=None):
-    """Inline every .include and .lib file that the text reaches."""
+def expand(text, base=Path("."), depth=0, reached=None, named=None):
+    """Inline every .include and .lib file that the text reaches.
+
+    reached gets the signature of every file read, and named every include word
+    that holds a variable, with the path that it stood for.
+    """
     if depth > 20:
         raise ExpandError("include depth over 20")
     out = []
@@ -64,19 +137,51 @@ def expand(text, base=Path("."), depth=0, reached=None):
             out.append(line)
             continue
         path = Path(os.path.expandvars(words[0]))
+        if named is not None and "$" in words[0]:
+            named.append((words[0], str(path)))
         if not path.is_absolute():
             path = base / path
         if not path.is_file():
             raise ExpandError(f"included file not found: {path}")
-        body = _read(str(path.resolve()))
+        section = words[1] if match.group(1).lower() == "lib" else None
+        inlined, below, variables = _inlined(path, section, depth)
         if reached is not None:
-            reached.append(signature(str(path.resolve())))
-        if match.group(1).lower() == "lib":
-            body = "\n".join(_section(body, words[1], path))
+            reached.extend(below)
+        if named is not None:
+            named.extend(variables)
         out.append(f"* begin {line.strip()}")
-        out.append(expand(body, path.parent, depth + 1, reached))
+        out.append(inlined)
         out.append(f"* end {line.strip()}")
     return "\n".join(out)
+
+
+def still_named(named):
+    """True where every include word with a variable still names the same path."""
+    return all(os.path.expandvars(word) == path for word, path in named)
+
+
+_inlines = Memo()
+
+
+def _inlined(path, section, depth):
+    """One included file or library section, expanded, with what it reached and named.
+
+    Every file and library section is expanded once while nothing below it changes,
+    although each deck head that includes it is expanded on its own. The path as
+    written is part of the key because the includes below it are found from its
+    folder, which a link can make another than the file's own.
+    """
+    resolved = str(path.resolve())
+    key = (str(path), resolved, section, depth)
+    stored = _inlines.get(key)
+    if stored is not None and still_named(stored[2]):
+        return stored
+    body = _read(resolved)
+    below, named = [signature(resolved)], []
+    if section is not None:
+        body = "\n".join(_section(body, section, path))
+    inlined = expand(body, path.parent, depth + 1, below, named)
+    return _inlines.put(key, (inlined, tuple(below), tuple(named)), below)
 
 
 @lru_cache(maxsize=None)

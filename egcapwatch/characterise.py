@@ -3,6 +3,7 @@
 import ast
 import hashlib
 import json
+import os
 import time
 from pathlib import Path
 
@@ -92,7 +93,23 @@ def measure_constraints(config, cell, run_dir, committed):
 
 def modules(name="characterise", package=PACKAGE):
     """Every module of the package that the named one imports, itself included."""
-    found, waiting = set(), [name]
+    names, _ = module_sources(name, package)
+    return list(names)
+
+
+_sources = cache.Memo()
+
+
+def module_sources(name="characterise", package=PACKAGE):
+    """The sorted names of modules(), and their sources as the key adds them.
+
+    Both are kept while no module read has changed.
+    """
+    key = (name, os.path.abspath(package))
+    stored = _sources.get(key)
+    if stored is not None:
+        return stored
+    found, waiting, signatures = {}, [name], []
     while waiting:
         current = waiting.pop()
         if current in found:
@@ -100,14 +117,17 @@ def modules(name="characterise", package=PACKAGE):
         path = package / f"{current}.py"
         if not path.is_file():
             raise config_module.ConfigError(f"{path}: no such module of the package")
-        found.add(current)
-        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        signatures.append(cache.signature(os.path.abspath(path)))
+        found[current] = path.read_text()
+        for node in ast.walk(ast.parse(found[current], str(path))):
             if isinstance(node, ast.ImportFrom) and node.level == 1:
                 if node.module:
                     waiting.append(node.module.split(".")[0])
                 else:
                     waiting += [alias.name for alias in node.names]
-    return sorted(found)
+    names = tuple(sorted(found))
+    text = "".join(f"{module}\n{found[module]}\n" for module in names)
+    return _sources.put(key, (names, text.encode()), signatures)
 
 
 def rendered(config, cell):
@@ -149,14 +169,13 @@ def measurement_key(config, cell):
         digest.update(text.encode())
         digest.update(b"\n")
 
-    add(cache.ngspice_version())
-    for module in modules():
-        add(module)
-        add((PACKAGE / f"{module}.py").read_text())
-    add(json.dumps(config_module.cell_entries()[name], sort_keys=True))
-    add(json.dumps(grids.lookup(grids.read(arcs.GRIDS), config.name, name), sort_keys=True))
-    add(json.dumps(grids.read_brackets(constraints.BRACKETS).get(config.name, {}).get(name),
-                   sort_keys=True))
-    for template, frame, point in rendered(config, cell):
-        add(session.deck_digest(template, frame, point, root))
+    with cache.files_unchanged():
+        add(cache.ngspice_version())
+        digest.update(module_sources("characterise", PACKAGE)[1])
+        add(json.dumps(config_module.cell_entries()[name], sort_keys=True))
+        add(json.dumps(grids.lookup(grids.read(arcs.GRIDS), config.name, name), sort_keys=True))
+        add(json.dumps(grids.read_brackets(constraints.BRACKETS).get(config.name, {}).get(name),
+                       sort_keys=True))
+        for template, frame, point in rendered(config, cell):
+            add(session.deck_digest(template, frame, point, root))
     return digest.hexdigest()

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, bisection, capacitance, cells, characterise as characterisation, checks,
-               comparison, config as config_module, constraints, delta, devices, grids,
+from . import (arcs, bisection, cache, capacitance, cells, characterise as characterisation,
+               checks, comparison, config as config_module, constraints, delta, devices, grids,
                histograms, kit, liberty, records, report, session, solver, stages)
 
 BUILD = Path("build")
@@ -97,17 +97,18 @@ def pairs(only_sample=False, configurations=False):
 def current_keys(sample):
     """Each pair's measurement key from its decks and, where they cannot render, why not."""
     found = {}
-    for config_name in sample.configurations:
-        config = config_module.load(config_name)
-        for cell in config.cells:
-            try:
-                found[(config_name, cell)] = (characterisation.measurement_key(
-                    config, config.cells[cell]), None)
-            except (arcs.ArcError, bisection.BisectionError, constraints.ConstraintError,
-                    grids.GridError) as error:
-                where = (f"{sample.where(config_name, cell)}: "
-                         if (config_name, cell) in sample.lines else "")
-                found[(config_name, cell)] = (None, f"{where}{error}")
+    with cache.files_unchanged():
+        for config_name in sample.configurations:
+            config = config_module.load(config_name)
+            for cell in config.cells:
+                try:
+                    found[(config_name, cell)] = (characterisation.measurement_key(
+                        config, config.cells[cell]), None)
+                except (arcs.ArcError, bisection.BisectionError, constraints.ConstraintError,
+                        grids.GridError) as error:
+                    where = (f"{sample.where(config_name, cell)}: "
+                             if (config_name, cell) in sample.lines else "")
+                    found[(config_name, cell)] = (None, f"{where}{error}")
     return found
 
 
@@ -154,23 +155,25 @@ def commit_records(chosen=None):
     """
     sample = config_module.sample()
     copied = 0
-    for config_name in sample.configurations:
-        config = config_module.load(config_name)
-        for cell in config.cells:
-            if chosen is not None and (config_name, cell) not in chosen:
-                continue
-            fresh = records.fresh_path(config_name, cell, BUILD.parent)
-            if not fresh.is_file():
-                continue
-            record = records.read(fresh, config_name, cell)
-            if record["key"] != characterisation.measurement_key(config, config.cells[cell]):
-                raise records.RecordError(f"{fresh} is stale; run `python3 -m egcapwatch"
-                                          f" characterise {config_name} {cell}` first")
-            target = records.committed_path(config_name, cell, BUILD.parent)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_bytes(fresh.read_bytes())
-            copied += 1
-            print(f"{config_name} {cell}: {target}")
+    with cache.files_unchanged():
+        for config_name in sample.configurations:
+            config = config_module.load(config_name)
+            for cell in config.cells:
+                if chosen is not None and (config_name, cell) not in chosen:
+                    continue
+                fresh = records.fresh_path(config_name, cell, BUILD.parent)
+                if not fresh.is_file():
+                    continue
+                record = records.read(fresh, config_name, cell)
+                if record["key"] != characterisation.measurement_key(config,
+                                                                     config.cells[cell]):
+                    raise records.RecordError(f"{fresh} is stale; run `python3 -m egcapwatch"
+                                              f" characterise {config_name} {cell}` first")
+                target = records.committed_path(config_name, cell, BUILD.parent)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_bytes(fresh.read_bytes())
+                copied += 1
+                print(f"{config_name} {cell}: {target}")
     print(f"committed {copied} records")
 
 

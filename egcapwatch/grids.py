@@ -2,8 +2,12 @@
 
 import json
 import math
+import os
+import pickle
 import tomllib
 from pathlib import Path
+
+from . import cache
 
 GENERATOR = "egcapwatch/grids.py"
 FIELDS = ("key", "index_1", "index_2", "rounds", "points", "worst_probe", "calibration",
@@ -15,15 +19,27 @@ class GridError(Exception):
     pass
 
 
+_parsed = cache.Memo()
+
+
 def load(path):
-    """The TOML file's tables; empty where the file is absent."""
+    """The TOML file's tables; empty where the file is absent.
+
+    A file is parsed once while it is unchanged, and every caller gets its own copy.
+    """
     path = Path(path)
     if not path.is_file():
         return {}
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise GridError(f"{path}: {error}") from None
+    where = os.path.abspath(path)
+    stored = _parsed.get(where)
+    if stored is None:
+        signature = cache.signature(where)
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise GridError(f"{path}: {error}") from None
+        stored = _parsed.put(where, pickle.dumps(data), [signature])
+    return pickle.loads(stored)
 
 
 def read(path):

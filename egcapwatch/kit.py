@@ -9,6 +9,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
+from . import cache
+
 CELL_PREFIX = "sky130_fd_sc_hd__"
 LIBRARY = "sky130_fd_sc_hd"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -219,16 +221,30 @@ def load_liberty(stem, cells, cache_dir="build/kit"):
 
 # SPICE netlist
 
+_netlists = cache.Memo()
+
+
+def netlist_lines(path):
+    """The netlist's lines and the first line of every subcircuit, by name."""
+    where = os.path.abspath(path)
+    stored = _netlists.get(where)
+    if stored is not None:
+        return stored
+    signature = cache.signature(where)
+    lines = Path(where).read_text().splitlines()
+    starts = {}
+    for number_, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            starts.setdefault(fields[1], number_)
+    return _netlists.put(where, (lines, starts), [signature])
+
+
 def read_subckt(name, path=None):
     """Return (ports, lines) of one subcircuit of the kit netlist."""
     path = Path(path) if path else netlist_path()
-    lines = path.read_text().splitlines()
-    start = None
-    for number_, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            start = number_
-            break
+    lines, starts = netlist_lines(path)
+    start = starts.get(name)
     if start is None:
         raise KitError(f"subcircuit {name} not found in {path}")
     ports = lines[start].split()[2:]

@@ -53,23 +53,17 @@ def jobs():
     return os.cpu_count() or 1
 
 
-_heads = {}
+_heads = cache_module.Memo()
 
 
 def _expanded_head(text):
     """Expanded deck head, kept while no file that it reaches has changed."""
     stored = _heads.get(text)
-    if stored is not None:
-        expanded, reached = stored
-        try:
-            if all(cache_module.signature(path) == (path, time, size)
-                   for path, time, size in reached):
-                return expanded
-        except OSError:
-            pass
-    reached = []
-    expanded = cache_module.expand(text, reached=reached)
-    _heads[text] = (expanded, reached)
+    if stored is not None and cache_module.still_named(stored[1]):
+        return stored[0]
+    reached, named = [], []
+    expanded = cache_module.expand(text, reached=reached, named=named)
+    _heads.put(text, (expanded, tuple(named)), reached)
     return expanded
 
 
