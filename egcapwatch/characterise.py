@@ -171,6 +171,8 @@ def measurement_key(config, cell):
 
     with cache.files_unchanged():
         add(cache.ngspice_version())
+
+        # Add each module's name and source, as add() would, from one read a key step
         digest.update(module_sources("characterise", PACKAGE)[1])
         add(json.dumps(config_module.cell_entries()[name], sort_keys=True))
         add(json.dumps(grids.lookup(grids.read(arcs.GRIDS), config.name, name), sort_keys=True))
