@@ -111,8 +111,8 @@ signoff: sample
 bench:
 	$(PYTHON) scripts/session_benchmark.py
 
-# Time the key step of every pair on one core, core 7 unless KEYBENCH_CORE names another
-KEYBENCH_CORE ?= 7
+# Time the key step of every pair on one core, core 0 unless KEYBENCH_CORE names another
+KEYBENCH_CORE ?= 0
 keybench:
 	taskset -c $(KEYBENCH_CORE) $(PYTHON) scripts/key_step_benchmark.py
 

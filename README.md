@@ -51,8 +51,9 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make report` | `reports/first-cells.md`, the capacitance of every pin against the kit, with signoff's largest arcs items once `make signoff` has run |
 | `make report AGAINST=REV` | the same report with every figure's move against the libraries committed at `REV` |
 | `make signoff` | `signoff run signoff/egcapwatch.toml` on the built libraries |
-| `make test` | the bench's own checks and tests |
+| `make test` | the bench's own checks and tests, run by pytest-xdist over `JOBS` workers |
 | `make bench` | the session benchmark of `scripts/session_benchmark.py` |
+| `make keybench` | the key step of all 30 pairs timed in one process on one core (`KEYBENCH_CORE`, default 0), `scripts/key_step_benchmark.py` |
 | `python3 scripts/constraint_step_benchmark.py` | two full latch constraint searches at slow-hot's largest slews, timed at the fixed 1 ps step and at the step set by the ramp (`--config`, `--searches`, `--step` for others) |
 | `python3 -m egcapwatch characterise CONFIG CELL --pins A` | one pin measured again, the rest of the cell's record kept |
 
