@@ -5,11 +5,44 @@ import shutil
 from pathlib import Path
 
 import pytest
+import stores
 
-from egcapwatch import config
+from egcapwatch import cache, config
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = list(config.cell_entries(ROOT / "configs" / "cells.toml"))
+
+# Share the cores among the xdist workers, so that the ngspice sessions of all the
+# workers together never outnumber the cores that this run may use
+if "PYTEST_XDIST_WORKER" in os.environ:
+    WORKERS = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    os.environ["JOBS"] = str(max(1, len(os.sched_getaffinity(0)) // WORKERS))
+
+# Hold ngspice to one thread where a test's own deck does not set num_threads. Its
+# OpenMP build otherwise starts a thread a core, and under busy workers such a deck
+# ran six times slower.
+os.environ["OMP_NUM_THREADS"] = "1"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def shared_cache_kept():
+    """Fail a test that writes the shared result cache, which every worker reads."""
+    put = cache.Cache.put
+
+    def checked(store, name, values):
+        assert not stores.is_shared(store), (f"a test wrote {store.path(name)} in the shared"
+                                             " cache: give it the own_store fixture")
+        put(store, name, values)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(cache.Cache, "put", checked)
+        yield
+
+
+@pytest.fixture
+def own_store(tmp_path):
+    """The shared result cache to read, with every miss stored under the test's folder."""
+    return stores.OwnStore(tmp_path / "cache")
 
 
 @pytest.fixture(scope="session")

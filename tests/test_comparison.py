@@ -140,11 +140,11 @@ def stage_deck(config, load_farad, ramp):
 
 
 @pytest.mark.ngspice
-def test_stage_figures_match_a_deck_of_their_own(tmp_path):
+def test_stage_figures_match_a_deck_of_their_own(tmp_path, own_store):
     import standalone
     config = config_module.load(CONFIG)
-    cell = solver.cells_at(config, [CLKINV], tmp_path / "cards")[CLKINV]
-    rows = comparison.compare(config, cell, tmp_path / "stages")
+    cell = solver.cells_at(config, [CLKINV], tmp_path / "cards", store=own_store)[CLKINV]
+    rows = comparison.compare(config, cell, tmp_path / "stages", own_store)
     fall = next(item for item in rows if item["output_edge"] == "fall")
 
     slew, load = comparison.Bench(config, cell).conditions("A", "Y")
@@ -167,10 +167,11 @@ def without_run_line(text):
 
 
 @pytest.mark.ngspice
-def test_committed_solver_report_matches_the_build(tmp_path):
+def test_committed_solver_report_matches_the_build(tmp_path, own_store):
     assert REPORT.is_file(), f"{REPORT} is missing: run make solver"
     written = tmp_path / "solver.md"
-    comparison.write(CONFIGS, written, cli.load_results, "test", build=tmp_path / "build")
+    comparison.write(CONFIGS, written, cli.load_results, "test", build=tmp_path / "build",
+                     store=own_store)
     if without_run_line(written.read_text()) != without_run_line(REPORT.read_text()):
         old, new = REPORT.read_text().splitlines(), written.read_text().splitlines()
         changed = [f"- {a}\n+ {b}" for a, b in zip(old, new) if a != b][:5]

@@ -3,6 +3,7 @@
 import dataclasses
 import importlib.util
 import math
+import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,8 @@ import pytest
 import standalone
 from test_pending import rows as pending_rows
 
+from egcapwatch import session
+
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "tests" / "cases" / "constraints"
 RUNS = ROOT / "build" / "constraint-decks"
@@ -20,6 +23,10 @@ CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 SETUP, HOLD, PULSE = "setup_falling", "hold_falling", "min_pulse_width"
 ROLES = ("late", "early")
+
+# Give each xdist worker a folder of its own for the deck runs
+if "PYTEST_XDIST_WORKER" in os.environ:
+    RUNS = RUNS / os.environ["PYTEST_XDIST_WORKER"]
 
 # Criterion, restated here so that the judge does not read it from the generator
 DEGRADATION = 1.1
@@ -361,7 +368,7 @@ def deck_runs(names):
     module = generator()
     wanted = [name for name in names if name not in DECK_RUNS]
     if wanted:
-        with ThreadPoolExecutor(max_workers=len(wanted)) as pool:
+        with ThreadPoolExecutor(max_workers=min(session.jobs(), len(wanted))) as pool:
             for name in wanted:
                 DECK_RUNS[name] = pool.submit(run_deck, module.load(name), module.deck_path(name))
     return [(name, *DECK_RUNS[name].result()) for name in names]

@@ -36,7 +36,7 @@ def capacitances(record):
             yield f"{copy} {edge}", record[copy][edge]
 
 
-def compare_capacitance(config_name, tmp_path, window_factor=1, step_factor=1):
+def compare_capacitance(config_name, tmp_path, store, window_factor=1, step_factor=1):
     """Capacitances at the nominal window and step against one or both scaled."""
     config = config_module.load(config_name)
     _, window, step = capacitance.settings(config)
@@ -50,9 +50,9 @@ def compare_capacitance(config_name, tmp_path, window_factor=1, step_factor=1):
 
         # Pass both settings, because the default step follows the window
         nominal = capacitance.measure(config, cell, tmp_path / name / "nominal",
-                                      window=window, step=step)
+                                      window=window, step=step, store=store)
         varied = capacitance.measure(config, cell, tmp_path / name / "varied",
-                                     window=varied_window, step=varied_step)
+                                     window=varied_window, step=varied_step, store=store)
         for pin in nominal:
             for (label, a), (_, b) in zip(capacitances(nominal[pin]), capacitances(varied[pin])):
                 print(f"{name} {pin} {label}: {a:.5f} fF against {b:.5f} fF")
@@ -63,14 +63,14 @@ def compare_capacitance(config_name, tmp_path, window_factor=1, step_factor=1):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
-def test_halving_the_step_moves_no_capacitance(config_name, tmp_path):
-    assert compare_capacitance(config_name, tmp_path, step_factor=0.5) == []
+def test_halving_the_step_moves_no_capacitance(config_name, tmp_path, own_store):
+    assert compare_capacitance(config_name, tmp_path, own_store, step_factor=0.5) == []
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
-def test_doubling_the_window_moves_no_capacitance(config_name, tmp_path):
-    assert compare_capacitance(config_name, tmp_path, window_factor=2) == []
+def test_doubling_the_window_moves_no_capacitance(config_name, tmp_path, own_store):
+    assert compare_capacitance(config_name, tmp_path, own_store, window_factor=2) == []
 
 
 # Points of clkinvkapwr_8 A to Y in ns and pF. At signoff-typical one lies near the zero
@@ -86,7 +86,7 @@ CROSSING = {"signoff-typical": "p1"}
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("config_name", sorted(ARC_POINTS))
-def test_halving_the_step_moves_no_time(config_name, tmp_path):
+def test_halving_the_step_moves_no_time(config_name, tmp_path, own_store):
     config = config_module.load(config_name)
     name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
     arc = arcs.Arc(config, config.cells[name], "Y", "A")
@@ -95,7 +95,7 @@ def test_halving_the_step_moves_no_time(config_name, tmp_path):
     record = grids.lookup(grids.read(arcs.GRIDS), config_name, name).get(arc.name)
     assert record is not None, f"{arcs.GRIDS} holds no {config_name} {name} {arc.name}"
     assert record["key"] == arcs.deck_key(arc), f"{arcs.GRIDS} was refined under other decks"
-    characteriser = arcs.Characteriser(arc, tmp_path / "arc")
+    characteriser = arcs.Characteriser(arc, tmp_path / "arc", own_store)
     characteriser.calibration = record["calibration"]
 
     results = {}
@@ -106,7 +106,8 @@ def test_halving_the_step_moves_no_time(config_name, tmp_path):
             points += arc.points(f"p{number}", slew_s, load_f, settle, step * factor)
             idents.append(f"p{number}")
         print(f"{config_name}: arc points at {factor} of the step")
-        values = session.run("arc.sp", arc.frame, points, tmp_path / f"step{factor}")
+        values = session.run("arc.sp", arc.frame, points, tmp_path / f"step{factor}",
+                             store=own_store)
         values = arcs.merged(arc, idents, values)
         results[factor] = {ident: arc.tables(values[ident]) for ident in idents}
 
@@ -127,13 +128,13 @@ LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot"])
-def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path):
+def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path, own_store):
     config = config_module.load(config_name)
     cell = config.cells[LATCH]
     arc = next(arc for arc, _, _ in arcs.cell_arcs(config, cell)
                if isinstance(arc, arcs.EnableArc))
     record = arcs.committed_grid(arc, grids.lookup(grids.read(arcs.GRIDS), config_name, LATCH))
-    characteriser = arcs.Characteriser(arc, tmp_path / "arc")
+    characteriser = arcs.Characteriser(arc, tmp_path / "arc", own_store)
     characteriser.calibration = record["calibration"]
     slews, loads = record["index_1"], record["index_2"]
     corners = [(slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
@@ -149,7 +150,8 @@ def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path):
             points += arc.points(ident, slew_s, load_f, held, step)
             idents.append(ident)
         print(f"{config_name}: enable arc points with {factor} times the hold")
-        values = session.run(arc.template, arc.frame, points, tmp_path / f"hold{factor}")
+        values = session.run(arc.template, arc.frame, points, tmp_path / f"hold{factor}",
+                             store=own_store)
         values = arcs.merged(arc, idents, values)
         results[factor] = {ident: arc.tables(values[ident]) for ident in idents}
 

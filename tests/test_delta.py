@@ -393,7 +393,22 @@ def test_pending_keys_and_garbled_lines(tmp_path):
 
 # Reports from the build
 
-def test_identical_configurations_from_the_build(tmp_path):
+@pytest.fixture
+def own_cards(monkeypatch, tmp_path, own_store):
+    """Equation-4 cards run in the test's folder, with misses kept in its own store.
+
+    delta reads its inputs and runs the cards under one build folder, so the cards
+    are moved by wrapping checks.evaluate, which delta calls.
+    """
+    evaluate = checks.evaluate
+
+    def moved(configs, results, run_root, store=None):
+        return evaluate(configs, results, tmp_path / "run", store or own_store)
+
+    monkeypatch.setattr(checks, "evaluate", moved)
+
+
+def test_identical_configurations_from_the_build(tmp_path, own_cards):
     assert cli.main(["delta", "signoff-typical", "signoff-typical", "--output",
                      str(tmp_path)]) == 0
     text = (tmp_path / "signoff-typical__signoff-typical.md").read_text()
@@ -411,7 +426,7 @@ def test_identical_configurations_from_the_build(tmp_path):
     assert not any(line.split(",")[16] for line in rows[2:])
 
 
-def test_baseline_report_from_the_build(tmp_path):
+def test_baseline_report_from_the_build(tmp_path, own_cards):
     assert cli.main(["delta", "--baseline", "signoff-typical", "--output", str(tmp_path)]) == 0
     text = (tmp_path / "signoff-typical__baseline.md").read_text()
     print(text.splitlines()[0])
@@ -533,7 +548,7 @@ def test_make_delta_writes_reports():
 
 
 @pytest.mark.parametrize("stem", STEMS)
-def test_committed_report_matches_the_build(stem, tmp_path, monkeypatch):
+def test_committed_report_matches_the_build(stem, tmp_path, monkeypatch, own_cards):
     rebuild(stem, tmp_path, monkeypatch)
     problems = [stale_report(REPORTS / f"{stem}.{suffix}", tmp_path / f"{stem}.{suffix}")
                 for suffix in SUFFIXES]
@@ -543,7 +558,7 @@ def test_committed_report_matches_the_build(stem, tmp_path, monkeypatch):
         pytest.fail("\n".join(problems), pytrace=False)
 
 
-def test_two_rebuilds_agree(tmp_path, monkeypatch):
+def test_two_rebuilds_agree(tmp_path, monkeypatch, own_cards):
     stem = make_delta_stems()[0]
     for folder in ("first", "second"):
         rebuild(stem, tmp_path / folder, monkeypatch)
@@ -596,14 +611,14 @@ def test_a_missing_report_fails(tmp_path):
     assert "was not written" in stale_report(present, tmp_path / "absent.md")
 
 
-def test_pending_list_is_current(monkeypatch):
+def test_pending_list_is_current(monkeypatch, tmp_path):
     listing = cli.BUILD / "invariants" / "pending.txt"
     names = config.sample().configurations
     configs = [config.load(name) for name in names]
     results = {item.name: cli.load_results(item.name, item.cells) for item in configs}
     monkeypatch.setattr(session, "launcher", refuse_ngspice)
     try:
-        findings, _ = checks.evaluate(configs, results, cli.BUILD / "run")
+        findings, _ = checks.evaluate(configs, results, tmp_path / "run")
     except NgspiceStarted:
         pytest.fail("the invariants would start ngspice: run `make invariants`")
     for name in names:

@@ -1,12 +1,10 @@
 # Model cards and the equation-4 gate sum
 
-from pathlib import Path
-
 import pytest
+import stores
 
-from egcapwatch import cache, devices, kit
+from egcapwatch import devices, kit
 
-ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff-typical"
 INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
@@ -50,7 +48,7 @@ def sums(load_config, tmp_path_factory):
     """Equation-4 sums of both cells at signoff-typical, from one ngspice start."""
     return devices.equation4_sums(load_config(CONFIG), [INPUTISO, CLKINV],
                                   tmp_path_factory.mktemp("cards"),
-                                  cache.Cache(ROOT / "build" / "cache"))
+                                  stores.OwnStore(tmp_path_factory.mktemp("cache")))
 
 
 # Netlist sizes
@@ -210,12 +208,11 @@ def test_equation4_sum_of_clkinvkapwr_8_a(sums):
 
 
 @pytest.mark.ngspice
-def test_bins_that_meet_at_one_micron_resolve_the_same_card(load_config, tmp_path):
+def test_bins_that_meet_at_one_micron_resolve_the_same_card(load_config, tmp_path, own_store):
     print("nfet_01v8 and pfet_01v8_hvt of L 0.15 um at W 0.999, 1.0 and 1.001 um")
     widths = (0.999, 1.0, 1.001)
     sizes = [devices.Size(model, width, 0.15) for model in (NFET, PFET) for width in widths]
-    cards = devices.read_cards(load_config(CONFIG), sizes, tmp_path,
-                               cache.Cache(ROOT / "build" / "cache"))
+    cards = devices.read_cards(load_config(CONFIG), sizes, tmp_path, own_store)
     for model in (NFET, PFET):
         under, edge, over = (cards[devices.Size(model, width, 0.15).key] for width in widths)
         print(f"{model}: {under['bin']} below, {edge['bin']} at and {over['bin']} above")

@@ -526,12 +526,12 @@ def test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed(hangin
 
 
 @pytest.mark.ngspice
-def test_slow_hot_setup_search_crosses_failing_probes(load, tmp_path):
+def test_slow_hot_setup_search_crosses_failing_probes(load, tmp_path, own_store):
     config = load("slow-hot")
     cell = config.cells[CELL]
     only = {"setup_rise_0_0", "setup_fall_0_0"}
-    found = constraints.constraints(config, cell, tmp_path, store=cache.Cache(ROOT / "build" / "cache"),
-                              progress=print, only=only)[constraints.SETUP]
+    found = constraints.constraints(config, cell, tmp_path / "run", store=own_store,
+                                    progress=print, only=only)[constraints.SETUP]
     kit_tables = {arc["timing_type"]: arc["tables"] for arc in cell["pins"]["D"]["timing"]}
     for table in constraints.CONSTRAINT_TABLES:
         value = found["tables"][table][0][0]

@@ -5,6 +5,7 @@ import math
 import re
 
 import pytest
+import stores
 
 from egcapwatch import comparison, devices, solver, stages
 
@@ -23,7 +24,8 @@ def typical(tmp_path_factory):
     from egcapwatch import config as config_module
     config = config_module.load(CONFIG)
     run_dir = tmp_path_factory.mktemp("cards")
-    return config, solver.cells_at(config, [INPUTISO, CLKINV], run_dir)
+    store = stores.OwnStore(tmp_path_factory.mktemp("cache"))
+    return config, solver.cells_at(config, [INPUTISO, CLKINV], run_dir, store=store)
 
 
 def device(cell, name):
@@ -208,10 +210,10 @@ def test_t50_of_clkinvkapwr_8_by_hand(typical, edge, kind, count, width):
 # Sensitivity
 
 @pytest.mark.ngspice
-def test_two_bins_meeting_at_one_micron_resolve_alike(load_config, tmp_path):
+def test_two_bins_meeting_at_one_micron_resolve_alike(load_config, tmp_path, own_store):
     config = load_config(CONFIG)
     probes = [(PFET, 0.999, 0.15), (PFET, 1.001, 0.15)]
-    cards = solver.read_cards(config, [], tmp_path, probes=probes)
+    cards = solver.read_cards(config, [], tmp_path, probes=probes, store=own_store)
     below, above = (cards[("probe", solver.probe_name(*probe))] for probe in probes)
     print(f"bins {below['bin']} (w to {below['wmax']:g}) and {above['bin']}"
           f" (w from {above['wmin']:g}); raw vth0 {below['vth0']} and {above['vth0']}")
@@ -233,7 +235,7 @@ def test_two_bins_meeting_at_one_micron_resolve_alike(load_config, tmp_path):
 
 @pytest.mark.ngspice
 def test_an_edited_sw_vth0_moves_the_solver_as_it_moves_ngspice(copied_models, load_config,
-                                                                   tmp_path):
+                                                                   tmp_path, own_store):
     library, edited = copied_models
     plain = load_config(CONFIG)
     parameters = library / "continuous" / "parameters_fet_tt.spice"
@@ -245,8 +247,9 @@ def test_an_edited_sw_vth0_moves_the_solver_as_it_moves_ngspice(copied_models, l
 
     figures = {}
     for label, config in (("kit", plain), ("edited", edited)):
-        cell = solver.cells_at(config, [CLKINV], tmp_path / label / "cards")[CLKINV]
-        rows = comparison.compare(config, cell, tmp_path / label / "stages")
+        cell = solver.cells_at(config, [CLKINV], tmp_path / label / "cards",
+                               store=own_store)[CLKINV]
+        rows = comparison.compare(config, cell, tmp_path / label / "stages", own_store)
         fall = next(row for row in rows if row["output_edge"] == "fall")
         figures[label] = fall
         print(f"{label}: R {fall['resistance']:.1f} ohm, t50 solver {fall['t50'] * 1e12:.2f} ps,"
