@@ -98,7 +98,7 @@ solver: sample
 
 test: sample invariants
 	$(PYTHON) -m egcapwatch keys
-	$(PYTHON) -m pytest -v -ra --durations=60
+	$(PYTHON) -m pytest -v -ra --durations=60 -n $(JOBS)
 
 # Commit the results tables as the regression baseline, naming the commit they came from
 baseline: sample
