@@ -18,10 +18,10 @@ if "PYTEST_XDIST_WORKER" in os.environ:
     WORKERS = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
     os.environ["JOBS"] = str(max(1, len(os.sched_getaffinity(0)) // WORKERS))
 
-# Hold ngspice to one thread where a test's own deck does not set num_threads. Its
-# OpenMP build otherwise starts a thread a core, and under busy workers such a deck
-# ran six times slower.
-os.environ["OMP_NUM_THREADS"] = "1"
+# Hold ngspice to one thread where a test's own deck does not set num_threads=1. The
+# OpenMP build then runs two threads whatever OMP_NUM_THREADS says, and two such decks
+# side by side on two cores took a hundred times longer in their transient analysis.
+os.environ["OMP_THREAD_LIMIT"] = "1"
 
 
 @pytest.fixture(scope="session", autouse=True)
