@@ -50,7 +50,8 @@ def jobs():
         if not value.isdigit() or int(value) < 1:
             raise RunError(f"JOBS must be a whole number of at least 1, not {value!r}")
         return int(value)
-    return os.cpu_count() or 1
+    # Count the cores that this process may run on, so that taskset holds
+    return len(os.sched_getaffinity(0)) or 1
 
 
 _heads = cache_module.Memo()

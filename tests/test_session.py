@@ -164,6 +164,14 @@ def test_jobs_from_environment(monkeypatch):
     assert session.jobs() == 3
 
 
+def test_jobs_default_to_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.delenv("JOBS", raising=False)
+    monkeypatch.setattr(session.os, "sched_getaffinity", lambda pid: {2, 3})
+    monkeypatch.setattr(session.os, "cpu_count", lambda: 8)
+    print(f"JOBS unset, two cores allowed of eight: {session.jobs()} workers")
+    assert session.jobs() == 2
+
+
 @pytest.mark.parametrize("value", ["0", "x", "-1", "1.5"])
 def test_jobs_rejects(monkeypatch, value):
     monkeypatch.setenv("JOBS", value)
