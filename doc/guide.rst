@@ -1067,7 +1067,24 @@ brackets under the new key (148 s at fast-cold, 182 s at signoff-typical and
 444 s at slow-hot). Each time includes the refinement of the latch's two delay
 arcs, which gave the committed grids again. The session rows come from ``scripts/session_benchmark.py`` and the
 step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
-pinned to one core of its own.
+pinned to one core of its own. The key step row comes from
+``scripts/key_step_benchmark.py`` (``make keybench``), which computes the keys of
+all 30 pairs in one process as ``make keys`` does, without reading the records.
+
+``make test`` runs pytest with pytest-xdist over ``JOBS`` workers. Under a worker,
+``tests/conftest.py`` sets ``JOBS`` to the cores that the run may use divided by the
+number of workers (at least 1), so the workers and the ngspice sessions of their
+tests together never outnumber the cores. It also sets ``OMP_THREAD_LIMIT=1``,
+because ngspice's OpenMP build runs two threads in a deck that does not set
+``num_threads=1``, which the tests' own second-simulation, settled-state and stage
+decks do not. Two such decks side by side on two cores took a hundred times longer
+in their transients. Every test that runs ngspice has its run folders under its own
+``tmp_path`` (the standalone constraint decks under
+``build/constraint-decks/WORKER``) and reads the shared result cache through the
+``own_store`` fixture, which writes every miss under the test's own folder. A test
+that writes ``build/cache`` fails. No test has to run outside the workers: none
+asserts on elapsed time, and every test that edits a configuration, record,
+library or report edits a copy.
 
 .. list-table::
    :header-rows: 1
@@ -1125,7 +1142,21 @@ pinned to one core of its own.
        latch's arcs and the committed brackets kept.
    * - ``make libs records`` after a change of measurement code alone, every deck
        a cache hit, six cores
-     - 1 min 43 s
+     - 1 min 43 s (2 min 26 s on four cores at ``4f934b9``)
+   * - the key step of 30 pairs in one process, one core (``make keybench``),
+       runs of the code before and after taken in turns on one core of an
+       eight-core machine
+     - 20.7 s, 20.7 s and 26.0 s at ``31d1822`` against 7.5 s, 9.8 s and 7.7 s at
+       ``058bd23`` at a load of 1.7 to 1.8; 32.7 s to 36.4 s against 10.4 s to
+       11.6 s at a load of 1.8 to 3.4. Each configuration's model section is now
+       expanded once a step, the module sources walked once and the grids and
+       brackets parsed once
+   * - ``make test JOBS=2`` on two pinned cores of an eight-core machine, in a
+       worktree whose result cache holds every deck of the tests
+     - pytest 1389.30 s one test at a time at ``31d1822``, 751.80 s on two workers
+       at ``53625d1`` (1001.10 s before ngspice was held to one thread), the whole
+       target 1487.9 s and 841.7 s, 893 tests each. With the cache cut to the 2981
+       entries that a fresh CI clone holds at that step, 1203.22 s
    * - the committed records, 30 pairs
      - 328 kB
    * - the solver report, ``python3 -m egcapwatch solver`` of the three
