@@ -595,6 +595,24 @@ below.
        reads every time of the committed report, and
        ``test_stage_figures_match_a_deck_of_their_own[fall]`` holds clkinvkapwr_8's
        falling A (13.333 ps) to a deck of its own within 0.1%.
+   * - 53
+     - CI's tests step was its longest, 1955 s of 50 min 2 s in a fresh-clone run at
+       ``814d615`` on two pinned cores of a busy machine, one test at a time, and
+       no ngspice ran in 116 of 177 samples of its last ten minutes. The key step
+       took 46 s for 30 pairs on one idle core, expanding the model library 9658
+       times, walking the module sources 30 times and parsing the grids 81 times.
+     - medium
+     - The key step expands each configuration's model section once, walks the
+       module sources once and parses the grids, brackets and kit netlist once
+       (``egcapwatch/cache.py``, ``files_unchanged``), with every deck digest and
+       deck key equal to those of ``31d1822``. ``make keybench`` gives 7.5 s to
+       9.8 s at ``058bd23`` against 20.7 s to 26.0 s at ``31d1822`` on one core,
+       and ``tests/test_key_step.py`` holds the memos to a changed file and to a
+       missing or garbled input. ``make test`` runs pytest-xdist over ``JOBS``
+       workers, every ngspice test in its own folder with a result store of its
+       own, and a test that writes the shared cache fails. The tests step of CI
+       took 1280 s at ``573388d`` (pytest 1182.07 s for 918 tests) against 1527 s
+       at ``31d1822`` (1435.71 s for 893 tests), as the Budgets table gives.
 
 Second review, cases
 --------------------

@@ -1168,17 +1168,21 @@ library or report edits a copy.
      - 11 s
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 100 s (78 s at ``a860991``)
+     - 77 s at ``573388d``, where a fresh clone parses the kit's Liberty first
+       (100 s before, 78 s at ``a860991``)
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 743 s with other work on the machine (628 s at ``a860991``, 517 s at
+     - 801 s at ``573388d`` with six more cores busy, 743 s before with other work
+       on the machine (628 s at ``a860991``, 517 s at
        ``3650a0b``, 606 s at ``fd54dd1`` with both edges in one transient)
    * - CI step ``signoff``, the whole run with the five planted faults
-     - 172 s, 146 s of them for the faults
+     - 208 s at ``573388d``, 181 s of them for the faults (172 s and 146 s before)
    * - CI step ``tests`` (827 tests, with the direct decks, the held-out delay
        and constraint decks, the standalone constraint decks, the settled-state
        deck, the timed paths, the edited model library, the key step on copies
        and the solver's decks)
-     - 1544 s (1298 s for 732 tests at ``a860991``)
+     - 1280 s at ``573388d`` on two workers, pytest 1182.07 s for 918 tests; 1527 s
+       at ``31d1822`` one test at a time, pytest 1435.71 s for 893 tests (1544 s
+       before, 1298 s for 732 tests at ``a860991``)
    * - the solver's tests inside the tests step: the committed report written
        again from the three configurations' stage and card decks, the stage deck
        of a copied library with ``sw_vth0`` edited, the second simulation of
@@ -1190,7 +1194,8 @@ library or report edits a copy.
      - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
        for the standalone constraint decks of all three
    * - CI in all, 2 cores
-     - 42 min 50 s (36 min 13 s at ``a860991``)
+     - 39 min 37 s at ``573388d`` with six more cores busy, 41 min 9 s at
+       ``31d1822`` (42 min 50 s before, 36 min 13 s at ``a860991``)
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
 slow-hot's setup and hold left out (9 constraint entries there), took 51 min 57 s:
