@@ -8,6 +8,7 @@ TRANSITION_SLEW = 0.1225e-9
 START = 0.1e-9
 FEMTO = 1e-15
 LOAD = 1e-15
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 class CapacitanceError(Exception):
@@ -47,7 +48,8 @@ def bench(cell, pin, config, netlist=None):
 
     entry = {"pin": pin, "key": key, "swing": f"{swing:.6g}",
              "switching_label": cells.label(switching), "held_cell": cell["name"],
-             "zero_miller": cells.miller_zero_by_definition(cell, pin, netlist)}
+             "zero_miller": cells.miller_zero_by_definition(cell, pin, netlist),
+             "bound": output_bound(cell, pin, switching, key, config)}
     nodes, loads = connect(switching, "switch")
     entry["switching_ports"] = " ".join(nodes)
     entry["switching_loads"] = loads
@@ -75,6 +77,25 @@ def bench(cell, pin, config, netlist=None):
         entry["held_cell"] = cells.clamped_name(cell["name"])
         entry["held_subckt"] = cells.subckt_text(cell["name"], netlist, extra_ports=inner)
     return entry
+
+
+def output_bound(cell, pin, switching, key, config):
+    """Output node and delay threshold that end each input edge's bounded charge.
+
+    None where the output does not follow the pin, as on a latch's enable with its data
+    held constant, whose edges are bounded by the whole window instead.
+    """
+    if "latch" in cell and pin != cells.latch_pins(cell)[1]:
+        return None
+    output = cells.outputs(cell)[0]
+    same = cells.sense(cell, pin, switching) == "positive_unate"
+    swing = cells.pin_swing(cell, output, config)
+    bound = {"node": f"{output.lower()}_switch_{key}"}
+    for edge in ("rise", "fall"):
+        out_edge = edge if same else OPPOSITE[edge]
+        share = config.header[f"output_threshold_pct_{out_edge}"] / 100
+        bound[edge] = {"edge": out_edge, "level": share * swing}
+    return bound
 
 
 def clamp_node(key, number):
@@ -111,6 +132,21 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
                                  f"integ i({source}) from={begin:.6g} to={begin + window:.6g}"))
                 measures.append((f"qt_{copy}_{entry['key']}_{edge}",
                                  f"integ i({source}) from={begin:.6g} to={begin + ramp:.6g}"))
+
+    # Bound each switching edge where the output crosses its delay threshold
+    for entry in benches:
+        bound = entry["bound"]
+        if bound is None:
+            continue
+        for edge, offset in (("rise", 2), ("fall", 3)):
+            begin = START + offset * window
+            crossing = f"t_{entry['key']}_{edge}"
+            measures += [
+                (crossing, f"when v({bound['node']})={bound[edge]['level']:.6g}"
+                           f" {bound[edge]['edge']}=1 from={begin:.6g} to={begin + window:.6g}"),
+                (f"vb_{entry['key']}_{edge}", f"find v(in_switch_{entry['key']}) at={crossing}"),
+                (f"qb_switch_{entry['key']}_{edge}",
+                 f"integ i(vswitch_{entry['key']}) from={begin:.6g} to={crossing}")]
     # Read each clamp's level from an operating point before the first edge, then hold it
     holds = []
     for entry in benches:
@@ -129,6 +165,7 @@ def measure(config, cell, run_dir, netlist=None, window=None, step=None, store=N
     """Capacitances of the input pins, in fF, from one transient."""
     frame, points, benches = deck(config, cell, netlist, window, step, pins=pins)
     values = session.run("capacitance.sp", frame, points, Path(run_dir), store=store)["cap"]
+    window = settings(config, window, step)[1]
     result = {}
     for entry in benches:
         swing = float(entry["swing"])
@@ -142,15 +179,38 @@ def measure(config, cell, run_dir, netlist=None, window=None, step=None, store=N
                 rise = -values[f"{charge}_{copy}_{entry['key']}_rise"] / swing / FEMTO
                 fall = values[f"{charge}_{copy}_{entry['key']}_fall"] / swing / FEMTO
                 record[label] = {"rise": rise, "fall": fall}
+        record.update(bounded(entry, values, record["switching"], swing, window))
         record["miller_measured"] = miller_measured(record)
         result[entry["pin"]] = record
     return result
 
 
+def bounded(entry, values, whole, swing, window):
+    """Switching charge of each edge up to the output's delay threshold, in fF.
+
+    The charge is divided by the input's change up to the crossing, the whole swing
+    where the output crosses after the ramp. Without a bound the whole edge counts.
+    """
+    key = entry["key"]
+    if entry["bound"] is None:
+        return {"switching_bounded": dict(whole), "bound": None}
+    found, bound = {}, {}
+    for edge, offset, start, sign in (("rise", 2, 0.0, -1), ("fall", 3, swing, 1)):
+        begin = START + offset * window
+        crossing = values[f"t_{key}_{edge}"]
+        change = abs(values[f"vb_{key}_{edge}"] - start)
+        if not begin < crossing <= begin + window or not 0 < change <= swing * (1 + 1e-6):
+            raise CapacitanceError(f"{entry['pin']} {edge}: output crossing at {crossing:g} s"
+                                   f" with the input moved {change:g} V is outside the edge")
+        found[edge] = values[f"qb_switch_{key}_{edge}"] * sign / change / FEMTO
+        bound[edge] = {"delay": crossing - begin, "input_share": min(change / swing, 1.0)}
+    return {"switching_bounded": found, "bound": bound}
+
+
 def liberty_values(record):
     """Rise, fall, mean and Miller part in fF, as written to the Liberty."""
-    rise = record["switching"]["rise"]
-    fall = record["switching"]["fall"]
+    rise = record["switching_bounded"]["rise"]
+    fall = record["switching_bounded"]["fall"]
     capacitance = (rise + fall) / 2
     miller = 0.0 if record["miller_zero_by_definition"] else miller_measured(record)
     return {"rise_capacitance": rise, "fall_capacitance": fall,
@@ -158,6 +218,6 @@ def liberty_values(record):
 
 
 def miller_measured(record):
-    """Switching mean less held mean, whatever the definition says."""
+    """Whole-edge switching mean less held mean, whatever the definition says."""
     switching = (record["switching"]["rise"] + record["switching"]["fall"]) / 2
     return switching - (record["held"]["rise"] + record["held"]["fall"]) / 2

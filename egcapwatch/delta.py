@@ -140,6 +140,9 @@ def table_records(table):
         for copy in ("switching", "held"):
             record[copy] = {edge: number(row.get(f"{copy}_{edge}_ff"), f"{where} {copy}_{edge}_ff")
                             for edge in ("rise", "fall")}
+        record["switching_bounded"] = {
+            edge: number(row.get(f"{edge}_capacitance_ff"), f"{where} {edge}_capacitance_ff")
+            for edge in ("rise", "fall")}
         results.setdefault(cell, {"capacitance": {}})["capacitance"][pin] = record
     return results
 

@@ -71,6 +71,13 @@ def read(path, config_name=None, cell=None):
         raise RecordError(f"{path} line {line_of(text, 'key')}: the key is not a SHA-256")
     if not isinstance(record["capacitance"], dict) or not record["capacitance"]:
         raise RecordError(f"{path} line {line_of(text, 'capacitance')}: no capacitance")
+    for pin, values in record["capacitance"].items():
+        edges = values.get("switching_bounded") if isinstance(values, dict) else None
+        if not isinstance(edges, dict) or not all(
+                isinstance(edges.get(edge), (int, float)) and not isinstance(edges[edge], bool)
+                for edge in ("rise", "fall")):
+            raise RecordError(f"{path} line {line_of(text, pin)}: pin {pin} has no bounded"
+                              " rise and fall charge")
     if not isinstance(record["arcs"], dict) or (not record["capacitance_only"]
                                                 and not record["arcs"]):
         raise RecordError(f"{path} line {line_of(text, 'arcs')}: no delay arcs")

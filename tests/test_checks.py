@@ -20,9 +20,13 @@ def results(**pins):
     return {ISO: {"capacitance": pins}}
 
 
-def family(values):
-    return {cell: {"capacitance": {"A": pin_record(value, value / 2, "clamped")}}
-            for cell, value in zip(FAMILY, values) if value is not None}
+def family(values, whole=None):
+    """Family records whose written (bounded) capacitance is each value."""
+    whole = whole or [value and value * 0.9 for value in values]
+    return {cell: {"capacitance": {"A": pin_record(other, other / 2, "clamped",
+                                                   switching_bounded={"rise": value * 1.1,
+                                                                      "fall": value * 0.9})}}
+            for cell, value, other in zip(FAMILY, values, whole) if value is not None}
 
 
 def only(found, check=None):
@@ -118,6 +122,16 @@ def test_family_out_of_order_is_broken_wherever_it_falls(values, step):
     item = only(checks.rises_with_drive(CONFIG, family(values)))
     assert not item["met"]
     assert step in item["text"]
+
+
+def test_family_reads_the_written_capacitance_not_the_whole_edge():
+    # Whole-edge figures rise while the written ones fall at _8, then the reverse
+    falling = family([2.3, 4.5, 9.0, 8.0, 36.0], whole=[2.3, 4.5, 9.0, 18.0, 36.0])
+    item = only(checks.rises_with_drive(CONFIG, falling))
+    print(item["text"])
+    assert not item["met"] and "_8 8.0000 fF not above _4 9.0000 fF" in item["text"]
+    rising = family([2.3, 4.5, 9.0, 18.0, 36.0], whole=[2.3, 4.5, 9.0, 8.0, 36.0])
+    assert only(checks.rises_with_drive(CONFIG, rising))["met"]
 
 
 def test_family_just_rising_is_met():
@@ -254,7 +268,8 @@ def test_report_and_pending_rows_name_every_broken_pin():
     records = {**family([2.3, 4.5, 9.0, 18.0, 36.0]), ISO: results(A=pin_record(1.0, 0.7))[ISO]}
     sums = {cell: {"A": 0.5} for cell in records}
     broken = copy.deepcopy(records)
-    broken[FAMILY[3]]["capacitance"]["A"] = pin_record(18.0, 15.85, "clamped")
+    broken[FAMILY[3]]["capacitance"]["A"] = pin_record(
+        18.0, 15.85, "clamped", switching_bounded={"rise": 20.0, "fall": 16.0})
     broken_sums = copy.deepcopy(sums)
     broken_sums[FAMILY[3]]["A"] = {"sum": 19.40}
     found = checks.run({CONFIG: records, "slow-hot": broken},

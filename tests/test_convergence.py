@@ -31,7 +31,8 @@ def time_misses(nominal, varied):
 
 
 def capacitances(record):
-    for copy in ("switching", "held", "switching_transition", "held_transition"):
+    for copy in ("switching", "held", "switching_transition", "held_transition",
+                 "switching_bounded"):
         for edge in ("rise", "fall"):
             yield f"{copy} {edge}", record[copy][edge]
 

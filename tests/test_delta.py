@@ -205,13 +205,15 @@ def test_missing_and_empty_tables_fail(tmp_path):
 # Arithmetic of one delta
 
 RECORD = {"switching": {"rise": 1.20, "fall": 1.00}, "held": {"rise": 0.80, "fall": 0.90},
-          "held_kind": "held", "miller_zero_by_definition": False}
+          "switching_bounded": {"rise": 1.20, "fall": 1.00}, "held_kind": "held",
+          "miller_zero_by_definition": False}
 
 
 def test_one_capacitance_delta_by_arithmetic():
     first = copy.deepcopy(RECORD)
     second = copy.deepcopy(RECORD)
     second["switching"] = {"rise": 1.50, "fall": 1.30}
+    second["switching_bounded"] = {"rise": 1.50, "fall": 1.30}
     items = delta.compare_pins(delta.record_values({ISO: {"A": first}}),
                                delta.record_values({ISO: {"A": second}}))
     item = only_item(items, quantity="capacitance")

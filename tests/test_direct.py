@@ -20,8 +20,11 @@ KIT_LIMIT = 0.25
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance", "miller_capacitance")
 KIT_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-MEASURE_LINE = re.compile(r"^\.measure tran (\w+) integ i\((\w+)\) from=(\S+) to=(\S+)$")
-RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)$")
+MEASURE_LINES = {
+    "integ": re.compile(r"^meas tran (\w+) integ i\(\w+\) from=(\S+) to=(\S+)$"),
+    "when": re.compile(r"^meas tran (\w+) when v\(\w+\)=\S+ (?:rise|fall)=1 from=(\S+) to=(\S+)$"),
+    "find": re.compile(r"^meas tran (\w+) find v\(\w+\) at=(\S+)$")}
+RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?$")
 FAILURE = re.compile(r"\berror\b|failed|timestep too small|singular matrix|aborted",
                      re.IGNORECASE)
 
@@ -55,52 +58,73 @@ def deck_pins(text):
         if line.startswith("*@pin "):
             fields = dict(word.split("=", 1) for word in line.split()[1:])
             pins.append({"cell": fields["cell"], "pin": fields["pin"], "tag": fields["tag"],
-                         "swing": float(fields["swing"]), "held": fields["held"]})
+                         "swing": float(fields["swing"]), "held": fields["held"],
+                         "bound": fields["bound"]})
     assert pins, "the deck samples no pin"
     return pins
 
 
 def deck_measures(text):
-    """{measure: (from, to)} of every .measure line of a deck, in seconds."""
+    """{measure: (kind, from, to)} of every meas line of a deck, in seconds.
+
+    An end that is a name is an earlier crossing measure, as where a bounded integral
+    stops or a find reads. A find has no start.
+    """
     found = {}
     for line in text.splitlines():
-        if line.lower().startswith(".meas"):
-            match = MEASURE_LINE.match(line)
-            assert match, f"unreadable measure line: {line}"
-            assert match.group(1) not in found, f"measure {match.group(1)} twice"
-            found[match.group(1)] = (float(match.group(3)), float(match.group(4)))
+        if not re.match(r"\.?meas", line, re.IGNORECASE):
+            continue
+        matches = [(kind, pattern.match(line)) for kind, pattern in MEASURE_LINES.items()]
+        kind, match = next(((kind, match) for kind, match in matches if match), (None, None))
+        assert match, f"unreadable measure line: {line}"
+        name = match.group(1)
+        assert name not in found, f"measure {name} twice"
+        begin, end = (None, match.group(2)) if kind == "find" else match.group(2, 3)
+        if NUMBER.fullmatch(end):
+            end = float(end)
+        else:
+            assert found.get(end, ("",))[0] == "when", f"{name} ends at {end}, no earlier crossing"
+        found[name] = (kind, None if begin is None else float(begin), end)
     return found
 
 
 def parse_output(stdout, stderr, expected):
-    """Measured charges, strictly: every expected measure once, in its own window."""
+    """Measured values, strictly: every expected measure once, each in its own window.
+
+    An integral prints its window, and one bounded by a crossing must end at the crossing's
+    value. A crossing or a find prints its value alone, and a crossing must lie in its window.
+    """
     problems = []
     for line in (stdout + "\n" + stderr).splitlines():
         if FAILURE.search(line):
             problems.append(f"ngspice reports: {line.strip()}")
-    values = {}
+    values, windows = {}, {}
     for line in stdout.splitlines():
         stripped = line.strip()
         name = re.match(r"\w+", stripped)
         if not name or name.group(0) not in expected:
             continue
         match = RESULT_LINE.match(stripped)
-        if not match or match.group(1) not in expected:
+        numbers = [strict_number(raw) for raw in match.groups()[1:] if raw] if match else [None]
+        if None in numbers or len(numbers) != (3 if expected[name.group(0)][0] == "integ" else 1):
             problems.append(f"unparsed measure line: {stripped!r}")
             continue
         key = match.group(1)
-        numbers = [strict_number(match.group(index)) for index in (2, 3, 4)]
-        if None in numbers:
-            problems.append(f"unparsed measure line: {stripped!r}")
-            continue
-        begin, end = expected[key]
-        if not (math.isclose(numbers[1], begin, rel_tol=1e-5)
-                and math.isclose(numbers[2], end, rel_tol=1e-5)):
-            problems.append(f"{key} integrated from {numbers[1]:g} to {numbers[2]:g},"
-                            f" not {begin:g} to {end:g}")
         if key in values:
             problems.append(f"{key} given twice")
-        values[key] = numbers[0]
+        values[key], windows[key] = numbers[0], numbers[1:]
+
+    # Check each integral's printed window and each crossing against its own
+    for key, (kind, begin, end) in expected.items():
+        end = values.get(end) if isinstance(end, str) else end
+        if key not in values or kind == "find" or end is None:
+            continue
+        if kind == "when" and not begin < values[key] <= end:
+            problems.append(f"{key} at {values[key]:g}, outside {begin:g} to {end:g}")
+        if kind == "integ" and not (math.isclose(windows[key][0], begin, rel_tol=1e-5)
+                                    and math.isclose(windows[key][1], end, rel_tol=1e-5)):
+            problems.append(f"{key} integrated from {windows[key][0]:g} to"
+                            f" {windows[key][1]:g}, not {begin:g} to {end:g}")
     missing = sorted(set(expected) - set(values))
     if missing:
         problems.append(f"no value for {len(missing)} measures: {', '.join(missing)}")
@@ -125,13 +149,23 @@ def direct_figures(pins, values):
             name = f"{charge}_{copy}_{entry['tag']}_{edge}"
             return sign * values[name] / entry["swing"] * 1e15
 
-        rise, fall = femto("q", "switch", "rise", -1), femto("q", "switch", "fall", 1)
+        def bounded(edge, start, sign):
+            change = abs(values[f"vb_{entry['tag']}_{edge}"] - start)
+            assert 0 < change <= entry["swing"] * (1 + 1e-6), \
+                f"{entry['tag']} {edge}: input moved {change:g} V at the output crossing"
+            return sign * values[f"qb_switch_{entry['tag']}_{edge}"] / change * 1e15
+
+        whole_rise, whole_fall = femto("q", "switch", "rise", -1), femto("q", "switch", "fall", 1)
         held_rise, held_fall = femto("q", "held", "rise", -1), femto("q", "held", "fall", 1)
-        mean = (rise + fall) / 2
+        rise, fall = whole_rise, whole_fall
+        if entry["bound"] == "output":
+            rise, fall = bounded("rise", 0.0, -1), bounded("fall", entry["swing"], 1)
+        whole = (whole_rise + whole_fall) / 2
         held = (held_rise + held_fall) / 2
         figures[(entry["cell"], entry["pin"])] = {
-            "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": mean,
-            "miller_capacitance": mean - held, "held": held, "held_kind": entry["held"],
+            "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
+            "miller_capacitance": whole - held, "whole": whole, "bound": entry["bound"],
+            "held": held, "held_kind": entry["held"],
             "transition_rise": femto("qt", "switch", "rise", -1),
             "transition_fall": femto("qt", "switch", "fall", 1),
             "held_transition_rise": femto("qt", "held", "rise", -1),
@@ -232,6 +266,7 @@ def print_figures(config_name, direct, kit_cells):
                     else "")
         print(f"  {cell} {pin}: rise {value['rise_capacitance']:.5f}"
               f" fall {value['fall_capacitance']:.5f} mean {value['capacitance']:.5f}"
+              f" (bound {value['bound']}) whole {value['whole']:.5f}"
               f" held {value['held']:.5f} ({value['held_kind']})"
               f" Miller {value['miller_capacitance']:.5f}"
               f" transition {value['transition_rise']:.5f}/{value['transition_fall']:.5f}"
@@ -355,17 +390,42 @@ def test_results_table_reader(tmp_path):
 
 
 def test_output_parser_is_strict():
-    expected = {"q_switch_x_a_rise": (4.1e-9, 6.1e-9), "q_switch_x_a_fall": (6.1e-9, 8.1e-9)}
+    deck = ("meas tran q_switch_x_a_rise integ i(vswitch_x_a) from=4.1e-09 to=6.1e-09\n"
+            "meas tran t_x_a_rise when v(y_switch_x_a)=0.9 fall=1 from=4.1e-09 to=6.1e-09\n"
+            "meas tran vb_x_a_rise find v(in_switch_x_a) at=t_x_a_rise\n"
+            "meas tran qb_switch_x_a_rise integ i(vswitch_x_a) from=4.1e-09 to=t_x_a_rise\n")
+    expected = deck_measures(deck)
+    assert expected["qb_switch_x_a_rise"] == ("integ", 4.1e-9, "t_x_a_rise")
     good = ("q_switch_x_a_rise   =  -1.67076e-15 from=  4.10000e-09 to=  6.10000e-09\n"
-            "q_switch_x_a_fall=   1.67050e-15 from=  6.10000e-09 to=  8.10000e-09\n")
+            "t_x_a_rise          =  4.212345e-09\n"
+            "vb_x_a_rise         =  1.500000e+00\n"
+            "qb_switch_x_a_rise  =  -1.10000e-15 from=  4.10000e-09 to=  4.21235e-09\n")
     values, problems = parse_output(good, "", expected)
     assert problems == [] and values["q_switch_x_a_rise"] == -1.67076e-15
-    assert parse_output(good.splitlines()[0], "", expected)[1]
-    assert parse_output(good.replace("-1.67076e-15", "failed"), "", expected)[1]
-    assert parse_output(good.replace("-1.67076e-15", "-1.6x"), "", expected)[1]
-    assert parse_output(good.replace("6.10000e-09 to", "6.00000e-09 to"), "", expected)[1]
+    assert values["t_x_a_rise"] == 4.212345e-9 and values["vb_x_a_rise"] == 1.5
+
+    # Fail a missing, garbled, doubled or misplaced measure and a failure line
+    for index in range(4):
+        assert parse_output(good.replace(good.splitlines()[index], ""), "", expected)[1]
+    for old, new in (("-1.67076e-15", "failed"), ("-1.67076e-15", "-1.6x"),
+                     ("4.212345e-09", "4.212345e-09 from=  4.10000e-09"),
+                     ("1.500000e+00", "1.5V"), (" to=  4.21235e-09", ""),
+                     ("6.10000e-09", "6.00000e-09"), ("to=  4.21235e-09", "to=  6.10000e-09"),
+                     ("4.212345e-09", "6.312345e-09")):
+        assert parse_output(good.replace(old, new), "", expected)[1], (old, new)
     assert parse_output(good, "Error: measure q_held_x_a_rise failed!", expected)[1]
-    assert parse_output(good + good.splitlines()[1], "", expected)[1]
+    for index in range(4):
+        assert parse_output(good + good.splitlines()[index], "", expected)[1]
+
+
+def test_deck_reader_is_strict():
+    line = "meas tran qb_switch_x_a_rise integ i(vswitch_x_a) from=4.1e-09 to=t_x_a_rise"
+    for deck in (line, ".measure tran q_x integ i(v1) from=1e-09 to=2e-09",
+                 "meas tran vb_x_a_rise find v(in_switch_x_a) at=t_x_a_rise",
+                 "meas tran t_x when v(y)=0.9 rise=1 from=1e-09\n",
+                 "meas tran q_x integ i(v1) from=1e-09 to=2e-09\n" * 2):
+        with pytest.raises(AssertionError):
+            deck_measures(deck)
 
 
 # Kit median

@@ -137,6 +137,7 @@ def test_one_pin_against_the_kit_by_hand():
     config = SimpleNamespace(name="nokit", cells={NOKIT: {"pins": {"A": {
         "capacitance": 0.0016, "rise_capacitance": 0.0015, "fall_capacitance": 0.0020}}}})
     record = {"switching": {"rise": 1.20, "fall": 1.00}, "held": {"rise": 0.80, "fall": 0.90},
+              "switching_bounded": {"rise": 1.20, "fall": 1.00},
               "switching_transition": {"rise": 1.0, "fall": 1.0}, "held_kind": "held",
               "miller_zero_by_definition": False}
     library = (f'library (nokit) {{ cell ("{NOKIT}") {{ pin ("A") {{ direction : input;'

@@ -55,7 +55,8 @@ def test_single_input_pin_is_never_zero_by_definition(tmp_path):
 
 
 def test_written_miller_is_zero_only_where_flagged():
-    values = {"switching": {"rise": 2.0, "fall": 2.2}, "held": {"rise": 1.9, "fall": 2.1}}
+    values = {"switching": {"rise": 2.0, "fall": 2.2}, "held": {"rise": 1.9, "fall": 2.1},
+              "switching_bounded": {"rise": 2.4, "fall": 1.8}}
     flagged = capacitance.liberty_values(dict(values, miller_zero_by_definition=True))
     measured = capacitance.liberty_values(dict(values, miller_zero_by_definition=False))
     assert flagged["miller_capacitance"] == 0.0

@@ -252,6 +252,23 @@ def test_record_with_an_area_fails(tmp_path):
     assert "a record keeps no area" in message
 
 
+@pytest.mark.parametrize("case", ["missing", "no fall", "text", "boolean"])
+def test_record_without_bounded_charges_fails(case, tmp_path):
+    path = tmp_path / "record.json"
+    record = case_record()
+    values = record["capacitance"]["A"]
+    if case == "missing":
+        del values["switching_bounded"]
+    elif case == "no fall":
+        del values["switching_bounded"]["fall"]
+    else:
+        values["switching_bounded"]["rise"] = "1.6" if case == "text" else True
+    path.write_text(records.dump(record))
+    print(f"reading {path} with the bounded charges {case}")
+    message = record_error(path)
+    assert message == f"{path} line 7: pin A has no bounded rise and fall charge"
+
+
 def test_record_without_key(tmp_path):
     path = tmp_path / "record.json"
     record = case_record()
@@ -559,10 +576,10 @@ def edited_value(tmp_path_factory):
     path = project / records.committed_path(*pair)
     record = records.read(path, *pair)
     values = record["capacitance"]["A"]
-    values["switching"]["rise"] *= 1.05
+    values["switching_bounded"]["rise"] *= 1.05
     records.write(path, record)
-    print(f"raised the switching rise of {BUFFER} A at slow-hot to"
-          f" {values['switching']['rise']:.6f} fF")
+    print(f"raised the written rise of {BUFFER} A at slow-hot to"
+          f" {values['switching_bounded']['rise']:.6f} fF")
     return project, values, *key_step(project)
 
 

@@ -15,6 +15,7 @@ KIT_PIN = {"capacitance": 0.0014, "rise_capacitance": 0.0015, "fall_capacitance"
 
 # Bench figures in fF
 RECORD = {"switching": {"rise": 1.0, "fall": 1.2}, "held": {"rise": 0.8, "fall": 0.8},
+          "switching_bounded": {"rise": 1.0, "fall": 1.2},
           "switching_transition": {"rise": 0.3, "fall": 0.35}, "held_kind": "held",
           "miller_zero_by_definition": False}
 

@@ -46,9 +46,15 @@ def figures(values, prefix):
              "held_rise": femto("held_rise", -1), "held_fall": femto("held_fall", 1)}
     switching = (edges["switching_rise"] + edges["switching_fall"]) / 2
     held = (edges["held_rise"] + edges["held_fall"]) / 2
+
+    # Divide each bounded charge by the input's move up to the output's crossing
+    bounded = {"bounded_rise": -values[f"{prefix}_bound_rise"] / values[f"{prefix}_input_rise"],
+               "bounded_fall": values[f"{prefix}_bound_fall"]
+               / (SWING - values[f"{prefix}_input_fall"])}
     return {"miller": switching - held,
             "transition_rise": femto("ramp_rise", -1),
-            "transition_fall": femto("ramp_fall", 1), **edges}
+            "transition_fall": femto("ramp_fall", 1), **edges,
+            **{name: value * 1e15 for name, value in bounded.items()}}
 
 
 def bench_figures(record):
@@ -57,6 +63,8 @@ def bench_figures(record):
     return {"miller": switching - held,
             "transition_rise": record["switching_transition"]["rise"],
             "transition_fall": record["switching_transition"]["fall"],
+            "bounded_rise": record["switching_bounded"]["rise"],
+            "bounded_fall": record["switching_bounded"]["fall"],
             **{f"{copy}_{edge}": record[copy][edge]
                for copy in ("switching", "held") for edge in ("rise", "fall")}}
 
@@ -88,3 +96,6 @@ def test_comparison_catches_a_swapped_edge_and_a_factor_of_two():
     assert len(misses(swapped, second)) == 2
     assert misses(dict(second, miller=0.732), second)
     assert misses(dict(second, miller=0.183), second)
+    bounded = {"bounded_rise": 19.740, "bounded_fall": 15.381}
+    assert len(misses({"bounded_rise": 15.381, "bounded_fall": 19.740}, bounded)) == 2
+    assert misses({"bounded_rise": 19.740, "bounded_fall": 15.381 * 2}, bounded)

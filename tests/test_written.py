@@ -95,19 +95,20 @@ def table_capacitances(path):
 def record_capacitances(records):
     """{(cell, pin): {attribute: value in pF}} from the measured charges, rounded as written.
 
-    Rise and fall are the switching copy's whole-edge figures, the capacitance is their
-    mean, and the Miller part is that mean less the held copy's mean, or zero where the
-    record flags it zero by definition. Each is rounded to
-    seven significant digits in fF before it is put in pF.
+    Rise and fall are the switching copy's charges up to the output's delay threshold,
+    the capacitance is their mean, and the Miller part is the switching copy's whole-edge
+    mean less the held copy's, or zero where the record flags it zero by definition. Each
+    is rounded to seven significant digits in fF before it is put in pF.
     """
     found = {}
     for name, record in records.items():
         for pin, values in record["capacitance"].items():
-            rise = values["switching"]["rise"]
-            fall = values["switching"]["fall"]
+            rise = values["switching_bounded"]["rise"]
+            fall = values["switching_bounded"]["fall"]
             mean = (rise + fall) / 2
+            whole = (values["switching"]["rise"] + values["switching"]["fall"]) / 2
             held = (values["held"]["rise"] + values["held"]["fall"]) / 2
-            miller = 0.0 if values["miller_zero_by_definition"] else mean - held
+            miller = 0.0 if values["miller_zero_by_definition"] else whole - held
             femto = {"capacitance": mean, "rise_capacitance": rise,
                      "fall_capacitance": fall, "miller_capacitance": miller}
             found[(name, pin)] = {key: float(Decimal(f"{value:.7g}").scaleb(-3))

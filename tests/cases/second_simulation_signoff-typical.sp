@@ -1,4 +1,4 @@
-* egcapwatch second simulation of Miller and transition capacitance at signoff-typical
+* egcapwatch second simulation of Miller, transition and written capacitance at signoff-typical
 * Written out in full. The test runs it in a folder where pdk links to PDK_ROOT.
 .lib pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -45,4 +45,22 @@ vckh_y xckh_y 0 1.8
 .measure tran inv_held_fall integ i(vckh) from=6.1n to=8.1n
 .measure tran inv_ramp_rise integ i(vcks) from=4.1n to=4.3041667n
 .measure tran inv_ramp_fall integ i(vcks) from=6.1n to=6.3041667n
+
+* Charge of each switching edge up to the output's 50% crossing, and the input then
+.control
+run
+meas tran iso_cross_rise when v(xias_x)=0.9 rise=1 from=4.1n to=6.1n
+meas tran iso_input_rise find v(ias) at=iso_cross_rise
+meas tran iso_bound_rise integ i(vias) from=4.1n to=iso_cross_rise
+meas tran iso_cross_fall when v(xias_x)=0.9 fall=1 from=6.1n to=8.1n
+meas tran iso_input_fall find v(ias) at=iso_cross_fall
+meas tran iso_bound_fall integ i(vias) from=6.1n to=iso_cross_fall
+meas tran inv_cross_rise when v(xcks_y)=0.9 fall=1 from=4.1n to=6.1n
+meas tran inv_input_rise find v(cks) at=inv_cross_rise
+meas tran inv_bound_rise integ i(vcks) from=4.1n to=inv_cross_rise
+meas tran inv_cross_fall when v(xcks_y)=0.9 rise=1 from=6.1n to=8.1n
+meas tran inv_input_fall find v(cks) at=inv_cross_fall
+meas tran inv_bound_fall integ i(vcks) from=6.1n to=inv_cross_fall
+quit
+.endc
 .end

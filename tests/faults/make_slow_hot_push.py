@@ -190,7 +190,7 @@ def patch_text(table):
     cli_after = insert_after(cli, "merge", "    results = load_results(config_name,"
                              " config.cells)\n", MARK, cli_path)
     capacitance_after = insert_after(capacitance, "liberty_values",
-                                     '    fall = record["switching"]["fall"]\n', PUSH_CALL,
+                                     '    fall = record["switching_bounded"]["fall"]\n', PUSH_CALL,
                                      capacitance_path)
     capacitance_after = capacitance_after.rstrip("\n") + "\n" + PUSH_TABLE.format(
         rows=table_text(table))

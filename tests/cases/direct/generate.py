@@ -111,6 +111,28 @@ def check_states(cell):
             raise DeckError(f"{cell['name']} {pin}: no held state on a cell of many inputs")
 
 
+def output_sense(cell, pin, switching):
+    """+1 where the output follows the pin in its switching state, -1 where it inverts it.
+
+    None where the output does not follow, as on the latch's enable with its data held.
+    """
+    output = next(name for name, record in cell["pins"].items()
+                  if record["direction"] == "output")
+    function = cell["pins"][output]["function"]
+    if "latch" in cell:
+        if pin != cell["latch"]["data_in"] or not output_level(cell["latch"]["enable"],
+                                                                switching):
+            return None
+        state, inverse = cell["latch"]["variables"]
+        levels = [output_level(function, {state: level, inverse: 1 - level})
+                  for level in (0, 1)]
+    else:
+        levels = [output_level(function, dict(switching, **{pin: level})) for level in (0, 1)]
+    if levels[0] == levels[1]:
+        raise DeckError(f"{cell['name']} {pin}: output does not follow in {switching}")
+    return levels[1] - levels[0]
+
+
 def check_clamps(cell, pin, body):
     """Every node that a device gated by the pin drives must be clamped, and no other.
 
@@ -164,8 +186,10 @@ def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
     related = cell["pins"][pin]["related_power_pin"]
     swing = config.volts(cell["pg_pins"][related]["voltage_name"])
     clamps = CLAMPS.get(name, {}).get(pin, {}) if held is None else {}
+    sense = output_sense(cell, pin, switching)
     lines = [f"*@pin cell={cell['name']} pin={pin} tag={tag} swing={swing:g}"
-             f" held={'clamped' if clamps else 'side'}"]
+             f" held={'clamped' if clamps else 'side'}"
+             f" bound={'none' if sense is None else 'output'}"]
 
     def tie(other, level):
         record = cell["pins"][other]
@@ -211,8 +235,26 @@ def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
         for edge, offset in (("rise", 2), ("fall", 3)):
             begin = START + offset * window
             for charge, end in (("q", begin + window), ("qt", begin + ramp)):
-                measures.append(f".measure tran {charge}_{copy}_{tag}_{edge} integ i({source})"
+                measures.append(f"meas tran {charge}_{copy}_{tag}_{edge} integ i({source})"
                                 f" from={seconds(begin)} to={seconds(end)}")
+    if sense is None:
+        return lines
+
+    # End each switching edge where the output crosses its delay threshold
+    output = next(port for port, record in cell["pins"].items()
+                  if record["direction"] == "output")
+    volts = config.volts(cell["pg_pins"][cell["pins"][output]["related_power_pin"]]
+                         ["voltage_name"])
+    for edge, offset in (("rise", 2), ("fall", 3)):
+        begin = START + offset * window
+        out_edge = edge if sense > 0 else {"rise": "fall", "fall": "rise"}[edge]
+        level = config.header[f"output_threshold_pct_{out_edge}"] / 100 * volts
+        crossing = f"t_{tag}_{edge}"
+        measures += [f"meas tran {crossing} when v({output.lower()}_switch_{tag})={level:g}"
+                     f" {out_edge}=1 from={seconds(begin)} to={seconds(begin + window)}",
+                     f"meas tran vb_{tag}_{edge} find v(in_switch_{tag}) at={crossing}",
+                     f"meas tran qb_switch_{tag}_{edge} integ i(vswitch_{tag})"
+                     f" from={seconds(begin)} to={crossing}"]
     return lines
 
 
@@ -271,8 +313,9 @@ def deck_text(config):
             lines.append("")
             lines += pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures)
 
-    lines += ["", f".tran {seconds(step)} {seconds(stop)}", "", *measures, "",
-              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    # Measure in the control block, where a crossing can end a later integral
+    lines += ["", ".control", "set num_threads=1", f"tran {seconds(step)} {seconds(stop)}",
+              *measures, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
