@@ -101,8 +101,10 @@ test: sample invariants
 	$(PYTHON) -m pytest -v -ra --durations=60 -n $(JOBS)
 
 # Commit the results tables as the regression baseline, naming the commit they came from
+# Name the commit before the first table is written, so that the others are not dirty
 baseline: sample
-	$(foreach config,$(CONFIGS),(echo "# Baseline from make libs at commit $$(git describe --always --dirty)"; \
+	commit=$$(git describe --always --dirty); \
+	$(foreach config,$(CONFIGS),(echo "# Baseline from make libs at commit $$commit"; \
 		cat build/results/$(config).csv) > results/$(config).csv;)
 
 signoff: sample
