@@ -235,7 +235,8 @@ def render(stage_rows, capacitance, commit, configs):
     lines += ["", "## Capacitance prediction", "",
               "The solver's Cin of each input pin, equation 4 with the gate-drain overlap"
               " doubled, and the same with each channel term scaled by (VDD - VT)/VDD, beside"
-              " the measured switching capacitance (mean of its rise and fall).",
+              " the measured whole-edge switching capacitance (mean of its rising and falling"
+              " whole-edge charges), which depends on neither the slew nor the load.",
               "",
               "| configuration | cell | pin | Cin (fF) | scaled Cin (fF) | measured (fF) | error |",
               "|---|---|---|---|---|---|---|"]
