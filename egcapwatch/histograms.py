@@ -100,7 +100,7 @@ def capacitance_items(config, results, library_text):
         raise HistogramError(f"{config.name}: the library holds none of the measured cells")
     return [{"name": f"{row['cell']} {row['pin']} {key}", "attribute": key,
              "error": row[f"error_{key}"],
-             "own": row["switching" if key == "capacitance" else key.split("_")[0]],
+             "own": row[key if key == "capacitance" else key.split("_")[0]],
              "kit": row[f"kit_{key}"]}
             for row in report.pin_rows(config, kept) for key in report.KIT_ATTRIBUTES]
 

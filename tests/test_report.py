@@ -14,7 +14,7 @@ CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
 KIT_PIN = {"capacitance": 0.0014, "rise_capacitance": 0.0015, "fall_capacitance": 0.0013}
 
 # Bench figures in fF
-RECORD = {"switching": {"rise": 1.0, "fall": 1.2}, "held": {"rise": 0.8, "fall": 0.8},
+RECORD = {"switching": {"rise": 1.2, "fall": 1.2}, "held": {"rise": 0.8, "fall": 0.8},
           "switching_bounded": {"rise": 1.0, "fall": 1.2},
           "switching_transition": {"rise": 0.3, "fall": 0.35}, "held_kind": "held",
           "miller_zero_by_definition": False}
@@ -43,7 +43,7 @@ def test_pin_row_errors():
     assert row["kit_fall_capacitance"] == pytest.approx(1.3, rel=1e-12)
 
     # Mean (1.0 + 1.2) / 2 = 1.1 fF against 1.4 fF: 100 * (1.1 - 1.4) / 1.4 = -300 / 14
-    assert row["switching"] == pytest.approx(1.1, rel=1e-12)
+    assert row["capacitance"] == pytest.approx(1.1, rel=1e-12)
     assert row["error_capacitance"] == pytest.approx(-300 / 14, rel=1e-9)
     assert row["error_capacitance"] == pytest.approx(-21.43, abs=0.005)
 
@@ -53,9 +53,10 @@ def test_pin_row_errors():
     # Fall 1.2 against 1.3: 100 * -0.1 / 1.3 = -100 / 13
     assert row["error_fall_capacitance"] == pytest.approx(-100 / 13, rel=1e-9)
 
-    # Held mean 0.8 fF leaves 1.1 - 0.8 = 0.3 fF of Miller charge
+    # Held mean 0.8 fF leaves 1.2 - 0.8 = 0.4 fF of whole-edge Miller charge
+    assert row["switching"] == pytest.approx(1.2, rel=1e-12)
     assert row["held"] == pytest.approx(0.8, rel=1e-12)
-    assert row["miller"] == pytest.approx(0.3, rel=1e-9)
+    assert row["miller"] == pytest.approx(0.4, rel=1e-9)
 
 
 def test_pin_row_bench_above_kit():
