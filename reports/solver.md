@@ -1,6 +1,6 @@
 # Switch-resistor solver against ngspice
 
-Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 5b2e45c. Do not edit it by hand.
+Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 4a1a2f4. Do not edit it by hand.
 
 Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from the resolved card values, with each device's VT the vth that ngspice evaluates for its size at VBS = 0, |VGS| = VDD and |VDS| = VDD/2, and a load of the gates that the stage drives, its own equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the same edge from the operating point with the kit's fastest slew and measures the stage in place, from its trigger's 50% crossing to its own, and times the trigger's own edge from its 10% to its 90% crossing, or 90% to 10% where it falls. These errors are reported and never gated.
 
@@ -157,7 +157,7 @@ Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R fr
 
 ## Capacitance prediction
 
-The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubled, and the same with each channel term scaled by (VDD - VT)/VDD, beside the measured switching capacitance (mean of its rise and fall).
+The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubled, and the same with each channel term scaled by (VDD - VT)/VDD, beside the measured whole-edge switching capacitance (mean of its rising and falling whole-edge charges), which depends on neither the slew nor the load.
 
 | configuration | cell | pin | Cin (fF) | scaled Cin (fF) | measured (fF) | error |
 |---|---|---|---|---|---|---|
