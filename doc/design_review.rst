@@ -6,8 +6,9 @@ kinds of failure (ordinary operation, limits and errors and mode changes, budget
 from a later review of the capacitance definition, from reviews of the first
 landing, of the six cells' landing and of the latch at every configuration, from a
 review of the plan for the fixed CI sample, from the rest of the six cells' review,
-from a review of the solver and the fixed sample, and from a second review of the
-plan that was filed as a list of cases.
+from a review of the solver and the fixed sample, from a second review of the
+plan that was filed as a list of cases, and from a filed case of gate-loaded timed
+paths.
 Each finding names the test or run that shows its fix, or the row of
 ``signoff/pending`` that stands until the part that shows it is built.
 
@@ -129,8 +130,9 @@ Review of the capacitance definition
      - Whole-edge charge gives equal rise and fall on combinational pins, so the
        swap fault needs the latch's D.
      - high
-     - Liberty values come from each edge's whole charge
-       (``tests/test_written.py::test_rising_and_falling_edges_agree``) and are
+     - The records keep each edge's whole charge, held equal between edges
+       (``tests/test_written.py::test_rising_and_falling_edges_agree``). The
+       written values, each edge's charge up to the output's delay threshold, are
        held equal to the raw measured records
        (``tests/test_written.py::test_liberty_equals_measured_records``). The swap
        fault is planted on the latch's D (``latch_data_rise_fall_swapped``).
@@ -635,3 +637,21 @@ Second review, cases
        VPWR from the closing ramp to the sample
        (``tests/test_latch.py::test_hold_glitch_judging``,
        ``test_greatest_departure_in_either_direction``).
+
+Gate-loaded timed paths
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Finding
+     - Severity
+     - Shown by
+   * - 54
+     - Rise and fall were one whole-edge charge, and OpenSTA missed gate-loaded
+       paths by up to 17.8%.
+     - high
+     - Each edge is bounded at the output's delay threshold, and
+       ``tests/test_gate_loaded_paths.py`` holds six paths within 10% everywhere.

@@ -132,9 +132,11 @@ Capacitance
 
 Every input pin is driven by an ideal ramp of 0.1225 ns slew (0.204 ns from rail
 to rail) while the other inputs sit at a side state. The pin first runs one full
-cycle, and then the charge of the measured rising and falling edges is integrated
-from the start of each ramp over the configuration's window and divided by the
-swing of the pin's related power pin. The output carries 1 fF.
+cycle. The charge that the source delivers over each measured rising and falling
+edge is then integrated from the start of the ramp twice: up to the moment the
+cell's output crosses its delay threshold (``output_threshold_pct_rise`` or
+``_fall`` of its own swing), and over the configuration's whole window. The output
+carries 1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +144,35 @@ swing of the pin's related power pin. The output carries 1 fF.
    * - Liberty attribute
      - value
    * - ``rise_capacitance``
-     - charge of the rising edge over the swing, output switching
+     - charge of the rising edge up to the output's delay threshold, over the
+       input's change up to that moment, output switching
    * - ``fall_capacitance``
-     - charge of the falling edge over the swing, output switching
+     - the same for the falling edge
    * - ``capacitance``
      - mean of ``rise_capacitance`` and ``fall_capacitance``
    * - ``miller_capacitance``
-     - ``capacitance`` with the output switching minus the mean with the output
-       held (declared with ``define``)
+     - whole-edge charge with the output switching less the whole-edge charge with
+       the output held, over the swing, mean of both edges (declared with
+       ``define``)
+
+A timer takes ``rise_capacitance`` as the load that the pin puts on its driver
+while the net rises. The Miller charge of a pin flows while the cell's own output
+swings, so the part of the edge that the output's delay threshold bounds is what
+the driver sees. On clkinvkapwr_8 A at fast-cold the output crosses when the input
+has moved 55% of its swing on a rising edge and 64% on a falling one, and the
+bounded charges are 20.84 fF and 15.67 fF, while the whole-edge charge is
+18.26 fF on both edges (records of ``c5f0e32``). Where the output crosses after the
+ramp has ended, the whole swing divides the charge up to the crossing. The latch's
+SLEEP_B does not move Q in either side state, so its edges are bounded by the whole
+window. Each record keeps the crossing's delay and input share beside the bounded
+figures.
+
+The whole-edge charge is the difference of the input node's charge between two
+settled states, so it depends neither on the slew nor on the load, and on a
+combinational pin both edges give the same value. The held and Miller figures and
+the invariants are taken from it, and the bench checks that both edges agree on
+every combinational pin, which catches a window that ends before the cell has
+settled.
 
 The switching and held copies sit in one deck and are integrated over the same
 time points. The side states are read from the Liberty function: the switching
@@ -194,11 +217,10 @@ drives ``a_419_21#``, and the latch's SLEEP_B, which drives ``a_27_47#``), write
 ``miller_capacitance : 0`` and keeps the measured difference beside it in the
 results. A clamped pin is never zero by definition.
 
-The latch's D does not return to exactly its starting state between edges, so
-its rising and falling values are written apart and it is exempt from the
-agreement of the rising and falling edges. The charge over the input ramp alone
-is reported beside each pin as the transition capacitance and is not written to
-the Liberty.
+The latch's D does not return to exactly its starting state between edges, so it
+is exempt from the agreement of the rising and falling whole-edge charges. The
+charge over the input ramp alone is reported beside each pin as the transition
+capacitance and is not written to the Liberty.
 
 Delay and transition tables
 ---------------------------
@@ -629,7 +651,7 @@ Checks
    * - delay and slew median against the kit's tables
      - 25% (plain netlists)
      - signoff ``reference``
-   * - rising and falling whole-edge capacitance on combinational pins
+   * - rising and falling whole-edge charges of the records on combinational pins
      - 0.5% or 0.0025 fF
      - ``tests/test_written.py``
    * - written capacitance against the raw measured records and the results table
@@ -690,6 +712,10 @@ Checks
    * - whole timed paths, OpenSTA against a transistor-level chain
      - 10% (accuracy gate)
      - ``tests/test_timed_paths.py``
+   * - whole timed paths whose nets are loaded by gate pins, OpenSTA against
+       ngspice
+     - 10% (accuracy gate)
+     - ``tests/test_gate_loaded_paths.py``
    * - OpenSTA reads every Liberty, SDF and SPEF written
      - no error or warning
      - ``tests/test_timed_paths.py``
@@ -792,8 +818,8 @@ that makes it.
 
 The specification's kit median is one median over every written capacitance of a
 configuration, and the capacitance text lists each attribute's own median beside
-it. In ``reports/histograms/`` from the build at commit ``9c32f7f`` the medians of
-size are:
+it. In ``reports/histograms/`` from the build at commit ``4a1a2f4`` the medians of
+size are (the whole-edge figures of ``9c32f7f`` in brackets):
 
 .. list-table::
    :header-rows: 1
@@ -804,23 +830,27 @@ size are:
      - ``fall_capacitance``
      - pooled (the gate, 25%)
    * - signoff-typical
-     - 21.26%
-     - 23.96%
-     - 16.90%
-     - 18.53%
+     - 24.00% (21.26%)
+     - 25.46% (23.96%)
+     - 21.47% (16.90%)
+     - 22.19% (18.53%)
    * - slow-hot
-     - 20.97%
-     - 25.08%
-     - 16.39%
-     - 19.29%
+     - 23.42% (20.97%)
+     - 26.76% (25.08%)
+     - 21.55% (16.39%)
+     - 21.72% (19.29%)
    * - fast-cold
-     - 20.69%
-     - 23.36%
-     - 16.92%
-     - 17.82%
+     - 23.25% (20.69%)
+     - 22.15% (23.36%)
+     - 22.27% (16.92%)
+     - 22.27% (17.82%)
 
 Every median lies below the kit's value. ``rise_capacitance`` alone lies past 25%
-at slow-hot, which the pooled median does not show.
+at signoff-typical and slow-hot, which the pooled median does not show. The kit's
+netlists carry wiring that the plain netlists lack, and bounding each edge at the
+output's crossing leaves out the charge that a slow cell takes after it has
+switched (inputiso1p_1 A falls from 1.090 fF to 0.931 fF at signoff-typical), so
+every median has grown.
 
 Switch-resistor solver
 ----------------------
@@ -990,6 +1020,105 @@ the stage table of ``sta/make_spef.py``. A cell that the library does not hold h
 its stage dropped when its row ``egcapwatch:liberty:CELL/CONFIG/present`` stands on
 ``signoff/pending``, and fails the tests otherwise (``sta/README.md``).
 
+The chain's nets carry 2 fF to 6 fF of wire and one gate pin each, which dilutes
+the load that a pin presents on one edge. ``tests/test_gate_loaded_paths.py``
+times paths whose nets are loaded by gate pins alone, with ngspice and with
+OpenSTA, at every configuration and for both input edges. A kit
+``sky130_fd_sc_hd__buf_2`` drives the first input from a ramp of 0.1 ns slew,
+ngspice runs gear with reltol 1e-4 and a 2 ps largest step, and OpenSTA gets the
+20% to 80% slew that ngspice measured at the first input. Each path is a row of
+the file's path table, and every load cell's output carries 2 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - stages
+     - load on every net after the first input
+   * - ``chain``
+     - six inputiso1p_1, A to X, SLEEP low, 10 fF at the end
+     - one clkinvkapwr_8 A (Y unloaded)
+   * - ``chain-two-loads``
+     - the same
+     - two clkinvkapwr_8 A
+   * - ``one-cell``
+     - clkinvkapwr_8, A to Y
+     - one clkinvkapwr_8 A
+   * - ``isolation-into-inverter``
+     - inputiso1p_1, A to X, SLEEP low
+     - one clkinvkapwr_8 A
+   * - ``buffer-into-inverter``
+     - clkbufkapwr_2, A to X
+     - one clkinvkapwr_8 A
+   * - ``inverter-into-sleep-pins``
+     - clkinvkapwr_8, A to Y
+     - four isobufsrc_4 SLEEP, A high
+
+The errors of OpenSTA against ngspice with the libraries of ``c5f0e32`` are below,
+with those of the libraries of ``59f9152``, which wrote the whole-edge charge for
+both edges, in brackets (one run of the test file against each). OpenSTA with the
+whole-edge figure loaded a rising net too little and a falling net too much. The
+chains' falling edges have moved the other way, to -9.23% on ``chain-two-loads`` at
+slow-hot, because a falling net driven by the weak inputiso1p_1 still takes the
+rest of the clkinvkapwr_8 Miller charge after the load's output has crossed, which
+slows the net's tail and with it the next stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path and input edge
+     - signoff-typical
+     - slow-hot
+     - fast-cold
+   * - ``chain``, in rising
+     - -4.06% (-9.69%)
+     - -5.60% (-7.35%)
+     - -3.14% (-11.25%)
+   * - ``chain``, in falling
+     - -5.82% (-0.79%)
+     - -6.07% (-1.84%)
+     - -5.36% (-0.32%)
+   * - ``chain-two-loads``, in rising
+     - -6.33% (-12.43%)
+     - -7.37% (-9.39%)
+     - -3.97% (-13.03%)
+   * - ``chain-two-loads``, in falling
+     - -8.10% (-1.35%)
+     - -9.23% (-2.77%)
+     - -7.03% (-0.28%)
+   * - ``one-cell``, in rising
+     - +4.90% (+11.44%)
+     - +2.04% (+7.23%)
+     - +8.76% (+17.79%)
+   * - ``one-cell``, in falling
+     - -0.66% (-3.25%)
+     - -4.38% (-5.15%)
+     - +1.71% (-3.56%)
+   * - ``isolation-into-inverter``, in rising
+     - -0.45% (-7.30%)
+     - -1.48% (-3.63%)
+     - -1.90% (-11.83%)
+   * - ``isolation-into-inverter``, in falling
+     - +3.01% (+7.82%)
+     - +2.98% (+6.90%)
+     - +2.70% (+7.40%)
+   * - ``buffer-into-inverter``, in rising
+     - +0.44% (-4.72%)
+     - -1.09% (-2.59%)
+     - +0.38% (-7.78%)
+   * - ``buffer-into-inverter``, in falling
+     - +4.50% (+11.13%)
+     - +4.42% (+11.39%)
+     - +4.10% (+9.90%)
+   * - ``inverter-into-sleep-pins``, in rising
+     - +3.34% (+7.36%)
+     - -0.49% (+2.68%)
+     - +7.41% (+12.77%)
+   * - ``inverter-into-sleep-pins``, in falling
+     - -3.39% (-3.78%)
+     - -7.09% (-6.07%)
+     - +0.77% (-1.21%)
+
 ``synth/isolation_sample.sv`` is mapped by Yosys with each written library
 (``synth/map.tcl``), and ``tests/test_mapping.py`` fails unless every instance is
 a cell of that library. abc places iso1p, isobufsrc_4 and clkinvkapwr_8,
@@ -1012,9 +1141,11 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
    * - pin capacitance written in fF under a pF unit
      - signoff ``arcs``, capacitance of inputiso1p_1 A
    * - the first A-gated transistor's length doubled on its way into the deck
-     - signoff ``arcs``, capacitance of inputiso1p_1 A
+     - the direct decks at signoff-typical
+       (``tests/test_direct.py::test_written_capacitance_matches_direct_runs``),
+       inputiso1p_1 A
    * - rise_capacitance and fall_capacitance of the latch's D swapped in the
-       Liberty writer, at signoff-typical
+       Liberty writer, at signoff-typical (1.24557 fF and 1.21691 fF)
      - the Liberty against the raw records
        (``tests/test_written.py::test_liberty_equals_measured_records``)
    * - slow-hot alone pushed to 1.1 times each value's own tolerance, max(5%,
@@ -1032,6 +1163,13 @@ Each fault is a patch under ``tests/faults/`` and a ``[[fault]]`` entry of
        1.24278 fF against 1.37056 fF)
 
 The swap and the push print every value that they swapped or pushed.
+
+signoff's ``arcs`` check holds a pin's capacitance within a factor of 1.35 of the
+whole-edge charges that it simulates over the pin's side states. With the doubled
+length the written inputiso1p_1 A reads 1.383 fF against signoff's 0.7226 fF to
+1.09 fF (signoff's fault run at ``c5f0e32``), inside that factor, so the direct
+decks alone catch this fault and ``signoff/pending`` lists the part of the
+specification that names signoff's check for it.
 
 Budgets
 -------

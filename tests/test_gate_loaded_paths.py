@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from egcapwatch import cells, config as config_module, kit, session
-from test_timed_paths import (EDGES, LIMIT, OPPOSITE, RAIL_SHARE, ReportError, judge, library,
-                              parse_spice, path_delays, path_sense, sta_problems)
+from test_timed_paths import (EDGES, LIMIT, OPPOSITE, RAIL_SHARE, ReportError, instance_line,
+                              judge, library, parse_spice, path_delays, path_sense, sta_problems,
+                              supply_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -170,14 +171,9 @@ def deck_text(config, path):
              " method=gear"]
 
     # Supplies, one a pg pin
-    supplies = {pg: config.volts(pg) for pg in DRIVER_SUPPLIES}
-    for cell_name, _, _ in instances:
-        for pg, record in config.cells[cell_name]["pg_pins"].items():
-            volts = config.volts(record["voltage_name"])
-            if supplies.setdefault(pg, volts) != volts:
-                raise ReportError(f"{config.name}: pg pin {pg} has two voltages")
-    lines += ["", "* supplies"]
-    lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
+    supplies, supply_deck = supply_lines(config, [cell_name for cell_name, _, _ in instances],
+                                         {pg: config.volts(pg) for pg in DRIVER_SUPPLIES})
+    lines += supply_deck
 
     # Driver of in, its ports in the kit's order
     ports = cells.port_order(DRIVER)
@@ -189,18 +185,7 @@ def deck_text(config, path):
 
     # Instances, ties on the pin's own rails
     for cell_name, instance, pins in instances:
-        cell = config.cells[cell_name]
-        ports = cells.port_order(cell_name)
-        kit.check_ports(cell, ports)
-        words = []
-        for port in ports:
-            if port in cell["pg_pins"]:
-                words.append(port.lower())
-            elif pins[port].startswith("1'b"):
-                words.append(cells.tie(cell, port, int(pins[port][-1])))
-            else:
-                words.append(pins[port])
-        lines.append(f"x{instance} {' '.join(words)} {cell_name}")
+        lines.append(instance_line(config, cell_name, instance, pins, pins.get))
     lines += [f"cload_{net} {net} 0 {farads * 1e-15:.6g}" for net, farads in capacitors.items()]
 
     # Straight ramps on the driver's input

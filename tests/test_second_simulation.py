@@ -51,10 +51,12 @@ def figures(values, prefix):
     bounded = {"bounded_rise": -values[f"{prefix}_bound_rise"] / values[f"{prefix}_input_rise"],
                "bounded_fall": values[f"{prefix}_bound_fall"]
                / (SWING - values[f"{prefix}_input_fall"])}
+    shares = {"share_rise": values[f"{prefix}_input_rise"] / SWING,
+              "share_fall": 1 - values[f"{prefix}_input_fall"] / SWING}
     return {"miller": switching - held,
             "transition_rise": femto("ramp_rise", -1),
             "transition_fall": femto("ramp_fall", 1), **edges,
-            **{name: value * 1e15 for name, value in bounded.items()}}
+            **{name: value * 1e15 for name, value in bounded.items()}, **shares}
 
 
 def bench_figures(record):
@@ -65,6 +67,8 @@ def bench_figures(record):
             "transition_fall": record["switching_transition"]["fall"],
             "bounded_rise": record["switching_bounded"]["rise"],
             "bounded_fall": record["switching_bounded"]["fall"],
+            "share_rise": record["bound"]["rise"]["input_share"],
+            "share_fall": record["bound"]["fall"]["input_share"],
             **{f"{copy}_{edge}": record[copy][edge]
                for copy in ("switching", "held") for edge in ("rise", "fall")}}
 
@@ -73,7 +77,9 @@ def misses(bench, second):
     found = []
     for name, value in second.items():
         if abs(bench[name] - value) > max(PCT / 100 * abs(value), FLOOR_FF):
-            found.append(f"{name}: bench {bench[name]:.5f} fF, second simulation {value:.5f} fF")
+            unit = "" if name.startswith("share") else " fF"
+            found.append(f"{name}: bench {bench[name]:.5f}{unit}, second simulation"
+                         f" {value:.5f}{unit}")
     return found
 
 
@@ -96,6 +102,10 @@ def test_comparison_catches_a_swapped_edge_and_a_factor_of_two():
     assert len(misses(swapped, second)) == 2
     assert misses(dict(second, miller=0.732), second)
     assert misses(dict(second, miller=0.183), second)
-    bounded = {"bounded_rise": 19.740, "bounded_fall": 15.381}
-    assert len(misses({"bounded_rise": 15.381, "bounded_fall": 19.740}, bounded)) == 2
-    assert misses({"bounded_rise": 19.740, "bounded_fall": 15.381 * 2}, bounded)
+    bounded = {"bounded_rise": 19.740, "bounded_fall": 15.381, "share_rise": 0.630,
+               "share_fall": 0.690}
+    swapped = dict(bounded, bounded_rise=15.381, bounded_fall=19.740, share_rise=0.690,
+                   share_fall=0.630)
+    assert len(misses(swapped, bounded)) == 4
+    assert misses(dict(bounded, bounded_fall=15.381 * 2), bounded)
+    assert misses(dict(bounded, share_rise=0.315), bounded)

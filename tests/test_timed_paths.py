@@ -289,34 +289,17 @@ def deck_text(config, chain, spef, slew_ns, load_pf, sources=("sta/chain.v", "st
              f".option {config.option_line()}"]
 
     # Supplies, one a pg pin
-    supplies = {}
-    for cell_name, _, _ in chain:
-        for pg, record in config.cells[cell_name]["pg_pins"].items():
-            volts = config.volts(record["voltage_name"])
-            if supplies.setdefault(pg, volts) != volts:
-                raise ReportError(f"{config.name}: pg pin {pg} has two voltages")
-    lines += ["", "* supplies"]
-    lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
+    lines += supply_lines(config, [cell_name for cell_name, _, _ in chain])[1]
 
     # Instances, every pin of an annotated net on its own node
     lines += ["", "* chain"]
     connected = {}
     for cell_name, instance, pins in chain:
-        cell = config.cells[cell_name]
-        ports = cells.port_order(cell_name)
-        kit.check_ports(cell, ports)
-        nodes = []
-        for port in ports:
-            if port in cell["pg_pins"]:
-                nodes.append(port.lower())
-            elif port not in pins:
-                raise ReportError(f"{instance}: pin {port} is not connected")
-            elif pins[port] in ("1'b0", "1'b1"):
-                nodes.append(cells.tie(cell, port, int(pins[port][-1])))
-            else:
-                nodes.append(spice_node(spef, pins[port], f"{instance}:{port}"))
-                connected.setdefault(pins[port], set()).add(f"{instance}:{port}")
-        lines.append(f"x{instance} {' '.join(nodes)} {cell_name}")
+        lines.append(instance_line(config, cell_name, instance, pins, lambda port: spice_node(
+            spef, pins[port], f"{instance}:{port}")))
+        for port, net in pins.items():
+            if net not in ("1'b0", "1'b1"):
+                connected.setdefault(net, set()).add(f"{instance}:{port}")
     for port in ("in", "out"):
         connected.setdefault(port, set()).add(port)
 
@@ -361,6 +344,37 @@ def deck_text(config, chain, spef, slew_ns, load_pf, sources=("sta/chain.v", "st
     lines += [f".measure tran end find v(out) at={end:.9g}", "",
               ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", rails, swing_out
+
+
+def supply_lines(config, cell_names, supplies=None):
+    """Volts of every pg pin of the cells, one source a pin name, and their deck lines."""
+    supplies = dict(supplies or {})
+    for cell_name in cell_names:
+        for pg, record in config.cells[cell_name]["pg_pins"].items():
+            volts = config.volts(record["voltage_name"])
+            if supplies.setdefault(pg, volts) != volts:
+                raise ReportError(f"{config.name}: pg pin {pg} has two voltages")
+    lines = ["", "* supplies"]
+    lines += [f"vsupply_{pg.lower()} {pg.lower()} 0 {volts:g}" for pg, volts in supplies.items()]
+    return supplies, lines
+
+
+def instance_line(config, cell_name, instance, pins, node_of):
+    """One instance's line, pg pins on their own nodes and ties on the pin's own rails."""
+    cell = config.cells[cell_name]
+    ports = cells.port_order(cell_name)
+    kit.check_ports(cell, ports)
+    nodes = []
+    for port in ports:
+        if port in cell["pg_pins"]:
+            nodes.append(port.lower())
+        elif port not in pins:
+            raise ReportError(f"{instance}: pin {port} is not connected")
+        elif pins[port] in ("1'b0", "1'b1"):
+            nodes.append(cells.tie(cell, port, int(pins[port][-1])))
+        else:
+            nodes.append(node_of(port))
+    return f"x{instance} {' '.join(nodes)} {cell_name}"
 
 
 def spice_node(spef, net, name):
