@@ -170,9 +170,9 @@ figures.
 The whole-edge charge is the difference of the input node's charge between two
 settled states, so it depends neither on the slew nor on the load, and on a
 combinational pin both edges give the same value. The held and Miller figures and
-the invariants are taken from it, and the bench checks that both edges agree on
-every combinational pin, which catches a window that ends before the cell has
-settled.
+every invariant but the rise with drive, which reads the written capacitance, are
+taken from it, and the bench checks that both edges agree on every combinational
+pin, which catches a window that ends before the cell has settled.
 
 The switching and held copies sit in one deck and are integrated over the same
 time points. The side states are read from the Liberty function: the switching
@@ -662,9 +662,11 @@ Checks
      - 0.5% or 0.0025 fF, 0.5% or 0.1 ps
      - ``tests/test_convergence.py``, at signoff-typical and slow-hot (up to 5.0 ns
        and 2.82517 pF)
-   * - switching, held, Miller and transition capacitance against a second simulation
-     - 0.5% or 0.0025 fF
-     - ``tests/test_second_simulation.py``
+   * - switching, held, Miller, transition and written (bounded) capacitance, and the
+       input's share of its swing at the output's crossing, against a second
+       simulation
+     - 0.5% or 0.0025 fF (0.0025 for a share)
+     - ``tests/test_second_simulation.py``, at inputiso1p_1 A and clkinvkapwr_8 A
    * - a conflicting ``.spiceinit`` in ``HOME`` moves no figure
      - equal to the Liberty's six digits
      - ``tests/test_startup.py``
@@ -1303,22 +1305,25 @@ library or report edits a copy.
        by side), on the code of ``e9e5943``
      - 160 s, 266 s of CPU
    * - CI step ``install``
-     - 11 s
+     - 5 s at ``6ff9479`` (11 s at ``573388d``)
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 77 s at ``573388d``, where a fresh clone parses the kit's Liberty first
-       (100 s before, 78 s at ``a860991``)
+     - 29 s at ``6ff9479`` on a quiet machine, 77 s at ``573388d``, where a fresh
+       clone parses the kit's Liberty first (100 s before, 78 s at ``a860991``)
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 801 s at ``573388d`` with six more cores busy, 743 s before with other work
+     - 293 s at ``6ff9479`` with the other six cores nearly idle, 801 s at
+       ``573388d`` with six more cores busy, 743 s before with other work
        on the machine (628 s at ``a860991``, 517 s at
        ``3650a0b``, 606 s at ``fd54dd1`` with both edges in one transient)
    * - CI step ``signoff``, the whole run with the five planted faults
-     - 208 s at ``573388d``, 181 s of them for the faults (172 s and 146 s before)
+     - 75 s at ``6ff9479``, 65 s of them for the faults; 208 s at ``573388d``, 181 s
+       of them for the faults (172 s and 146 s before)
    * - CI step ``tests`` (827 tests, with the direct decks, the held-out delay
        and constraint decks, the standalone constraint decks, the settled-state
-       deck, the timed paths, the edited model library, the key step on copies
-       and the solver's decks)
-     - 1280 s at ``573388d`` on two workers, pytest 1182.07 s for 918 tests; 1527 s
+       deck, the timed paths, the gate-loaded paths, the edited model library, the
+       key step on copies and the solver's decks)
+     - 565 s at ``6ff9479`` on two workers, pytest 527.96 s for 963 tests; 1280 s
+       at ``573388d``, pytest 1182.07 s for 918 tests; 1527 s
        at ``31d1822`` one test at a time, pytest 1435.71 s for 893 tests (1544 s
        before, 1298 s for 732 tests at ``a860991``)
    * - the solver's tests inside the tests step: the committed report written
@@ -1331,8 +1336,12 @@ library or report edits a copy.
        paths)
      - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
        for the standalone constraint decks of all three
+   * - the gate-loaded paths, six paths at three configurations, one ngspice run
+       each, ``tests/test_gate_loaded_paths.py`` alone on one core
+     - 130 s (4.7 s to 13.0 s a run) with the libraries of ``c5f0e32``
    * - CI in all, 2 cores
-     - 39 min 37 s at ``573388d`` with six more cores busy, 41 min 9 s at
+     - 16 min 7 s at ``6ff9479`` with the other six cores nearly idle, 39 min 37 s
+       at ``573388d`` with six more cores busy, 41 min 9 s at
        ``31d1822`` (42 min 50 s before, 36 min 13 s at ``a860991``)
 
 The same CI at commit ``f1bad49``, with the constraints at a fixed 1 ps step and
