@@ -11,8 +11,8 @@ import pytest
 
 from egcapwatch import cells, config as config_module, kit, session
 from test_timed_paths import (EDGES, LIMIT, OPPOSITE, RAIL_SHARE, ReportError, instance_line,
-                              judge, library, parse_spice, path_delays, path_sense, sta_problems,
-                              supply_lines)
+                              judge, launch_measures, library, parse_spice, path_delays,
+                              path_sense, sta_problems, supply_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -203,24 +203,9 @@ def deck_text(config, path):
 
     # Measure delay and the slew at in for each launch, and out's level before it
     follows = path_sense(config, [entry for entry in instances if entry[1].startswith("stage")])
-    header = config.header
-    rails = {}
-    for edge, start in (("rise", FIRST_EDGE), ("fall", second)):
-        out_edge = edge if follows else OPPOSITE[edge]
-        in_level = header[f"input_threshold_pct_{edge}"] / 100 * swing_in
-        out_level = header[f"output_threshold_pct_{out_edge}"] / 100 * swing_out
-        low = header[f"slew_lower_threshold_pct_{edge}"] / 100 * swing_in
-        high = header[f"slew_upper_threshold_pct_{edge}"] / 100 * swing_in
-        first_level, last_level = (low, high) if edge == "rise" else (high, low)
-        lines += [f".measure tran delay_{edge} trig v(in) val={in_level:.6g} {edge}=1"
-                  f" targ v(out) val={out_level:.6g} {out_edge}=1",
-                  f".measure tran slew_{edge} trig v(in) val={first_level:.6g} {edge}=1"
-                  f" targ v(in) val={last_level:.6g} {edge}=1",
-                  f".measure tran before_{edge} find v(out) at={start:.9g}"]
-        rails[f"before_{edge}"] = 0.0 if out_edge == "rise" else swing_out
-    rails["end"] = rails["before_rise"]
-    lines += [f".measure tran end find v(out) at={end:.9g}", "",
-              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    measures, rails = launch_measures(config, follows, (swing_in, swing_out), (FIRST_EDGE, second),
+                                      end, slew=True)
+    lines += measures + ["", ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", rails, swing_out
 
 

@@ -330,20 +330,35 @@ def deck_text(config, chain, spef, slew_ns, load_pf, sources=("sta/chain.v", "st
               f".tran {MAX_STEP / 2:.3g} {stop:.9g} 0 {MAX_STEP:.3g}"]
 
     # Measure each launch edge, and out's level before it and at the end
-    follows = path_sense(config, chain)
-    rails = {}
-    for edge, start in (("rise", FIRST_EDGE), ("fall", second)):
+    measures, rails = launch_measures(config, path_sense(config, chain), (swing_in, swing_out),
+                                      (FIRST_EDGE, second), end)
+    lines += measures + ["", ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", rails, swing_out
+
+
+def launch_measures(config, follows, swings, starts, end, slew=False):
+    """Measure lines of each launch edge, from in to out, with out's level before it and at
+    the end, and the slew at in where asked, and the rail that out must sit on at each."""
+    swing_in, swing_out = swings
+    header = config.header
+    lines, rails = [], {}
+    for edge, start in zip(EDGES, starts):
         out_edge = edge if follows else OPPOSITE[edge]
-        in_level = config.header[f"input_threshold_pct_{edge}"] / 100 * swing_in
-        out_level = config.header[f"output_threshold_pct_{out_edge}"] / 100 * swing_out
-        lines += [f".measure tran delay_{edge} trig v(in) val={in_level:.6g} {edge}=1"
-                  f" targ v(out) val={out_level:.6g} {out_edge}=1",
-                  f".measure tran before_{edge} find v(out) at={start:.9g}"]
+        in_level = header[f"input_threshold_pct_{edge}"] / 100 * swing_in
+        out_level = header[f"output_threshold_pct_{out_edge}"] / 100 * swing_out
+        lines.append(f".measure tran delay_{edge} trig v(in) val={in_level:.6g} {edge}=1"
+                     f" targ v(out) val={out_level:.6g} {out_edge}=1")
+        if slew:
+            low = header[f"slew_lower_threshold_pct_{edge}"] / 100 * swing_in
+            high = header[f"slew_upper_threshold_pct_{edge}"] / 100 * swing_in
+            first, last = (low, high) if edge == "rise" else (high, low)
+            lines.append(f".measure tran slew_{edge} trig v(in) val={first:.6g} {edge}=1"
+                         f" targ v(in) val={last:.6g} {edge}=1")
+        lines.append(f".measure tran before_{edge} find v(out) at={start:.9g}")
         rails[f"before_{edge}"] = 0.0 if out_edge == "rise" else swing_out
     rails["end"] = rails["before_rise"]
-    lines += [f".measure tran end find v(out) at={end:.9g}", "",
-              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", rails, swing_out
+    lines.append(f".measure tran end find v(out) at={end:.9g}")
+    return lines, rails
 
 
 def supply_lines(config, cell_names, supplies=None):
