@@ -76,8 +76,11 @@ def bench_figures(record):
 def misses(bench, second):
     found = []
     for name, value in second.items():
-        if abs(bench[name] - value) > max(PCT / 100 * abs(value), FLOOR_FF):
-            unit = "" if name.startswith("share") else " fF"
+        # Hold a share of the swing to the percentage alone, the floor being in fF
+        share = name.startswith("share")
+        floor = 0.0 if share else FLOOR_FF
+        if abs(bench[name] - value) > max(PCT / 100 * abs(value), floor):
+            unit = "" if share else " fF"
             found.append(f"{name}: bench {bench[name]:.5f}{unit}, second simulation"
                          f" {value:.5f}{unit}")
     return found
@@ -109,3 +112,8 @@ def test_comparison_catches_a_swapped_edge_and_a_factor_of_two():
     assert len(misses(swapped, bounded)) == 4
     assert misses(dict(bounded, bounded_fall=15.381 * 2), bounded)
     assert misses(dict(bounded, share_rise=0.315), bounded)
+
+    # A small share is held to 0.5% of itself, not to the charge floor
+    small = dict(bounded, share_rise=0.2)
+    assert misses(dict(small, share_rise=0.2015), small)
+    assert misses(dict(small, share_rise=0.2009), small) == []
