@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 RUN ?=
 export JOBS RUN
 
-SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml
+SOURCES := $(wildcard egcapwatch/*.py egcapwatch/decks/*.sp) configs/cells.toml configs/waveform.toml
 GRIDS := configs/grids.toml configs/brackets.toml
 
 .PHONY: default all lib libs sample keys records merge refine liberty report invariants delta \

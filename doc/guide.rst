@@ -120,18 +120,91 @@ its input ramp and its loads with ``alter``, which needs no ``reset``. One
 by its first four loads), run once each way on one core, took 10.9 s with
 ``alter`` against 13.4 s with ``alterparam`` and ``reset``, and every delay and
 slew agreed within 0.01 ps. A failed measure, an ngspice error or a line that cannot be read
-stops the run and names the point. No value is ever filled in.
+stops the run and names the point. No value is ever filled in. The one exception
+is a transient that stops on a time step too small, which runs again with half its
+largest step, at most twice, together with the rest of its session. Each refinement
+hit one at slow-hot, at a corner of a 5 ns driver edge: the latch's enable arc
+(SLEEP_B rising at 1.24 fF, run again at 1.36 ps) and the level shifter (both edges
+at 0.5 fF, run again at 0.64 ps). The values of such a point are cached under the
+key of the deck with its own step, so that the next run finds them.
 
 Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds
 that point alone, with every ``.include`` and ``.lib`` section inlined, of the
 start-up text and of the ngspice version string. An entry is written to a temporary file and renamed into
 place, and an entry whose stored key does not match its name is run again.
 
+Driver edge
+-----------
+
+Every arc deck and the capacitance bench drive their input with one edge, the
+driver edge of ``configs/waveform.toml``. ``scripts/driver_waveform.py`` writes it.
+At every configuration it runs a chain of four stages of each of inputiso1p_1 (A to
+X, SLEEP low), clkbufkapwr_2 and clkinvkapwr_8, every net loaded by a plain
+capacitor of 17 fF or 68 fF, from an ideal 0.1 ns ramp into the first stage. Both
+edges of the third stage's input net are read as the times at which they reach
+each share of the swing, counted in 20% to 80% slews from the 20% crossing. The
+written edge is the median of the 36 edges at each share, with the 0.5% crossing
+taken as its start (share 0) and the 99.5% crossing as its end (share 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - share of the swing
+     - 0
+     - 0.02
+     - 0.05
+     - 0.1
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.7
+     - 0.8
+     - 0.9
+     - 0.95
+     - 0.98
+     - 1
+   * - time (20% to 80% slews)
+     - 0
+     - 0.042
+     - 0.112
+     - 0.212
+     - 0.384
+     - 0.54
+     - 0.694
+     - 0.851
+     - 1.013
+     - 1.183
+     - 1.384
+     - 1.689
+     - 1.984
+     - 2.352
+     - 2.945
+
+A deck scales the edge so that it takes the point's slew between the library's slew
+thresholds (20% and 80%). It then lasts 2.945 slews from rail to rail, against 1.667
+for a straight ramp, and reaches 50% 0.467 slews after 20%. A falling edge runs the
+same shares down from the high rail. The edge is a cell's output into a plain
+capacitor, so it carries no plateau from the Miller charge of gate loads, which the
+pin figures account for instead.
+
+Each library declares the edge as its default ``normalized_driver_waveform``
+(template ``driver_waveform_template``, ``input_net_transition`` by
+``normalized_voltage``) at the least and greatest slew of its tables, with times in
+ns. The script writes the same points to ``signoff/waveform.toml`` as
+``[models] waveform``, which ``signoff/egcapwatch.toml`` includes, so signoff's
+arcs check simulates behind the same edge. After a change of the edge you run the
+script, ``make refine`` and ``make libs``, and commit both files. The latch's setup,
+hold and pulse-width searches still drive straight ramps, because their brackets
+were refined under them, and ``signoff/pending`` lists that as
+``spec:latch-constraint-edge``.
+
 Capacitance
 -----------
 
-Every input pin is driven by an ideal ramp of 0.1225 ns slew (0.204 ns from rail
-to rail) while the other inputs sit at a side state. The pin first runs one full
+Every input pin is driven by the driver edge at 0.2 ns slew (0.589 ns from rail to
+rail) while the other inputs sit at a side state. The pin first runs one full
 cycle. The charge that the source delivers over each measured rising and falling
 edge is then integrated from the start of the ramp twice: up to the moment the
 cell's output crosses its delay threshold (``output_threshold_pct_rise`` or
@@ -159,10 +232,18 @@ A timer takes ``rise_capacitance`` as the load that the pin puts on its driver
 while the net rises. The Miller charge of a pin flows while the cell's own output
 swings, so the part of the edge that the output's delay threshold bounds is what
 the driver sees. On clkinvkapwr_8 A at fast-cold the output crosses when the input
-has moved 55% of its swing on a rising edge and 64% on a falling one, and the
-bounded charges are 20.84 fF and 15.67 fF, while the whole-edge charge is
-18.26 fF on both edges (records of ``c5f0e32``). Where the output crosses after the
-ramp has ended, the whole swing divides the charge up to the crossing. The latch's
+has moved 52% of its swing on a rising edge and 62% on a falling one, and the
+bounded charges are 21.09 fF and 15.60 fF, while the whole-edge charge is
+18.26 fF on both edges (the committed records). Where the output crosses after the
+edge has ended, the whole swing divides the charge up to the crossing.
+
+The bounded charge grows with the edge's slew on a rising edge, because the slower
+the input, the more of the Miller charge flows before the output crosses. The
+bench takes one absolute slew at every configuration, 0.2 ns. A net that a weak
+cell drives into several gate pins moves far slower than that, and one that
+clkinvkapwr_8 drives into a single pin far faster. The gate-loaded
+paths in Held-out points, timed paths and mapping time both kinds with the written
+figures. The latch's
 SLEEP_B does not move Q in either side state, so its edges are bounded by the whole
 window. Each record keeps the crossing's delay and input share beside the bounded
 figures.
@@ -551,8 +632,9 @@ Records below). ``python3 -m egcapwatch merge CONFIG`` writes each cell's fragme
 the fragments under a header generated from the configuration into
 ``build/lib/CONFIG/egcapwatch__CONFIG.lib`` and writes the results table
 ``build/results/CONFIG.csv``. The header carries the kit's units, thresholds,
-``operating_conditions``, every ``voltage_map`` that a ``pg_pin`` names and every
-table template that its cells use. Each cell carries its area, its ``pg_pin``
+``operating_conditions``, every ``voltage_map`` that a ``pg_pin`` names, every
+table template that its cells use and the driver edge as the library's default
+``normalized_driver_waveform``. Each cell carries its area, its ``pg_pin``
 groups (KAPWR as ``backup_power``), ``related_power_pin`` and
 ``related_ground_pin`` on every signal pin, its function and the isolation and
 always-on attributes. ``make liberty`` writes every library from the records, with

@@ -4,7 +4,7 @@ import bisect
 import math
 from pathlib import Path
 
-from . import cache, cells, kit, session
+from . import cache, cells, kit, session, waveform
 
 FIRST = 0.1e-9
 SETTLE_TRANSITIONS = 6
@@ -127,7 +127,7 @@ class Arc:
         self.state = switching
         self.sense = cells.sense(cell, related, switching)
         self.header = library_header(config)
-        self.ramp_per_slew = self.header["ramp_per_slew"]
+        self.edge = waveform.Edge(config.waveform, self.header)
         self.swing_in = cells.pin_swing(cell, related, config)
         self.swing_out = cells.pin_swing(cell, pin, config)
 
@@ -160,6 +160,10 @@ class Arc:
     def name(self):
         return f"{self.related}_{self.pin}"
 
+    def ramp(self, slew):
+        """Time from rail to rail of the driver edge of a slew, in the slew's units."""
+        return self.edge.duration(slew)
+
     def edges(self):
         """Output edge after the input's first (rising) and second (falling) edge."""
         if self.sense == "positive_unate":
@@ -172,7 +176,7 @@ class Arc:
         A node between series devices keeps what an earlier edge left on it, so no
         edge follows another in the same run.
         """
-        ramp = slew * self.ramp_per_slew
+        ramp = self.ramp(slew)
         stop = FIRST + ramp + settle
         vin = self.swing_in
         found = []
@@ -183,7 +187,7 @@ class Arc:
             measures.append((f"start_{label}", f"find v(out) at={FIRST:.6g}"))
             measures.append((f"level_{label}",
                              f"find v(out) at={FIRST + ramp + 0.999 * settle:.6g}"))
-            corners = (0, start, FIRST, start, FIRST + ramp, end)
+            corners = (0, start, *self.edge.corners(FIRST, slew, start, end))
             found.append(session.Point(id=f"{ident}_{label}", step=f"{step:.4g}",
                                        stop=f"{stop:.9g}", measures=measures,
                                        alters=[("@vin[pwl]", pwl(corners))] + self.loads(load)))
@@ -261,7 +265,7 @@ class EnableArc(Arc):
         self.sense = "non_unate"
         self.state = {}
         self.header = library_header(config)
-        self.ramp_per_slew = self.header["ramp_per_slew"]
+        self.edge = waveform.Edge(config.waveform, self.header)
         self.swing_in = cells.pin_swing(cell, related, config)
         self.swing_data = cells.pin_swing(cell, data, config)
         self.swing_out = cells.pin_swing(cell, pin, config)
@@ -306,11 +310,11 @@ class EnableArc(Arc):
 
         Q follows D there, so the run closes the latch, moves D and opens it again.
         """
-        ramp = slew * self.ramp_per_slew
+        ramp = self.ramp(slew)
         at = self.times(ramp, settle)
         vin, vdata = self.swing_in, self.swing_data
-        enable = (0, vin, at["close"], vin, at["close"] + ramp, 0,
-                  at["open"], 0, at["open"] + ramp, vin)
+        enable = (0, vin, *self.edge.corners(at["close"], slew, vin, 0),
+                  *self.edge.corners(at["open"], slew, 0, vin))
         found = []
         for label, edge_out, (old, new), before, after in (
                 ("first", "rise", (0, vdata), "level_first", "end_first"),
@@ -318,7 +322,7 @@ class EnableArc(Arc):
             measures = self.edge_measures(label, at["open"], "rise", edge_out)
             measures.append((before, f"find v(out) at={at['open']:.6g}"))
             measures.append((after, f"find v(out) at={at['open'] + ramp + 0.999 * settle:.6g}"))
-            data = (0, old, at["data"], old, at["data"] + ramp, new)
+            data = (0, old, *self.edge.corners(at["data"], slew, old, new))
             alters = [("@vin[pwl]", pwl(enable)), ("@vdata[pwl]", pwl(data))] + self.loads(load)
             found.append(session.Point(id=f"{ident}_{label}", step=f"{step:.4g}",
                                        stop=f"{at['stop']:.9g}", measures=measures,
@@ -446,7 +450,7 @@ class Characteriser:
                    ("cal_slew", slews[-1], loads[0], CALIBRATION_SETTLE[0]))
         requests = []
         for ident, slew, load, settle in corners:
-            ramp = slew * self.arc.ramp_per_slew
+            ramp = self.arc.ramp(slew)
             step = min(max(ramp / STEP_PER_EDGE, settle / CALIBRATION_STEPS, STEP_LIMITS[0]),
                        STEP_LIMITS[1])
             requests.append((ident, slew, load, ramp + settle, step))
@@ -458,7 +462,7 @@ class Characteriser:
         fast, load, slew = (slowest(values[ident]) for ident in ("cal_fast", "cal_load",
                                                                   "cal_slew"))
         delays = [latest(values[ident]) for ident in ("cal_fast", "cal_load", "cal_slew")]
-        ramp = slews[-1] * self.arc.ramp_per_slew
+        ramp = self.arc.ramp(slews[-1])
         return {"loads": [loads[0], loads[-1]], "transitions": [fast, load],
                 "per_ramp": max(slew ** 2 - fast ** 2, 0.0) ** 0.5 / ramp,
                 "delays": delays[:2], "delay_per_ramp": max(delays[2] - delays[0], 0.0) / ramp}
@@ -469,7 +473,7 @@ class Characteriser:
                                               self.calibration["transitions"])
         share = (load - load_low) / (load_high - load_low)
         own = max(low + share * (high - low), low)
-        ramp = slew * self.arc.ramp_per_slew
+        ramp = self.arc.ramp(slew)
         return (own ** 2 + (self.calibration["per_ramp"] * ramp) ** 2) ** 0.5
 
     def delay(self, slew, load):
@@ -477,12 +481,12 @@ class Characteriser:
         (load_low, load_high), (low, high) = (self.calibration["loads"],
                                               self.calibration["delays"])
         share = (load - load_low) / (load_high - load_low)
-        ramp = slew * self.arc.ramp_per_slew
+        ramp = self.arc.ramp(slew)
         return max(low + share * (high - low), low, 0.0) + self.calibration["delay_per_ramp"] * ramp
 
     def request(self, slew, load):
         ident = f"s{slew:.6g}_l{load:.6g}"
-        ramp = slew * self.arc.ramp_per_slew
+        ramp = self.arc.ramp(slew)
         transition = self.transition(slew, load)
 
         # Let a slow inner stage (the level shifter's cross-coupled pair) finish too

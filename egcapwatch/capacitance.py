@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-from . import cells, session
+from . import cells, session, waveform
 
-TRANSITION_SLEW = 0.1225e-9
+TRANSITION_SLEW = 0.2e-9
 START = 0.1e-9
 FEMTO = 1e-15
 LOAD = 1e-15
@@ -16,10 +16,24 @@ class CapacitanceError(Exception):
 
 
 def settings(config, window=None, step=None):
-    ramp = TRANSITION_SLEW * config.header["ramp_per_slew"]
+    ramp = edge(config).duration(TRANSITION_SLEW)
     window = window or config.window
     step = step or min(ramp / 100, window / 2000)
     return ramp, window, step
+
+
+def edge(config):
+    return waveform.Edge(config.waveform, config.header)
+
+
+def stimulus(config, swing, window):
+    """PWL text of the pin's four edges, rising first, one window apart."""
+    shape = edge(config)
+    corners = [0.0, 0.0]
+    for number in range(4):
+        old, new = (0.0, swing) if number % 2 == 0 else (swing, 0.0)
+        corners += shape.corners(START + number * window, TRANSITION_SLEW, old, new)
+    return " ".join(f"{value:.9g}" for value in corners)
 
 
 def bench(cell, pin, config, netlist=None):
@@ -109,6 +123,8 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
     if unknown:
         raise CapacitanceError(f"{cell['name']} has no input pin {', '.join(unknown)}")
     benches = [bench(cell, pin, config, netlist) for pin in pins]
+    for entry in benches:
+        entry["pwl"] = stimulus(config, float(entry["swing"]), window)
     subckts = [cells.subckt_text(cell["name"], netlist)]
     subckts += sorted({entry["held_subckt"] for entry in benches if "held_subckt" in entry})
     frame = {
@@ -117,7 +133,6 @@ def deck(config, cell, netlist=None, window=None, step=None, cload=LOAD, pins=No
         "options": config.option_line(), "startup": config.startup_text,
         "subckts": subckts,
         "supplies": [(node, f"{volts:.6g}") for node, volts in cells.supplies(cell, config)],
-        "ramp": f"{ramp:.6g}", "window": f"{window:.6g}", "start": f"{START:.6g}",
         "cload": f"{cload:.6g}", "benches": benches,
     }
 

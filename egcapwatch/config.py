@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, waveform
 
 CONFIG_DIR = Path("configs")
 CELLS_FILE = CONFIG_DIR / "cells.toml"
@@ -34,6 +34,7 @@ class Config:
     startup: str = ""
     startup_text: str = ""
     constraint_rounds: int = None
+    waveform: tuple = None
 
     @property
     def vdd(self):
@@ -221,10 +222,17 @@ def load(name, cells=None, directory=CONFIG_DIR, kit_cache="build/kit"):
         raise ConfigError(f"{path}: ngspice start-up file {startup} is unreadable"
                           f" ({error})") from None
 
+    # Read the driver edge that every arc and capacitance deck shares
+    try:
+        points = tuple(waveform.read(Path(directory) / "waveform.toml"))
+    except waveform.WaveformError as error:
+        raise ConfigError(str(error)) from None
+
     cells = list(cells if cells is not None else cell_entries())
     data_kit = kit.load_liberty(stem, cells, kit_cache)
     return Config(name=name, liberty=stem, process=kit.process_of(stem), models=models,
                   section=section, options=options, method=method, window=window,
                   header=data_kit["header"],
                   cells={c: data_kit["cells"][c] for c in cells},
-                  startup=startup, startup_text=startup_text, constraint_rounds=rounds)
+                  startup=startup, startup_text=startup_text, constraint_rounds=rounds,
+                  waveform=points)

@@ -3,7 +3,7 @@
 from decimal import Decimal
 from pathlib import Path
 
-from . import arcs, capacitance, cells
+from . import arcs, capacitance, cells, waveform
 from .constraints import CONSTRAINT_TABLES, ConstraintError
 
 INDENT = "    "
@@ -13,6 +13,7 @@ GENERATOR = "egcapwatch/liberty.py"
 CAPACITANCE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance",
                           "miller_capacitance")
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+WAVEFORM_TEMPLATE = "driver_waveform_template"
 
 
 def femto(value):
@@ -242,16 +243,39 @@ def header(config, templates, pg_voltages, extra_templates=()):
     return "\n".join(lines) + "\n"
 
 
+def driver_waveform(config, slews, level=1):
+    """The edge that every table was measured behind, at the least and greatest slew in ns.
+
+    The group has no driver_waveform_name, so it is the library's default for both edges.
+    """
+    edge = waveform.Edge(config.waveform, config.header)
+    pad, inner = INDENT * level, INDENT * (level + 1)
+    ends = (min(slews), max(slews))
+    shares = [share for _, share in edge.points]
+    lines = [f"{pad}lu_table_template ({WAVEFORM_TEMPLATE}) {{",
+             attribute(level + 1, "variable_1", "input_net_transition"),
+             attribute(level + 1, "variable_2", "normalized_voltage"),
+             f'{inner}index_1 ("1, 2");',
+             f'{inner}index_2 ("{", ".join(str(place + 1) for place in range(len(shares)))}");',
+             f"{pad}}}"]
+    rows = [[edge.at(share, slew) for share in shares] for slew in ends]
+    return lines + table_group(level, "normalized_driver_waveform", WAVEFORM_TEMPLATE,
+                               ends, shares, rows)
+
+
 def merge(config, results, fragments_dir):
     """The whole library: generated header, then each cell's fragment in sample order."""
-    templates, voltages, bodies, constraints = set(), set(), [], {}
+    templates, voltages, bodies, constraints, slews = set(), set(), [], {}, set()
     for name, record in results.items():
         cell = config.cells[name]
         voltages |= {pg["voltage_name"] for pg in cell["pg_pins"].values()}
         for arc in record["arcs"].values():
             templates.add((len(arc["index_1"]), len(arc["index_2"])))
+            slews |= set(arc["index_1"])
         for kind, constraint in record.get("constraints", {}).items():
             constraints[f"{name} {kind}"] = constraint
         bodies.append(Path(fragments_dir, f"{name}.lib").read_text())
-    extra = constraint_templates(constraints)
+    if not slews:
+        raise waveform.WaveformError("no delay table gives the driver edge its slews")
+    extra = driver_waveform(config, sorted(slews)) + constraint_templates(constraints)
     return header(config, templates, voltages, extra) + "\n" + "\n".join(bodies) + "}\n"

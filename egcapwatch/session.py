@@ -6,7 +6,7 @@ import os
 import re
 import shlex
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -18,10 +18,20 @@ VALUE = re.compile(r"^@value\s+(\w+)\s+(\S+)\s*$")
 POINT = re.compile(r"^@(point|end)\s+(\S+)\s*$")
 FAILURE = re.compile(r"(^\s*error\b|failed!|\berror:|timestep too small|singular matrix)",
                      re.IGNORECASE)
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
+STEP_RETRIES = 2
 
 
 class RunError(Exception):
     pass
+
+
+class StepError(RunError):
+    """A transient that stopped on a time step too small, at one point."""
+
+    def __init__(self, message, point):
+        super().__init__(message)
+        self.point = point
 
 
 @dataclass
@@ -164,7 +174,10 @@ def parse(text, points, origin):
                 raise RunError(f"{origin}: {where}: unparsed line {number}: {stripped!r}")
         elif FAILURE.search(stripped):
             where = f"point {current}" if current is not None else "deck"
-            raise RunError(f"{origin}: {where}: ngspice reports: {stripped}")
+            message = f"{origin}: {where}: ngspice reports: {stripped}"
+            if current is not None and TOO_SMALL.search(stripped):
+                raise StepError(message, current)
+            raise RunError(message)
     if current is not None:
         raise RunError(f"{origin}: point {current} did not finish")
     missing = [p.id for p in points if p.id not in values]
@@ -178,7 +191,12 @@ def launcher():
 
 
 def run(template, deck, points, run_dir, store=None, workers=None):
-    """Return {point id: {measure: value}} for every point, from cache or ngspice."""
+    """Return {point id: {measure: value}} for every point, from cache or ngspice.
+
+    A point whose transient stops on a time step too small runs again with half its
+    largest step, at most STEP_RETRIES times, together with the rest of its session.
+    Its values are cached under the key of the deck with its own step.
+    """
     store = store or cache_module.Cache()
     version = cache_module.ngspice_version()
     results = {}
@@ -197,7 +215,37 @@ def run(template, deck, points, run_dir, store=None, workers=None):
     workers = max(1, min(workers or jobs(), len(pending)))
     chunks = [pending[i::workers] for i in range(workers)]
     run_dir = Path(run_dir)
-    sessions = []
+    failures, halvings, attempt = [], {}, 0
+    while chunks:
+        folder = run_dir if attempt == 0 else run_dir / f"retry{attempt}"
+        retry = []
+        for chunk, found, error in sessions(template, deck, chunks, folder):
+            if error is None:
+                for point in chunk:
+                    store.put(keys[point.id], found[point.id])
+                    results[point.id] = found[point.id]
+            elif isinstance(error, StepError) and halvings.get(error.point, 0) < STEP_RETRIES:
+                halvings[error.point] = halvings.get(error.point, 0) + 1
+                chunk = [halved(point) if point.id == error.point else point for point in chunk]
+                print(f"{error.point}: time step too small, running again with a largest"
+                      f" step of {next(p.step for p in chunk if p.id == error.point)} s",
+                      flush=True)
+                retry.append(chunk)
+            else:
+                failures.append(str(error))
+        chunks, attempt = retry, attempt + 1
+    if failures:
+        raise RunError("\n".join(failures))
+    return results
+
+
+def halved(point):
+    return replace(point, step=f"{float(point.step) / 2:.4g}")
+
+
+def sessions(template, deck, chunks, run_dir):
+    """Run one ngspice session a chunk side by side; yield (chunk, values, error)."""
+    running = []
     for index, chunk in enumerate(chunks):
         folder = prepare(run_dir / f"worker{index}", startup(deck))
         (folder / "deck.sp").write_text(render(template, deck, chunk))
@@ -205,10 +253,8 @@ def run(template, deck, points, run_dir, store=None, workers=None):
         process = subprocess.Popen(launcher() + ["ngspice", "-b", "deck.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        sessions.append((process, log, folder, chunk))
-
-    failures = []
-    for process, log, folder, chunk in sessions:
+        running.append((process, log, folder, chunk))
+    for process, log, folder, chunk in running:
         code = process.wait()
         log.close()
         origin = str(folder / "deck.sp")
@@ -218,11 +264,6 @@ def run(template, deck, points, run_dir, store=None, workers=None):
             if code != 0:
                 raise RunError(f"{origin}: ngspice exited with {code}")
         except RunError as error:
-            failures.append(str(error))
+            yield chunk, None, error
             continue
-        for point in chunk:
-            store.put(keys[point.id], found[point.id])
-            results[point.id] = found[point.id]
-    if failures:
-        raise RunError("\n".join(failures))
-    return results
+        yield chunk, found, None

@@ -67,6 +67,7 @@ def startup_copy(tmp_path):
     folder = tmp_path / "configs"
     folder.mkdir()
     (folder / "signoff-typical.toml").write_text(line.sub(f'startup = "{spinit}"', text))
+    shutil.copy("configs/waveform.toml", folder)
 
     def key():
         config = config_module.load("signoff-typical", directory=folder)

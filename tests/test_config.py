@@ -36,6 +36,7 @@ def edited(old, new):
 def load(tmp_path, kit_json, name, text):
     print(f"loading {name}")
     (tmp_path / f"{name}.toml").write_text(text)
+    shutil.copy(ROOT / "configs" / "waveform.toml", tmp_path)
     (tmp_path / "kit").mkdir(exist_ok=True)
     shutil.copy(kit_json, tmp_path / "kit")
     return config.load(name, cells=[], directory=tmp_path, kit_cache=tmp_path / "kit")
@@ -97,3 +98,13 @@ def test_startup_folder_is_unreadable(tmp_path, kit_json):
 def test_missing_configuration(tmp_path):
     with pytest.raises(config.ConfigError, match="no run configuration"):
         config.load("nokit", cells=[], directory=tmp_path, kit_cache=tmp_path / "kit")
+
+
+def test_missing_or_garbled_driver_edge_fails(tmp_path, kit_json):
+    load(tmp_path, kit_json, "copy", TEMPLATE)
+    (tmp_path / "waveform.toml").unlink()
+    with pytest.raises(config.ConfigError, match="waveform.toml"):
+        config.load("copy", cells=[], directory=tmp_path, kit_cache=tmp_path / "kit")
+    (tmp_path / "waveform.toml").write_text("points = [[0, 0], [1, 0.5]]\n")
+    with pytest.raises(config.ConfigError, match="ends at share 1"):
+        config.load("copy", cells=[], directory=tmp_path, kit_cache=tmp_path / "kit")

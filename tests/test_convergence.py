@@ -146,7 +146,7 @@ def test_doubling_the_latch_hold_moves_no_time(config_name, tmp_path, own_store)
         for slew, load in corners:
             ident, slew_s, load_f, settle, step = characteriser.request(slew * 1e-9,
                                                                         load * 1e-12)
-            ramp = slew_s * arc.ramp_per_slew
+            ramp = arc.ramp(slew_s)
             held = factor * (ramp + settle) - ramp
             points += arc.points(ident, slew_s, load_f, held, step)
             idents.append(ident)

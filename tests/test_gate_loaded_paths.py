@@ -26,7 +26,7 @@ SLEEP_BUFFER = kit.CELL_PREFIX + "lpflow_isobufsrc_4"
 # Driver input ramp and transient timing in seconds
 DRIVER_SLEW = 0.1e-9
 FIRST_EDGE = 1e-9
-SETTLE = 6e-9
+SETTLE = 12e-9
 MAX_STEP = 2e-12
 RELTOL = 1e-4
 SPICE_TIMEOUT = 900
@@ -45,6 +45,14 @@ PATHS = {
     "chain-two-loads": GatePath((Stage(ISOLATION, "A", "X", {"SLEEP": 0}),) * 6,
                                 {f"n{index}": (Load(INVERTER, "A", {}, 0.0),) * 2
                                  for index in range(1, 6)}, 10.0),
+    **{f"chain-{name}-loads": GatePath((Stage(ISOLATION, "A", "X", {"SLEEP": 0}),) * 6,
+                                       {f"n{index}": (Load(INVERTER, "A", {}, 0.0),) * count
+                                        for index in range(1, 6)}, 10.0)
+       for name, count in (("three", 3), ("four", 4), ("five", 5), ("six", 6))},
+    **{f"buffer-chain-{name}-loads": GatePath((Stage(BUFFER, "A", "X", {}),) * 6,
+                                              {f"n{index}": (Load(INVERTER, "A", {}, 0.0),) * count
+                                               for index in range(1, 6)}, 10.0)
+       for name, count in (("two", 2), ("three", 3), ("four", 4))},
     "one-cell": GatePath((Stage(INVERTER, "A", "Y", {}),),
                          {"out": (Load(INVERTER, "A", {}, 2.0),)}, 0.0),
     "isolation-into-inverter": GatePath((Stage(ISOLATION, "A", "X", {"SLEEP": 0}),),

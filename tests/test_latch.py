@@ -280,14 +280,21 @@ def test_enable_deck_keeps_data_clear_of_the_enable(load):
     config = load("signoff-typical")
     cell = config.cells[CELL]
     arc = arcs.EnableArc(config, cell, "Q", "SLEEP_B", "rising_edge")
-    ramp, settle = 1.5e-9 * arc.ramp_per_slew, 0.8e-9
+    ramp, settle = arc.ramp(1.5e-9), 0.8e-9
+    corners = len(arc.edge.points)
     points = arc.points("probe", 1.5e-9, 1e-14, settle, 1e-12)
     assert [point.id for point in points] == ["probe_first", "probe_second"]
     for point, levels in zip(points, ((0.0, arc.swing_data), (arc.swing_data, 0.0))):
         enable = [float(word) for word in point.alters[0][1].strip("[ ]").split()]
         data = [float(word) for word in point.alters[1][1].strip("[ ]").split()]
-        enable_edges = [(start, end) for start, end in zip(enable[2::4], enable[4::4])]
-        data_edges = [(start, end) for start, end in zip(data[2::4], data[4::4])]
+
+        # Split each wave after its starting pair into edges of the driver edge's corners
+        def edges(wave):
+            times = wave[2::2]
+            return [(times[first], times[first + corners - 1])
+                    for first in range(0, len(times), corners)]
+        enable_edges, data_edges = edges(enable), edges(data)
+        assert len(enable) == 2 + 4 * corners and len(data) == 2 + 2 * corners
         print(f"{point.id}: enable edges {enable_edges}, data edges {data_edges},"
               f" stop {point.stop}")
 

@@ -286,7 +286,7 @@ def test_slowest_missing_edge():
 
 def characteriser(ramp_per_slew=1.25):
     made = object.__new__(arcs.Characteriser)
-    made.arc = SimpleNamespace(ramp_per_slew=ramp_per_slew)
+    made.arc = SimpleNamespace(ramp=lambda slew: slew * ramp_per_slew)
     return made
 
 

@@ -197,3 +197,67 @@ def test_run_names_failed_point(load_config, tmp_path):
     assert "point bad_threshold_first" in message
     assert "good_point" not in message
     assert list((tmp_path / "cache").rglob("*.json")) == []
+
+
+# Time-step retries, against a stand-in for ngspice
+
+FAKE = """\
+import re, sys
+from pathlib import Path
+
+# Answer every point, failing a transient whose largest step is above the limit
+text = Path("deck.sp").read_text()
+limit = float(sys.argv[1])
+kind = sys.argv[2]
+Path("calls.txt").open("a").write(text)
+for block in re.findall(r"echo @point (\\S+)\\n(.*?)echo @end", text, re.S):
+    name, body = block
+    step = float(re.search(r"^tran (\\S+)", body, re.M).group(1))
+    print(f"@point {name}")
+    if step > limit:
+        print("doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-22"
+              if kind == "step" else "Error: singular matrix")
+    print("@value delay_first 3.25541E-11")
+    print("@value slew_first 2.16696E-11")
+    print(f"@end {name}")
+"""
+
+
+def fake_run(tmp_path, monkeypatch, limit, kind="step"):
+    script = tmp_path / "fake_ngspice.py"
+    script.write_text(FAKE)
+    monkeypatch.setenv("RUN", f"python3 {script} {limit} {kind} --")
+    monkeypatch.setattr(session, "startup", lambda deck: "")
+    models = tmp_path / "models.lib"
+    models.write_text("* stand-in models\n.lib tt\n.endl tt\n")
+    store = cache.Cache(tmp_path / "cache")
+    points = [session.Point(id="p1", step="1e-12", stop="1e-9", measures=MEASURES),
+              session.Point(id="p2", step="8e-12", stop="1e-9", measures=MEASURES)]
+    frame = {"cell": CLKINV, "config": "signoff-typical", "models": str(models),
+             "section": "tt", "temp": "25", "options": "reltol=1e-3", "subckts": [],
+             "supplies": [], "swing": "1.8", "ports": "", "other_loads": [],
+             "side_label": "none", "pin": "Y", "related_pin": "A"}
+    return session.run("arc.sp", frame, points, tmp_path / "run", store=store, workers=1), store
+
+
+def test_run_halves_the_step_after_a_time_step_too_small(tmp_path, monkeypatch):
+    print("a point at 8 ps against a limit of 2 ps runs at 4 ps, then at 2 ps")
+    found, store = fake_run(tmp_path, monkeypatch, 2.5e-12)
+    assert set(found) == {"p1", "p2"}
+    assert (tmp_path / "run" / "retry2" / "worker0" / "deck.sp").is_file()
+    assert "tran 2e-12 1e-9" in (tmp_path / "run" / "retry2" / "worker0" / "deck.sp").read_text()
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 2
+
+
+def test_run_stops_after_the_last_halving(tmp_path, monkeypatch):
+    print("a point that needs three halvings fails after two")
+    with pytest.raises(session.RunError, match="point p2.*Timestep too small"):
+        fake_run(tmp_path, monkeypatch, 1.5e-12)
+    assert not (tmp_path / "run" / "retry3").exists()
+
+
+def test_run_does_not_repeat_other_failures(tmp_path, monkeypatch):
+    print("a singular matrix fails at once")
+    with pytest.raises(session.RunError, match="point p2.*singular matrix"):
+        fake_run(tmp_path, monkeypatch, 2.5e-12, kind="matrix")
+    assert not (tmp_path / "run" / "retry1").exists()

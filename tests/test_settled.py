@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 import standalone
-from egcapwatch import config as config_module, kit
+from egcapwatch import config as config_module, kit, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
@@ -39,7 +39,8 @@ def deck(config, slew_ns, load_pf):
     models = Path(config.models).resolve().relative_to(root).as_posix()
     ports, body = kit.read_subckt(CELL)
     supply = config.volts("VPWR")
-    ramp = slew_ns * 1e-9 * config.header["ramp_per_slew"]
+    edge = waveform.Edge(config.waveform, config.header)
+    corners = [0, supply] + edge.corners(START, slew_ns * 1e-9, supply, 0)
     nodes = {"A": "vpwr", "SLEEP": "sleep", "X": "x"}
     threshold = supply * config.header["input_threshold_pct_fall"] / 100
     target = supply * config.header["output_threshold_pct_rise"] / 100
@@ -53,7 +54,7 @@ def deck(config, slew_ns, load_pf):
         f".option {config.option_line()}",
         f".subckt {CELL} {' '.join(ports)}", *body, f".ends {CELL}",
         f"vvpwr vpwr 0 {supply:g}", f"vvpb vpb 0 {supply:g}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-        f"vsleep sleep 0 pwl(0 {supply:g} {START:g} {supply:g} {START + ramp:.9g} 0)",
+        f"vsleep sleep 0 pwl({' '.join(f'{value:.9g}' for value in corners)})",
         f"x1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {CELL}",
         f"cload x 0 {load_pf * 1e-12:g}",
         ".tran 1e-12 3e-9",

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from egcapwatch import cells, config as config_module, kit, session
+from egcapwatch import cells, config as config_module, kit, session, waveform
 from left_out import (LATCH, UNLISTED, library_without, liberty_key, pending_with,
                       pending_without)
 
@@ -276,7 +276,8 @@ def path_sense(config, chain):
 def deck_text(config, chain, spef, slew_ns, load_pf, sources=("sta/chain.v", "sta/chain.spef")):
     models = Path(config.models).resolve().relative_to(kit.pdk_root().resolve())
     netlist = kit.netlist_path().resolve().relative_to(kit.pdk_root().resolve())
-    ramp = slew_ns * 1e-9 * config.header["ramp_per_slew"]
+    edge = waveform.Edge(config.waveform, config.header)
+    ramp = edge.duration(slew_ns * 1e-9)
     second = FIRST_EDGE + ramp + SETTLE
     end = second + ramp + SETTLE
     stop = end + SETTLE / 10
@@ -322,9 +323,10 @@ def deck_text(config, chain, spef, slew_ns, load_pf, sources=("sta/chain.v", "st
         raise ReportError("in and out must each meet exactly one cell pin")
     swing_in = cells.pin_swing(config.cells[chain[0][0]], driven[0], config)
     swing_out = cells.pin_swing(config.cells[chain[-1][0]], produced[0], config)
-    times = [0, FIRST_EDGE, FIRST_EDGE + ramp, second, second + ramp]
-    levels = [0, 0, swing_in, swing_in, 0]
-    pwl = " ".join(f"{moment:.9g} {level:g}" for moment, level in zip(times, levels))
+    # Drive in with the library's driver edge, rising then falling
+    corners = ([0, 0] + edge.corners(FIRST_EDGE, slew_ns * 1e-9, 0, swing_in)
+               + edge.corners(second, slew_ns * 1e-9, swing_in, 0))
+    pwl = " ".join(f"{value:.9g}" for value in corners)
     lines += ["", "* stimulus and load", f"vin in 0 pwl({pwl})",
               f"cload out 0 {load_pf * 1e-12:.6g}", "",
               f".tran {MAX_STEP / 2:.3g} {stop:.9g} 0 {MAX_STEP:.3g}"]

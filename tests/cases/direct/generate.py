@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -16,9 +17,10 @@ CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 FOLDER = Path(__file__).resolve().parent
 GENERATOR = "tests/cases/direct/generate.py"
 PREFIX = "sky130_fd_sc_hd__lpflow_"
-SLEW = 0.1225e-9
+SLEW = 0.2e-9
 START = 0.1e-9
 LOAD = "1f"
+WAVEFORM = "configs/waveform.toml"
 
 # Switching and held side states of every sampled pin, no held state on single-input cells
 STATES = {
@@ -169,19 +171,54 @@ def models_path(config):
     return f"pdk/{path.relative_to(root).as_posix()}"
 
 
-def stimulus(name, node, swing, ramp, window):
-    times = [0, START, START + ramp, START + window, START + window + ramp,
-             START + 2 * window, START + 2 * window + ramp,
-             START + 3 * window, START + 3 * window + ramp]
-    levels = [0, 0, swing, swing, 0, 0, swing, swing, 0]
-    points = " ".join(f"{seconds(time)} {level:g}" for time, level in zip(times, levels))
+def slew_thresholds(header):
+    """Lower and upper slew thresholds as shares of the swing, the same for both edges."""
+    found = []
+    for end in ("lower", "upper"):
+        values = {header[f"slew_{end}_threshold_pct_{edge}"] for edge in ("rise", "fall")}
+        if len(values) != 1:
+            raise DeckError(f"rising and falling slew_{end} thresholds differ: {sorted(values)}")
+        found.append(values.pop() / 100)
+    return found
+
+
+def crossing(points, share):
+    for (time, low), (next_time, high) in zip(points, points[1:]):
+        if low <= share <= high:
+            return time + (share - low) / (high - low) * (next_time - time)
+    raise DeckError(f"{WAVEFORM}: the edge never reaches share {share:g}")
+
+
+def driver_edge(header):
+    """The committed edge as (time in slews, share), one slew between the slew thresholds."""
+    points = [(float(time), float(share))
+              for time, share in tomllib.loads((ROOT / WAVEFORM).read_text())["points"]]
+    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
+        raise DeckError(f"{WAVEFORM}: the edge must run from (0, 0) to share 1")
+    if any(not (later[0] > earlier[0] and later[1] > earlier[1])
+           for earlier, later in zip(points, points[1:])):
+        raise DeckError(f"{WAVEFORM}: times and shares must both grow")
+    lower, upper = slew_thresholds(header)
+    span = crossing(points, upper) - crossing(points, lower)
+    return [(time / span, share) for time, share in points]
+
+
+def stimulus(name, node, swing, shape, window):
+    """Rise, fall, rise and fall of the driver edge, one window apart."""
+    corners = [(0, 0)]
+    for number in range(4):
+        old, new = (0, swing) if number % 2 == 0 else (swing, 0)
+        begin = START + number * window
+        corners += [(begin + time * SLEW, old + share * (new - old)) for time, share in shape]
+    points = " ".join(f"{seconds(time)} {level:g}" for time, level in corners)
     return f"{name} {node} 0 pwl({points})"
 
 
-def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
+def pin_block(config, cell, pin, ports, clamped_cells, shape, window, measures):
     """The switching and held copies of one pin, with their measures."""
     name = short_name(cell["name"])
     tag = f"{name}_{pin}".lower()
+    ramp = shape[-1][0] * SLEW
     switching, held = STATES[name][pin]
     related = cell["pins"][pin]["related_power_pin"]
     swing = config.volts(cell["pg_pins"][related]["voltage_name"])
@@ -206,7 +243,7 @@ def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
         else:
             lines.append(f"* {cell['name']} {pin} held, {label(state)}")
         source = f"v{copy}_{tag}"
-        lines.append(stimulus(source, f"in_{copy}_{tag}", swing, ramp, window))
+        lines.append(stimulus(source, f"in_{copy}_{tag}", swing, shape, window))
         nodes, loads, sources = [], [], []
         inner = sorted(node for node in clamps if node not in ports) if copy == "held" else []
         for port in list(ports) + inner:
@@ -231,7 +268,7 @@ def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
         lines.append(f"x{copy}_{tag} {' '.join(nodes)} {subckt}")
         lines += loads + sources
 
-        # Integrate each measured edge over the window and over its ramp alone
+        # Integrate each measured edge over the window and over the edge alone
         for edge, offset in (("rise", 2), ("fall", 3)):
             begin = START + offset * window
             for charge, end in (("q", begin + window), ("qt", begin + ramp)):
@@ -259,7 +296,9 @@ def pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures):
 
 
 def deck_text(config):
-    ramp = SLEW * config.header["ramp_per_slew"]
+    shape = driver_edge(config.header)
+    lower, upper = slew_thresholds(config.header)
+    ramp = shape[-1][0] * SLEW
     window = config.window
     step = min(ramp / 100, window / 2000)
     stop = START + 4 * window
@@ -271,8 +310,9 @@ def deck_text(config):
              f'.lib "{models_path(config)}" {config.section}',
              f".temp {config.temp:g}",
              f".option {config.option_line()}",
-             f"* ramp {seconds(ramp)} s, window {seconds(window)} s, first edge at"
-             f" {seconds(START)} s"]
+             f"* driver edge of {WAVEFORM}, {seconds(SLEW)} s from {lower * 100:g}% to"
+             f" {upper * 100:g}% and {seconds(ramp)} s from rail to rail, window"
+             f" {seconds(window)} s, first edge at {seconds(START)} s"]
 
     # Copy each subcircuit, and a clamped copy where inner nodes must become ports
     clamped_cells = {}
@@ -311,7 +351,7 @@ def deck_text(config):
             if held is None:
                 check_clamps(cell, pin, body)
             lines.append("")
-            lines += pin_block(config, cell, pin, ports, clamped_cells, ramp, window, measures)
+            lines += pin_block(config, cell, pin, ports, clamped_cells, shape, window, measures)
 
     # Measure in the control block, where a crossing can end a later integral
     lines += ["", ".control", "set num_threads=1", f"tran {seconds(step)} {seconds(stop)}",

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -20,9 +21,10 @@ GENERATOR = "tests/cases/heldout/generate.py"
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 START = 0.1e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+WAVEFORM = "configs/waveform.toml"
 
 # Step and settle rules of the bench: a 25th of the fastest output transition within
-# 0.25 ps to 25 ps, and the ramp, the delay, six transitions and 50 ps after each edge
+# 0.25 ps to 25 ps, and the input edge, the delay, six transitions and 50 ps after each edge
 STEP_PER_EDGE = 25
 STEP_LIMITS = (0.25e-12, 25e-12)
 SETTLE_TRANSITIONS = 6
@@ -179,6 +181,43 @@ def models_path(config):
     return f"pdk/{path.relative_to(root).as_posix()}"
 
 
+def slew_thresholds(header):
+    """Lower and upper slew thresholds as shares of the swing, the same for both edges."""
+    found = []
+    for end in ("lower", "upper"):
+        values = {header[f"slew_{end}_threshold_pct_{edge}"] for edge in ("rise", "fall")}
+        if len(values) != 1:
+            raise DeckError(f"rising and falling slew_{end} thresholds differ: {sorted(values)}")
+        found.append(values.pop() / 100)
+    return found
+
+
+def crossing(points, share):
+    for (time, low), (next_time, high) in zip(points, points[1:]):
+        if low <= share <= high:
+            return time + (share - low) / (high - low) * (next_time - time)
+    raise DeckError(f"{WAVEFORM}: the edge never reaches share {share:g}")
+
+
+def driver_edge(header):
+    """The committed edge as (time in slews, share), one slew between the slew thresholds."""
+    points = [(float(time), float(share))
+              for time, share in tomllib.loads((ROOT / WAVEFORM).read_text())["points"]]
+    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
+        raise DeckError(f"{WAVEFORM}: the edge must run from (0, 0) to share 1")
+    if any(not (later[0] > earlier[0] and later[1] > earlier[1])
+           for earlier, later in zip(points, points[1:])):
+        raise DeckError(f"{WAVEFORM}: times and shares must both grow")
+    lower, upper = slew_thresholds(header)
+    span = crossing(points, upper) - crossing(points, lower)
+    return [(time / span, share) for time, share in points]
+
+
+def edge_corners(shape, start, slew, old, new):
+    """(time, volts) corners of one driver edge of a slew in s from old to new volts."""
+    return tuple((start + time * slew, old + share * (new - old)) for time, share in shape)
+
+
 def pwl(name, node, corners):
     text = " ".join(f"{seconds(time)} {level:.6g}" for time, level in corners)
     return f"{name} {node} 0 pwl({text})"
@@ -213,13 +252,14 @@ def level_measure(measure, name, time, rail):
     return f".measure tran {measure} find v(out_{name}) at={seconds(time)}", rail
 
 
-def point_block(config, point, ports, measures):
+def point_block(config, point, ports, shape, measures):
     """Two cell instances, one an output edge, each with its own sources and load, and
     their measures."""
     cell = config.cells[point["cell"]]
     header = config.header
     tag = point["tag"]
-    ramp = point["slew"] * 1e-9 * header["ramp_per_slew"]
+    slew = point["slew"] * 1e-9
+    ramp = shape[-1][0] * slew
     settle = (ramp + point["delay"] + SETTLE_TRANSITIONS * point["slowest"] + SETTLE_MARGIN)
     vin = swing(config, cell, point["related"])
     vout = swing(config, cell, point["pin"])
@@ -246,10 +286,11 @@ def point_block(config, point, ports, measures):
         close, data_start, opening, stop = (START + number * gap for number in range(4))
         lines.append(f"* {point['cell']} {point['related']} to {point['pin']}, {point['name']}:"
                      f" close, {data} moves, open")
-        opens = ((0, vin), (close, vin), (close + ramp, 0), (opening, 0), (opening + ramp, vin))
+        opens = ((0, vin), *edge_corners(shape, close, slew, vin, 0),
+                 *edge_corners(shape, opening, slew, 0, vin))
         for edge_out, (old, new) in (("rise", (0, vdata)), ("fall", (vdata, 0))):
             waves = {"in": opens,
-                     "data": ((0, old), (data_start, old), (data_start + ramp, new))}
+                     "data": ((0, old), *edge_corners(shape, data_start, slew, old, new))}
             note = f"{data} {edge_out}s while closed, {point['related']} rises"
             instances.append((edge_out, "rise", opening, waves, note))
         roles[data] = "data"
@@ -264,7 +305,7 @@ def point_block(config, point, ports, measures):
                      f" {side or 'no other input'}")
         for edge_in, edge_out, (old, new) in (("rise", edges[0], (0, vin)),
                                               ("fall", edges[1], (vin, 0))):
-            waves = {"in": ((0, old), (START, old), (START + ramp, new))}
+            waves = {"in": ((0, old), *edge_corners(shape, START, slew, old, new))}
             instances.append((edge_out, edge_in, START, waves,
                               f"{point['related']} {edge_in}s"))
         ties = {pin: tie(cell, pin, level) for pin, level in point["side"].items()}
@@ -308,6 +349,8 @@ def deck_text(config, library, kind):
     if not found:
         raise DeckError(f"no held-out point of kind {kind!r}")
     step = min(step_for(point["fastest"]) for point in found)
+    shape = driver_edge(header)
+    lower, upper = slew_thresholds(header)
     lines = [f"* egcapwatch held-out delay and transition points at {config.name}, {kind}",
              f"* Generated by {GENERATOR} from configs/{config.name}.toml, the written"
              f" liberty/{config.name}/egcapwatch__{config.name}.lib, the shipped"
@@ -319,8 +362,9 @@ def deck_text(config, library, kind):
              f".option {config.option_line()}",
              "* Each point drives two instances, one an output edge, so that the operating"
              " point settles each in the state before its edge.",
-             f"* ramp per slew {header['ramp_per_slew']:.10g}, first edge at {seconds(START)} s,"
-             f" step {seconds(step)} s from the fastest transition"
+             f"* driver edge of {WAVEFORM}, {shape[-1][0]:.10g} slews from rail to rail with"
+             f" the slew taken from {lower * 100:g}% to {upper * 100:g}%, first edge at"
+             f" {seconds(START)} s, step {seconds(step)} s from the fastest transition"
              f" {seconds(min(point['fastest'] for point in found))} s"]
 
     # Copy each subcircuit from the kit netlist
@@ -345,7 +389,7 @@ def deck_text(config, library, kind):
     # Two instances a point, every one in the same transient
     measures, stops, saved = [], [], []
     for point in found:
-        block, stop, names = point_block(config, point, ports[point["cell"]], measures)
+        block, stop, names = point_block(config, point, ports[point["cell"]], shape, measures)
         lines += [""] + block
         stops.append(stop)
         nodes = ("in", "out") if point["side"] is not None else ("in", "data", "out")

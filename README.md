@@ -41,6 +41,7 @@ example `RUN="srun --ntasks=1"` under Slurm.
 | `make libs` | every cell at every configuration of `configs/sample.toml` (signoff-typical, slow-hot, fast-cold) characterised, tables on the committed breakpoints |
 | `make records` | every fresh record whose key is current copied to `results/`, where it is committed |
 | `python3 -m egcapwatch record CONFIG CELL` | one pair characterised and its record committed |
+| `python3 scripts/driver_waveform.py` | the driver edge of every arc and capacitance deck, the median of chains of library cells into plain capacitors, written to `configs/waveform.toml` and `signoff/waveform.toml`, both committed; run `make refine` after it |
 | `make refine` | the breakpoints of every arc refined from the kit's and written to `configs/grids.toml`, and the latch's constraint breakpoints refined from the kit's with the brackets of their full searches written to `configs/brackets.toml`, both committed |
 | `make invariants` | `reports/invariants.md`, the capacitance invariants of every pin, and the rows of the broken ones for `signoff/pending` |
 | `make delta` | `reports/delta/A__B.md` and `.csv` for every configuration pair, with moved and invariant flags; `python3 -m egcapwatch delta --baseline CONFIG` compares a fresh run with `results/CONFIG.csv` |
