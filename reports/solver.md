@@ -1,6 +1,6 @@
 # Switch-resistor solver against ngspice
 
-Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of 4a1a2f4. Do not edit it by hand.
+Written by `python3 -m egcapwatch solver signoff-typical slow-hot fast-cold` from the build of eb00cce. Do not edit it by hand.
 
 Each stage is the solver's step response (Uyemura, sections 2.1 and 2.2) on R from the resolved card values, with each device's VT the vth that ngspice evaluates for its size at VBS = 0, |VGS| = VDD and |VDS| = VDD/2, and a load of the gates that the stage drives, its own equation-11 Cout and, on the cell's output, the kit's middle load. ngspice runs the same edge from the operating point with the kit's fastest slew and measures the stage in place, from its trigger's 50% crossing to its own, and times the trigger's own edge from its 10% to its 90% crossing, or 90% to 10% where it falls. These errors are reported and never gated.
 
@@ -163,20 +163,20 @@ The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubl
 |---|---|---|---|---|---|---|
 | signoff-typical | lpflow_inputiso1p_1 | A | 1.371 | 0.930 | 1.090 | -14.7% |
 | signoff-typical | lpflow_inputiso1p_1 | SLEEP | 1.371 | 0.930 | 1.077 | -13.6% |
-| signoff-typical | lpflow_clkinvkapwr_8 | A | 23.443 | 14.643 | 17.982 | -18.6% |
+| signoff-typical | lpflow_clkinvkapwr_8 | A | 23.443 | 14.643 | 17.980 | -18.6% |
 | signoff-typical | lpflow_isobufsrc_4 | A | 2.627 | 1.723 | 2.056 | -16.2% |
 | signoff-typical | lpflow_isobufsrc_4 | SLEEP | 10.506 | 6.892 | 8.101 | -14.9% |
 | signoff-typical | lpflow_clkbufkapwr_2 | A | 2.208 | 1.409 | 1.709 | -17.6% |
 | signoff-typical | lpflow_inputisolatch_1 | D | 1.688 | 1.123 | 1.274 | -11.9% |
 | signoff-typical | lpflow_inputisolatch_1 | SLEEP_B | 1.558 | 1.049 | 1.235 | -15.1% |
-| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.938 | 4.928 | 5.623 | -12.4% |
+| signoff-typical | lpflow_lsbuf_lh_isowell_tap_1 | A | 6.938 | 4.928 | 5.623 | -12.3% |
 | signoff-typical | lpflow_clkinvkapwr_1 | A | 3.190 | 2.000 | 2.452 | -18.4% |
 | signoff-typical | lpflow_clkinvkapwr_2 | A | 5.861 | 3.661 | 4.495 | -18.6% |
 | signoff-typical | lpflow_clkinvkapwr_4 | A | 11.721 | 7.321 | 8.991 | -18.6% |
-| signoff-typical | lpflow_clkinvkapwr_16 | A | 46.886 | 29.285 | 35.962 | -18.6% |
-| slow-hot | lpflow_inputiso1p_1 | A | 1.357 | 0.868 | 1.044 | -16.9% |
+| signoff-typical | lpflow_clkinvkapwr_16 | A | 46.886 | 29.285 | 35.961 | -18.6% |
+| slow-hot | lpflow_inputiso1p_1 | A | 1.357 | 0.868 | 1.044 | -16.8% |
 | slow-hot | lpflow_inputiso1p_1 | SLEEP | 1.357 | 0.868 | 1.031 | -15.8% |
-| slow-hot | lpflow_clkinvkapwr_8 | A | 23.280 | 14.052 | 17.585 | -20.1% |
+| slow-hot | lpflow_clkinvkapwr_8 | A | 23.280 | 14.052 | 17.584 | -20.1% |
 | slow-hot | lpflow_isobufsrc_4 | A | 2.603 | 1.663 | 2.005 | -17.1% |
 | slow-hot | lpflow_isobufsrc_4 | SLEEP | 10.414 | 6.651 | 7.903 | -15.8% |
 | slow-hot | lpflow_clkbufkapwr_2 | A | 2.191 | 1.348 | 1.667 | -19.1% |
@@ -186,12 +186,12 @@ The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubl
 | slow-hot | lpflow_clkinvkapwr_1 | A | 3.169 | 1.918 | 2.394 | -19.9% |
 | slow-hot | lpflow_clkinvkapwr_2 | A | 5.820 | 3.513 | 4.396 | -20.1% |
 | slow-hot | lpflow_clkinvkapwr_4 | A | 11.640 | 7.026 | 8.792 | -20.1% |
-| slow-hot | lpflow_clkinvkapwr_16 | A | 46.560 | 28.104 | 35.170 | -20.1% |
+| slow-hot | lpflow_clkinvkapwr_16 | A | 46.560 | 28.104 | 35.167 | -20.1% |
 | fast-cold | lpflow_inputiso1p_1 | A | 1.385 | 0.974 | 1.128 | -13.7% |
 | fast-cold | lpflow_inputiso1p_1 | SLEEP | 1.385 | 0.974 | 1.115 | -12.6% |
-| fast-cold | lpflow_clkinvkapwr_8 | A | 23.613 | 15.132 | 18.262 | -17.1% |
+| fast-cold | lpflow_clkinvkapwr_8 | A | 23.613 | 15.132 | 18.260 | -17.1% |
 | fast-cold | lpflow_isobufsrc_4 | A | 2.651 | 1.779 | 2.096 | -15.1% |
-| fast-cold | lpflow_isobufsrc_4 | SLEEP | 10.603 | 7.116 | 8.260 | -13.9% |
+| fast-cold | lpflow_isobufsrc_4 | SLEEP | 10.603 | 7.116 | 8.259 | -13.8% |
 | fast-cold | lpflow_clkbufkapwr_2 | A | 2.226 | 1.457 | 1.739 | -16.2% |
 | fast-cold | lpflow_inputisolatch_1 | D | 1.704 | 1.164 | 1.315 | -11.5% |
 | fast-cold | lpflow_inputisolatch_1 | SLEEP_B | 1.573 | 1.090 | 1.272 | -14.3% |
@@ -199,4 +199,4 @@ The solver's Cin of each input pin, equation 4 with the gate-drain overlap doubl
 | fast-cold | lpflow_clkinvkapwr_1 | A | 3.213 | 2.066 | 2.493 | -17.1% |
 | fast-cold | lpflow_clkinvkapwr_2 | A | 5.903 | 3.783 | 4.565 | -17.1% |
 | fast-cold | lpflow_clkinvkapwr_4 | A | 11.807 | 7.566 | 9.130 | -17.1% |
-| fast-cold | lpflow_clkinvkapwr_16 | A | 47.227 | 30.265 | 36.524 | -17.1% |
+| fast-cold | lpflow_clkinvkapwr_16 | A | 47.227 | 30.265 | 36.519 | -17.1% |
