@@ -153,7 +153,7 @@ Review of the capacitance definition
      - A capacitance slew taken from each configuration's middle breakpoint mixes
        a stimulus change into every corner delta.
      - medium
-     - One absolute slew of 0.1225 ns at every configuration
+     - One absolute slew of 0.2 ns at every configuration
        (``egcapwatch/capacitance.py``, ``TRANSITION_SLEW``), shown by the delta
        report of signoff-typical against slow-hot
        (``reports/delta/signoff-typical__slow-hot.md``).
@@ -655,3 +655,9 @@ Gate-loaded timed paths
      - high
      - Each edge is bounded at the output's delay threshold, and
        ``tests/test_gate_loaded_paths.py`` holds six paths within 10% everywhere.
+   * - 55
+     - Ramp-measured tables and 0.1225 ns pin figures let heavily gate-loaded
+       chains miss by 11.04% at slow-hot.
+     - high
+     - Driver-edge tables, pin figures at 0.2 ns, and 13 rows of
+       ``tests/test_gate_loaded_paths.py``.

@@ -12,8 +12,8 @@ Run configurations
 A run configuration is a TOML file in ``configs/``. It names the shipped Liberty
 file of its corner, the model library and its section, the ngspice options and the
 capacitance window. Process comes from the Liberty file name. Voltage, temperature,
-every ``voltage_map`` entry, units, thresholds, the driver ramp and the index
-breakpoints come from the Liberty header, and the configuration repeats none of
+every ``voltage_map`` entry, units, thresholds and the index breakpoints come
+from the Liberty header, and the configuration repeats none of
 them.
 
 .. list-table::
@@ -115,7 +115,7 @@ Each deck is a template under ``egcapwatch/decks/`` that receives the cell's
 subcircuit, its connections, the supplies, the stimulus and the point list. A
 worker runs one ngspice session that loops over its points in a ``.control``
 block, and prints ``@value NAME NUMBER`` for every measure. An arc point sets
-its input ramp and its loads with ``alter``, which needs no ``reset``. One
+its input edge and its loads with ``alter``, which needs no ``reset``. One
 20-point session of clkinvkapwr_8 at signoff-typical (the kit's first five slews
 by its first four loads), run once each way on one core, took 10.9 s with
 ``alter`` against 13.4 s with ``alterparam`` and ``reset``, and every delay and
@@ -206,7 +206,7 @@ Capacitance
 Every input pin is driven by the driver edge at 0.2 ns slew (0.589 ns from rail to
 rail) while the other inputs sit at a side state. The pin first runs one full
 cycle. The charge that the source delivers over each measured rising and falling
-edge is then integrated from the start of the ramp twice: up to the moment the
+edge is then integrated from the start of the edge twice: up to the moment the
 cell's output crosses its delay threshold (``output_threshold_pct_rise`` or
 ``_fall`` of its own swing), and over the configuration's whole window. The output
 carries 1 fF.
@@ -300,7 +300,7 @@ results. A clamped pin is never zero by definition.
 
 The latch's D does not return to exactly its starting state between edges, so it
 is exempt from the agreement of the rising and falling whole-edge charges. The
-charge over the input ramp alone is reported beside each pin as the transition
+charge over the input edge alone is reported beside each pin as the transition
 capacitance and is not written to the Liberty.
 
 Delay and transition tables
@@ -308,7 +308,8 @@ Delay and transition tables
 
 ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` are
 measured for every arc that the kit lists, with the kit's thresholds (50% delay,
-20% and 80% slew). Each edge of a point is its own transient, which starts from
+20% and 80% slew), behind the driver edge at the point's slew. Each edge of a point
+is its own transient, which starts from
 the operating point of the input's level before the edge: the rising input from
 the operating point with the input low, the falling input from the one with it
 high. A node between series devices keeps what an earlier edge left on it, so an
@@ -316,13 +317,13 @@ edge that followed another in the same transient would start from a state that
 the cell never holds in a design at rest. isobufsrc_4's pull-up is SLEEP's PMOS in
 series with the PMOS gated by the inverted A, and the node between them,
 ``a_27_297#``, sits at 0.48 V at the operating point with SLEEP high.
-``tests/test_settled.py`` runs SLEEP falling to X rising at 122.5 ps slew and
-1.413 fF from that operating point in a deck of its own and holds the written
-``cell_rise`` and ``rise_transition`` within 1% of it at signoff-typical and
+``tests/test_settled.py`` runs SLEEP falling to X rising behind the driver edge at
+122.5 ps and 1.413 fF from that operating point in a deck of its own and holds the
+written ``cell_rise`` and ``rise_transition`` within 1% of it at signoff-typical and
 slow-hot. Three calibration points (smallest slew and load, smallest slew and
 largest load, largest slew and smallest load) give a rough output transition, from
 which each point's step (one 25th of it, from 0.25 ps to 25 ps) and settling time
-(six of it plus the ramp) are set. The output must lie within 2% of its starting
+(six of it plus the input edge) are set. The output must lie within 2% of its starting
 rail at the edge and of its final rail at the end of each transient, or the run
 stops.
 
@@ -398,8 +399,8 @@ of the library. ``build/lib/CONFIG/left-out.txt`` gives the cell's worst probe
 must list the cell as ``egcapwatch:liberty:CELL/CONFIG/present`` with that arc,
 table and error.
 
-Each point's settling time is the input ramp, a rough delay of the later edge and
-six rough output transitions, all three from the calibration points. The delay
+Each point's settling time is the input edge, a rough delay of the later edge and
+six rough output transitions, the last two from the calibration points. The delay
 term is there because the level shifter's cross-coupled pair switches long after
 its input (185 ps delay against a 21 ps output transition at slow-hot).
 
@@ -1066,8 +1067,8 @@ The held-out decks (``tests/cases/heldout/CONFIG.inside.sp`` and
 ``CONFIG.last.sp``, written by ``tests/cases/heldout/generate.py`` without the deck
 templates) hold two points of every delay arc that no table holds: one at a third
 of a middle slew interval and two thirds of a middle load interval, and one in the
-last interval of both axes. Every point is its own instance with its own ramp and
-load, and each deck is one transient in one process. ``tests/test_heldout.py``
+last interval of both axes. Every point is its own instance with its own driver
+edge and load, and each deck is one transient in one process. ``tests/test_heldout.py``
 holds every delay and slew within 5% or 2 ps of the written table's bilinear
 value there.
 
@@ -1107,11 +1108,14 @@ its stage dropped when its row ``egcapwatch:liberty:CELL/CONFIG/present`` stands
 The chain's nets carry 2 fF to 6 fF of wire and one gate pin each, which dilutes
 the load that a pin presents on one edge. ``tests/test_gate_loaded_paths.py``
 times paths whose nets are loaded by gate pins alone, with ngspice and with
-OpenSTA, at every configuration and for both input edges. A kit
+OpenSTA, at every configuration and for both input edges. Each ngspice run gives
+the output 12 ns to settle after each launch, which the six-load chain's 8.3 ns
+rising delay at slow-hot needs. A kit
 ``sky130_fd_sc_hd__buf_2`` drives the first input from a ramp of 0.1 ns slew,
 ngspice runs gear with reltol 1e-4 and a 2 ps largest step, and OpenSTA gets the
 20% to 80% slew that ngspice measured at the first input. Each path is a row of
-the file's path table, and every load cell's output carries 2 fF.
+the file's path table. A load cell's output carries 2 fF on the one-stage paths
+and nothing on the chains, and each chain ends in 10 fF.
 
 .. list-table::
    :header-rows: 1
@@ -1125,6 +1129,12 @@ the file's path table, and every load cell's output carries 2 fF.
    * - ``chain-two-loads``
      - the same
      - two clkinvkapwr_8 A
+   * - ``chain-three-loads`` to ``chain-six-loads``
+     - the same
+     - three to six clkinvkapwr_8 A
+   * - ``buffer-chain-two-loads`` to ``buffer-chain-four-loads``
+     - six clkbufkapwr_2, A to X, 10 fF at the end
+     - two to four clkinvkapwr_8 A
    * - ``one-cell``
      - clkinvkapwr_8, A to Y
      - one clkinvkapwr_8 A
@@ -1138,14 +1148,15 @@ the file's path table, and every load cell's output carries 2 fF.
      - clkinvkapwr_8, A to Y
      - four isobufsrc_4 SLEEP, A high
 
-The errors of OpenSTA against ngspice with the libraries of ``c5f0e32`` are below,
-with those of the libraries of ``59f9152``, which wrote the whole-edge charge for
-both edges, in brackets (one run of the test file against each). OpenSTA with the
-whole-edge figure loaded a rising net too little and a falling net too much. The
-chains' falling edges have moved the other way, to -9.23% on ``chain-two-loads`` at
-slow-hot, because a falling net driven by the weak inputiso1p_1 still takes the
-rest of the clkinvkapwr_8 Miller charge after the load's output has crossed, which
-slows the net's tail and with it the next stage.
+The errors of OpenSTA against ngspice with the libraries of ``eb00cce`` are below,
+with those of the libraries of ``ab8fd98``, whose tables were measured behind
+straight ramps and whose pin figures behind a 0.1225 ns ramp, in brackets (one run
+of the test file of ``eb00cce`` against each). The largest are -8.78%, the falling
+edge of ``buffer-chain-four-loads`` at slow-hot, and +8.76%, the rising edge of
+``one-cell`` at fast-cold. OpenSTA times the chains short, because a slow net's
+load pins take more Miller charge before the net's delay threshold than their
+figures at 0.2 ns, and the one-stage paths that clkinvkapwr_8 drives long, because
+a fast net's load pin takes less.
 
 .. list-table::
    :header-rows: 1
@@ -1155,53 +1166,109 @@ slows the net's tail and with it the next stage.
      - slow-hot
      - fast-cold
    * - ``chain``, in rising
-     - -4.06% (-9.69%)
-     - -5.60% (-7.35%)
-     - -3.14% (-11.25%)
+     - -2.59% (-4.06%)
+     - -3.87% (-5.60%)
+     - -2.23% (-3.14%)
    * - ``chain``, in falling
-     - -5.82% (-0.79%)
-     - -6.07% (-1.84%)
-     - -5.36% (-0.32%)
+     - -1.86% (-5.82%)
+     - -1.92% (-6.07%)
+     - -1.64% (-5.36%)
    * - ``chain-two-loads``, in rising
-     - -6.33% (-12.43%)
-     - -7.37% (-9.39%)
-     - -3.97% (-13.03%)
+     - -4.93% (-6.33%)
+     - -5.87% (-7.37%)
+     - -2.77% (-3.97%)
    * - ``chain-two-loads``, in falling
-     - -8.10% (-1.35%)
-     - -9.23% (-2.77%)
-     - -7.03% (-0.28%)
+     - -4.16% (-8.10%)
+     - -4.51% (-9.23%)
+     - -3.32% (-7.03%)
+   * - ``chain-three-loads``, in rising
+     - -5.22% (-6.68%)
+     - -7.10% (-8.89%)
+     - -2.57% (-4.14%)
+   * - ``chain-three-loads``, in falling
+     - -5.71% (-9.17%)
+     - -6.26% (-10.27%)
+     - -5.34% (-8.23%)
+   * - ``chain-four-loads``, in rising
+     - -5.77% (-7.37%)
+     - -7.60% (-9.53%)
+     - -2.46% (-4.13%)
+   * - ``chain-four-loads``, in falling
+     - -6.23% (-9.33%)
+     - -7.36% (-10.86%)
+     - -6.32% (-8.57%)
+   * - ``chain-five-loads``, in rising
+     - -5.68% (-7.44%)
+     - -8.00% (-9.92%)
+     - -2.42% (-4.05%)
+   * - ``chain-five-loads``, in falling
+     - -7.35% (-9.78%)
+     - -7.84% (-11.04%)
+     - -6.69% (-8.50%)
+   * - ``chain-six-loads``, in rising
+     - -5.75% (-7.58%)
+     - -8.29% (-10.26%)
+     - -2.34% (-3.98%)
+   * - ``chain-six-loads``, in falling
+     - -8.04% (-9.94%)
+     - -7.98% (-10.96%)
+     - -7.00% (-8.44%)
+   * - ``buffer-chain-two-loads``, in rising
+     - -2.38% (-4.23%)
+     - -3.56% (-6.55%)
+     - -2.42% (-3.53%)
+   * - ``buffer-chain-two-loads``, in falling
+     - -5.49% (-8.85%)
+     - -6.60% (-10.18%)
+     - -4.76% (-7.37%)
+   * - ``buffer-chain-three-loads``, in rising
+     - -3.73% (-5.27%)
+     - -5.10% (-7.68%)
+     - -3.00% (-4.04%)
+   * - ``buffer-chain-three-loads``, in falling
+     - -6.99% (-9.27%)
+     - -7.85% (-10.42%)
+     - -5.36% (-7.27%)
+   * - ``buffer-chain-four-loads``, in rising
+     - -4.85% (-6.47%)
+     - -5.59% (-7.89%)
+     - -3.70% (-4.69%)
+   * - ``buffer-chain-four-loads``, in falling
+     - -7.51% (-9.01%)
+     - -8.78% (-10.53%)
+     - -6.31% (-7.68%)
    * - ``one-cell``, in rising
-     - +4.90% (+11.44%)
-     - +2.04% (+7.23%)
-     - +8.76% (+17.79%)
+     - +4.90% (+4.90%)
+     - +4.14% (+2.04%)
+     - +8.76% (+8.76%)
    * - ``one-cell``, in falling
-     - -0.66% (-3.25%)
-     - -4.38% (-5.15%)
-     - +1.71% (-3.56%)
+     - +6.17% (-0.66%)
+     - +3.72% (-4.38%)
+     - +6.98% (+1.71%)
    * - ``isolation-into-inverter``, in rising
-     - -0.45% (-7.30%)
-     - -1.48% (-3.63%)
-     - -1.90% (-11.83%)
+     - +2.36% (-0.45%)
+     - +2.20% (-1.48%)
+     - -0.28% (-1.90%)
    * - ``isolation-into-inverter``, in falling
-     - +3.01% (+7.82%)
-     - +2.98% (+6.90%)
-     - +2.70% (+7.40%)
+     - +4.23% (+3.01%)
+     - +4.11% (+2.98%)
+     - +4.06% (+2.70%)
    * - ``buffer-into-inverter``, in rising
-     - +0.44% (-4.72%)
-     - -1.09% (-2.59%)
-     - +0.38% (-7.78%)
+     - +3.66% (+0.44%)
+     - +2.63% (-1.09%)
+     - +2.65% (+0.38%)
    * - ``buffer-into-inverter``, in falling
-     - +4.50% (+11.13%)
-     - +4.42% (+11.39%)
-     - +4.10% (+9.90%)
+     - +7.42% (+4.50%)
+     - +7.46% (+4.42%)
+     - +6.50% (+4.10%)
    * - ``inverter-into-sleep-pins``, in rising
-     - +3.34% (+7.36%)
-     - -0.49% (+2.68%)
-     - +7.41% (+12.77%)
+     - +5.52% (+3.34%)
+     - +4.36% (-0.49%)
+     - +8.43% (+7.41%)
    * - ``inverter-into-sleep-pins``, in falling
-     - -3.39% (-3.78%)
-     - -7.09% (-6.07%)
-     - +0.77% (-1.21%)
+     - +5.83% (-3.39%)
+     - +3.31% (-7.09%)
+     - +7.70% (+0.77%)
 
 ``synth/isolation_sample.sv`` is mapped by Yosys with each written library
 (``synth/map.tcl``), and ``tests/test_mapping.py`` fails unless every instance is

@@ -5,12 +5,13 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+from driver_edge import WAVEFORM, driver_edge, slew_thresholds  # noqa: E402
 from egcapwatch import config as config_module, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -20,7 +21,6 @@ PREFIX = "sky130_fd_sc_hd__lpflow_"
 SLEW = 0.2e-9
 START = 0.1e-9
 LOAD = "1f"
-WAVEFORM = "configs/waveform.toml"
 
 # Switching and held side states of every sampled pin, no held state on single-input cells
 STATES = {
@@ -169,38 +169,6 @@ def models_path(config):
     if not path.is_relative_to(root):
         raise DeckError(f"{config.name}: model library {path} is not under {root}")
     return f"pdk/{path.relative_to(root).as_posix()}"
-
-
-def slew_thresholds(header):
-    """Lower and upper slew thresholds as shares of the swing, the same for both edges."""
-    found = []
-    for end in ("lower", "upper"):
-        values = {header[f"slew_{end}_threshold_pct_{edge}"] for edge in ("rise", "fall")}
-        if len(values) != 1:
-            raise DeckError(f"rising and falling slew_{end} thresholds differ: {sorted(values)}")
-        found.append(values.pop() / 100)
-    return found
-
-
-def crossing(points, share):
-    for (time, low), (next_time, high) in zip(points, points[1:]):
-        if low <= share <= high:
-            return time + (share - low) / (high - low) * (next_time - time)
-    raise DeckError(f"{WAVEFORM}: the edge never reaches share {share:g}")
-
-
-def driver_edge(header):
-    """The committed edge as (time in slews, share), one slew between the slew thresholds."""
-    points = [(float(time), float(share))
-              for time, share in tomllib.loads((ROOT / WAVEFORM).read_text())["points"]]
-    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
-        raise DeckError(f"{WAVEFORM}: the edge must run from (0, 0) to share 1")
-    if any(not (later[0] > earlier[0] and later[1] > earlier[1])
-           for earlier, later in zip(points, points[1:])):
-        raise DeckError(f"{WAVEFORM}: times and shares must both grow")
-    lower, upper = slew_thresholds(header)
-    span = crossing(points, upper) - crossing(points, lower)
-    return [(time / span, share) for time, share in points]
 
 
 def stimulus(name, node, swing, shape, window):

@@ -5,14 +5,15 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
+from driver_edge import WAVEFORM, driver_edge, slew_thresholds  # noqa: E402
 from egcapwatch import arcs, config as config_module, constraints, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -21,7 +22,6 @@ GENERATOR = "tests/cases/heldout/generate.py"
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 START = 0.1e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-WAVEFORM = "configs/waveform.toml"
 
 # Step and settle rules of the bench: a 25th of the fastest output transition within
 # 0.25 ps to 25 ps, and the input edge, the delay, six transitions and 50 ps after each edge
@@ -179,38 +179,6 @@ def models_path(config):
     if not path.is_relative_to(root):
         raise DeckError(f"{config.name}: model library {path} is not under {root}")
     return f"pdk/{path.relative_to(root).as_posix()}"
-
-
-def slew_thresholds(header):
-    """Lower and upper slew thresholds as shares of the swing, the same for both edges."""
-    found = []
-    for end in ("lower", "upper"):
-        values = {header[f"slew_{end}_threshold_pct_{edge}"] for edge in ("rise", "fall")}
-        if len(values) != 1:
-            raise DeckError(f"rising and falling slew_{end} thresholds differ: {sorted(values)}")
-        found.append(values.pop() / 100)
-    return found
-
-
-def crossing(points, share):
-    for (time, low), (next_time, high) in zip(points, points[1:]):
-        if low <= share <= high:
-            return time + (share - low) / (high - low) * (next_time - time)
-    raise DeckError(f"{WAVEFORM}: the edge never reaches share {share:g}")
-
-
-def driver_edge(header):
-    """The committed edge as (time in slews, share), one slew between the slew thresholds."""
-    points = [(float(time), float(share))
-              for time, share in tomllib.loads((ROOT / WAVEFORM).read_text())["points"]]
-    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
-        raise DeckError(f"{WAVEFORM}: the edge must run from (0, 0) to share 1")
-    if any(not (later[0] > earlier[0] and later[1] > earlier[1])
-           for earlier, later in zip(points, points[1:])):
-        raise DeckError(f"{WAVEFORM}: times and shares must both grow")
-    lower, upper = slew_thresholds(header)
-    span = crossing(points, upper) - crossing(points, lower)
-    return [(time / span, share) for time, share in points]
 
 
 def edge_corners(shape, start, slew, old, new):
