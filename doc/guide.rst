@@ -126,7 +126,7 @@ largest step, at most twice, together with the rest of its session. Each refinem
 hit one at slow-hot, at a corner of a 5 ns driver edge: the latch's enable arc
 (SLEEP_B rising at 1.24 fF, run again at 1.36 ps) and the level shifter (both edges
 at 0.5 fF, run again at 0.64 ps). The values of such a point are cached under the
-key of the deck with its own step, so that the next run finds them.
+key of its deck with the first step, so that the next run finds them.
 
 Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds
 that point alone, with every ``.include`` and ``.lib`` section inlined, of the
@@ -1325,7 +1325,10 @@ specification that names signoff's check for it.
 Budgets
 -------
 
-The figures below were measured by the bench itself with ngspice 45. The CI rows
+The figures below were measured by the bench itself with ngspice 45. The newest CI
+figures come from one run of ``.ci/run`` on a fresh clone of ``e62cd0c``, the
+driver edge's landing, pinned to cores 0 and 1 with ``taskset`` and an empty
+``HOME`` while the other six cores were nearly idle. The older CI rows
 come from one run of ``.ci/run`` on a fresh clone of commit ``fefe6dc``, the
 solver's landing, pinned to cores 0 and 1 with ``taskset`` and with an empty
 ``HOME`` while tests and ``make keys`` ran on other cores for part of it, which
@@ -1429,9 +1432,17 @@ library or report edits a copy.
        also runs its constraint refinement, whose decks had not changed and
        whose full searches were not in the cache, so it was stopped after the
        latch's arcs and the committed brackets kept.
+   * - the refinement of the delay arcs behind the driver edge (``eb00cce``), one
+       core a pair, the 15 pairs other than the latch by ``make`` six at a time and
+       the latch's two arcs by ``arcs.refine`` alone, which leaves its constraint
+       brackets as they are
+     - 61 s (lsbuf at signoff-typical) to 536 s (isobufsrc_4 at slow-hot), 3451 s
+       for the 15 pairs; the latch's arcs 186 s at signoff-typical and 383 s at
+       fast-cold
    * - ``make libs records`` after a change of measurement code alone, every deck
        a cache hit, six cores
-     - 1 min 43 s (2 min 26 s on four cores at ``4f934b9``)
+     - 1 min 43 s (2 min 26 s on four cores at ``4f934b9``); ``make -j8 libs JOBS=1``
+       at ``eb00cce`` on the grids just refined, every arc deck a cache hit, 1 min 28 s
    * - the key step of 30 pairs in one process, one core (``make keybench``),
        runs of the code before and after taken in turns on one core of an
        eight-core machine
@@ -1454,24 +1465,28 @@ library or report edits a copy.
        by side), on the code of ``e9e5943``
      - 160 s, 266 s of CPU
    * - CI step ``install``
-     - 5 s at ``6ff9479`` (11 s at ``573388d``)
+     - 8 s at ``e62cd0c``, 5 s at ``6ff9479`` (11 s at ``573388d``)
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 29 s at ``6ff9479`` on a quiet machine, 77 s at ``573388d``, where a fresh
+     - 32 s at ``e62cd0c``, 29 s at ``6ff9479`` on a quiet machine, 77 s at ``573388d``, where a fresh
        clone parses the kit's Liberty first (100 s before, 78 s at ``a860991``)
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 293 s at ``6ff9479`` with the other six cores nearly idle, 801 s at
+     - 383 s at ``e62cd0c``, whose driver edge lasts 2.945 slews against a ramp's
+       1.667, and 293 s at ``6ff9479``, both with the other six cores nearly idle, 801 s at
        ``573388d`` with six more cores busy, 743 s before with other work
        on the machine (628 s at ``a860991``, 517 s at
        ``3650a0b``, 606 s at ``fd54dd1`` with both edges in one transient)
    * - CI step ``signoff``, the whole run with the five planted faults
-     - 75 s at ``6ff9479``, 65 s of them for the faults; 208 s at ``573388d``, 181 s
+     - 93 s at ``e62cd0c``, 81 s of them for the faults; 75 s at ``6ff9479``, 65 s of
+       them for the faults; 208 s at ``573388d``, 181 s
        of them for the faults (172 s and 146 s before)
    * - CI step ``tests`` (827 tests, with the direct decks, the held-out delay
        and constraint decks, the standalone constraint decks, the settled-state
        deck, the timed paths, the gate-loaded paths, the edited model library, the
        key step on copies and the solver's decks)
-     - 565 s at ``6ff9479`` on two workers, pytest 527.96 s for 963 tests; 1280 s
+     - 1698 s at ``e62cd0c`` on two workers, pytest 1641.83 s for 1032 tests, of which
+       the 39 gate-loaded path runs take 20 s to 93 s each; 565 s at ``6ff9479`` on two
+       workers, pytest 527.96 s for 963 tests; 1280 s
        at ``573388d``, pytest 1182.07 s for 918 tests; 1527 s
        at ``31d1822`` one test at a time, pytest 1435.71 s for 893 tests (1544 s
        before, 1298 s for 732 tests at ``a860991``)
@@ -1485,11 +1500,14 @@ library or report edits a copy.
        paths)
      - 230 s at signoff-typical, 258 s at slow-hot, 138 s at fast-cold, and 87 s
        for the standalone constraint decks of all three
-   * - the gate-loaded paths, six paths at three configurations, one ngspice run
-       each, ``tests/test_gate_loaded_paths.py`` alone on one core
-     - 130 s (4.7 s to 13.0 s a run) with the libraries of ``c5f0e32``
+   * - the gate-loaded paths, 13 paths at three configurations with 12 ns to
+       settle, one ngspice run each, ``tests/test_gate_loaded_paths.py``
+     - 323 s on four workers with the libraries of ``eb00cce``, beside another
+       four-worker run of the same file; 130 s for six paths with 6 ns to settle (4.7 s
+       to 13.0 s a run) alone on one core with the libraries of ``c5f0e32``
    * - CI in all, 2 cores
-     - 16 min 7 s at ``6ff9479`` with the other six cores nearly idle, 39 min 37 s
+     - 36 min 54 s at ``e62cd0c`` and 16 min 7 s at ``6ff9479``, both with the other
+       six cores nearly idle, 39 min 37 s
        at ``573388d`` with six more cores busy, 41 min 9 s at
        ``31d1822`` (42 min 50 s before, 36 min 13 s at ``a860991``)
 

@@ -1,9 +1,12 @@
 # Driver edge tests
 
 import re
+import tomllib
 import types
+from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from egcapwatch import liberty, waveform
 from egcapwatch.waveform import WaveformError
@@ -171,3 +174,34 @@ def test_liberty_driver_waveform():
                                     rel=1e-5)
     assert rows[1] == pytest.approx([0.0, 1 / BENT_SPAN * 1.5, 2.5], rel=1e-5)
     assert body[-1] == "}"
+
+
+# Committed copies of the edge
+
+def test_signoff_judges_behind_the_committed_edge():
+    print("comparing signoff/waveform.toml with configs/waveform.toml")
+    committed = waveform.read("configs/waveform.toml")
+    signoff = tomllib.loads(Path("signoff/waveform.toml").read_text())["models"]["waveform"]
+    assert [(float(time), float(share)) for time, share in signoff] == committed
+
+
+@pytest.mark.parametrize("config_name", ["signoff-typical", "slow-hot", "fast-cold"])
+def test_written_library_declares_the_committed_edge(config_name):
+    path = Path("liberty") / config_name / f"egcapwatch__{config_name}.lib"
+    print(f"reading the driver edge of {path}")
+    library = parse_liberty(path.read_text())
+    groups = library.get_groups("normalized_driver_waveform")
+    assert len(groups) == 1 and not groups[0].get("driver_waveform_name")
+    group = groups[0]
+    slews = [float(value) for value in group.get_array("index_1").flatten()]
+    shares = [float(value) for value in group.get_array("index_2").flatten()]
+    times = [[float(value) for value in row] for row in group.get_array("values")]
+    points = waveform.read("configs/waveform.toml")
+    assert shares == [share for _, share in points]
+
+    # Each row is the edge's time at every share, one slew between 20% and 80%
+    span = waveform.crossing(points, 0.8) - waveform.crossing(points, 0.2)
+    for slew, row in zip(slews, times):
+        assert row == pytest.approx([time / span * slew for time, _ in points], rel=1e-5,
+                                    abs=1e-9)
+    assert slews[0] < slews[1]
