@@ -217,8 +217,8 @@ carries 1 fF.
    * - Liberty attribute
      - value
    * - ``rise_capacitance``
-     - charge of the rising edge up to the output's delay threshold, over the
-       input's change up to that moment, output switching
+     - charge of the rising driver edge at 0.2 ns up to the output's delay
+       threshold, over the input's change up to that moment, output switching
    * - ``fall_capacitance``
      - the same for the falling edge
    * - ``capacitance``
@@ -227,6 +227,73 @@ carries 1 fF.
      - whole-edge charge with the output switching less the whole-edge charge with
        the output held, over the swing, mean of both edges (declared with
        ``define``)
+
+The load pins of the gate-loaded paths are written as below, in fF (the baseline
+``results/CONFIG.csv`` from ``make libs`` at ``eb00cce``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - configuration
+     - ``rise_capacitance``
+     - ``fall_capacitance``
+     - ``capacitance``
+     - ``miller_capacitance``
+   * - clkinvkapwr_8 A
+     - signoff-typical
+     - 20.13005
+     - 15.30473
+     - 17.71739
+     - 2.132806
+   * - clkinvkapwr_8 A
+     - slow-hot
+     - 18.6223
+     - 15.00249
+     - 16.81239
+     - 2.028031
+   * - clkinvkapwr_8 A
+     - fast-cold
+     - 21.08939
+     - 15.6018
+     - 18.34559
+     - 2.235
+   * - isobufsrc_4 SLEEP
+     - signoff-typical
+     - 8.338795
+     - 7.390292
+     - 7.864544
+     - 0.8886389
+   * - isobufsrc_4 SLEEP
+     - slow-hot
+     - 7.849796
+     - 7.211462
+     - 7.530629
+     - 0.8789687
+   * - isobufsrc_4 SLEEP
+     - fast-cold
+     - 8.746883
+     - 7.583233
+     - 8.165058
+     - 0.9025385
+   * - inputiso1p_1 A
+     - signoff-typical
+     - 1.128298
+     - 0.939161
+     - 1.03373
+     - 0.3660889
+   * - inputiso1p_1 A
+     - slow-hot
+     - 1.049677
+     - 0.9051045
+     - 0.9773905
+     - 0.3417031
+   * - inputiso1p_1 A
+     - fast-cold
+     - 1.202509
+     - 0.9699401
+     - 1.086225
+     - 0.387241
 
 A timer takes ``rise_capacitance`` as the load that the pin puts on its driver
 while the net rises. The Miller charge of a pin flows while the cell's own output
