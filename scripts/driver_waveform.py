@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from egcapwatch import cells, config as config_module, session  # noqa: E402
+from egcapwatch import cells, config as config_module, session, waveform  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 DRIVERS = (("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "X", {"SLEEP": 0}),
@@ -110,7 +110,7 @@ def crossing_time(times, shares, share):
     raise WaveformRunError(f"the edge never reaches share {share:g}")
 
 
-def normalised(times, volts, swing, rising, lower=0.2, upper=0.8):
+def normalised(times, volts, swing, rising, lower, upper):
     """Times at SHARES in slews from the lower slew threshold, of one edge."""
     shares, highest = [], 0.0
     for volt in volts:
@@ -139,10 +139,14 @@ def run_chain(config, driver, load_ff, folder):
     first = [(t, v) for t, v in zip(times, volts) if t < second]
     last = [(t, v) for t, v in zip(times, volts) if t >= second]
 
+    # Read each edge between the library's own slew thresholds, as the decks scale it
+    edge = waveform.Edge(config.waveform, config.header)
+
     # Two stages lie before the middle net, so it rises with the input
     found = []
     for part, rising in ((first, True), (last, False)):
-        found.append(normalised([t for t, _ in part], [v for _, v in part], swing, rising))
+        found.append(normalised([t for t, _ in part], [v for _, v in part], swing, rising,
+                                edge.lower, edge.upper))
     return found
 
 

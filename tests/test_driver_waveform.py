@@ -90,9 +90,18 @@ def test_normalised_straight_ramp(rising):
     volts = [SWING * index / SAMPLES for index in range(SAMPLES + 1)]
     if not rising:
         volts = [SWING - volt for volt in volts]
-    found = script().normalised(times, volts, SWING, rising)
+    found = script().normalised(times, volts, SWING, rising, 0.2, 0.8)
     shares = script().SHARES
     assert found == pytest.approx([straight(share) for share in shares], abs=1e-9)
+
+
+
+def test_normalised_takes_the_given_thresholds():
+    print("normalising a straight ramp between 10% and 90%")
+    times = [index * 1e-12 for index in range(SAMPLES + 1)]
+    volts = [SWING * index / SAMPLES for index in range(SAMPLES + 1)]
+    found = script().normalised(times, volts, SWING, True, 0.1, 0.9)
+    assert found == pytest.approx([(share - 0.1) / 0.8 for share in script().SHARES], abs=1e-9)
 
 
 # Median edge

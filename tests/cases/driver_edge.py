@@ -45,3 +45,8 @@ def driver_edge(header):
     lower, upper = slew_thresholds(header)
     span = crossing(points, upper) - crossing(points, lower)
     return [(time / span, share) for time, share in points]
+
+
+def edge_corners(shape, start, slew, old, new):
+    """(time, volts) corners of one driver edge of a slew in s from old to new volts."""
+    return tuple((start + time * slew, old + share * (new - old)) for time, share in shape)

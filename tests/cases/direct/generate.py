@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
-from driver_edge import WAVEFORM, driver_edge, slew_thresholds  # noqa: E402
+from driver_edge import WAVEFORM, driver_edge, edge_corners, slew_thresholds  # noqa: E402
 from egcapwatch import config as config_module, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -177,7 +177,7 @@ def stimulus(name, node, swing, shape, window):
     for number in range(4):
         old, new = (0, swing) if number % 2 == 0 else (swing, 0)
         begin = START + number * window
-        corners += [(begin + time * SLEW, old + share * (new - old)) for time, share in shape]
+        corners += edge_corners(shape, begin, SLEW, old, new)
     points = " ".join(f"{seconds(time)} {level:g}" for time, level in corners)
     return f"{name} {node} 0 pwl({points})"
 

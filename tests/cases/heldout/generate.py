@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from driver_edge import WAVEFORM, driver_edge, slew_thresholds  # noqa: E402
+from driver_edge import WAVEFORM, driver_edge, edge_corners, slew_thresholds  # noqa: E402
 from egcapwatch import arcs, config as config_module, constraints, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
@@ -179,11 +179,6 @@ def models_path(config):
     if not path.is_relative_to(root):
         raise DeckError(f"{config.name}: model library {path} is not under {root}")
     return f"pdk/{path.relative_to(root).as_posix()}"
-
-
-def edge_corners(shape, start, slew, old, new):
-    """(time, volts) corners of one driver edge of a slew in s from old to new volts."""
-    return tuple((start + time * slew, old + share * (new - old)) for time, share in shape)
 
 
 def pwl(name, node, corners):
