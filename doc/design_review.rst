@@ -634,12 +634,12 @@ Second review, cases
        of VPWR at any time from the closing edge to the sample.
      - built
      - A hold probe fails when Q leaves its captured level by more than 20% of
-       VPWR from the closing ramp to the sample
+       VPWR from the start of the closing edge to the sample
        (``tests/test_latch.py::test_hold_glitch_judging``,
        ``test_greatest_departure_in_either_direction``).
 
-Gate-loaded timed paths
------------------------
+Gate-loaded timed paths and the driver edge
+-------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -661,3 +661,9 @@ Gate-loaded timed paths
      - high
      - Driver-edge tables, pin figures at 0.2 ns, and 13 rows of
        ``tests/test_gate_loaded_paths.py``.
+   * - 56
+     - Latch constraints searched behind ramps, under a declared driver edge, put
+       three hold points past 5% or 2 ps on the optimistic side.
+     - high
+     - Searches behind the edge, refined again, and seven fixed points in
+       ``tests/test_constraint_decks.py``.

@@ -196,9 +196,9 @@ ns. The script writes the same points to ``signoff/waveform.toml`` as
 ``[models] waveform``, which ``signoff/egcapwatch.toml`` includes, so signoff's
 arcs check simulates behind the same edge. After a change of the edge you run the
 script, ``make refine`` and ``make libs``, and commit both files. The latch's setup,
-hold and pulse-width searches still drive straight ramps, because their brackets
-were refined under them, and ``signoff/pending`` lists that as
-``spec:latch-constraint-edge``.
+hold and pulse-width searches drive the same edge on SLEEP_B and on D, each at its
+own slew, so that every table of the library is measured behind the edge that it
+declares.
 
 Capacitance
 -----------
@@ -491,7 +491,7 @@ edge and at its new one at the end of each transient.
 ``setup_falling`` and ``hold_falling`` of D against the closing edge of SLEEP_B,
 and ``min_pulse_width`` of SLEEP_B high, are found by bisection on breakpoints
 refined from the kit's (``egcapwatch/decks/constraint.sp``). A probe is judged by
-Q's level at a sample taken 2 ns after the later of the two ramps, a measure that
+Q's level at a sample taken 2 ns after the later of the two input edges, a measure that
 cannot fail, so a probe that the latch does not capture is a failed probe and not
 a failed run.
 
@@ -505,7 +505,7 @@ a failed run.
        its far slew threshold is at most 1.1 times that of D far ahead
    * - ``hold_falling``
      - Q kept its captured level at the sample and never left it by more than
-       20% of VPWR from the closing ramp to the sample
+       20% of VPWR from the start of the closing edge to the sample
    * - ``min_pulse_width``
      - a full-swing SLEEP_B pulse of that width (50% to 50%) let Q capture D, and
        the time from SLEEP_B's rising 50% crossing to Q's last crossing of its
@@ -553,15 +553,18 @@ that its note gives for every constraint.
      - 20.2%, now 21.6%
      - 16.0%, now 15.1%
 
-The bracket spans the input ramp of the slowest breakpoint on either side of the
-closing edge (16.7 ns at slow-hot, whose breakpoints reach 5.0 ns, and 5 ns at
-the other two). The number of halvings is fixed so that the final interval is
+The bracket spans a straight ramp of the slowest breakpoint's slew on either side
+of the closing edge (16.7 ns at slow-hot, whose breakpoints reach 5.0 ns, and 5 ns
+at the other two). The number of halvings is fixed so that the final interval is
 below a fifth of the 2 ps floor of the tolerance: 16 at slow-hot and 14 at the
-others. A pulse narrower than its own full-swing ramp is a runt, so a pulse
-search starts at that width and takes it where it already passes.
+others. A pulse narrower than the narrowest full-swing pulse of its slew is a runt,
+so a pulse search starts at that width and takes it where it already passes. Behind
+the driver edge the narrowest full-swing pulse lasts the edge's whole 2.945 slews
+from 50% to 50%, because its falling edge leaves the rail where the rising edge
+reaches it (a straight ramp's lasts 1.667 slews).
 
-Each run's largest time step is the faster of its two input ramps divided by 500,
-held between 1 ps and 10 ps. The floor is the fixed step that every constraint run
+Each run's largest time step is a straight ramp of the faster input's slew
+(1.667 slews) divided by 500, held between 1 ps and 10 ps. The floor is the fixed step that every constraint run
 took before, so a run with a ramp below 0.5 ns keeps its deck, and the cap applies
 once both ramps reach 5 ns (a 5 ns slow-hot slew is an 8.3 ns ramp). The capture is
 decided at the closing edge, so the faster ramp sets the step, and it takes a fine
@@ -849,8 +852,9 @@ Checks
      - the upper end of the 5%-or-2-ps tolerance passes and the lower end fails
        (accuracy gate)
      - ``tests/test_heldout.py::test_heldout_constraints_match_the_tables``
-   * - setup, hold and pulse width at two grid points a table, in standalone decks
-       with their own waveforms and pass criterion
+   * - setup, hold and pulse width at two grid points a table and at seven fixed
+       setup and hold points, in standalone decks with their own waveforms and pass
+       criterion
      - the late end of value plus or minus 5% or 2 ps passes and the early end
        fails (accuracy gate)
      - ``tests/test_constraint_decks.py``
@@ -887,9 +891,29 @@ The standalone constraint decks (``tests/cases/constraints/CONFIG.sp``) check th
 latch's written constraints without any of the bench's constraint code.
 ``tests/cases/constraints/generate.py`` writes them from the committed library,
 the kit's netlist and the configuration, with waveforms, timing and a judge of its
-own: a fixed 1 ps step, the sample 1 ns after the later edge, and a reference
-0.5 ns beyond the late end. Each table gets two grid points, the first breakpoint
-of both axes and the middle one, where the written value is the searched value.
+own: the library's driver edge on SLEEP_B and D (read from ``configs/waveform.toml``
+apart from the bench's code), a fixed 1 ps step, the sample 1 ns after the later
+edge, and a reference 0.5 ns beyond the late end. Each table gets two grid points,
+the first breakpoint of both axes and the middle one, where the written value is
+the searched value. Seven fixed points with D rising, between breakpoints or on
+them, take the written table's bilinear value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - ``hold_falling`` (SLEEP_B, D slew in ns)
+     - ``setup_falling`` (SLEEP_B, D slew in ns)
+   * - signoff-typical
+     - 0.2024, 0.2823 and 0.1624, 1.288
+     - 0.2823, 0.4665
+   * - slow-hot
+     - 0.9162, 1.489
+     - 0.9162, 1.202
+   * - fast-cold
+     - 0.1624, 1.288
+     - 0.1624, 1.288
+
 Each point is probed at the value plus and minus max(5% of the value, 2 ps), and
 the late end (more setup, more hold, a wider pulse) must pass while the early end
 must fail. Every probe is its own latch instance with its own sources, and its

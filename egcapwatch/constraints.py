@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, bisection, cache, cells, kit, session
+from . import arcs, bisection, cache, cells, kit, session, waveform
 
 
 class ConstraintError(Exception):
@@ -29,9 +29,10 @@ BRACKETS = "configs/brackets.toml"
 
 
 def step_for(ramp):
-    """Largest time step of a constraint run whose faster input ramp is ramp, in s.
+    """Largest time step of a constraint run, in s, where ramp is the straight ramp of the
+    faster input's slew (ramp_per_slew times it).
 
-    The faster ramp sets it, not the slower: with a fast closing edge and a slow D,
+    The faster input sets it, not the slower: with a fast closing edge and a slow D,
     a step set by D's ramp moved fast-cold's hold with D rising at 0.01 ns and
     1.5 ns from -10.99 ps to -17.09 ps, where 1 ps and 0.5 ps agree. The floor is
     the fixed step that every run took before.
@@ -95,10 +96,21 @@ def hold_passes(values, level, swing):
 
 # Constraint decks
 
-def edge_times(middle, ramp, share):
-    """Start and end of a ramp that crosses its threshold at middle, share of the way along."""
-    start = middle - share * ramp
-    return start, start + ramp
+def narrowest(config, slew):
+    """The narrowest pulse whose edges both reach the rail, 50% to 50%, behind the
+    driver edge of a slew, in the slew's units.
+
+    Its rising edge reaches the rail as its falling edge leaves it, so it lasts the
+    edge's whole duration less the rising edge's time to its threshold plus the
+    falling edge's.
+    """
+    header = config.header
+    rise = header["input_threshold_pct_rise"] / 100
+    fall = 1 - header["input_threshold_pct_fall"] / 100
+    if abs(rise - fall) > 1e-12:
+        raise ConstraintError("a pulse width needs equal rise and fall input thresholds")
+    edge = waveform.Edge(config.waveform, header)
+    return edge.duration(slew) - edge.at(rise, slew) + edge.at(fall, slew)
 
 
 @dataclass
@@ -112,7 +124,11 @@ class Capture:
 
 
 class Bench:
-    """Decks for the constraints of one latch against its enable's closing edge."""
+    """Decks for the constraints of one latch against its enable's closing edge.
+
+    Every input edge is the library's driver edge (configs/waveform.toml), scaled so
+    that its time between the slew thresholds is the table's slew.
+    """
 
     def __init__(self, config, cell, netlist=None):
         self.config, self.cell = config, cell
@@ -122,6 +138,7 @@ class Bench:
         self.output = output
         self.header = arcs.library_header(config)
         self.ramp_per_slew = self.header["ramp_per_slew"]
+        self.edge = waveform.Edge(config.waveform, self.header)
         self.swing_in = cells.pin_swing(cell, enable, config)
         self.swing_data = cells.pin_swing(cell, data, config)
         self.swing_out = cells.pin_swing(cell, output, config)
@@ -155,7 +172,7 @@ class Bench:
         }
 
     def share(self, edge):
-        """Share of an input ramp that lies before its threshold."""
+        """Share of an input's swing that lies before its threshold."""
         if edge == "rise":
             return self.header["input_threshold_pct_rise"] / 100
         return 1 - self.header["input_threshold_pct_fall"] / 100
@@ -183,11 +200,11 @@ class Bench:
         Q starts from the transparent DC state at D's first level. The sample
         follows the later of the two edges, so a late D edge is always seen.
         """
-        related_ramp = related * self.ramp_per_slew
-        data_ramp = constrained * self.ramp_per_slew
         offset = -margin if kind == SETUP else margin
-        data_start, data_end = edge_times(offset, data_ramp, self.share(edge))
-        close_start, close_end = edge_times(0.0, related_ramp, self.share("fall"))
+        data_start = offset - self.edge.at(self.share(edge), constrained)
+        data_end = data_start + self.edge.duration(constrained)
+        close_start = -self.edge.at(self.share("fall"), related)
+        close_end = close_start + self.edge.duration(related)
         shift = arcs.FIRST - min(data_start, close_start)
         data_start, data_end = data_start + shift, data_end + shift
         close_start, close_end = close_start + shift, close_end + shift
@@ -195,8 +212,8 @@ class Bench:
         stop = sample + 2 * MARK_RAMP
 
         first, last = (0.0, self.swing_data) if edge == "rise" else (self.swing_data, 0.0)
-        enable = (0, self.swing_in, close_start, self.swing_in, close_end, 0)
-        data = (0, first, data_start, first, data_end, last)
+        enable = (0, self.swing_in, *self.edge.corners(close_start, related, self.swing_in, 0))
+        data = (0, first, *self.edge.corners(data_start, constrained, first, last))
         measures = [("level", f"find v(out) at={sample:.9g}")]
         if kind == SETUP:
             rail = self.swing_out if edge == "rise" else 0.0
@@ -208,16 +225,13 @@ class Bench:
             measures.append(("low", f"min v(out) {window}"))
         mark = self.mark(edge, sample)
         point = self.point(ident, enable, data, mark, stop, measures,
-                           min(related_ramp, data_ramp))
+                           min(related, constrained) * self.ramp_per_slew)
         return Capture(point, rail, shift + offset, kind,
                        {"in": enable, "data": data, "mark": mark})
 
-    def narrowest(self, ramp):
-        """The narrowest pulse in s whose edges both reach the rail, 50% to 50%."""
-        share = self.share("rise")
-        if abs(share - self.share("fall")) > 1e-12:
-            raise ConstraintError("a pulse width needs equal rise and fall input thresholds")
-        return ramp * (2 - 2 * share)
+    def narrowest(self, slew):
+        """The narrowest full-swing pulse in s of an enable whose slew is slew in s."""
+        return narrowest(self.config, slew)
 
     def pulse(self, ident, width, related, edge):
         """A high enable pulse of width in s, 50% to 50%, that must move Q to D's new level.
@@ -225,35 +239,37 @@ class Bench:
         The latch is closed from the transparent DC state, D changes while it is
         closed, and the pulse follows.
         """
-        ramp = related * self.ramp_per_slew
-        share = self.share("rise")
-        if width < self.narrowest(ramp) * (1 - 1e-9):
+        duration = self.edge.duration(related)
+        floor = self.narrowest(related)
+        if width < floor * (1 - 1e-9):
             raise ConstraintError(f"a pulse of {width * 1e9:.4g} ns cannot reach the rail with"
-                                  f" {ramp * 1e9:.4g} ns edges")
-        close_end = arcs.FIRST + ramp
+                                  f" edges of {related * 1e9:.4g} ns slew")
+        close_end = arcs.FIRST + duration
         data_start = close_end + SETTLE
-        data_end = data_start + ramp
-        begin = data_end + SETTLE
+        begin = data_start + duration + SETTLE
         # Give the pulse a flat top only where it is wider than the narrowest, so that
-        # rounding never adds a top of 1e-24 s to a floored pulse
-        flat = width > self.narrowest(ramp) * (1 + 1e-9)
-        fall = begin + width + ramp * (2 * share - 1) if flat else begin + ramp
-        shape = (begin, 0, begin + ramp, self.swing_in)
-        if flat:
-            shape += (fall, self.swing_in)
-        shape += (fall + ramp, 0)
-        sample = fall + ramp + SETTLE
+        # rounding never adds a top of 1e-24 s to a floored pulse; a pulse without one
+        # falls from the corner where it reaches the rail
+        vin = self.swing_in
+        flat = width > floor * (1 + 1e-9)
+        rise_at = self.edge.at(self.share("rise"), related)
+        fall = (begin + rise_at + width - self.edge.at(self.share("fall"), related) if flat
+                else begin + duration)
+        falling = self.edge.corners(fall, related, vin, 0)
+        shape = (*self.edge.corners(begin, related, 0, vin), *(falling if flat else falling[2:]))
+        sample = fall + duration + SETTLE
         stop = sample + 2 * MARK_RAMP
 
         first, last = (0.0, self.swing_data) if edge == "rise" else (self.swing_data, 0.0)
-        enable = (0, self.swing_in, arcs.FIRST, self.swing_in, close_end, 0) + shape
-        data = (0, first, data_start, first, data_end, last)
+        enable = (0, vin, *self.edge.corners(arcs.FIRST, related, vin, 0), *shape)
+        data = (0, first, *self.edge.corners(data_start, related, first, last))
         measures = [("level", f"find v(out) at={sample:.9g}"),
                     ("far", f"when v(out)=v(mark) {edge}=last td={begin:.9g}")]
         rail = self.swing_out if edge == "rise" else 0.0
         mark = self.mark(edge, sample)
-        point = self.point(ident, enable, data, mark, stop, measures, ramp)
-        return Capture(point, rail, begin + share * ramp, PULSE,
+        point = self.point(ident, enable, data, mark, stop, measures,
+                           related * self.ramp_per_slew)
+        return Capture(point, rail, begin + rise_at, PULSE,
                        {"in": enable, "data": data, "mark": mark})
 
 
@@ -332,7 +348,8 @@ def regridded(cell, groups, grids):
 
 
 def half_bracket(config, groups):
-    """The ramp of the slowest edge in ns, over both pins of every constraint."""
+    """Half a search's bracket in ns: the straight ramp of the slowest slew, over both
+    pins of every constraint."""
     slews = [slew for group in groups for slew in group[3] + group[4]]
     return max(slews) * config.header["ramp_per_slew"]
 
@@ -351,14 +368,13 @@ def plan(config, cell, grids=None):
     if grids is not None:
         groups = regridded(cell, groups, grids)
     count = halvings(2 * half)
-    share = config.header["input_threshold_pct_rise"] / 100
     searches = []
     for pin, related, kind, index_1, index_2, tables in groups:
         for table in tables:
             edge = "rise" if table == "rise_constraint" else "fall"
             if kind == PULSE:
                 for column, slew in enumerate(index_1):
-                    low = slew * config.header["ramp_per_slew"] * (2 - 2 * share)
+                    low = narrowest(config, slew)
                     searches.append(Search(kind, table, 0, column, slew, None, edge,
                                            bisection.Bisection(low, low + 2 * half, count)))
                 continue
@@ -432,8 +448,8 @@ def key_captures(bench):
             for edge in ("rise", "fall"):
                 found.append(bench.closing(f"key_{SHORT[kind]}_{edge}", kind, KEY_MARGIN * 1e-9,
                                            related * 1e-9, constrained * 1e-9, edge))
-        narrowest = bench.narrowest(related * 1e-9 * bench.ramp_per_slew)
-        for label, width in (("narrowest", narrowest), ("wide", narrowest + KEY_MARGIN * 1e-9)):
+        floor = bench.narrowest(related * 1e-9)
+        for label, width in (("narrowest", floor), ("wide", floor + KEY_MARGIN * 1e-9)):
             for edge in ("rise", "fall"):
                 found.append(bench.pulse(f"key_pulse_{label}_{edge}", width, related * 1e-9,
                                          edge))
@@ -460,13 +476,14 @@ def key_code():
     refines the breakpoints that the searches run on."""
     return (
         step_for, halvings, measured, captured, delay_passes, departure, hold_passes,
-        edge_times, Capture, Bench, Search, kit_constraints, regridded, half_bracket, plan,
+        narrowest, Capture, Bench, Search, kit_constraints, regridded, half_bracket, plan,
         captures, reference_of, passes, run_batch, rewound, brackets, search_key, narrow,
         searched, opening_margins, constraints, results, constraint_probes, table_value,
         grid_keys, grid_values, check_points, probe_margins, band, constraint_probe_bands,
         search_points, start_grids, splits, floor_splits, refine, bisection.Bisection,
         arcs.kit_grid, arcs.interpolate, arcs.linear, arcs.miss, arcs.within,
-        arcs.tolerance_ends, arcs.pwl, arcs.probes, arcs.middle, arcs.split)
+        arcs.tolerance_ends, arcs.pwl, arcs.probes, arcs.middle, arcs.split,
+        waveform.crossing, waveform.check, waveform.Edge)
 
 
 def key_source():
@@ -776,7 +793,7 @@ def check_points(config, cell, run_dir, checks, store=None, netlist=None):
         kind, table, related, constrained = point
         edge = "rise" if table == "rise_constraint" else "fall"
         search = Search(kind, table, number, 0, related, constrained, edge, None)
-        floor = (bench.narrowest(related * 1e-9 * bench.ramp_per_slew) * 1e9
+        floor = (bench.narrowest(related * 1e-9) * 1e9
                  if kind == PULSE else -math.inf)
         below[point] = [margin < floor * (1 - 1e-9) for margin in margins]
         far = max(margins) + SETTLE * 1e9
@@ -984,7 +1001,7 @@ def refine(config, cell, run_dir, store=None, netlist=None, progress=None,
     grids = start_grids(cell, groups)
 
     # The narrowest full-swing pulse is proportional to the slew: this is its ns a ns
-    floor = Bench(config, cell, netlist).narrowest(config.header["ramp_per_slew"])
+    floor = narrowest(config, 1.0)
     tables_of = {kind: tables for _, _, kind, _, _, tables in groups}
     known, outcomes, checked_at, bands, done, checked = {}, {}, {}, {}, {}, 0
     for round_ in range(rounds + 1):

@@ -220,45 +220,87 @@ def times(point, word):
 def test_sample_follows_the_later_edge(load, kind, margin):
     config = load("slow-hot")
     bench = constraints.Bench(config, config.cells[CELL])
-    ramp = 5.0 * config.header["ramp_per_slew"] * 1e-9
+    duration = 5e-9 * bench.edge.points[-1][0] / bench.edge.span
     capture = bench.closing("probe", kind, margin * 1e-9, 5e-9, 5e-9, "rise")
     sample = times(capture.point, "at")[0]
     enable = [float(word) for word in capture.point.alters[0][1].strip("[ ]").split()]
     data = [float(word) for word in capture.point.alters[1][1].strip("[ ]").split()]
     first = min(enable[2], data[2])
-    later = max(enable[4], data[4])
+    later = max(enable[-2], data[-2])
     print(f"{kind} at {margin:g} ns: first edge at {first * 1e9:.4f} ns, later edge ends"
           f" {later * 1e9:.4f} ns, sample {sample * 1e9:.4f} ns")
     assert first == pytest.approx(arcs.FIRST)
     assert sample == pytest.approx(later + constraints.SETTLE)
-    assert enable[4] - enable[2] == pytest.approx(ramp)
+    assert enable[-2] - enable[2] == pytest.approx(duration)
+    assert len(enable) == len(data) == 2 + 2 * len(bench.edge.points)
 
 
-@pytest.mark.parametrize("width", [5.0 / 0.6, 8.4, 12.0])
+def crossing(corners, level):
+    """Times at which a PWL of (time, volts) corners crosses a level."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if (v0 - level) * (v1 - level) < 0 or v1 == level:
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return found
+
+
+@pytest.mark.parametrize("kind, margin, edge", [
+    (constraints.SETUP, 0.05, "rise"), (constraints.SETUP, -0.02, "fall"),
+    (constraints.HOLD, 0.03, "rise"), (constraints.HOLD, -0.04, "fall")])
+def test_closing_edges_cross_half_swing_at_the_margin(load, kind, margin, edge):
+    # D and SLEEP_B each take the driver edge of their own slew
+    config = load("signoff-typical")
+    bench = constraints.Bench(config, config.cells[CELL])
+    capture = bench.closing("probe", kind, margin * 1e-9, 0.2e-9, 0.9e-9, edge)
+    enable = [float(word) for word in capture.point.alters[0][1].strip("[ ]").split()]
+    data = [float(word) for word in capture.point.alters[1][1].strip("[ ]").split()]
+    closes, = crossing(list(zip(enable[0::2], enable[1::2])), bench.swing_in / 2)
+    moves, = crossing(list(zip(data[0::2], data[1::2])), bench.swing_data / 2)
+    offset = moves - closes
+    print(f"{kind} D {edge} at {margin:g} ns: SLEEP_B 50% at {closes * 1e9:.6f} ns,"
+          f" D 50% at {moves * 1e9:.6f} ns")
+    assert offset == pytest.approx(-margin * 1e-9 if kind == constraints.SETUP else margin * 1e-9,
+                                   abs=1e-15)
+    assert capture.start == pytest.approx(moves)
+
+    # The 20% to 80% time of each edge is its slew
+    for corners, swing, slew in ((enable, bench.swing_in, 0.2e-9),
+                                 (data, bench.swing_data, 0.9e-9)):
+        pairs = list(zip(corners[0::2], corners[1::2]))
+        low, = crossing(pairs, 0.2 * swing)
+        high, = crossing(pairs, 0.8 * swing)
+        assert abs(high - low) == pytest.approx(slew, rel=1e-9)
+
+
+@pytest.mark.parametrize("width", [None, 14.8, 20.0])
 def test_pulse_width_at_half_swing(load, width):
+    # None stands for the narrowest full-swing pulse, 2.945 slews behind the driver edge
     config = load("slow-hot")
     bench = constraints.Bench(config, config.cells[CELL])
+    width = bench.narrowest(5e-9) * 1e9 if width is None else width
     capture = bench.pulse("probe", width * 1e-9, 5e-9, "rise")
     corners = [float(word) for word in capture.point.alters[0][1].strip("[ ]").split()]
-    shape = list(zip(corners[6::2], corners[7::2]))
-    half = bench.swing_in / 2
-    crossings = []
-    for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
-        if (v0 - half) * (v1 - half) < 0 or v1 == half:
-            crossings.append(t0 + (half - v0) / (v1 - v0) * (t1 - t0))
+    shape = list(zip(corners[2 + 2 * len(bench.edge.points)::2],
+                     corners[3 + 2 * len(bench.edge.points)::2]))
+    moments = [time for time, _ in shape]
+    crossings = crossing(shape, bench.swing_in / 2)
     print(f"pulse of {width:g} ns: crossings {[f'{time * 1e9:.6f}' for time in crossings]} ns,"
           f" top {max(level for _, level in shape):.4g} V")
     assert len(crossings) == 2
     assert crossings[1] - crossings[0] == pytest.approx(width * 1e-9, rel=1e-6)
     assert max(level for _, level in shape) == bench.swing_in
     assert capture.start == pytest.approx(crossings[0])
+    assert moments == sorted(set(moments))
 
 
 def test_runt_pulse_is_refused(load):
     config = load("slow-hot")
     bench = constraints.Bench(config, config.cells[CELL])
-    narrowest = bench.narrowest(5e-9 * bench.ramp_per_slew)
+    narrowest = bench.narrowest(5e-9)
     print(f"narrowest full-swing pulse at 5 ns slew: {narrowest * 1e9:.5f} ns")
+
+    # Behind the driver edge the narrowest pulse lasts the whole edge at 50% thresholds
+    assert narrowest == pytest.approx(5e-9 * bench.edge.points[-1][0] / bench.edge.span)
     bench.pulse("probe", narrowest, 5e-9, "rise")
     with pytest.raises(constraints.ConstraintError):
         bench.pulse("probe", 0.99 * narrowest, 5e-9, "rise")
@@ -269,9 +311,10 @@ def test_pulse_searches_start_at_the_narrowest_full_swing_pulse(load):
     _, searches, half, _ = constraints.plan(config, config.cells[CELL])
     pulses = [search for search in searches if search.kind == constraints.PULSE]
     for search in pulses:
-        ramp = search.related * config.header["ramp_per_slew"]
+        floor = constraints.narrowest(config, search.related)
         print(f"{search.key}: {search.bisection.low:.5f} to {search.bisection.high:.5f} ns")
-        assert search.bisection.low == pytest.approx(ramp)
+        assert search.bisection.low == pytest.approx(floor)
+        assert floor > search.related * config.header["ramp_per_slew"]
         assert search.bisection.width == pytest.approx(2 * half)
     assert len(pulses) == 3
 
@@ -768,7 +811,7 @@ def test_constraint_step_takes_the_faster_ramp_of_either_pin(load):
         assert float(capture.point.step) == pytest.approx(constraints.step_for(0.5e-9 * ramp),
                                                           rel=1e-3)
         assert float(capture.point.step) < constraints.step_for(2e-9 * ramp)
-    capture = bench.pulse("step", 4e-9, 2e-9, "rise")
+    capture = bench.pulse("step", 6e-9, 2e-9, "rise")
     assert float(capture.point.step) == pytest.approx(constraints.step_for(2e-9 * ramp), rel=1e-3)
 
 
@@ -951,13 +994,15 @@ def test_constraint_key_holds_the_pulse_without_a_flat_top(load, committed_key, 
     config = load("signoff-typical")
     pulse = constraints.Bench.pulse
     shapes = []
+    edge = len(config.waveform)
 
-    def moved(self, ident, width, related, edge):
-        capture = pulse(self, ident, width, related, edge)
+    # The enable opens with one closing edge; a pulse without a top shares its top corner
+    def moved(self, ident, width, related, edge_name):
+        capture = pulse(self, ident, width, related, edge_name)
         enable = list(capture.waves["in"])
-        corners = len(enable[6:]) // 2
+        corners = len(enable[2 + 2 * edge:]) // 2
         shapes.append(corners)
-        if corners == 3:
+        if corners == 2 * edge - 1:
             enable[-2] += 1e-12
             capture.waves["in"] = tuple(enable)
             capture.point.alters = [(name, arcs.pwl(enable) if name == "@vin[pwl]" else text)
@@ -967,7 +1012,8 @@ def test_constraint_key_holds_the_pulse_without_a_flat_top(load, committed_key, 
     monkeypatch.setattr(constraints.Bench, "pulse", moved)
     key = constraints.deck_key(constraints.Bench(config, config.cells[CELL]))
     print(f"pulses of the key by corner count: {sorted(shapes)}")
-    assert set(shapes) == {3, 4} and shapes.count(3) == shapes.count(4)
+    assert set(shapes) == {2 * edge - 1, 2 * edge}
+    assert shapes.count(2 * edge - 1) == shapes.count(2 * edge)
     assert key != committed_key
 
 

@@ -8,10 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from egcapwatch import cells, config as config_module, kit  # noqa: E402
+from driver_edge import (WAVEFORM, EdgeError, crossing, driver_edge, edge_corners,  # noqa: E402
+                         slew_thresholds)
+from egcapwatch import arcs, cells, config as config_module, kit  # noqa: E402
 
 CONFIGS = ("signoff-typical", "slow-hot", "fast-cold")
 FOLDER = Path(__file__).resolve().parent
@@ -24,6 +27,16 @@ SHORT = {SETUP: "setup", HOLD: "hold", PULSE: "pulse"}
 TABLES = {SETUP: ("rise_constraint", "fall_constraint"),
           HOLD: ("rise_constraint", "fall_constraint"),
           PULSE: ("rise_constraint",)}
+
+# Fixed points probed beside the grid points: name, configuration, timing type, table,
+# SLEEP_B slew and D slew in ns. Each is judged at the table's bilinear value there.
+FIXED = (("hold_rise_edge1", "signoff-typical", HOLD, "rise_constraint", 0.2024, 0.2823),
+         ("hold_rise_edge2", "signoff-typical", HOLD, "rise_constraint", 0.1624, 1.288),
+         ("hold_rise_edge3", "slow-hot", HOLD, "rise_constraint", 0.9162, 1.489),
+         ("hold_rise_edge4", "fast-cold", HOLD, "rise_constraint", 0.1624, 1.288),
+         ("setup_rise_edge1", "signoff-typical", SETUP, "rise_constraint", 0.2823, 0.4665),
+         ("setup_rise_edge2", "slow-hot", SETUP, "rise_constraint", 0.9162, 1.202),
+         ("setup_rise_edge3", "fast-cold", SETUP, "rise_constraint", 0.1624, 1.288))
 
 # Pass criterion
 DEGRADATION = 1.1
@@ -167,6 +180,33 @@ def points(groups):
     return found
 
 
+def fixed_points(groups, config_name, rows=FIXED):
+    """The fixed rows of one configuration, each at the table's bilinear value."""
+    found = []
+    for name, row_config, kind, table_name, related, constrained in rows:
+        if row_config != config_name:
+            continue
+        table = groups.get(kind, {}).get(table_name)
+        if table is None or not table["index_2"]:
+            raise DeckError(f"{name}: {config_name} holds no two-axis {kind} {table_name}")
+
+        # Refuse a row that the table would extrapolate to
+        for axis, slew, pin in (("index_1", related, ENABLE), ("index_2", constrained, DATA)):
+            index = table[axis]
+            if not index[0] <= slew <= index[-1]:
+                raise DeckError(f"{name}: {pin} slew {slew:g} ns lies outside {kind}"
+                                f" {table_name} {axis}, {index[0]:g} to {index[-1]:g} ns")
+
+        value = arcs.interpolate(table["index_1"], table["index_2"], table["values"], related,
+                                 constrained)
+        late, early = probe_ends(value)
+        found.append({"name": name, "kind": kind, "table": table_name,
+                      "edge": table_name.split("_")[0], "related": related,
+                      "constrained": constrained, "value": value, "late": late,
+                      "early": early})
+    return found
+
+
 # Waveforms
 
 class Latch:
@@ -184,7 +224,7 @@ class Latch:
         if outputs != [OUTPUT]:
             raise DeckError(f"{LATCH}: expected the one output {OUTPUT}, found {outputs}")
 
-        # Thresholds, ramps and units that the definitions assume
+        # Thresholds and units that the definitions assume
         for key in THRESHOLD_KEYS:
             if header[key] != THRESHOLD_PCT:
                 raise DeckError(f"{config.name}: {key} is {header[key]:g}, not"
@@ -194,7 +234,6 @@ class Latch:
         if header["time_unit"] != "1ns" or header["capacitive_load_unit"] != [1.0, "pf"]:
             raise DeckError(f"{config.name}: units {header['time_unit']} and"
                             f" {header['capacitive_load_unit']}, expected 1ns and 1 pf")
-        self.ramp_per_slew = header["ramp_per_slew"]
         self.share = THRESHOLD_PCT / 100
 
         # Take Q's far slew thresholds from the header, each between 50% and its rail
@@ -209,29 +248,50 @@ class Latch:
         self.thresholds = dict.fromkeys(THRESHOLD_KEYS, THRESHOLD_PCT)
         self.thresholds.update({FAR_KEYS[edge]: pct for edge, pct in self.far_pct.items()})
 
+        # Scale the driver edge to one slew between the slew thresholds
+        try:
+            self.shape = driver_edge(header)
+            self.slew_pct = [share * 100 for share in slew_thresholds(header)]
+        except EdgeError as error:
+            raise DeckError(f"{config.name}: {error}") from error
+        self.length = self.shape[-1][0]
+        self.to_threshold = {"rise": crossing(self.shape, self.share),
+                             "fall": crossing(self.shape, 1 - self.share)}
+
         self.swing_enable = cells.pin_swing(cell, ENABLE, config)
         self.swing_data = cells.pin_swing(cell, DATA, config)
         self.swing = cells.pin_swing(cell, OUTPUT, config)
         self.supplies = cells.supplies(cell, config)
 
         # Load Q with the smallest load of the kit's D to Q arc
-        arcs = [arc for arc in cell["pins"][OUTPUT]["timing"] if arc["related_pin"] == DATA]
-        if len(arcs) != 1:
+        found = [arc for arc in cell["pins"][OUTPUT]["timing"] if arc["related_pin"] == DATA]
+        if len(found) != 1:
             raise DeckError(f"{config.liberty}: expected one {DATA} to {OUTPUT} arc, found"
-                            f" {len(arcs)}")
-        loads = {table["index_2"][0] for table in arcs[0]["tables"].values()}
+                            f" {len(found)}")
+        loads = {table["index_2"][0] for table in found[0]["tables"].values()}
         if len(loads) != 1:
             raise DeckError(f"{config.liberty}: the {DATA} to {OUTPUT} tables start at"
                             f" different loads {sorted(loads)}")
         self.load = loads.pop()
 
-    def ramp(self, slew):
-        """Full-swing time in s of an input ramp of slew in ns."""
-        return slew * 1e-9 * self.ramp_per_slew
+    def duration(self, slew):
+        """Rail-to-rail time in s of a driver edge of slew in ns."""
+        return self.length * slew * 1e-9
+
+    def before(self, edge, slew):
+        """Time in s from the start of a rising or falling driver edge to its 50% crossing."""
+        return self.to_threshold[edge] * slew * 1e-9
+
+    def edge(self, start, slew, old, new):
+        """Corners of a driver edge of slew in ns from old to new volts, starting at start."""
+        return edge_corners(self.shape, start, slew * 1e-9, old, new)
 
     def narrowest(self, slew):
-        """The narrowest full-swing pulse in ns, 50% to 50%, with no flat top."""
-        return self.ramp(slew) * 1e9 * (2 - 2 * self.share)
+        """The narrowest full-swing pulse in ns, 50% to 50%, with no flat top.
+
+        Its falling edge leaves the rail as its rising edge reaches it.
+        """
+        return (self.length - self.to_threshold["rise"] + self.to_threshold["fall"]) * slew
 
     def rail(self, high):
         return self.swing if high else 0.0
@@ -251,54 +311,60 @@ def closing_waves(latch, point, margin):
     """D against SLEEP_B falling; margin is the setup or hold time in ns.
 
     Returns the corners of SLEEP_B, D and the mark node, and the times that the
-    measures need.
+    measures need, with close the time of SLEEP_B's 50% crossing.
     """
-    close_ramp = latch.ramp(point["related"])
-    data_ramp = latch.ramp(point["constrained"])
+    close_slew, data_slew = point["related"], point["constrained"]
     offset = -margin * 1e-9 if point["kind"] == SETUP else margin * 1e-9
-    close_start = -latch.share * close_ramp
-    data_start = offset - latch.share * data_ramp
+
+    # Place SLEEP_B's 50% crossing at zero and D's at the offset, then move both past START
+    close_start = -latch.before("fall", close_slew)
+    data_start = offset - latch.before(point["edge"], data_slew)
     shift = START - min(close_start, data_start)
     close_start += shift
     data_start += shift
-    close_end = close_start + close_ramp
-    data_end = data_start + data_ramp
+    close_end = close_start + latch.duration(close_slew)
+    data_end = data_start + latch.duration(data_slew)
     sample = max(close_end, data_end) + SETTLE
 
     first, last = ((0.0, latch.swing_data) if point["edge"] == "rise"
                    else (latch.swing_data, 0.0))
-    enable = ((0, latch.swing_enable), (close_start, latch.swing_enable), (close_end, 0.0))
-    data = ((0, first), (data_start, first), (data_end, last))
+    high = latch.swing_enable
+    enable = ((0, high), *latch.edge(close_start, close_slew, high, 0.0))
+    data = ((0, first), *latch.edge(data_start, data_slew, first, last))
     waves = {"en": enable, "d": data}
     if point["kind"] == SETUP:
         waves["mark"] = latch.mark(point["edge"], sample)
-    return waves, {"close_start": close_start, "data_start": data_start, "sample": sample,
-                   "stop": sample + MARK_RAMP + TAIL}
+    return waves, {"close": shift, "close_start": close_start, "data_start": data_start,
+                   "sample": sample, "stop": sample + MARK_RAMP + TAIL}
 
 
 def pulse_waves(latch, point, width, direction):
     """A high SLEEP_B pulse of width in ns after D changed while the latch was closed."""
-    ramp = latch.ramp(point["related"])
-    close_end = START + ramp
+    slew = point["related"]
+    narrowest = latch.narrowest(slew)
+    if width < narrowest * (1 - 1e-9):
+        raise DeckError(f"{point['name']}: a pulse of {width:.6f} ns is narrower than"
+                        f" {narrowest:.6f} ns, the narrowest full-swing pulse of a"
+                        f" {slew:g} ns slew")
+    duration = latch.duration(slew)
+    close_end = START + duration
     data_start = close_end + GAP
-    data_end = data_start + ramp
-    rise_start = data_end + GAP
-    rise_end = rise_start + ramp
-    fall_start = rise_start + latch.share * ramp + width * 1e-9 - (1 - latch.share) * ramp
-    if fall_start < rise_end * (1 - 1e-12):
-        raise DeckError(f"{point['name']}: a pulse of {width:.6f} ns is narrower than its"
-                        f" {ramp * 1e9:.6f} ns edges")
-    fall_start = max(fall_start, rise_end)
-    fall_end = fall_start + ramp
-    sample = fall_end + SETTLE
+    rise_start = data_start + duration + GAP
+    rise_end = rise_start + duration
+
+    # Give the pulse a flat top only where it is wider than the narrowest by more than
+    # 0.1 fs, because a thinner top prints as a repeated PWL time
+    flat = (width - narrowest) * 1e-9 > 1e-16
+    fall_start = (rise_start + latch.before("rise", slew) + width * 1e-9
+                  - latch.before("fall", slew) if flat else rise_end)
+    sample = fall_start + duration + SETTLE
 
     first, last = (0.0, latch.swing_data) if direction == "rise" else (latch.swing_data, 0.0)
     high = latch.swing_enable
-    enable = ((0, high), (START, high), (close_end, 0.0), (rise_start, 0.0), (rise_end, high))
-    if fall_start > rise_end:
-        enable += ((fall_start, high),)
-    enable += ((fall_end, 0.0),)
-    data = ((0, first), (data_start, first), (data_end, last))
+    falling = latch.edge(fall_start, slew, high, 0.0)
+    enable = ((0, high), *latch.edge(START, slew, high, 0.0),
+              *latch.edge(rise_start, slew, 0.0, high), *(falling if flat else falling[1:]))
+    data = ((0, first), *latch.edge(data_start, slew, first, last))
     waves = {"en": enable, "d": data, "mark": latch.mark(direction, sample)}
     return waves, {"rise_start": rise_start, "sample": sample,
                    "stop": sample + MARK_RAMP + TAIL}
@@ -452,7 +518,7 @@ def deck_text(config, library):
     groups = read_constraints(library, latch.thresholds)
     if groups is None:
         return None
-    found = points(groups)
+    found = points(groups) + fixed_points(groups, config.name)
     far = latch.far_pct
     lines = [f"* egcapwatch standalone latch constraint checks at {config.name}",
              f"* Generated by {GENERATOR} from configs/{config.name}.toml, the written"
@@ -462,6 +528,8 @@ def deck_text(config, library):
              " configuration's start-up file.",
              "* Every point is probed at its table value plus and minus max(5%, 2 ps): the late"
              " end must pass and the early end must fail.",
+             "* A fixed point between breakpoints takes the table's bilinear value at its"
+             " slews.",
              "* A pass_ measure is 1 where its probe passes, and a valid_ measure is 1 where the"
              " point's reference",
              f"* settled within {SETTLED_SHARE:.0%} of the swing (and for hold kept its level"
@@ -484,7 +552,9 @@ def deck_text(config, library):
              f'.lib "{models_path(config)}" {config.section}',
              f".temp {config.temp:g}",
              f".option {config.option_line()}",
-             f"* ramp per slew {latch.ramp_per_slew:.10g}, Q loaded with {latch.load:.6g} pF"]
+             f"* SLEEP_B and D follow the driver edge of {WAVEFORM}, {latch.length:.10g}"
+             f" slews from rail to rail with the slew taken from {latch.slew_pct[0]:g}% to"
+             f" {latch.slew_pct[1]:g}%, Q loaded with {latch.load:.6g} pF"]
 
     # Copy the cell from the kit netlist
     ports, body = kit.read_subckt(LATCH)

@@ -510,8 +510,8 @@ def constraint_deck_text(config, library, part):
 
     measures, stops, steps, saved = [], [], [], []
     for point in found:
-        ramp = point["related"] * 1e-9 * config.header["ramp_per_slew"]
-        narrowest = bench.narrowest(ramp) * 1e9 if point["kind"] == constraints.PULSE else None
+        narrowest = (bench.narrowest(point["related"] * 1e-9) * 1e9
+                     if point["kind"] == constraints.PULSE else None)
         probes = [("reference", point["high"] + constraints.SETTLE * 1e9), ("high", point["high"])]
         floored = narrowest is not None and point["low"] < narrowest
         if not floored:
