@@ -519,8 +519,10 @@ commit ``d4c992e`` took 156.5 ps from 20% to 80% against 20.7 ps with D far ahea
 At slow-hot, setup with D falling at 0.0794 ns and 0.01 ns, the 50% judge wrote
 244.65 ps, where Q crossed 50% in time but reached its far threshold 1097 ps after
 D against a limit of 402 ps, and a probe 0.25 ps earlier crossed 50%, turned at
-0.556 V and went back to its old level
-(``tests/test_latch.py::test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed``
+0.556 V and went back to its old level. Behind the driver edge (the bench of
+``69a1d81``) the same two probes lie at 241.50 ps, where Q reaches its far threshold
+1015.7 ps after D against a limit of 404.4 ps, and 241.25 ps, where Q turns at
+0.548 V (``tests/test_latch.py::test_slow_hot_late_far_threshold_fails_where_the_half_crossing_passed``
 and ``test_slow_hot_probe_that_crosses_half_and_falls_back_fails``). The last
 crossing is taken, so a Q that passes its far threshold and turns back is judged
 where it finally settles.
@@ -1448,7 +1450,15 @@ configuration was then refined again on the code of ``cd807fd``, with every deck
 cache hit but those of the floored pulses, and gave the same breakpoints and
 brackets under the new key (148 s at fast-cold, 182 s at signoff-typical and
 444 s at slow-hot). Each time includes the refinement of the latch's two delay
-arcs, which gave the committed grids again. The session rows come from ``scripts/session_benchmark.py`` and the
+arcs, which gave the committed grids again. Behind the driver edge (``69a1d81``)
+the latch's constraints alone were refined, by ``constraints.refine`` as ``python3
+-m egcapwatch refine`` calls it, which leaves the latch's delay-arc grids as they
+are. The three configurations started side by side on an eight-core machine with
+two workers each at signoff-typical and fast-cold and five at slow-hot, while the
+other 27 pairs were characterised on two more cores for the first 18 minutes.
+Each was then stopped and started again from the result cache with more workers
+as cores came free: four at signoff-typical and fast-cold after 18 minutes, and
+seven at slow-hot after 58 minutes (a load of 8 to 13 throughout). The session rows come from ``scripts/session_benchmark.py`` and the
 step rows from ``scripts/constraint_step_benchmark.py`` (see the README), each
 pinned to one core of its own. The key step row comes from
 ``scripts/key_step_benchmark.py`` (``make keybench``), which computes the keys of
@@ -1488,16 +1498,16 @@ library or report edits a copy.
      - 766, 1105, 1046 at signoff-typical, slow-hot, fast-cold
    * - constraint entries per configuration on the committed grids, each a
        reference and one halving (two runs a pulse probe)
-     - 429 at signoff-typical (the only configuration whose latch CI
-       characterises), 939 at slow-hot, 313 at fast-cold
+     - 387 at signoff-typical (the only configuration whose latch CI
+       characterises), 969 at slow-hot, 279 at fast-cold
    * - constraint refinement per configuration (``make refine``): full searches and
        probe checks, counted again where a split moved a probe's table value
-     - 429 and 1441 at signoff-typical (4008 s on two workers), 939 and 3661 at
-       slow-hot (6229 s on four workers, three split rounds; 15x15 setup and 15x16
-       hold breakpoints), 313 and 957 at fast-cold (2953 s on two workers; 8x9
-       setup and 8x10 hold breakpoints), the far-threshold judge's refinement
-       described above (3883 s and 3577 s at signoff-typical and fast-cold under
-       the 50% judge with the decks of ``c4f2451``)
+     - behind the driver edge at ``69a1d81``: 387 and 1280 at signoff-typical
+       (two split rounds; 10x10 setup, 9x10 hold and 7 pulse breakpoints), 969
+       and 3775 at slow-hot (three split rounds; 16x15 setup and hold, 9 pulse),
+       279 and 817 at fast-cold (one split round; 8x9 setup, 7x9 hold, 9 pulse).
+       Wall time 77 min, 81 min and 53 min, the three side by side as described
+       below
    * - two full slow-hot searches, setup and hold with D rising at 5 ns related and
        constrained slew (17 sessions each of two probes, one core)
      - 196.0 s at the fixed 1 ps step, 147.8 s at the step set by the ramp (10 ps
@@ -1508,9 +1518,9 @@ library or report edits a copy.
        constraints)
      - 588 s at signoff-typical in the CI run of ``a860991`` (564 s at
        ``fd54dd1``); 1475 s at slow-hot and 577 s at fast-cold in the CI run of
-       ``c4f2451``. On the brackets of the far-threshold judge, 240 s at
-       signoff-typical on three workers, 183 s at slow-hot on seven and 189 s at
-       fast-cold on two, at ``cd807fd`` on a shared eight-core machine
+       ``c4f2451``. On the brackets refined behind the driver edge, 235 s at
+       signoff-typical on three workers, 297 s at slow-hot on seven and 673 s at
+       fast-cold on one, at ``69a1d81`` on a shared eight-core machine
    * - every other pair, one core each, in ``make -j6 libs JOBS=1`` at
        ``d4c992e``
      - 8 s to 145 s (isobufsrc_4 at slow-hot), 1130 s for the 27 pairs

@@ -481,11 +481,12 @@ def test_capture_failure_reads_as_a_failed_probe(load, tmp_path):
     assert not constraints.delay_passes(values, capture.start, capture.rail, 1e-9, bench.swing_out)
 
 
-# Slow-hot setup with D falling at 0.0793701 ns related and 0.01 ns constrained slew. The
-# search that judged Q's 50% crossing wrote 244.65 ps there, and its probe at 244.40 ps
-# crossed 50% before Q turned back.
+# Slow-hot setup with D falling at 0.0793701 ns related and 0.01 ns constrained slew,
+# behind the driver edge. On a 0.25 ps grid, 241.50 ps is the first probe where Q takes
+# D's level and crosses 50% in time, so a judge of the 50% crossing would pass it; at
+# 241.25 ps Q crosses 50% before it turns back.
 HANG_SLEWS = (0.0793701, 0.01)
-HANG_MARGINS = {"fallback": 0.2444, "written": 0.24465}
+HANG_MARGINS = {"fallback": 0.24125, "written": 0.2415}
 
 
 @pytest.fixture(scope="module")
