@@ -1176,8 +1176,9 @@ written table's value there, read as
 a timer reads it (bilinear, or linear along the pulse width's one axis), is probed
 at both ends of the tolerance around it: the greatest and least constraints that
 the value lies within 5% or 2 ps of. Each end is one latch instance with its own
-enable, data, crossing mark and load, judged against a reference instance whose
-data edge lies 2 ns further out, by the bench's own rules for a probe. The upper
+enable, data, crossing mark and load, built from the bench's own captures (so behind
+the driver edge), judged against a reference instance whose data edge lies 2 ns
+further out, by the bench's own rules for a probe. The upper
 end must pass and the lower end must fail, which holds the constraint inside the
 tolerance. A lower end below the narrowest full-swing pulse is not run, because no
 search goes below it. ``tests/test_heldout.py`` runs the decks of a

@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from egcapwatch import (arcs, bisection, cache, config as config_module, constraints, kit,
-                        liberty, records, session)
+                        liberty, records, session, waveform)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -304,6 +304,24 @@ def test_runt_pulse_is_refused(load):
     bench.pulse("probe", narrowest, 5e-9, "rise")
     with pytest.raises(constraints.ConstraintError):
         bench.pulse("probe", 0.99 * narrowest, 5e-9, "rise")
+
+
+@pytest.mark.parametrize("rise, fall, accepted", [(50.0, 50.0, True), (40.0, 60.0, True),
+                                                  (50.0, 40.0, False), (40.0, 40.0, False)])
+def test_narrowest_pulse_needs_thresholds_at_one_share(load, rise, fall, accepted):
+    # A pulse is measured from the rising edge's threshold to the falling edge's, so both
+    # must lie at the same share of the swing from their start
+    config = load("signoff-typical")
+    changed = dataclasses.replace(config, header=dict(config.header, input_threshold_pct_rise=rise,
+                                                      input_threshold_pct_fall=fall))
+    print(f"input thresholds {rise:g}% rising and {fall:g}% falling:"
+          f" {'accepted' if accepted else 'refused'}")
+    if not accepted:
+        with pytest.raises(constraints.ConstraintError, match="equal rise and fall"):
+            constraints.narrowest(changed, 1.0)
+        return
+    edge = waveform.Edge(config.waveform, config.header)
+    assert constraints.narrowest(changed, 1.0) == pytest.approx(edge.duration(1.0), rel=1e-12)
 
 
 def test_pulse_searches_start_at_the_narrowest_full_swing_pulse(load):
