@@ -27,11 +27,15 @@ class RunError(Exception):
 
 
 class StepError(RunError):
-    """A transient that stopped on a time step too small, at one point."""
+    """Transients that stopped on a time step too small, with the session's other values.
 
-    def __init__(self, message, point):
+    points names the stopped points, the first of them in the message, and done
+    holds the values of every other point of the session.
+    """
+
+    def __init__(self, message, points, done):
         super().__init__(message)
-        self.point = point
+        self.points, self.done = points, done
 
 
 @dataclass
@@ -133,12 +137,26 @@ def deck_digest(template, deck, point, root):
 
 
 def parse(text, points, origin):
-    """Read the values of every point from one session's output."""
+    """Read the values of every point from one session's output.
+
+    ngspice goes on to the next point after a transient stops on a time step too
+    small, so such a point is skipped up to its end marker and the session's other
+    points are still read; StepError then names every stopped point.
+    """
     wanted = {p.id: [name for name, _ in p.measures] for p in points}
     values = {}
     current = None
+    stopped = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
+        if current in stopped:
+            marker = POINT.match(stripped)
+            if marker and marker.group(1) == "point":
+                raise RunError(f"{origin}: point {current} has no end marker")
+            if marker and marker.group(2) == current:
+                del values[current]
+                current = None
+            continue
         if stripped.startswith("@"):
             marker = POINT.match(stripped)
             value = VALUE.match(stripped)
@@ -176,13 +194,16 @@ def parse(text, points, origin):
             where = f"point {current}" if current is not None else "deck"
             message = f"{origin}: {where}: ngspice reports: {stripped}"
             if current is not None and TOO_SMALL.search(stripped):
-                raise StepError(message, current)
+                stopped[current] = message
+                continue
             raise RunError(message)
     if current is not None:
         raise RunError(f"{origin}: point {current} did not finish")
-    missing = [p.id for p in points if p.id not in values]
+    missing = [p.id for p in points if p.id not in values and p.id not in stopped]
     if missing:
         raise RunError(f"{origin}: no output for points {', '.join(missing)}")
+    if stopped:
+        raise StepError(next(iter(stopped.values())), list(stopped), values)
     return values
 
 
@@ -194,8 +215,9 @@ def run(template, deck, points, run_dir, store=None, workers=None):
     """Return {point id: {measure: value}} for every point, from cache or ngspice.
 
     A point whose transient stops on a time step too small runs again with half its
-    largest step, at most STEP_RETRIES times, together with the rest of its session.
-    Its values are cached under the key of the deck with its own step.
+    largest step, at most STEP_RETRIES times, in a session of the stopped points alone;
+    the other points of its session keep their values. Its values are cached under
+    the key of the deck with its own step.
     """
     store = store or cache_module.Cache()
     version = cache_module.ngspice_version()
@@ -224,12 +246,17 @@ def run(template, deck, points, run_dir, store=None, workers=None):
                 for point in chunk:
                     store.put(keys[point.id], found[point.id])
                     results[point.id] = found[point.id]
-            elif isinstance(error, StepError) and halvings.get(error.point, 0) < STEP_RETRIES:
-                halvings[error.point] = halvings.get(error.point, 0) + 1
-                chunk = [halved(point) if point.id == error.point else point for point in chunk]
-                print(f"{error.point}: time step too small, running again with a largest"
-                      f" step of {next(p.step for p in chunk if p.id == error.point)} s",
-                      flush=True)
+            elif (isinstance(error, StepError)
+                  and all(halvings.get(name, 0) < STEP_RETRIES for name in error.points)):
+                for point in chunk:
+                    if point.id in error.done:
+                        store.put(keys[point.id], error.done[point.id])
+                        results[point.id] = error.done[point.id]
+                chunk = [halved(point) for point in chunk if point.id in error.points]
+                for point in chunk:
+                    halvings[point.id] = halvings.get(point.id, 0) + 1
+                    print(f"{point.id}: time step too small, running again with a largest"
+                          f" step of {point.step} s", flush=True)
                 retry.append(chunk)
             else:
                 failures.append(str(error))

@@ -88,6 +88,49 @@ def test_parse_timestep_too_small():
         session.parse(text, POINTS, ORIGIN)
 
 
+# What ngspice prints for a point whose transient stopped, as it goes on to the next
+STOPPED = """@point {name}
+ Reference value :  1.23500e-10doAnalyses: TRAN:  Timestep too small; time = 3.628e-09, timestep = 1.25e-24: trouble with node "vin#branch"
+tran simulation(s) aborted
+Error: measure  delay_first  trig(TRIG) : out of interval
+ meas tran delay_first trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1 failed!
+Error: &delay_first: no such variable.
+@value delay_first
+@value slew_first 2.16696E-11
+@end {name}
+"""
+
+
+@pytest.mark.parametrize("order", ["stopped_first", "stopped_last"])
+def test_parse_reads_the_other_points_past_stopped_ones(order):
+    # Two stopped points around a good one, in either order of the session
+    points = POINTS + [session.Point(id="p3", step="2e-12", stop="1.4e-9", measures=MEASURES)]
+    stopped = [STOPPED.format(name="p1"), STOPPED.format(name="p3")]
+    if order == "stopped_first":
+        text = HEAD + stopped[0] + stopped[1] + P2 + TAIL
+    else:
+        text = HEAD + P2 + stopped[0] + stopped[1] + TAIL
+    with pytest.raises(session.StepError) as caught:
+        session.parse(text, points, ORIGIN)
+    print(f"{order}: stopped {caught.value.points}, kept {sorted(caught.value.done)}")
+    assert sorted(caught.value.points) == ["p1", "p3"]
+    assert caught.value.done == {"p2": {"delay_first": 4.26437e-11, "slew_first": 2.36611e-11}}
+    assert "point p1" in str(caught.value) and "Timestep too small" in str(caught.value)
+
+
+def test_parse_refuses_a_stopped_point_without_its_end():
+    text = HEAD + STOPPED.format(name="p1").replace("@end p1\n", "") + P2 + TAIL
+    with pytest.raises(session.RunError, match="point p1 has no end marker") as caught:
+        session.parse(text, POINTS, ORIGIN)
+    assert not isinstance(caught.value, session.StepError)
+
+
+def test_parse_refuses_a_stopped_last_point_that_never_ends():
+    text = HEAD + P1 + STOPPED.format(name="p2").replace("@end p2\n", "") + TAIL
+    with pytest.raises(session.RunError, match="point p2 did not finish"):
+        session.parse(text, POINTS, ORIGIN)
+
+
 def test_parse_point_without_end():
     text = HEAD + P1.replace("@end p1\n", "") + P2 + TAIL
     with pytest.raises(session.RunError, match="point p1"):
@@ -223,7 +266,7 @@ for block in re.findall(r"echo @point (\\S+)\\n(.*?)echo @end", text, re.S):
 """
 
 
-def fake_run(tmp_path, monkeypatch, limit, kind="step"):
+def fake_run(tmp_path, monkeypatch, limit, kind="step", steps=("1e-12", "8e-12")):
     script = tmp_path / "fake_ngspice.py"
     script.write_text(FAKE)
     monkeypatch.setenv("RUN", f"python3 {script} {limit} {kind} --")
@@ -231,8 +274,8 @@ def fake_run(tmp_path, monkeypatch, limit, kind="step"):
     models = tmp_path / "models.lib"
     models.write_text("* stand-in models\n.lib tt\n.endl tt\n")
     store = cache.Cache(tmp_path / "cache")
-    points = [session.Point(id="p1", step="1e-12", stop="1e-9", measures=MEASURES),
-              session.Point(id="p2", step="8e-12", stop="1e-9", measures=MEASURES)]
+    points = [session.Point(id=f"p{number}", step=step, stop="1e-9", measures=MEASURES)
+              for number, step in enumerate(steps, 1)]
     frame = {"cell": CLKINV, "config": "signoff-typical", "models": str(models),
              "section": "tt", "temp": "25", "options": "reltol=1e-3", "subckts": [],
              "supplies": [], "swing": "1.8", "ports": "", "other_loads": [],
@@ -247,6 +290,18 @@ def test_run_halves_the_step_after_a_time_step_too_small(tmp_path, monkeypatch):
     assert (tmp_path / "run" / "retry2" / "worker0" / "deck.sp").is_file()
     assert "tran 2e-12 1e-9" in (tmp_path / "run" / "retry2" / "worker0" / "deck.sp").read_text()
     assert len(list((tmp_path / "cache").rglob("*.json"))) == 2
+
+
+def test_run_repeats_only_the_stopped_points(tmp_path, monkeypatch):
+    print("p1 and p3 at 8 ps stop against a limit of 5 ps; p2 at 1 ps runs once")
+    found, _ = fake_run(tmp_path, monkeypatch, 5e-12, steps=("8e-12", "1e-12", "8e-12"))
+    assert set(found) == {"p1", "p2", "p3"}
+    retry = (tmp_path / "run" / "retry1" / "worker0" / "deck.sp").read_text()
+    assert "echo @point p1" in retry and "echo @point p3" in retry
+    assert "echo @point p2" not in retry
+    assert retry.count("tran 4e-12 1e-9") == 2
+    assert not (tmp_path / "run" / "retry2").exists()
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 3
 
 
 def test_run_stops_after_the_last_halving(tmp_path, monkeypatch):
