@@ -121,12 +121,17 @@ by its first four loads), run once each way on one core, took 10.9 s with
 ``alter`` against 13.4 s with ``alterparam`` and ``reset``, and every delay and
 slew agreed within 0.01 ps. A failed measure, an ngspice error or a line that cannot be read
 stops the run and names the point. No value is ever filled in. The one exception
-is a transient that stops on a time step too small, which runs again with half its
-largest step, at most twice, together with the rest of its session. Each refinement
-hit one at slow-hot, at a corner of a 5 ns driver edge: the latch's enable arc
-(SLEEP_B rising at 1.24 fF, run again at 1.36 ps) and the level shifter (both edges
-at 0.5 fF, run again at 0.64 ps). The values of such a point are cached under the
-key of its deck with the first step, so that the next run finds them.
+is a transient that stops on a time step too small. ngspice goes on to the next
+point, so the session's other points keep their values, and the stopped points run
+again in a session of their own with half their largest step, at most twice. The
+delay refinement hit one at slow-hot, at a corner of a 5 ns driver edge: the latch's
+enable arc (SLEEP_B rising at 1.24 fF, run again at 1.36 ps) and the level shifter
+(both edges at 0.5 fF, run again at 0.64 ps). The latch's constraint runs behind the
+driver edge hit several a session at 1 ps: seven probes of signoff-typical's
+characterisation, on an empty cache with the code of ``16180cb``, each ran again at
+0.5 ps. The
+values of such a point are cached under the key of its deck with the first step, so
+that the next run finds them.
 
 Each point is cached under ``build/cache/`` by the SHA-256 of the deck that holds
 that point alone, with every ``.include`` and ``.lib`` section inlined, of the
@@ -1420,9 +1425,12 @@ Budgets
 -------
 
 The figures below were measured by the bench itself with ngspice 45. The newest CI
-figures come from one run of ``.ci/run`` on a fresh clone of ``e62cd0c``, the
-driver edge's landing, pinned to cores 0 and 1 with ``taskset`` and an empty
-``HOME`` while the other six cores were nearly idle. The older CI rows
+figures come from one run of ``.ci/run`` on a fresh clone of ``16180cb``, whose latch
+constraints are searched behind the driver edge, pinned to cores 2 and 3 with
+``taskset`` and an empty ``HOME`` (36 min 39 s in all), while the CI run of
+``a2044a0`` held cores 0 and 1 for its first 7 minutes and the other cores were
+nearly idle. The figures of ``e62cd0c``, the driver edge's landing, come from
+such a run on cores 0 and 1 while the other six cores were nearly idle. The older CI rows
 come from one run of ``.ci/run`` on a fresh clone of commit ``fefe6dc``, the
 solver's landing, pinned to cores 0 and 1 with ``taskset`` and with an empty
 ``HOME`` while tests and ``make keys`` ran on other cores for part of it, which
@@ -1567,26 +1575,31 @@ library or report edits a copy.
        by side), on the code of ``e9e5943``
      - 160 s, 266 s of CPU
    * - CI step ``install``
-     - 8 s at ``e62cd0c``, 5 s at ``6ff9479`` (11 s at ``573388d``)
+     - 8 s at ``16180cb`` and ``e62cd0c``, 5 s at ``6ff9479`` (11 s at ``573388d``)
    * - CI step ``keys``, ``make keys`` (the decks of 30 pairs rendered and hashed,
        no ngspice, and the kit's Liberty parsed once for each configuration)
-     - 32 s at ``e62cd0c``, 29 s at ``6ff9479`` on a quiet machine, 77 s at ``573388d``, where a fresh
+     - 36 s at ``16180cb``, 32 s at ``e62cd0c``, 29 s at ``6ff9479`` on a quiet machine, 77 s at ``573388d``, where a fresh
        clone parses the kit's Liberty first (100 s before, 78 s at ``a860991``)
    * - CI step ``characterise``, ``make -j2 sample JOBS=1``, latch first
-     - 383 s at ``e62cd0c``, whose driver edge lasts 2.945 slews against a ramp's
+     - 365 s at ``16180cb``, whose latch constraints run behind the driver edge
+       and repeat only the points stopped on a time step too small, against 1484 s
+       at ``a2044a0``, which repeated the whole session of each; 383 s at
+       ``e62cd0c``, whose driver edge lasts 2.945 slews against a ramp's
        1.667, and 293 s at ``6ff9479``, both with the other six cores nearly idle, 801 s at
        ``573388d`` with six more cores busy, 743 s before with other work
        on the machine (628 s at ``a860991``, 517 s at
        ``3650a0b``, 606 s at ``fd54dd1`` with both edges in one transient)
    * - CI step ``signoff``, the whole run with the five planted faults
-     - 93 s at ``e62cd0c``, 81 s of them for the faults; 75 s at ``6ff9479``, 65 s of
+     - 90 s at ``16180cb``, 76 s of them for the faults; 93 s at ``e62cd0c``, 81 s of
+       them for the faults; 75 s at ``6ff9479``, 65 s of
        them for the faults; 208 s at ``573388d``, 181 s
        of them for the faults (172 s and 146 s before)
    * - CI step ``tests`` (827 tests, with the direct decks, the held-out delay
        and constraint decks, the standalone constraint decks, the settled-state
        deck, the timed paths, the gate-loaded paths, the edited model library, the
        key step on copies and the solver's decks)
-     - 1698 s at ``e62cd0c`` on two workers, pytest 1641.83 s for 1032 tests, of which
+     - 1700 s at ``16180cb`` on two workers, pytest 1654.74 s for 1073 tests; 1698 s
+       at ``e62cd0c``, pytest 1641.83 s for 1032 tests, of which
        the 39 gate-loaded path runs take 20 s to 93 s each; 565 s at ``6ff9479`` on two
        workers, pytest 527.96 s for 963 tests; 1280 s
        at ``573388d``, pytest 1182.07 s for 918 tests; 1527 s
